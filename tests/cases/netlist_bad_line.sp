@@ -1,0 +1,6 @@
+* The parameter line is not SPICE the reader accepts
+.subckt good_inv Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+.param wp=1.12u
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends

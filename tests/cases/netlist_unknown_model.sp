@@ -1,0 +1,10 @@
+* Inverter whose pull-up uses a model the reader does not know
+.subckt bad_inv Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_hv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
+
+.subckt good_inv Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends

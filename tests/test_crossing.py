@@ -1,0 +1,100 @@
+# ==============================================================================
+# test_crossing.py  Crossing, transition, delay and charge checks
+# ==============================================================================
+import numpy as np
+import pytest
+
+from vexarc.measure.crossing import MeasureError, charge, crossing, delay, transition
+
+PULSE_TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+PULSE_UP   = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0, 1.0]
+PULSE_DOWN = [1.0, 1.0, 0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
+
+
+# ------------------------------------------------------------------------------
+# Threshold edge cases
+# ------------------------------------------------------------------------------
+def test_level_just_reached_crosses():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert crossing(time, [0.0, 0.5, 1.0, 0.5], 1.0, "rise") == 2.0
+    assert crossing(time, [1.0, 0.5, 0.0, 0.5], 0.0, "fall") == 2.0
+
+
+def test_level_just_missed_does_not_cross():
+    time = [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(MeasureError):
+        crossing(time, [0.0, 0.5, 1.0 - 1e-12, 0.5], 1.0, "rise")
+    with pytest.raises(MeasureError):
+        crossing(time, [1.0, 0.5, 1e-12, 0.5], 0.0, "fall")
+
+
+def test_no_crossing_names_level_direction_and_window():
+    with pytest.raises(MeasureError, match=r"no fall crossing of 0\.6 in window \[0, 3\]"):
+        crossing([0.0, 1.0, 2.0, 3.0], [0.0, 0.2, 0.4, 0.5], 0.6, "fall")
+
+
+# ------------------------------------------------------------------------------
+# Direction and start pick the edge
+# ------------------------------------------------------------------------------
+def test_rise_then_fall():
+    assert crossing(PULSE_TIME, PULSE_UP, 0.5, "rise") == 1.5
+    assert crossing(PULSE_TIME, PULSE_UP, 0.5, "fall") == 3.5
+    assert crossing(PULSE_TIME, PULSE_UP, 0.5, "rise", start=2.0) == 5.5
+    assert crossing(PULSE_TIME, PULSE_UP, 0.5, "rise", start=1.5) == 1.5
+
+
+def test_fall_then_rise():
+    assert crossing(PULSE_TIME, PULSE_DOWN, 0.5, "fall") == 1.5
+    assert crossing(PULSE_TIME, PULSE_DOWN, 0.5, "rise") == 3.5
+    assert crossing(PULSE_TIME, PULSE_DOWN, 0.5, "fall", start=2.0) == 5.5
+    with pytest.raises(MeasureError):
+        crossing(PULSE_TIME, PULSE_DOWN, 0.5, "rise", start=4.0)
+    with pytest.raises(MeasureError):
+        crossing(PULSE_TIME, PULSE_DOWN, 0.5, "fall", start=2.0, stop=5.0)
+
+
+def test_linear_interpolation_by_hand():
+    # (0.84 - 0.2) / (1.0 - 0.2) = 0.8 of the way from 100 ps to 300 ps
+    time = [0.0, 100e-12, 300e-12, 400e-12]
+    value = [0.2, 0.2, 1.0, 1.0]
+    assert crossing(time, value, 0.84, "rise") == pytest.approx(260e-12, abs=1e-24)
+
+
+# ------------------------------------------------------------------------------
+# Transition, delay, charge
+# ------------------------------------------------------------------------------
+def test_transition_and_delay():
+    time = np.linspace(0.0, 1e-9, 101)
+    vin = np.clip((time - 100e-12) / 200e-12, 0.0, 1.0) * 1.2
+    vout = 1.2 - np.clip((time - 250e-12) / 100e-12, 0.0, 1.0) * 1.2
+    assert transition(time, vin, 0.24, 0.96, "rise") == pytest.approx(120e-12, rel=1e-9)
+    assert transition(time, vout, 0.24, 0.96, "fall") == pytest.approx(60e-12, rel=1e-9)
+    assert delay(time, vin, vout, 0.6, 0.6, "rise", "fall") == pytest.approx(100e-12, rel=1e-9)
+
+
+def test_charge_with_interpolated_ends():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert charge(time, [0.0, 1.0, 2.0, 3.0], 0.25, 2.5) == pytest.approx((2.5**2 - 0.25**2) / 2)
+    assert charge(time, [2e-3, 2e-3, 2e-3, 2e-3], 0.5, 1.5) == pytest.approx(2e-3)
+    with pytest.raises(MeasureError):
+        charge(time, [0.0, 1.0, 2.0, 3.0], 0.5, 4.0)
+
+
+# ------------------------------------------------------------------------------
+# Garbled input
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("time, value, start, stop", [
+    ([0.0, 2.0, 1.0, 3.0],    [0.0, 1.0, 0.0, 1.0], None, None),
+    ([0.0, 1.0, 2.0],         [0.0, 1.0, 0.0, 1.0], None, None),
+    ([0.0, 1.0, 2.0, 3.0],    [0.0, np.nan, 0.0, 1.0], None, None),
+    ([0.0, 1.0, 2.0, 3.0],    [0.0, 1.0, 0.0, 1.0], 2.0, 2.0),
+    ([0.0, 1.0, 2.0, 3.0],    [0.0, 1.0, 0.0, 1.0], 5.0, None),
+])
+def test_garbled_waveform_raises(time, value, start, stop):
+    with pytest.raises(MeasureError):
+        crossing(time, value, 0.5, "rise", start, stop)
+
+
+def test_bad_direction_raises():
+    with pytest.raises(MeasureError):
+        crossing([0.0, 1.0], [0.0, 1.0], 0.5, "up")

@@ -1,0 +1,183 @@
+# ==============================================================================
+# cli.py  vexarc command line
+# ==============================================================================
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from vexarc.config import ConfigError, load
+from vexarc.kit.header import read_header
+from vexarc.kit.lef import cell_area
+from vexarc.kit.paths import KitError
+from vexarc.logic.arcs import analyse
+from vexarc.netlist.reader import NetlistError, read_cell
+from vexarc.report.record import new_record, write_record
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ------------------------------------------------------------------------------
+# Arcs
+# ------------------------------------------------------------------------------
+
+def discover(config) -> dict:
+    """Read and analyse every cell before anything is written."""
+    cells = {}
+    for name in config.cells:
+        subckt = read_cell(config.kit.spice_netlist, name)
+        cells[name] = (subckt, analyse(subckt))
+    return cells
+
+
+def write_arcs(config, cells: dict) -> None:
+    folder = config.build / "arcs"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (_, logic) in cells.items():
+        (folder / f"{name}.json").write_text(json.dumps(logic.to_json(), indent=2) + "\n")
+
+
+def print_arcs(cells: dict) -> None:
+    for name, (_, logic) in cells.items():
+        functions = ", ".join(f"{pin} = {text}" for pin, text in logic.functions.items())
+        print(f"{name}: {functions}")
+        print(f"  {'pin':<6}{'output':<8}{'sense':<16}{'classes':>8}  assignments per class")
+        for arc in logic.arcs:
+            counts = " ".join(str(len(klass.members)) for klass in arc.classes)
+            print(f"  {arc.pin:<6}{arc.output:<8}{arc.sense:<16}{len(arc.classes):>8}  {counts}")
+
+
+def command_arcs(arguments) -> int:
+    config = load(arguments.config)
+    cells = discover(config)
+    write_arcs(config, cells)
+    print_arcs(cells)
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+
+def command_characterise(arguments, command: str = "characterise") -> int:
+    from vexarc.characterise.flow import characterise
+    from vexarc.characterise.nominal import read_grid, write_grid
+    from vexarc.liberty.writer import write_library
+    from vexarc.spice.runner import Runner
+
+    config = load(arguments.config)
+    corners = config.corners
+    if arguments.corner:
+        corners = [c for c in corners if c.name in arguments.corner]
+        if len(corners) != len(arguments.corner):
+            raise ConfigError(f"corners {arguments.corner} are not all in {config.path}")
+    cells = discover(config)
+    write_arcs(config, cells)
+    areas = {name: cell_area(config.kit.lef, name) for name in cells}
+    record = new_record(config.name, f"{command} {arguments.config}", ROOT)
+    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
+    print(f"vexarc {command}: {config.name}, {len(cells)} cells, {len(corners)} corners, "
+          f"{runner.workers} workers, commit {record['commit']}")
+
+    for corner in corners:
+        if corner.extrapolated:
+            print(f"  model extrapolation: {corner.name} at {corner.temperature:g} C is outside -40 C to 125 C")
+            record.setdefault("extrapolated", []).append(corner.name)
+        if corner.reference is None:
+            raise ConfigError(f"{corner.name} has no kit library to take the header conventions from")
+        header = read_header(config.kit.liberty(corner.reference))
+        grids = {}
+        for name in cells:
+            grid_file = config.grids / f"{name}.toml"
+            grids[name] = read_grid(grid_file, header) if grid_file.exists() and not arguments.kit_grid else None
+
+        started = time.time()
+        results = characterise(runner, corner, header, cells, grids, areas)
+        minutes = (time.time() - started) / 60
+
+        written = {name: result for name, result in results.items() if not result.misses}
+        left_out = []
+        for name, result in results.items():
+            for miss in result.misses:
+                left_out.append(f"{miss.label} {miss.kind} centre ({miss.slew},{miss.load}) error "
+                                f"{miss.error * 1e12:.2f} ps against {miss.bound * 1e12:.2f} ps")
+        library = f"vexarc_{corner.name}"
+        path = write_library(config.build / "lib" / corner.name / f"{library}.lib", library, header, corner,
+                             written, record, left_out)
+        tables = config.build / "tables" / corner.name
+        tables.mkdir(parents=True, exist_ok=True)
+        for name, result in results.items():
+            arrays = {f"{g.pin}_{g.output}_{g.when or 'default'}_{kind}": g.tables[kind]
+                      for g in result.groups for kind in g.tables}
+            np.savez(tables / f"{name}.npz", slews=result.grid.slews, loads=result.grid.loads, **arrays)
+            if arguments.write_grids:
+                config.grids.mkdir(parents=True, exist_ok=True)
+                write_grid(config.grids / f"{name}.toml", name, result.grid, header,
+                           f"configuration {config.name}, commit {record['commit']}")
+
+        summary = summarise(corner, results, minutes)
+        print(summary)
+        reports = config.build / "reports"
+        reports.mkdir(parents=True, exist_ok=True)
+        (reports / f"nominal-{corner.name}.txt").write_text(summary + "\n")
+        print(f"  wrote {path}")
+        for item in left_out:
+            print(f"  left out: {item}")
+
+    write_record(config.build / "record.json", record)
+    print(f"  ngspice processes {runner.processes}, core-seconds {runner.core_seconds:.0f}")
+    return 0
+
+
+def summarise(corner, results: dict, minutes: float) -> str:
+    lines = [f"Nominal tables at {corner.name} ({minutes:.1f} min)",
+             f"{'cell':<18}{'grid':>7}{'passes':>8}{'processes':>11}{'core-s':>8}  worst centre error "
+             f"(cell_rise, cell_fall, rise_transition, fall_transition) as a share of half the bound"]
+    for name, result in results.items():
+        grid = f"{len(result.grid.slews)}x{len(result.grid.loads)}"
+        worst = ", ".join(f"{error.error / error.bound:.2f}" for error in result.worst)
+        lines.append(f"{name:<18}{grid:>7}{result.passes:>8}{result.processes:>11}{result.core_seconds:>8.0f}  {worst}")
+    return "\n".join(lines)
+
+
+def command_run(arguments) -> int:
+    command_arcs(arguments)
+    return command_characterise(arguments, "run")
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="vexarc")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    arcs = commands.add_parser("arcs", help="discover arcs from the netlists")
+    arcs.add_argument("config")
+    arcs.set_defaults(handler=command_arcs)
+
+    for name, handler in (("characterise", command_characterise), ("run", command_run)):
+        sub = commands.add_parser(name, help="nominal tables and Liberty" if name == "characterise"
+                                  else "every stage of a configuration")
+        sub.add_argument("config")
+        sub.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
+        sub.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
+        sub.add_argument("--write-grids", action="store_true", help="write refined grids to config/grids")
+        sub.add_argument("--kit-grid", action="store_true", help="start from the kit grid, not config/grids")
+        sub.set_defaults(handler=handler)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (ConfigError, KitError, NetlistError) as error:
+        print(f"vexarc: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+# ==============================================================================
+# config.py  Run configuration files
+# ==============================================================================
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from vexarc.kit.paths import corner, kit
+
+KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers"}
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass
+class Config:
+    path: Path
+    name: str
+    kit: object
+    cells: list
+    corners: list
+    grids: Path
+    build: Path
+    workers: int
+
+
+def load(path) -> Config:
+    path = Path(path)
+    if not path.exists():
+        raise ConfigError(f"configuration {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from error
+    unknown = set(data) - KEYS
+    if unknown:
+        raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
+    for needed in ("name", "kit", "cells", "corners"):
+        if needed not in data:
+            raise ConfigError(f"{path}: missing key {needed}")
+    root = path.resolve().parent.parent
+    return Config(
+        path=path,
+        name=data["name"],
+        kit=kit(data["kit"]),
+        cells=list(data["cells"]),
+        corners=[corner(name) for name in data["corners"]],
+        grids=root / data.get("grids", "config/grids"),
+        build=root / data.get("build", "build"),
+        workers=int(data.get("workers", 0)),
+    )

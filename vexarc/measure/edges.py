@@ -1,0 +1,70 @@
+# ==============================================================================
+# edges.py  Delay, slew and input charge per edge
+# ==============================================================================
+
+import numpy as np
+
+from vexarc.measure.crossing import MeasureError, charge, crossing, transition
+
+SETTLED = 0.05
+
+
+def edge_request(plan, vdd: float, sense: str, header) -> dict:
+    """Measurement request of a nominal deck: thresholds, edges and windows."""
+    edges = []
+    for edge in plan.edges:
+        follows = sense == "positive_unate"
+        output = edge.direction if follows else ("fall" if edge.direction == "rise" else "rise")
+        edges.append({"slew": edge.slew, "input": edge.direction, "output": output,
+                      "start": edge.start, "stop": edge.stop})
+    return {
+        "kind": "nominal",
+        "vdd": vdd,
+        "input_threshold": {"rise": header.input_threshold["rise"], "fall": header.input_threshold["fall"]},
+        "output_threshold": {"rise": header.output_threshold["rise"], "fall": header.output_threshold["fall"]},
+        "slew_low": {"rise": header.slew_lower["rise"], "fall": header.slew_lower["fall"]},
+        "slew_high": {"rise": header.slew_upper["rise"], "fall": header.slew_upper["fall"]},
+        "slew_derate": header.slew_derate,
+        "settled": SETTLED,
+        "edges": edges,
+    }
+
+
+def measure_edges(raw, request: dict) -> dict:
+    time = raw["time"]
+    vin = raw["v(in)"]
+    vout = raw["v(out)"]
+    current = raw["i(vin)"]
+    vdd = request["vdd"]
+
+    results = []
+    for edge in request["edges"]:
+        start, stop = edge["start"], edge["stop"]
+        into, out = edge["input"], edge["output"]
+
+        # output must sit at its starting rail, or the edge before did not settle
+        before = float(np.interp(start, time, vout))
+        rail = 0.0 if out == "rise" else vdd
+        if abs(before - rail) > request["settled"] * vdd:
+            raise MeasureError(f"output at {before:.4g} V, not at its {rail:g} V rail, "
+                               f"when the {into} edge of slew {edge['slew']:.4g} s starts at {start:.4g} s")
+
+        input_time = crossing(time, vin, request["input_threshold"][into] / 100 * vdd, into, start, stop)
+        output_time = crossing(time, vout, request["output_threshold"][out] / 100 * vdd, out, start, stop)
+        low = request["slew_low"][out] / 100 * vdd
+        high = request["slew_high"][out] / 100 * vdd
+        slew = transition(time, vout, low, high, out, start, stop)
+
+        # the output must also settle inside its own window
+        after = float(np.interp(stop, time, vout))
+        final = vdd if out == "rise" else 0.0
+        if abs(after - final) > request["settled"] * vdd:
+            raise MeasureError(f"output at {after:.4g} V, not settled to {final:g} V "
+                               f"by the window end {stop:.4g} s (slew {edge['slew']:.4g} s)")
+
+        results.append({
+            "delay": output_time - input_time,
+            "transition": slew / request["slew_derate"],
+            "charge": charge(time, -current, start, stop),
+        })
+    return {"edges": results}

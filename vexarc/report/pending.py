@@ -1,0 +1,69 @@
+# ==============================================================================
+# pending.py  Print the pending list and refuse accuracy rows
+# ==============================================================================
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# Checks whose miss must fail CI rather than stand on the list.
+ACCURACY = {"arcs", "reference", "gate"}
+
+ROW = re.compile(r"^(?P<key>[A-Za-z0-9_*.\-]+(?::[A-Za-z0-9_*./\-]+){1,2})\s+(?P<reason>\S.*)$")
+
+
+class PendingError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    line: int
+    key: str
+    reason: str
+
+    @property
+    def check(self) -> str:
+        return self.key.split(":")[1]
+
+
+def read_pending(path) -> list:
+    path = Path(path)
+    if not path.exists():
+        raise PendingError(f"{path} does not exist")
+    rows = []
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        if not text.strip() or text.lstrip().startswith("#"):
+            continue
+        match = ROW.match(text)
+        if match is None:
+            raise PendingError(f"{path}:{number}: row not understood: {text!r}")
+        rows.append(Row(number, match["key"], match["reason"].strip()))
+    return rows
+
+
+def accuracy_rows(rows: list) -> list:
+    return [row for row in rows if row.check in ACCURACY]
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else "signoff/pending"
+    try:
+        rows = read_pending(path)
+    except PendingError as error:
+        print(f"pending: error: {error}")
+        return 1
+    print(f"{path}: {len(rows)} open rows")
+    width = max((len(row.key) for row in rows), default=0)
+    for row in rows:
+        print(f"  {row.key.ljust(width)}  {row.reason}")
+    bad = accuracy_rows(rows)
+    for row in bad:
+        print(f"pending: error: accuracy check on the list, line {row.line}: {row.key}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+# ==============================================================================
+# record.py  Run record quoted by every result
+# ==============================================================================
+
+import datetime
+import json
+import subprocess
+from pathlib import Path
+
+
+def git_commit(root: Path) -> str:
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        return "no-commit"
+    return commit + ("+changes" if dirty else "")
+
+
+def new_record(configuration: str, command: str, root: Path, seeds: dict | None = None,
+               samples: dict | None = None) -> dict:
+    return {
+        "configuration": configuration,
+        "command": command,
+        "commit": git_commit(root),
+        "started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "seeds": seeds or {},
+        "samples": samples or {},
+    }
+
+
+def write_record(path: Path, record: dict) -> None:
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")

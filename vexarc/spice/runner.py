@@ -1,0 +1,163 @@
+# ==============================================================================
+# runner.py  ngspice process pool with pinned workers
+# ==============================================================================
+
+import multiprocessing
+import os
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from vexarc.kit.paths import Kit
+from vexarc.spice.cache import ResultCache, cache_key, measure_source_text
+from vexarc.spice.raw import read_raw
+
+
+class JobError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    name: str              # deck file stem, unique within a run
+    deck: str              # deck text
+    request: dict          # measurement request, part of the cache key
+    measure: Callable      # measure(raw, request) -> dict
+
+
+@dataclass
+class JobResult:
+    name: str
+    result: dict
+    cached: bool
+    seconds: float         # core-seconds of ngspice, 0 when cached
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def ngspice_version() -> str:
+    if shutil.which("ngspice") is None:
+        raise JobError("ngspice is not on PATH")
+    output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    for line in output.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").strip()
+    raise JobError(f"ngspice -v printed no version line: {output!r}")
+
+
+def simulation_environment(kit: Kit) -> dict:
+    env = dict(os.environ)
+    env.update(kit.environment())
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+# ------------------------------------------------------------------------------
+# Worker side
+# ------------------------------------------------------------------------------
+
+_worker = {}
+
+
+def _start_worker(slots, root: str, spiceinit: str, env: dict) -> None:
+    slot = slots.get()
+    cores = sorted(os.sched_getaffinity(0))
+    core = cores[slot % len(cores)]
+
+    # ngspice 45 starts a second thread even with OMP_NUM_THREADS=1, so each
+    # worker and its ngspice are held to one core.
+    os.sched_setaffinity(0, {core})
+
+    folder = Path(root) / f"worker{slot}"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    _worker.update(folder=folder, env=env)
+
+
+def _run_one(job: Job) -> tuple[dict, float]:
+    folder = _worker["folder"]
+    deck = folder / f"{job.name}.sp"
+    log = folder / f"{job.name}.log"
+    raw = folder / f"{job.name}.raw"
+    deck.write_text(job.deck)
+    raw.unlink(missing_ok=True)
+
+    before = os.times()
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", "-r", raw.name, deck.name], cwd=folder,
+                                env=_worker["env"], stdout=handle, stderr=subprocess.STDOUT).returncode
+    after = os.times()
+    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
+    if status != 0 or problems:
+        raise JobError(f"ngspice failed on {deck} (exit {status}); see {log}: {problems[:3]}")
+    if not raw.exists():
+        raise JobError(f"ngspice wrote no raw file for {deck}; see {log}")
+
+    try:
+        result = job.measure(read_raw(raw), job.request)
+    except Exception as error:
+        raise JobError(f"measurement failed on {deck} ({error}); see {log}") from error
+    raw.unlink()
+    return result, seconds
+
+
+# ------------------------------------------------------------------------------
+# Pool
+# ------------------------------------------------------------------------------
+
+class Runner:
+    def __init__(self, kit: Kit, build: Path, workers: int = 0):
+        self.kit = kit
+        self.build = Path(build)
+        self.workers = workers or len(os.sched_getaffinity(0))
+        self.env = simulation_environment(kit)
+        self.spiceinit_text = kit.spiceinit.read_text()
+        self.version = ngspice_version()
+        self.measure_source = measure_source_text()
+        self.cache = ResultCache(self.build / "cache")
+        self.processes = 0
+        self.core_seconds = 0.0
+
+    def key(self, job: Job) -> str:
+        return cache_key(job.deck, self.spiceinit_text, self.version, self.env, job.request, self.measure_source)
+
+    def run(self, jobs: list) -> dict:
+        """Run every job not in the cache; any failure stops the stage."""
+        results = {}
+        pending = []
+        for job in jobs:
+            key = self.key(job)
+            hit = self.cache.get(key)
+            if hit is not None:
+                results[job.name] = JobResult(job.name, hit, True, 0.0)
+            else:
+                pending.append((key, job))
+        if not pending:
+            return results
+
+        context = multiprocessing.get_context("fork")
+        slots = context.Manager().Queue()
+        count = min(self.workers, len(pending))
+        for slot in range(count):
+            slots.put(slot)
+        started = time.time()
+        with context.Pool(count, _start_worker,
+                          (slots, str(self.build / "run"), str(self.kit.spiceinit), self.env)) as pool:
+            outcomes = pool.imap(_run_one, [job for _, job in pending])
+            for key, job in pending:
+                result, seconds = next(outcomes)
+                self.cache.put(key, result)
+                self.processes += 1
+                self.core_seconds += seconds
+                results[job.name] = JobResult(job.name, result, False, seconds)
+        self.wall_seconds = time.time() - started
+        return results
