@@ -84,6 +84,9 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
                 continue
             refined = refine(grid, *choose_refinement(groups, failures), scale)
             if (refined.slews, refined.loads) == (grid.slews, grid.loads):
+                # the chosen axis is full, so the other one takes the split
+                refined = refine(grid, *choose_refinement(groups, failures, both=True), scale)
+            if (refined.slews, refined.loads) == (grid.slews, grid.loads):
                 state.done = True
                 continue
             state.grid = refined

@@ -242,7 +242,7 @@ def _axis_estimate(axis: list, values: np.ndarray, index: int) -> float:
     return abs(np.polyval(coefficients, middle) - linear)
 
 
-def choose_refinement(groups: list, failures: list) -> tuple[dict, dict]:
+def choose_refinement(groups: list, failures: list, both: bool = False) -> tuple[dict, dict]:
     """Intervals to split on each axis, with the worst ratio of error to bound seen in each."""
     by_label = {group.label: group for group in groups}
     slew_intervals, load_intervals = {}, {}
@@ -253,9 +253,9 @@ def choose_refinement(groups: list, failures: list) -> tuple[dict, dict]:
         ratio = failure.error / failure.bound
         along_slew = max(_axis_estimate(group.slews, table[:, col], i) for col in (j, j + 1))
         along_load = max(_axis_estimate(group.loads, table[row, :], j) for row in (i, i + 1))
-        if along_slew >= along_load or along_slew > failure.bound:
+        if both or along_slew >= along_load or along_slew > failure.bound:
             slew_intervals[i] = max(ratio, slew_intervals.get(i, 0.0))
-        if along_load > along_slew or along_load > failure.bound:
+        if both or along_load > along_slew or along_load > failure.bound:
             load_intervals[j] = max(ratio, load_intervals.get(j, 0.0))
     return slew_intervals, load_intervals
 
@@ -271,7 +271,7 @@ def _split(axis: list, intervals: dict, snap=lambda value: value) -> list:
         low, high = axis[index], axis[index + 1]
         for k in range(1, parts):
             if len(points) >= MAX_POINTS:
-                return sorted(points)
+                return sorted(set(points))
             points.append(snap(low * (high / low) ** (k / parts)))
     return sorted(set(points))
 

@@ -74,7 +74,10 @@ def _numbers(value) -> list:
 def _parsed(path: str):
     if not Path(path).exists():
         raise KitError(f"kit Liberty {path} does not exist")
-    return parse_liberty(Path(path).read_text())
+    try:
+        return parse_liberty(Path(path).read_text())
+    except Exception as error:
+        raise KitError(f"kit Liberty {path} could not be read: {error}") from error
 
 
 def read_header(path) -> KitHeader:

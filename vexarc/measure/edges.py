@@ -32,17 +32,17 @@ def edge_request(plan, vdd: float, sense: str, header) -> dict:
 
 def measure_edges(raw, request: dict) -> dict:
     time = raw["time"]
-    vin = raw["v(in)"]
-    vout = raw["v(out)"]
-    current = raw["i(vin)"]
     vdd = request["vdd"]
 
     results = []
-    for edge in request["edges"]:
+    for copy, edge in enumerate(request["edges"]):
+        vin = raw[f"v(in{copy})"]
+        vout = raw[f"v(out{copy})"]
+        current = raw[f"i(vin{copy})"]
         start, stop = edge["start"], edge["stop"]
         into, out = edge["input"], edge["output"]
 
-        # output must sit at its starting rail, or the edge before did not settle
+        # output must sit at its starting rail
         before = float(np.interp(start, time, vout))
         rail = 0.0 if out == "rise" else vdd
         if abs(before - rail) > request["settled"] * vdd:

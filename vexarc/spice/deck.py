@@ -9,7 +9,7 @@ from string import Template
 from vexarc.kit.paths import Corner
 from vexarc.netlist.reader import Subckt
 
-OPTIONS = "method=gear reltol=1e-3 rshunt=1e12"
+OPTIONS = "method=gear reltol=1e-3"
 
 
 # ------------------------------------------------------------------------------
@@ -66,20 +66,14 @@ class Schedule:
     edges: list = field(default_factory=list)
     stop: float = 0.0
 
-    def pwl(self, vdd: float) -> str:
-        points = [(0.0, 0.0)]
-        level = 0.0
-        for edge in self.edges:
-            target = vdd if edge.direction == "rise" else 0.0
-            points.append((edge.start, level))
-            points.append((edge.start + edge.ramp, target))
-            level = target
-        points.append((self.stop, level))
+    def pwl(self, edge: Edge, vdd: float) -> str:
+        first, last = (0.0, vdd) if edge.direction == "rise" else (vdd, 0.0)
+        points = [(0.0, first), (edge.start, first), (edge.start + edge.ramp, last), (self.stop, last)]
         return " ".join(f"{ps(time)} {si(value)}" for time, value in points)
 
 
-# Every PWL corner is placed on a whole picosecond. Corners off that grid
-# stopped ngspice 45 with "timestep too small" at the ramp start.
+# PWL corners sit on whole picoseconds, and refined slews are snapped to
+# match, so each ramp in a deck is exactly its table slew.
 TIME_GRID = 1e-12
 
 
@@ -94,22 +88,21 @@ def snap_slew(slew: float, scale: float) -> float:
 
 def settle_time(load: float, corner: Corner) -> float:
     """Window after the ramp for the output to reach its rail."""
-    per_farad = 25e-12 / 1e-15
+    per_farad = 30e-12 / 1e-15
     factor = {"tt": 1.0, "ss": 2.0, "ff": 0.8}[corner.process]
-    return on_grid(max(0.3e-9, per_farad * load * factor))
+    return on_grid((0.3e-9 + per_farad * load) * factor)
 
 
 def schedule(slews: list, load: float, corner: Corner, scale: float, lead: float = 100e-12) -> Schedule:
+    """One edge per cell copy, each from its own DC operating point."""
     plan = Schedule()
-    time = lead
     for slew in slews:
         for direction in ("rise", "fall"):
-            edge = Edge(slew, on_grid(slew * scale), direction, time, 0.0)
-            edge.stop = time + edge.ramp + settle_time(load, corner)
-            plan.edges.append(edge)
-            time = edge.stop
+            ramp = on_grid(slew * scale)
+            plan.edges.append(Edge(slew, ramp, direction, lead, lead + ramp + settle_time(load, corner)))
+
     # a short tail keeps the last window inside the samples after rounding
-    plan.stop = time + 100e-12
+    plan.stop = max(edge.stop for edge in plan.edges) + 100e-12
     return plan
 
 
@@ -117,13 +110,13 @@ def schedule(slews: list, load: float, corner: Corner, scale: float, lead: float
 # Nominal deck
 # ------------------------------------------------------------------------------
 
-def connections(subckt: Subckt, pin: str, output: str, side: dict) -> str:
+def connections(subckt: Subckt, pin: str, output: str, side: dict, copy: int) -> str:
     nodes = []
     for port in subckt.ports:
         if port == pin:
-            nodes.append("in")
+            nodes.append(f"in{copy}")
         elif port == output:
-            nodes.append("out")
+            nodes.append(f"out{copy}")
         elif port.upper() == "VDD":
             nodes.append("vdd")
         elif port.upper() == "VSS":
@@ -135,6 +128,17 @@ def connections(subckt: Subckt, pin: str, output: str, side: dict) -> str:
     return " ".join(nodes)
 
 
+def stimulus(subckt: Subckt, pin: str, output: str, side: dict, load: float, plan: Schedule,
+             vdd: float) -> tuple[str, str]:
+    lines, saved = [], []
+    for copy, edge in enumerate(plan.edges):
+        lines += [f"vin{copy} in{copy} 0 pwl({plan.pwl(edge, vdd)})",
+                  f"xdut{copy} {connections(subckt, pin, output, side, copy)} {subckt.name}",
+                  f"cload{copy} out{copy} 0 {si(load)}"]
+        saved += [f"v(in{copy})", f"v(out{copy})", f"i(vin{copy})"]
+    return "\n".join(lines), " ".join(saved)
+
+
 def max_step(slews: list, scale: float) -> float:
     fastest = min(slews) * scale
     return 2e-12 if min(slews) <= 100e-12 else max(2e-12, 0.01 * fastest)
@@ -144,6 +148,7 @@ def nominal_deck(subckt: Subckt, pin: str, output: str, side: dict, load: float,
                  slews: list, corner: Corner, header) -> tuple[str, Schedule]:
     scale = ramp_scale(header)
     plan = schedule(slews, load, corner, scale)
+    stimulus_text, saved = stimulus(subckt, pin, output, side, load, plan, corner.vdd)
     side_text = " ".join(f"{name}={value}" for name, value in sorted(side.items())) or "none"
     text = template("nominal").substitute(
         cell=subckt.name,
@@ -157,9 +162,8 @@ def nominal_deck(subckt: Subckt, pin: str, output: str, side: dict, load: float,
         temperature=f"{corner.temperature:g}",
         options=OPTIONS,
         vdd=f"{corner.vdd:g}",
-        pwl=plan.pwl(corner.vdd),
-        connections=connections(subckt, pin, output, side),
-        load=si(load),
+        stimulus=stimulus_text,
+        saved=saved,
         step="1p",
         stop=ps(plan.stop),
         max_step=si(max_step(slews, scale)),

@@ -96,7 +96,7 @@ def _run_one(job: Job) -> tuple[dict, float]:
 
     text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
-                if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
+                if line.lower().startswith(("error", "fatal")) or any(mark in line.lower() for mark in ("simulation(s) aborted", "instance line, ignored"))]
     if status != 0 or problems:
         raise JobError(f"ngspice failed on {deck} (exit {status}); see {log}: {problems[:3]}")
     if not raw.exists():

@@ -6,11 +6,14 @@ ${subckt}
 .temp ${temperature}
 .option ${options}
 
-vdd vdd 0 ${vdd}
-vin in 0 pwl(${pwl})
-xdut ${connections} ${cell}
-cload out 0 ${load}
+* The supply is fed through 1 mohm. With an ideal source on the cell's VDD,
+* ngspice 45 stopped at some ramp corners on "timestep too small" at vdd#branch.
+vdd supply 0 ${vdd}
+rsupply supply vdd 1m
+
+* one cell copy per edge, so every edge starts from its DC operating point
+${stimulus}
 
 .tran ${step} ${stop} 0 ${max_step}
-.save v(in) v(out) i(vin)
+.save ${saved}
 .end

@@ -1,0 +1,214 @@
+=============
+Design review
+=============
+
+1. Method
+=========
+
+The plan was examined before any design work, with only the specification
+and the plan in hand. It was read against the specification, concrete cases
+were worked through it step by step at the worst corner with real loads, and
+its budgets were recomputed. A fault was reported only when its failing case
+could be shown, and the plan was fixed after this first review. A second
+review of the statistical gates found its three cases by reading the plan
+alone, and nothing was simulated for it. Severity is high where a wrong figure
+could pass sign-off or CI could not run as planned, and medium where a stale
+or wrongly named result could be written.
+
+2. First review
+===============
+
+The first review found the eight cases below. The last column names the test,
+CI step or run that covers the fix in the project now. A part that is not
+built yet is named with its row in ``signoff/pending``.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The sg13g2_nand4_1 D-Y fall at slow_1p08V_125C (2507 ps, 300 fF)
+       needs about 9.6 ns after the ramp starts. A deck whose window closed
+       earlier, or that stopped on a convergence error, counted as a miss.
+       The arc was left out without a measured error, and coverage still
+       passed on the discovered assignment.
+     - high
+     - A job that cannot give a value fails its stage and the run, and the
+       error names the deck and its log. Only a measured miss is left out,
+       and it is listed with its error. Coverage compares the kit arcs with
+       the written Liberty at every corner.
+     - ``tests/test_edges.py``, the cut-transient case
+       (``test_short_window_fails``) and the garbled-card cases
+       (``test_garbled_card_fails``), against ``vexarc/spice/runner.py``.
+       Coverage against the written Liberty is not built yet (arc
+       discovery, ``vexarc:unbuilt:coverage``).
+   * - 2
+     - The POCV reseed check repeated every step of what it checked. Decks
+       that name mos_tt instead of mos_tt_mismatch give zero sigma under
+       both seeds, and the seeds agree. Rise and fall swapped, a factor of 2
+       in the estimator, sigma in ps under a ns unit, or early and late
+       swapped would repeat in the check too. For nand4_1 D-Y the fall sigma
+       is 1.9 to 2.8 times the rise sigma, so a swap is a real error.
+     - high
+     - A Monte Carlo deck that names no _mismatch section, or a point with
+       no spread, fails the stage. One gate per edge has OpenSTA read the
+       written Liberty in pocv normal mode at 2507 ps and 300 fF, and the
+       sigma it applies must lie within 15% of the plain sample sigma of the
+       check run's raw delays.
+     - Not built yet (POCV, ``vexarc:unbuilt:pocv``).
+   * - 3
+     - With 200 samples the plain sigma has a relative standard error of 5%,
+       and the difference of two seeds has a spread of 7.1%. A correct table
+       then fails the 15% bound at about 3.5% of points, over about 10,500
+       comparisons in a full run. The six-term fit removed little, because
+       every point of a sample shares its device draws, and it missed the
+       rise of relative sigma at 2507 ps and 1 fF by 30% to 50%.
+     - high
+     - Each point's delay is regressed on the drawn delvto, factuo, w and l
+       of every device (the instance @-parameters). Sigma squared is the
+       variance explained under the kit's mismatch sigmas plus the residual
+       variance. The fit and its chi-square gate are dropped, and the POCV
+       report gives the seed-to-seed spread measured on the CI arc as the
+       basis of the bound.
+     - Not built yet (POCV, ``vexarc:unbuilt:pocv``).
+   * - 4
+     - At about 2% stage sigma the late derate is 1.06 at depth 1 and 1.021
+       at depth 8. A table of 1.00 misses by 5.7% and 2%, a doubled table by
+       5.7%, and the depth-1 value kept at every depth by 3.8% at depth 8.
+       All of these pass the 10% whole-path bound. A derate growing
+       linearly with depth failed only with an exaggerated slope, and the
+       written AOCV file was never read back.
+     - high
+     - The whole-path gate stays. A variation-part gate compares the
+       derated minus nominal OpenSTA arrival with mean ± 3 sigma minus
+       nominal of the fitted Monte Carlo, within 15% or 1 ps, using the
+       derates read back from the written AOCV file.
+     - Not built yet (AOCV, ``vexarc:unbuilt:aocv``). The linear-growth
+       fault is not built yet either (AOCV,
+       ``vexarc:unbuilt:fault_linear_derate``).
+   * - 5
+     - The CI sample had eight cells at typ but only nand4_1 at four more
+       corners. signoff judges every listed cell at every corner of a
+       configuration, which gave 28 failing presence items. ABC stopped on a
+       library of nand4_1 alone, because it holds no inverter and no buffer.
+     - high
+     - ``signoff/sample.toml`` holds one cell set (nand4_1, mux2_1, inv_1,
+       nand2_1 and buf_8) at three corners with its own locked limits.
+       sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_8 are placed in every
+       written library.
+     - CI step ``signoff run signoff/sample.toml`` in ``.ci/run``, run whole
+       on the sample of ``config/sample.toml`` (sg13g2_inv_1,
+       sg13g2_nand2_1, sg13g2_nand4_1 and sg13g2_buf_8 at typ_1p20V_25C).
+       sg13g2_mux2_1 (arc discovery) and the slow and fast corners (flight
+       corners) are not built yet and stand as
+       ``sample:liberty:sg13g2_mux2_1/typ_1p20V_25C/present``,
+       ``sample:liberty:slow_1p08V_125C/present`` and
+       ``sample:liberty:fast_1p32V_m40C/present``. Mapping the adder at
+       every sample corner is not built yet (timed paths,
+       ``vexarc:unbuilt:timed_path``).
+   * - 6
+     - The kit grid already misses 5% between points at 951.9 ps and
+       12.2 fF, so refinement is certain. Every deck held every slew, so one
+       added slew changed the key of every deck and the whole grid ran
+       again. With centre checks and one refinement round CI came to 50 to
+       70 minutes on two cores, and the doubled-length fault ran about
+       27 minutes of nand4_1 decks again in its copy.
+     - high
+     - A deck holds one member, one load and one block of slews, so
+       refinement adds only new decks. The refined grids of the full run
+       are committed in config/grids, and CI runs one centre pass from them.
+       The build of the doubled-length fault remakes only the typical
+       nominal tables of nand4_1.
+     - The deck split is in ``vexarc/spice/deck.py`` and
+       ``PointStore.missing`` in ``vexarc/characterise/nominal.py``, and no
+       test checks that refinement adds only new decks. ``.ci/run`` prints
+       the minutes of every step, and no two-core timing of CI is recorded
+       yet. The committed grids are not built yet (nominal tables,
+       ``vexarc:unbuilt:full_configuration``), nor is the fault rebuild
+       (nominal tables, ``vexarc:unbuilt:fault_long_output_nmos``).
+   * - 7
+     - cornerMOSlv.lib includes the parameter files, .spiceinit loads
+       psp103.osdi, and the thresholds and crossing code lie outside the
+       deck text. A fix in vexarc/measure served old slews again, and a bug
+       planted in measurement code never ran in a fault copy.
+     - medium
+     - The key also takes the content of every file that the deck and
+       .spiceinit reach, the measurement request and the vexarc/measure
+       source.
+     - ``tests/test_cache.py``, ``test_threshold_changes_key``,
+       ``test_nested_model_changes_key``, ``test_measure_source_changes_key``
+       and ``test_reached_files_in_kit`` (the parameter files and
+       psp103.osdi reached from cornerMOSlv.lib and .spiceinit), against
+       ``vexarc/spice/cache.py``.
+   * - 8
+     - The output CCC of sg13g2_buf_8 is gated by net1, that of
+       sg13g2_mux2_1 by net6 and that of sg13g2_xnor2_1 by net1, A and B.
+       The series-parallel rule therefore wrote "!net1", "!net6" and
+       "!(net1&(A|B))".
+     - medium
+     - An internal net is replaced by the expression of the CCC that drives
+       it, recursively, or the minimal sum of products of the composed truth
+       table is written.
+     - ``tests/test_logic.py``, ``test_function_matches_kit``, which compares
+       truth tables with the kit Liberty for all six cells of the
+       specification and requires every function to name pins only, against
+       ``vexarc/logic/function.py``.
+
+3. Second review
+================
+
+The second review found the three cases below in the POCV and AOCV gates.
+Each held for the plan, which had no gate for it. Each would let a wrong
+sign-off figure ship, so all three are rated high.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 4 30 8 8 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Held
+     - Fix
+     - Covered by
+   * - 1
+     - A chain sigma halved by an error in the fitted run or its statistics
+       gives a depth-1 late derate of 1.03 where about 1.06 is true. The
+       variation-part gate compares the table with the Monte Carlo it was
+       fitted on and passes. The whole-path gate sees 2.8% against its 10%
+       bound (about 1% at depth 8), and the seed-to-seed difference is only
+       a score.
+     - high
+     - yes
+     - The variation part is also gated against the check-seed chain Monte
+       Carlo, with sigma computed separately from the raw arrivals. The
+       bound comes from the measured sampling spread and lies well below a
+       factor of 2.
+     - Not built yet (AOCV, ``vexarc:unbuilt:aocv_check_seed``).
+   * - 2
+     - The derates are written twice, as the AOCV text file and as Liberty
+       ocv_derate groups, and playback reads only the text file. If the
+       Liberty writer swaps early and late, OpenSTA reads the groups without
+       a warning and both AOCV gates pass on the correct text file.
+     - high
+     - yes
+     - The ocv_derate groups are read back from the written Liberty with
+       liberty-parser, and every value must equal the AOCV file entry for
+       the same cell, depth, edge and sense.
+     - Not built yet (AOCV, ``vexarc:unbuilt:aocv_liberty_readback``).
+   * - 3
+     - ocv_sigma_rise_transition and ocv_sigma_fall_transition are written,
+       but the regression and the independent gate cover delay only. A
+       factor of 2 or a rise and fall swap in transition sigma passes every
+       gate.
+     - high
+     - yes
+     - At one point per edge the transition sigma read from the written
+       Liberty is compared with the plain standard deviation of the check
+       run's raw output slews, within 15%.
+     - Not built yet (POCV, ``vexarc:unbuilt:pocv_transition``).

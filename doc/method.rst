@@ -1,0 +1,269 @@
+==============
+vexarc method
+==============
+
+1. Design
+=========
+
+vexarc reads the IHP SG13G2 standard-cell transistor netlists, finds the
+timing arcs of each cell from its transistors alone, characterises them in
+ngspice and writes NLDM Liberty. One configuration file drives a run
+(``config/sample.toml`` for CI). Data moves through the stages below in one
+direction, and no stage starts before the one above it has finished.
+
+============  ==============================================  =====================================================
+Stage         Reads                                           Writes
+============  ==============================================  =====================================================
+netlist       kit SPICE netlist                               devices and channel-connected components (CCCs)
+arcs          CCCs                                            ``build/arcs/CELL.json`` (functions, senses, assignments, classes)
+decks         arcs, corner, grid, kit header                  one ngspice deck per class member, load and block of slews
+run           decks, kit ``.spiceinit``                       raw files in ``build/run/workerN``, measurements in ``build/cache``
+tables        measurements                                    ``build/tables/CORNER/CELL.npz``, ``build/reports/nominal-CORNER.txt``
+liberty       tables, kit header, LEF                         ``build/lib/CORNER/vexarc_CORNER.lib``, ``build/record.json``
+============  ==============================================  =====================================================
+
+The kit files below are read from ``$PDK_ROOT/ihp-sg13g2``. No table value
+is taken from the kit Liberty.
+
+==============  ================================================================  ========================================================================================
+File            Path                                                              Use
+==============  ================================================================  ========================================================================================
+SPICE netlist   ``libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``            arcs and every simulation
+CDL netlist     ``libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl``                read by the same parser and compared with the SPICE netlist in ``tests/test_netlist.py``
+LEF             ``libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef``                cell area from ``SIZE``
+typ Liberty     ``libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``  header conventions and the 7x7 index grid (function strings in tests)
+models          ``libs.tech/ngspice/models/cornerMOSlv.lib``                      device models, section ``mos_tt``
+``.spiceinit``  ``libs.tech/ngspice/.spiceinit``                                  copied beside every deck
+==============  ================================================================  ========================================================================================
+
+2. Arc discovery
+================
+
+The netlist reader accepts the kit's SPICE (X cards of ``sg13_lv_nmos`` and
+``sg13_lv_pmos``) and CDL (M cards and ``*.PININFO``). A card of any other
+model fails the cell that holds it. Devices are grouped into CCCs by
+source-drain connectivity with VDD and VSS removed, and the CCCs are ordered
+by gate dependence. A cell with feedback between CCCs is refused.
+
+Each CCC is evaluated at switch level for every assignment of its gate nets.
+A net is 1 when on devices connect it to VDD, 0 when they connect it to VSS
+and Z when neither conducts. A path from VDD to VSS is an error, and so is
+an output that floats. The CCCs are composed in order into a truth table
+over the cell inputs.
+
+The function string names cell pins only. The series-parallel expression of
+the output CCC is taken from its pull-down network, and every internal net in
+it is replaced by the expression of the CCC that drives it, so
+sg13g2_buf_8 reads ``A``. The expression is kept when its truth table equals
+the switch-level one, and the minimal sum of products of that table is
+written otherwise.
+
+An input has an arc to an output when the Boolean difference of the function
+with respect to that input is not zero. Every side-input assignment that
+makes it 1 is a member of the arc. A member is positive_unate when the output
+follows the input and negative_unate otherwise, and a pin with both kinds is
+non_unate. For each member and output edge the conducting path to the rail
+is traced in the final state. The stack position is the count of series
+devices from the CCC output node to the switching device, for the pull-up
+and the pull-down network of every CCC that the edge passes through.
+Members with equal sense and equal positions form one class.
+
+The four cells of the CI sample give the arcs below. Each pin has one class
+of one member, so no ``when`` group is written.
+
+==============  ==============  ===  ==============  ==========================
+Cell            Function        Pin  Sense           Position (rise, fall)
+==============  ==============  ===  ==============  ==========================
+sg13g2_inv_1    Y = !A          A    negative_unate  1, 1
+sg13g2_nand2_1  Y = !(A&B)      A    negative_unate  1, 1
+\                               B    negative_unate  1, 2
+sg13g2_nand4_1  Y = !(A&B&C&D)  A    negative_unate  1, 1
+\                               B    negative_unate  1, 2
+\                               C    negative_unate  1, 3
+\                               D    negative_unate  1, 4
+sg13g2_buf_8    X = A           A    positive_unate  1, 1 at net1 and 1, 1 at X
+==============  ==============  ===  ==============  ==========================
+
+3. Simulation decks
+===================
+
+A nominal deck holds one class member, one load and a block of slews, so a
+refinement pass adds decks for its new points and every earlier deck keeps
+its text. The cell subcircuit is written into the deck from the parsed
+netlist. Each edge of the block drives its own copy of the cell, with its own
+input source and load, so that every edge starts from its own DC operating
+point. When edges followed each other in one transient, the internal nodes
+of the nand4 stack held a charge that depended on the edges before.
+
+The input is a straight ramp whose 20% to 80% time equals the table slew.
+With the kit's slew derate of 1 and thresholds of 20% and 80%, the full-swing
+ramp is the slew divided by 0.6 (0.3294 ns gives 549 ps). PWL corners are
+placed on whole picoseconds, and refined slews are snapped so that their
+ramps land there too. The deck settings are listed below.
+
+======================  ==========================================================
+Setting                 Value
+======================  ==========================================================
+title line              cell, pin, output, side inputs, load and corner
+models                  ``.lib cornerMOSlv.lib mos_tt``
+temperature             ``.temp 25``
+options                 ``method=gear reltol=1e-3``
+supply                  ideal source through 1 mohm to the cell VDD
+ramp start              100 ps
+settle window           (0.3 ns + 30 ps per fF of load) times 1.0 (tt), 2.0 (ss) or 0.8 (ff), after the ramp
+transient               ``.tran 1p``, to the longest window plus 100 ps
+maximum step            2 ps when the block has a slew up to 100 ps, else 1% of the fastest ramp
+saved vectors           ``v(inN)``, ``v(outN)``, ``i(vinN)`` per copy
+======================  ==========================================================
+
+The supply is fed through 1 mohm because with an ideal source ngspice 45
+stopped at some ramp corners on "timestep too small" at ``vdd#branch``. In a
+sweep over 85 decks with an ideal supply, 1 to 6 failed under various solver
+options, and none of 72 run with the 1 mohm resistor failed.
+
+Each run is one ``ngspice -b`` process with PDK=ihp-sg13g2 and
+OMP_NUM_THREADS=1. A pool of workers (``--workers``, by default every core
+the process may use) runs one deck at a time each. Every worker owns a run
+folder with the kit ``.spiceinit`` copied into it and is pinned to its own
+core, because ngspice 45 starts a second thread even with one OpenMP thread.
+A non-zero exit, a log line that starts with "error" or "fatal", an aborted
+simulation, an ignored instance line or a missing raw file fails the job and
+the run, and the error names the deck and its log.
+
+Measurements are cached under ``build/cache``. The key is the SHA-256 of the
+deck text, the ``.spiceinit`` text, the ngspice version line, the content of
+every model and OSDI file that the deck and ``.spiceinit`` reach, the
+measurement request and the source of ``vexarc/measure``. A raw file is
+deleted once it has been measured, and a failed job is not cached.
+
+4. Measurement
+==============
+
+Every figure is taken from the raw files with NumPy, and no ``.measure``
+line is used. A crossing is found by linear interpolation between the two
+samples that bracket the threshold, inside the edge's window from the ramp
+start to the window end. The quantities are defined below.
+
+=================  ===================================================================
+Quantity           Definition
+=================  ===================================================================
+delay              input 50% crossing to output 50% crossing
+transition         output 20% to 80% time, divided by the slew derate
+input charge       integral of the current drawn from the input source over the edge window
+pin capacitance    input charge divided by the supply, largest over the pin's members
+=================  ===================================================================
+
+The output must start within 5% of the supply of its starting rail and must
+settle within 5% of the supply of its final rail by the window end. An edge
+that does not, or that has no crossing, fails the job with the deck and log
+named.
+
+Pin capacitance is measured at the middle kit load (64.8 fF) and slew
+(0.3294 ns), for the rising and the falling input edge. Note that the charge
+over a whole edge depends only on the end states, so rise and fall
+capacitance come out nearly equal. On sg13g2_inv_1 pin A they are 3.748 fF
+and 3.749 fF, against the kit's 2.92 fF and 2.82 fF, whose measurement
+window is not known. A quasi-static ngspice run that swings the output and
+then the input agrees within 0.02%, and ``tests/test_capacitance.py`` holds
+the flow to it within 0.5%.
+
+5. Grid and refinement
+======================
+
+A cell starts from the kit's ``TIMING_DELAY_7x7ds1`` grid (18.6 ps to
+2.5074 ns by 1 fF to 300 fF), or from ``config/grids/CELL.toml`` when that
+file is present. A stored grid must keep every kit point. Every class member
+is simulated at every grid point.
+
+The centre pass simulates the centre of every grid cell and compares it with
+bilinear interpolation of the four corners, which is what OpenSTA does. The
+threshold is half the arc bound, max(2.5% of the simulated value, 1 ps). For
+each failing centre the midpoint error of linear interpolation is estimated
+along each axis from a quadratic through three grid points, and the axis with
+the larger estimate is split (both when both estimates pass the threshold).
+When that axis is already full, the split falls back to the other axis. A
+failing interval is split in one pass into ceil(sqrt(error/threshold))
+geometric parts, worst interval first, because interpolation error falls
+with the square of the spacing. Refinement stops after 3 passes or at 13
+points on an axis, and a centre pass follows every refinement.
+
+A table that is still past the threshold after the last centre pass is not
+written. Its cell is left out of the library, and the miss is listed with
+its error on the console and in the library's header comment.
+``--write-grids`` stores each refined grid in ``config/grids``.
+
+The default timing group of an arc holds the slowest member at each point,
+taken separately for each of the four tables.
+
+6. Liberty
+==========
+
+One library is written per corner. The header comment names the command, the
+configuration, the commit and the start time. The values below are written
+in the library header, taken from the kit header unless the corner is named
+as the source.
+
+============================================  ==============================  ========================
+Attribute                                     Value at typ_1p20V_25C          Source
+============================================  ==============================  ========================
+``time_unit``, ``capacitive_load_unit``       1ns, (1, pf)                    kit
+``voltage_unit``, ``current_unit``            1V, 1uA                         kit
+``leakage_power_unit``                        1pW                             kit
+``pulling_resistance_unit``                   1kohm                           kit
+``input_threshold_pct_rise``, ``_fall``       50, 50                          kit
+``output_threshold_pct_rise``, ``_fall``      50, 50                          kit
+``slew_lower_threshold_pct_rise``, ``_fall``  20, 20                          kit
+``slew_upper_threshold_pct_rise``, ``_fall``  80, 80                          kit
+``slew_derate_from_library``                  1                               kit
+``nom_process``                               1                               kit
+``nom_temperature``, ``nom_voltage``          25, 1.2                         corner
+``operating_conditions``                      typ_1p20V_25C (1, 25 C, 1.2 V)  corner, process from kit
+``default_max_transition``                    2.5074                          kit
+``default_max_capacitance``                   0.3                             kit
+============================================  ==============================  ========================
+
+The library also holds ``voltage_map (VDD, 1.2)`` and ``voltage_map (VSS,
+0)``. Every cell has ``pg_pin`` groups for VDD (primary_power) and VSS
+(primary_ground), and every signal pin names them as ``related_power_pin``
+and ``related_ground_pin``. The area is the width times the height of the
+cell's LEF ``SIZE``. An input pin carries ``rise_capacitance``,
+``fall_capacitance`` and ``capacitance`` as their mean. An output pin
+carries its function and a ``max_capacitance`` equal to the largest load of
+the grid.
+
+Each cell has its own ``lu_table_template`` (``delay_CELL``) on
+``input_net_transition`` by ``total_output_net_capacitance``, holding its
+refined grid. Each arc is written as a ``combinational`` timing group with
+``related_pin``, ``timing_sense``, ``cell_rise``, ``rise_transition``,
+``cell_fall`` and ``fall_transition``.
+
+7. Results
+==========
+
+The table below is from ``vexarc characterise config/sample.toml --workers
+7`` on an 8-core machine, configuration sample, commit 6039f9620ba6 with
+uncommitted changes, on 2026-12-20 at typ_1p20V_25C. The run took 5.7
+minutes. This figure will be replaced by that of the CI run.
+
+===============  =====  ==================  =================  ============
+Cell             Grid   Refinement passes   ngspice processes  Core-seconds
+===============  =====  ==================  =================  ============
+sg13g2_inv_1     13x11  2                   51                 111
+sg13g2_nand2_1   13x11  2                   102                418
+sg13g2_nand4_1   13x10  2                   196                1454
+sg13g2_buf_8     7x7    0                   13                 68
+===============  =====  ==================  =================  ============
+
+In that run one table missed the threshold at one centre (sg13g2_nand4_1
+A to Y ``cell_rise``, 3.03 ps against 2.83 ps), because the slew axis was
+full and no other axis was split. The refinement now falls back to the load
+axis in that case.
+
+8. Parts not built yet
+======================
+
+The POCV sigma tables, the AOCV depth derates, the timed paths through Yosys
+and OpenSTA, the flight-profile corners other than typ_1p20V_25C, the kit arc
+coverage check, ``when`` groups for pins with more than one class, the
+remaining cells of the plan and the fault patches are not built yet. Each
+stands on ``signoff/pending`` with its reason.

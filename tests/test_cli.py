@@ -1,0 +1,54 @@
+# ==============================================================================
+# test_cli.py  Command line errors that must write nothing
+# ==============================================================================
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from vexarc.cli import discover, main
+from vexarc.kit.paths import Kit
+from vexarc.netlist.reader import NetlistError
+
+CASES = Path(__file__).parent / "cases"
+
+BAD_CONFIGS = {
+    "config_nokit.toml":       "nokit",
+    "config_no_cell.toml":     "no subckt named sg13g2_notacell_1",
+    "config_unknown_key.toml": "unknown keys",
+}
+
+
+# ------------------------------------------------------------------------------
+# Configuration errors
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("command", ["arcs", "characterise", "run"])
+@pytest.mark.parametrize("case", BAD_CONFIGS)
+def test_bad_configuration_writes_nothing(tmp_path, capsys, command, case):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    shutil.copyfile(CASES / case, config)
+
+    assert main([command, str(config)]) == 2
+    assert BAD_CONFIGS[case] in capsys.readouterr().err
+    assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*")) == [
+        Path("config"), Path("config/x.toml")]
+
+
+# ------------------------------------------------------------------------------
+# Netlist errors
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("case, match", [
+    ("netlist_unknown_model.sp", "unknown device model"),
+    ("netlist_missing_ends.sp",  "has no .ends"),
+])
+def test_discover_refuses_netlist(tmp_path, case, match):
+    kit = Kit("ihp-sg13g2", tmp_path / "kit")
+    kit.spice_netlist.parent.mkdir(parents=True)
+    shutil.copyfile(CASES / case, kit.spice_netlist)
+    config = SimpleNamespace(kit=kit, cells=["good_inv", "bad_inv"], build=tmp_path / "build")
+
+    with pytest.raises(NetlistError, match=match):
+        discover(config)
+    assert not config.build.exists()

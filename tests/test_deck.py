@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_deck.py  Nominal deck text and ramp convention
+# ==============================================================================
+import dataclasses
+import re
+
+import pytest
+
+from vexarc.netlist.reader import parse_netlist
+from vexarc.spice.deck import nominal_deck, ramp_scale
+
+LOAD  = 64.8e-15
+SLEWS = [18.6e-12, 96.6e-12, 329.4e-12]
+
+
+@pytest.fixture(scope="module")
+def deck(inverter, typical, header):
+    text, _ = nominal_deck(inverter, "A", "Y", {}, LOAD, SLEWS, typical, header)
+    return text
+
+
+def test_title_and_cards(deck):
+    lines = deck.splitlines()
+    assert lines[0].startswith("*")
+    assert ".temp 25" in lines
+    assert ".lib cornerMOSlv.lib mos_tt" in lines
+    assert not [line for line in lines if line.lower().startswith(".meas")]
+
+
+def test_pwl_on_whole_picoseconds(deck):
+    sources = re.findall(r"pwl\(([^)]*)\)", deck)
+    assert len(sources) == 2 * len(SLEWS)
+    for points in sources:
+        times = points.split()[::2]
+        assert len(times) == 4
+        assert all(re.fullmatch(r"\d+p", time) for time in times), times
+
+
+def test_subckt_matches_netlist(deck, inverter):
+    [body] = re.findall(r"^\.subckt .*?^\.ends$", deck, flags=re.S | re.M)
+    written = parse_netlist(body)[inverter.name]
+    assert written.ports == inverter.ports
+    assert written.devices == inverter.devices
+
+
+# ------------------------------------------------------------------------------
+# Ramp scale
+# ------------------------------------------------------------------------------
+def test_ramp_scale_of_kit(header):
+    assert ramp_scale(header) == pytest.approx(1 / 0.6, rel=1e-12)
+
+
+def test_split_slew_thresholds_raise(header):
+    split = dataclasses.replace(header, slew_lower={"rise": 20.0, "fall": 30.0})
+    with pytest.raises(ValueError, match="thresholds differ"):
+        ramp_scale(split)

@@ -1,0 +1,46 @@
+# vexarc
+
+vexarc reads the IHP SG13G2 standard-cell transistor netlists, finds every timing arc from the transistors alone and writes Liberty models for a space-flight sign-off flow. Every number in a written library comes from the project's own ngspice runs on the kit's SPICE netlist. The kit's Liberty is read only for its header conventions (units, thresholds, slew derate, index grid) and, in tests, for its function strings.
+
+The method is described in doc/method.rst, and the review findings that shaped it in doc/design_review.rst.
+
+## 1. Set-up and use
+
+Two commands set up a fresh machine and run. The first runs the main job on the CI sample (config/sample.toml) and writes build/lib/CORNER/vexarc_CORNER.lib. The second passes the tests.
+
+    make run
+    make test
+
+Both call scripts/setup.sh, which installs the Python packages with pip and any missing system tool from Debian's packages. The tools below are needed.
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, in batch mode, with PDK=ihp-sg13g2 and the kit's .spiceinit beside each deck |
+| ihp-sg13g2 0.3.0 under $PDK_ROOT | netlists, LEF, device models and the reference Liberty |
+| OpenSTA (`sta`) | reads every written Liberty in the tests |
+| Yosys | maps a design with the written libraries (timed-path part, not built yet) |
+| `signoff` | the project's sign-off; see section 3 |
+
+The Python packages are numpy, scipy, networkx, lark, liberty-parser and pytest, all served by PyPI.
+
+## 2. Commands
+
+| command | what it does |
+|---|---|
+| `vexarc arcs CONFIG` | reads each cell, writes build/arcs/CELL.json and prints its functions, senses and classes |
+| `vexarc characterise CONFIG` | nominal NLDM tables with the centre pass and refinement, pin capacitance, Liberty |
+| `vexarc run CONFIG` | every stage of a configuration |
+
+`--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids. Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the measurement source.
+
+## 3. Sign-off
+
+`signoff` is a tool that the project needs. It is installed on the machine, not part of this repository, and it judges the written Liberty files: reading by OpenSTA and Yosys, logic, delays and slews against fresh ngspice runs on and between grid points, rough capacitance, and the median error against the kit's tables. The project configures it in signoff/sample.toml and signoff/vexarc.limits.toml, and CI runs it whole:
+
+    signoff run signoff/sample.toml
+
+Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
+
+## 4. CI
+
+.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `signoff run signoff/sample.toml` and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
