@@ -9,7 +9,7 @@ vexarc reads the IHP SG13G2 standard-cell transistor netlists, finds the
 timing arcs of each cell from its transistors alone, characterises them in
 ngspice and writes NLDM Liberty. One configuration file drives a run
 (``config/sample.toml`` for CI). Data moves through the stages below in one
-direction, and no stage starts before the one above it has finished.
+direction.
 
 ============  ==============================================  =====================================================
 Stage         Reads                                           Writes
@@ -28,12 +28,12 @@ is taken from the kit Liberty.
 ==============  ================================================================  ========================================================================================
 File            Path                                                              Use
 ==============  ================================================================  ========================================================================================
-SPICE netlist   ``libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``            arcs and every simulation
+SPICE netlist   ``libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``            arcs and simulation
 CDL netlist     ``libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl``                read by the same parser and compared with the SPICE netlist in ``tests/test_netlist.py``
 LEF             ``libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef``                cell area from ``SIZE``
 typ Liberty     ``libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``  header conventions and the 7x7 index grid (function strings in tests)
 models          ``libs.tech/ngspice/models/cornerMOSlv.lib``                      device models, section ``mos_tt``
-``.spiceinit``  ``libs.tech/ngspice/.spiceinit``                                  copied beside every deck
+``.spiceinit``  ``libs.tech/ngspice/.spiceinit``                                  copied beside each deck
 ==============  ================================================================  ========================================================================================
 
 2. Arc discovery
@@ -45,53 +45,51 @@ model fails the cell that holds it. Devices are grouped into CCCs by
 source-drain connectivity with VDD and VSS removed, and the CCCs are ordered
 by gate dependence. A cell with feedback between CCCs is refused.
 
-Each CCC is evaluated at switch level for every assignment of its gate nets.
-A net is 1 when on devices connect it to VDD, 0 when they connect it to VSS
-and Z when neither conducts. A path from VDD to VSS is an error, and so is
-an output that floats. The CCCs are composed in order into a truth table
-over the cell inputs.
+For each assignment of the cell inputs, the CCCs are evaluated at switch
+level in that order. A net is 1 when on devices connect it to VDD, 0 when
+they connect it to VSS and Z when neither conducts. A path from VDD to VSS
+is an error, and so is an output that floats. The results form a truth
+table over the cell inputs.
 
 The function string names cell pins only. The series-parallel expression of
-the output CCC is taken from its pull-down network, and every internal net in
-it is replaced by the expression of the CCC that drives it, so
-sg13g2_buf_8 reads ``A``. The expression is kept when its truth table equals
-the switch-level one, and the minimal sum of products of that table is
-written otherwise.
+the output CCC is taken from its pull-down network (or from the pull-up
+network when the pull-down is not series-parallel). Each internal net in it
+is replaced by the expression of the CCC that drives it, so sg13g2_buf_8
+reads ``A``. The expression is kept when its truth table equals the
+switch-level one, and the minimal sum of products of that table is written
+otherwise.
 
 An input has an arc to an output when the Boolean difference of the function
 with respect to that input is not zero. Every side-input assignment that
 makes it 1 is a member of the arc. A member is positive_unate when the output
 follows the input and negative_unate otherwise, and a pin with both kinds is
 non_unate. For each member and output edge the conducting path to the rail
-is traced in the final state. The stack position is the count of series
-devices from the CCC output node to the switching device, for the pull-up
-and the pull-down network of every CCC that the edge passes through.
-Members with equal sense and equal positions form one class.
+is traced in the final state. The stack position is the place of the
+switching device on that path, counted from the CCC output node, so the
+device at the node is 1. It is taken for the pull-up and the pull-down
+network of each CCC that the edge passes through. Members with equal sense
+and equal positions form one class.
 
 The four cells of the CI sample give the arcs below. Each pin has one class
 of one member, so no ``when`` group is written.
 
-==============  ==============  ===  ==============  ==========================
-Cell            Function        Pin  Sense           Position (rise, fall)
-==============  ==============  ===  ==============  ==========================
-sg13g2_inv_1    Y = !A          A    negative_unate  1, 1
-sg13g2_nand2_1  Y = !(A&B)      A    negative_unate  1, 1
-\                               B    negative_unate  1, 2
-sg13g2_nand4_1  Y = !(A&B&C&D)  A    negative_unate  1, 1
-\                               B    negative_unate  1, 2
-\                               C    negative_unate  1, 3
-\                               D    negative_unate  1, 4
-sg13g2_buf_8    X = A           A    positive_unate  1, 1 at net1 and 1, 1 at X
-==============  ==============  ===  ==============  ==========================
+==============  ==============  ==============  ====================  ====================
+Cell            Function        Sense           Pull-down position    Pull-up position
+==============  ==============  ==============  ====================  ====================
+sg13g2_inv_1    Y = !A          negative_unate  A 1                   A 1
+sg13g2_nand2_1  Y = !(A&B)      negative_unate  A 1, B 2              1 for every pin
+sg13g2_nand4_1  Y = !(A&B&C&D)  negative_unate  A 1, B 2, C 3, D 4    1 for every pin
+sg13g2_buf_8    X = A           positive_unate  A 1 at net1 and at X  A 1 at net1 and at X
+==============  ==============  ==============  ====================  ====================
 
 3. Simulation decks
 ===================
 
 A nominal deck holds one class member, one load and a block of slews, so a
-refinement pass adds decks for its new points and every earlier deck keeps
-its text. The cell subcircuit is written into the deck from the parsed
-netlist. Each edge of the block drives its own copy of the cell, with its own
-input source and load, so that every edge starts from its own DC operating
+refinement pass adds decks for its new points and earlier decks keep their
+text. The cell subcircuit is written into the deck from the parsed netlist.
+Each edge of the block drives a separate copy of the cell, with an input
+source and load of its own, so that each edge starts from its DC operating
 point. When edges followed each other in one transient, the internal nodes
 of the nand4 stack held a charge that depended on the edges before.
 
@@ -112,7 +110,7 @@ supply                  ideal source through 1 mohm to the cell VDD
 ramp start              100 ps
 settle window           (0.3 ns + 30 ps per fF of load) times 1.0 (tt), 2.0 (ss) or 0.8 (ff), after the ramp
 transient               ``.tran 1p``, to the longest window plus 100 ps
-maximum step            2 ps when the block has a slew up to 100 ps, else 1% of the fastest ramp
+maximum step            2 ps when the block has a slew up to 100 ps, else 1% of the fastest full ramp and at least 2 ps
 saved vectors           ``v(inN)``, ``v(outN)``, ``i(vinN)`` per copy
 ======================  ==========================================================
 
@@ -124,7 +122,7 @@ options, and none of 72 run with the 1 mohm resistor failed.
 Each run is one ``ngspice -b`` process with PDK=ihp-sg13g2 and
 OMP_NUM_THREADS=1. A pool of workers (``--workers``, by default every core
 the process may use) runs one deck at a time each. Every worker owns a run
-folder with the kit ``.spiceinit`` copied into it and is pinned to its own
+folder with the kit ``.spiceinit`` copied into it and is pinned to one
 core, because ngspice 45 starts a second thread even with one OpenMP thread.
 A non-zero exit, a log line that starts with "error" or "fatal", an aborted
 simulation, an ignored instance line or a missing raw file fails the job and
@@ -172,20 +170,21 @@ the flow to it within 0.5%.
 
 A cell starts from the kit's ``TIMING_DELAY_7x7ds1`` grid (18.6 ps to
 2.5074 ns by 1 fF to 300 fF), or from ``config/grids/CELL.toml`` when that
-file is present. A stored grid must keep every kit point. Every class member
-is simulated at every grid point.
+file is present. A stored grid must keep all kit points. Each class member
+is simulated at each grid point.
 
-The centre pass simulates the centre of every grid cell and compares it with
+The centre pass simulates the centre of each grid cell and compares it with
 bilinear interpolation of the four corners, which is what OpenSTA does. The
 threshold is half the arc bound, max(2.5% of the simulated value, 1 ps). For
 each failing centre the midpoint error of linear interpolation is estimated
-along each axis from a quadratic through three grid points, and the axis with
-the larger estimate is split (both when both estimates pass the threshold).
-When that axis is already full, the split falls back to the other axis. A
+along each axis from a quadratic through three grid points. The axis with the
+larger estimate is split, together with an axis whose estimate alone passes
+the threshold. When that axis is already full, the split falls back to the
+other axis. A
 failing interval is split in one pass into ceil(sqrt(error/threshold))
 geometric parts, worst interval first, because interpolation error falls
 with the square of the spacing. Refinement stops after 3 passes or at 13
-points on an axis, and a centre pass follows every refinement.
+points on an axis, and a centre pass follows each refinement.
 
 A table that is still past the threshold after the last centre pass is not
 written. Its cell is left out of the library, and the miss is listed with
@@ -222,16 +221,17 @@ Attribute                                     Value at typ_1p20V_25C          So
 ``default_max_capacitance``                   0.3                             kit
 ============================================  ==============================  ========================
 
-The library also holds ``voltage_map (VDD, 1.2)`` and ``voltage_map (VSS,
-0)``. Every cell has ``pg_pin`` groups for VDD (primary_power) and VSS
-(primary_ground), and every signal pin names them as ``related_power_pin``
+The library also holds ``delay_model : table_lookup``, a
+``default_operating_conditions`` that names the corner, ``voltage_map (VDD,
+1.2)`` and ``voltage_map (VSS, 0)``. Each cell has ``pg_pin`` groups for VDD
+(primary_power) and VSS (primary_ground), and each signal pin names them as ``related_power_pin``
 and ``related_ground_pin``. The area is the width times the height of the
 cell's LEF ``SIZE``. An input pin carries ``rise_capacitance``,
 ``fall_capacitance`` and ``capacitance`` as their mean. An output pin
 carries its function and a ``max_capacitance`` equal to the largest load of
 the grid.
 
-Each cell has its own ``lu_table_template`` (``delay_CELL``) on
+Each cell has one ``lu_table_template`` (``delay_CELL``) on
 ``input_net_transition`` by ``total_output_net_capacitance``, holding its
 refined grid. Each arc is written as a ``combinational`` timing group with
 ``related_pin``, ``timing_sense``, ``cell_rise``, ``rise_transition``,
@@ -256,14 +256,26 @@ sg13g2_buf_8     7x7    0                   13                 68
 
 In that run one table missed the threshold at one centre (sg13g2_nand4_1
 A to Y ``cell_rise``, 3.03 ps against 2.83 ps), because the slew axis was
-full and no other axis was split. The refinement now falls back to the load
-axis in that case.
+full and no other axis was split, so that run left sg13g2_nand4_1 out of its
+library and listed the miss. The refinement now falls back to the load axis
+in that case.
 
 8. Parts not built yet
 ======================
 
 The POCV sigma tables, the AOCV depth derates, the timed paths through Yosys
 and OpenSTA, the flight-profile corners other than typ_1p20V_25C, the kit arc
-coverage check, ``when`` groups for pins with more than one class, the
-remaining cells of the plan and the fault patches are not built yet. Each
-stands on ``signoff/pending`` with its reason.
+coverage check and ``when`` groups for pins with more than one class are not
+built yet. Nor are the remaining cells of the plan, the full configuration,
+the error histogram against the kit tables, the committed Liberty samples and
+the fault patches. Each stands on ``signoff/pending`` with its reason.
+
+Three rules from the second review are to be built with those parts. The
+variation part of each AOCV derate is also gated against the chain Monte
+Carlo of the check seed, with sigma taken from the raw arrivals and a bound
+set from the measured sampling spread, so that a halved sigma fails. The
+``ocv_derate`` groups are read back from the written Liberty and each value
+must equal the AOCV file's entry for the same cell, depth, edge and sense.
+The transition sigma read from the written Liberty is compared, at one point
+per edge, with the plain standard deviation of the check run's raw output
+slews within 15%.

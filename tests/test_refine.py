@@ -110,3 +110,26 @@ def test_class_table_takes_slowest_member():
     slowest = np.maximum(tables[first], tables[second])
     for order in ([first, second], [second, first]):
         assert np.array_equal(class_table(store, order, "cell_rise", slews, loads), slowest)
+
+
+# ------------------------------------------------------------------------------
+# Refinement adds only new decks
+# ------------------------------------------------------------------------------
+def test_refinement_asks_only_for_new_points(grid, header):
+    member = Member("sg13g2_inv_1", "A", "Y", "negative_unate", (), 0, 0)
+    store = PointStore()
+    for slew, load in grid.points():
+        store.add(member, slew, load, {})
+    assert store.missing(member, grid.points()) == {}
+
+    refined = refine(grid, {0: 4.0}, {2: 4.0}, ramp_scale(header))
+    new_slews = sorted(set(refined.slews) - set(grid.slews))
+    new_loads = sorted(set(refined.loads) - set(grid.loads))
+    missing = store.missing(member, refined.points())
+
+    # old loads get a block of the new slews, new loads every slew
+    for load in grid.loads:
+        assert missing[load] == new_slews
+    for load in new_loads:
+        assert missing[load] == sorted(refined.slews)
+    assert set(missing) == set(grid.loads) | set(new_loads)

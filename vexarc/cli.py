@@ -119,7 +119,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
                 write_grid(config.grids / f"{name}.toml", name, result.grid, header,
                            f"configuration {config.name}, commit {record['commit']}")
 
-        summary = summarise(corner, results, minutes)
+        summary = summarise(corner, results, minutes, record, runner.workers)
         print(summary)
         reports = config.build / "reports"
         reports.mkdir(parents=True, exist_ok=True)
@@ -133,8 +133,10 @@ def command_characterise(arguments, command: str = "characterise") -> int:
     return 0
 
 
-def summarise(corner, results: dict, minutes: float) -> str:
-    lines = [f"Nominal tables at {corner.name} ({minutes:.1f} min)",
+def summarise(corner, results: dict, minutes: float, record: dict, workers: int) -> str:
+    lines = [f"Nominal tables at {corner.name} ({minutes:.1f} min on {workers} workers)",
+             f"Run: {record['command']}, configuration {record['configuration']}, commit {record['commit']}, "
+             f"started {record['started']}",
              f"{'cell':<18}{'grid':>7}{'passes':>8}{'processes':>11}{'core-s':>8}  worst centre error "
              f"(cell_rise, cell_fall, rise_transition, fall_transition) as a share of half the bound"]
     for name, result in results.items():
