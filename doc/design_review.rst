@@ -125,10 +125,12 @@ built yet is named with its row in ``signoff/pending``.
        The build of the doubled-length fault remakes only the typical
        nominal tables of nand4_1.
      - The deck split is in ``vexarc/spice/deck.py`` and
-       ``PointStore.missing`` in ``vexarc/characterise/nominal.py``, and no
-       test checks that refinement adds only new decks. ``.ci/run`` prints
-       the minutes of every step, and no two-core timing of CI is recorded
-       yet. The committed grids are not built yet (nominal tables,
+       ``PointStore.missing`` in ``vexarc/characterise/nominal.py``, and
+       ``tests/test_refine.py`` (``test_refinement_asks_only_for_new_points``)
+       checks that refinement asks only for new points. ``.ci/run`` prints
+       the minutes of every step. Pinned to two cores, the CI run at commit
+       6779a52a6b98 took 19.9 minutes, 19.4 of them for the sample build
+       from the kit grid (``reports/nominal-typ_1p20V_25C.txt``). The committed grids are not built yet (nominal tables,
        ``vexarc:unbuilt:full_configuration``), nor is the fault rebuild
        (nominal tables, ``vexarc:unbuilt:fault_long_output_nmos``).
    * - 7

@@ -240,25 +240,32 @@ refined grid. Each arc is written as a ``combinational`` timing group with
 7. Results
 ==========
 
-The table below is from ``vexarc characterise config/sample.toml --workers
-7`` on an 8-core machine, configuration sample, commit 6039f9620ba6 with
-uncommitted changes, on 2026-12-20 at typ_1p20V_25C. The run took 5.7
-minutes. This figure will be replaced by that of the CI run.
+The table below is from ``vexarc run config/sample.toml`` inside ``.ci/run``
+on a clean clone of main at commit 6779a52a6b98, on 2026-12-20, pinned to two
+cores (``taskset -c 0,1``) with an empty HOME and an empty build folder. The
+nominal stage took 19.3 minutes and the whole CI run 19.9 minutes.
 
 ===============  =====  ==================  =================  ============
 Cell             Grid   Refinement passes   ngspice processes  Core-seconds
 ===============  =====  ==================  =================  ============
-sg13g2_inv_1     13x11  2                   51                 111
-sg13g2_nand2_1   13x11  2                   102                418
-sg13g2_nand4_1   13x10  2                   196                1454
-sg13g2_buf_8     7x7    0                   13                 68
+sg13g2_inv_1     13x11  2                   51                 115
+sg13g2_nand2_1   13x11  2                   102                440
+sg13g2_nand4_1   13x11  3                   208                1622
+sg13g2_buf_8     7x7    0                   13                 66
 ===============  =====  ==================  =================  ============
 
-In that run one table missed the threshold at one centre (sg13g2_nand4_1
-A to Y ``cell_rise``, 3.03 ps against 2.83 ps), because the slew axis was
-full and no other axis was split, so that run left sg13g2_nand4_1 out of its
-library and listed the miss. The refinement now falls back to the load axis
-in that case.
+Every table met half the arc bound at every centre after the last pass, so
+no cell was left out. signoff 1.6c judged the same build as listed below.
+
+==========  =========================================================================
+Check       Result
+==========  =========================================================================
+arcs        72 of 72 items passed, worst 1.61% (sg13g2_nand4_1 A-Y rise slew between points)
+reference   median error against the kit tables 5.02% (bound 25%, plain netlists)
+logic       4 of 4 items passed
+liberty     16 of 19 items passed, the three failures on ``signoff/pending`` (not built yet)
+verdict     SIGNOFF OPEN
+==========  =========================================================================
 
 8. Parts not built yet
 ======================

@@ -16,6 +16,11 @@ from vexarc.spice.cache import ResultCache, cache_key, measure_source_text
 from vexarc.spice.raw import read_raw
 
 
+# A card that ngspice cannot read is dropped with a warning and the run goes
+# on, so such a warning fails the job like an error does.
+FAILURE_MARKS = ("simulation(s) aborted", "instance line, ignored")
+
+
 class JobError(Exception):
     pass
 
@@ -96,7 +101,8 @@ def _run_one(job: Job) -> tuple[dict, float]:
 
     text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
-                if line.lower().startswith(("error", "fatal")) or any(mark in line.lower() for mark in ("simulation(s) aborted", "instance line, ignored"))]
+                if line.lower().startswith(("error", "fatal"))
+                or any(mark in line.lower() for mark in FAILURE_MARKS)]
     if status != 0 or problems:
         raise JobError(f"ngspice failed on {deck} (exit {status}); see {log}: {problems[:3]}")
     if not raw.exists():
