@@ -105,12 +105,12 @@ Setting                 Value
 title line              cell, pin, output, side inputs, load and corner
 models                  ``.lib cornerMOSlv.lib mos_tt``
 temperature             ``.temp 25``
-options                 ``method=gear reltol=1e-3``
+options                 ``reltol=1e-3`` (trapezoidal)
 supply                  ideal source through 1 mohm to the cell VDD
 ramp start              100 ps
 settle window           (0.3 ns + 30 ps per fF of load) times 1.0 (tt), 2.0 (ss) or 0.8 (ff), after the ramp
 transient               ``.tran 1p``, to the longest window plus 100 ps
-maximum step            2 ps when the block has a slew up to 100 ps, else 1% of the fastest full ramp and at least 2 ps
+maximum step            2 ps, or 1% of the fastest full ramp when every slew exceeds 100 ps, and never below 2 ps per 23.4 fF of load
 saved vectors           ``v(inN)``, ``v(outN)``, ``i(vinN)`` per copy
 ======================  ==========================================================
 
@@ -118,6 +118,12 @@ The supply is fed through 1 mohm because with an ideal source ngspice 45
 stopped at some ramp corners on "timestep too small" at ``vdd#branch``. In a
 sweep over 85 decks with an ideal supply, 1 to 6 failed under various solver
 options, and none of 72 run with the 1 mohm resistor failed.
+
+The maximum step grows with the load because an output edge slows in
+proportion to it, and a 2 ps step over a 300 fF window costs five times more
+than it gains. ``reports/step-study.md`` compares these settings with a run
+at ``reltol=1e-5`` and a 0.5 ps step on every edge of sg13g2_nand4_1 over
+the kit grid, and gives their error and cost.
 
 Each run is one ``ngspice -b`` process with PDK=ihp-sg13g2 and
 OMP_NUM_THREADS=1. A pool of workers (``--workers``, by default every core
@@ -181,9 +187,13 @@ along each axis from a quadratic through three grid points. The axis with the
 larger estimate is split, together with an axis whose estimate alone passes
 the threshold. When that axis is already full, the split falls back to the
 other axis. A
-failing interval is split in one pass into ceil(sqrt(error/threshold))
-geometric parts, worst interval first, because interpolation error falls
-with the square of the spacing. Refinement stops after 3 passes or at 13
+failing interval is split in one pass into ceil(sqrt(2 error/threshold))
+geometric parts, worst interval first. Interpolation error falls with the
+square of the spacing, and the factor of 2 aims each split at half the
+threshold, because near a kink (an input slew close to the output slew) the
+error falls more slowly. Aimed at the threshold itself, the nand4_1 rise
+transition between 43 and 97 ps kept missing by up to 1.29 ps against 1.15 ps
+after the slew axis was full. Refinement stops after 3 passes or at 13
 points on an axis, and a centre pass follows each refinement.
 
 A table that is still past the threshold after the last centre pass is not

@@ -7,7 +7,7 @@ import re
 import pytest
 
 from vexarc.netlist.reader import parse_netlist
-from vexarc.spice.deck import nominal_deck, ramp_scale
+from vexarc.spice.deck import max_step, nominal_deck, ramp_scale
 
 LOAD  = 64.8e-15
 SLEWS = [18.6e-12, 96.6e-12, 329.4e-12]
@@ -54,3 +54,18 @@ def test_split_slew_thresholds_raise(header):
     split = dataclasses.replace(header, slew_lower={"rise": 20.0, "fall": 30.0})
     with pytest.raises(ValueError, match="thresholds differ"):
         ramp_scale(split)
+
+
+@pytest.mark.parametrize("slews, load, step", [
+    ([18.6e-12, 2.5074e-9], 1e-15,     2e-12),     # a fast slew holds 2 ps
+    ([100e-12],             1e-15,     2e-12),     # 100 ps is still fast
+    ([101e-12],             1e-15,     2e-12),     # 1% of a 168 ps ramp is under 2 ps
+    ([119e-12],             1e-15,     2e-12),     # the 2 ps floor holds to 120 ps
+    ([121e-12],             1e-15,     121e-12 / 0.6 / 100),
+    ([600e-12],             1e-15,     10e-12),    # 1% of a 1 ns ramp
+    ([18.6e-12],            23.4e-15,  2e-12),
+    ([18.6e-12],            300e-15,   2e-12 * 300 / 23.4),
+    ([600e-12],             300e-15,   2e-12 * 300 / 23.4),
+])
+def test_max_step(slews, load, step):
+    assert max_step(slews, load, 1 / 0.6) == pytest.approx(step, rel=1e-9)

@@ -62,7 +62,9 @@ def test_refine_snaps_slews(grid, header):
     scale = ramp_scale(header)
     refined = refine(grid, {0: 9.0, 3: 2.0}, {2: 2.0}, scale)
     added = set(refined.slews) - set(grid.slews)
-    assert len(added) == 3
+
+    # ratio 9 aims at half the threshold with ceil(sqrt(18)) = 5 parts, ratio 2 with 2
+    assert len(added) == 4 + 1
     assert all(on_grid(slew * scale) == pytest.approx(slew * scale, abs=1e-18) for slew in added)
     assert len(refined.loads) == len(grid.loads) + 1
     assert set(grid.loads) <= set(refined.loads)

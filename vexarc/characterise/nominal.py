@@ -23,6 +23,7 @@ ARC_PERCENT = 5.0
 ARC_SECONDS = 2e-12
 MAX_PASSES = 3
 MAX_POINTS = 13
+SPLIT_TARGET = 0.5              # share of the threshold a split aims at
 MIDDLE = 3                      # index of the middle kit slew and load
 
 
@@ -266,8 +267,10 @@ def _split(axis: list, intervals: dict, snap=lambda value: value) -> list:
     for index, ratio in sorted(intervals.items(), key=lambda item: -item[1]):
         # Interpolation error falls with the square of the spacing, so a centre
         # k times past its bound needs about sqrt(k) parts in one pass. The parts
-        # are geometric because delay bends most near the small end of each axis.
-        parts = max(2, math.ceil(math.sqrt(ratio)))
+        # aim at half the threshold, because a kink (input slew near the output
+        # slew) falls slower than that, and they are geometric because delay
+        # bends most near the small end of each axis.
+        parts = max(2, math.ceil(math.sqrt(ratio / SPLIT_TARGET)))
         low, high = axis[index], axis[index + 1]
         for k in range(1, parts):
             if len(points) >= MAX_POINTS:

@@ -9,7 +9,7 @@ from string import Template
 from vexarc.kit.paths import Corner
 from vexarc.netlist.reader import Subckt
 
-OPTIONS = "method=gear reltol=1e-3"
+OPTIONS = "reltol=1e-3"
 
 
 # ------------------------------------------------------------------------------
@@ -139,9 +139,14 @@ def stimulus(subckt: Subckt, pin: str, output: str, side: dict, load: float, pla
     return "\n".join(lines), " ".join(saved)
 
 
-def max_step(slews: list, scale: float) -> float:
-    fastest = min(slews) * scale
-    return 2e-12 if min(slews) <= 100e-12 else max(2e-12, 0.01 * fastest)
+def max_step(slews: list, load: float, scale: float) -> float:
+    """2 ps, or 1% of the fastest ramp above 100 ps, widened in step with the load.
+
+    An output edge slows in proportion to its load, so above 23.4 fF the step
+    grows by 2 ps per 23.4 fF (reports/step-study.md gives the measured error).
+    """
+    by_slew = 2e-12 if min(slews) <= 100e-12 else max(2e-12, 0.01 * min(slews) * scale)
+    return max(by_slew, 2e-12 * load / 23.4e-15)
 
 
 def nominal_deck(subckt: Subckt, pin: str, output: str, side: dict, load: float,
@@ -166,6 +171,6 @@ def nominal_deck(subckt: Subckt, pin: str, output: str, side: dict, load: float,
         saved=saved,
         step="1p",
         stop=ps(plan.stop),
-        max_step=si(max_step(slews, scale)),
+        max_step=si(max_step(slews, load, scale)),
     )
     return text, plan

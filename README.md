@@ -31,6 +31,8 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser and pytest,
 | `vexarc characterise CONFIG` | nominal NLDM tables with the centre pass and refinement, pin capacitance, Liberty |
 | `vexarc run CONFIG` | every stage of a configuration |
 
+`python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md.
+
 `--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids. Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the measurement source.
 
 ## 3. Sign-off
