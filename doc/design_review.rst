@@ -129,7 +129,7 @@ built yet is named with its row in ``signoff/pending``.
        ``tests/test_refine.py`` (``test_refinement_asks_only_for_new_points``)
        checks that refinement asks only for new points. ``.ci/run`` prints
        the minutes of every step. Pinned to two cores, the CI run at commit
-       6779a52a6b98 took 19.9 minutes, 19.4 of them for the sample build
+       71a2d57bb491 took 13.4 minutes, 13.0 of them for the sample build
        from the kit grid (``reports/nominal-typ_1p20V_25C.txt``). The committed grids are not built yet (nominal tables,
        ``vexarc:unbuilt:full_configuration``), nor is the fault rebuild
        (nominal tables, ``vexarc:unbuilt:fault_long_output_nmos``).

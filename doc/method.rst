@@ -251,17 +251,17 @@ refined grid. Each arc is written as a ``combinational`` timing group with
 ==========
 
 The table below is from ``vexarc run config/sample.toml`` inside ``.ci/run``
-on a clean clone of main at commit 6779a52a6b98, on 2026-12-20, pinned to two
+on a clean clone of main at commit 71a2d57bb491, on 2026-12-20, pinned to two
 cores (``taskset -c 0,1``) with an empty HOME and an empty build folder. The
-nominal stage took 19.3 minutes and the whole CI run 19.9 minutes.
+nominal stage took 13.0 minutes and the whole CI run 13.4 minutes.
 
 ===============  =====  ==================  =================  ============
 Cell             Grid   Refinement passes   ngspice processes  Core-seconds
 ===============  =====  ==================  =================  ============
-sg13g2_inv_1     13x11  2                   51                 115
-sg13g2_nand2_1   13x11  2                   102                440
-sg13g2_nand4_1   13x11  3                   208                1622
-sg13g2_buf_8     7x7    0                   13                 66
+sg13g2_inv_1     13x12  2                   38                 80
+sg13g2_nand2_1   13x12  3                   112                307
+sg13g2_nand4_1   13x12  3                   224                1090
+sg13g2_buf_8     7x7    0                   13                 33
 ===============  =====  ==================  =================  ============
 
 Every table met half the arc bound at every centre after the last pass, so
@@ -270,8 +270,8 @@ no cell was left out. signoff 1.6c judged the same build as listed below.
 ==========  =========================================================================
 Check       Result
 ==========  =========================================================================
-arcs        72 of 72 items passed, worst 1.61% (sg13g2_nand4_1 A-Y rise slew between points)
-reference   median error against the kit tables 5.02% (bound 25%, plain netlists)
+arcs        72 of 72 items passed, from -1.42% to +0.56% of signoff's ngspice (median -0.30%)
+reference   median error against the kit tables 5.10% (bound 25%, plain netlists)
 logic       4 of 4 items passed
 liberty     16 of 19 items passed, the three failures on ``signoff/pending`` (not built yet)
 verdict     SIGNOFF OPEN

@@ -19,7 +19,7 @@ SLEWS  = [20e-12, 150e-12, 1.2e-9]
 LOADS  = [1e-15, 30e-15, 250e-15]
 RISE_C = 2.9e-15
 FALL_C = 2.7e-15
-RECORD = {"command": "characterise config/x.toml", "configuration": "x",
+RECORD = {"command": "vexarc characterise config/x.toml", "configuration": "x",
           "commit": "no-commit", "started": "test run"}
 
 # (pin, when), one timing group each

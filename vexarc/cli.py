@@ -78,7 +78,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
     cells = discover(config)
     write_arcs(config, cells)
     areas = {name: cell_area(config.kit.lef, name) for name in cells}
-    record = new_record(config.name, f"{command} {arguments.config}", ROOT)
+    record = new_record(config.name, f"vexarc {command} {arguments.config}", ROOT)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
     print(f"vexarc {command}: {config.name}, {len(cells)} cells, {len(corners)} corners, "
           f"{runner.workers} workers, commit {record['commit']}")
