@@ -77,6 +77,8 @@ def command_characterise(arguments, command: str = "characterise") -> int:
             raise ConfigError(f"corners {arguments.corner} are not all in {config.path}")
     cells = discover(config)
     write_arcs(config, cells)
+    if command == "run":
+        print_arcs(cells)
     areas = {name: cell_area(config.kit.lef, name) for name in cells}
     record = new_record(config.name, f"vexarc {command} {arguments.config}", ROOT)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
@@ -147,7 +149,6 @@ def summarise(corner, results: dict, minutes: float, record: dict, workers: int)
 
 
 def command_run(arguments) -> int:
-    command_arcs(arguments)
     return command_characterise(arguments, "run")
 
 
