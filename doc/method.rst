@@ -17,9 +17,11 @@ Stage         Reads                                           Writes
 netlist       kit SPICE netlist                               devices and channel-connected components (CCCs)
 arcs          CCCs                                            ``build/arcs/CELL.json`` (functions, senses, assignments, classes)
 decks         arcs, corner, grid, kit header                  one ngspice deck per class member, load and block of slews
+toggle        arcs, corner, kit header                        one deck per cell, a verdict per member and input edge
 run           decks, kit ``.spiceinit``                       raw files in ``build/run/workerN``, measurements in ``build/cache``
 tables        measurements                                    ``build/tables/CORNER/CELL.npz``, ``build/reports/nominal-CORNER.txt``
 liberty       tables, kit header, LEF                         ``build/lib/CORNER/vexarc_CORNER.lib``, ``build/record.json``
+coverage      kit Liberty, written Liberty, pending list      covered against total per kit timing group
 ============  ==============================================  =====================================================
 
 The kit files below are read from ``$PDK_ROOT/ihp-sg13g2``. No table value
@@ -31,7 +33,7 @@ File            Path                                                            
 SPICE netlist   ``libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``            arcs and simulation
 CDL netlist     ``libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl``                read by the same parser and compared with the SPICE netlist in ``tests/test_netlist.py``
 LEF             ``libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef``                cell area from ``SIZE``
-typ Liberty     ``libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``  header conventions and the 7x7 index grid (function strings in tests)
+typ Liberty     ``libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``  header conventions, the 7x7 index grid, kit timing groups for coverage
 models          ``libs.tech/ngspice/models/cornerMOSlv.lib``                      device models, section ``mos_tt``
 ``.spiceinit``  ``libs.tech/ngspice/.spiceinit``                                  copied beside each deck
 ==============  ================================================================  ========================================================================================
@@ -51,13 +53,15 @@ they connect it to VSS and Z when neither conducts. A path from VDD to VSS
 is an error, and so is an output that floats. The results form a truth
 table over the cell inputs.
 
-The function string names cell pins only. The series-parallel expression of
-the output CCC is taken from its pull-down network (or from the pull-up
-network when the pull-down is not series-parallel). Each internal net in it
-is replaced by the expression of the CCC that drives it, so sg13g2_buf_8
-reads ``A``. The expression is kept when its truth table equals the
-switch-level one, and the minimal sum of products of that table is written
-otherwise.
+The function string names cell pins only. A truth table that is the parity
+of two or more pins, or its complement, is written as an XOR, as the kit
+writes it (sg13g2_xnor2_1 reads ``!(A^B)``). Otherwise the series-parallel
+expression of the output CCC is taken from its pull-down network (or from
+the pull-up network when the pull-down is not series-parallel). Each
+internal net in it is replaced by the expression of the CCC that drives it,
+so sg13g2_buf_8 reads ``A`` and sg13g2_mux2_1 reads ``(A0&!S)|(A1&S)``. The
+expression is kept when its truth table equals the switch-level one, and the
+minimal sum of products of that table is written otherwise.
 
 An input has an arc to an output when the Boolean difference of the function
 with respect to that input is not zero. Every side-input assignment that
@@ -68,19 +72,69 @@ is traced in the final state. The stack position is the place of the
 switching device on that path, counted from the CCC output node, so the
 device at the node is 1. It is taken for the pull-up and the pull-down
 network of each CCC that the edge passes through. Members with equal sense
-and equal positions form one class.
+and equal positions form one class, following the statistical delay
+modelling paper (section 4, Example 1), which drives the device nearest the
+output and treats other stack positions apart.
 
-The four cells of the CI sample give the arcs below. Each pin has one class
-of one member, so no ``when`` group is written.
+A pin with one class gets one timing group with no ``when``. A pin with more
+than one class gets a default group and one group per class. The ``when`` of
+a class group is the minimal sum of products over the side pins that holds
+for exactly the class's members. Every table of a group holds the slowest of
+its members at each point, and the default group therefore holds the slowest
+class. The arcs of the six cells of the plan and of the two cells that every
+library carries are listed below. Positions are given as rise/fall for each
+CCC on the way, output CCC last.
 
-==============  ==============  ==============  ====================  ====================
-Cell            Function        Sense           Pull-down position    Pull-up position
-==============  ==============  ==============  ====================  ====================
-sg13g2_inv_1    Y = !A          negative_unate  A 1                   A 1
-sg13g2_nand2_1  Y = !(A&B)      negative_unate  A 1, B 2              1 for every pin
-sg13g2_nand4_1  Y = !(A&B&C&D)  negative_unate  A 1, B 2, C 3, D 4    1 for every pin
-sg13g2_buf_8    X = A           positive_unate  A 1 at net1 and at X  A 1 at net1 and at X
-==============  ==============  ==============  ====================  ====================
+===============  =========================  =============================  ==========  =======  =======================
+Cell             Function                   Pin, sense                     Class       Members  Positions (rise/fall)
+===============  =========================  =============================  ==========  =======  =======================
+sg13g2_inv_1     ``!A``                     A negative_unate               default     1        Y 1/1
+sg13g2_nand2_1   ``!(A&B)``                 A, B negative_unate            default     1 each   Y 1/1, 1/2
+sg13g2_nand4_1   ``!(A&B&C&D)``             A, B, C, D negative_unate      default     1 each   Y 1/1, 1/2, 1/3, 1/4
+sg13g2_a221oi_1  ``!((A1&A2)|(B1&B2)|C1)``  A1, A2, B1, B2 negative_unate  default     3 each   Y 3/1, 3/2, 2/1, 2/2
+sg13g2_a221oi_1                             C1 negative_unate              default     9        Y 1/1
+sg13g2_mux2_1    ``(A0&!S)|(A1&S)``         A0, A1 positive_unate          default     2 each   net6 1/1, X 1/1
+sg13g2_mux2_1                               S non_unate (positive)         ``!A0&A1``  1        Sb 1/1, net6 2/2, X 1/1
+sg13g2_mux2_1                               S non_unate (negative)         ``A0&!A1``  1        Sb 1/1, net6 2/2, X 1/1
+sg13g2_xnor2_1   ``!(A^B)``                 A non_unate (positive)         ``B``       1        net1 1/2, Y 1/1
+sg13g2_xnor2_1                              A non_unate (negative)         ``!B``      1        Y 2/2
+sg13g2_xnor2_1                              B non_unate (positive)         ``A``       1        net1 1/1, Y 1/1
+sg13g2_xnor2_1                              B non_unate (negative)         ``!A``      1        Y 1/2
+sg13g2_nor3_2    ``!(A|B|C)``               A, B, C negative_unate         default     1 each   Y 3/1, 2/1, 1/1
+sg13g2_buf_8     ``A``                      A positive_unate               default     1        net1 1/1, X 1/1
+===============  =========================  =============================  ==========  =======  =======================
+
+The members of one class can still differ in delay, because a side input
+that is off in one member and on in another changes the parallel devices
+beside the path (sg13g2_a221oi_1 B1 and B2 beside A1 in the pull-up). The
+spread between the fastest and slowest member of each class is written to
+``build/reports/arcs-CORNER.txt``.
+
+2.1 Discovery checks
+--------------------
+
+A toggle deck is run for every cell at every corner before its tables. It
+holds one cell copy per member, with the side inputs tied to the rails and
+the pin driven up and then down by a ramp of the middle kit slew
+(0.3294 ns), into the middle kit load (64.8 fF). For each input edge the
+output must start within 10% of the supply of its rail and must then cross
+10% and 90% of the supply in the expected direction within the edge's
+window. A member that fails stops the run before any table is made.
+
+The kit arc coverage check runs after the libraries are written, and alone
+as ``vexarc coverage CONFIG``. For every kit timing group of every cell of
+the configuration (related pin, sense and ``when``), its conditions are the
+side assignments that satisfy its ``when`` and make the Boolean difference of
+the kit function non-zero. A condition is covered when arc discovery, run
+afresh from the netlist, finds it as a member of that pin with the kit's
+sense, and when the written Liberty of the corner has a timing group of that
+pin whose ``when`` holds for it and whose sense is the kit's or non_unate.
+The check prints covered against total for every kit group and then the kit
+arcs not fully covered. Such an arc fails the check unless
+``signoff/pending`` holds a row ``vexarc:coverage:CELL/PIN-OUTPUT`` with its
+reason. A missing or unreadable library fails the check. The two typical
+flight corners, which have no kit library, are compared with the typical
+kit library, because the kit's arcs do not depend on the corner.
 
 3. Simulation decks
 ===================
@@ -245,7 +299,8 @@ Each cell has one ``lu_table_template`` (``delay_CELL``) on
 ``input_net_transition`` by ``total_output_net_capacitance``, holding its
 refined grid. Each arc is written as a ``combinational`` timing group with
 ``related_pin``, ``timing_sense``, ``cell_rise``, ``rise_transition``,
-``cell_fall`` and ``fall_transition``.
+``cell_fall`` and ``fall_transition``, and a class group also carries its
+``when`` (section 2).
 
 7. Results
 ==========
@@ -281,11 +336,14 @@ verdict     SIGNOFF OPEN
 ======================
 
 The POCV sigma tables, the AOCV depth derates, the timed paths through Yosys
-and OpenSTA, the flight-profile corners other than typ_1p20V_25C, the kit arc
-coverage check and ``when`` groups for pins with more than one class are not
-built yet. Nor are the remaining cells of the plan, the full configuration,
-the error histogram against the kit tables, the committed Liberty samples and
-the fault patches. Each stands on ``signoff/pending`` with its reason.
+and OpenSTA and the flight-profile corners other than typ_1p20V_25C are not
+built yet. Nor are the nominal tables of sg13g2_a221oi_1, sg13g2_xnor2_1 and
+sg13g2_nor3_2, the full configuration, the error histogram against the kit
+tables, the committed Liberty samples and the two fault patches of the
+nominal tables and the AOCV derates. Each stands on ``signoff/pending`` with
+its reason. The arcs of all six cells are found, toggled and checked for
+kit coverage in the tests, against a library that the writer makes from
+placeholder tables.
 
 Three rules from the second review are to be built with those parts. The
 variation part of each AOCV derate is also gated against the chain Monte

@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 from vexarc.logic import boolean
-from vexarc.logic.arcs import CellLogic, analyse
-from vexarc.logic.function import FunctionError, minimal_sop, output_functions
+from vexarc.logic.arcs import CellLogic, analyse, when_text
+from vexarc.logic.function import FunctionError, minimal_sop, output_functions, parity_form
 from vexarc.logic.switch import SwitchError, truth_tables
 from vexarc.netlist.reader import Device, Subckt, read_cell
 
@@ -72,6 +72,21 @@ def test_function_strings(logic):
     assert logic["sg13g2_inv_1"].functions == {"Y": "!A"}
     assert logic["sg13g2_nand4_1"].functions == {"Y": "!(A&B&C&D)"}
     assert logic["sg13g2_buf_8"].functions == {"X": "A"}
+    assert logic["sg13g2_xnor2_1"].functions == {"Y": "!(A^B)"}
+    assert logic["sg13g2_mux2_1"].functions == {"X": "(A0&!S)|(A1&S)"}
+    assert logic["sg13g2_nor3_2"].functions == {"Y": "!(A|B|C)"}
+
+
+@pytest.mark.parametrize("table, expected", [
+    ((0, 1, 1, 0), "(A^B)"),
+    ((1, 0, 0, 1), "!(A^B)"),
+    ((0, 1, 1, 0, 0, 1, 1, 0), "(B^C)"),            # A is not in the support
+    ((0, 1, 1, 1), None),                          # OR, not parity
+    ((0, 0, 1, 1), None),                          # one pin only
+])
+def test_parity_form(table, expected):
+    pins = ["A", "B", "C"][:len(table).bit_length() - 1]
+    assert parity_form(table, pins) == expected
 
 
 def test_switch_table_matches_function(logic):
@@ -133,6 +148,38 @@ def test_xnor_classes(logic):
     arc = logic["sg13g2_xnor2_1"].arc("A", "Y")
     assert arc.sense == "non_unate"
     assert {item.sense: item.when for item in arc.classes} == {"negative_unate": "!B", "positive_unate": "B"}
+
+
+def test_a221oi_assignments(logic):
+    # A1 needs A2=1 and C1=0 with B1&B2 false (3 ways); C1 needs both ANDs false (9 ways)
+    counts = {arc.pin: sum(len(item.members) for item in arc.classes) for arc in logic["sg13g2_a221oi_1"].arcs}
+    assert counts == {"A1": 3, "A2": 3, "B1": 3, "B2": 3, "C1": 9}
+    for arc in logic["sg13g2_a221oi_1"].arcs:
+        assert arc.sense == "negative_unate" and len(arc.classes) == 1
+
+
+def test_mux_select_classes(logic):
+    arc = logic["sg13g2_mux2_1"].arc("S", "X")
+    assert arc.sense == "non_unate"
+    assert {item.sense: item.when for item in arc.classes} == {"positive_unate": "!A0&A1",
+                                                               "negative_unate": "A0&!A1"}
+    for pin in ("A0", "A1"):
+        data = logic["sg13g2_mux2_1"].arc(pin, "X")
+        assert data.sense == "positive_unate" and len(data.classes) == 1 and len(data.classes[0].members) == 2
+
+
+def test_xnor_b_classes(logic):
+    arc = logic["sg13g2_xnor2_1"].arc("B", "Y")
+    assert {item.sense: item.when for item in arc.classes} == {"negative_unate": "!A", "positive_unate": "A"}
+
+
+def test_when_text_is_exact():
+    sides = ["A", "B", "C"]
+    members = [{"A": 1, "B": 0, "C": 0}, {"A": 1, "B": 0, "C": 1}, {"A": 0, "B": 1, "C": 1}]
+    text = when_text(members, sides)
+    assert text == "(!A&B&C)|(A&!B)"
+    chosen = [index for index, value in enumerate(boolean.truth_table(text, sides)) if value]
+    assert chosen == [0b011, 0b100, 0b101]
 
 
 def test_json_round_trip(logic):

@@ -13,9 +13,10 @@ import numpy as np
 from vexarc.config import ConfigError, load
 from vexarc.kit.header import read_header
 from vexarc.kit.lef import cell_area
-from vexarc.kit.paths import KitError
+from vexarc.kit.paths import KitError, corner as corner_of
 from vexarc.logic.arcs import analyse
 from vexarc.netlist.reader import NetlistError, read_cell
+from vexarc.report.arcs import arc_report
 from vexarc.report.record import new_record, write_record
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,6 +60,76 @@ def command_arcs(arguments) -> int:
     return 0
 
 
+def selected_corners(config, arguments) -> list:
+    corners = config.corners
+    if getattr(arguments, "corner", None):
+        corners = [c for c in corners if c.name in arguments.corner]
+        if len(corners) != len(arguments.corner):
+            raise ConfigError(f"corners {arguments.corner} are not all in {config.path}")
+    return corners
+
+
+def corner_header(config, corner):
+    if corner.reference is None:
+        raise ConfigError(f"{corner.name} has no kit library to take the header conventions from")
+    return read_header(config.kit.liberty(corner.reference))
+
+
+# ------------------------------------------------------------------------------
+# Toggles and coverage
+# ------------------------------------------------------------------------------
+
+def run_toggles(runner, corner, header, cells: dict) -> bool:
+    from vexarc.characterise.toggle import check_toggles, toggle_lines
+
+    rows = check_toggles(runner, corner, header, cells)
+    print(f"  toggle check at {corner.name}: every member, both input edges, output past 10% and 90%")
+    for line in toggle_lines(rows):
+        print(f"    {line}")
+    return all(row.passed for row in rows)
+
+
+def run_coverage(config, corner, cells: dict) -> bool:
+    from vexarc.liberty.coverage import CoverageError, check_coverage
+
+    # The two typical flight corners have no kit library, and the kit's arcs
+    # do not change with the corner, so the typical one stands in.
+    reference = corner.reference or corner_of("typ_1p20V_25C").reference
+    library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
+    logic = {name: cell_logic for name, (_, cell_logic) in cells.items()}
+    print(f"  kit arc coverage at {corner.name}: {library.relative_to(config.build.parent)} "
+          f"against {reference}, with {config.pending.name} rows")
+    try:
+        lines, failed = check_coverage(config.kit.liberty(reference), library, logic, config.pending)
+    except CoverageError as error:
+        print(f"    error: {error}")
+        return False
+    for line in lines:
+        print(f"    {line}")
+    return not failed
+
+
+def command_coverage(arguments) -> int:
+    config = load(arguments.config)
+    cells = discover(config)
+    passed = True
+    for corner in selected_corners(config, arguments):
+        passed &= run_coverage(config, corner, cells)
+    return 0 if passed else 1
+
+
+def command_toggle(arguments) -> int:
+    from vexarc.spice.runner import Runner
+
+    config = load(arguments.config)
+    cells = discover(config)
+    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
+    passed = True
+    for corner in selected_corners(config, arguments):
+        passed &= run_toggles(runner, corner, corner_header(config, corner), cells)
+    return 0 if passed else 1
+
+
 # ------------------------------------------------------------------------------
 # Characterisation
 # ------------------------------------------------------------------------------
@@ -70,11 +141,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
     from vexarc.spice.runner import Runner
 
     config = load(arguments.config)
-    corners = config.corners
-    if arguments.corner:
-        corners = [c for c in corners if c.name in arguments.corner]
-        if len(corners) != len(arguments.corner):
-            raise ConfigError(f"corners {arguments.corner} are not all in {config.path}")
+    corners = selected_corners(config, arguments)
     cells = discover(config)
     write_arcs(config, cells)
     if command == "run":
@@ -89,9 +156,10 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         if corner.extrapolated:
             print(f"  model extrapolation: {corner.name} at {corner.temperature:g} C is outside -40 C to 125 C")
             record.setdefault("extrapolated", []).append(corner.name)
-        if corner.reference is None:
-            raise ConfigError(f"{corner.name} has no kit library to take the header conventions from")
-        header = read_header(config.kit.liberty(corner.reference))
+        header = corner_header(config, corner)
+        if not run_toggles(runner, corner, header, cells):
+            print(f"vexarc {command}: a discovered member did not toggle at {corner.name}", file=sys.stderr)
+            return 1
         grids = {}
         for name in cells:
             grid_file = config.grids / f"{name}.toml"
@@ -126,13 +194,18 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         reports = config.build / "reports"
         reports.mkdir(parents=True, exist_ok=True)
         (reports / f"nominal-{corner.name}.txt").write_text(summary + "\n")
+        spreads = arc_report(corner, results, record)
+        print(spreads)
+        (reports / f"arcs-{corner.name}.txt").write_text(spreads + "\n")
         print(f"  wrote {path}")
         for item in left_out:
             print(f"  left out: {item}")
 
     write_record(config.build / "record.json", record)
     print(f"  ngspice processes {runner.processes}, core-seconds {runner.core_seconds:.0f}")
-    return 0
+
+    covered = all([run_coverage(config, corner, cells) for corner in corners])
+    return 0 if covered else 1
 
 
 def summarise(corner, results: dict, minutes: float, record: dict, workers: int) -> str:
@@ -163,6 +236,15 @@ def main(argv=None) -> int:
     arcs = commands.add_parser("arcs", help="discover arcs from the netlists")
     arcs.add_argument("config")
     arcs.set_defaults(handler=command_arcs)
+
+    for name, handler, text in (("toggle", command_toggle, "toggle every discovered member in ngspice"),
+                                ("coverage", command_coverage, "kit arcs against discovery and written Liberty")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("config")
+        sub.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
+        if name == "toggle":
+            sub.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
+        sub.set_defaults(handler=handler)
 
     for name, handler in (("characterise", command_characterise), ("run", command_run)):
         sub = commands.add_parser(name, help="nominal tables and Liberty" if name == "characterise"

@@ -25,6 +25,7 @@ class Config:
     grids: Path
     build: Path
     workers: int
+    pending: Path
 
 
 def load(path) -> Config:
@@ -51,4 +52,5 @@ def load(path) -> Config:
         grids=root / data.get("grids", "config/grids"),
         build=root / data.get("build", "build"),
         workers=int(data.get("workers", 0)),
+        pending=root / "signoff" / "pending",
     )

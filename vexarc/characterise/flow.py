@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 
 from vexarc.spice.deck import ramp_scale
 from vexarc.characterise.nominal import (MAX_PASSES, MIDDLE, Grid, PointStore, centre_errors, centre_grid,
-                                         choose_refinement, jobs_for, kit_grid, members, pin_capacitance,
-                                         refine, store_results, timing_groups)
+                                         choose_refinement, class_spreads, jobs_for, kit_grid, members,
+                                         pin_capacitance, refine, store_results, timing_groups)
 
 
 @dataclass
@@ -23,6 +23,7 @@ class CellResult:
     misses: list                          # centre errors past half the arc bound after the last pass
     processes: int = 0
     core_seconds: float = 0.0
+    spreads: list = field(default_factory=list)   # ClassSpread per class and table kind
 
 
 @dataclass
@@ -108,6 +109,8 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
             of_kind = [error for error in state.errors if error.kind == kind]
             worst.append(max(of_kind, key=lambda error: error.error / error.bound))
         misses = [error for error in state.errors if error.fails]
+        spreads = class_spreads(state.logic, state.members, store, grid.slews, grid.loads)
         results[state.cell] = CellResult(state.cell, state.logic, areas[state.cell], grid, groups, capacitance,
-                                         state.passes, worst, misses, state.processes, state.core_seconds)
+                                         state.passes, worst, misses, state.processes, state.core_seconds,
+                                         spreads)
     return results

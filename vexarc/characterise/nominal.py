@@ -114,7 +114,11 @@ class PointStore:
         self.values.setdefault(member, {})[(slew, load)] = entry
 
     def get(self, member: Member, slew: float, load: float) -> dict:
-        return self.values[member][(slew, load)]
+        try:
+            return self.values[member][(slew, load)]
+        except KeyError:
+            raise ValueError(f"{member.label}: no measured result at {slew * 1e12:.4g} ps, "
+                             f"{load * 1e15:.4g} fF") from None
 
 
 def jobs_for(member: Member, subckt: Subckt, by_load: dict, corner: Corner, header) -> list:
@@ -185,6 +189,33 @@ def timing_groups(logic: CellLogic, cell_members: list, store: PointStore, slews
                 groups.append(TimingGroup(arc.pin, arc.output, klass.sense, klass.when, tables, slews, loads,
                                           f"{logic.cell} {arc.pin}->{arc.output} when {klass.when}"))
     return groups
+
+
+@dataclass
+class ClassSpread:
+    label: str
+    members: int
+    kind: str
+    spread: float               # largest slowest-minus-fastest over the grid (s)
+    share: float                # that spread over the slowest value there
+    slowest: str                # member that is slowest at that point
+
+
+def class_spreads(logic: CellLogic, cell_members: list, store: PointStore, slews: list, loads: list) -> list:
+    spreads = []
+    for arc_index, arc in enumerate(logic.arcs):
+        for class_index, klass in enumerate(arc.classes):
+            chosen = [m for m in cell_members if m.arc == arc_index and m.klass == class_index]
+            label = f"{logic.cell} {arc.pin}->{arc.output}" + (f" when {klass.when}" if klass.when else "")
+            for kind in KINDS:
+                values = np.array([[[store.get(member, slew, load)[kind] for load in loads] for slew in slews]
+                                   for member in chosen])
+                difference = values.max(axis=0) - values.min(axis=0)
+                i, j = np.unravel_index(int(np.argmax(difference)), difference.shape)
+                top = int(np.argmax(values[:, i, j]))
+                spreads.append(ClassSpread(label, len(chosen), kind, float(difference[i, j]),
+                                           float(difference[i, j] / values[top, i, j]), chosen[top].label))
+    return spreads
 
 
 # ------------------------------------------------------------------------------

@@ -71,7 +71,7 @@ def _numbers(value) -> list:
 
 
 @lru_cache(maxsize=8)
-def _parsed(path: str):
+def parsed_liberty(path: str):
     if not Path(path).exists():
         raise KitError(f"kit Liberty {path} does not exist")
     try:
@@ -81,7 +81,7 @@ def _parsed(path: str):
 
 
 def read_header(path) -> KitHeader:
-    library = _parsed(str(path))
+    library = parsed_liberty(str(path))
 
     def get(name):
         value = library[name]

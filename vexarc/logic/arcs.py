@@ -4,9 +4,10 @@
 
 from __future__ import annotations
 
+import itertools
 from dataclasses import asdict, dataclass, field
 
-from vexarc.logic.function import output_functions
+from vexarc.logic.function import minimal_sop, output_functions
 from vexarc.logic.switch import assignments, conducting_paths, simulate, truth_tables
 from vexarc.netlist.ccc import Ccc, build_cccs
 from vexarc.netlist.reader import Subckt
@@ -129,8 +130,11 @@ def stack_positions(cccs: list[Ccc], pin: str, output: str, low: dict, high: dic
 # Arc discovery
 # ------------------------------------------------------------------------------
 
-def _product(member: dict) -> str:
-    return "&".join(pin if value else f"!{pin}" for pin, value in member.items())
+def when_text(members: list[dict], sides: list[str]) -> str:
+    """The smallest sum of products that holds for exactly these side assignments."""
+    chosen = {tuple(member[name] for name in sides) for member in members}
+    table = tuple(int(bits in chosen) for bits in itertools.product((0, 1), repeat=len(sides)))
+    return minimal_sop(table, sides)
 
 
 def find_arc(cccs: list[Ccc], inputs: list[str], pin: str, output: str) -> Arc | None:
@@ -153,7 +157,7 @@ def find_arc(cccs: list[Ccc], inputs: list[str], pin: str, output: str) -> Arc |
     classes = list(groups.values())
     if len(classes) > 1:
         for item in classes:
-            item.when = "|".join(_product(member) for member in item.members)
+            item.when = when_text(item.members, sides)
     senses = {item.sense for item in classes}
     sense = senses.pop() if len(senses) == 1 else NON_UNATE
     return Arc(pin, output, sense, classes)

@@ -239,6 +239,31 @@ def minimal_sop(table: tuple, pins: list[str]) -> str:
 
 
 # ------------------------------------------------------------------------------
+# Parity form
+# ------------------------------------------------------------------------------
+
+def parity_form(table: tuple, pins: list[str]) -> str | None:
+    """"(A^B)" or "!(A^B)" when the table is the parity of two or more pins, else None."""
+    width = len(pins)
+
+    def bit(index, position):
+        return (index >> (width - 1 - position)) & 1
+
+    support = [position for position in range(width)
+               if any(table[index] != table[index ^ (1 << (width - 1 - position))]
+                      for index in range(len(table)))]
+    if len(support) < 2:
+        return None
+    parity = [sum(bit(index, position) for position in support) % 2 for index in range(len(table))]
+    text = "^".join(pins[position] for position in support)
+    if list(table) == parity:
+        return f"({text})"
+    if list(table) == [1 - value for value in parity]:
+        return f"!({text})"
+    return None
+
+
+# ------------------------------------------------------------------------------
 # Cell functions
 # ------------------------------------------------------------------------------
 
@@ -276,9 +301,12 @@ def output_functions(subckt: Subckt, cccs: list[Ccc] | None = None,
                 f"{subckt.name}: output {output} floats for {len(floating)} input assignments; "
                 f"three-state outputs have no single function")
 
-        # The series-parallel form is kept only when it matches the switch-level table.
-        expression = _resolve(output, drivers, pins)
-        text = render(order(expression, pins)) if expression is not None else None
+        # An XOR is written as such, as the kit does. Otherwise the series-parallel
+        # form is kept only when it matches the switch-level table.
+        text = parity_form(table, pins)
+        if text is None:
+            expression = _resolve(output, drivers, pins)
+            text = render(order(expression, pins)) if expression is not None else None
         if text is None or boolean.truth_table(text, pins) != table:
             text = minimal_sop(table, pins)
 

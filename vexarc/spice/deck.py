@@ -174,3 +174,74 @@ def nominal_deck(subckt: Subckt, pin: str, output: str, side: dict, load: float,
         max_step=si(max_step(slews, load, scale)),
     )
     return text, plan
+
+
+# ------------------------------------------------------------------------------
+# Toggle deck
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Toggle:
+    label: str           # member label
+    pin: str
+    output: str
+    response: dict       # input edge -> expected output edge
+    edges: list          # input rise, then input fall
+
+
+def toggle_deck(subckt: Subckt, members: list, corner: Corner, header) -> tuple[str, list]:
+    if not members:
+        raise ValueError(f"{subckt.name}: no members to toggle")
+    for member in members:
+        if member.cell != subckt.name:
+            raise ValueError(f"member {member.label} does not belong to {subckt.name}")
+
+    # middle kit slew and load
+    scale = ramp_scale(header)
+    slew = header.delay_index_1[3] * header.time_scale
+    load = header.delay_index_2[3] * header.capacitance_scale
+
+    # input rise, then input fall, each with its own window
+    ramp = on_grid(slew * scale)
+    settle = settle_time(load, corner)
+    lead = 100e-12
+    rise = Edge(slew, ramp, "rise", lead, lead + ramp + settle)
+    fall = Edge(slew, ramp, "fall", rise.stop, rise.stop + ramp + settle)
+    stop = fall.stop + 100e-12
+    vdd = corner.vdd
+    points = [(0.0, 0.0), (rise.start, 0.0), (rise.start + ramp, vdd),
+              (fall.start, vdd), (fall.start + ramp, 0.0), (stop, 0.0)]
+    pwl = " ".join(f"{ps(time)} {si(value)}" for time, value in points)
+
+    plan, lines, saved = [], [], []
+    for copy, member in enumerate(members):
+        if member.sense == "positive_unate":
+            response = {"rise": "rise", "fall": "fall"}
+        else:
+            response = {"rise": "fall", "fall": "rise"}
+        plan.append(Toggle(member.label, member.pin, member.output, response, [rise, fall]))
+        nodes = connections(subckt, member.pin, member.output, dict(member.side), copy)
+        lines += [f"* {member.label}",
+                  f"vin{copy} in{copy} 0 pwl({pwl})",
+                  f"xdut{copy} {nodes} {subckt.name}",
+                  f"cload{copy} out{copy} 0 {si(load)}"]
+        saved += [f"v(in{copy})", f"v(out{copy})"]
+
+    text = template("toggle").substitute(
+        cell=subckt.name,
+        count=len(members),
+        slew_ps=f"{slew * 1e12:.4g}",
+        load_ff=f"{load * 1e15:.4g}",
+        corner=corner.name,
+        section=corner.section,
+        subckt=subckt_text(subckt),
+        temperature=f"{corner.temperature:g}",
+        options=OPTIONS,
+        vdd=f"{vdd:g}",
+        stimulus="\n".join(lines),
+        saved=" ".join(saved),
+        step="1p",
+        stop=ps(stop),
+        max_step=si(max_step([slew], load, scale)),
+    )
+    return text, plan

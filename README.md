@@ -28,7 +28,9 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser and pytest,
 | command | what it does |
 |---|---|
 | `vexarc arcs CONFIG` | reads each cell, writes build/arcs/CELL.json and prints its functions, senses and classes |
-| `vexarc characterise CONFIG` | nominal NLDM tables with the centre pass and refinement, pin capacitance, Liberty |
+| `vexarc toggle CONFIG` | one ngspice deck per cell and corner that toggles every discovered member |
+| `vexarc characterise CONFIG` | toggles, nominal NLDM tables with the centre pass and refinement, pin capacitance, Liberty, kit arc coverage |
+| `vexarc coverage CONFIG` | kit timing groups against fresh arc discovery and the written Liberty of each corner, with the kit arcs not found |
 | `vexarc run CONFIG` | every stage of a configuration |
 
 `python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md.
@@ -41,7 +43,7 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser and pytest,
 
     signoff run signoff/sample.toml
 
-Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
+signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
 
 ## 4. CI
 
