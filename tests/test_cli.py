@@ -23,7 +23,7 @@ BAD_CONFIGS = {
 # ------------------------------------------------------------------------------
 # Configuration errors
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("command", ["arcs", "characterise", "run"])
+@pytest.mark.parametrize("command", ["arcs", "toggle", "coverage", "characterise", "run"])
 @pytest.mark.parametrize("case", BAD_CONFIGS)
 def test_bad_configuration_writes_nothing(tmp_path, capsys, command, case):
     config = tmp_path / "config" / "x.toml"
@@ -52,3 +52,29 @@ def test_discover_refuses_netlist(tmp_path, case, match):
     with pytest.raises(NetlistError, match=match):
         discover(config)
     assert not config.build.exists()
+
+
+# ------------------------------------------------------------------------------
+# Coverage with nothing written
+# ------------------------------------------------------------------------------
+def test_coverage_without_library_fails(tmp_path, capsys):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncells = ["sg13g2_nand4_1"]\n'
+                      'corners = ["typ_1p20V_25C"]\n')
+
+    assert main(["coverage", str(config)]) == 1
+    assert "vexarc_typ_1p20V_25C.lib does not exist" in capsys.readouterr().out
+
+
+def test_coverage_without_pending_list_fails(tmp_path, capsys):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncells = ["sg13g2_nand4_1"]\n'
+                      'corners = ["typ_1p20V_25C"]\n')
+    library = tmp_path / "build" / "lib" / "typ_1p20V_25C" / "vexarc_typ_1p20V_25C.lib"
+    library.parent.mkdir(parents=True)
+    shutil.copyfile(CASES / "coverage_written.lib", library)
+
+    assert main(["coverage", str(config)]) == 1
+    assert "signoff/pending does not exist" in capsys.readouterr().out

@@ -60,6 +60,24 @@ def test_short_swing_fails(request_pair):
     assert not fall["passed"]
 
 
+@pytest.mark.parametrize("top, passed", [(0.905, True), (0.895, False)])
+def test_swing_just_past_ninety_percent(request_pair, top, passed):
+    positive, _ = verdicts(request_pair, output(0.0, top * VDD, 0.0))
+    assert positive["edges"][0]["passed"] is passed
+
+
+@pytest.mark.parametrize("bottom, passed", [(0.095, True), (0.105, False)])
+def test_fall_just_past_ten_percent(request_pair, bottom, passed):
+    _, negative = verdicts(request_pair, output(0.0, VDD, 0.0), output(VDD, bottom * VDD, VDD))
+    assert negative["edges"][0]["passed"] is passed
+
+
+@pytest.mark.parametrize("start, passed", [(0.09, True), (0.11, False)])
+def test_start_just_past_rail_band(request_pair, start, passed):
+    positive, _ = verdicts(request_pair, output(start * VDD, VDD, 0.0))
+    assert positive["edges"][0]["passed"] is passed
+
+
 def test_wrong_way_fails(request_pair):
     # open the rail band so only the crossing direction decides
     request_pair["rail"] = 1.0

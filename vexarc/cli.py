@@ -91,6 +91,7 @@ def run_toggles(runner, corner, header, cells: dict) -> bool:
 
 def run_coverage(config, corner, cells: dict) -> bool:
     from vexarc.liberty.coverage import CoverageError, check_coverage
+    from vexarc.report.pending import PendingError
 
     # The two typical flight corners have no kit library, and the kit's arcs
     # do not change with the corner, so the typical one stands in.
@@ -101,7 +102,7 @@ def run_coverage(config, corner, cells: dict) -> bool:
           f"against {reference}, with {config.pending.name} rows")
     try:
         lines, failed = check_coverage(config.kit.liberty(reference), library, logic, config.pending)
-    except CoverageError as error:
+    except (CoverageError, PendingError) as error:
         print(f"    error: {error}")
         return False
     for line in lines:
