@@ -45,8 +45,10 @@ built yet is named with its row in ``signoff/pending``.
      - ``tests/test_edges.py``, the cut-transient case
        (``test_short_window_fails``) and the garbled-card cases
        (``test_garbled_card_fails``), against ``vexarc/spice/runner.py``.
-       Coverage against the written Liberty is not built yet (arc
-       discovery, ``vexarc:unbuilt:coverage``).
+       ``tests/test_coverage.py`` (``test_missing_arc_fails``) and
+       ``tests/test_cli.py`` (``test_coverage_without_library_fails``)
+       against ``vexarc/liberty/coverage.py``, and the coverage step of
+       every ``vexarc run``.
    * - 2
      - The POCV reseed check repeated every step of what it checked. Decks
        that name mos_tt instead of mos_tt_mismatch give zero sigma under
@@ -103,10 +105,9 @@ built yet is named with its row in ``signoff/pending``.
        written library.
      - CI step ``signoff run signoff/sample.toml`` in ``.ci/run``, run whole
        on the sample of ``config/sample.toml`` (sg13g2_inv_1,
-       sg13g2_nand2_1, sg13g2_nand4_1 and sg13g2_buf_8 at typ_1p20V_25C).
-       sg13g2_mux2_1 (arc discovery) and the slow and fast corners (flight
-       corners) are not built yet and stand as
-       ``sample:liberty:sg13g2_mux2_1/typ_1p20V_25C/present``,
+       sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_mux2_1 and sg13g2_buf_8 at
+       typ_1p20V_25C). The slow and fast corners (flight corners) are not
+       built yet and stand as
        ``sample:liberty:slow_1p08V_125C/present`` and
        ``sample:liberty:fast_1p32V_m40C/present``. Mapping the adder at
        every sample corner is not built yet (timed paths,
@@ -129,8 +130,8 @@ built yet is named with its row in ``signoff/pending``.
        ``tests/test_refine.py`` (``test_refinement_asks_only_for_new_points``)
        checks that refinement asks only for new points. ``.ci/run`` prints
        the minutes of every step. Pinned to two cores, the CI run at commit
-       71a2d57bb491 took 13.4 minutes, 13.0 of them for the sample build
-       from the kit grid (``reports/nominal-typ_1p20V_25C.txt``). The committed grids are not built yet (nominal tables,
+       d05de035ca93 took 26.9 minutes, 26.1 of them for the sample build of
+       five cells from the kit grid (``reports/nominal-typ_1p20V_25C.txt``). The committed grids are not built yet (nominal tables,
        ``vexarc:unbuilt:full_configuration``), nor is the fault rebuild
        (nominal tables, ``vexarc:unbuilt:fault_long_output_nmos``).
    * - 7

@@ -306,29 +306,36 @@ refined grid. Each arc is written as a ``combinational`` timing group with
 ==========
 
 The table below is from ``vexarc run config/sample.toml`` inside ``.ci/run``
-on a clean clone of main at commit 71a2d57bb491, on 2026-12-20, pinned to two
+on a clean clone of main at commit d05de035ca93, on 2026-12-20, pinned to two
 cores (``taskset -c 0,1``) with an empty HOME and an empty build folder. The
-nominal stage took 13.0 minutes and the whole CI run 13.4 minutes.
+sample build took 26.1 minutes and the whole CI run 26.9 minutes. Every
+member of the five cells toggled, and every kit arc of the five cells was
+covered (13 kit timing groups).
 
 ===============  =====  ==================  =================  ============
 Cell             Grid   Refinement passes   ngspice processes  Core-seconds
 ===============  =====  ==================  =================  ============
-sg13g2_inv_1     13x12  2                   38                 80
-sg13g2_nand2_1   13x12  3                   112                307
-sg13g2_nand4_1   13x12  3                   224                1090
-sg13g2_buf_8     7x7    0                   13                 33
+sg13g2_inv_1     13x12  2                   38                 82
+sg13g2_nand2_1   13x12  3                   112                321
+sg13g2_nand4_1   13x12  3                   224                1082
+sg13g2_mux2_1    12x9   2                   270                1510
+sg13g2_buf_8     7x7    0                   13                 28
 ===============  =====  ==================  =================  ============
 
 Every table met half the arc bound at every centre after the last pass, so
-no cell was left out. signoff 1.6c judged the same build as listed below.
+no cell was left out. The class spreads of sg13g2_mux2_1 A0 and A1 (two
+members each, the other data input low or high) reached 7.1% of cell_rise and
+28% of fall_transition, and are kept in ``reports/arcs-typ_1p20V_25C.txt``.
+signoff 1.6c judged the same build as listed below.
 
 ==========  =========================================================================
 Check       Result
 ==========  =========================================================================
-arcs        72 of 72 items passed, from -1.42% to +0.56% of signoff's ngspice (median -0.30%)
-reference   median error against the kit tables 5.10% (bound 25%, plain netlists)
-logic       4 of 4 items passed
-liberty     16 of 19 items passed, the three failures on ``signoff/pending`` (not built yet)
+arcs        115 of 115 items passed, from -1.43% to +0.58% of the slowest side state in signoff's ngspice (median -0.25%)
+reference   median error against the kit tables 2.99% (bound 25%, plain netlists)
+logic       5 of 5 items passed
+liberty     19 of 21 items passed, the two failures on ``signoff/pending`` (not built yet)
+faults      1 of 1 caught (the dropped nand4 D assignment, by the coverage check on sg13g2_nand4_1 D-Y)
 verdict     SIGNOFF OPEN
 ==========  =========================================================================
 
