@@ -108,7 +108,15 @@ The members of one class can still differ in delay, because a side input
 that is off in one member and on in another changes the parallel devices
 beside the path (sg13g2_a221oi_1 B1 and B2 beside A1 in the pull-up). The
 spread between the fastest and slowest member of each class is written to
-``build/reports/arcs-CORNER.txt``.
+``build/reports/arcs-CORNER.txt``. The largest spreads come from
+sg13g2_a221oi_1. In a run of the six cells with inv_1 and nand2_1 at
+typ_1p20V_25C from the kit grid (commit d05de035ca93, a configuration
+outside the repository, 6 workers), the nine members of C1 spread by 957 ps
+(35.5%) in cell_rise and 1265 ps (34.4%) in rise_transition, and each
+three-member class of A1, A2, B1 and B2 by 17.7% to 17.8% in cell_rise. The
+slowest member has one device of each parallel pull-up pair on
+(A1=1, A2=0, B1=1, B2=0 for C1). The default group holds that member, so a
+faster side state is timed pessimistically.
 
 2.1 Discovery checks
 --------------------
