@@ -15,7 +15,7 @@ from vexarc.logic.arcs import CellLogic
 from vexarc.measure.edges import edge_request, measure_edges
 from vexarc.measure.interpolate import bilinear, centres
 from vexarc.netlist.reader import Subckt
-from vexarc.spice.deck import nominal_deck, snap_slew
+from vexarc.spice.deck import MIDDLE, nominal_deck, snap_slew
 from vexarc.spice.runner import Job
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -24,7 +24,6 @@ ARC_SECONDS = 2e-12
 MAX_PASSES = 3
 MAX_POINTS = 13
 SPLIT_TARGET = 0.5              # share of the threshold a split aims at
-MIDDLE = 3                      # index of the middle kit slew and load
 
 
 # ------------------------------------------------------------------------------

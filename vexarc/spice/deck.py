@@ -10,6 +10,7 @@ from vexarc.kit.paths import Corner
 from vexarc.netlist.reader import Subckt
 
 OPTIONS = "reltol=1e-3"
+MIDDLE  = 3                     # index of the middle kit slew and load
 
 
 # ------------------------------------------------------------------------------
@@ -198,8 +199,8 @@ def toggle_deck(subckt: Subckt, members: list, corner: Corner, header) -> tuple[
 
     # middle kit slew and load
     scale = ramp_scale(header)
-    slew = header.delay_index_1[3] * header.time_scale
-    load = header.delay_index_2[3] * header.capacitance_scale
+    slew = header.delay_index_1[MIDDLE] * header.time_scale
+    load = header.delay_index_2[MIDDLE] * header.capacitance_scale
 
     # input rise, then input fall, each with its own window
     ramp = on_grid(slew * scale)
