@@ -5,9 +5,12 @@ import numpy as np
 import pytest
 
 from vexarc.characterise.nominal import (KINDS, MAX_POINTS, CentreError, Grid, Member, PointStore,
-                                         TimingGroup, _split, choose_refinement, class_table, kit_grid,
-                                         limit, refine)
+                                         TimingGroup, _split, centre_grid, choose_refinement, class_table,
+                                         edge_points, kit_grid, limit, refine)
+from vexarc.characterise.flow import characterise, left_out
+from vexarc.logic.arcs import analyse
 from vexarc.spice.deck import on_grid, ramp_scale
+from vexarc.spice.runner import JobResult
 
 PS = 1e-12
 
@@ -49,13 +52,25 @@ def test_split_keeps_points_and_cap(grid):
     assert slews == sorted(set(slews))
 
 
-def test_split_worst_interval_first(grid):
-    # 8 parts for interval 4 and 2 for interval 1 would pass 13 points, so
-    # interval 4 takes every free point and interval 1 takes none
-    loads = _split(grid.loads, {1: 4.0, 4: 50.0})
-    added = sorted(set(loads) - set(grid.loads))
-    assert len(added) == MAX_POINTS - len(grid.loads)
-    assert all(grid.loads[4] < load < grid.loads[5] for load in added)
+def test_split_gives_every_failing_interval_a_point(grid):
+    # 10 parts for interval 4 and 2 for interval 1 would pass 13 points, so
+    # interval 1 takes its one point and interval 4 every other free point
+    for intervals in ({1: 2.0, 4: 50.0}, {4: 50.0, 1: 2.0}):
+        loads = _split(grid.loads, intervals)
+        added = sorted(set(loads) - set(grid.loads))
+        assert len(loads) == MAX_POINTS
+        assert sum(grid.loads[1] < load < grid.loads[2] for load in added) == 1
+        assert sum(grid.loads[4] < load < grid.loads[5] for load in added) == MAX_POINTS - len(grid.loads) - 1
+
+
+def test_split_worst_interval_first_when_points_run_short(grid):
+    # five free points for six failing intervals: the least ratio goes without
+    slews = list(grid.slews) + [grid.slews[-1] * 1.1 ** k for k in range(1, 2)]
+    intervals = {index: 10.0 + index for index in range(6)}
+    for order in (intervals, dict(reversed(list(intervals.items())))):
+        refined = _split(slews, order)
+        assert len(refined) == MAX_POINTS
+        assert not any(slews[0] < slew < slews[1] for slew in refined)
 
 
 def test_refine_snaps_slews(grid, header):
@@ -73,25 +88,43 @@ def test_refine_snaps_slews(grid, header):
 # ------------------------------------------------------------------------------
 # Axis choice
 # ------------------------------------------------------------------------------
-def curved_group(grid, along: str) -> TimingGroup:
-    slew, load = np.meshgrid(grid.slews, grid.loads, indexing="ij")
+def curved(along: str, slew: float, load: float) -> float:
     unit_slew, unit_load = slew / 1e-9, load / 1e-12
     if along == "slew":
-        values = (30 + 40 * np.sqrt(unit_slew) + 3 * unit_load) * PS
-    else:
-        values = (30 + 20 * unit_slew + 600 * np.sqrt(unit_load)) * PS
+        return (30 + 40 * np.sqrt(unit_slew) + 3 * unit_load) * PS
+    return (30 + 20 * unit_slew + 600 * np.sqrt(unit_load)) * PS
+
+
+def curved_group(grid, centre, along: str) -> tuple:
+    member = Member("curved", "A", "Y", "negative_unate", (), 0, 0)
+    store = PointStore()
+    for slew in grid.slews + centre.slews:
+        for load in grid.loads + centre.loads:
+            store.add(member, slew, load, {kind: curved(along, slew, load) for kind in KINDS})
+    values = np.array([[curved(along, slew, load) for load in grid.loads] for slew in grid.slews])
     tables = {kind: values for kind in KINDS}
-    return TimingGroup("A", "Y", "negative_unate", "", tables, grid.slews, grid.loads, f"curved {along}")
+    group = TimingGroup("A", "Y", "negative_unate", "", tables, grid.slews, grid.loads, f"curved {along}", [member])
+    return group, store
 
 
 @pytest.mark.parametrize("along", ["slew", "load"])
-def test_choose_refinement_follows_curvature(grid, along):
-    group = curved_group(grid, along)
+def test_choose_refinement_follows_curvature(grid, header, along):
+    centre = centre_grid(grid, ramp_scale(header))
+    group, store = curved_group(grid, centre, along)
     failure = CentreError(group.label, "cell_rise", 2, 2, 100 * PS, 110 * PS)
-    slew_intervals, load_intervals = choose_refinement([group], [failure])
+    slew_intervals, load_intervals = choose_refinement([group], [failure], store, centre)
     chosen, other = (slew_intervals, load_intervals) if along == "slew" else (load_intervals, slew_intervals)
-    assert chosen == {2: pytest.approx(4.0)}
+    assert list(chosen) == [2] and chosen[2] == pytest.approx(4.0)
     assert other == {}
+
+
+def test_edge_points_surround_each_failure(grid, header):
+    centre = centre_grid(grid, ramp_scale(header))
+    group, _ = curved_group(grid, centre, "slew")
+    failure = CentreError(group.label, "cell_rise", 1, 3, 100 * PS, 110 * PS)
+    points = edge_points([group], [failure], centre)
+    assert points == {group.members[0]: {(centre.slews[1], grid.loads[3]), (centre.slews[1], grid.loads[4]),
+                                         (grid.slews[1], centre.loads[3]), (grid.slews[2], centre.loads[3])}}
 
 
 # ------------------------------------------------------------------------------
@@ -135,3 +168,89 @@ def test_refinement_asks_only_for_new_points(grid, header):
     for load in new_loads:
         assert missing[load] == sorted(refined.slews)
     assert set(missing) == set(grid.loads) | set(new_loads)
+
+
+# ------------------------------------------------------------------------------
+# Refinement loop on made-up tables
+# ------------------------------------------------------------------------------
+class TableRunner:
+    """Stands in for ngspice: every edge's delay and slew is value(slew, load)."""
+
+    def __init__(self, value):
+        self.value = value
+        self.points = set()
+
+    def run(self, jobs):
+        results = {}
+        for job in jobs:
+            edges = []
+            for edge in job.request["edges"]:
+                self.points.add((edge["slew"], job.load))
+                value = self.value(edge["slew"], job.load)
+                charge = 1e-15 if edge["input"] == "rise" else -1e-15
+                edges.append({"delay": value, "transition": value, "charge": charge})
+            results[job.name] = JobResult(job.name, {"edges": edges}, False, 0.0)
+        return results
+
+
+def run_loop(inverter, typical, header, value, grid=None):
+    logic = analyse(inverter)
+    runner = TableRunner(value)
+    lines = []
+    results = characterise(runner, typical, header, {"sg13g2_inv_1": (inverter, logic)},
+                           {"sg13g2_inv_1": grid}, {"sg13g2_inv_1": 1.0}, log=lines.append)
+    return results["sg13g2_inv_1"], lines
+
+
+def bump(header, interval: int, share: float):
+    """A constant with a parabola across one load interval, whose centre error is share of half the bound."""
+    loads = kit_grid(header).loads
+    low, high = loads[interval], loads[interval + 1]
+    base = 1e-9
+    height = share * 0.025 * base / (1 - share * 0.025)
+
+    def value(slew, load):
+        if low < load < high:
+            return base + height * 4 * (load - low) * (high - load) / (high - low) ** 2
+        return base
+    return value
+
+
+def test_centre_just_inside_half_bound_adds_nothing(inverter, typical, header):
+    result, lines = run_loop(inverter, typical, header, bump(header, 2, 0.99))
+    assert (result.grid.slews, result.grid.loads) == (kit_grid(header).slews, kit_grid(header).loads)
+    assert result.passes == 0 and result.misses == []
+    assert len(lines) == 1
+
+
+def test_centre_just_past_half_bound_gains_a_load_point(inverter, typical, header):
+    result, lines = run_loop(inverter, typical, header, bump(header, 2, 1.01))
+    kit = kit_grid(header)
+    added = sorted(set(result.grid.loads) - set(kit.loads))
+    assert result.grid.slews == kit.slews
+    assert len(added) >= 1 and all(kit.loads[2] < load < kit.loads[3] for load in added)
+    assert result.passes == 1 and result.misses == []
+
+
+def test_three_passes_end_the_loop_and_the_cell_is_left_out(inverter, typical, header):
+    # A 100 ps step in load at no grid point leaves a 50 ps centre error, twice
+    # half the bound, in whichever interval holds it, so each pass adds one point.
+    def value(slew, load):
+        return 1e-9 + (100e-12 if load > 47.3e-15 else 0.0)
+    result, lines = run_loop(inverter, typical, header, value)
+    assert result.passes == 3 and len(result.grid.loads) >= len(kit_grid(header).loads) + 3
+    assert len(lines) == 4 and "centre pass 4" in lines[-1]
+    assert result.misses
+    written, left = left_out({"sg13g2_inv_1": result})
+    assert written == {}
+    assert len(left) == len(result.misses)
+    assert all(line.startswith("sg13g2_inv_1 A->Y ") and " ps against " in line for line in left)
+
+
+def test_full_axes_end_the_loop(inverter, typical, header):
+    # Ripple finer than any grid fails everywhere, so both axes fill in one pass.
+    def value(slew, load):
+        return 1e-9 * (1.2 + 0.3 * np.sin(slew / 7e-12) * np.sin(load / 0.9e-15))
+    result, lines = run_loop(inverter, typical, header, value)
+    assert len(result.grid.slews) == MAX_POINTS and len(result.grid.loads) == MAX_POINTS
+    assert result.passes < 3 and result.misses

@@ -136,7 +136,7 @@ def command_toggle(arguments) -> int:
 # ------------------------------------------------------------------------------
 
 def command_characterise(arguments, command: str = "characterise") -> int:
-    from vexarc.characterise.flow import characterise
+    from vexarc.characterise.flow import characterise, left_out as split_written
     from vexarc.characterise.nominal import read_grid, write_grid
     from vexarc.liberty.writer import write_library
     from vexarc.spice.runner import Runner
@@ -170,12 +170,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         results = characterise(runner, corner, header, cells, grids, areas)
         minutes = (time.time() - started) / 60
 
-        written = {name: result for name, result in results.items() if not result.misses}
-        left_out = []
-        for name, result in results.items():
-            for miss in result.misses:
-                left_out.append(f"{miss.label} {miss.kind} centre ({miss.slew},{miss.load}) error "
-                                f"{miss.error * 1e12:.2f} ps against {miss.bound * 1e12:.2f} ps")
+        written, left_out = split_written(results)
         library = f"vexarc_{corner.name}"
         path = write_library(config.build / "lib" / corner.name / f"{library}.lib", library, header, corner,
                              written, record, left_out)
@@ -227,6 +222,27 @@ def command_run(arguments) -> int:
 
 
 # ------------------------------------------------------------------------------
+# Kit error report
+# ------------------------------------------------------------------------------
+
+def command_report(arguments) -> int:
+    from vexarc.report.histogram import HistogramError, kit_error_report
+
+    config = load(arguments.config)
+    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "kit-error.md"
+    try:
+        # signoff writes under the project's own build folder, whatever the configuration's build is
+        signoff = config.path.resolve().parent.parent / "build" / "signoff" / arguments.signoff
+        kit_error_report(signoff, config.build / "record.json",
+                         [corner.name for corner in config.corners], markdown)
+    except HistogramError as error:
+        print(f"vexarc report: error: {error}", file=sys.stderr)
+        return 1
+    print(f"  wrote {markdown} and {markdown.with_suffix('.png').name}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
@@ -256,6 +272,12 @@ def main(argv=None) -> int:
         sub.add_argument("--write-grids", action="store_true", help="write refined grids to config/grids")
         sub.add_argument("--kit-grid", action="store_true", help="start from the kit grid, not config/grids")
         sub.set_defaults(handler=handler)
+
+    report = commands.add_parser("report", help="error against the kit tables from a signoff run")
+    report.add_argument("config")
+    report.add_argument("--signoff", required=True, help="signoff run name under build/signoff")
+    report.add_argument("--out", help="markdown path (default: build/reports/kit-error.md)")
+    report.set_defaults(handler=command_report)
 
     arguments = parser.parse_args(argv)
     try:

@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 
 from vexarc.spice.deck import ramp_scale
 from vexarc.characterise.nominal import (MAX_PASSES, MIDDLE, Grid, PointStore, centre_errors, centre_grid,
-                                         choose_refinement, class_spreads, jobs_for, kit_grid, members,
-                                         pin_capacitance, refine, store_results, timing_groups)
+                                         choose_refinement, class_spreads, edge_points, jobs_for, kit_grid,
+                                         members, pin_capacitance, refine, store_results, timing_groups)
 
 
 @dataclass
@@ -36,17 +36,20 @@ class _State:
     passes: int = 0
     done: bool = False
     errors: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
     processes: int = 0
     core_seconds: float = 0.0
 
 
 def _simulate(runner, store, states, corner, header, which) -> None:
-    """Run the missing points of which(state) for every state, in one pool."""
+    """Run the missing points of which(state), a Grid or points per member, for every state in one pool."""
     jobs, owner = [], {}
     for state in states:
-        grid = which(state)
-        for member in state.members:
-            for job in jobs_for(member, state.subckt, store.missing(member, grid.points()), corner, header):
+        wanted = which(state)
+        if isinstance(wanted, Grid):
+            wanted = {member: wanted.points() for member in state.members}
+        for member, points in wanted.items():
+            for job in jobs_for(member, state.subckt, store.missing(member, points), corner, header):
                 jobs.append(job)
                 owner[job.name] = state
     results = runner.run(jobs)
@@ -72,21 +75,33 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
         if not active:
             break
         _simulate(runner, store, active, corner, header, lambda state: centre_grid(state.grid, scale))
+        splitting = []
         for state in active:
             grid, centre = state.grid, centre_grid(state.grid, scale)
-            groups = timing_groups(state.logic, state.members, store, grid.slews, grid.loads)
+            state.groups = timing_groups(state.logic, state.members, store, grid.slews, grid.loads)
             at_centres = timing_groups(state.logic, state.members, store, centre.slews, centre.loads)
-            state.errors = centre_errors(groups, at_centres)
+            state.errors = centre_errors(state.groups, at_centres)
             failures = [error for error in state.errors if error.fails]
             log(f"  {corner.name} {state.cell}: grid {len(grid.slews)}x{len(grid.loads)}, "
                 f"centre pass {state.passes + 1}: {len(failures)} of {len(state.errors)} centres past half the bound")
             if not failures or state.passes >= MAX_PASSES:
                 state.done = True
-                continue
-            refined = refine(grid, *choose_refinement(groups, failures), scale)
+            else:
+                splitting.append(state)
+
+        # Edge midpoints tell which axis a failing centre's error lies along.
+        def around(state):
+            failures = [error for error in state.errors if error.fails]
+            return edge_points(state.groups, failures, centre_grid(state.grid, scale))
+        _simulate(runner, store, splitting, corner, header, around)
+
+        for state in splitting:
+            grid, centre = state.grid, centre_grid(state.grid, scale)
+            failures = [error for error in state.errors if error.fails]
+            refined = refine(grid, *choose_refinement(state.groups, failures, store, centre), scale)
             if (refined.slews, refined.loads) == (grid.slews, grid.loads):
                 # the chosen axis is full, so the other one takes the split
-                refined = refine(grid, *choose_refinement(groups, failures, both=True), scale)
+                refined = refine(grid, *choose_refinement(state.groups, failures, store, centre, both=True), scale)
             if (refined.slews, refined.loads) == (grid.slews, grid.loads):
                 state.done = True
                 continue
@@ -114,3 +129,14 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
                                          state.passes, worst, misses, state.processes, state.core_seconds,
                                          spreads)
     return results
+
+
+def left_out(results: dict) -> tuple[dict, list]:
+    """Cells that met every centre, and one line per centre of the others."""
+    written = {name: result for name, result in results.items() if not result.misses}
+    lines = []
+    for result in results.values():
+        for miss in result.misses:
+            lines.append(f"{miss.label} {miss.kind} centre ({miss.slew},{miss.load}) error "
+                         f"{miss.error * 1e12:.2f} ps against {miss.bound * 1e12:.2f} ps")
+    return written, lines

@@ -163,6 +163,7 @@ class TimingGroup:
     slews: list
     loads: list
     label: str
+    members: list = field(default_factory=list)
 
 
 def class_table(store: PointStore, group_members: list, kind: str, slews: list, loads: list) -> np.ndarray:
@@ -180,13 +181,13 @@ def timing_groups(logic: CellLogic, cell_members: list, store: PointStore, slews
         arc_members = [m for m in cell_members if m.arc == arc_index]
         tables = {kind: class_table(store, arc_members, kind, slews, loads) for kind in KINDS}
         groups.append(TimingGroup(arc.pin, arc.output, arc.sense, "", tables, slews, loads,
-                                  f"{logic.cell} {arc.pin}->{arc.output}"))
+                                  f"{logic.cell} {arc.pin}->{arc.output}", arc_members))
         if len(arc.classes) > 1:
             for class_index, klass in enumerate(arc.classes):
                 chosen = [m for m in arc_members if m.klass == class_index]
                 tables = {kind: class_table(store, chosen, kind, slews, loads) for kind in KINDS}
                 groups.append(TimingGroup(arc.pin, arc.output, klass.sense, klass.when, tables, slews, loads,
-                                          f"{logic.cell} {arc.pin}->{arc.output} when {klass.when}"))
+                                          f"{logic.cell} {arc.pin}->{arc.output} when {klass.when}", chosen))
     return groups
 
 
@@ -259,53 +260,90 @@ def centre_errors(groups: list, centre_groups: list) -> list:
     return errors
 
 
-def _axis_estimate(axis: list, values: np.ndarray, index: int) -> float:
-    """Midpoint error of linear interpolation in interval index, from a quadratic through three points."""
-    if len(axis) < 3:
-        return float("inf")
-    first = index - 1 if index + 2 > len(axis) - 1 else index
-    first = max(0, min(first, len(axis) - 3))
-    x = np.array(axis[first:first + 3])
-    y = np.array(values[first:first + 3])
-    coefficients = np.polyfit(x, y, 2)
-    middle = 0.5 * (axis[index] + axis[index + 1])
-    linear = 0.5 * (values[index] + values[index + 1])
-    return abs(np.polyval(coefficients, middle) - linear)
+def edge_points(groups: list, failures: list, centre: Grid) -> dict:
+    """Per member, the midpoints of the four edges around each failing centre."""
+    by_label = {group.label: group for group in groups}
+    wanted = {}
+    for failure in failures:
+        group = by_label[failure.label]
+        i, j = failure.slew, failure.load
+        points = {(centre.slews[i], group.loads[j]), (centre.slews[i], group.loads[j + 1]),
+                  (group.slews[i], centre.loads[j]), (group.slews[i + 1], centre.loads[j])}
+        for member in group.members:
+            wanted.setdefault(member, set()).update(points)
+    return wanted
 
 
-def choose_refinement(groups: list, failures: list, both: bool = False) -> tuple[dict, dict]:
+def _slowest(store: PointStore, group, kind: str, slew: float, load: float) -> float:
+    return max(store.get(member, slew, load)[kind] for member in group.members)
+
+
+def edge_ratios(group, failure, store: PointStore, centre: Grid) -> tuple[float, float]:
+    """Linear-interpolation error at the edge midpoints of a failing cell, over its bound."""
+    table = group.tables[failure.kind]
+    i, j = failure.slew, failure.load
+    slews, loads = group.slews, group.loads
+
+    along_slew = 0.0
+    share = (centre.slews[i] - slews[i]) / (slews[i + 1] - slews[i])
+    for column in (j, j + 1):
+        linear = table[i, column] + share * (table[i + 1, column] - table[i, column])
+        simulated = _slowest(store, group, failure.kind, centre.slews[i], loads[column])
+        along_slew = max(along_slew, abs(linear - simulated) / limit(simulated))
+
+    along_load = 0.0
+    share = (centre.loads[j] - loads[j]) / (loads[j + 1] - loads[j])
+    for row in (i, i + 1):
+        linear = table[row, j] + share * (table[row, j + 1] - table[row, j])
+        simulated = _slowest(store, group, failure.kind, slews[row], centre.loads[j])
+        along_load = max(along_load, abs(linear - simulated) / limit(simulated))
+    return along_slew, along_load
+
+
+def choose_refinement(groups: list, failures: list, store: PointStore, centre: Grid,
+                      both: bool = False) -> tuple[dict, dict]:
     """Intervals to split on each axis, with the worst ratio of error to bound seen in each."""
     by_label = {group.label: group for group in groups}
     slew_intervals, load_intervals = {}, {}
     for failure in failures:
         group = by_label[failure.label]
-        table = group.tables[failure.kind]
         i, j = failure.slew, failure.load
         ratio = failure.error / failure.bound
-        along_slew = max(_axis_estimate(group.slews, table[:, col], i) for col in (j, j + 1))
-        along_load = max(_axis_estimate(group.loads, table[row, :], j) for row in (i, i + 1))
-        if both or along_slew >= along_load or along_slew > failure.bound:
-            slew_intervals[i] = max(ratio, slew_intervals.get(i, 0.0))
-        if both or along_load > along_slew or along_load > failure.bound:
-            load_intervals[j] = max(ratio, load_intervals.get(j, 0.0))
+        along_slew, along_load = edge_ratios(group, failure, store, centre)
+
+        # An edge past its own bound always splits its axis. Otherwise the axis
+        # with the larger edge error takes the split at the centre's ratio.
+        if both or along_slew > 1.0 or along_slew >= along_load:
+            slew_intervals[i] = max(slew_intervals.get(i, 0.0), max(along_slew, ratio))
+        if both or along_load > 1.0 or along_load > along_slew:
+            load_intervals[j] = max(load_intervals.get(j, 0.0), max(along_load, ratio))
     return slew_intervals, load_intervals
 
 
 def _split(axis: list, intervals: dict, snap=lambda value: value) -> list:
-    """Split the worst intervals first, into ceil(sqrt(ratio)) parts, up to MAX_POINTS."""
+    """Split the failing intervals, one point each worst first, then more parts in turn, up to MAX_POINTS."""
+    # Interpolation error falls with the square of the spacing, so an interval
+    # k times past its bound needs about sqrt(k) parts. The parts aim at half
+    # the threshold, because a kink (input slew near the output slew) falls
+    # slower than that, and they are geometric because delay bends most near
+    # the small end of each axis. Every failing interval gets its first point
+    # before any gets a second, so one bad interval cannot take the whole axis.
+    order = [index for index, _ in sorted(intervals.items(), key=lambda item: (-item[1], item[0]))]
+    wanted = {index: max(2, math.ceil(math.sqrt(intervals[index] / SPLIT_TARGET))) for index in order}
+    parts = {index: 1 for index in order}
+    free = MAX_POINTS - len(axis)
+    while free > 0:
+        grown = [index for index in order if parts[index] < wanted[index]][:free]
+        if not grown:
+            break
+        for index in grown:
+            parts[index] += 1
+        free -= len(grown)
+
     points = list(axis)
-    for index, ratio in sorted(intervals.items(), key=lambda item: -item[1]):
-        # Interpolation error falls with the square of the spacing, so a centre
-        # k times past its bound needs about sqrt(k) parts in one pass. The parts
-        # aim at half the threshold, because a kink (input slew near the output
-        # slew) falls slower than that, and they are geometric because delay
-        # bends most near the small end of each axis.
-        parts = max(2, math.ceil(math.sqrt(ratio / SPLIT_TARGET)))
+    for index in order:
         low, high = axis[index], axis[index + 1]
-        for k in range(1, parts):
-            if len(points) >= MAX_POINTS:
-                return sorted(set(points))
-            points.append(snap(low * (high / low) ** (k / parts)))
+        points.extend(snap(low * (high / low) ** (k / parts[index])) for k in range(1, parts[index]))
     return sorted(set(points))
 
 

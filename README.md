@@ -21,7 +21,7 @@ Both call scripts/setup.sh, which installs the Python packages with pip and any 
 | Yosys | maps a design with the written libraries (timed-path part, not built yet) |
 | `signoff` | the project's sign-off; see section 3 |
 
-The Python packages are numpy, scipy, networkx, lark, liberty-parser and pytest, all served by PyPI.
+The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib (the PNG plot of the error histogram) and pytest, all served by PyPI.
 
 ## 2. Commands
 
@@ -32,6 +32,7 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser and pytest,
 | `vexarc characterise CONFIG` | toggles, nominal NLDM tables with the centre pass and refinement, pin capacitance, Liberty, kit arc coverage |
 | `vexarc coverage CONFIG` | kit timing groups against fresh arc discovery and the written Liberty of each corner, with the kit arcs not found |
 | `vexarc run CONFIG` | every stage of a configuration |
+| `vexarc report CONFIG --signoff NAME` | error against the kit tables and fresh ngspice from build/signoff/NAME, written to build/reports/kit-error.md with a PNG histogram beside it, or to `--out PATH` |
 
 `python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md.
 
