@@ -243,20 +243,30 @@ is simulated at each grid point.
 
 The centre pass simulates the centre of each grid cell and compares it with
 bilinear interpolation of the four corners, which is what OpenSTA does. The
-threshold is half the arc bound, max(2.5% of the simulated value, 1 ps). For
-each failing centre the midpoint error of linear interpolation is estimated
-along each axis from a quadratic through three grid points. The axis with the
-larger estimate is split, together with an axis whose estimate alone passes
-the threshold. When that axis is already full, the split falls back to the
-other axis. A
-failing interval is split in one pass into ceil(sqrt(2 error/threshold))
-geometric parts, worst interval first. Interpolation error falls with the
-square of the spacing, and the factor of 2 aims each split at half the
-threshold, because near a kink (an input slew close to the output slew) the
-error falls more slowly. Aimed at the threshold itself, the nand4_1 rise
-transition between 43 and 97 ps kept missing by up to 1.29 ps against 1.15 ps
-after the slew axis was full. Refinement stops after 3 passes or at 13
-points on an axis, and a centre pass follows each refinement.
+threshold is half the arc bound, max(2.5% of the simulated value, 1 ps).
+
+For each failing centre the four edge midpoints of its grid cell are
+simulated too, for every member of the failing timing group. The error of
+linear interpolation at the two midpoints along the slew axis, and at the two
+along the load axis, tells which axis the centre's error lies along. An axis
+is split when one of its edge errors passes the threshold, or when its edge
+error is the larger of the two. When that axis is already full, the split
+falls back to the other axis. An estimate from the grid values alone does not
+serve, because a quadratic through three grid points that span a kink blames
+the wrong axis. In the six-cell run at commit d05de035ca93 it put three slew
+points between 1.263 and 2.507 ns in sg13g2_nand4_1, sg13g2_inv_1 and
+sg13g2_nand2_1, where removing any one of them cost only 0.2 of the
+threshold, and the slew axes of sg13g2_xnor2_1 and sg13g2_nor3_2 were full
+before their last misses could be split.
+
+A failing interval wants ceil(sqrt(2 error/threshold)) geometric parts.
+Interpolation error falls with the square of the spacing, and the factor of
+2 aims each split at half the threshold, because near a kink (an input slew
+close to the output slew) the error falls more slowly. Every failing interval
+on an axis first gets one point, worst first, and the further parts are then
+handed out in turns, worst first, until the axis holds 13 points. Refinement
+stops after 3 passes or at 13 points on both axes, and a centre pass follows
+each refinement.
 
 A table that is still past the threshold after the last centre pass is not
 written. Its cell is left out of the library, and the miss is listed with
