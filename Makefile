@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG ?= config/sample.toml
 
-.PHONY: setup run test signoff
+.PHONY: setup run test signoff samples
 
 setup:
 	bash scripts/setup.sh
@@ -18,3 +18,8 @@ test: setup
 
 signoff:
 	signoff run signoff/sample.toml
+
+# Committed Liberty sample, regenerated from the CI sample
+samples: setup
+	$(PYTHON) -m vexarc.cli run config/sample.toml
+	cp build/lib/typ_1p20V_25C/vexarc_typ_1p20V_25C.lib liberty/

@@ -215,3 +215,59 @@ sign-off figure ship, so all three are rated high.
        Liberty is compared with the plain standard deviation of the check
        run's raw output slews, within 15%.
      - Not built yet (POCV, ``vexarc:unbuilt:pocv_transition``).
+
+4. Later findings
+=================
+
+The two cases below were found by runs of the nominal tables after the
+reviews. Each changed the method, and the method description gives the fix
+in full.
+
+.. list-table:: Later findings
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The axis of a failing centre was chosen from a quadratic through three
+       grid points, which spans a kink. In the six-cell run at commit
+       d05de035ca93 it put three slew points between 1.263 and 2.507 ns in
+       sg13g2_nand4_1, sg13g2_inv_1 and sg13g2_nand2_1, where removing any
+       one of them costs 0.2 of the threshold. The worst interval also took
+       every free point first. The slew axes of sg13g2_xnor2_1 and
+       sg13g2_nor3_2 were full before their last misses could be split, and
+       both cells were left out (B-Y fall_transition 4.44 ps against
+       3.49 ps, C-Y rise_transition 1.95 ps against 1.63 ps).
+     - high
+     - The four edge midpoints of each failing grid cell are simulated, and
+       the axis whose edge error passes the threshold, or is the larger, is
+       split. Every failing interval gets one point before any gets a
+       second.
+     - ``tests/test_refine.py``, the axis choice
+       (``test_choose_refinement_follows_curvature``,
+       ``test_edge_points_surround_each_failure``), the split order
+       (``test_split_gives_every_failing_interval_a_point``) and the loop
+       on made-up tables (a centre just inside and just past half the
+       bound, the three-pass and full-axis ends), against
+       ``vexarc/characterise/nominal.py`` and ``flow.py``. The run of the
+       full configuration that wrote ``config/grids`` met every centre in
+       all eight cells.
+   * - 2
+     - The doubled-length fault was to be caught on sg13g2_nand4_1 A-Y fall.
+       The SG13G2 lv NMOS keeps 86% of its saturation current at twice the
+       length (ngspice, 740 nm wide, 1.2 V on gate and drain), so at the two
+       points that signoff draws for that table (18.6 ps and 64.8 fF, and
+       76.2 ps and 144 fF) the faulty table moves by only -2.7% and -3.2%.
+       The same arc moves by -41% in cell_fall and +71% in cell_rise at
+       2507 ps and 1 fF, where signoff does not look.
+     - medium
+     - The fault's entry names the item of the same arc that its build
+       moves past the bound, the A-Y rise slew between grid points
+       (43.93 ps against 47.27 ps in ngspice at 135.3 ps and 1.6 fF, -7.1%
+       against 2.36 ps allowed).
+     - The ``nand4_long_output_nmos`` entry of ``signoff/sample.toml``,
+       run by ``signoff run signoff/sample.toml`` in CI.

@@ -36,16 +36,23 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 
 `python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md.
 
-`--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids. Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the measurement source.
+`--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids, and `--kit-grid` starts from the kit's grid instead of config/grids. Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the measurement source.
+
+Two configurations are kept in config/. config/sample.toml is the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_mux2_1 and sg13g2_buf_8) and builds into build/. config/full.toml holds the six cells of the specification with sg13g2_inv_1 and sg13g2_nand2_1, and builds into build/full:
+
+    make run CONFIG=config/full.toml
+    signoff run signoff/vexarc.toml
+
+Both start from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty sample in liberty/ is the CI sample's library at typ_1p20V_25C. `make samples` rebuilds it from config/sample.toml and copies it there, and signoff compares it with every CI build.
 
 ## 3. Sign-off
 
-`signoff` is a tool that the project needs. It is installed on the machine, not part of this repository, and it judges the written Liberty files: reading by OpenSTA and Yosys, logic, delays and slews against fresh ngspice runs on and between grid points, rough capacitance, and the median error against the kit's tables. The project configures it in signoff/sample.toml and signoff/vexarc.limits.toml, and CI runs it whole:
+`signoff` is a tool that the project needs. It is installed on the machine, not part of this repository, and it judges the written Liberty files: reading by OpenSTA and Yosys, logic, delays and slews against fresh ngspice runs on and between grid points, rough capacitance, and the median error against the kit's tables. The project configures it in signoff/sample.toml (the CI sample) and signoff/vexarc.toml (the full configuration), each with its limits file, and CI runs the sample whole:
 
     signoff run signoff/sample.toml
 
-signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
+signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. The dropped nand4 D assignment must fail the kit arc coverage on sg13g2_nand4_1 D-Y, and the doubled length of nand4's output-side NMOS, after its build remakes the sample Liberty on the copied cache, must fail signoff's arcs item of sg13g2_nand4_1 A-Y fall. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
 
 ## 4. CI
 
-.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `signoff run signoff/sample.toml` and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
+.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
