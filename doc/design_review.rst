@@ -62,7 +62,7 @@ built yet is named with its row in ``signoff/pending``.
        written Liberty in pocv normal mode at 2507 ps and 300 fF, and the
        sigma it applies must lie within 15% of the plain sample sigma of the
        check run's raw delays.
-     - Not built yet (POCV, ``vexarc:unbuilt:pocv``).
+     - Not built yet (POCV, ``project:unbuilt:pocv``).
    * - 3
      - With 200 samples the plain sigma has a relative standard error of 5%,
        and the difference of two seeds has a spread of 7.1%. A correct table
@@ -77,7 +77,7 @@ built yet is named with its row in ``signoff/pending``.
        variance. The fit and its chi-square gate are dropped, and the POCV
        report gives the seed-to-seed spread measured on the CI arc as the
        basis of the bound.
-     - Not built yet (POCV, ``vexarc:unbuilt:pocv``).
+     - Not built yet (POCV, ``project:unbuilt:pocv``).
    * - 4
      - At about 2% stage sigma the late derate is 1.06 at depth 1 and 1.021
        at depth 8. A table of 1.00 misses by 5.7% and 2%, a doubled table by
@@ -90,9 +90,9 @@ built yet is named with its row in ``signoff/pending``.
        derated minus nominal OpenSTA arrival with mean ± 3 sigma minus
        nominal of the fitted Monte Carlo, within 15% or 1 ps, using the
        derates read back from the written AOCV file.
-     - Not built yet (AOCV, ``vexarc:unbuilt:aocv``). The linear-growth
+     - Not built yet (AOCV, ``project:unbuilt:aocv``). The linear-growth
        fault is not built yet either (AOCV,
-       ``vexarc:unbuilt:fault_linear_derate``).
+       ``project:unbuilt:fault_linear_derate``).
    * - 5
      - The CI sample had eight cells at typ but only nand4_1 at four more
        corners. signoff judges every listed cell at every corner of a
@@ -111,7 +111,7 @@ built yet is named with its row in ``signoff/pending``.
        ``sample:liberty:slow_1p08V_125C/present`` and
        ``sample:liberty:fast_1p32V_m40C/present``. Mapping the adder at
        every sample corner is not built yet (timed paths,
-       ``vexarc:unbuilt:timed_path``).
+       ``project:unbuilt:timed_path``).
    * - 6
      - The kit grid already misses 5% between points at 951.9 ps and
        12.2 fF, so refinement is certain. Every deck held every slew, so one
@@ -129,11 +129,13 @@ built yet is named with its row in ``signoff/pending``.
        ``PointStore.missing`` in ``vexarc/characterise/nominal.py``, and
        ``tests/test_refine.py`` (``test_refinement_asks_only_for_new_points``)
        checks that refinement asks only for new points. ``.ci/run`` prints
-       the minutes of every step. Pinned to two cores, the CI run at commit
-       d05de035ca93 took 26.9 minutes, 26.1 of them for the sample build of
-       five cells from the kit grid (``reports/nominal-typ_1p20V_25C.txt``). The committed grids are not built yet (nominal tables,
-       ``vexarc:unbuilt:full_configuration``), nor is the fault rebuild
-       (nominal tables, ``vexarc:unbuilt:fault_long_output_nmos``).
+       the minutes of every step. The refined grids of the eight cells are
+       in ``config/grids``. Pinned to two cores, the CI run at commit
+       4ae09e932fdc took 30.6 minutes: 19.1 for the sample build from the
+       committed grids with one centre pass (2222 core-seconds,
+       ``reports/nominal-typ_1p20V_25C.txt``) and 10.6 for signoff, whose
+       rebuild of the doubled-length fault reran only the 76 decks of
+       sg13g2_nand4_1.
    * - 7
      - cornerMOSlv.lib includes the parameter files, .spiceinit loads
        psp103.osdi, and the thresholds and crossing code lie outside the
@@ -192,7 +194,7 @@ sign-off figure ship, so all three are rated high.
        Carlo, with sigma computed separately from the raw arrivals. The
        bound comes from the measured sampling spread and lies well below a
        factor of 2.
-     - Not built yet (AOCV, ``vexarc:unbuilt:aocv_check_seed``).
+     - Not built yet (AOCV, ``project:unbuilt:aocv_check_seed``).
    * - 2
      - The derates are written twice, as the AOCV text file and as Liberty
        ocv_derate groups, and playback reads only the text file. If the
@@ -203,7 +205,7 @@ sign-off figure ship, so all three are rated high.
      - The ocv_derate groups are read back from the written Liberty with
        liberty-parser, and every value must equal the AOCV file entry for
        the same cell, depth, edge and sense.
-     - Not built yet (AOCV, ``vexarc:unbuilt:aocv_liberty_readback``).
+     - Not built yet (AOCV, ``project:unbuilt:aocv_liberty_readback``).
    * - 3
      - ocv_sigma_rise_transition and ocv_sigma_fall_transition are written,
        but the regression and the independent gate cover delay only. A
@@ -214,7 +216,7 @@ sign-off figure ship, so all three are rated high.
      - At one point per edge the transition sigma read from the written
        Liberty is compared with the plain standard deviation of the check
        run's raw output slews, within 15%.
-     - Not built yet (POCV, ``vexarc:unbuilt:pocv_transition``).
+     - Not built yet (POCV, ``project:unbuilt:pocv_transition``).
 
 4. Later findings
 =================

@@ -8,8 +8,9 @@ vexarc method
 vexarc reads the IHP SG13G2 standard-cell transistor netlists, finds the
 timing arcs of each cell from its transistors alone, characterises them in
 ngspice and writes NLDM Liberty. One configuration file drives a run
-(``config/sample.toml`` for CI). Data moves through the stages below in one
-direction.
+(``config/sample.toml`` for CI, ``config/full.toml`` for the six cells of
+the specification with sg13g2_inv_1 and sg13g2_nand2_1). Data moves through
+the stages below in one direction.
 
 ============  ==============================================  =====================================================
 Stage         Reads                                           Writes
@@ -22,6 +23,7 @@ run           decks, kit ``.spiceinit``                       raw files in ``bui
 tables        measurements                                    ``build/tables/CORNER/CELL.npz``, ``build/reports/nominal-CORNER.txt``
 liberty       tables, kit header, LEF                         ``build/lib/CORNER/vexarc_CORNER.lib``, ``build/record.json``
 coverage      kit Liberty, written Liberty, pending list      covered against total per kit timing group
+report        signoff's ``report.json`` and reference csv    ``kit-error.md`` with its PNG histogram
 ============  ==============================================  =====================================================
 
 The kit files below are read from ``$PDK_ROOT/ihp-sg13g2``. No table value
@@ -139,7 +141,7 @@ sense, and when the written Liberty of the corner has a timing group of that
 pin whose ``when`` holds for it and whose sense is the kit's or non_unate.
 The check prints covered against total for every kit group and then the kit
 arcs not fully covered. Such an arc fails the check unless
-``signoff/pending`` holds a row ``vexarc:coverage:CELL/PIN-OUTPUT`` with its
+``signoff/pending`` holds a row ``project:coverage:CELL/PIN-OUTPUT`` with its
 reason. A missing or unreadable library fails the check. The two typical
 flight corners, which have no kit library, are compared with the typical
 kit library, because the kit's arcs do not depend on the corner.
@@ -323,52 +325,113 @@ refined grid. Each arc is written as a ``combinational`` timing group with
 7. Results
 ==========
 
+7.1 Full configuration
+----------------------
+
+The table below is from ``vexarc run config/full.toml`` at commit
+4ae09e932fdc on 2026-12-21, outside CI, on six workers from the committed
+grids and an empty result cache. It took 31.9 minutes and 10,828
+core-seconds in 852 ngspice processes. Every member of the eight cells
+toggled, every centre met half the arc bound in the one centre pass, and
+every kit arc of the eight cells was covered.
+
+================  =====  =================  ============
+Cell              Grid   ngspice processes  Core-seconds
+================  =====  =================  ============
+sg13g2_nand4_1    13x10  76                 973
+sg13g2_a221oi_1   12x11  441                6561
+sg13g2_mux2_1     7x9    102                968
+sg13g2_xnor2_1    13x11  84                 1306
+sg13g2_nor3_2     13x11  63                 612
+sg13g2_buf_8      7x7    13                 35
+sg13g2_inv_1      13x12  23                 78
+sg13g2_nand2_1    13x11  42                 277
+================  =====  =================  ============
+
+The grids were found by ``vexarc characterise config/full.toml --kit-grid
+--write-grids`` at commit 77ed39bddff8, which reached every centre after at
+most three refinement passes. signoff 1.6c judged the library of the run
+above as listed below (``signoff run signoff/vexarc.toml``).
+
+==========  =========================================================================
+Check       Result
+==========  =========================================================================
+arcs        237 of 237 items passed, from -1.59% to +1.68% of the slowest side state in signoff's ngspice (median -0.19%)
+reference   median error against the kit tables 3.02% (bound 25%, plain netlists)
+logic       8 of 8 items passed
+liberty     28 of 32 items passed, the four failures are the corners not built yet, on ``signoff/pending``
+verdict     SIGNOFF OPEN
+==========  =========================================================================
+
+The median error against the kit tables per table kind is 2.88% for
+cell_rise, 3.19% for cell_fall, 2.97% for rise_transition and 3.12% for
+fall_transition. ``reports/kit-error.md`` holds the histograms and the
+median per arc, and ``reports/kit-error.png`` plots them. The largest
+median per arc is sg13g2_a221oi_1 C1-Y cell_rise at 19.4%. Its default group
+holds the slowest of nine members, whose spread reaches 35.5% of cell_rise.
+
+7.2 CI sample
+-------------
+
 The table below is from ``vexarc run config/sample.toml`` inside ``.ci/run``
-on a clean clone of main at commit d05de035ca93, on 2026-12-20, pinned to two
-cores (``taskset -c 0,1``) with an empty HOME and an empty build folder. The
-sample build took 26.1 minutes and the whole CI run 26.9 minutes. Every
-member of the five cells toggled, and every kit arc of the five cells was
-covered (13 kit timing groups).
+on a clean clone of main at commit 4ae09e932fdc, on 2026-12-21, pinned to
+two cores (``taskset -c 0,1``) with an empty HOME and an empty build folder,
+while the full run above used the other six cores. The sample build took
+19.1 minutes, signoff 10.6 minutes (625 seconds of them for the two faults)
+and the whole CI run 30.6 minutes.
 
 ===============  =====  ==================  =================  ============
 Cell             Grid   Refinement passes   ngspice processes  Core-seconds
 ===============  =====  ==================  =================  ============
-sg13g2_inv_1     13x12  2                   38                 82
-sg13g2_nand2_1   13x12  3                   112                321
-sg13g2_nand4_1   13x12  3                   224                1082
-sg13g2_mux2_1    12x9   2                   270                1510
-sg13g2_buf_8     7x7    0                   13                 28
+sg13g2_inv_1     13x12  0                   23                 76
+sg13g2_nand2_1   13x11  0                   42                 271
+sg13g2_nand4_1   13x10  0                   76                 939
+sg13g2_mux2_1    7x9    0                   102                896
+sg13g2_buf_8     7x7    0                   13                 34
 ===============  =====  ==================  =================  ============
 
-Every table met half the arc bound at every centre after the last pass, so
-no cell was left out. The class spreads of sg13g2_mux2_1 A0 and A1 (two
-members each, the other data input low or high) reached 7.1% of cell_rise and
-28% of fall_transition, and are kept in ``reports/arcs-typ_1p20V_25C.txt``.
 signoff 1.6c judged the same build as listed below.
 
 ==========  =========================================================================
 Check       Result
 ==========  =========================================================================
-arcs        115 of 115 items passed, from -1.43% to +0.58% of the slowest side state in signoff's ngspice (median -0.25%)
-reference   median error against the kit tables 2.99% (bound 25%, plain netlists)
+arcs        115 of 115 items passed, from -1.59% to +0.62% of the slowest side state in signoff's ngspice (median -0.32%)
+reference   median error against the kit tables 3.22% (bound 25%, plain netlists)
 logic       5 of 5 items passed
 liberty     19 of 21 items passed, the two failures on ``signoff/pending`` (not built yet)
-faults      1 of 1 caught (the dropped nand4 D assignment, by the coverage check on sg13g2_nand4_1 D-Y)
+rebuilt     1 of 1, ``liberty/vexarc_typ_1p20V_25C.lib`` against the library just built
+faults      2 of 2 caught (the dropped nand4 D assignment by the coverage check on sg13g2_nand4_1 D-Y, the doubled output-side NMOS length by the arcs item of sg13g2_nand4_1 A-Y rise slew between grid points)
 verdict     SIGNOFF OPEN
 ==========  =========================================================================
+
+7.3 Planted faults
+------------------
+
+Each fault is a patch under ``tests/faults`` that signoff applies to a copy
+of the project, as the ``[[fault]]`` entries of ``signoff/sample.toml`` say.
+The table below lists them.
+
+=============================  ============================================================  ===================================================
+Fault                          Change                                                        Caught by
+=============================  ============================================================  ===================================================
+nand4_dropped_stack_position   drops the assignments deeper than the third stack place       ``vexarc coverage``, sg13g2_nand4_1 D-Y not covered
+nand4_long_output_nmos         doubles the length of XN0 (gate A, next to Y) in every deck   signoff arcs, sg13g2_nand4_1 A-Y rise slew between grid points
+=============================  ============================================================  ===================================================
+
+The build of the second fault reruns ``vexarc characterise
+config/sample.toml`` on the copied cache, so only the 76 decks of
+sg13g2_nand4_1 run again. The longer device moves the A-Y tables by up to
+-41% (cell_fall) and +71% (cell_rise) at 2507 ps and 1 fF, but by only
+-2.7% and -3.2% at the two A-Y fall points that signoff draws, because the
+SG13G2 lv NMOS keeps 86% of its saturation current at twice the length.
 
 8. Parts not built yet
 ======================
 
 The POCV sigma tables, the AOCV depth derates, the timed paths through Yosys
 and OpenSTA and the flight-profile corners other than typ_1p20V_25C are not
-built yet. Nor are the nominal tables of sg13g2_a221oi_1, sg13g2_xnor2_1 and
-sg13g2_nor3_2, the full configuration, the error histogram against the kit
-tables, the committed Liberty samples and the two fault patches of the
-nominal tables and the AOCV derates. Each stands on ``signoff/pending`` with
-its reason. The arcs of all six cells are found, toggled and checked for
-kit coverage in the tests, against a library that the writer makes from
-placeholder tables.
+built yet, nor is the fault patch of the AOCV derates. Each stands on
+``signoff/pending`` with its reason.
 
 Three rules from the second review are to be built with those parts. The
 variation part of each AOCV derate is also gated against the chain Monte

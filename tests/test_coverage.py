@@ -110,7 +110,7 @@ def test_pending_arc_passes(kit_library, logic):
 def test_stale_pending_row_reported(kit_library, logic):
     lines, failed = check_coverage(kit_library, WRITTEN, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]}, PENDING)
     assert not failed
-    [stale] = [line for line in lines if line.startswith("pending row vexarc:coverage:sg13g2_nand4_1/D-Y")]
+    [stale] = [line for line in lines if line.startswith("pending row project:coverage:sg13g2_nand4_1/D-Y")]
     assert "sg13g2_nand4_1 D-Y" in stale and "can be removed" in stale
 
 

@@ -16,7 +16,7 @@ from vexarc.logic.boolean import BooleanError, evaluate
 from vexarc.logic.switch import assignments
 from vexarc.report.pending import read_pending
 
-PENDING_PREFIX = "vexarc:coverage:"
+PENDING_PREFIX = "project:coverage:"
 
 
 class CoverageError(Exception):

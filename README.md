@@ -43,7 +43,9 @@ Two configurations are kept in config/. config/sample.toml is the CI sample (sg1
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
 
-Both start from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty sample in liberty/ is the CI sample's library at typ_1p20V_25C. `make samples` rebuilds it from config/sample.toml and copies it there, and signoff compares it with every CI build.
+`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
+
+Both configurations start from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty sample in liberty/ is the CI sample's library at typ_1p20V_25C. `make samples` rebuilds it from config/sample.toml and copies it there, and signoff compares it with every CI build.
 
 ## 3. Sign-off
 
