@@ -36,6 +36,7 @@ class _State:
     passes: int = 0
     done: bool = False
     errors: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
     groups: list = field(default_factory=list)
     processes: int = 0
     core_seconds: float = 0.0
@@ -81,27 +82,25 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
             state.groups = timing_groups(state.logic, state.members, store, grid.slews, grid.loads)
             at_centres = timing_groups(state.logic, state.members, store, centre.slews, centre.loads)
             state.errors = centre_errors(state.groups, at_centres)
-            failures = [error for error in state.errors if error.fails]
-            log(f"  {corner.name} {state.cell}: grid {len(grid.slews)}x{len(grid.loads)}, "
-                f"centre pass {state.passes + 1}: {len(failures)} of {len(state.errors)} centres past half the bound")
-            if not failures or state.passes >= MAX_PASSES:
+            state.failures = [error for error in state.errors if error.fails]
+            log(f"  {corner.name} {state.cell}: grid {len(grid.slews)}x{len(grid.loads)}, centre pass "
+                f"{state.passes + 1}: {len(state.failures)} of {len(state.errors)} centres past half the bound")
+            if not state.failures or state.passes >= MAX_PASSES:
                 state.done = True
             else:
                 splitting.append(state)
 
         # Edge midpoints tell which axis a failing centre's error lies along.
-        def around(state):
-            failures = [error for error in state.errors if error.fails]
-            return edge_points(state.groups, failures, centre_grid(state.grid, scale))
-        _simulate(runner, store, splitting, corner, header, around)
+        _simulate(runner, store, splitting, corner, header,
+                  lambda state: edge_points(state.groups, state.failures, centre_grid(state.grid, scale)))
 
         for state in splitting:
             grid, centre = state.grid, centre_grid(state.grid, scale)
-            failures = [error for error in state.errors if error.fails]
-            refined = refine(grid, *choose_refinement(state.groups, failures, store, centre), scale)
+            refined = refine(grid, *choose_refinement(state.groups, state.failures, store, centre), scale)
             if (refined.slews, refined.loads) == (grid.slews, grid.loads):
                 # the chosen axis is full, so the other one takes the split
-                refined = refine(grid, *choose_refinement(state.groups, failures, store, centre, both=True), scale)
+                refined = refine(grid, *choose_refinement(state.groups, state.failures, store, centre, both=True),
+                                 scale)
             if (refined.slews, refined.loads) == (grid.slews, grid.loads):
                 state.done = True
                 continue
@@ -123,7 +122,7 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             of_kind = [error for error in state.errors if error.kind == kind]
             worst.append(max(of_kind, key=lambda error: error.error / error.bound))
-        misses = [error for error in state.errors if error.fails]
+        misses = state.failures
         spreads = class_spreads(state.logic, state.members, store, grid.slews, grid.loads)
         results[state.cell] = CellResult(state.cell, state.logic, areas[state.cell], grid, groups, capacitance,
                                          state.passes, worst, misses, state.processes, state.core_seconds,

@@ -9,7 +9,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from vexarc.characterise.nominal import KINDS
+from vexarc.characterise.nominal import ARC_PERCENT, ARC_SECONDS, KINDS
 from vexarc.kit.paths import KitError, corner as corner_of
 
 HEADER           = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
@@ -18,8 +18,6 @@ REPORT_KEYS      = ("version", "name", "verdict", "figures", "checks")
 QUANTITIES       = ("delay", "slew")
 EDGES            = ("rise", "fall")
 
-ARC_SHARE        = 0.05      # of the slowest ngspice value
-ARC_FLOOR_PS     = 2.0
 FIGURE_TOLERANCE = 0.01      # percentage points against signoff's figure
 PLAIN_BOUND      = 25.0      # percent, median over plain netlists
 
@@ -154,7 +152,7 @@ class ArcItem:
 
     @property
     def bound(self) -> float:
-        return max(ARC_SHARE * abs(self.slowest), ARC_FLOOR_PS)
+        return max(ARC_PERCENT / 100 * abs(self.slowest), ARC_SECONDS * 1e12)
 
     @property
     def past(self) -> bool:
@@ -489,7 +487,7 @@ def kit_error_report(signoff_folder: Path, record_path: Path, corners: list, mar
             "grid points, as exported by signoff, and with the fresh ngspice runs of the signoff arcs check. "
             "The error of a kit entry is |own - kit| / |kit| and its signed error is (own - kit) / kit. "
             "An arc item is past its bound when the table is further from the slowest ngspice side state "
-            f"than {ARC_SHARE * 100:g} % of that value or {ARC_FLOOR_PS:g} ps, whichever is larger.", "",
+            f"than {ARC_PERCENT:g} % of that value or {ARC_SECONDS * 1e12:g} ps, whichever is larger.", "",
             "## 1. Run", "",
             "The run and the signoff report read for it are given in the table below.", ""]
     rows = [["configuration", record["configuration"]],
