@@ -31,6 +31,11 @@ def mux_logic() -> CellLogic:
                      [Arc("S", "X", "non_unate", classes)])
 
 
+def one_class_logic() -> CellLogic:
+    return CellLogic(CELL, ["A0", "A1", "S"], ["X"], {"X": "(A0&!S)|(A1&S)"},
+                     [Arc("S", "X", "positive_unate", [ArcClass("positive_unate", [], [{}, {}])])])
+
+
 # ------------------------------------------------------------------------------
 # Slowest member
 # ------------------------------------------------------------------------------
@@ -64,8 +69,7 @@ def test_spread_in_both_orders():
     # the two members cross over: 10 ps apart at (0, 0), 4 ps the other way at (1, 1)
     first = np.array([[40.0, 50.0], [60.0, 96.0]]) * PS
     second = np.array([[30.0, 50.0], [60.0, 100.0]]) * PS
-    logic = CellLogic(CELL, ["A0", "A1", "S"], ["X"], {"X": "(A0&!S)|(A1&S)"},
-                      [Arc("S", "X", "positive_unate", [ArcClass("positive_unate", [], [{}, {}])])])
+    logic = one_class_logic()
     for a, b in ((first, second), (second, first)):
         store = PointStore()
         fill(store, RISING, a)
@@ -76,3 +80,21 @@ def test_spread_in_both_orders():
         assert spread.spread == pytest.approx(10 * PS, rel=1e-12)
         assert spread.share == pytest.approx(10 / 40, rel=1e-12)
         assert spread.slowest == (RISING if a is first else SECOND).label
+
+
+@pytest.mark.parametrize("first, second, share, slowest", [
+    # 10 ps apart at (0, 0) with RISING slower, 4 ps at (1, 1)
+    ([[40.0, 50.0], [60.0, 96.0]], [[30.0, 50.0], [60.0, 100.0]], 10 / 40,  RISING),
+    # 4 ps apart at (0, 0), 10 ps at (1, 1) with SECOND slower
+    ([[40.0, 50.0], [60.0, 90.0]], [[44.0, 50.0], [60.0, 100.0]], 10 / 100, SECOND),
+])
+def test_spread_members_listed_in_both_orders(first, second, share, slowest):
+    logic = one_class_logic()
+    store = PointStore()
+    fill(store, RISING, np.array(first) * PS)
+    fill(store, SECOND, np.array(second) * PS)
+    for order in ([RISING, SECOND], [SECOND, RISING]):
+        [spread] = [item for item in class_spreads(logic, order, store, SLEWS, LOADS) if item.kind == "cell_rise"]
+        assert spread.spread == pytest.approx(10 * PS, rel=1e-12)
+        assert spread.share == pytest.approx(share, rel=1e-12)
+        assert spread.slowest == slowest.label

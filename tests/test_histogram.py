@@ -147,13 +147,14 @@ def test_medians_by_hand():
     entries = [Entry("sg13g2_inv_1", "A-Y", kind, f"{i} {j}", own[i][j], kit[i][j])
                for kind, (own, kit) in tables.items() for i in range(2) for j in range(3)]
 
-    medians = kind_medians(entries)
-    assert medians["cell_rise"] == (6, pytest.approx(7.5))
-    assert medians["cell_fall"] == (6, pytest.approx(20.0))
-    assert medians["rise_transition"] == (0, None)
-    assert overall_median(entries) == pytest.approx(15.0)
-    assert arc_medians(entries) == [("sg13g2_inv_1", "A-Y", "cell_fall", 6, pytest.approx(20.0)),
-                                    ("sg13g2_inv_1", "A-Y", "cell_rise", 6, pytest.approx(7.5))]
+    for order in (entries, entries[::-1]):
+        medians = kind_medians(order)
+        assert medians["cell_rise"] == (6, pytest.approx(7.5))
+        assert medians["cell_fall"] == (6, pytest.approx(20.0))
+        assert medians["rise_transition"] == (0, None)
+        assert overall_median(order) == pytest.approx(15.0)
+        assert arc_medians(order) == [("sg13g2_inv_1", "A-Y", "cell_fall", 6, pytest.approx(20.0)),
+                                      ("sg13g2_inv_1", "A-Y", "cell_rise", 6, pytest.approx(7.5))]
 
 
 # ------------------------------------------------------------------------------
@@ -216,7 +217,9 @@ def test_arc_item_without_name_fails(raw):
 # Text histogram
 # ------------------------------------------------------------------------------
 def test_text_histogram_bins():
-    lines = text_histogram([-25.01, -25.0, -0.01, 0.0, 24.99, 25.0, 25.0], "cell_rise, 7 entries").splitlines()
+    values = [-25.01, -25.0, -0.01, 0.0, 24.99, 25.0, 25.0]
+    lines = text_histogram(values, "cell_rise, 7 entries").splitlines()
+    assert text_histogram(values[::-1], "cell_rise, 7 entries").splitlines() == lines
     assert lines[0] == "cell_rise, 7 entries"
     counts = {line.split("|")[0].strip(): int(line.split()[-1]) for line in lines[1:]}
     assert counts == {**{label: 0 for label in counts}, "below -25.0": 1, "-25.0 to -22.5": 1,

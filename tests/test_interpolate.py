@@ -29,8 +29,30 @@ def test_above_last_interval_both_axes():
     assert abs(bilinear(INDEX_1, INDEX_2, TABLE, 0.9, 6.0) - 689 / 60) < 1e-12
 
 
+def test_below_index_1_above_index_2():
+    # dx = (0.05 - 0.1) / 0.2 = -1/4, dy = (6 - 2) / 3 = 4/3
+    # -5/12 * 2.0 + 1/12 * 3.1 - 1/3 * 5.0 + 5/3 * 4.5 = 631/120
+    assert abs(bilinear(INDEX_1, INDEX_2, TABLE, 0.05, 6.0) - 631 / 120) < 1e-12
+
+
+def test_above_index_1_below_index_2():
+    # dx = (0.9 - 0.3) / 0.4 = 3/2, dy = (0.5 - 1) / 1 = -1/2
+    # -3/4 * 1.5 + 9/4 * 2.2 - 3/4 * 3.0 + 1/4 * 3.1 = 47/20
+    assert abs(bilinear(INDEX_1, INDEX_2, TABLE, 0.9, 0.5) - 47 / 20) < 1e-12
+
+
+# ------------------------------------------------------------------------------
+# Inside the grid
+# ------------------------------------------------------------------------------
 def test_inside_first_cell():
     assert abs(bilinear(INDEX_1, INDEX_2, TABLE, 0.2, 1.5) - 7.6 / 4) < 1e-12
+
+
+def test_inside_last_interval_both_axes():
+    # corners 3.1, 3.0, 7.9, 5.0 all differ, so a swapped axis or corner shows
+    # dx = (0.4 - 0.3) / 0.4 = 1/4, dy = (3 - 2) / 3 = 1/3
+    # 1/2 * 3.1 + 1/6 * 3.0 + 1/12 * 7.9 + 1/4 * 5.0 = 95/24
+    assert abs(bilinear(INDEX_1, INDEX_2, TABLE, 0.4, 3.0) - 95 / 24) < 1e-12
 
 
 def test_grid_points_return_entries():

@@ -1,13 +1,15 @@
 # ==============================================================================
 # test_refine.py  Centre bound, grid refinement and class tables
 # ==============================================================================
+import dataclasses
+
 import numpy as np
 import pytest
 
 from vexarc.characterise.nominal import (KINDS, MAX_POINTS, CentreError, Grid, Member, PointStore,
-                                         TimingGroup, _split, centre_grid, choose_refinement, class_table,
-                                         edge_points, kit_grid, limit, refine)
-from vexarc.characterise.flow import characterise, left_out
+                                         TimingGroup, _slowest, _split, centre_grid, choose_refinement,
+                                         class_table, edge_points, edge_ratios, kit_grid, limit, refine)
+from vexarc.characterise.flow import characterise, left_out, worst_per_kind
 from vexarc.logic.arcs import analyse
 from vexarc.spice.deck import on_grid, ramp_scale
 from vexarc.spice.runner import JobResult
@@ -127,6 +129,64 @@ def test_edge_points_surround_each_failure(grid, header):
                                          (grid.slews[1], centre.loads[3]), (grid.slews[2], centre.loads[3])}}
 
 
+@pytest.mark.parametrize("along", ["slew", "load"])
+def test_choose_refinement_keeps_largest_ratio_in_both_orders(grid, header, along):
+    # two failing centres share interval 2 of the curved axis, at 4 and 8 times their bound
+    centre = centre_grid(grid, ramp_scale(header))
+    group, store = curved_group(grid, centre, along)
+    cells = [(2, 2), (2, 3)] if along == "slew" else [(2, 2), (3, 2)]
+    failures = [CentreError(group.label, "cell_rise", i, j, 100 * PS, interpolated * PS)
+                for (i, j), interpolated in zip(cells, (110, 120))]
+    for order in (failures, failures[::-1]):
+        slew_intervals, load_intervals = choose_refinement([group], order, store, centre)
+        chosen, other = (slew_intervals, load_intervals) if along == "slew" else (load_intervals, slew_intervals)
+        assert chosen == {2: pytest.approx(8.0)} and other == {}
+
+
+# ------------------------------------------------------------------------------
+# Edge midpoints
+# ------------------------------------------------------------------------------
+FLAT_SLEWS  = [10 * PS, 30 * PS]
+FLAT_LOADS  = [1e-15, 3e-15]
+FLAT_CENTRE = Grid([20 * PS], [2e-15])
+MIDPOINTS   = [(FLAT_CENTRE.slews[0], FLAT_LOADS[0]), (FLAT_CENTRE.slews[0], FLAT_LOADS[1]),
+               (FLAT_SLEWS[0], FLAT_CENTRE.loads[0]), (FLAT_SLEWS[1], FLAT_CENTRE.loads[0])]
+FLAT_MISS   = CentreError("flat A->Y", "cell_rise", 0, 0, 20 * PS, 30 * PS)
+
+
+def flat_cell(midpoint_values: list) -> tuple:
+    """A 20 ps table on one cell, with one member per list of values (ps) at MIDPOINTS."""
+    store = PointStore()
+    cell_members = []
+    for number, values in enumerate(midpoint_values):
+        member = Member("flat", "A", "Y", "negative_unate", (("B", number),), 0, 0)
+        for (slew, load), value in zip(MIDPOINTS, values):
+            store.add(member, slew, load, {"cell_rise": value * PS})
+        cell_members.append(member)
+    tables = {"cell_rise": np.full((2, 2), 20 * PS)}
+    group = TimingGroup("A", "Y", "negative_unate", "", tables, FLAT_SLEWS, FLAT_LOADS, "flat A->Y", cell_members)
+    return group, store
+
+
+def test_edge_ratios_take_larger_edge_in_both_orders():
+    # Below 40 ps half the bound is 1 ps, so each ps off the table is one unit of ratio.
+    # Along slew the two loads are 2 and 3 ps off, along load the two slews 1 and 4.5 ps.
+    for along_slew in ([22.0, 23.0], [23.0, 22.0]):
+        for along_load in ([21.0, 24.5], [24.5, 21.0]):
+            group, store = flat_cell([along_slew + along_load])
+            assert edge_ratios(group, FLAT_MISS, store, FLAT_CENTRE) == pytest.approx((3.0, 4.5))
+
+
+def test_slowest_member_in_both_orders():
+    # each member is the slower one at two of the four midpoints
+    group, store = flat_cell([[22.0, 19.0, 21.0, 20.0], [18.0, 23.0, 16.0, 24.5]])
+    for order in (group.members, group.members[::-1]):
+        ordered = dataclasses.replace(group, members=order)
+        slowest = [_slowest(store, ordered, "cell_rise", slew, load) for slew, load in MIDPOINTS]
+        assert slowest == pytest.approx([22.0 * PS, 23.0 * PS, 21.0 * PS, 24.5 * PS], rel=1e-12)
+        assert edge_ratios(ordered, FLAT_MISS, store, FLAT_CENTRE) == pytest.approx((3.0, 4.5))
+
+
 # ------------------------------------------------------------------------------
 # Class tables
 # ------------------------------------------------------------------------------
@@ -168,6 +228,21 @@ def test_refinement_asks_only_for_new_points(grid, header):
     for load in new_loads:
         assert missing[load] == sorted(refined.slews)
     assert set(missing) == set(grid.loads) | set(new_loads)
+
+
+# ------------------------------------------------------------------------------
+# Worst centre per table kind
+# ------------------------------------------------------------------------------
+def test_worst_per_kind_in_both_orders():
+    # 4 ps against 2.5 ps is the larger error but the smaller share of its bound than 2 ps against 1 ps
+    errors = []
+    for kind in KINDS:
+        errors += [CentreError("cell", kind, 0, 0, 100 * PS, 104 * PS),
+                   CentreError("cell", kind, 1, 1, 20 * PS, 22 * PS)]
+    for order in (errors, errors[::-1]):
+        worst = worst_per_kind(order)
+        assert [error.kind for error in worst] == list(KINDS)
+        assert [(error.slew, error.load) for error in worst] == [(1, 1)] * len(KINDS)
 
 
 # ------------------------------------------------------------------------------

@@ -63,6 +63,15 @@ def _simulate(runner, store, states, corner, header, which) -> None:
     store_results(store, jobs, results)
 
 
+def worst_per_kind(errors: list) -> list:
+    """Per table kind, the centre error with the largest ratio to its bound."""
+    worst = []
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        of_kind = [error for error in errors if error.kind == kind]
+        worst.append(max(of_kind, key=lambda error: error.error / error.bound))
+    return worst
+
+
 def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, log=print) -> dict:
     """cells: name -> (subckt, logic); grids: name -> Grid or None for the kit grid."""
     scale = ramp_scale(header)
@@ -118,10 +127,7 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
         groups = timing_groups(state.logic, state.members, store, grid.slews, grid.loads)
         capacitance = {pin: pin_capacitance(store, state.members, pin, middle_slew, middle_load, corner.vdd)
                        for pin in state.logic.inputs}
-        worst = []
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            of_kind = [error for error in state.errors if error.kind == kind]
-            worst.append(max(of_kind, key=lambda error: error.error / error.bound))
+        worst = worst_per_kind(state.errors)
         misses = state.failures
         spreads = class_spreads(state.logic, state.members, store, grid.slews, grid.loads)
         results[state.cell] = CellResult(state.cell, state.logic, areas[state.cell], grid, groups, capacitance,

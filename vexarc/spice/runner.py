@@ -13,6 +13,7 @@ from typing import Callable
 
 from vexarc.kit.paths import Kit
 from vexarc.spice.cache import ResultCache, cache_key, measure_source_text
+from vexarc.spice.progress import Progress
 from vexarc.spice.raw import read_raw
 
 
@@ -132,11 +133,12 @@ class Runner:
         self.cache = ResultCache(self.build / "cache")
         self.processes = 0
         self.core_seconds = 0.0
+        self.wall_seconds = 0.0
 
     def key(self, job: Job) -> str:
         return cache_key(job.deck, self.spiceinit_text, self.version, self.env, job.request, self.measure_source)
 
-    def run(self, jobs: list) -> dict:
+    def run(self, jobs: list, label: str = "ngspice") -> dict:
         """Run every job not in the cache; any failure stops the stage."""
         results = {}
         pending = []
@@ -148,6 +150,7 @@ class Runner:
             else:
                 pending.append((key, job))
         if not pending:
+            self.wall_seconds = 0.0
             return results
 
         context = multiprocessing.get_context("fork")
@@ -155,15 +158,30 @@ class Runner:
         count = min(self.workers, len(pending))
         for slot in range(count):
             slots.put(slot)
-        started = time.time()
-        with context.Pool(count, _start_worker,
-                          (slots, str(self.build / "run"), str(self.kit.spiceinit), self.env)) as pool:
-            outcomes = pool.imap(_run_one, [job for _, job in pending])
-            for key, job in pending:
-                result, seconds = next(outcomes)
-                self.cache.put(key, result)
-                self.processes += 1
-                self.core_seconds += seconds
-                results[job.name] = JobResult(job.name, result, False, seconds)
-        self.wall_seconds = time.time() - started
+        started = time.monotonic()
+        progress = Progress(len(pending), label)
+        try:
+            with context.Pool(count, _start_worker,
+                              (slots, str(self.build / "run"), str(self.kit.spiceinit), self.env)) as pool:
+                outcomes = pool.imap(_run_one, [job for _, job in pending])
+                for key, job in pending:
+                    result, seconds = _next_outcome(outcomes, progress)
+                    self.cache.put(key, result)
+                    self.processes += 1
+                    self.core_seconds += seconds
+                    results[job.name] = JobResult(job.name, result, False, seconds)
+                    progress.step()
+        finally:
+            progress.close()
+        self.wall_seconds = time.monotonic() - started
         return results
+
+
+def _next_outcome(outcomes, progress: Progress):
+    # Wait with a timeout so that the progress line still moves while one
+    # long job holds up the ordered results.
+    while True:
+        try:
+            return outcomes.next(timeout=progress.wait_seconds())
+        except multiprocessing.TimeoutError:
+            progress.tick()
