@@ -1,10 +1,10 @@
 # ==============================================================================
-# test_crossing.py  Crossing, transition, delay and charge checks
+# test_crossing.py  Crossing, transition and delay checks
 # ==============================================================================
 import numpy as np
 import pytest
 
-from vexarc.measure.crossing import MeasureError, charge, crossing, delay, transition
+from vexarc.measure.crossing import MeasureError, crossing, delay, transition
 
 PULSE_TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
 PULSE_UP   = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0, 1.0]
@@ -61,7 +61,7 @@ def test_linear_interpolation_by_hand():
 
 
 # ------------------------------------------------------------------------------
-# Transition, delay, charge
+# Transition and delay
 # ------------------------------------------------------------------------------
 def test_transition_and_delay():
     time = np.linspace(0.0, 1e-9, 101)
@@ -70,14 +70,6 @@ def test_transition_and_delay():
     assert transition(time, vin, 0.24, 0.96, "rise") == pytest.approx(120e-12, rel=1e-9)
     assert transition(time, vout, 0.24, 0.96, "fall") == pytest.approx(60e-12, rel=1e-9)
     assert delay(time, vin, vout, 0.6, 0.6, "rise", "fall") == pytest.approx(100e-12, rel=1e-9)
-
-
-def test_charge_with_interpolated_ends():
-    time = [0.0, 1.0, 2.0, 3.0]
-    assert charge(time, [0.0, 1.0, 2.0, 3.0], 0.25, 2.5) == pytest.approx((2.5**2 - 0.25**2) / 2)
-    assert charge(time, [2e-3, 2e-3, 2e-3, 2e-3], 0.5, 1.5) == pytest.approx(2e-3)
-    with pytest.raises(MeasureError):
-        charge(time, [0.0, 1.0, 2.0, 3.0], 0.5, 4.0)
 
 
 # ------------------------------------------------------------------------------

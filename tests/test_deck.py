@@ -69,3 +69,35 @@ def test_split_slew_thresholds_raise(header):
 ])
 def test_max_step(slews, load, step):
     assert max_step(slews, load, 1 / 0.6) == pytest.approx(step, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Fan-out deck
+# ------------------------------------------------------------------------------
+def test_fanout_deck_cards(kit_files, inverter, typical, header):
+    from vexarc.netlist.reader import read_cell
+    from vexarc.spice.deck import fanout_deck
+
+    nand = read_cell(kit_files.spice_netlist, "sg13g2_nand2_1")
+    text, plan = fanout_deck(inverter, ("A", "Y", {}), nand, "B", "Y", {"A": 1}, 4, LOAD, SLEWS[1],
+                             [2e-15, 4e-15, 6e-15], typical, header)
+    lines = text.splitlines()
+    loads = [line for line in lines if line.startswith("xload")]
+    assert len(loads) == 2 * 4
+    # nand2 ports are Y A B VDD VSS: A sits at the rail, B on the driven node
+    assert all(re.fullmatch(r"xload(\d)_\d y\1_\d vdd p\1 vdd 0 sg13g2_nand2_1", line) for line in loads), loads
+    assert len([line for line in lines if line.startswith("cref")]) == 2 * 3
+    assert [edge.direction for edge in plan.edges] == ["rise", "fall"]
+    assert plan.pins == ["p0", "p1"]
+    assert [value for _, value in plan.references[1]] == [2e-15, 4e-15, 6e-15]
+    assert len(re.findall(r"^\.subckt ", text, flags=re.M)) == 2
+
+
+def test_fanout_deck_into_its_own_driver(inverter, typical, header):
+    from vexarc.spice.deck import fanout_deck
+
+    text, plan = fanout_deck(inverter, ("A", "Y", {}), inverter, "A", "Y", {}, 4, LOAD, SLEWS[1], [],
+                             typical, header)
+    assert len(re.findall(r"^\.subckt ", text, flags=re.M)) == 1
+    assert plan.references == [[], []]
+    assert "cref" not in text

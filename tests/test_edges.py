@@ -21,14 +21,12 @@ PS    = 1e-12
 # Synthetic waveforms
 # ------------------------------------------------------------------------------
 def fake_raw(output_from=VDD, output_to=0.0):
-    # input rises over 100-200 ps, output falls over 160-260 ps, and the
-    # input source delivers a 20 uA triangle of 1 fC
+    # input rises over 100-200 ps, output falls over 160-260 ps
     time = np.arange(601) * PS
     return {
         "time":   time,
         "v(in0)":  np.interp(time, [100 * PS, 200 * PS], [0.0, VDD]),
         "v(out0)": np.interp(time, [160 * PS, 260 * PS], [output_from, output_to]),
-        "i(vin0)": np.interp(time, [100 * PS, 150 * PS, 200 * PS], [0.0, -20e-6, 0.0]),
     }
 
 
@@ -42,7 +40,6 @@ def test_clean_edge_by_hand(one_edge):
     [edge] = measure_edges(fake_raw(), one_edge)["edges"]
     assert edge["delay"] == pytest.approx(60 * PS, rel=1e-9)
     assert edge["transition"] == pytest.approx(60 * PS, rel=1e-9)
-    assert edge["charge"] == pytest.approx(1e-15, rel=1e-9)
 
 
 def test_output_off_its_rail_fails(one_edge):
@@ -80,9 +77,8 @@ def test_inverter_edges(kit_files, tmp_path, inverter_job):
     result = Runner(kit_files, tmp_path, 1).run([job])[job.name].result
     edges = result["edges"]
     assert len(edges) == 2 * len(SLEWS)
-    for request, edge in zip(job.request["edges"], edges):
+    for edge in edges:
         assert edge["delay"] > 0 and edge["transition"] > 0
-        assert edge["charge"] > 0 if request["input"] == "rise" else edge["charge"] < 0
 
 
 def test_short_window_fails(kit_files, tmp_path, inverter_job):

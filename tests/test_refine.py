@@ -6,6 +6,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from vexarc.characterise.capacitance import FANOUT
 from vexarc.characterise.nominal import (KINDS, MAX_POINTS, CentreError, Grid, Member, PointStore,
                                          TimingGroup, _slowest, _split, centre_grid, choose_refinement,
                                          class_table, edge_points, edge_ratios, kit_grid, limit, refine)
@@ -255,17 +256,32 @@ class TableRunner:
         self.value = value
         self.points = set()
 
-    def run(self, jobs):
+    def run(self, jobs, label=""):
         results = {}
         for job in jobs:
+            if job.request["kind"] == "fanout":
+                results[job.name] = JobResult(job.name, self.fanout(job.request), False, 0.0)
+                continue
             edges = []
             for edge in job.request["edges"]:
                 self.points.add((edge["slew"], job.load))
                 value = self.value(edge["slew"], job.load)
-                charge = 1e-15 if edge["input"] == "rise" else -1e-15
-                edges.append({"delay": value, "transition": value, "charge": charge})
+                edges.append({"delay": value, "transition": value})
             results[job.name] = JobResult(job.name, {"edges": edges}, False, 0.0)
         return results
+
+    def fanout(self, request):
+        # the driver's delay grows by 1 ps per fF, and the real pins act as 2.7 fF each
+        pins = FANOUT * 2.7e-15
+        edges = []
+        for edge in request["edges"]:
+            value = self.value(edge["slew"], pins)
+            references = [[capacitance, {"delay": 1e-12 + capacitance * 1e3, "transition": value}]
+                          for _, capacitance in edge["references"]]
+            delay = 1e-12 + pins * 1e3 if references else value
+            edges.append({"output": edge["output"], "pins": {"delay": delay, "transition": value},
+                          "references": references})
+        return {"edges": edges}
 
 
 def run_loop(inverter, typical, header, value, grid=None):

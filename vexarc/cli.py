@@ -193,6 +193,9 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         spreads = arc_report(corner, results, record)
         print(spreads)
         (reports / f"arcs-{corner.name}.txt").write_text(spreads + "\n")
+        checked = fanout_summary(corner, results, record)
+        print(checked)
+        (reports / f"fanout-{corner.name}.txt").write_text(checked + "\n")
         print(f"  wrote {path}")
         for item in left_out:
             print(f"  left out: {item}")
@@ -214,6 +217,24 @@ def summarise(corner, results: dict, minutes: float, record: dict, workers: int)
         grid = f"{len(result.grid.slews)}x{len(result.grid.loads)}"
         worst = ", ".join(f"{error.error / error.bound:.2f}" for error in result.worst)
         lines.append(f"{name:<18}{grid:>7}{result.passes:>8}{result.processes:>11}{result.core_seconds:>8.0f}  {worst}")
+    return "\n".join(lines)
+
+
+def fanout_summary(corner, results: dict, record: dict) -> str:
+    from vexarc.characterise.capacitance import DRIVER, FANOUT, fanout_lines
+
+    lines = [f"Pin capacitance and fan-out check at {corner.name}",
+             f"Run: {record['command']}, configuration {record['configuration']}, commit {record['commit']}",
+             f"{'cell':<18}{'pin':<5}{'rise fF':>9}{'fall fF':>9}"]
+    for name, result in results.items():
+        for pin, values in result.capacitance.items():
+            lines.append(f"{name:<18}{pin:<5}{values['rise'] * 1e15:>9.3f}{values['fall'] * 1e15:>9.3f}")
+    points = [point for result in results.values() for point in result.fanout]
+    lines.append(f"{DRIVER} drives {FANOUT} copies of each pin; worst point per pin, edge and kind "
+                 f"against its written tables at the summed written capacitance, at the check slews")
+    lines += fanout_lines(points)
+    lines.append("The same at the probe slews, the ends of the slew axis, which are reported and not gated")
+    lines += fanout_lines(points, gated=False)
     return "\n".join(lines)
 
 
@@ -240,6 +261,49 @@ def command_report(arguments) -> int:
         return 1
     print(f"  wrote {markdown} and {markdown.with_suffix('.png').name}")
     return 0
+
+
+# ------------------------------------------------------------------------------
+# Fan-out check of the written libraries
+# ------------------------------------------------------------------------------
+
+def command_fanout(arguments) -> int:
+    from vexarc.characterise.capacitance import CapacitanceError, check_library, fanout_lines
+    from vexarc.liberty.reader import LibertyError, pin_capacitances, read_written
+    from vexarc.report.capacitance import capacitance_markdown
+    from vexarc.report.pending import PendingError, read_pending
+    from vexarc.spice.runner import Runner
+
+    config = load(arguments.config)
+    cells = discover(config)
+    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
+    record = new_record(config.name, f"vexarc fanout {arguments.config}", ROOT)
+    passed, sections = True, []
+    try:
+        rows = read_pending(config.pending)
+        for corner in selected_corners(config, arguments):
+            header = corner_header(config, corner)
+            library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
+            print(f"  fan-out check at {corner.name}: {library.relative_to(config.build.parent)}")
+            capacitances, arcs = read_written(library, header)
+            points, problems, notes = check_library(runner, corner, header, cells, capacitances, arcs, rows)
+            for line in fanout_lines(points) + ["probe slews, not gated:"] + fanout_lines(points, False) + notes:
+                print(f"    {line}")
+            for line in problems:
+                print(f"    error: {line}")
+            passed &= not problems
+            kit = pin_capacitances(config.kit.liberty(corner.reference), header, list(capacitances)) \
+                if corner.reference else None
+            sections.append((corner.name, capacitances, kit, points, notes, problems))
+    except (CapacitanceError, LibertyError, PendingError) as error:
+        print(f"vexarc fanout: error: {error}", file=sys.stderr)
+        return 1
+
+    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "capacitance.md"
+    markdown.parent.mkdir(parents=True, exist_ok=True)
+    markdown.write_text(capacitance_markdown(record, sections))
+    print(f"  wrote {markdown}")
+    return 0 if passed else 1
 
 
 # ------------------------------------------------------------------------------
@@ -278,6 +342,13 @@ def main(argv=None) -> int:
     report.add_argument("--signoff", required=True, help="signoff run name under build/signoff")
     report.add_argument("--out", help="markdown path (default: build/reports/kit-error.md)")
     report.set_defaults(handler=command_report)
+
+    fanout = commands.add_parser("fanout", help="fan-out check of the written libraries against ngspice")
+    fanout.add_argument("config")
+    fanout.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
+    fanout.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
+    fanout.add_argument("--out", help="markdown path (default: build/reports/capacitance.md)")
+    fanout.set_defaults(handler=command_fanout)
 
     arguments = parser.parse_args(argv)
     try:

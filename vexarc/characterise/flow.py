@@ -4,10 +4,13 @@
 
 from dataclasses import dataclass, field
 
-from vexarc.spice.deck import ramp_scale
+from vexarc.characterise.capacitance import (CHECK_SLEWS, DRIVER, METHOD_SLEW, PROBE_SLEWS, REFERENCES,
+                                             CapacitanceError, DriverTables, driver_member, fanout_job,
+                                             fanout_points, pin_capacitance, pin_edges)
 from vexarc.characterise.nominal import (MAX_PASSES, MIDDLE, Grid, PointStore, centre_errors, centre_grid,
                                          choose_refinement, class_spreads, edge_points, jobs_for, kit_grid,
-                                         members, pin_capacitance, refine, store_results, timing_groups)
+                                         members, refine, store_results, timing_groups)
+from vexarc.spice.deck import ramp_scale
 
 
 @dataclass
@@ -24,6 +27,11 @@ class CellResult:
     processes: int = 0
     core_seconds: float = 0.0
     spreads: list = field(default_factory=list)   # ClassSpread per class and table kind
+    fanout: list = field(default_factory=list)    # FanoutPoint per member, check slew, edge and kind
+
+    @property
+    def fanout_misses(self) -> list:
+        return [point for point in self.fanout if point.gated and point.kind == "delay" and point.fails]
 
 
 @dataclass
@@ -42,7 +50,7 @@ class _State:
     core_seconds: float = 0.0
 
 
-def _simulate(runner, store, states, corner, header, which) -> None:
+def _simulate(runner, store, states, corner, header, which, stage: str) -> None:
     """Run the missing points of which(state), a Grid or points per member, for every state in one pool."""
     jobs, owner = [], {}
     for state in states:
@@ -53,13 +61,7 @@ def _simulate(runner, store, states, corner, header, which) -> None:
             for job in jobs_for(member, state.subckt, store.missing(member, points), corner, header):
                 jobs.append(job)
                 owner[job.name] = state
-    results = runner.run(jobs)
-    for job in jobs:
-        state = owner[job.name]
-        outcome = results[job.name]
-        if not outcome.cached:
-            state.processes += 1
-            state.core_seconds += outcome.seconds
+    results = _run_jobs(runner, jobs, owner, f"ngspice {corner.name} {stage}")
     store_results(store, jobs, results)
 
 
@@ -79,12 +81,13 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
     states = [_State(name, subckt, logic, members(logic), grids.get(name) or kit_grid(header))
               for name, (subckt, logic) in cells.items()]
 
-    _simulate(runner, store, states, corner, header, lambda state: state.grid)
+    _simulate(runner, store, states, corner, header, lambda state: state.grid, "grid")
     while True:
         active = [state for state in states if not state.done]
         if not active:
             break
-        _simulate(runner, store, active, corner, header, lambda state: centre_grid(state.grid, scale))
+        _simulate(runner, store, active, corner, header, lambda state: centre_grid(state.grid, scale),
+                  "centres")
         splitting = []
         for state in active:
             grid, centre = state.grid, centre_grid(state.grid, scale)
@@ -101,7 +104,8 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
 
         # Edge midpoints tell which axis a failing centre's error lies along.
         _simulate(runner, store, splitting, corner, header,
-                  lambda state: edge_points(state.groups, state.failures, centre_grid(state.grid, scale)))
+                  lambda state: edge_points(state.groups, state.failures, centre_grid(state.grid, scale)),
+                  "edge midpoints")
 
         for state in splitting:
             grid, centre = state.grid, centre_grid(state.grid, scale)
@@ -117,31 +121,88 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
             state.passes += 1
         refining = [state for state in states if not state.done]
         if refining:
-            _simulate(runner, store, refining, corner, header, lambda state: state.grid)
+            _simulate(runner, store, refining, corner, header, lambda state: state.grid, "refined grid")
 
-    kit = kit_grid(header)
-    middle_slew, middle_load = kit.slews[MIDDLE], kit.loads[MIDDLE]
+    for state in states:
+        state.groups = timing_groups(state.logic, state.members, store, state.grid.slews, state.grid.loads)
+    capacitances, points = fanout(runner, states, corner, header)
+
     results = {}
     for state in states:
         grid = state.grid
-        groups = timing_groups(state.logic, state.members, store, grid.slews, grid.loads)
-        capacitance = {pin: pin_capacitance(store, state.members, pin, middle_slew, middle_load, corner.vdd)
-                       for pin in state.logic.inputs}
         worst = worst_per_kind(state.errors)
         misses = state.failures
         spreads = class_spreads(state.logic, state.members, store, grid.slews, grid.loads)
-        results[state.cell] = CellResult(state.cell, state.logic, areas[state.cell], grid, groups, capacitance,
-                                         state.passes, worst, misses, state.processes, state.core_seconds,
-                                         spreads)
+        results[state.cell] = CellResult(state.cell, state.logic, areas[state.cell], grid, state.groups,
+                                         capacitances[state.cell], state.passes, worst, misses, state.processes,
+                                         state.core_seconds, spreads, points[state.cell])
     return results
 
 
+def _run_jobs(runner, jobs: list, owner: dict, label: str) -> dict:
+    results = runner.run(jobs, label)
+    for job in jobs:
+        outcome = results[job.name]
+        if not outcome.cached:
+            owner[job.name].processes += 1
+            owner[job.name].core_seconds += outcome.seconds
+    return results
+
+
+def fanout(runner, states: list, corner, header) -> tuple[dict, dict]:
+    """Delay-matched pin capacitance of every cell, then the fan-out check against the driver's tables."""
+    by_name = {state.cell: state for state in states}
+    if DRIVER not in by_name:
+        raise CapacitanceError(f"the fan-out driver {DRIVER} must be in the cell set")
+    driver = by_name[DRIVER]
+    drive = driver_member(driver.members)
+    kit = kit_grid(header)
+    load = kit.loads[MIDDLE]
+
+    # delay match at the method slew
+    jobs, owner = [], {}
+    for state in states:
+        for member in state.members:
+            job = fanout_job(driver.subckt, drive, state.subckt, member, kit.slews[METHOD_SLEW], REFERENCES,
+                             corner, header, load)
+            jobs.append(job)
+            owner[job.name] = state
+    results = _run_jobs(runner, jobs, owner, f"ngspice {corner.name} pin capacitance")
+    capacitances = {}
+    for state in states:
+        by_member = {job.member: pin_edges(results[job.name].result) for job in jobs if owner[job.name] is state}
+        capacitances[state.cell] = {pin: pin_capacitance(by_member, pin) for pin in state.logic.inputs}
+
+    # check at slews the match did not use, and a probe at both ends of the slew axis
+    [group] = [group for group in driver.groups if group.pin == drive.pin and not group.when]
+    tables = DriverTables(group.slews, group.loads, group.tables)
+    jobs, owner = [], {}
+    for state in states:
+        for member in state.members:
+            for index in CHECK_SLEWS + PROBE_SLEWS:
+                job = fanout_job(driver.subckt, drive, state.subckt, member, kit.slews[index], [], corner,
+                                 header, load)
+                jobs.append(job)
+                owner[job.name] = state
+    results = _run_jobs(runner, jobs, owner, f"ngspice {corner.name} fan-out check")
+    gated = {kit.slews[index] for index in CHECK_SLEWS}
+    points = {state.cell: [] for state in states}
+    for job in jobs:
+        state = owner[job.name]
+        points[state.cell] += fanout_points(job.member, job.slew, results[job.name].result, tables,
+                                            capacitances[state.cell][job.member.pin], job.slew in gated)
+    return capacitances, points
+
+
 def left_out(results: dict) -> tuple[dict, list]:
-    """Cells that met every centre, and one line per centre of the others."""
-    written = {name: result for name, result in results.items() if not result.misses}
+    """Cells that met every centre and every fan-out delay, and one line per miss of the others."""
+    written = {name: result for name, result in results.items() if not result.misses and not result.fanout_misses}
     lines = []
     for result in results.values():
         for miss in result.misses:
             lines.append(f"{miss.label} {miss.kind} centre ({miss.slew},{miss.load}) error "
                          f"{miss.error * 1e12:.2f} ps against {miss.bound * 1e12:.2f} ps")
+        for point in result.fanout_misses:
+            lines.append(f"{point.label} fan-out at {point.slew * 1e12:.4g} ps ({point.member}) error "
+                         f"{point.error * 1e12:.2f} ps ({point.percent:+.1f}%) against {point.bound * 1e12:.2f} ps")
     return written, lines

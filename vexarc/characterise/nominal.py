@@ -144,7 +144,6 @@ def store_results(store: PointStore, jobs: list, results: dict) -> None:
             output = edge["output"]
             entry[f"cell_{output}"] = value["delay"]
             entry[f"{output}_transition"] = value["transition"]
-            entry[f"charge_{edge['input']}"] = value["charge"]
         for slew, entry in entries.items():
             store.add(job.member, slew, job.load, entry)
 
@@ -354,21 +353,3 @@ def refine(grid: Grid, slew_intervals: dict, load_intervals: dict, scale: float)
 
 def centre_grid(grid: Grid, scale: float) -> Grid:
     return Grid([snap_slew(slew, scale) for slew in centres(grid.slews)], centres(grid.loads))
-
-
-# ------------------------------------------------------------------------------
-# Pin capacitance
-# ------------------------------------------------------------------------------
-
-def pin_capacitance(store: PointStore, cell_members: list, pin: str, slew: float, load: float, vdd: float) -> dict:
-    rise, fall = 0.0, 0.0
-    for member in (m for m in cell_members if m.pin == pin):
-        entry = store.get(member, slew, load)
-        if entry["charge_rise"] <= 0 or entry["charge_fall"] >= 0:
-            raise ValueError(f"{member.label}: input charge has the wrong sign "
-                             f"(rise {entry['charge_rise']:.3g} C, fall {entry['charge_fall']:.3g} C)")
-        rise = max(rise, entry["charge_rise"] / vdd)
-        fall = max(fall, -entry["charge_fall"] / vdd)
-    if rise == 0.0:
-        raise ValueError(f"pin {pin} has no member to measure its capacitance")
-    return {"rise": rise, "fall": fall}

@@ -1,5 +1,5 @@
 # ==============================================================================
-# crossing.py  Threshold crossings, transitions, delays and charge
+# crossing.py  Threshold crossings, transitions and delays
 # ==============================================================================
 from __future__ import annotations
 
@@ -107,22 +107,3 @@ def delay(time, vin, vout, vin_level, vout_level, in_direction, out_direction,
     launch = crossing(time, vin, vin_level, in_direction, start, stop)
     capture = crossing(time, vout, vout_level, out_direction, start, stop)
     return capture - launch
-
-
-# ------------------------------------------------------------------------------
-# Charge
-# ------------------------------------------------------------------------------
-def charge(time, current, start, stop) -> float:
-    time, current = _waveform(time, current, "current")
-    if start is None or stop is None:
-        raise MeasureError("charge needs both start and stop")
-    low, high = _window(time, start, stop)
-    if low < time[0] or high > time[-1]:
-        raise MeasureError(f"charge window [{_show(low)}, {_show(high)}] runs past "
-                           f"the samples over [{_show(time[0])}, {_show(time[-1])}]")
-
-    inner = (time > low) & (time < high)
-    edges = np.interp([low, high], time, current)
-    times = np.concatenate(([low], time[inner], [high]))
-    values = np.concatenate(([edges[0]], current[inner], [edges[1]]))
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))

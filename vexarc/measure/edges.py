@@ -1,10 +1,10 @@
 # ==============================================================================
-# edges.py  Delay, slew and input charge per edge
+# edges.py  Delay and slew per edge
 # ==============================================================================
 
 import numpy as np
 
-from vexarc.measure.crossing import MeasureError, charge, crossing, transition
+from vexarc.measure.crossing import MeasureError, crossing, transition
 
 SETTLED = 0.05
 
@@ -38,7 +38,6 @@ def measure_edges(raw, request: dict) -> dict:
     for copy, edge in enumerate(request["edges"]):
         vin = raw[f"v(in{copy})"]
         vout = raw[f"v(out{copy})"]
-        current = raw[f"i(vin{copy})"]
         start, stop = edge["start"], edge["stop"]
         into, out = edge["input"], edge["output"]
 
@@ -65,6 +64,5 @@ def measure_edges(raw, request: dict) -> dict:
         results.append({
             "delay": output_time - input_time,
             "transition": slew / request["slew_derate"],
-            "charge": charge(time, -current, start, stop),
         })
     return {"edges": results}

@@ -111,22 +111,25 @@ def schedule(slews: list, load: float, corner: Corner, scale: float, lead: float
 # Nominal deck
 # ------------------------------------------------------------------------------
 
-def connections(subckt: Subckt, pin: str, output: str, side: dict, copy: int) -> str:
-    nodes = []
+def port_nodes(subckt: Subckt, nodes: dict, side: dict) -> str:
+    """Deck nodes in port order: named nodes, the supplies, then side inputs at a rail."""
+    found = []
     for port in subckt.ports:
-        if port == pin:
-            nodes.append(f"in{copy}")
-        elif port == output:
-            nodes.append(f"out{copy}")
+        if port in nodes:
+            found.append(nodes[port])
         elif port.upper() == "VDD":
-            nodes.append("vdd")
+            found.append("vdd")
         elif port.upper() == "VSS":
-            nodes.append("0")
+            found.append("0")
         elif port in side:
-            nodes.append("vdd" if side[port] else "0")
+            found.append("vdd" if side[port] else "0")
         else:
             raise ValueError(f"{subckt.name}: port {port} has no connection in the deck")
-    return " ".join(nodes)
+    return " ".join(found)
+
+
+def connections(subckt: Subckt, pin: str, output: str, side: dict, copy: int) -> str:
+    return port_nodes(subckt, {pin: f"in{copy}", output: f"out{copy}"}, side)
 
 
 def stimulus(subckt: Subckt, pin: str, output: str, side: dict, load: float, plan: Schedule,
@@ -136,7 +139,7 @@ def stimulus(subckt: Subckt, pin: str, output: str, side: dict, load: float, pla
         lines += [f"vin{copy} in{copy} 0 pwl({plan.pwl(edge, vdd)})",
                   f"xdut{copy} {connections(subckt, pin, output, side, copy)} {subckt.name}",
                   f"cload{copy} out{copy} 0 {si(load)}"]
-        saved += [f"v(in{copy})", f"v(out{copy})", f"i(vin{copy})"]
+        saved += [f"v(in{copy})", f"v(out{copy})"]
     return "\n".join(lines), " ".join(saved)
 
 
@@ -244,5 +247,78 @@ def toggle_deck(subckt: Subckt, members: list, corner: Corner, header) -> tuple[
         step="1p",
         stop=ps(stop),
         max_step=si(max_step([slew], load, scale)),
+    )
+    return text, plan
+
+
+# ------------------------------------------------------------------------------
+# Fan-out deck
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Fanout:
+    edges: list          # driver input rise, then fall
+    pins: list           # per edge, the node of the driven pins
+    references: list     # per edge, (node, capacitance) of each reference copy
+
+
+def fanout_deck(driver: Subckt, drive: tuple, cell: Subckt, pin: str, output: str, side: dict, fanout: int,
+                load: float, slew: float, references: list, corner: Corner, header) -> tuple[str, Fanout]:
+    """drive: (input, output, side) of the driver; each driven copy's output carries load."""
+    driver_input, driver_output, driver_side = drive
+    scale = ramp_scale(header)
+    ramp = on_grid(slew * scale)
+    lead = 100e-12
+    stop = lead + ramp + settle_time(load, corner)
+    edges = [Edge(slew, ramp, direction, lead, stop) for direction in ("rise", "fall")]
+    timing = Schedule(edges, stop + 100e-12)
+
+    plan = Fanout(edges, [], [])
+    lines, saved = [], []
+    for copy, edge in enumerate(edges):
+        node = f"p{copy}"
+        lines += [f"* driver input {edge.direction}",
+                  f"vin{copy} in{copy} 0 pwl({timing.pwl(edge, corner.vdd)})",
+                  f"xdrive{copy} {port_nodes(driver, {driver_input: f'in{copy}', driver_output: node}, driver_side)} "
+                  f"{driver.name}"]
+        for index in range(fanout):
+            lines += [f"xload{copy}_{index} {port_nodes(cell, {pin: node, output: f'y{copy}_{index}'}, side)} "
+                      f"{cell.name}",
+                      f"cload{copy}_{index} y{copy}_{index} 0 {si(load)}"]
+        saved += [f"v(in{copy})", f"v({node})"]
+        plan.pins.append(node)
+
+        copies = []
+        for index, capacitance in enumerate(references):
+            reference = f"r{copy}_{index}"
+            lines += [f"xref{copy}_{index} "
+                      f"{port_nodes(driver, {driver_input: f'in{copy}', driver_output: reference}, driver_side)} "
+                      f"{driver.name}",
+                      f"cref{copy}_{index} {reference} 0 {si(capacitance)}"]
+            saved.append(f"v({reference})")
+            copies.append((reference, capacitance))
+        plan.references.append(copies)
+
+    bodies = [subckt_text(driver)] + ([subckt_text(cell)] if cell.name != driver.name else [])
+    side_text = " ".join(f"{name}={value}" for name, value in sorted(side.items())) or "none"
+    text = template("fanout").substitute(
+        driver=driver.name,
+        fanout=fanout,
+        cell=cell.name,
+        pin=pin,
+        side=side_text,
+        slew_ps=f"{slew * 1e12:.4g}",
+        references=len(references),
+        corner=corner.name,
+        section=corner.section,
+        subckts="\n\n".join(bodies),
+        temperature=f"{corner.temperature:g}",
+        options=OPTIONS,
+        vdd=f"{corner.vdd:g}",
+        stimulus="\n".join(lines),
+        saved=" ".join(saved),
+        step="1p",
+        stop=ps(timing.stop),
+        max_step=si(max_step([slew], fanout * 5e-15, scale)),
     )
     return text, plan
