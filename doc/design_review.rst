@@ -221,7 +221,7 @@ sign-off figure ship, so all three are rated high.
 4. Later findings
 =================
 
-The two cases below were found by runs of the nominal tables after the
+The three cases below were found by runs of the nominal tables after the
 reviews. Each changed the method, and the method description gives the fix
 in full.
 
@@ -273,3 +273,36 @@ in full.
        against 2.36 ps allowed).
      - The ``nand4_long_output_nmos`` entry of ``signoff/sample.toml``,
        run by ``signoff run signoff/sample.toml`` in CI.
+   * - 3
+     - Pin capacitance counted charge that the driver never sees. The charge
+       over the whole edge window divided by the swing gave sg13g2_inv_1 A
+       3.749 fF, 28% above the kit, and 3.6 fF to 3.75 fF on every input of
+       sg13g2_nand2_1 and sg13g2_nand4_1. It includes the Miller charge that
+       each load's output swing sends back after the driver has crossed its
+       threshold. sg13g2_inv_1 driving four sg13g2_inv_1 inputs (5 fF on
+       each load output, 100 ps ramp) had 58.1 ps falling and 65.0 ps rising
+       delay in ngspice, where OpenSTA on that library gave 68.4 ps and
+       76.8 ps, 18% slow. signoff's rough capacitance item and the
+       quasi-static test measured the same quantity, so neither could see
+       it, and every stage of a timed path adds the error.
+     - high
+     - The pin capacitance is the capacitor that gives sg13g2_inv_1 the
+       delay it has into four real copies of the pin, at the middle kit
+       slew and load, per edge and the largest over the sensitising
+       assignments. A fan-out check compares the driver's delay and slew
+       into the real pins at two other slews with its tables at the summed
+       written capacitance. A delay miss leaves the cell out. A slew miss,
+       which no one capacitance can remove on stacked, transmission-gate
+       and two-stage inputs, stands on ``signoff/pending`` by name with its
+       error. signoff's capacitance items on sg13g2_inv_1 A and
+       sg13g2_buf_8 A, which still compare charge over swing, stand there
+       with 'tool:' reasons.
+     - ``vexarc fanout config/sample.toml`` in CI on every written cell.
+       ``tests/test_capacitance.py`` against a second deck written by hand
+       (``test_written_capacitance_gives_the_real_delay``,
+       ``test_swapped_edges_show``). ``tests/test_fanout.py``, a
+       capacitance just past the bound in both edges, rise and fall kept
+       apart in both orders, and a missing edge, missing vector or garbled
+       waveform. The ``pin_capacitance_high`` entry of
+       ``signoff/sample.toml`` (every capacitance written 35% high) must
+       fail the check.

@@ -217,8 +217,6 @@ Quantity           Definition
 =================  ===================================================================
 delay              input 50% crossing to output 50% crossing
 transition         output 20% to 80% time, divided by the slew derate
-input charge       integral of the current drawn from the input source over the edge window
-pin capacitance    input charge divided by the supply, largest over the pin's members
 =================  ===================================================================
 
 The output must start within 5% of the supply of its starting rail and must
@@ -226,14 +224,71 @@ settle within 5% of the supply of its final rail by the window end. An edge
 that does not, or that has no crossing, fails the job with the deck and log
 named.
 
-Pin capacitance is measured at the middle kit load (64.8 fF) and slew
-(0.3294 ns), for the rising and the falling input edge. Note that the charge
-over a whole edge depends only on the end states, so rise and fall
-capacitance come out nearly equal. On sg13g2_inv_1 pin A they are 3.748 fF
-and 3.749 fF, against the kit's 2.92 fF and 2.82 fF, whose measurement
-window is not known. A quasi-static ngspice run that swings the output and
-then the input agrees within 0.02%, and ``tests/test_capacitance.py`` holds
-the flow to it within 0.5%.
+4.1 Pin capacitance
+-------------------
+
+A pin's capacitance is the capacitor that gives a driver the same delay as
+the real pin does. sg13g2_inv_1 is the driver. In one deck it drives four
+copies of the cell through the pin, with the other inputs at one
+sensitising assignment and the middle kit load (64.8 fF) on each copy's
+output, and from the same input source it drives 40 capacitors of 2 fF to
+80 fF, each through its own copy of the driver. The input ramp has the
+middle kit slew (0.3294 ns). The driver's 50% delay into the real pins is
+located on the delays into the capacitors by linear interpolation, and a
+quarter of that capacitance is the pin's value. The rising edge at the pin
+gives ``rise_capacitance`` and the falling edge ``fall_capacitance``. Each
+is the largest over the pin's sensitising assignments. A delay outside the
+capacitor sweep, or a sweep whose delay does not grow with the capacitance,
+fails the run.
+
+The charge drawn over the whole edge, divided by the swing, was used
+before. It counts the Miller charge that each load's output swing sends
+back through its gate-drain overlap after the driver has passed its
+threshold, so it gave sg13g2_inv_1 pin A 3.749 fF where the driver sees
+2.785 fF (rise) and 2.678 fF (fall). The kit gives 2.92 fF and 2.82 fF.
+The delay-matched value hardly moves with the load on the copies' outputs:
+on sg13g2_inv_1 A it stays within 2.61 fF to 2.97 fF from 1 fF to 300 fF and
+over the kit slews, while the capacitor that matches the driver's output
+slew moves from 2.7 fF to 6.6 fF.
+
+``tests/test_capacitance.py`` holds the written value to a second deck,
+written by hand and measured by ngspice's own ``.meas``, in which the driver
+sees four real pins and a capacitor of four written pin capacitances. The
+two delays agree within 0.1%, and with rise and fall swapped they differ by
+1.7%.
+
+4.2 Fan-out check
+-----------------
+
+Every pin of every cell is checked after the tables. sg13g2_inv_1 drives
+four copies of the pin at every sensitising assignment, as above but
+without capacitors, from the kit slews 0.0966 ns and 1.263 ns, which the
+delay match did not use. The driver's delay and output slew are compared
+with its written tables, interpolated at the sum of the four written pin
+capacitances as OpenSTA does. The bound is the arc bound, 5% or 2 ps.
+
+A delay past the bound leaves the cell out of the written library, with the
+miss listed on the console and in the header comment.
+``vexarc fanout`` repeats the check on each written Liberty as read back by
+liberty-parser, and CI fails when a written cell misses. The same figures
+at the ends of the slew axis (0.0186 ns and 2.5074 ns) are measured and
+reported as a probe, and are not gated.
+
+One capacitance cannot carry both the delay and the output slew into a pin
+whose cell takes Miller charge late in the edge, such as a pin whose NMOS
+sits low in a stack, sg13g2_mux2_1, whose inputs feed transmission gates,
+and sg13g2_buf_8, whose first stage drives the large second one. The
+driver's 50% point then arrives on time but its 80% point late. A sweep of
+the capacitor on the sample cells found no value that meets both bounds on
+those pins. A slew miss therefore does not leave the cell out. It must
+stand on signoff/pending as ``project:fanout_slew:CELL/CORNER/PIN/EDGE``
+with its measured error, and ``vexarc fanout`` fails on a slew miss without
+its row and on a row without its miss. A receiver model with separate
+capacitances before and after the delay threshold, as CCS gives, would
+carry the slew too; it is not built. The effective capacitance of a stacked
+pin also grows with the driver's input slew, so at 2.5074 ns the delay into
+nand2 and nand4 pins B to D misses by up to 8% in the probe. Results are
+given in section 7.
 
 5. Grid and refinement
 ======================
@@ -416,11 +471,14 @@ Fault                          Change                                           
 =============================  ============================================================  ===================================================
 nand4_dropped_stack_position   drops the assignments deeper than the third stack place       ``vexarc coverage``, sg13g2_nand4_1 D-Y not covered
 nand4_long_output_nmos         doubles the length of XN0 (gate A, next to Y) in every deck   signoff arcs, sg13g2_nand4_1 A-Y rise slew between grid points
+pin_capacitance_high           writes every pin capacitance 35% high                         ``vexarc fanout``, sg13g2_inv_1 A fall delay at 96.6 ps
 =============================  ============================================================  ===================================================
 
-The build of the second fault reruns ``vexarc characterise
-config/sample.toml`` on the copied cache, so only the 76 decks of
-sg13g2_nand4_1 run again. The longer device moves the A-Y tables by up to
+The builds of the second and third faults rerun ``vexarc characterise
+config/sample.toml`` on the copied cache. For the second only the decks
+with sg13g2_nand4_1 run again, and for the third none, because the patch
+changes only the Liberty writer. The 35% of the third is about how far the
+whole-edge charge was above the delay-matched value on sg13g2_inv_1 A. The longer device moves the A-Y tables by up to
 -41% (cell_fall) and +71% (cell_rise) at 2507 ps and 1 fF, but by only
 -2.7% and -3.2% at the two A-Y fall points that signoff draws, because the
 SG13G2 lv NMOS keeps 86% of its saturation current at twice the length.

@@ -23,6 +23,15 @@ def test_liberty_rows_pass():
     assert main([str(CASES / "pending_liberty")]) == 0
 
 
+def test_tool_capacitance_rows_pass():
+    assert main([str(CASES / "pending_tool_capacitance")]) == 0
+
+
+def test_capacitance_row_needs_tool_reason():
+    rows = read_pending(CASES / "pending_capacitance_untold")
+    assert [row.line for row in accuracy_rows(rows)] == [2, 4]
+
+
 def test_garbled_row_fails():
     with pytest.raises(PendingError, match=r"pending_garbled:2: row not understood"):
         read_pending(CASES / "pending_garbled")

@@ -29,9 +29,10 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 |---|---|
 | `vexarc arcs CONFIG` | reads each cell, writes build/arcs/CELL.json and prints its functions, senses and classes |
 | `vexarc toggle CONFIG` | one ngspice deck per cell and corner that toggles every discovered member |
-| `vexarc characterise CONFIG` | toggles, nominal NLDM tables with the centre pass and refinement, pin capacitance, Liberty, kit arc coverage |
+| `vexarc characterise CONFIG` | toggles, nominal NLDM tables with the centre pass and refinement, delay-matched pin capacitance with its fan-out check, Liberty, kit arc coverage |
 | `vexarc coverage CONFIG` | kit timing groups against fresh arc discovery and the written Liberty of each corner, with the kit arcs not found |
 | `vexarc run CONFIG` | every stage of a configuration |
+| `vexarc fanout CONFIG` | reads each written Liberty back and compares sg13g2_inv_1's delay and slew into four copies of every pin with its tables at the summed pin capacitance; writes build/reports/capacitance.md, or `--out PATH`, and fails on a delay miss or on a slew miss without its pending row |
 | `vexarc report CONFIG --signoff NAME` | error against the kit tables and fresh ngspice from build/signoff/NAME, written to build/reports/kit-error.md with a PNG histogram beside it, or to `--out PATH` |
 
 `python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md.
@@ -43,7 +44,7 @@ Two configurations are kept in config/. config/sample.toml is the CI sample (sg1
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
 
-`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
+`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, and `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
 
 Both configurations start from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty sample in liberty/ is the CI sample's library at typ_1p20V_25C. `make samples` rebuilds it from config/sample.toml and copies it there, and signoff compares it with every CI build.
 
@@ -53,8 +54,8 @@ Both configurations start from the refined grids in config/grids, which `vexarc 
 
     signoff run signoff/sample.toml
 
-signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. The dropped nand4 D assignment must fail the kit arc coverage on sg13g2_nand4_1 D-Y, and the doubled length of nand4's output-side NMOS, after its build remakes the sample Liberty on the copied cache, must fail signoff's arcs item of sg13g2_nand4_1 A-Y fall. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
+signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. The dropped nand4 D assignment must fail the kit arc coverage on sg13g2_nand4_1 D-Y, the doubled length of nand4's output-side NMOS, after its build remakes the sample Liberty on the copied cache, must fail signoff's arcs item of sg13g2_nand4_1 A-Y (on its rise slew between points), and pin capacitances written 35% high must fail `vexarc fanout` on the delay of sg13g2_inv_1 into its own pin. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
 
 ## 4. CI
 
-.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
+.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `vexarc fanout config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
