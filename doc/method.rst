@@ -251,11 +251,10 @@ on sg13g2_inv_1 A it stays within 2.61 fF to 2.97 fF from 1 fF to 300 fF and
 over the kit slews, while the capacitor that matches the driver's output
 slew moves from 2.7 fF to 6.6 fF.
 
-``tests/test_capacitance.py`` holds the written value to a second deck,
-written by hand and measured by ngspice's own ``.meas``, in which the driver
-sees four real pins and a capacitor of four written pin capacitances. The
-two delays agree within 0.1%, and with rise and fall swapped they differ by
-1.7%.
+``tests/test_capacitance.py`` holds the value to a second deck, written by
+hand and measured by a crossing search of its own, in which the driver sees
+four real pins and a capacitor of four matched pin capacitances. The two
+delays must agree within 0.4%, and with rise and fall swapped they must not.
 
 4.2 Fan-out check
 -----------------

@@ -2,17 +2,18 @@
 # test_capacitance.py  Delay-matched pin capacitance against a second deck
 # ==============================================================================
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from vexarc.characterise.capacitance import (FANOUT, METHOD_SLEW, REFERENCES, driver_member, fanout_job,
                                              pin_capacitance, pin_edges)
 from vexarc.characterise.nominal import MIDDLE, kit_grid, members
 from vexarc.logic.arcs import analyse
+from vexarc.spice.raw import read_raw
 from vexarc.spice.runner import Runner
 
 CASES     = Path(__file__).parent / "cases"
@@ -36,6 +37,16 @@ def matched(kit_files, typical, header, inverter, tmp_path_factory):
 # ------------------------------------------------------------------------------
 # Second deck, written by hand and measured by ngspice
 # ------------------------------------------------------------------------------
+def crossing(time, value, level, rising):
+    # first crossing by linear interpolation, written apart from vexarc.measure
+    above = value >= level if rising else value <= level
+    entering = above[1:] & ~above[:-1]
+    assert entering.any(), f"no crossing of {level} V"
+    index = int(np.argmax(entering)) + 1
+    t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def second_deck(kit_files, folder, capacitance):
     shutil.copyfile(kit_files.spiceinit, folder / ".spiceinit")
     deck = (CASES / "capacitance_fanout_inverter.sp").read_text()
@@ -45,14 +56,20 @@ def second_deck(kit_files, folder, capacitance):
     (folder / "fanout.sp").write_text(deck)
     env = dict(os.environ, **kit_files.environment(), OMP_NUM_THREADS="1")
     core = min(os.sched_getaffinity(0))
-    run = subprocess.run(["taskset", "-c", str(core), "ngspice", "-b", "fanout.sp"],
+    run = subprocess.run(["taskset", "-c", str(core), "ngspice", "-b", "-r", "fanout.raw", "fanout.sp"],
                          cwd=folder, env=env, capture_output=True, text=True)
     log = run.stdout + run.stderr
     assert run.returncode == 0 and not [line for line in log.splitlines()
                                         if line.lower().startswith(("error", "warning"))], log
-    found = dict(re.findall(r"^(real_rise|cap_rise|real_fall|cap_fall)\s*=\s*(\S+)", log, flags=re.M))
-    assert len(found) == 4, log
-    return {name: float(value) for name, value in found.items()}
+
+    raw = read_raw(folder / "fanout.raw")
+    time, half = raw["time"], 0.6
+    falling = crossing(time, raw["v(inf)"], half, rising=False)
+    rising = crossing(time, raw["v(inr)"], half, rising=True)
+    return {"real_rise": crossing(time, raw["v(pr)"], half, True) - falling,
+            "cap_rise":  crossing(time, raw["v(qr)"], half, True) - falling,
+            "real_fall": crossing(time, raw["v(pf)"], half, False) - rising,
+            "cap_fall":  crossing(time, raw["v(qf)"], half, False) - rising}
 
 
 def test_written_capacitance_gives_the_real_delay(kit_files, matched, tmp_path):

@@ -313,6 +313,19 @@ def test_delay_miss_is_a_problem(two_cells, typical, header):
     assert delays and all(line.startswith("sg13g2_nand2_1/B/fall/delay at") for line in delays)
 
 
+def test_missing_deck_result_fails(two_cells, typical, header):
+    capacitances, arcs = written_library(two_cells)
+
+    class LosingRunner(CheckRunner):
+        def run(self, jobs, label=""):
+            results = super().run(jobs, label)
+            del results[jobs[-1].name]
+            return results
+
+    with pytest.raises(CapacitanceError, match="no result for the fan-out deck"):
+        check_library(LosingRunner({}), typical, header, two_cells, capacitances, arcs, [])
+
+
 def test_missing_driver_fails(two_cells, typical, header):
     capacitances, arcs = written_library(two_cells)
     del capacitances[DRIVER]

@@ -1,6 +1,6 @@
 * sg13g2_inv_1 into four sg13g2_inv_1 pins, and into a capacitor of four written pin capacitances
 * Written by hand for the pin capacitance test: each edge has its own driver pair
-* fed by one source, and ngspice's own .meas gives the delays.
+* fed by one source, and the test reads the delays from the raw file.
 .lib cornerMOSlv.lib mos_tt
 .include KIT_NETLIST
 
@@ -39,8 +39,5 @@ xcap_f qf inr vdd 0 sg13g2_inv_1
 ccap_f qf 0 CAP_FALL
 
 .tran 1p 3n 0 2p
-.meas tran real_rise trig v(inf) val=0.6 fall=1 targ v(pr) val=0.6 rise=1
-.meas tran cap_rise  trig v(inf) val=0.6 fall=1 targ v(qr) val=0.6 rise=1
-.meas tran real_fall trig v(inr) val=0.6 rise=1 targ v(pf) val=0.6 fall=1
-.meas tran cap_fall  trig v(inr) val=0.6 rise=1 targ v(qf) val=0.6 fall=1
+.save v(inf) v(pr) v(qr) v(inr) v(pf) v(qf)
 .end

@@ -230,6 +230,8 @@ def check_library(runner, corner, header, cells: dict, capacitances: dict, arcs:
     gated = {kit.slews[index] for index in CHECK_SLEWS}
     points = []
     for job in jobs:
+        if job.name not in results:
+            raise CapacitanceError(f"no result for the fan-out deck {job.name}")
         points += fanout_points(job.member, job.slew, results[job.name].result, arcs[key],
                                 capacitances[job.member.cell][job.member.pin], job.slew in gated)
 

@@ -17,8 +17,12 @@ def edge_request(plan, vdd: float, sense: str, header) -> dict:
         output = edge.direction if follows else ("fall" if edge.direction == "rise" else "rise")
         edges.append({"slew": edge.slew, "input": edge.direction, "output": output,
                       "start": edge.start, "stop": edge.stop})
+    return {"kind": "nominal", **thresholds(vdd, header), "edges": edges}
+
+
+def thresholds(vdd: float, header) -> dict:
+    """The library's delay and slew thresholds, as a measurement request carries them."""
     return {
-        "kind": "nominal",
         "vdd": vdd,
         "input_threshold": {"rise": header.input_threshold["rise"], "fall": header.input_threshold["fall"]},
         "output_threshold": {"rise": header.output_threshold["rise"], "fall": header.output_threshold["fall"]},
@@ -26,7 +30,6 @@ def edge_request(plan, vdd: float, sense: str, header) -> dict:
         "slew_high": {"rise": header.slew_upper["rise"], "fall": header.slew_upper["fall"]},
         "slew_derate": header.slew_derate,
         "settled": SETTLED,
-        "edges": edges,
     }
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 
 from vexarc.measure.crossing import MeasureError, crossing, transition
-from vexarc.measure.edges import SETTLED
+from vexarc.measure.edges import thresholds
 
 
 def fanout_request(plan, vdd: float, sense: str, header) -> dict:
@@ -17,17 +17,7 @@ def fanout_request(plan, vdd: float, sense: str, header) -> dict:
         edges.append({"slew": edge.slew, "input": edge.direction, "output": output,
                       "start": edge.start, "stop": edge.stop,
                       "pins": pins, "references": [[node, value] for node, value in references]})
-    return {
-        "kind": "fanout",
-        "vdd": vdd,
-        "input_threshold": {"rise": header.input_threshold["rise"], "fall": header.input_threshold["fall"]},
-        "output_threshold": {"rise": header.output_threshold["rise"], "fall": header.output_threshold["fall"]},
-        "slew_low": {"rise": header.slew_lower["rise"], "fall": header.slew_lower["fall"]},
-        "slew_high": {"rise": header.slew_upper["rise"], "fall": header.slew_upper["fall"]},
-        "slew_derate": header.slew_derate,
-        "settled": SETTLED,
-        "edges": edges,
-    }
+    return {"kind": "fanout", **thresholds(vdd, header), "edges": edges}
 
 
 def _driven(time, vin, vout, request: dict, edge: dict) -> dict:

@@ -22,6 +22,13 @@ def template(name: str) -> Template:
     return Template(text)
 
 
+def fill(name: str, corner: Corner, **fields) -> str:
+    """Template text with the corner's cards and the fixed simulator settings."""
+    return template(name).substitute(corner=corner.name, section=corner.section,
+                                     temperature=f"{corner.temperature:g}", options=OPTIONS,
+                                     vdd=f"{corner.vdd:g}", step="1p", **fields)
+
+
 def subckt_text(subckt: Subckt) -> str:
     lines = [f".subckt {subckt.name} {' '.join(subckt.ports)}"]
     for device in subckt.devices:
@@ -159,21 +166,15 @@ def nominal_deck(subckt: Subckt, pin: str, output: str, side: dict, load: float,
     plan = schedule(slews, load, corner, scale)
     stimulus_text, saved = stimulus(subckt, pin, output, side, load, plan, corner.vdd)
     side_text = " ".join(f"{name}={value}" for name, value in sorted(side.items())) or "none"
-    text = template("nominal").substitute(
+    text = fill("nominal", corner,
         cell=subckt.name,
         pin=pin,
         output=output,
         side=side_text,
         load_ff=f"{load * 1e15:.4g}",
-        corner=corner.name,
-        section=corner.section,
         subckt=subckt_text(subckt),
-        temperature=f"{corner.temperature:g}",
-        options=OPTIONS,
-        vdd=f"{corner.vdd:g}",
         stimulus=stimulus_text,
         saved=saved,
-        step="1p",
         stop=ps(plan.stop),
         max_step=si(max_step(slews, load, scale)),
     )
@@ -231,20 +232,14 @@ def toggle_deck(subckt: Subckt, members: list, corner: Corner, header) -> tuple[
                   f"cload{copy} out{copy} 0 {si(load)}"]
         saved += [f"v(in{copy})", f"v(out{copy})"]
 
-    text = template("toggle").substitute(
+    text = fill("toggle", corner,
         cell=subckt.name,
         count=len(members),
         slew_ps=f"{slew * 1e12:.4g}",
         load_ff=f"{load * 1e15:.4g}",
-        corner=corner.name,
-        section=corner.section,
         subckt=subckt_text(subckt),
-        temperature=f"{corner.temperature:g}",
-        options=OPTIONS,
-        vdd=f"{vdd:g}",
         stimulus="\n".join(lines),
         saved=" ".join(saved),
-        step="1p",
         stop=ps(stop),
         max_step=si(max_step([slew], load, scale)),
     )
@@ -301,7 +296,7 @@ def fanout_deck(driver: Subckt, drive: tuple, cell: Subckt, pin: str, output: st
 
     bodies = [subckt_text(driver)] + ([subckt_text(cell)] if cell.name != driver.name else [])
     side_text = " ".join(f"{name}={value}" for name, value in sorted(side.items())) or "none"
-    text = template("fanout").substitute(
+    text = fill("fanout", corner,
         driver=driver.name,
         fanout=fanout,
         cell=cell.name,
@@ -309,15 +304,9 @@ def fanout_deck(driver: Subckt, drive: tuple, cell: Subckt, pin: str, output: st
         side=side_text,
         slew_ps=f"{slew * 1e12:.4g}",
         references=len(references),
-        corner=corner.name,
-        section=corner.section,
         subckts="\n\n".join(bodies),
-        temperature=f"{corner.temperature:g}",
-        options=OPTIONS,
-        vdd=f"{corner.vdd:g}",
         stimulus="\n".join(lines),
         saved=" ".join(saved),
-        step="1p",
         stop=ps(timing.stop),
         max_step=si(max_step([slew], fanout * 5e-15, scale)),
     )
