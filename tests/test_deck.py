@@ -101,3 +101,15 @@ def test_fanout_deck_into_its_own_driver(inverter, typical, header):
     assert len(re.findall(r"^\.subckt ", text, flags=re.M)) == 1
     assert plan.references == [[], []]
     assert "cref" not in text
+
+
+def test_fanout_window_serves_the_largest_reference(inverter, typical, header):
+    from vexarc.spice.deck import fanout_deck, settle_time
+
+    # 1 fF on the copies' outputs would close the window before an 80 fF reference settles
+    _, small = fanout_deck(inverter, ("A", "Y", {}), inverter, "A", "Y", {}, 4, 1e-15, SLEWS[1], [], typical,
+                           header)
+    _, large = fanout_deck(inverter, ("A", "Y", {}), inverter, "A", "Y", {}, 4, 1e-15, SLEWS[1], [80e-15],
+                           typical, header)
+    assert small.edges[0].stop - small.edges[0].start - small.edges[0].ramp == settle_time(1e-15, typical)
+    assert large.edges[0].stop - large.edges[0].start - large.edges[0].ramp == settle_time(80e-15, typical)

@@ -264,7 +264,8 @@ def fanout_deck(driver: Subckt, drive: tuple, cell: Subckt, pin: str, output: st
     scale = ramp_scale(header)
     ramp = on_grid(slew * scale)
     lead = 100e-12
-    stop = lead + ramp + settle_time(load, corner)
+    # the window serves the largest reference capacitor as well as the copies' outputs
+    stop = lead + ramp + settle_time(max([load] + list(references)), corner)
     edges = [Edge(slew, ramp, direction, lead, stop) for direction in ("rise", "fall")]
     timing = Schedule(edges, stop + 100e-12)
 
