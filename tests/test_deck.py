@@ -111,5 +111,6 @@ def test_fanout_window_serves_the_largest_reference(inverter, typical, header):
                            header)
     _, large = fanout_deck(inverter, ("A", "Y", {}), inverter, "A", "Y", {}, 4, 1e-15, SLEWS[1], [80e-15],
                            typical, header)
-    assert small.edges[0].stop - small.edges[0].start - small.edges[0].ramp == settle_time(1e-15, typical)
-    assert large.edges[0].stop - large.edges[0].start - large.edges[0].ramp == settle_time(80e-15, typical)
+    for plan, load in ((small, 1e-15), (large, 80e-15)):
+        edge = plan.edges[0]
+        assert edge.stop - edge.start - edge.ramp == pytest.approx(settle_time(load, typical), abs=1e-15)
