@@ -246,10 +246,13 @@ before. It counts the Miller charge that each load's output swing sends
 back through its gate-drain overlap after the driver has passed its
 threshold, so it gave sg13g2_inv_1 pin A 3.749 fF where the driver sees
 2.785 fF (rise) and 2.678 fF (fall). The kit gives 2.92 fF and 2.82 fF.
-The delay-matched value hardly moves with the load on the copies' outputs:
-on sg13g2_inv_1 A it stays within 2.61 fF to 2.97 fF from 1 fF to 300 fF and
-over the kit slews, while the capacitor that matches the driver's output
-slew moves from 2.7 fF to 6.6 fF.
+``scripts/capacitance_study.py`` repeats the match on every sample cell at
+the seven kit slews and at 1 fF, 64.8 fF and 300 fF on the copies' outputs,
+and ``reports/capacitance-study.md`` holds its run. On sg13g2_inv_1 A the
+delay-matched value stays within 2.571 fF to 3.077 fF over all of them,
+while the capacitor that matches the driver's output slew moves from
+2.704 fF to 6.705 fF. The driver's input slew moves the delay match more
+than the load does, by up to 19.2% on one pin edge (sg13g2_nand2_1 B rise).
 
 ``tests/test_capacitance.py`` holds the value to a second deck, written by
 hand and measured by a crossing search of its own, in which the driver sees

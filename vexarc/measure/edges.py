@@ -33,39 +33,36 @@ def thresholds(vdd: float, header) -> dict:
     }
 
 
+def edge_figures(time, vin, vout, request: dict, edge: dict, name: str = "output") -> dict:
+    """Delay and slew of one edge, whose output must start and end at its rails inside the window."""
+    vdd = request["vdd"]
+    start, stop = edge["start"], edge["stop"]
+    into, out = edge["input"], edge["output"]
+
+    # output must sit at its starting rail
+    before = float(np.interp(start, time, vout))
+    rail = 0.0 if out == "rise" else vdd
+    if abs(before - rail) > request["settled"] * vdd:
+        raise MeasureError(f"{name} at {before:.4g} V, not at its {rail:g} V rail, "
+                           f"when the {into} edge of slew {edge['slew']:.4g} s starts at {start:.4g} s")
+
+    input_time = crossing(time, vin, request["input_threshold"][into] / 100 * vdd, into, start, stop)
+    output_time = crossing(time, vout, request["output_threshold"][out] / 100 * vdd, out, start, stop)
+    low = request["slew_low"][out] / 100 * vdd
+    high = request["slew_high"][out] / 100 * vdd
+    slew = transition(time, vout, low, high, out, start, stop)
+
+    # the output must also settle inside its own window
+    after = float(np.interp(stop, time, vout))
+    final = vdd if out == "rise" else 0.0
+    if abs(after - final) > request["settled"] * vdd:
+        raise MeasureError(f"{name} at {after:.4g} V, not settled to {final:g} V "
+                           f"by the window end {stop:.4g} s (slew {edge['slew']:.4g} s)")
+    return {"delay": output_time - input_time, "transition": slew / request["slew_derate"]}
+
+
 def measure_edges(raw, request: dict) -> dict:
     time = raw["time"]
-    vdd = request["vdd"]
-
-    results = []
-    for copy, edge in enumerate(request["edges"]):
-        vin = raw[f"v(in{copy})"]
-        vout = raw[f"v(out{copy})"]
-        start, stop = edge["start"], edge["stop"]
-        into, out = edge["input"], edge["output"]
-
-        # output must sit at its starting rail
-        before = float(np.interp(start, time, vout))
-        rail = 0.0 if out == "rise" else vdd
-        if abs(before - rail) > request["settled"] * vdd:
-            raise MeasureError(f"output at {before:.4g} V, not at its {rail:g} V rail, "
-                               f"when the {into} edge of slew {edge['slew']:.4g} s starts at {start:.4g} s")
-
-        input_time = crossing(time, vin, request["input_threshold"][into] / 100 * vdd, into, start, stop)
-        output_time = crossing(time, vout, request["output_threshold"][out] / 100 * vdd, out, start, stop)
-        low = request["slew_low"][out] / 100 * vdd
-        high = request["slew_high"][out] / 100 * vdd
-        slew = transition(time, vout, low, high, out, start, stop)
-
-        # the output must also settle inside its own window
-        after = float(np.interp(stop, time, vout))
-        final = vdd if out == "rise" else 0.0
-        if abs(after - final) > request["settled"] * vdd:
-            raise MeasureError(f"output at {after:.4g} V, not settled to {final:g} V "
-                               f"by the window end {stop:.4g} s (slew {edge['slew']:.4g} s)")
-
-        results.append({
-            "delay": output_time - input_time,
-            "transition": slew / request["slew_derate"],
-        })
+    results = [edge_figures(time, raw[f"v(in{copy})"], raw[f"v(out{copy})"], request, edge)
+               for copy, edge in enumerate(request["edges"])]
     return {"edges": results}
