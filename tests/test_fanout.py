@@ -31,6 +31,19 @@ def match_edge(output, pins_delay, slope=4 * PS / FF, offset=30 * PS):
 def test_match_by_hand():
     # 30 ps + 4 ps/fF x C equals 74 ps at C = 11 fF, so 2.75 fF a pin
     assert matched(match_edge("rise", 74 * PS)) == pytest.approx(2.75 * FF, rel=1e-12)
+    # in the last interval, 86 ps at C = 14 fF, so 3.5 fF a pin
+    assert matched(match_edge("rise", 86 * PS)) == pytest.approx(3.5 * FF, rel=1e-12)
+
+
+def test_match_on_a_bent_sweep():
+    # delays 40, 50, 70, 100 ps at 4, 8, 12, 16 fF; 85 ps lies halfway along
+    # the last interval, so 14 fF, and 45 ps halfway along the first, 6 fF
+    edge = match_edge("fall", 85 * PS)
+    for (_, entry), delay in zip(edge["references"], (40, 50, 70, 100)):
+        entry["delay"] = delay * PS
+    assert matched(edge) == pytest.approx(3.5 * FF, rel=1e-12)
+    edge["pins"]["delay"] = 45 * PS
+    assert matched(edge) == pytest.approx(1.5 * FF, rel=1e-12)
 
 
 def test_match_outside_sweep_fails():
