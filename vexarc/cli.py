@@ -287,6 +287,8 @@ def command_fanout(arguments) -> int:
             print(f"  fan-out check at {corner.name}: {library.relative_to(config.build.parent)}")
             capacitances, arcs = read_written(library, header)
             points, problems, notes = check_library(runner, corner, header, cells, capacitances, arcs, rows)
+            comment = library.read_text().split("*/", 1)[0]
+            notes += [line.strip() for line in comment.splitlines() if line.strip().startswith("Left out:")]
             for line in fanout_lines(points) + ["probe slews, not gated:"] + fanout_lines(points, False) + notes:
                 print(f"    {line}")
             for line in problems:
