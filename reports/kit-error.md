@@ -12,8 +12,8 @@ The run and the signoff report read for it are given in the table below.
 |-----------------|----------------------------------|
 | configuration   | full                             |
 | command         | vexarc run config/full.toml      |
-| commit          | 4ae09e932fdc                     |
-| started         | 2026-12-21 00:22 UTC             |
+| commit          | c56fb5a5ffec                     |
+| started         | 2026-12-21 03:15 UTC             |
 | signoff report  | build/signoff/vexarc/report.json |
 | signoff name    | vexarc                           |
 | signoff version | 1.6c                             |
@@ -23,122 +23,122 @@ The run and the signoff report read for it are given in the table below.
 
 ### 2.1 Median error per table kind
 
-The median error of run full (commit 4ae09e932fdc, started 2026-12-21 00:22 UTC) against sg13g2_stdcell_typ_1p20V_25C is given per table kind in the table below.
+The median error of run full (commit c56fb5a5ffec, started 2026-12-21 03:15 UTC) against sg13g2_stdcell_typ_1p20V_25C is given per table kind in the table below.
 
 | table           | entries | median error (%) |
 |-----------------|--------:|-----------------:|
-| cell_rise       |    3273 |            2.877 |
-| cell_fall       |    3273 |            3.190 |
-| rise_transition |    3273 |            2.972 |
-| fall_transition |    3273 |            3.124 |
-| every table     |   13092 |            3.020 |
+| cell_rise       |    1986 |            3.049 |
+| cell_fall       |    1986 |            3.469 |
+| rise_transition |    1986 |            3.634 |
+| fall_transition |    1986 |            2.901 |
+| every table     |    7944 |            3.257 |
 
-The median over every entry of run full (commit 4ae09e932fdc, started 2026-12-21 00:22 UTC) is compared with the signoff figure and the specification in the table below.
+The median over every entry of run full (commit c56fb5a5ffec, started 2026-12-21 03:15 UTC) is compared with the signoff figure and the specification in the table below.
 
 | figure                                                  | value (%) |
 |---------------------------------------------------------|----------:|
-| median over every entry                                 |    3.0203 |
-| signoff figure kit_median_error_typ_1p20V_25C_plain_pct |    3.0203 |
+| median over every entry                                 |    3.2567 |
+| signoff figure kit_median_error_typ_1p20V_25C_plain_pct |    3.2568 |
 | bound for plain netlists                                |        25 |
 
-The signoff reference check typ_1p20V_25C/plain has status pass and reads "3.0203 % (at most 25), the median of 13092 entries; sg13g2_buf_8 is furthest, at 8.9%".
+The signoff reference check typ_1p20V_25C/plain has status pass and reads "3.2568 % (at most 25), the median of 7944 entries; sg13g2_buf_8 is furthest, at 8.9%".
 
 ### 2.2 Histogram of the signed error
 
-The entries of run full (commit 4ae09e932fdc, started 2026-12-21 00:22 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
+The entries of run full (commit c56fb5a5ffec, started 2026-12-21 03:15 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
 
 ```
-cell_rise, 3273 entries
+cell_rise, 1986 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |                                              0
     -22.5 to -20.0 |#                                             1
     -20.0 to -17.5 |                                              0
     -17.5 to -15.0 |#                                             1
-    -15.0 to -12.5 |#                                             5
-    -12.5 to -10.0 |#                                            15
-     -10.0 to -7.5 |#####                                       115
-      -7.5 to -5.0 |#########                                   232
-      -5.0 to -2.5 |##################                          451
-       -2.5 to 0.0 |########################################   1002
-       0.0 to +2.5 |###################                         480
-      +2.5 to +5.0 |##########                                  251
-      +5.0 to +7.5 |########                                    196
-     +7.5 to +10.0 |######                                      162
-    +10.0 to +12.5 |####                                        111
-    +12.5 to +15.0 |###                                          78
-    +15.0 to +17.5 |##                                           44
-    +17.5 to +20.0 |##                                           49
-    +20.0 to +22.5 |#                                            33
+    -15.0 to -12.5 |#                                             3
+    -12.5 to -10.0 |#                                             9
+     -10.0 to -7.5 |######                                       96
+      -7.5 to -5.0 |#########                                   130
+      -5.0 to -2.5 |###############                             221
+       -2.5 to 0.0 |########################################    601
+       0.0 to +2.5 |##################                          267
+      +2.5 to +5.0 |##########                                  147
+      +5.0 to +7.5 |#######                                     104
+     +7.5 to +10.0 |######                                       91
+    +10.0 to +12.5 |#####                                        74
+    +12.5 to +15.0 |#####                                        68
+    +15.0 to +17.5 |###                                          44
+    +17.5 to +20.0 |###                                          49
+    +20.0 to +22.5 |##                                           33
     +22.5 to +25.0 |#                                            18
-   +25.0 and above |#                                            29
+   +25.0 and above |##                                           29
 
-cell_fall, 3273 entries
+cell_fall, 1986 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |                                              0
     -22.5 to -20.0 |                                              0
-    -20.0 to -17.5 |#                                             2
-    -17.5 to -15.0 |#                                             5
-    -15.0 to -12.5 |#                                             7
-    -12.5 to -10.0 |####                                         86
-     -10.0 to -7.5 |######                                      146
-      -7.5 to -5.0 |###############                             343
-      -5.0 to -2.5 |#################                           401
-       -2.5 to 0.0 |########################################    945
-       0.0 to +2.5 |#####################                       495
-      +2.5 to +5.0 |##########                                  234
-      +5.0 to +7.5 |########                                    192
-     +7.5 to +10.0 |######                                      143
-    +10.0 to +12.5 |#####                                       113
-    +12.5 to +15.0 |###                                          77
-    +15.0 to +17.5 |##                                           50
-    +17.5 to +20.0 |#                                            21
-    +20.0 to +22.5 |#                                            13
+    -20.0 to -17.5 |#                                             1
+    -17.5 to -15.0 |#                                             1
+    -15.0 to -12.5 |#                                             1
+    -12.5 to -10.0 |###                                          43
+     -10.0 to -7.5 |#######                                      95
+      -7.5 to -5.0 |###############                             202
+      -5.0 to -2.5 |###################                         261
+       -2.5 to 0.0 |########################################    554
+       0.0 to +2.5 |#####################                       287
+      +2.5 to +5.0 |#########                                   123
+      +5.0 to +7.5 |########                                    116
+     +7.5 to +10.0 |########                                    105
+    +10.0 to +12.5 |#####                                        76
+    +12.5 to +15.0 |####                                         59
+    +15.0 to +17.5 |###                                          37
+    +17.5 to +20.0 |#                                            13
+    +20.0 to +22.5 |#                                            12
     +22.5 to +25.0 |                                              0
    +25.0 and above |                                              0
 
-rise_transition, 3273 entries
+rise_transition, 1986 entries
        below -25.0 |#                                             1
     -25.0 to -22.5 |                                              0
     -22.5 to -20.0 |#                                             3
-    -20.0 to -17.5 |#                                             5
-    -17.5 to -15.0 |#                                             9
-    -15.0 to -12.5 |##                                           72
-    -12.5 to -10.0 |####                                        131
-     -10.0 to -7.5 |######                                      181
-      -7.5 to -5.0 |###########                                 332
-      -5.0 to -2.5 |###############                             450
-       -2.5 to 0.0 |########################################   1208
-       0.0 to +2.5 |###########                                 321
-      +2.5 to +5.0 |####                                        132
-      +5.0 to +7.5 |####                                        111
-     +7.5 to +10.0 |###                                         104
-    +10.0 to +12.5 |###                                          78
-    +12.5 to +15.0 |#                                            45
+    -20.0 to -17.5 |#                                             4
+    -17.5 to -15.0 |#                                             4
+    -15.0 to -12.5 |###                                          57
+    -12.5 to -10.0 |######                                      108
+     -10.0 to -7.5 |######                                      113
+      -7.5 to -5.0 |###########                                 189
+      -5.0 to -2.5 |##############                              241
+       -2.5 to 0.0 |########################################    703
+       0.0 to +2.5 |#########                                   151
+      +2.5 to +5.0 |####                                         62
+      +5.0 to +7.5 |####                                         67
+     +7.5 to +10.0 |####                                         74
+    +10.0 to +12.5 |####                                         74
+    +12.5 to +15.0 |###                                          45
     +15.0 to +17.5 |#                                            17
     +17.5 to +20.0 |#                                            19
     +20.0 to +22.5 |#                                            21
     +22.5 to +25.0 |#                                            13
    +25.0 and above |#                                            20
 
-fall_transition, 3273 entries
-       below -25.0 |#                                             2
-    -25.0 to -22.5 |#                                             5
-    -22.5 to -20.0 |#                                            14
-    -20.0 to -17.5 |##                                           59
-    -17.5 to -15.0 |##                                           52
-    -15.0 to -12.5 |###                                          91
-    -12.5 to -10.0 |#####                                       145
-     -10.0 to -7.5 |########                                    224
-      -7.5 to -5.0 |#########                                   243
-      -5.0 to -2.5 |##############                              386
-       -2.5 to 0.0 |########################################   1094
-       0.0 to +2.5 |##############                              380
-      +2.5 to +5.0 |#######                                     194
-      +5.0 to +7.5 |######                                      151
-     +7.5 to +10.0 |###                                          95
-    +10.0 to +12.5 |###                                          71
-    +12.5 to +15.0 |#                                            33
-    +15.0 to +17.5 |#                                            14
+fall_transition, 1986 entries
+       below -25.0 |#                                             1
+    -25.0 to -22.5 |                                              0
+    -22.5 to -20.0 |#                                             3
+    -20.0 to -17.5 |#                                            16
+    -17.5 to -15.0 |##                                           26
+    -15.0 to -12.5 |####                                         61
+    -12.5 to -10.0 |######                                       89
+     -10.0 to -7.5 |#########                                   146
+      -7.5 to -5.0 |#########                                   151
+      -5.0 to -2.5 |################                            249
+       -2.5 to 0.0 |########################################    641
+       0.0 to +2.5 |#################                           267
+      +2.5 to +5.0 |#######                                     113
+      +5.0 to +7.5 |######                                       96
+     +7.5 to +10.0 |###                                          41
+    +10.0 to +12.5 |##                                           32
+    +12.5 to +15.0 |#                                            22
+    +15.0 to +17.5 |#                                            12
     +17.5 to +20.0 |#                                             4
     +20.0 to +22.5 |#                                             4
     +22.5 to +25.0 |#                                             5
@@ -147,7 +147,7 @@ fall_transition, 3273 entries
 
 ### 2.3 Median error per arc
 
-The median error (%) of run full (commit 4ae09e932fdc, started 2026-12-21 00:22 UTC) is given per cell, arc and table kind in the table below.
+The median error (%) of run full (commit c56fb5a5ffec, started 2026-12-21 03:15 UTC) is given per cell, arc and table kind in the table below.
 
 | cell            | arc        | entries | cell_rise | cell_fall | rise_transition | fall_transition |
 |-----------------|------------|--------:|----------:|----------:|----------------:|----------------:|
@@ -169,25 +169,16 @@ The median error (%) of run full (commit 4ae09e932fdc, started 2026-12-21 00:22 
 | sg13g2_nand4_1  | B-Y        |     520 |     4.752 |     3.244 |           5.666 |           2.383 |
 | sg13g2_nand4_1  | C-Y        |     520 |     4.329 |     2.473 |           4.847 |           1.899 |
 | sg13g2_nand4_1  | D-Y        |     520 |     4.053 |     1.998 |           4.736 |           1.850 |
-| sg13g2_nor3_2   | A-Y        |     572 |     3.275 |     5.794 |           3.400 |           7.886 |
-| sg13g2_nor3_2   | B-Y        |     572 |     4.350 |     6.114 |           3.524 |           8.128 |
-| sg13g2_nor3_2   | C-Y        |     572 |     4.910 |     6.644 |           4.180 |           8.687 |
-| sg13g2_xnor2_1  | A-Y        |     572 |     1.967 |     1.543 |           2.049 |           3.298 |
-| sg13g2_xnor2_1  | A-Y@!B     |     572 |     2.519 |     3.488 |           2.049 |           3.298 |
-| sg13g2_xnor2_1  | A-Y@B      |     572 |     1.155 |     0.989 |           0.599 |           0.801 |
-| sg13g2_xnor2_1  | B-Y        |     572 |     2.630 |     1.579 |           2.917 |           2.800 |
-| sg13g2_xnor2_1  | B-Y@!A     |     572 |     2.811 |     3.415 |           2.917 |           3.648 |
-| sg13g2_xnor2_1  | B-Y@A      |     572 |     1.490 |     1.088 |           0.648 |           1.576 |
 
 ### 2.4 Fresh ngspice
 
-The delay and slew tables of run full (commit 4ae09e932fdc, started 2026-12-21 00:22 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+The delay and slew tables of run full (commit c56fb5a5ffec, started 2026-12-21 03:15 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
 
 | items                     | count | past bound | worst (%) | at                      | worst (ps) | at                        |
 |---------------------------|------:|-----------:|----------:|-------------------------|-----------:|---------------------------|
-| delay on the grid         |    54 |          0 |      0.38 | sg13g2_inv_1 A-Y rise   |      -4.01 | sg13g2_a221oi_1 B1-Y rise |
-| slew on the grid          |    54 |          0 |      0.70 | sg13g2_nand4_1 C-Y rise |      -8.48 | sg13g2_nand2_1 A-Y fall   |
-| delay between grid points |    54 |          0 |      1.68 | sg13g2_xnor2_1 A-Y rise |      -6.74 | sg13g2_mux2_1 A0-X fall   |
-| slew between grid points  |    54 |          0 |      1.59 | sg13g2_nand2_1 A-Y fall |      -7.59 | sg13g2_nand2_1 B-Y fall   |
+| delay on the grid         |    36 |          0 |      0.38 | sg13g2_inv_1 A-Y rise   |      -4.01 | sg13g2_a221oi_1 B1-Y rise |
+| slew on the grid          |    36 |          0 |      0.70 | sg13g2_nand4_1 C-Y rise |      -8.48 | sg13g2_nand2_1 A-Y fall   |
+| delay between grid points |    36 |          0 |      1.40 | sg13g2_nand4_1 A-Y rise |      -6.74 | sg13g2_mux2_1 A0-X fall   |
+| slew between grid points  |    36 |          0 |      1.59 | sg13g2_nand2_1 A-Y fall |      -7.59 | sg13g2_nand2_1 B-Y fall   |
 
 The histograms of this corner are plotted in [kit-error.png](kit-error.png).
