@@ -386,24 +386,34 @@ refined grid. Each arc is written as a ``combinational`` timing group with
 ----------------------
 
 The table below is from ``vexarc run config/full.toml`` at commit
-4ae09e932fdc on 2026-12-21, outside CI, on six workers from the committed
-grids and an empty result cache. It took 31.9 minutes and 10,828
-core-seconds in 852 ngspice processes. Every member of the eight cells
-toggled, every centre met half the arc bound in the one centre pass, and
-every kit arc of the eight cells was covered.
+c56fb5a5ffec on 2026-12-21, outside CI, on six workers from the committed
+grids. The nominal decks ran from an empty result cache, and the check
+decks of the fan-out step were served from the cache of an earlier
+``vexarc fanout`` run of the same code. The run took 31.8 minutes and
+11,023 core-seconds in 922 ngspice processes. Every member of the eight
+cells toggled and every centre met half the arc bound in the one centre
+pass.
 
 ================  =====  =================  ============
 Cell              Grid   ngspice processes  Core-seconds
 ================  =====  =================  ============
-sg13g2_nand4_1    13x10  76                 973
-sg13g2_a221oi_1   12x11  441                6561
-sg13g2_mux2_1     7x9    102                968
-sg13g2_xnor2_1    13x11  84                 1306
-sg13g2_nor3_2     13x11  63                 612
-sg13g2_buf_8      7x7    13                 35
-sg13g2_inv_1      13x12  23                 78
-sg13g2_nand2_1    13x11  42                 277
+sg13g2_nand4_1    13x10  80                 947
+sg13g2_a221oi_1   12x11  462                6763
+sg13g2_mux2_1     7x9    108                888
+sg13g2_xnor2_1    13x11  104                1386
+sg13g2_nor3_2     13x11  78                 629
+sg13g2_buf_8      7x7    14                 38
+sg13g2_inv_1      13x12  24                 82
+sg13g2_nand2_1    13x11  44                 272
 ================  =====  =================  ============
+
+The fan-out check left two cells out of the library. The two sensitising
+states of sg13g2_xnor2_1 B differ by 14% in delay-matched capacitance, so
+the written largest value puts the driver's delay 7.5% slow at 0.0966 ns
+with A high. The delay-matched capacitance of sg13g2_nor3_2 A and B falling
+grows with the driver's input slew, and at 1.263 ns the driver's table is
+5.6% and 5.3% fast. Both cells stand on ``signoff/pending`` with these
+errors, and their kit arcs stand there as not covered.
 
 The grids were found by ``vexarc characterise config/full.toml --kit-grid
 --write-grids`` at commit 77ed39bddff8, which reached every centre after at
@@ -413,38 +423,38 @@ above as listed below (``signoff run signoff/vexarc.toml``).
 ==========  =========================================================================
 Check       Result
 ==========  =========================================================================
-arcs        237 of 237 items passed, from -1.59% to +1.68% of the slowest side state in signoff's ngspice (median -0.19%)
-reference   median error against the kit tables 3.02% (bound 25%, plain netlists)
-logic       8 of 8 items passed
-liberty     28 of 32 items passed, the four failures are the corners not built yet, on ``signoff/pending``
+arcs        158 of 160 items passed; every delay and slew item passed, and the two failures are signoff's capacitance items of sg13g2_inv_1 A and sg13g2_buf_8 A, on ``signoff/pending`` under 'tool:' reasons
+reference   median error against the kit tables 3.26% (bound 25%, plain netlists)
+logic       6 of 6 items passed
+liberty     22 of 28 items passed, the failures are the two cells left out and the four corners not built yet, on ``signoff/pending``
 verdict     SIGNOFF OPEN
 ==========  =========================================================================
 
-The median error against the kit tables per table kind is 2.88% for
-cell_rise, 3.19% for cell_fall, 2.97% for rise_transition and 3.12% for
+The median error against the kit tables per table kind is 3.05% for
+cell_rise, 3.47% for cell_fall, 3.63% for rise_transition and 2.90% for
 fall_transition. ``reports/kit-error.md`` holds the histograms and the
 median per arc, and ``reports/kit-error.png`` plots them. The largest
 median per arc is sg13g2_a221oi_1 C1-Y cell_rise at 19.4%. Its default group
-holds the slowest of nine members, whose spread reaches 35.5% of cell_rise.
+holds the slowest of nine members.
 
 7.2 CI sample
 -------------
 
 The table below is from ``vexarc run config/sample.toml`` inside ``.ci/run``
-on a clean clone of main at commit 4ae09e932fdc, on 2026-12-21, pinned to
+on a clean clone of main at commit c56fb5a5ffec, on 2026-12-21, pinned to
 two cores (``taskset -c 0,1``) with an empty HOME and an empty build folder,
 while the full run above used the other six cores. The sample build took
-19.1 minutes, signoff 10.6 minutes (625 seconds of them for the two faults)
-and the whole CI run 30.6 minutes.
+22.6 minutes, the fan-out check 0.1 minutes, signoff 9.4 minutes (552
+seconds of them for the three faults) and the whole CI run 33.0 minutes.
 
 ===============  =====  ==================  =================  ============
 Cell             Grid   Refinement passes   ngspice processes  Core-seconds
 ===============  =====  ==================  =================  ============
-sg13g2_inv_1     13x12  0                   23                 76
-sg13g2_nand2_1   13x11  0                   42                 271
-sg13g2_nand4_1   13x10  0                   76                 939
-sg13g2_mux2_1    7x9    0                   102                896
-sg13g2_buf_8     7x7    0                   13                 34
+sg13g2_inv_1     13x12  0                   28                 75
+sg13g2_nand2_1   13x11  0                   52                 289
+sg13g2_nand4_1   13x10  0                   96                 1089
+sg13g2_mux2_1    7x9    0                   132                1030
+sg13g2_buf_8     7x7    0                   18                 46
 ===============  =====  ==================  =================  ============
 
 signoff 1.6c judged the same build as listed below.
@@ -452,12 +462,12 @@ signoff 1.6c judged the same build as listed below.
 ==========  =========================================================================
 Check       Result
 ==========  =========================================================================
-arcs        115 of 115 items passed, from -1.59% to +0.62% of the slowest side state in signoff's ngspice (median -0.32%)
+arcs        113 of 115 items passed; every delay and slew item passed, and the two failures are signoff's capacitance items of sg13g2_inv_1 A and sg13g2_buf_8 A, on ``signoff/pending`` under 'tool:' reasons
 reference   median error against the kit tables 3.22% (bound 25%, plain netlists)
 logic       5 of 5 items passed
 liberty     19 of 21 items passed, the two failures on ``signoff/pending`` (not built yet)
 rebuilt     1 of 1, ``liberty/vexarc_typ_1p20V_25C.lib`` against the library just built
-faults      2 of 2 caught (the dropped nand4 D assignment by the coverage check on sg13g2_nand4_1 D-Y, the doubled output-side NMOS length by the arcs item of sg13g2_nand4_1 A-Y rise slew between grid points)
+faults      3 of 3 caught (the dropped nand4 D assignment by the coverage check on sg13g2_nand4_1 D-Y, the doubled output-side NMOS length by the arcs item of sg13g2_nand4_1 A-Y rise slew between grid points, the high pin capacitance by ``vexarc fanout`` on sg13g2_inv_1 A)
 verdict     SIGNOFF OPEN
 ==========  =========================================================================
 
@@ -485,13 +495,34 @@ whole-edge charge was above the delay-matched value on sg13g2_inv_1 A. The longe
 -2.7% and -3.2% at the two A-Y fall points that signoff draws, because the
 SG13G2 lv NMOS keeps 86% of its saturation current at twice the length.
 
+7.4 Pin capacitance
+-------------------
+
+``reports/capacitance.md`` lists every pin of the full configuration's
+library with its written and kit capacitance and its fan-out figures, from
+``vexarc fanout config/full.toml`` at commit 0601f434dbbe on the library of
+the run in section 7.1. The written single-width inputs lie between
+2.468 fF (sg13g2_mux2_1 A0 fall) and 2.789 fF (sg13g2_nand2_1 B rise),
+against the kit's 2.738 fF to 3.139 fF. The table below summarises the
+check over the 32 pin edges of the six written cells.
+
+====================================  ==================================================
+Figure                                Result
+====================================  ==================================================
+delay at the check slews              all 32 within 5% or 2 ps, worst -4.5% (sg13g2_a221oi_1 B2 rise at 1.263 ns)
+slew at the check slews               19 of 32 past the bound, from -36.1% (sg13g2_buf_8 A rise) to +5.8% (sg13g2_nand4_1 A rise), each on ``signoff/pending``
+delay at the probe slews              10 of 32 past the bound, from -5.2% to -8.0%, all at 2.5074 ns and all on pins whose capacitance grows with the input slew
+====================================  ==================================================
+
 8. Parts not built yet
 ======================
 
 The POCV sigma tables, the AOCV depth derates, the timed paths through Yosys
 and OpenSTA and the flight-profile corners other than typ_1p20V_25C are not
 built yet, nor is the fault patch of the AOCV derates. Each stands on
-``signoff/pending`` with its reason.
+``signoff/pending`` with its reason. A receiver model that would carry the
+driver's slew into a pin, as the fan-out slew rows of ``signoff/pending``
+ask, is not built either.
 
 Three rules from the second review are to be built with those parts. The
 variation part of each AOCV derate is also gated against the chain Monte
