@@ -296,7 +296,9 @@ in full.
        and two-stage inputs, stands on ``signoff/pending`` by name with its
        error. signoff's capacitance items on sg13g2_inv_1 A and
        sg13g2_buf_8 A, which still compare charge over swing, stand there
-       with 'tool:' reasons.
+       with 'tool:' reasons. In the full configuration the check leaves
+       out sg13g2_xnor2_1 (its two states of B differ by 14%) and
+       sg13g2_nor3_2 (A and B falling grow with the input slew).
      - ``vexarc fanout config/sample.toml`` in CI on every written cell.
        ``tests/test_capacitance.py`` against a second deck written by hand
        (``test_written_capacitance_gives_the_real_delay``,
