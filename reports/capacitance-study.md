@@ -1,10 +1,10 @@
 # Pin capacitance against driver slew and load
 
-Run: `python3 scripts/capacitance_study.py --workers 2`, commit 78a4aa1b8310, started 2026-12-21 03:13 UTC, 2 workers on cores 0, 1, ngspice-45. All 294 decks were read from build/study/cache.
+Run: `python3 scripts/capacitance_study.py --workers 2`, commit 92c67da04f94, started 2026-12-21 03:53 UTC, 2 workers on cores 0, 1, ngspice-45. 294 decks were simulated (2724 core-seconds).
 
 ## 1. Testbench
 
-Each deck is the fan-out deck of vexarc.characterise.capacitance at typ_1p20V_25C. sg13g2_inv_1 drives 4 copies of the cell through the pin, with the other inputs at one sensitising assignment and a load on each copy's output. From the same input source, 40 further copies of the driver each drive one capacitor of 2 fF to 80 fF (0.5 fF to 20 fF per pin). Every sensitising assignment of every cell is run at the 7 kit slews and at 1 fF, 64.8 fF and 300 fF on the copies' outputs. The deck's settling window follows the copies' load, and at 1 fF it ends before the driver into the largest capacitor has settled, so the 1 fF decks keep the window of the 64.8 fF decks.
+Each deck is the fan-out deck of vexarc.characterise.capacitance at typ_1p20V_25C. sg13g2_inv_1 drives 4 copies of the cell through the pin, with the other inputs at one sensitising assignment and a load on each copy's output. From the same input source, 40 further copies of the driver each drive one capacitor of 2 fF to 80 fF (0.5 fF to 20 fF per pin). Every sensitising assignment of every cell is run at the 7 kit slews and at 1 fF, 64.8 fF and 300 fF on the copies' outputs.
 
 The delay match is the driver's 50% delay into the pins located on its delays into the capacitors by linear interpolation, divided by 4. The slew match does the same with the driver's output slew. The both-bounds interval is the range of pin capacitance over which the driver's delay and slew into 4 times that capacitance both lie within max(5%, 2 ps) of their values into the pins. The capacitor curves are interpolated linearly at 0.001 fF per pin for it. Edges are those at the driven pins, and every capacitance is per pin in fF. An interval marked * reaches an end of the sweep and may extend past it.
 
