@@ -7,10 +7,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from vexarc.characterise.nominal import ARC_PERCENT, ARC_SECONDS, MIDDLE, Member
+from vexarc.characterise.nominal import ARC_PERCENT, ARC_SECONDS, MIDDLE, Member, kit_grid, members
 from vexarc.measure.fanout import fanout_request, measure_fanout
 from vexarc.measure.interpolate import bilinear
-from vexarc.spice.deck import fanout_deck, snap_slew, ramp_scale
+from vexarc.spice.deck import fanout_deck
 from vexarc.spice.runner import Job
 
 DRIVER      = "sg13g2_inv_1"
@@ -48,15 +48,6 @@ def fanout_job(driver, drive: Member, cell, member: Member, slew: float, referen
     job = Job(f"fanout_{kind}_{member.label}_{slew * 1e12:.4g}p_{digest}", deck, request, measure_fanout)
     job.member, job.slew = member, slew
     return job
-
-
-def kit_slews(header) -> list:
-    scale = ramp_scale(header)
-    return [snap_slew(value * header.time_scale, scale) for value in header.delay_index_1]
-
-
-def middle_load(header) -> float:
-    return header.delay_index_2[MIDDLE] * header.capacitance_scale
 
 
 # ------------------------------------------------------------------------------
@@ -174,6 +165,25 @@ def worst_points(points: list, gated: bool = True) -> dict:
     return worst
 
 
+def check_jobs(driver, drive: Member, loads: list, corner, header) -> list:
+    """Check and probe decks of every (subckt, member) in loads, at the middle kit load."""
+    kit = kit_grid(header)
+    return [fanout_job(driver, drive, subckt, member, kit.slews[index], [], corner, header, kit.loads[MIDDLE])
+            for subckt, member in loads for index in CHECK_SLEWS + PROBE_SLEWS]
+
+
+def check_points(jobs: list, results: dict, driver: DriverTables, capacitances: dict, header) -> list:
+    """capacitances: cell -> pin -> edge -> F, as the driver's tables will see them."""
+    gated = {kit_grid(header).slews[index] for index in CHECK_SLEWS}
+    points = []
+    for job in jobs:
+        if job.name not in results:
+            raise CapacitanceError(f"no result for the fan-out deck {job.name}")
+        points += fanout_points(job.member, job.slew, results[job.name].result, driver,
+                                capacitances[job.member.cell][job.member.pin], job.slew in gated)
+    return points
+
+
 # ------------------------------------------------------------------------------
 # Report lines
 # ------------------------------------------------------------------------------
@@ -207,8 +217,6 @@ def check_library(runner, corner, header, cells: dict, capacitances: dict, arcs:
     capacitances and arcs come from the written Liberty; rows are the pending list. A delay
     miss is a problem. A slew miss must have its row, and a row must have its miss.
     """
-    from vexarc.characterise.nominal import kit_grid, members
-
     if DRIVER not in cells or DRIVER not in capacitances:
         raise CapacitanceError(f"the fan-out driver {DRIVER} is not in the configuration and written library")
     driver, driver_logic = cells[DRIVER]
@@ -216,24 +224,13 @@ def check_library(runner, corner, header, cells: dict, capacitances: dict, arcs:
     key = (DRIVER, drive.pin, drive.output)
     if key not in arcs:
         raise CapacitanceError(f"the written library has no default timing group {DRIVER} {drive.pin}->{drive.output}")
-    kit = kit_grid(header)
 
     notes = [f"{name}: not in the written library, so not checked" for name in cells if name not in capacitances]
-    jobs = []
-    for name, (subckt, logic) in cells.items():
-        if name not in capacitances:
-            continue
-        for member in members(logic):
-            jobs += [fanout_job(driver, drive, subckt, member, kit.slews[index], [], corner, header,
-                                kit.loads[MIDDLE]) for index in CHECK_SLEWS + PROBE_SLEWS]
+    loads = [(subckt, member) for name, (subckt, logic) in cells.items() if name in capacitances
+             for member in members(logic)]
+    jobs = check_jobs(driver, drive, loads, corner, header)
     results = runner.run(jobs, f"ngspice {corner.name} fan-out check of the written library")
-    gated = {kit.slews[index] for index in CHECK_SLEWS}
-    points = []
-    for job in jobs:
-        if job.name not in results:
-            raise CapacitanceError(f"no result for the fan-out deck {job.name}")
-        points += fanout_points(job.member, job.slew, results[job.name].result, arcs[key],
-                                capacitances[job.member.cell][job.member.pin], job.slew in gated)
+    points = check_points(jobs, results, arcs[key], capacitances, header)
 
     problems = [f"{point.label} at {point.slew * 1e12:.4g} ps ({point.member}): table "
                 f"{point.table * 1e12:.2f} ps, ngspice {point.simulated * 1e12:.2f} ps, "

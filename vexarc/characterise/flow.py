@@ -4,9 +4,9 @@
 
 from dataclasses import dataclass, field
 
-from vexarc.characterise.capacitance import (CHECK_SLEWS, DRIVER, METHOD_SLEW, PROBE_SLEWS, REFERENCES,
-                                             CapacitanceError, DriverTables, driver_member, fanout_job,
-                                             fanout_points, pin_capacitance, pin_edges)
+from vexarc.characterise.capacitance import (DRIVER, METHOD_SLEW, REFERENCES, CapacitanceError, DriverTables,
+                                             check_jobs, check_points, driver_member, fanout_job,
+                                             pin_capacitance, pin_edges)
 from vexarc.characterise.nominal import (MAX_PASSES, MIDDLE, Grid, PointStore, centre_errors, centre_grid,
                                          choose_refinement, class_spreads, edge_points, jobs_for, kit_grid,
                                          members, refine, store_results, timing_groups)
@@ -176,21 +176,13 @@ def fanout(runner, states: list, corner, header) -> tuple[dict, dict]:
     # check at slews the match did not use, and a probe at both ends of the slew axis
     [group] = [group for group in driver.groups if group.pin == drive.pin and not group.when]
     tables = DriverTables(group.slews, group.loads, group.tables)
-    jobs, owner = [], {}
-    for state in states:
-        for member in state.members:
-            for index in CHECK_SLEWS + PROBE_SLEWS:
-                job = fanout_job(driver.subckt, drive, state.subckt, member, kit.slews[index], [], corner,
-                                 header, load)
-                jobs.append(job)
-                owner[job.name] = state
+    jobs = check_jobs(driver.subckt, drive, [(state.subckt, member) for state in states
+                                             for member in state.members], corner, header)
+    owner = {job.name: by_name[job.member.cell] for job in jobs}
     results = _run_jobs(runner, jobs, owner, f"ngspice {corner.name} fan-out check")
-    gated = {kit.slews[index] for index in CHECK_SLEWS}
     points = {state.cell: [] for state in states}
-    for job in jobs:
-        state = owner[job.name]
-        points[state.cell] += fanout_points(job.member, job.slew, results[job.name].result, tables,
-                                            capacitances[state.cell][job.member.pin], job.slew in gated)
+    for point in check_points(jobs, results, tables, capacitances, header):
+        points[point.cell].append(point)
     return capacitances, points
 
 
