@@ -269,6 +269,7 @@ def command_report(arguments) -> int:
 
 def command_fanout(arguments) -> int:
     from vexarc.characterise.capacitance import CapacitanceError, check_library, fanout_lines
+    from vexarc.kit.header import parsed_liberty
     from vexarc.liberty.reader import LibertyError, pin_capacitances, read_written
     from vexarc.report.capacitance import capacitance_markdown
     from vexarc.report.pending import PendingError, read_pending
@@ -294,8 +295,11 @@ def command_fanout(arguments) -> int:
             for line in problems:
                 print(f"    error: {line}")
             passed &= not problems
-            kit = pin_capacitances(config.kit.liberty(corner.reference), header, list(capacitances)) \
-                if corner.reference else None
+            kit = None
+            if corner.reference:
+                reference = config.kit.liberty(corner.reference)
+                kit = pin_capacitances(parsed_liberty(str(reference)), header, list(capacitances),
+                                       f"kit Liberty {reference}")
             sections.append((corner.name, capacitances, kit, points, notes, problems))
     except (CapacitanceError, LibertyError, PendingError) as error:
         print(f"vexarc fanout: error: {error}", file=sys.stderr)

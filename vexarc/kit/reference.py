@@ -23,7 +23,7 @@ class KitArc:
     inputs: tuple                      # input pins of the cell, in Liberty order
 
 
-def _text(value) -> str:
+def liberty_text(value) -> str:
     if value is None:
         return ""
     return str(getattr(value, "value", value)).strip('"').strip()
@@ -34,28 +34,28 @@ def _text(value) -> str:
 # ------------------------------------------------------------------------------
 
 def cell_arcs(cell) -> list[KitArc]:
-    name = _text(cell.args[0])
+    name = liberty_text(cell.args[0])
     pins = cell.get_groups("pin")
-    inputs = tuple(_text(pin.args[0]) for pin in pins if _text(pin["direction"]) == "input")
+    inputs = tuple(liberty_text(pin.args[0]) for pin in pins if liberty_text(pin["direction"]) == "input")
 
     arcs = []
     for pin in pins:
-        output = _text(pin.args[0])
-        function = _text(pin["function"])
+        output = liberty_text(pin.args[0])
+        function = liberty_text(pin["function"])
         for timing in pin.get_groups("timing"):
-            if _text(timing["timing_type"]) not in COMBINATIONAL:
+            if liberty_text(timing["timing_type"]) not in COMBINATIONAL:
                 continue
-            related = _text(timing["related_pin"]).split()
-            sense = _text(timing["timing_sense"])
+            related = liberty_text(timing["related_pin"]).split()
+            sense = liberty_text(timing["timing_sense"])
             if not related or not sense:
                 raise KitError(f"{name} pin {output}: timing group without related_pin or timing_sense")
-            when = _text(timing["when"])
+            when = liberty_text(timing["when"])
             arcs += [KitArc(name, output, item, sense, when, function, inputs) for item in related]
     return arcs
 
 
 def library_arcs(library, cells=None, source: str = "Liberty") -> dict[str, list[KitArc]]:
-    found = {_text(cell.args[0]): cell for cell in library.get_groups("cell")}
+    found = {liberty_text(cell.args[0]): cell for cell in library.get_groups("cell")}
     names = list(found) if cells is None else list(cells)
     missing = [name for name in names if name not in found]
     if missing:

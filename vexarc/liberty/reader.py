@@ -8,16 +8,12 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from vexarc.characterise.capacitance import DriverTables
-
-KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+from vexarc.characterise.nominal import KINDS
+from vexarc.kit.reference import liberty_text as _text
 
 
 class LibertyError(Exception):
     pass
-
-
-def _text(value) -> str:
-    return "" if value is None else str(getattr(value, "value", value)).strip('"').strip()
 
 
 def _parsed(path):
@@ -30,13 +26,13 @@ def _parsed(path):
         raise LibertyError(f"{path} could not be read: {error}") from error
 
 
-def pin_capacitances(path, header, cells) -> dict:
-    """Per listed cell, {pin: {"rise": F, "fall": F}} of its input pins."""
-    found = {_text(cell.args[0]): cell for cell in _parsed(path).get_groups("cell")}
+def pin_capacitances(library, header, cells, source: str) -> dict:
+    """Per listed cell of a parsed library, {pin: {"rise": F, "fall": F}} of its input pins."""
+    found = {_text(cell.args[0]): cell for cell in library.get_groups("cell")}
     missing = [name for name in cells if name not in found]
     if missing:
-        raise LibertyError(f"{path} has no cell {', '.join(missing)}")
-    return {name: {_text(pin.args[0]): _capacitance(path, name, pin, header)
+        raise LibertyError(f"{source} has no cell {', '.join(missing)}")
+    return {name: {_text(pin.args[0]): _capacitance(source, name, pin, header)
                    for pin in found[name].get_groups("pin") if _text(pin["direction"]) == "input"}
             for name in cells}
 
@@ -73,7 +69,7 @@ def read_written(path, header) -> tuple:
 
 
 def _tables(path, cell: str, timing, templates: dict, header) -> DriverTables:
-    tables, axes = {}, None
+    tables, used = {}, set()
     for kind in KINDS:
         groups = timing.get_groups(kind)
         if len(groups) != 1:
@@ -81,13 +77,21 @@ def _tables(path, cell: str, timing, templates: dict, header) -> DriverTables:
         template = _text(groups[0].args[0])
         if template not in templates:
             raise LibertyError(f"{path}: {cell} {kind} names the unknown template {template}")
+        # a table's own index overrides its template's
         slews, loads = templates[template]
-        values = np.asarray(groups[0].get_array("values"), dtype=float) * header.time_scale
+        if groups[0]["index_1"] is not None:
+            slews = groups[0].get_array("index_1")[0] * header.time_scale
+        if groups[0]["index_2"] is not None:
+            loads = groups[0].get_array("index_2")[0] * header.capacitance_scale
+        try:
+            values = np.asarray(groups[0].get_array("values"), dtype=float) * header.time_scale
+        except ValueError as error:
+            raise LibertyError(f"{path}: {cell} {kind} values could not be read: {error}") from error
         if values.shape != (len(slews), len(loads)):
-            raise LibertyError(f"{path}: {cell} {kind} is {values.shape}, its template {len(slews)}x{len(loads)}")
-        if axes is not None and axes != (template,):
-            raise LibertyError(f"{path}: {cell} tables of one timing group use different templates")
-        axes = (template,)
+            raise LibertyError(f"{path}: {cell} {kind} is {values.shape}, its index {len(slews)}x{len(loads)}")
         tables[kind] = values
-    slews, loads = templates[axes[0]]
+        used.add((tuple(slews), tuple(loads)))
+    if len(used) != 1:
+        raise LibertyError(f"{path}: {cell} tables of one timing group have different indexes")
+    slews, loads = used.pop()
     return DriverTables(list(slews), list(loads), tables)
