@@ -23,6 +23,7 @@ run           decks, kit ``.spiceinit``                       raw files in ``bui
 tables        measurements                                    ``build/tables/CORNER/CELL.npz``, ``build/reports/nominal-CORNER.txt``
 liberty       tables, kit header, LEF                         ``build/lib/CORNER/vexarc_CORNER.lib``, ``build/record.json``
 coverage      kit Liberty, written Liberty, pending list      covered against total per kit timing group
+paths         written Liberty, ``tests/cases/adder2.v``        ``build/paths/CORNER`` (mapped netlist, SDF, logs), ``timed-paths.md``
 report        signoff's ``report.json`` and reference csv    ``kit-error.md`` with its PNG histogram
 ============  ==============================================  =====================================================
 
@@ -290,7 +291,7 @@ capacitances before and after the delay threshold, as CCS gives, would
 carry the slew too; it is not built. The effective capacitance of a stacked
 pin also grows with the driver's input slew, so at 2.5074 ns the delay into
 nand2 and nand4 pins B to D misses by up to 8% in the probe. Results are
-given in section 7.
+given in section 8.
 
 5. Grid and refinement
 ======================
@@ -379,10 +380,70 @@ refined grid. Each arc is written as a ``combinational`` timing group with
 ``cell_fall`` and ``fall_transition``, and a class group also carries its
 ``when`` (section 2).
 
-7. Results
+7. Mapping and timed paths
+==========================
+
+Every written library maps and times a small design, and the slowest true
+paths of that design are simulated in ngspice on the kit's transistor
+netlists. ``vexarc paths CONFIG`` does this at each corner of a
+configuration and writes ``build/reports/timed-paths.md``, or ``--out PATH``.
+
+The design is the two-bit adder of the statistical delay modelling paper
+(section 4, Example 2), written behaviourally in ``tests/cases/adder2.v``
+with the scalar ports a0, a1, b0, b1, cin, s0, s1 and cout. Yosys maps it
+with ``vexarc/sta/templates/map.ys``, which runs ``synth -flatten -noabc``
+and then ``abc -liberty`` on the written library. A library without a
+single-input buffer and inverter is refused before Yosys runs, because ABC
+needs both, and no netlist is written. The ABC script leaves out ``scorr``,
+which prints a warning on a combinational network.
+
+OpenSTA (``vexarc/sta/templates/time.tcl``) reads the library and the mapped
+netlist, reports the paths, writes SDF, reads it back and reports the same
+paths again. Each arrival after the read-back must equal the calculated one
+within 10 fs, since the SDF is written to 1 fs. Any output line of Yosys,
+ABC or OpenSTA that begins with a warning or an error fails the corner, and
+so does a non-zero exit. The settings are listed below.
+
+==============  ====================================================================
+Setting         Value
+==============  ====================================================================
+input slew      middle kit slew (0.3294 ns) on every input
+output load     middle kit load (64.8 fF) on every output
+reports         cin to cout, and any input to any output, each ending rising and falling
+listed paths    20 per report, slowest first
+bound           10% of the ngspice arrival at the path end
+==============  ====================================================================
+
+For each report the slowest listed path that some input assignment
+sensitises is simulated. The mapped netlist is evaluated with the library's
+functions, for the launch input at both levels, under every assignment of
+the other inputs in counting order of their sorted names. An assignment
+that moves every path net with the path's edge and holds every other input
+of every path cell still sensitises the path statically, and the first such
+one is taken. Where none exists, as on a path through both halves of a NAND2
+XOR, the first assignment that moves every path net is taken and the report
+marks it dynamic. A listed path that no assignment moves is false, and the
+report names it with its arrival.
+
+The deck (``vexarc/spice/templates/path.sp``) holds every cell of the mapped
+netlist, so every net carries its real pins. The launch input is a ramp of
+the OpenSTA slew, the side inputs are held at their rails and every output
+carries the OpenSTA load. The window runs from the ramp start to twice
+OpenSTA's arrival plus the settle time of the output load, and every node on
+the path must start and settle at its rails inside it. The arrival at each
+cell output of the path is taken from the launch input's 50% point, and the
+error is OpenSTA minus ngspice, over ngspice, so a positive error is
+pessimistic.
+
+``tests/test_paths.py`` simulates a three-gate path with this deck and with a
+deck written by hand cell by cell (``tests/cases/path_three_gate.sp``),
+measured by a crossing search of its own. The two arrivals must agree within
+0.5%, and the arrival of the opposite launch edge must not.
+
+8. Results
 ==========
 
-7.1 Full configuration
+8.1 Full configuration
 ----------------------
 
 The table below is from ``vexarc run config/full.toml`` at commit
@@ -437,7 +498,7 @@ median per arc, and ``reports/kit-error.png`` plots them. The largest
 median per arc is sg13g2_a221oi_1 C1-Y cell_rise at 19.4%. Its default group
 holds the slowest of nine members.
 
-7.2 CI sample
+8.2 CI sample
 -------------
 
 The table below is from ``vexarc run config/sample.toml`` inside ``.ci/run``
@@ -471,7 +532,7 @@ faults      3 of 3 caught (the dropped nand4 D assignment by the coverage check 
 verdict     SIGNOFF OPEN
 ==========  =========================================================================
 
-7.3 Planted faults
+8.3 Planted faults
 ------------------
 
 Each fault is a patch under ``tests/faults`` that signoff applies to a copy
@@ -495,13 +556,13 @@ whole-edge charge was above the delay-matched value on sg13g2_inv_1 A. The longe
 -2.7% and -3.2% at the two A-Y fall points that signoff draws, because the
 SG13G2 lv NMOS keeps 86% of its saturation current at twice the length.
 
-7.4 Pin capacitance
+8.4 Pin capacitance
 -------------------
 
 ``reports/capacitance.md`` lists every pin of the full configuration's
 library with its written and kit capacitance and its fan-out figures, from
 ``vexarc fanout config/full.toml`` at commit 0601f434dbbe on the library of
-the run in section 7.1. The written single-width inputs lie between
+the run in section 8.1. The written single-width inputs lie between
 2.468 fF (sg13g2_mux2_1 A0 fall) and 2.789 fF (sg13g2_nand2_1 B rise),
 against the kit's 2.738 fF to 3.139 fF. The table below summarises the
 check over the 32 pin edges of the six written cells.
@@ -514,12 +575,12 @@ slew at the check slews               19 of 32 past the bound, from -36.1% (sg13
 delay at the probe slews              10 of 32 past the bound, from -5.2% to -8.0%, all at 2.5074 ns and all on pins whose capacitance grows with the input slew
 ====================================  ==================================================
 
-8. Parts not built yet
+9. Parts not built yet
 ======================
 
-The POCV sigma tables, the AOCV depth derates, the timed paths through Yosys
-and OpenSTA and the flight-profile corners other than typ_1p20V_25C are not
-built yet, nor is the fault patch of the AOCV derates. Each stands on
+The POCV sigma tables, the AOCV depth derates and the flight-profile corners
+other than typ_1p20V_25C are not built yet, nor is the fault patch of the
+AOCV derates. Each stands on
 ``signoff/pending`` with its reason. A receiver model that would carry the
 driver's slew into a pin, as the fan-out slew rows of ``signoff/pending``
 ask, is not built either.

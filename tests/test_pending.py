@@ -23,13 +23,11 @@ def test_liberty_rows_pass():
     assert main([str(CASES / "pending_liberty")]) == 0
 
 
-def test_tool_capacitance_rows_pass():
-    assert main([str(CASES / "pending_tool_capacitance")]) == 0
-
-
-def test_capacitance_row_needs_tool_reason():
-    rows = read_pending(CASES / "pending_capacitance_untold")
-    assert [row.line for row in accuracy_rows(rows)] == [2, 4]
+def test_tool_capacitance_row_fails():
+    # signoff's capacitance item is not compared under [models] differs, so a row for it is refused
+    rows = read_pending(CASES / "pending_tool_capacitance")
+    assert [row.line for row in accuracy_rows(rows)] == [2]
+    assert main([str(CASES / "pending_tool_capacitance")]) == 1
 
 
 def test_garbled_row_fails():

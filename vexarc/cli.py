@@ -313,6 +313,72 @@ def command_fanout(arguments) -> int:
 
 
 # ------------------------------------------------------------------------------
+# Mapping and timed paths
+# ------------------------------------------------------------------------------
+
+def command_paths(arguments) -> int:
+    from collections import Counter
+
+    from vexarc.characterise.nominal import MIDDLE, kit_grid
+    from vexarc.report.paths import paths_markdown
+    from vexarc.spice.runner import JobError, Runner
+    from vexarc.sta.netlist import NetlistError as GateError, read_netlist
+    from vexarc.sta.paths import DESIGN, TOP, PathError, check_path, path_job, path_lines, reports, true_path
+    from vexarc.sta.tools import ToolError, library_logic, map_design, time_design
+
+    config = load(arguments.config)
+    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
+    record = new_record(config.name, f"vexarc paths {arguments.config}", ROOT)
+    passed, sections = True, []
+    for corner in selected_corners(config, arguments):
+        header = corner_header(config, corner)
+        kit = kit_grid(header)
+        slew, output_load = kit.slews[MIDDLE], kit.loads[MIDDLE]
+        library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
+        folder = config.build / "paths" / corner.name
+        shown = library.relative_to(config.build.parent)
+        print(f"  timed paths at {corner.name}: {TOP} mapped on {shown}")
+        checks, problems, mapping = [], [], "nothing"
+        try:
+            mapped = map_design(library, ROOT / DESIGN, TOP, folder)
+            netlist = read_netlist(mapped)
+            counts = Counter(instance.cell for instance in netlist.instances)
+            mapping = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
+            logic = library_logic(library)
+            timed = time_design(library, mapped, TOP, slew, output_load, reports(), folder, header.time_scale,
+                                header.capacitance_scale)
+            subckts = {cell: read_cell(config.kit.spice_netlist, cell) for cell in netlist.cells}
+            jobs = []
+            for listed in timed.values():
+                path, sensitised, false = true_path(listed, netlist, logic)
+                jobs.append(path_job(path, netlist, logic, subckts, sensitised, corner, header, slew, output_load))
+                jobs[-1].false = false
+            results = runner.run(jobs, f"ngspice {corner.name} timed paths")
+            checks = [check_path(corner.name, job.path, job.side, job.kind, results[job.name].result, job.false)
+                      for job in jobs]
+        except (ToolError, GateError, PathError, JobError) as error:
+            problems.append(str(error))
+        print(f"    mapped: {mapping}")
+        for line in path_lines(checks) if checks else []:
+            print(f"    {line}")
+        for problem in problems:
+            print(f"    error: {problem}")
+        for check in checks:
+            if check.fails:
+                problems.append(f"{check.label}: OpenSTA {check.path.arrival * 1e12:.2f} ps, ngspice "
+                                f"{check.spice * 1e12:.2f} ps, {100 * check.error:+.1f}%")
+                print(f"    error: {problems[-1]}")
+        passed &= not problems
+        sections.append((corner.name, shown, mapping, slew, output_load, checks, problems))
+
+    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "timed-paths.md"
+    markdown.parent.mkdir(parents=True, exist_ok=True)
+    markdown.write_text(paths_markdown(record, sections))
+    print(f"  wrote {markdown}")
+    return 0 if passed else 1
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
@@ -355,6 +421,13 @@ def main(argv=None) -> int:
     fanout.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
     fanout.add_argument("--out", help="markdown path (default: build/reports/capacitance.md)")
     fanout.set_defaults(handler=command_fanout)
+
+    paths = commands.add_parser("paths", help="map a design, time it in OpenSTA and check its paths in ngspice")
+    paths.add_argument("config")
+    paths.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
+    paths.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
+    paths.add_argument("--out", help="markdown path (default: build/reports/timed-paths.md)")
+    paths.set_defaults(handler=command_paths)
 
     arguments = parser.parse_args(argv)
     try:

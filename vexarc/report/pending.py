@@ -43,17 +43,8 @@ def read_pending(path) -> list:
     return rows
 
 
-def _tool_capacitance(row: Row) -> bool:
-    # signoff's capacitance item is a rough charge-over-swing comparison, not an
-    # accuracy gate, so it may stand on the list where signoff's definition
-    # cannot serve the written value and the row says so with 'tool:'
-    parts = row.key.split(":")
-    return (row.check == "arcs" and len(parts) == 3 and "/capacitance/" in f"/{parts[2]}/"
-            and row.reason.startswith("tool:"))
-
-
 def accuracy_rows(rows: list) -> list:
-    return [row for row in rows if row.check in ACCURACY and not _tool_capacitance(row)]
+    return [row for row in rows if row.check in ACCURACY]
 
 
 def main(argv=None) -> int:

@@ -1,0 +1,237 @@
+# ==============================================================================
+# test_paths.py  Mapping, timed paths and their ngspice decks
+# ==============================================================================
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vexarc.characterise.nominal import MIDDLE, kit_grid
+from vexarc.netlist.reader import read_cell
+from vexarc.spice.raw import read_raw
+from vexarc.spice.runner import Runner
+from vexarc.sta.netlist import NetlistError, read_netlist, simulate
+from vexarc.sta.paths import (PATH_PERCENT, PathCheck, PathError, check_path, measured_points, path_deck, path_job,
+                              reports, sensitise, true_path)
+from vexarc.sta.tools import (ToolError, buffer_and_inverter, library_logic, map_design, parse_path, parse_paths,
+                              problems, time_design)
+
+ROOT      = Path(__file__).resolve().parent.parent
+CASES     = Path(__file__).parent / "cases"
+SAMPLE    = ROOT / "liberty" / "vexarc_typ_1p20V_25C.lib"
+PS, NS    = 1e-12, 1e-9
+TOLERANCE = 0.005            # rising and falling arrivals of the three-gate path differ by far more
+
+
+@pytest.fixture(scope="module")
+def logic():
+    return library_logic(SAMPLE)
+
+
+@pytest.fixture(scope="module")
+def three():
+    return read_netlist(CASES / "path_three_gate.v")
+
+
+@pytest.fixture(scope="module")
+def report():
+    text = (CASES / "path_three_gate_report.txt").read_text().split("=== carry_rise", 1)[1]
+    return parse_path("carry_rise", text, NS)
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+def test_netlist_read_by_hand(three):
+    assert (three.top, three.inputs, three.outputs) == ("three", ["a", "b", "c"], ["y"])
+    assert [(i.name, i.cell) for i in three.instances] == [("_10_", "sg13g2_inv_1"), ("_11_", "sg13g2_nand2_1"),
+                                                          ("_12_", "sg13g2_nand2_1")]
+    # the assigned output port names the net its driver drives
+    assert three.instance("_12_").pins == {"A": "c", "B": "_1_", "Y": "y"}
+
+
+def test_netlist_logic(three, logic):
+    nets = simulate(three, logic, {"a": 1, "b": 1, "c": 1})
+    assert (nets["_0_"], nets["_1_"], nets["y"]) == (0, 1, 0)
+    nets = simulate(three, logic, {"a": 0, "b": 1, "c": 0})
+    assert (nets["_0_"], nets["_1_"], nets["y"]) == (1, 0, 1)
+    with pytest.raises(NetlistError, match="no value for the inputs c"):
+        simulate(three, logic, {"a": 0, "b": 1})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module bus(a, y);\n input [1:0] a;\n endmodule\n", "only scalar declarations"),
+    ("module m(a, y);\n input a;\n sg13g2_inv_1 u (.A(a) .Y(y));\nendmodule\n", "connection not understood"),
+    ("module m(a, y);\n input a;\nendmodule\n", "no cell instances"),
+    ("input a;\n", "holds no module"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "bad.v"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=message):
+        read_netlist(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="does not exist"):
+        read_netlist(tmp_path / "none.v")
+
+
+def test_unknown_cell_fails(three, logic):
+    reduced = {name: cell for name, cell in logic.items() if name != "sg13g2_nand2_1"}
+    with pytest.raises(NetlistError, match="sg13g2_nand2_1 is not in the library"):
+        simulate(three, reduced, {"a": 0, "b": 1, "c": 1})
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA report
+# ------------------------------------------------------------------------------
+def test_report_read_by_hand(report):
+    assert [(p.pin, p.edge) for p in report.points] == [
+        ("a", "rise"), ("_10_/A", "rise"), ("_10_/Y", "fall"), ("_11_/A", "fall"), ("_11_/Y", "rise"),
+        ("_12_/B", "rise"), ("_12_/Y", "fall"), ("y", "fall")]
+    assert report.arrival == pytest.approx(320 * PS)
+    assert report.points[4].slew == pytest.approx(50 * PS)
+    assert report.stages == [("_10_", "A", "Y"), ("_11_", "A", "Y"), ("_12_", "B", "Y")]
+    assert [p.pin for p in measured_points(report)] == ["_10_/Y", "_11_/Y", "_12_/Y", "y"]
+
+
+def test_missing_path_fails():
+    with pytest.raises(ToolError, match="found no path"):
+        parse_paths("carry_rise", "No paths found.\n", NS)
+    with pytest.raises(ToolError, match="no path with a data arrival time"):
+        parse_path("carry_rise", "Startpoint: a (input port)\n", NS)
+
+
+def test_tool_problems():
+    log = "Removed 0 unused cells\nWarning: Wire adder2.\\s0 is used but has no driver.\n" \
+          "ABC: Warning: The network is combinational.\nERROR: Found 3 problems\nEnd of script. Warnings: 0\n"
+    assert problems(log) == ["Warning: Wire adder2.\\s0 is used but has no driver.",
+                             "ABC: Warning: The network is combinational.", "ERROR: Found 3 problems"]
+    assert problems("Found and reported 0 problems.\n") == []
+
+
+# ------------------------------------------------------------------------------
+# Sensitisation
+# ------------------------------------------------------------------------------
+def test_side_inputs_read_by_hand(report, three, logic):
+    # b and c are the other inputs of the two NAND2 cells, non-controlling at 1
+    assert sensitise(report, three, logic) == ({"b": 1, "c": 1}, "static")
+
+
+def test_false_path_is_passed_over(report, three, logic):
+    broken = parse_path("carry_rise", (CASES / "path_three_gate_report.txt").read_text()
+                        .replace("^ _11_/Y", "v _11_/Y"), NS)
+    with pytest.raises(PathError, match="moves every net"):
+        sensitise(broken, three, logic)
+    path, sensitised, false = true_path([broken, report], three, logic)
+    assert path is report and false == [broken] and sensitised[0] == {"b": 1, "c": 1}
+    with pytest.raises(PathError, match="none of the 1 paths"):
+        true_path([broken], three, logic)
+
+
+def test_deck_holds_the_hand_reading(report, three, logic, kit_files, typical, header):
+    subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in three.cells}
+    grid = kit_grid(header)
+    deck, request = path_deck(report, three, logic, subckts, {"b": 1, "c": 1}, typical, header,
+                              grid.slews[MIDDLE], grid.loads[MIDDLE])
+    assert "vhold_nb nb 0 1.2" in deck and "vhold_nc nc 0 1.2" in deck
+    assert "vlaunch na 0 pwl(0p 0 100p 0 649p 1.2" in deck
+    assert "x_12_ ny nc n_1_ vdd 0 sg13g2_nand2_1" in deck
+    assert "cload_ny ny 0 6.48e-14" in deck
+    assert [(p["pin"], p["node"], p["output"]) for p in request["points"]] == [
+        ("_10_/Y", "n_0_", "fall"), ("_11_/Y", "n_1_", "rise"), ("_12_/Y", "ny", "fall"), ("y", "ny", "fall")]
+
+
+# ------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("ratio, fails", [(1.099, False), (1.101, True), (0.901, False), (0.899, True)])
+def test_path_bound(report, ratio, fails):
+    simulated = [{"pin": p.pin, "arrival": report.arrival / ratio, "transition": 0.0}
+                 for p in measured_points(report)]
+    check = check_path("typ_1p20V_25C", report, {"b": 1, "c": 1}, "static", {"points": simulated})
+    assert check.fails is fails
+    assert abs(check.error) == pytest.approx(abs(ratio - 1), rel=1e-9)
+    assert PATH_PERCENT == 10.0
+
+
+def test_short_simulation_fails(report):
+    with pytest.raises(PathError, match="not the path's"):
+        check_path("typ_1p20V_25C", report, {}, "static", {"points": [{"pin": "y", "arrival": 1e-10}]})
+    with pytest.raises(PathError, match="not the path's"):
+        check_path("typ_1p20V_25C", report, {}, "static", {})
+
+
+# ------------------------------------------------------------------------------
+# Mapping and timing on the committed sample library
+# ------------------------------------------------------------------------------
+def test_library_without_buffer_is_not_mapped(tmp_path):
+    library = CASES / "reader_inverter.lib"
+    assert buffer_and_inverter(library_logic(library)) == ([], ["sg13g2_inv_1"])
+    with pytest.raises(ToolError, match="lacks a buffer; ABC needs both"):
+        map_design(library, ROOT / "tests" / "cases" / "adder2.v", "adder2", tmp_path)
+    assert not list(tmp_path.glob("*.v"))
+
+
+def test_adder_maps_and_times(tmp_path, header):
+    netlist = map_design(SAMPLE, CASES / "adder2.v", "adder2", tmp_path)
+    mapped = read_netlist(netlist)
+    assert set(mapped.inputs) == {"a0", "a1", "b0", "b1", "cin"} and set(mapped.outputs) == {"s0", "s1", "cout"}
+    grid = kit_grid(header)
+    timed = time_design(SAMPLE, netlist, "adder2", grid.slews[MIDDLE], grid.loads[MIDDLE], reports(), tmp_path,
+                        header.time_scale, header.capacitance_scale)
+    assert set(timed) == {"carry_rise", "carry_fall", "worst_rise", "worst_fall"}
+    carry = timed["carry_rise"][0]
+    assert (carry.launch.pin, carry.end.pin, carry.end.edge) == ("cin", "cout", "rise")
+    assert (tmp_path / "adder2.sdf").exists()
+    logic = library_logic(SAMPLE)
+    # the paper's setting: one operand 0 and the other 3
+    assert sensitise(carry, mapped, logic) == ({"a0": 0, "a1": 0, "b0": 1, "b1": 1}, "static")
+
+
+# ------------------------------------------------------------------------------
+# Second simulation, written by hand cell by cell
+# ------------------------------------------------------------------------------
+def crossing(time, value, level, rising):
+    # first crossing by linear interpolation, written apart from vexarc.measure
+    above = value >= level if rising else value <= level
+    entering = above[1:] & ~above[:-1]
+    assert entering.any(), f"no crossing of {level} V"
+    index = int(np.argmax(entering)) + 1
+    t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def hand_arrivals(kit_files, folder):
+    shutil.copyfile(kit_files.spiceinit, folder / ".spiceinit")
+    deck = (CASES / "path_three_gate.sp").read_text().replace("KIT_NETLIST", str(kit_files.spice_netlist))
+    (folder / "path.sp").write_text(deck)
+    env = dict(os.environ, **kit_files.environment(), OMP_NUM_THREADS="1")
+    core = min(os.sched_getaffinity(0))
+    run = subprocess.run(["taskset", "-c", str(core), "ngspice", "-b", "-r", "path.raw", "path.sp"],
+                         cwd=folder, env=env, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0 and not [line for line in log.splitlines()
+                                        if line.lower().startswith(("error", "warning"))], log
+    raw = read_raw(folder / "path.raw")
+    time, half = raw["time"], 0.6
+    return {"rise": crossing(time, raw["v(yr)"], half, False) - crossing(time, raw["v(ar)"], half, True),
+            "fall": crossing(time, raw["v(yf)"], half, True) - crossing(time, raw["v(af)"], half, False)}
+
+
+def test_deck_arrival_against_hand_deck(report, three, logic, kit_files, typical, header, tmp_path):
+    subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in three.cells}
+    grid = kit_grid(header)
+    job = path_job(report, three, logic, subckts, ({"b": 1, "c": 1}, "static"), typical, header,
+                   grid.slews[MIDDLE], grid.loads[MIDDLE])
+    result = Runner(kit_files, tmp_path / "run", 1).run([job])[job.name].result
+    arrival = result["points"][-1]["arrival"]
+    hand = hand_arrivals(kit_files, tmp_path)
+    assert arrival == pytest.approx(hand["rise"], rel=TOLERANCE, abs=0)
+    assert arrival != pytest.approx(hand["fall"], rel=TOLERANCE, abs=0)
+    check = check_path(typical.name, report, {"b": 1, "c": 1}, "static", result)
+    assert isinstance(check, PathCheck) and check.spice == arrival

@@ -1,0 +1,217 @@
+# ==============================================================================
+# tools.py  Yosys mapping and OpenSTA timing runs
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+from liberty.parser import parse_liberty
+
+from vexarc.sta.netlist import NetlistError, cell_logic, read_netlist
+
+PROBLEM = re.compile(r"^(ABC: )?(warning|error)\b", re.I)
+
+
+class ToolError(Exception):
+    pass
+
+
+def template(name: str) -> Template:
+    return Template(resources.files("vexarc.sta").joinpath("templates", name).read_text())
+
+
+def problems(log: str) -> list:
+    """Every warning or error line of a Yosys, ABC or OpenSTA log."""
+    return [line.strip() for line in log.splitlines() if PROBLEM.match(line.strip())]
+
+
+def _run(command: list, folder: Path, log_name: str) -> str:
+    if shutil.which(command[0]) is None:
+        raise ToolError(f"{command[0]} is not on PATH")
+    # Yosys's ABC can hang when TMPDIR is long, so its temporary files go to /tmp.
+    env = dict(os.environ, TMPDIR="/tmp")
+    run = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / log_name).write_text(log)
+    found = problems(log)
+    if run.returncode != 0 or found:
+        shown = "; ".join(found[:5]) or (log.strip().splitlines() or ["no output"])[-1]
+        raise ToolError(f"{command[0]} exited {run.returncode} with {len(found)} warning or error lines "
+                        f"({shown}); see {folder / log_name}")
+    return log
+
+
+# ------------------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------------------
+
+def library_logic(path) -> dict:
+    path = Path(path)
+    if not path.exists():
+        raise ToolError(f"library {path} does not exist")
+    try:
+        return cell_logic(parse_liberty(path.read_text()))
+    except NetlistError:
+        raise
+    except Exception as error:
+        raise ToolError(f"library {path} could not be read: {error}") from error
+
+
+def buffer_and_inverter(logic: dict) -> tuple:
+    """Names of the library's single-input buffer and inverter cells."""
+    buffers = sorted(name for name, cell in logic.items()
+                     if len(cell.inputs) == 1 and cell.function.replace(" ", "") == cell.inputs[0])
+    inverters = sorted(name for name, cell in logic.items()
+                       if len(cell.inputs) == 1 and cell.function.replace(" ", "") in
+                       (f"!{cell.inputs[0]}", f"{cell.inputs[0]}'", f"!({cell.inputs[0]})"))
+    return buffers, inverters
+
+
+# ------------------------------------------------------------------------------
+# Mapping
+# ------------------------------------------------------------------------------
+
+def map_design(library, design, top: str, folder) -> Path:
+    """Yosys and ABC map design onto library; returns the gate-level netlist."""
+    library, design, folder = Path(library).resolve(), Path(design).resolve(), Path(folder)
+    if not design.exists():
+        raise ToolError(f"design {design} does not exist")
+    logic = library_logic(library)
+    buffers, inverters = buffer_and_inverter(logic)
+    if not buffers or not inverters:
+        lacking = " and ".join(kind for kind, found in (("an inverter", inverters), ("a buffer", buffers))
+                               if not found)
+        raise ToolError(f"{library} lacks {lacking}; ABC needs both, so {top} is not mapped")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{top}_mapped.v"
+    netlist.unlink(missing_ok=True)
+    script = template("map.ys").substitute(top=top, design=design, library=library, netlist=netlist.name)
+    (folder / "map.ys").write_text(script)
+    _run(["yosys", "-q", "-l", "map.log", "map.ys"], folder, "map.out")
+
+    mapped = read_netlist(netlist)
+    foreign = [cell for cell in mapped.cells if cell not in logic]
+    if foreign:
+        raise ToolError(f"{netlist} uses cells outside the library: {', '.join(foreign)}")
+    return netlist
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Point:
+    pin: str
+    edge: str               # rise or fall
+    time: float             # arrival (s)
+    slew: float | None      # (s)
+    kind: str               # cell name, "in" or "out"
+
+
+@dataclass
+class TimedPath:
+    name: str
+    points: list
+    arrival: float          # data arrival time (s)
+
+    @property
+    def launch(self) -> Point:
+        return self.points[0]
+
+    @property
+    def end(self) -> Point:
+        return self.points[-1]
+
+    @property
+    def stages(self) -> list:
+        """(instance, input pin, output pin) of every cell on the path."""
+        found = []
+        for before, after in zip(self.points, self.points[1:]):
+            if after.kind in ("in", "out") or "/" not in after.pin:
+                continue
+            instance, pin = after.pin.rsplit("/", 1)
+            if before.pin.startswith(instance + "/") and before.pin != after.pin:
+                found.append((instance, before.pin.rsplit("/", 1)[1], pin))
+        return found
+
+
+ROW     = re.compile(r"^\s*(?P<numbers>(?:-?\d+\.\d+\s+)+)(?P<edge>[\^v])\s+(?P<pin>\S+)\s+\((?P<kind>[^)]+)\)\s*$")
+ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
+
+
+def parse_path(name: str, text: str, time_scale: float) -> TimedPath:
+    """One path of report_checks -format full -fields {input_pins slew}."""
+    if "No paths found" in text:
+        raise ToolError(f"OpenSTA found no path for {name}")
+    points, arrival = [], None
+    for line in text.splitlines():
+        row = ROW.match(line)
+        if row:
+            numbers = [float(value) for value in row["numbers"].split()]
+            slew = numbers[0] * time_scale if len(numbers) == 3 else None
+            points.append(Point(row["pin"], "rise" if row["edge"] == "^" else "fall", numbers[-1] * time_scale,
+                                slew, row["kind"]))
+            continue
+        found = ARRIVAL.match(line)
+        if found:
+            arrival = float(found[1]) * time_scale
+            break
+    if arrival is None or len(points) < 2:
+        raise ToolError(f"OpenSTA report of {name} has no path with a data arrival time")
+    if points[0].kind != "in" or points[-1].kind != "out":
+        raise ToolError(f"OpenSTA path {name} does not run from an input port to an output port")
+    return TimedPath(name, points, arrival)
+
+
+def parse_paths(name: str, text: str, time_scale: float) -> list:
+    """Every path of one report, slowest first as OpenSTA lists them."""
+    if "No paths found" in text or "Startpoint:" not in text:
+        raise ToolError(f"OpenSTA found no path for {name}")
+    return [parse_path(name, "Startpoint:" + block, time_scale) for block in text.split("Startpoint:")[1:]]
+
+
+def time_design(library, netlist, top: str, slew: float, load: float, reports: dict, folder,
+                time_scale: float, capacitance_scale: float) -> dict:
+    """OpenSTA times each report before and after an SDF round trip; returns name -> [TimedPath].
+
+    reports: name -> report_checks arguments; slew (s) on every input, load (F) on every output.
+    """
+    library, netlist, folder = Path(library).resolve(), Path(netlist).resolve(), Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    commands = "\n".join(f'puts "=== {name}"\nreport_checks {arguments} -format full '
+                         f"-fields {{input_pins slew}} -digits 6" for name, arguments in reports.items())
+    script = template("time.tcl").substitute(top=top, library=library, netlist=netlist,
+                                             slew=f"{slew / time_scale:.6g}",
+                                             load=f"{load / capacitance_scale:.6g}",
+                                             reports=commands, sdf=f"{top}.sdf")
+    (folder / "time.tcl").write_text(script)
+    log = _run(["sta", "-no_init", "-no_splash", "-exit", "time.tcl"], folder, "time.log")
+    if not (folder / f"{top}.sdf").exists():
+        raise ToolError(f"OpenSTA wrote no SDF for {top}")
+
+    calculated, annotated = log.split("=== annotated", 1) if "=== annotated" in log else (log, "")
+    paths = _sections(calculated, reports, time_scale)
+    again = _sections(annotated, reports, time_scale)
+    for name, found in paths.items():
+        before = [point.time for path in found for point in path.points]
+        after = [point.time for path in again[name] for point in path.points]
+        if len(before) != len(after) or any(abs(x - y) > 1e-14 for x, y in zip(before, after)):
+            raise ToolError(f"{name}: arrivals with the SDF read back differ from the calculated ones")
+    return paths
+
+
+def _sections(text: str, reports: dict, time_scale: float) -> dict:
+    parts = re.split(r"^=== (\S+)\s*$", text, flags=re.M)
+    found = dict(zip(parts[1::2], parts[2::2]))
+    missing = [name for name in reports if name not in found]
+    if missing:
+        raise ToolError(f"OpenSTA printed no report for {', '.join(missing)}")
+    return {name: parse_paths(name, found[name], time_scale) for name in reports}

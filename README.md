@@ -17,8 +17,8 @@ Both call scripts/setup.sh, which installs the Python packages with pip and any 
 |---|---|
 | ngspice 45 | every simulation, in batch mode, with PDK=ihp-sg13g2 and the kit's .spiceinit beside each deck |
 | ihp-sg13g2 0.3.0 under $PDK_ROOT | netlists, LEF, device models and the reference Liberty |
-| OpenSTA (`sta`) | reads every written Liberty in the tests |
-| Yosys | maps a design with the written libraries (timed-path part, not built yet) |
+| OpenSTA (`sta`) | reads every written Liberty in the tests, times the mapped adder and writes and reads back its SDF |
+| Yosys with ABC | maps the two-bit adder of tests/cases onto every written library (`vexarc paths`) |
 | `signoff` | the project's sign-off; see section 3 |
 
 The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib (the PNG plot of the error histogram) and pytest, all served by PyPI.
@@ -33,6 +33,7 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 | `vexarc coverage CONFIG` | kit timing groups against fresh arc discovery and the written Liberty of each corner, with the kit arcs not found |
 | `vexarc run CONFIG` | every stage of a configuration |
 | `vexarc fanout CONFIG` | reads each written Liberty back and compares sg13g2_inv_1's delay and slew into four copies of every pin with its tables at the summed pin capacitance; writes build/reports/capacitance.md, or `--out PATH`, and fails on a delay miss or on a slew miss without its pending row |
+| `vexarc paths CONFIG` | maps tests/cases/adder2.v onto each written library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates the slowest true carry path and worst path, each ending rising and falling, in ngspice; writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a missing path or an arrival more than 10% from ngspice |
 | `vexarc report CONFIG --signoff NAME` | error against the kit tables and fresh ngspice from build/signoff/NAME, written to build/reports/kit-error.md with a PNG histogram beside it, or to `--out PATH` |
 
 `python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md. `python3 scripts/capacitance_study.py` matches the pin capacitance of every sample cell at every kit slew and three loads on the driven copies, by delay and by slew, and writes reports/capacitance-study.md.
@@ -44,18 +45,20 @@ Two configurations are kept in config/. config/sample.toml is the CI sample (sg1
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
 
-`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, and `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
+`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report and `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
 
 Both configurations start from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty sample in liberty/ is the CI sample's library at typ_1p20V_25C. `make samples` rebuilds it from config/sample.toml and copies it there, and signoff compares it with every CI build.
 
 ## 3. Sign-off
 
-`signoff` is a tool that the project needs. It is installed on the machine, not part of this repository, and it judges the written Liberty files: reading by OpenSTA and Yosys, logic, delays and slews against fresh ngspice runs on and between grid points, rough capacitance, and the median error against the kit's tables. The project configures it in signoff/sample.toml (the CI sample) and signoff/vexarc.toml (the full configuration), each with its limits file, and CI runs the sample whole:
+`signoff` is a tool that the project needs. It is installed on the machine, not part of this repository, and it judges the written Liberty files: reading by OpenSTA and Yosys, logic, delays and slews against fresh ngspice runs on and between grid points, and the median error against the kit's tables. The project configures it in signoff/sample.toml (the CI sample) and signoff/vexarc.toml (the full configuration), each with its limits file, and CI runs the sample whole:
 
     signoff run signoff/sample.toml
+
+The written pin capacitance is the capacitor that gives sg13g2_inv_1 its delay into four real pins, not signoff's charge over the whole edge, so both configurations set `[models] differs` for capacitance and signoff prints that item without comparing it. `vexarc fanout` checks the value instead.
 
 signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. The dropped nand4 D assignment must fail the kit arc coverage on sg13g2_nand4_1 D-Y, the doubled length of nand4's output-side NMOS, after its build remakes the sample Liberty on the copied cache, must fail signoff's arcs item of sg13g2_nand4_1 A-Y (on its rise slew between points), and pin capacitances written 35% high must fail `vexarc fanout` on the delay of sg13g2_inv_1 into its own pin. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
 
 ## 4. CI
 
-.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `vexarc fanout config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
+.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `vexarc fanout config/sample.toml`, `vexarc paths config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
