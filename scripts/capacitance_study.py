@@ -2,7 +2,7 @@
 # capacitance_study.py  Pin capacitance against driver slew and load
 # ==============================================================================
 """Delay- and slew-matched pin capacitance of every cell of a configuration,
-at every kit slew and at three loads on the driven copies. Usage:
+at every kit slew and at four loads on the driven copies. Usage:
 
     python3 scripts/capacitance_study.py [--workers N] [--config PATH] [--output PATH]
 """
@@ -29,6 +29,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PS   = 1e-12
 FF   = 1e-15
 
+# The light receiver load is not on the kit's load axis, so it is added to the
+# kit's first, middle and last loads by hand.
+LIGHT        = 5 * FF           # on each driven copy's output
+SLEW_PERCENT = 10.0             # widest slew class bound
+
 # ------------------------------------------------------------------------------
 # Per-pin capacitance axis
 # ------------------------------------------------------------------------------
@@ -52,7 +57,9 @@ class Point:
     curves: dict                # kind -> (total reference capacitance, value) arrays
     raw: dict                   # the fan-out edge as measured
 
-    def bound(self, kind: str) -> float:
+    def bound(self, kind: str, percent: float | None = None) -> float:
+        if percent is not None:
+            return percent / 100 * abs(self.pins[kind])
         return max(ARC_PERCENT / 100 * abs(self.pins[kind]), ARC_SECONDS)
 
     def reference(self, kind: str, capacitance: float) -> float:
@@ -74,10 +81,14 @@ class Point:
             return matched(self.raw)
         return float(np.interp(target, values, capacitances)) / FANOUT
 
-    def within(self, kind: str) -> np.ndarray:
+    def within(self, kind: str, percent: float | None = None) -> np.ndarray:
         capacitances, values = self.curves[kind]
         fine = np.interp(FANOUT * AXIS, capacitances, values)
-        return np.abs(fine - self.pins[kind]) <= self.bound(kind)
+        return np.abs(fine - self.pins[kind]) <= self.bound(kind, percent)
+
+    def error(self, kind: str, capacitance: float) -> float:
+        """Percent, the capacitor reading against the pins."""
+        return 100 * (self.reference(kind, capacitance) - self.pins[kind]) / self.pins[kind]
 
 
 def study_job(driver, drive: Member, subckt, member: Member, slew: float, load: float, corner, header) -> Job:
@@ -137,7 +148,7 @@ def load_text(value: float) -> str:
 
 def arguments():
     parser = argparse.ArgumentParser(
-        description="Delay- and slew-matched pin capacitance over the kit slews and three loads "
+        description="Delay- and slew-matched pin capacitance over the kit slews and four loads "
                     f"on the driven copies, with {DRIVER} as the driver.")
     parser.add_argument("--config", default="config/sample.toml", help="configuration (default: %(default)s)")
     parser.add_argument("--workers", type=int, default=0,
@@ -159,7 +170,7 @@ def main() -> int:
     driver, driver_logic = cells[DRIVER]
     drive = driver_member(members(driver_logic))
     middle = grid.loads[MIDDLE]
-    loads = [grid.loads[0], middle, grid.loads[-1]]
+    loads = sorted([grid.loads[0], LIGHT, middle, grid.loads[-1]])
 
     # decks
     jobs = []
@@ -247,18 +258,19 @@ def report(points, cells, loads, middle, grid, corner, record, runner, cores, de
         if point.slew == method:
             found = by_cell.setdefault(point.member.cell, {}).setdefault(point.member, {})
             found[point.edge] = point.match("delay")
+    written = {(cell, pin, edge): pin_capacitance(by_cell[cell], pin)[edge] for cell, pin, edge in groups}
     intersections = {}
     rows = []
     for (cell, pin, edge), group in groups.items():
         delay = np.logical_and.reduce([point.within("delay") for point in group])
         both = np.logical_and.reduce([point.within("delay") & point.within("transition") for point in group])
         numbers = [value for value in (point.match("delay") for point in group) if not isinstance(value, str)]
-        written = pin_capacitance(by_cell[cell], pin)[edge]
-        inside = all(abs(point.reference("delay", written) - point.pins["delay"]) <= point.bound("delay")
+        value = written[(cell, pin, edge)]
+        inside = all(abs(point.reference("delay", value) - point.pins["delay"]) <= point.bound("delay")
                      for point in group)
         intersections[(cell, pin, edge)] = (delay, both, inside, min(numbers), max(numbers))
         rows.append([cell, pin, edge, f"{min(numbers) / FF:.3f} to {max(numbers) / FF:.3f}",
-                     interval_text(delay), interval_text(both), f"{written / FF:.3f}",
+                     interval_text(delay), interval_text(both), f"{value / FF:.3f}",
                      "yes" if inside else "no"])
     lines += [f"## {section}. One capacitance over the slews at {load_text(middle)}", "",
               f"For each pin and edge at {load_text(middle)}, the table intersects the intervals over every "
@@ -267,6 +279,35 @@ def report(points, cells, loads, middle, grid, corner, record, runner, cores, de
               "computes it.", ""]
     lines += table(["cell", "pin", "edge", "delay match over slews", "delay bound at every slew",
                     "both bounds at every slew", "method value", "method value meets delay"], rows)
+    lines.append("")
+    section += 1
+
+    # one capacitance over the held-out slews
+    held_loads = (LIGHT, middle)
+    held = {}
+    for point in points:
+        if point.load in held_loads and point.slew != method:
+            key = (point.member.cell, point.member.pin, point.edge)
+            held.setdefault(key, {}).setdefault(point.load, []).append(point)
+    held_out = {}
+    rows = []
+    for key, by_load in held.items():
+        for load in held_loads:
+            group = by_load[load]
+            delay = np.logical_and.reduce([point.within("delay") for point in group])
+            slew = np.logical_and.reduce([point.within("transition", SLEW_PERCENT) for point in group])
+            errors = [point.error("transition", written[key]) for point in group]
+            held_out[(key, load)] = (delay & slew, errors)
+            rows.append(list(key) + [load_text(load), interval_text(delay), interval_text(slew),
+                                     interval_text(delay & slew), f"{min(errors):+.1f} to {max(errors):+.1f}"])
+    lines += [f"## {section}. One capacitance over the held-out slews at "
+              f"{' and '.join(load_text(load) for load in held_loads)}", "",
+              f"For each pin and edge, the table intersects the intervals over every kit slew but the method's "
+              f"{method / PS:.4g} ps and every sensitising assignment of the pin, with the delay held to "
+              f"max({ARC_PERCENT:g}%, {ARC_SECONDS / PS:g} ps) and the slew to {SLEW_PERCENT:g}%, and gives the "
+              "slew error at the method value as table minus ngspice over ngspice.", ""]
+    lines += table(["cell", "pin", "edge", "load", "delay bound", f"slew within {SLEW_PERCENT:g}%", "both",
+                    "slew error at method value (%)"], rows)
     lines.append("")
     section += 1
 
@@ -293,11 +334,11 @@ def report(points, cells, loads, middle, grid, corner, record, runner, cores, de
               f"rising edge and {swaps['fall']:+.2f}% on the falling edge.", ""]
     section += 1
 
-    lines += [f"## {section}. Findings", ""] + findings(points, intersections, loads, middle) + [""]
+    lines += [f"## {section}. Findings", ""] + findings(points, intersections, held_out, loads, middle) + [""]
     return lines
 
 
-def findings(points, intersections, loads, middle) -> list:
+def findings(points, intersections, held_out, loads, middle) -> list:
     # delay match against load at equal slew
     by_key = {}
     for point in points:
@@ -342,8 +383,17 @@ def findings(points, intersections, loads, middle) -> list:
              f"{load_text(middle)}, and no capacitance meets both bounds at "
              + ", ".join(f"{empty[load]} of {counted} points at {load_text(load)}" for load in loads[:-1])
              + f" and {empty[loads[-1]]} of {counted} at {load_text(loads[-1])}")
-    third += "." if outside == 0 else f" ({outside} matches over the three loads fall outside the sweep)."
-    return [" ".join([first, second, third])]
+    third += "." if outside == 0 else f" ({outside} matches over the {len(loads)} loads fall outside the sweep)."
+
+    # held-out slews at the light and middle loads
+    kept = {load: sum(1 for (_, held_load), (both, _) in held_out.items() if held_load == load and both.any())
+            for load in (LIGHT, middle)}
+    light = [error for (_, held_load), (_, errors) in held_out.items() if held_load == LIGHT for error in errors]
+    fourth = (f"Over the held-out slews, {kept[LIGHT]} of {total} pin edges have one capacitance that meets the "
+              f"delay bound and the {SLEW_PERCENT:g}% slew bound at {load_text(LIGHT)} and {kept[middle]} at "
+              f"{load_text(middle)}, and at {load_text(LIGHT)} the method value gives slew errors from "
+              f"{min(light):+.1f}% to {max(light):+.1f}%.")
+    return [" ".join([first, second, third, fourth])]
 
 
 if __name__ == "__main__":

@@ -16,8 +16,8 @@ from vexarc.spice.runner import Runner
 from vexarc.sta.netlist import NetlistError, read_netlist, simulate
 from vexarc.sta.paths import (PATH_PERCENT, PathCheck, PathError, check_path, measured_points, path_deck, path_job,
                               reports, sensitise, true_path)
-from vexarc.sta.tools import (ToolError, buffer_and_inverter, library_logic, map_design, parse_path, parse_paths,
-                              problems, time_design)
+from vexarc.sta.tools import (ROUND_TRIP, ToolError, _run, buffer_and_inverter, library_logic, map_design,
+                              parse_path, parse_paths, problems, same_arrivals, time_design)
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = Path(__file__).parent / "cases"
@@ -114,6 +114,30 @@ def test_tool_problems():
     assert problems("Found and reported 0 problems.\n") == []
 
 
+def test_tool_warning_or_exit_fails(tmp_path):
+    assert _run(["sh", "-c", "echo Removed 0 cells"], tmp_path, "clean.log") == "Removed 0 cells\n"
+    with pytest.raises(ToolError, match="1 warning or error lines"):
+        _run(["sh", "-c", "echo 'Warning: 1 unmapped cell'"], tmp_path, "warned.log")
+    with pytest.raises(ToolError, match="exited 3"):
+        _run(["sh", "-c", "exit 3"], tmp_path, "failed.log")
+    with pytest.raises(ToolError, match="not on PATH"):
+        _run(["no-such-tool-here"], tmp_path, "none.log")
+
+
+@pytest.mark.parametrize("shift, fails", [(0.9 * ROUND_TRIP, False), (1.1 * ROUND_TRIP, True),
+                                          (-0.9 * ROUND_TRIP, False), (-1.1 * ROUND_TRIP, True)])
+def test_sdf_round_trip_bound(report, shift, fails):
+    moved = parse_path("carry_rise", (CASES / "path_three_gate_report.txt").read_text(), NS)
+    moved.points[-1].time += shift
+    if fails:
+        with pytest.raises(ToolError, match="differ from the calculated"):
+            same_arrivals({"carry_rise": [report]}, {"carry_rise": [moved]})
+    else:
+        same_arrivals({"carry_rise": [report]}, {"carry_rise": [moved]})
+    with pytest.raises(ToolError, match="differ from the calculated"):
+        same_arrivals({"carry_rise": [report]}, {})
+
+
 # ------------------------------------------------------------------------------
 # Sensitisation
 # ------------------------------------------------------------------------------
@@ -129,6 +153,8 @@ def test_false_path_is_passed_over(report, three, logic):
         sensitise(broken, three, logic)
     path, sensitised, false = true_path([broken, report], three, logic)
     assert path is report and false == [broken] and sensitised[0] == {"b": 1, "c": 1}
+    path, _, false = true_path([report, broken], three, logic)
+    assert path is report and false == []
     with pytest.raises(PathError, match="none of the 1 paths"):
         true_path([broken], three, logic)
 
@@ -175,6 +201,18 @@ def test_library_without_buffer_is_not_mapped(tmp_path):
     with pytest.raises(ToolError, match="lacks a buffer; ABC needs both"):
         map_design(library, ROOT / "tests" / "cases" / "adder2.v", "adder2", tmp_path)
     assert not list(tmp_path.glob("*.v"))
+
+
+@pytest.mark.parametrize("case, message", [("none.lib", "does not exist"),
+                                           ("reader_garbled.lib", "could not be read")])
+def test_missing_or_garbled_library_fails(tmp_path, case, message):
+    with pytest.raises(ToolError, match=message):
+        map_design(CASES / case, CASES / "adder2.v", "adder2", tmp_path)
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(ToolError, match="design .* does not exist"):
+        map_design(SAMPLE, CASES / "none.v", "adder2", tmp_path)
 
 
 def test_adder_maps_and_times(tmp_path, header):

@@ -200,12 +200,20 @@ def time_design(library, netlist, top: str, slew: float, load: float, reports: d
     calculated, annotated = log.split("=== annotated", 1) if "=== annotated" in log else (log, "")
     paths = _sections(calculated, reports, time_scale)
     again = _sections(annotated, reports, time_scale)
-    for name, found in paths.items():
-        before = [point.time for path in found for point in path.points]
-        after = [point.time for path in again[name] for point in path.points]
-        if len(before) != len(after) or any(abs(x - y) > 1e-14 for x, y in zip(before, after)):
-            raise ToolError(f"{name}: arrivals with the SDF read back differ from the calculated ones")
+    same_arrivals(paths, again)
     return paths
+
+
+# SDF is written to 1 fs a delay, so a path of a few stages may move by a few fs
+ROUND_TRIP = 10e-15
+
+
+def same_arrivals(calculated: dict, annotated: dict) -> None:
+    for name, found in calculated.items():
+        before = [point.time for path in found for point in path.points]
+        after = [point.time for path in annotated.get(name, []) for point in path.points]
+        if len(before) != len(after) or any(abs(x - y) > ROUND_TRIP for x, y in zip(before, after)):
+            raise ToolError(f"{name}: arrivals with the SDF read back differ from the calculated ones")
 
 
 def _sections(text: str, reports: dict, time_scale: float) -> dict:
