@@ -221,9 +221,10 @@ sign-off figure ship, so all three are rated high.
 4. Later findings
 =================
 
-The three cases below were found by runs of the nominal tables after the
-reviews. Each changed the method, and the method description gives the fix
-in full.
+The cases below were found by runs after the reviews. The first three came
+from the nominal tables and the last two from the timed paths and the pin
+checks. Each changed the method or the plan, and the method description
+gives the fix in full.
 
 .. list-table:: Later findings
    :header-rows: 1
@@ -294,9 +295,10 @@ in full.
        written capacitance. A delay miss leaves the cell out. A slew miss,
        which no one capacitance can remove on stacked, transmission-gate
        and two-stage inputs, stands on ``signoff/pending`` by name with its
-       error. signoff's capacitance items on sg13g2_inv_1 A and
-       sg13g2_buf_8 A, which still compare charge over swing, stand there
-       with 'tool:' reasons. In the full configuration the check leaves
+       error. signoff's capacitance item compares charge over swing, so
+       both signoff configurations set ``[models] differs`` for capacitance
+       with this reason, and signoff prints the item without comparing it.
+       In the full configuration the check leaves
        out sg13g2_xnor2_1 (its two states of B differ by 14%) and
        sg13g2_nor3_2 (A and B falling grow with the input slew).
      - ``vexarc fanout config/sample.toml`` in CI on every written cell.
@@ -308,3 +310,40 @@ in full.
        waveform. The ``pin_capacitance_high`` entry of
        ``signoff/sample.toml`` (every capacitance written 35% high) must
        fail the check.
+   * - 4
+     - The slowest path that OpenSTA reports on the mapped two-bit adder
+       can be false. At typ_1p20V_25C on the CI sample library the worst
+       path ending rising at an output, b0 falling to s1 rising at
+       675.76 ps, has no assignment of a0, a1, b1 and cin that moves every
+       net of it with its edge, so no deck can simulate it. A deck that
+       held the other inputs at any fixed value timed some other path.
+     - medium
+     - OpenSTA lists 20 paths per report, slowest first, and the first that
+       some assignment sensitises is simulated. A statically sensitised
+       path (every other input of every path cell held still) is preferred,
+       and a path through reconvergent logic is taken dynamically and
+       marked so. The false paths above it are named in the report with
+       their arrivals.
+     - ``tests/test_paths.py`` (``test_false_path_is_passed_over``,
+       ``test_side_inputs_read_by_hand``), and ``vexarc paths
+       config/sample.toml`` in CI.
+   * - 5
+     - One pin capacitance cannot give OpenSTA the driver's slew into real
+       pins with a light receiver load. With 5 fF on each of four driven
+       copies, over the six kit slews that the capacitance method does not
+       use, no pin edge of any CI sample cell has a capacitance that keeps
+       sg13g2_inv_1's delay within 5% or 2 ps and its slew within 10%, and
+       at the written value the slew is up to 31.1% fast (sg13g2_mux2_1 S
+       rise), 25.5% on sg13g2_inv_1 A itself. With 64.8 fF, 11 of 22 pin
+       edges have such a capacitance. OpenSTA 3.1.0 reads
+       ``receiver_capacitance1`` and ``receiver_capacitance2`` but applies
+       neither in any of its delay calculators, so a two-capacitance
+       receiver model does not reach the timing.
+     - high
+     - None built. The gate that asked for this slew at a light load would
+       leave every sample cell out, the inverter and buffer that ABC needs
+       among them. The miss stands on ``signoff/pending`` as
+       ``project:unbuilt:receiver_model``. The timed paths, which carry the
+       real receiver loads, stay within their bound on the sample library.
+     - ``reports/capacitance-study.md`` (its section on the slews the method does not use),
+       and ``vexarc paths config/sample.toml`` in CI.

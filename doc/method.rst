@@ -248,7 +248,7 @@ back through its gate-drain overlap after the driver has passed its
 threshold, so it gave sg13g2_inv_1 pin A 3.749 fF where the driver sees
 2.785 fF (rise) and 2.678 fF (fall). The kit gives 2.92 fF and 2.82 fF.
 ``scripts/capacitance_study.py`` repeats the match on every sample cell at
-the seven kit slews and at 1 fF, 64.8 fF and 300 fF on the copies' outputs,
+the seven kit slews and at 1 fF, 5 fF, 64.8 fF and 300 fF on the copies' outputs,
 and ``reports/capacitance-study.md`` holds its run. On sg13g2_inv_1 A the
 delay-matched value stays within 2.571 fF to 3.077 fF over all of them,
 while the capacitor that matches the driver's output slew moves from
@@ -288,7 +288,16 @@ stand on signoff/pending as ``project:fanout_slew:CELL/CORNER/PIN/EDGE``
 with its measured error, and ``vexarc fanout`` fails on a slew miss without
 its row and on a row without its miss. A receiver model with separate
 capacitances before and after the delay threshold, as CCS gives, would
-carry the slew too; it is not built. The effective capacitance of a stacked
+carry the slew too. It is not built, because OpenSTA 3.1.0 reads
+``receiver_capacitance1`` and ``receiver_capacitance2`` but none of its
+delay calculators applies them: a library whose second capacitance is ten
+times its first gives the same delay and slew under ``dmp_ceff_elmore``,
+``dmp_ceff_two_pole``, ``lumped_cap``, ``arnoldi``, ``prima`` and
+``ccs_ceff``. The slew misses most with a light receiver load. With 5 fF on
+each driven copy, the capacitance study finds no sample pin edge whose
+capacitance keeps the driver's delay within 5% or 2 ps and its slew within
+10% at the six kit slews that the method does not use, and the written
+value leaves the slew up to 31.1% fast. The effective capacitance of a stacked
 pin also grows with the driver's input slew, so at 2.5074 ns the delay into
 nand2 and nand4 pins B to D misses by up to 8% in the probe. Results are
 given in section 8.

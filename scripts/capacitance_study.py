@@ -282,7 +282,7 @@ def report(points, cells, loads, middle, grid, corner, record, runner, cores, de
     lines.append("")
     section += 1
 
-    # one capacitance over the held-out slews
+    # one capacitance over the slews the method does not use
     held_loads = (LIGHT, middle)
     held = {}
     for point in points:
@@ -300,7 +300,7 @@ def report(points, cells, loads, middle, grid, corner, record, runner, cores, de
             held_out[(key, load)] = (delay & slew, errors)
             rows.append(list(key) + [load_text(load), interval_text(delay), interval_text(slew),
                                      interval_text(delay & slew), f"{min(errors):+.1f} to {max(errors):+.1f}"])
-    lines += [f"## {section}. One capacitance over the held-out slews at "
+    lines += [f"## {section}. One capacitance over the slews the method does not use, at "
               f"{' and '.join(load_text(load) for load in held_loads)}", "",
               f"For each pin and edge, the table intersects the intervals over every kit slew but the method's "
               f"{method / PS:.4g} ps and every sensitising assignment of the pin, with the delay held to "
@@ -385,11 +385,11 @@ def findings(points, intersections, held_out, loads, middle) -> list:
              + f" and {empty[loads[-1]]} of {counted} at {load_text(loads[-1])}")
     third += "." if outside == 0 else f" ({outside} matches over the {len(loads)} loads fall outside the sweep)."
 
-    # held-out slews at the light and middle loads
+    # slews the method does not use, at the light and middle loads
     kept = {load: sum(1 for (_, held_load), (both, _) in held_out.items() if held_load == load and both.any())
             for load in (LIGHT, middle)}
     light = [error for (_, held_load), (_, errors) in held_out.items() if held_load == LIGHT for error in errors]
-    fourth = (f"Over the held-out slews, {kept[LIGHT]} of {total} pin edges have one capacitance that meets the "
+    fourth = (f"Over the six slews the method does not use, {kept[LIGHT]} of {total} pin edges have one capacitance that meets the "
               f"delay bound and the {SLEW_PERCENT:g}% slew bound at {load_text(LIGHT)} and {kept[middle]} at "
               f"{load_text(middle)}, and at {load_text(LIGHT)} the method value gives slew errors from "
               f"{min(light):+.1f}% to {max(light):+.1f}%.")

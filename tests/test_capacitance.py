@@ -1,20 +1,17 @@
 # ==============================================================================
 # test_capacitance.py  Delay-matched pin capacitance against a second deck
 # ==============================================================================
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from vexarc.characterise.capacitance import (FANOUT, METHOD_SLEW, REFERENCES, driver_member, fanout_job,
                                              pin_capacitance, pin_edges)
 from vexarc.characterise.nominal import MIDDLE, kit_grid, members
 from vexarc.logic.arcs import analyse
-from vexarc.spice.raw import read_raw
 from vexarc.spice.runner import Runner
+
+from handdeck import crossing, run_hand_deck
 
 CASES     = Path(__file__).parent / "cases"
 TOLERANCE = 0.004                      # a swapped edge moves the delay by about 1.2 %
@@ -37,32 +34,11 @@ def matched(kit_files, typical, header, inverter, tmp_path_factory):
 # ------------------------------------------------------------------------------
 # Second deck, written by hand and measured by ngspice
 # ------------------------------------------------------------------------------
-def crossing(time, value, level, rising):
-    # first crossing by linear interpolation, written apart from vexarc.measure
-    above = value >= level if rising else value <= level
-    entering = above[1:] & ~above[:-1]
-    assert entering.any(), f"no crossing of {level} V"
-    index = int(np.argmax(entering)) + 1
-    t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def second_deck(kit_files, folder, capacitance):
-    shutil.copyfile(kit_files.spiceinit, folder / ".spiceinit")
     deck = (CASES / "capacitance_fanout_inverter.sp").read_text()
-    deck = deck.replace("KIT_NETLIST", str(kit_files.spice_netlist))
     deck = deck.replace("CAP_RISE", f"{FANOUT * capacitance['rise']:.6g}")
     deck = deck.replace("CAP_FALL", f"{FANOUT * capacitance['fall']:.6g}")
-    (folder / "fanout.sp").write_text(deck)
-    env = dict(os.environ, **kit_files.environment(), OMP_NUM_THREADS="1")
-    core = min(os.sched_getaffinity(0))
-    run = subprocess.run(["taskset", "-c", str(core), "ngspice", "-b", "-r", "fanout.raw", "fanout.sp"],
-                         cwd=folder, env=env, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and not [line for line in log.splitlines()
-                                        if line.lower().startswith(("error", "warning"))], log
-
-    raw = read_raw(folder / "fanout.raw")
+    raw = run_hand_deck(kit_files, folder, deck, "fanout")
     time, half = raw["time"], 0.6
     falling = crossing(time, raw["v(inf)"], half, rising=False)
     rising = crossing(time, raw["v(inr)"], half, rising=True)

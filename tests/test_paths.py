@@ -1,23 +1,20 @@
 # ==============================================================================
 # test_paths.py  Mapping, timed paths and their ngspice decks
 # ==============================================================================
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from vexarc.characterise.nominal import MIDDLE, kit_grid
 from vexarc.netlist.reader import read_cell
-from vexarc.spice.raw import read_raw
 from vexarc.spice.runner import Runner
 from vexarc.sta.netlist import NetlistError, read_netlist, simulate
 from vexarc.sta.paths import (PATH_PERCENT, PathCheck, PathError, check_path, measured_points, path_deck, path_job,
                               reports, sensitise, true_path)
 from vexarc.sta.tools import (ROUND_TRIP, ToolError, _run, buffer_and_inverter, library_logic, map_design,
                               parse_path, parse_paths, problems, same_arrivals, time_design)
+
+from handdeck import crossing, run_hand_deck
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = Path(__file__).parent / "cases"
@@ -234,28 +231,8 @@ def test_adder_maps_and_times(tmp_path, header):
 # ------------------------------------------------------------------------------
 # Second simulation, written by hand cell by cell
 # ------------------------------------------------------------------------------
-def crossing(time, value, level, rising):
-    # first crossing by linear interpolation, written apart from vexarc.measure
-    above = value >= level if rising else value <= level
-    entering = above[1:] & ~above[:-1]
-    assert entering.any(), f"no crossing of {level} V"
-    index = int(np.argmax(entering)) + 1
-    t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def hand_arrivals(kit_files, folder):
-    shutil.copyfile(kit_files.spiceinit, folder / ".spiceinit")
-    deck = (CASES / "path_three_gate.sp").read_text().replace("KIT_NETLIST", str(kit_files.spice_netlist))
-    (folder / "path.sp").write_text(deck)
-    env = dict(os.environ, **kit_files.environment(), OMP_NUM_THREADS="1")
-    core = min(os.sched_getaffinity(0))
-    run = subprocess.run(["taskset", "-c", str(core), "ngspice", "-b", "-r", "path.raw", "path.sp"],
-                         cwd=folder, env=env, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0 and not [line for line in log.splitlines()
-                                        if line.lower().startswith(("error", "warning"))], log
-    raw = read_raw(folder / "path.raw")
+    raw = run_hand_deck(kit_files, folder, (CASES / "path_three_gate.sp").read_text(), "path")
     time, half = raw["time"], 0.6
     return {"rise": crossing(time, raw["v(yr)"], half, False) - crossing(time, raw["v(ar)"], half, True),
             "fall": crossing(time, raw["v(yf)"], half, True) - crossing(time, raw["v(af)"], half, False)}

@@ -415,19 +415,16 @@ def main(argv=None) -> int:
     report.add_argument("--out", help="markdown path (default: build/reports/kit-error.md)")
     report.set_defaults(handler=command_report)
 
-    fanout = commands.add_parser("fanout", help="fan-out check of the written libraries against ngspice")
-    fanout.add_argument("config")
-    fanout.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
-    fanout.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
-    fanout.add_argument("--out", help="markdown path (default: build/reports/capacitance.md)")
-    fanout.set_defaults(handler=command_fanout)
-
-    paths = commands.add_parser("paths", help="map a design, time it in OpenSTA and check its paths in ngspice")
-    paths.add_argument("config")
-    paths.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
-    paths.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
-    paths.add_argument("--out", help="markdown path (default: build/reports/timed-paths.md)")
-    paths.set_defaults(handler=command_paths)
+    for name, handler, text, markdown in (
+            ("fanout", command_fanout, "fan-out check of the written libraries against ngspice", "capacitance.md"),
+            ("paths", command_paths, "map a design, time it in OpenSTA and check its paths in ngspice",
+             "timed-paths.md")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("config")
+        sub.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
+        sub.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
+        sub.add_argument("--out", help=f"markdown path (default: build/reports/{markdown})")
+        sub.set_defaults(handler=handler)
 
     arguments = parser.parse_args(argv)
     try:
