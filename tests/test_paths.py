@@ -143,6 +143,32 @@ def test_side_inputs_read_by_hand(report, three, logic):
     assert sensitise(report, three, logic) == ({"b": 1, "c": 1}, "static")
 
 
+RECONVERGENT = """module twice(a, y);
+  input a;
+  output y;
+  wire x;
+  sg13g2_buf_8 _1_ (.A(a), .X(x));
+  sg13g2_nand2_1 _2_ (.A(a), .B(x), .Y(y));
+endmodule
+"""
+
+RECONVERGENT_PATH = """Startpoint: a (input port)
+   0.329400    0.000000    0.000000 ^ a (in)
+   0.329400    0.000000    0.000000 ^ _2_/A (sg13g2_nand2_1)
+   0.050000    0.040000    0.040000 v _2_/Y (sg13g2_nand2_1)
+   0.050000    0.000000    0.040000 v y (out)
+                           0.040000   data arrival time
+"""
+
+
+def test_reconvergent_path_is_dynamic(tmp_path, logic):
+    # the side input of the NAND2 follows a through the buffer, so no assignment holds it still
+    (tmp_path / "twice.v").write_text(RECONVERGENT)
+    netlist = read_netlist(tmp_path / "twice.v")
+    path = parse_path("worst_fall", RECONVERGENT_PATH, NS)
+    assert sensitise(path, netlist, logic) == ({}, "dynamic")
+
+
 def test_false_path_is_passed_over(report, three, logic):
     broken = parse_path("carry_rise", (CASES / "path_three_gate_report.txt").read_text()
                         .replace("^ _11_/Y", "v _11_/Y"), NS)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import networkx as nx
 
+from vexarc.kit.reference import liberty_text as text
 from vexarc.logic.boolean import BooleanError, evaluate, pins as expression_pins
 
 NAME     = r"[A-Za-z_][A-Za-z0-9_$]*"
@@ -166,8 +167,6 @@ def simulate(netlist: GateNetlist, logic: dict, values: dict) -> dict:
 
 def cell_logic(library) -> dict:
     """Per cell of a parsed Liberty, its inputs, one output and its function."""
-    from vexarc.kit.reference import liberty_text as text
-
     found = {}
     for cell in library.get_groups("cell"):
         name = text(cell.args[0])

@@ -1,10 +1,10 @@
 # Pin capacitance against driver slew and load
 
-Run: `python3 scripts/capacitance_study.py --workers 2`, commit 92c67da04f94, started 2026-12-21 03:53 UTC, 2 workers on cores 0, 1, ngspice-45. 294 decks were simulated (2724 core-seconds).
+Run: `python3 scripts/capacitance_study.py --workers 4`, commit 239194fb3fa7+changes, started 2026-12-21 06:53 UTC, 4 workers on cores 4, 5, 6, 7, ngspice-45. Of 392 decks, 217 were simulated (1536 core-seconds) and the rest read from build/study/cache.
 
 ## 1. Testbench
 
-Each deck is the fan-out deck of vexarc.characterise.capacitance at typ_1p20V_25C. sg13g2_inv_1 drives 4 copies of the cell through the pin, with the other inputs at one sensitising assignment and a load on each copy's output. From the same input source, 40 further copies of the driver each drive one capacitor of 2 fF to 80 fF (0.5 fF to 20 fF per pin). Every sensitising assignment of every cell is run at the 7 kit slews and at 1 fF, 64.8 fF and 300 fF on the copies' outputs.
+Each deck is the fan-out deck of vexarc.characterise.capacitance at typ_1p20V_25C. sg13g2_inv_1 drives 4 copies of the cell through the pin, with the other inputs at one sensitising assignment and a load on each copy's output. From the same input source, 40 further copies of the driver each drive one capacitor of 2 fF to 80 fF (0.5 fF to 20 fF per pin). Every sensitising assignment of every cell is run at the 7 kit slews and at 1 fF, 5 fF, 64.8 fF and 300 fF on the copies' outputs.
 
 The delay match is the driver's 50% delay into the pins located on its delays into the capacitors by linear interpolation, divided by 4. The slew match does the same with the driver's output slew. The both-bounds interval is the range of pin capacitance over which the driver's delay and slew into 4 times that capacitance both lie within max(5%, 2 ps) of their values into the pins. The capacitor curves are interpolated linearly at 0.001 fF per pin for it. Edges are those at the driven pins, and every capacitance is per pin in fF. An interval marked * reaches an end of the sweep and may extend past it.
 
@@ -211,7 +211,210 @@ The table gives the matched capacitances with 1 fF on each driven copy.
 | sg13g2_buf_8 | A | rise | 2507 | 7.821 | 15.447 | none |
 | sg13g2_buf_8 | A | fall | 2507 | 7.479 | 17.307 | none |
 
-## 3. Match at 64.8 fF
+## 3. Match at 5 fF
+
+The table gives the matched capacitances with 5 fF on each driven copy.
+
+| cell | pin | edge | slew (ps) | delay match | slew match | both bounds |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | rise | 18.6 | 2.684 | 3.611 | none |
+| sg13g2_inv_1 | A | fall | 18.6 | 2.588 | 2.991 | none |
+| sg13g2_inv_1 | A | rise | 96.6 | 2.715 | 3.801 | none |
+| sg13g2_inv_1 | A | fall | 96.6 | 2.619 | 3.163 | 2.88 to 2.99 |
+| sg13g2_inv_1 | A | rise | 174 | 2.747 | 4.196 | none |
+| sg13g2_inv_1 | A | fall | 174 | 2.649 | 3.601 | none |
+| sg13g2_inv_1 | A | rise | 329.4 | 2.786 | 5.415 | none |
+| sg13g2_inv_1 | A | fall | 329.4 | 2.685 | 4.314 | none |
+| sg13g2_inv_1 | A | rise | 640.8 | 2.830 | 6.201 | none |
+| sg13g2_inv_1 | A | fall | 640.8 | 2.728 | 5.627 | none |
+| sg13g2_inv_1 | A | rise | 1263 | 2.882 | 6.142 | none |
+| sg13g2_inv_1 | A | fall | 1263 | 2.785 | 6.511 | none |
+| sg13g2_inv_1 | A | rise | 2507 | 2.959 | 6.084 | none |
+| sg13g2_inv_1 | A | fall | 2507 | 2.868 | 6.581 | none |
+| sg13g2_nand2_1 | A (B=1) | rise | 18.6 | 2.661 | 2.911 | 2.75 to 2.87 |
+| sg13g2_nand2_1 | A (B=1) | fall | 18.6 | 2.533 | 2.973 | none |
+| sg13g2_nand2_1 | A (B=1) | rise | 96.6 | 2.692 | 2.966 | 2.72 to 3.04 |
+| sg13g2_nand2_1 | A (B=1) | fall | 96.6 | 2.579 | 3.164 | 2.88 to 2.95 |
+| sg13g2_nand2_1 | A (B=1) | rise | 174 | 2.721 | 3.144 | 2.75 to 3.06 |
+| sg13g2_nand2_1 | A (B=1) | fall | 174 | 2.620 | 3.582 | none |
+| sg13g2_nand2_1 | A (B=1) | rise | 329.4 | 2.755 | 3.542 | none |
+| sg13g2_nand2_1 | A (B=1) | fall | 329.4 | 2.666 | 4.161 | none |
+| sg13g2_nand2_1 | A (B=1) | rise | 640.8 | 2.793 | 4.334 | none |
+| sg13g2_nand2_1 | A (B=1) | fall | 640.8 | 2.717 | 5.268 | none |
+| sg13g2_nand2_1 | A (B=1) | rise | 1263 | 2.837 | 5.663 | none |
+| sg13g2_nand2_1 | A (B=1) | fall | 1263 | 2.781 | 6.413 | none |
+| sg13g2_nand2_1 | A (B=1) | rise | 2507 | 2.898 | 6.092 | none |
+| sg13g2_nand2_1 | A (B=1) | fall | 2507 | 2.869 | 6.594 | none |
+| sg13g2_nand2_1 | B (A=1) | rise | 18.6 | 2.652 | 3.510 | none |
+| sg13g2_nand2_1 | B (A=1) | fall | 18.6 | 2.597 | 2.866 | 2.70 to 2.82 |
+| sg13g2_nand2_1 | B (A=1) | rise | 96.6 | 2.676 | 3.710 | none |
+| sg13g2_nand2_1 | B (A=1) | fall | 96.6 | 2.622 | 3.000 | 2.72 to 2.99 |
+| sg13g2_nand2_1 | B (A=1) | rise | 174 | 2.711 | 4.020 | none |
+| sg13g2_nand2_1 | B (A=1) | fall | 174 | 2.646 | 3.284 | 2.84 to 3.00 |
+| sg13g2_nand2_1 | B (A=1) | rise | 329.4 | 2.769 | 4.380 | none |
+| sg13g2_nand2_1 | B (A=1) | fall | 329.4 | 2.676 | 3.673 | none |
+| sg13g2_nand2_1 | B (A=1) | rise | 640.8 | 2.862 | 4.748 | none |
+| sg13g2_nand2_1 | B (A=1) | fall | 640.8 | 2.711 | 4.365 | none |
+| sg13g2_nand2_1 | B (A=1) | rise | 1263 | 3.017 | 5.440 | none |
+| sg13g2_nand2_1 | B (A=1) | fall | 1263 | 2.760 | 5.289 | none |
+| sg13g2_nand2_1 | B (A=1) | rise | 2507 | 3.230 | 5.997 | none |
+| sg13g2_nand2_1 | B (A=1) | fall | 2507 | 2.829 | 5.844 | none |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | rise | 18.6 | 2.647 | 2.642 | 2.49 to 2.79 |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | fall | 18.6 | 2.487 | 2.909 | none |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | rise | 96.6 | 2.678 | 2.624 | 2.39 to 2.85 |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | fall | 96.6 | 2.528 | 3.115 | 2.84 to 2.89 |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | rise | 174 | 2.701 | 2.663 | 2.38 to 3.03 |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | fall | 174 | 2.573 | 3.495 | none |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | rise | 329.4 | 2.728 | 2.785 | 2.43 to 3.04 |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | fall | 329.4 | 2.628 | 3.937 | none |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | rise | 640.8 | 2.755 | 3.005 | 2.60 to 3.04 |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | fall | 640.8 | 2.689 | 4.734 | none |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | rise | 1263 | 2.787 | 3.454 | 2.98 to 3.05 |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | fall | 1263 | 2.764 | 5.977 | none |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | rise | 2507 | 2.827 | 4.407 | none |
+| sg13g2_nand4_1 | A (B=1 C=1 D=1) | fall | 2507 | 2.861 | 6.556 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | rise | 18.6 | 2.609 | 3.134 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | fall | 18.6 | 2.528 | 2.863 | 2.69 to 2.75 |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | rise | 96.6 | 2.632 | 3.262 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | fall | 96.6 | 2.560 | 3.026 | 2.75 to 2.93 |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | rise | 174 | 2.662 | 3.467 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | fall | 174 | 2.597 | 3.307 | 2.85 to 2.95 |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | rise | 329.4 | 2.709 | 3.572 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | fall | 329.4 | 2.639 | 3.618 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | rise | 640.8 | 2.781 | 3.671 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | fall | 640.8 | 2.687 | 4.163 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | rise | 1263 | 2.903 | 3.874 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | fall | 1263 | 2.748 | 4.978 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | rise | 2507 | 3.113 | 4.266 | none |
+| sg13g2_nand4_1 | B (A=1 C=1 D=1) | fall | 2507 | 2.827 | 5.714 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | rise | 18.6 | 2.628 | 3.213 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | fall | 18.6 | 2.571 | 2.825 | 2.66 to 2.79 |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | rise | 96.6 | 2.650 | 3.357 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | fall | 96.6 | 2.595 | 2.951 | 2.67 to 2.96 |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | rise | 174 | 2.682 | 3.555 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | fall | 174 | 2.621 | 3.171 | 2.74 to 2.97 |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | rise | 329.4 | 2.732 | 3.667 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | fall | 329.4 | 2.653 | 3.414 | 2.92 to 2.98 |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | rise | 640.8 | 2.812 | 3.875 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | fall | 640.8 | 2.689 | 3.831 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | rise | 1263 | 2.947 | 4.136 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | fall | 1263 | 2.738 | 4.586 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | rise | 2507 | 3.153 | 4.609 | none |
+| sg13g2_nand4_1 | C (A=1 B=1 D=1) | fall | 2507 | 2.804 | 5.484 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | rise | 18.6 | 2.659 | 3.372 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | fall | 18.6 | 2.614 | 2.782 | 2.61 to 2.84 |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | rise | 96.6 | 2.681 | 3.550 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | fall | 96.6 | 2.630 | 2.877 | 2.60 to 3.00 |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | rise | 174 | 2.714 | 3.809 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | fall | 174 | 2.646 | 3.053 | 2.63 to 3.00 |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | rise | 329.4 | 2.770 | 3.974 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | fall | 329.4 | 2.668 | 3.265 | 2.79 to 3.00 |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | rise | 640.8 | 2.860 | 4.106 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | fall | 640.8 | 2.694 | 3.613 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | rise | 1263 | 3.007 | 4.423 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | fall | 1263 | 2.732 | 4.263 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | rise | 2507 | 3.197 | 4.998 | none |
+| sg13g2_nand4_1 | D (A=1 B=1 C=1) | fall | 2507 | 2.787 | 5.270 | none |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | rise | 18.6 | 2.390 | 2.739 | 2.58 to 2.59 |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | fall | 18.6 | 2.324 | 2.480 | 2.31 to 2.55 |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | rise | 96.6 | 2.429 | 2.834 | 2.60 to 2.76 |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | fall | 96.6 | 2.383 | 2.532 | 2.25 to 2.73 |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | rise | 174 | 2.471 | 3.065 | 2.67 to 2.78 |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | fall | 174 | 2.426 | 2.674 | 2.29 to 2.76 |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | rise | 329.4 | 2.518 | 3.387 | none |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | fall | 329.4 | 2.468 | 2.917 | 2.48 to 2.78 |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | rise | 640.8 | 2.572 | 4.082 | none |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | fall | 640.8 | 2.512 | 3.398 | none |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | rise | 1263 | 2.633 | 5.275 | none |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | fall | 1263 | 2.564 | 4.182 | none |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | rise | 2507 | 2.708 | 5.652 | none |
+| sg13g2_mux2_1 | A0 (A1=0 S=0) | fall | 2507 | 2.628 | 4.620 | none |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | rise | 18.6 | 2.354 | 2.899 | none |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | fall | 18.6 | 2.344 | 2.453 | 2.28 to 2.57 |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | rise | 96.6 | 2.408 | 3.039 | none |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | fall | 96.6 | 2.394 | 2.493 | 2.21 to 2.74 |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | rise | 174 | 2.461 | 3.383 | none |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | fall | 174 | 2.430 | 2.589 | 2.22 to 2.76 |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | rise | 329.4 | 2.520 | 3.968 | none |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | fall | 329.4 | 2.467 | 2.748 | 2.34 to 2.78 |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | rise | 640.8 | 2.585 | 4.524 | none |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | fall | 640.8 | 2.505 | 3.056 | 2.61 to 2.80 |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | rise | 1263 | 2.659 | 4.792 | none |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | fall | 1263 | 2.551 | 3.738 | none |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | rise | 2507 | 2.749 | 5.447 | none |
+| sg13g2_mux2_1 | A0 (A1=1 S=0) | fall | 2507 | 2.607 | 5.012 | none |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | rise | 18.6 | 2.391 | 2.738 | 2.58 to 2.59 |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | fall | 18.6 | 2.323 | 2.481 | 2.31 to 2.55 |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | rise | 96.6 | 2.430 | 2.833 | 2.60 to 2.76 |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | fall | 96.6 | 2.383 | 2.533 | 2.25 to 2.73 |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | rise | 174 | 2.471 | 3.064 | 2.67 to 2.78 |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | fall | 174 | 2.425 | 2.676 | 2.30 to 2.76 |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | rise | 329.4 | 2.518 | 3.390 | none |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | fall | 329.4 | 2.468 | 2.919 | 2.48 to 2.78 |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | rise | 640.8 | 2.572 | 4.091 | none |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | fall | 640.8 | 2.512 | 3.399 | none |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | rise | 1263 | 2.633 | 5.280 | none |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | fall | 1263 | 2.564 | 4.182 | none |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | rise | 2507 | 2.708 | 5.653 | none |
+| sg13g2_mux2_1 | A1 (A0=0 S=1) | fall | 2507 | 2.628 | 4.618 | none |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | rise | 18.6 | 2.354 | 2.897 | none |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | fall | 18.6 | 2.344 | 2.454 | 2.29 to 2.57 |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | rise | 96.6 | 2.409 | 3.037 | none |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | fall | 96.6 | 2.393 | 2.494 | 2.21 to 2.74 |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | rise | 174 | 2.461 | 3.381 | none |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | fall | 174 | 2.430 | 2.590 | 2.22 to 2.76 |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | rise | 329.4 | 2.520 | 3.965 | none |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | fall | 329.4 | 2.467 | 2.749 | 2.34 to 2.78 |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | rise | 640.8 | 2.585 | 4.525 | none |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | fall | 640.8 | 2.504 | 3.056 | 2.61 to 2.80 |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | rise | 1263 | 2.659 | 4.792 | none |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | fall | 1263 | 2.551 | 3.736 | none |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | rise | 2507 | 2.748 | 5.447 | none |
+| sg13g2_mux2_1 | A1 (A0=1 S=1) | fall | 2507 | 2.607 | 5.010 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | rise | 18.6 | 4.550 | 7.006 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | fall | 18.6 | 4.412 | 5.933 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | rise | 96.6 | 4.554 | 7.154 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | fall | 96.6 | 4.417 | 6.144 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | rise | 174 | 4.598 | 7.602 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | fall | 174 | 4.468 | 6.621 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | rise | 329.4 | 4.695 | 8.571 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | fall | 329.4 | 4.552 | 7.976 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | rise | 640.8 | 4.839 | 9.380 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | fall | 640.8 | 4.684 | 9.258 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | rise | 1263 | 5.048 | 9.442 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | fall | 1263 | 4.884 | 9.825 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | rise | 2507 | 5.277 | 9.421 | none |
+| sg13g2_mux2_1 | S (A0=0 A1=1) | fall | 2507 | 5.138 | 9.941 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | rise | 18.6 | 4.530 | 5.886 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | fall | 18.6 | 4.416 | 5.309 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | rise | 96.6 | 4.532 | 5.989 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | fall | 96.6 | 4.420 | 5.447 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | rise | 174 | 4.567 | 6.261 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | fall | 174 | 4.462 | 5.769 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | rise | 329.4 | 4.637 | 6.940 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | fall | 329.4 | 4.525 | 6.586 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | rise | 640.8 | 4.723 | 7.379 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | fall | 640.8 | 4.611 | 7.191 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | rise | 1263 | 4.822 | 7.382 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | fall | 1263 | 4.719 | 7.685 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | rise | 2507 | 4.925 | 7.313 | none |
+| sg13g2_mux2_1 | S (A0=1 A1=0) | fall | 2507 | 4.839 | 7.754 | none |
+| sg13g2_buf_8 | A | rise | 18.6 | 7.326 | 10.860 | none |
+| sg13g2_buf_8 | A | fall | 18.6 | 6.978 | 9.817 | none |
+| sg13g2_buf_8 | A | rise | 96.6 | 7.327 | 10.857 | none |
+| sg13g2_buf_8 | A | fall | 96.6 | 6.978 | 9.887 | none |
+| sg13g2_buf_8 | A | rise | 174 | 7.334 | 11.234 | none |
+| sg13g2_buf_8 | A | fall | 174 | 6.994 | 10.394 | none |
+| sg13g2_buf_8 | A | rise | 329.4 | 7.409 | 12.075 | none |
+| sg13g2_buf_8 | A | fall | 329.4 | 7.071 | 11.602 | none |
+| sg13g2_buf_8 | A | rise | 640.8 | 7.517 | 15.605 | none |
+| sg13g2_buf_8 | A | fall | 640.8 | 7.171 | 13.455 | none |
+| sg13g2_buf_8 | A | rise | 1263 | 7.652 | 15.981 | none |
+| sg13g2_buf_8 | A | fall | 1263 | 7.299 | 17.446 | none |
+| sg13g2_buf_8 | A | rise | 2507 | 7.821 | 15.430 | none |
+| sg13g2_buf_8 | A | fall | 2507 | 7.478 | 17.313 | none |
+
+## 4. Match at 64.8 fF
 
 The table gives the matched capacitances with 64.8 fF on each driven copy.
 
@@ -414,7 +617,7 @@ The table gives the matched capacitances with 64.8 fF on each driven copy.
 | sg13g2_buf_8 | A | rise | 2507 | 7.821 | 15.392 | none |
 | sg13g2_buf_8 | A | fall | 2507 | 7.478 | 17.172 | none |
 
-## 4. Match at 300 fF
+## 5. Match at 300 fF
 
 The table gives the matched capacitances with 300 fF on each driven copy.
 
@@ -617,7 +820,7 @@ The table gives the matched capacitances with 300 fF on each driven copy.
 | sg13g2_buf_8 | A | rise | 2507 | 7.820 | 15.159 | none |
 | sg13g2_buf_8 | A | fall | 2507 | 7.476 | 16.739 | none |
 
-## 5. One capacitance over the slews at 64.8 fF
+## 6. One capacitance over the slews at 64.8 fF
 
 For each pin and edge at 64.8 fF, the table intersects the intervals over every kit slew and every sensitising assignment of the pin. The method value is the delay match at 329.4 ps, the largest over the pin's assignments, as vexarc.characterise.flow computes it.
 
@@ -646,7 +849,58 @@ For each pin and edge at 64.8 fF, the table intersects the intervals over every 
 | sg13g2_buf_8 | A | rise | 7.325 to 7.821 | 7.14 to 7.77 | none | 7.408 | yes |
 | sg13g2_buf_8 | A | fall | 6.976 to 7.478 | 6.76 to 7.42 | none | 7.070 | yes |
 
-## 6. Rise and fall swapped on sg13g2_inv_1
+## 7. One capacitance over the slews the method does not use, at 5 fF and 64.8 fF
+
+For each pin and edge, the table intersects the intervals over every kit slew but the method's 329.4 ps and every sensitising assignment of the pin, with the delay held to max(5%, 2 ps) and the slew to 10%, and gives the slew error at the method value as table minus ngspice over ngspice.
+
+| cell | pin | edge | load | delay bound | slew within 10% | both | slew error at method value (%) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | rise | 5 fF | 2.71 to 2.89 | none | none | -25.5 to -16.1 |
+| sg13g2_inv_1 | A | rise | 64.8 fF | 2.57 to 2.98 | 2.46 to 3.10 | 2.57 to 2.98 | -5.2 to +0.0 |
+| sg13g2_inv_1 | A | fall | 5 fF | 2.58 to 2.81 | none | none | -25.5 to -8.5 |
+| sg13g2_inv_1 | A | fall | 64.8 fF | 2.45 to 2.88 | 2.41 to 3.03 | 2.45 to 2.88 | -5.4 to -1.3 |
+| sg13g2_nand2_1 | A | rise | 5 fF | 2.65 to 2.87 | none | none | -24.5 to -4.2 |
+| sg13g2_nand2_1 | A | rise | 64.8 fF | 2.55 to 2.96 | 2.33 to 2.95 | 2.55 to 2.95 | -1.0 to +4.1 |
+| sg13g2_nand2_1 | A | fall | 5 fF | 2.58 to 2.76 | none | none | -25.3 to -8.7 |
+| sg13g2_nand2_1 | A | fall | 64.8 fF | 2.45 to 2.86 | 2.41 to 3.04 | 2.45 to 2.86 | -5.6 to -1.8 |
+| sg13g2_nand2_1 | B | rise | 5 fF | none | none | none | -23.8 to -14.2 |
+| sg13g2_nand2_1 | B | rise | 64.8 fF | none | 3.05 to 3.77 | none | -15.7 to -11.6 |
+| sg13g2_nand2_1 | B | fall | 5 fF | 2.54 to 2.82 | none | none | -22.2 to -5.8 |
+| sg13g2_nand2_1 | B | fall | 64.8 fF | 2.45 to 2.87 | 2.41 to 3.03 | 2.45 to 2.87 | -5.2 to -1.5 |
+| sg13g2_nand4_1 | A | rise | 5 fF | 2.58 to 2.86 | none | none | -15.2 to +3.3 |
+| sg13g2_nand4_1 | A | rise | 64.8 fF | 2.52 to 2.94 | 2.25 to 2.85 | 2.52 to 2.85 | +2.3 to +6.5 |
+| sg13g2_nand4_1 | A | fall | 5 fF | 2.58 to 2.71 | none | none | -25.3 to -7.6 |
+| sg13g2_nand4_1 | A | fall | 64.8 fF | 2.45 to 2.84 | 2.41 to 3.03 | 2.45 to 2.84 | -5.7 to -2.0 |
+| sg13g2_nand4_1 | B | rise | 5 fF | none | 3.16 to 3.49 | none | -14.4 to -8.9 |
+| sg13g2_nand4_1 | B | rise | 64.8 fF | 2.85 to 2.86 | 2.78 to 3.49 | 2.85 to 2.86 | -11.4 to -7.9 |
+| sg13g2_nand4_1 | B | fall | 5 fF | 2.54 to 2.75 | none | none | -21.7 to -6.2 |
+| sg13g2_nand4_1 | B | fall | 64.8 fF | 2.45 to 2.84 | 2.43 to 3.06 | 2.45 to 2.84 | -5.5 to -2.7 |
+| sg13g2_nand4_1 | C | rise | 5 fF | none | 3.43 to 3.58 | none | -16.5 to -9.6 |
+| sg13g2_nand4_1 | C | rise | 64.8 fF | none | 2.86 to 3.59 | none | -13.1 to -9.8 |
+| sg13g2_nand4_1 | C | fall | 5 fF | 2.52 to 2.79 | none | none | -20.6 to -5.0 |
+| sg13g2_nand4_1 | C | fall | 64.8 fF | 2.45 to 2.84 | 2.43 to 3.06 | 2.45 to 2.84 | -5.2 to -2.5 |
+| sg13g2_nand4_1 | D | rise | 5 fF | none | 3.73 to 3.75 | none | -18.5 to -12.0 |
+| sg13g2_nand4_1 | D | rise | 64.8 fF | none | 3.05 to 3.77 | none | -15.7 to -12.1 |
+| sg13g2_nand4_1 | D | fall | 5 fF | 2.50 to 2.84 | none | none | -19.4 to -3.5 |
+| sg13g2_nand4_1 | D | fall | 64.8 fF | 2.45 to 2.86 | 2.40 to 3.02 | 2.45 to 2.86 | -4.8 to -1.3 |
+| sg13g2_mux2_1 | A0 | rise | 5 fF | 2.51 to 2.55 | none | none | -24.7 to -6.7 |
+| sg13g2_mux2_1 | A0 | rise | 64.8 fF | 2.51 to 2.55 | none | none | -25.7 to -6.6 |
+| sg13g2_mux2_1 | A0 | fall | 5 fF | 2.37 to 2.55 | none | none | -19.9 to +0.5 |
+| sg13g2_mux2_1 | A0 | fall | 64.8 fF | 2.37 to 2.55 | none | none | -22.4 to +0.6 |
+| sg13g2_mux2_1 | A1 | rise | 5 fF | 2.51 to 2.55 | none | none | -24.7 to -6.7 |
+| sg13g2_mux2_1 | A1 | rise | 64.8 fF | 2.51 to 2.55 | none | none | -25.7 to -6.6 |
+| sg13g2_mux2_1 | A1 | fall | 5 fF | 2.37 to 2.55 | none | none | -19.9 to +0.5 |
+| sg13g2_mux2_1 | A1 | fall | 64.8 fF | 2.37 to 2.55 | none | none | -22.4 to +0.6 |
+| sg13g2_mux2_1 | S | rise | 5 fF | 4.82 to 4.84 | none | none | -31.1 to -15.3 |
+| sg13g2_mux2_1 | S | rise | 64.8 fF | 4.82 to 4.84 | none | none | -31.1 to -15.2 |
+| sg13g2_mux2_1 | S | fall | 5 fF | 4.64 to 4.73 | none | none | -23.3 to -11.4 |
+| sg13g2_mux2_1 | S | fall | 64.8 fF | 4.64 to 4.73 | none | none | -23.6 to -11.4 |
+| sg13g2_buf_8 | A | rise | 5 fF | 7.14 to 7.77 | none | none | -30.6 to -24.9 |
+| sg13g2_buf_8 | A | rise | 64.8 fF | 7.14 to 7.77 | 11.86 to 13.11 | none | -36.4 to -24.9 |
+| sg13g2_buf_8 | A | fall | 5 fF | 6.76 to 7.42 | none | none | -27.2 to -20.7 |
+| sg13g2_buf_8 | A | fall | 64.8 fF | 6.76 to 7.42 | none | none | -28.4 to -24.4 |
+
+## 8. Rise and fall swapped on sg13g2_inv_1
 
 The driver's delay is read on its capacitor curve at 329.4 ps and 64.8 fF, at 4 times the pin's own delay match for the edge and at 4 times the match of the other edge.
 
@@ -657,7 +911,7 @@ The driver's delay is read on its capacitor curve at 329.4 ps and 64.8 fF, at 4 
 
 Swapping the two capacitances changes the driver's delay by -1.74% on the rising edge and +1.62% on the falling edge.
 
-## 7. Findings
+## 9. Findings
 
-Over the kit slews at 64.8 fF the delay match of one pin edge spans up to 19.2% (sg13g2_nand2_1 B rise, 2.699 fF to 3.218 fF), while from 1 fF to 300 fF on the driven copies it moves by at most 11.5% at equal slew (sg13g2_inv_1 A fall at 2507 ps, 2.712 fF to 3.025 fF). At 64.8 fF, 19 of 22 pin edges have one capacitance that meets the delay bound at every slew and the method value does so on 16, but only 10 have one that also meets the slew bound. The slew match is 0.89 to 2.30 times the delay match at 64.8 fF, and no capacitance meets both bounds at 162 of 196 points at 1 fF, 95 of 196 points at 64.8 fF and 92 of 196 at 300 fF.
+Over the kit slews at 64.8 fF the delay match of one pin edge spans up to 19.2% (sg13g2_nand2_1 B rise, 2.699 fF to 3.218 fF), while from 1 fF to 300 fF on the driven copies it moves by at most 11.5% at equal slew (sg13g2_inv_1 A fall at 2507 ps, 2.712 fF to 3.025 fF). At 64.8 fF, 19 of 22 pin edges have one capacitance that meets the delay bound at every slew and the method value does so on 16, but only 10 have one that also meets the slew bound. The slew match is 0.89 to 2.30 times the delay match at 64.8 fF, and no capacitance meets both bounds at 162 of 196 points at 1 fF, 146 of 196 points at 5 fF, 95 of 196 points at 64.8 fF and 92 of 196 at 300 fF. Over the six slews the method does not use, 0 of 22 pin edges have one capacitance that meets the delay bound and the 10% slew bound at 5 fF and 11 at 64.8 fF, and at 5 fF the method value gives slew errors from -31.1% to +3.3%.
 
