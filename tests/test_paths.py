@@ -238,6 +238,17 @@ def test_missing_design_fails(tmp_path):
         map_design(SAMPLE, CASES / "none.v", "adder2", tmp_path)
 
 
+def test_abc_warning_in_the_log_fails(tmp_path, monkeypatch):
+    # the default ABC script warns on a combinational network, and only the -l log shows it under -q
+    import vexarc.sta.tools as tools
+    shipped = tools.template("map.ys").template
+    default = "\n".join(line for line in shipped.splitlines() if not line.startswith("abc "))
+    default += "\nabc -liberty ${library}\nwrite_verilog -noattr -noexpr ${netlist}\n"
+    monkeypatch.setattr(tools, "template", lambda name: tools.Template(default))
+    with pytest.raises(ToolError, match="yosys logged 1 warning or error lines .ABC: Warning"):
+        map_design(SAMPLE, CASES / "adder2.v", "adder2", tmp_path)
+
+
 def test_adder_maps_and_times(tmp_path, header):
     netlist = map_design(SAMPLE, CASES / "adder2.v", "adder2", tmp_path)
     mapped = read_netlist(netlist)

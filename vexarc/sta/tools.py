@@ -95,6 +95,11 @@ def map_design(library, design, top: str, folder) -> Path:
     script = template("map.ys").substitute(top=top, design=design, library=library, netlist=netlist.name)
     (folder / "map.ys").write_text(script)
     _run(["yosys", "-q", "-l", "map.log", "map.ys"], folder, "map.out")
+    # -q keeps ABC's own messages off the console, so the full log is read too
+    found = problems((folder / "map.log").read_text())
+    if found:
+        raise ToolError(f"yosys logged {len(found)} warning or error lines ({'; '.join(found[:5])}); "
+                        f"see {folder / 'map.log'}")
 
     mapped = read_netlist(netlist)
     foreign = [cell for cell in mapped.cells if cell not in logic]
