@@ -411,7 +411,8 @@ netlist, reports the paths, writes SDF, reads it back and reports the same
 paths again. Each arrival after the read-back must equal the calculated one
 within 10 fs, since the SDF is written to 1 fs. Any output line of Yosys,
 ABC or OpenSTA that begins with a warning or an error fails the corner, and
-so does a non-zero exit. The settings are listed below.
+so does a non-zero exit. Yosys runs quietly, which keeps ABC's messages off
+its console, so its full log is read as well. The settings are listed below.
 
 ==============  ====================================================================
 Setting         Value
