@@ -336,7 +336,7 @@ def command_paths(arguments) -> int:
         slew, output_load = kit.slews[MIDDLE], kit.loads[MIDDLE]
         library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
         folder = config.build / "paths" / corner.name
-        shown = library.relative_to(config.build.parent)
+        shown = library.relative_to(config.path.resolve().parent.parent)
         print(f"  timed paths at {corner.name}: {TOP} mapped on {shown}")
         checks, problems, mapping = [], [], "nothing"
         try:
