@@ -341,6 +341,9 @@ def command_paths(arguments) -> int:
         checks, problems, mapping = [], [], "nothing"
         try:
             mapped = map_design(library, ROOT / DESIGN, TOP, folder)
+            runs = [line.strip()[len("Run: "):].rstrip(".") for line in library.read_text().split("*/", 1)[0]
+                    .splitlines() if line.strip().startswith("Run: ")]
+            shown = f"{shown} ({runs[0]})" if runs else shown
             netlist = read_netlist(mapped)
             counts = Counter(instance.cell for instance in netlist.instances)
             mapping = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
