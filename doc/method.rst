@@ -488,13 +488,16 @@ errors, and their kit arcs stand there as not covered.
 
 The grids were found by ``vexarc characterise config/full.toml --kit-grid
 --write-grids`` at commit 77ed39bddff8, which reached every centre after at
-most three refinement passes. signoff 1.6c judged the library of the run
-above as listed below (``signoff run signoff/vexarc.toml``).
+most three refinement passes. signoff 1.6c judged the library of a later
+run of the same configuration from an empty build folder, at commit
+239194fb3fa7 (18.8 minutes on six workers, 1062 ngspice processes and 6620
+core-seconds, which left out the same two cells), as listed below
+(``signoff run signoff/vexarc.toml``).
 
 ==========  =========================================================================
 Check       Result
 ==========  =========================================================================
-arcs        158 of 160 items passed; every delay and slew item passed, and the two failures are signoff's capacitance items of sg13g2_inv_1 A and sg13g2_buf_8 A, on ``signoff/pending`` under 'tool:' reasons
+arcs        144 of 144 items passed; the capacitance items are printed and not compared (``[models] differs``)
 reference   median error against the kit tables 3.26% (bound 25%, plain netlists)
 logic       6 of 6 items passed
 liberty     22 of 28 items passed, the failures are the two cells left out and the four corners not built yet, on ``signoff/pending``
@@ -512,20 +515,22 @@ holds the slowest of nine members.
 -------------
 
 The table below is from ``vexarc run config/sample.toml`` inside ``.ci/run``
-on a clean clone of main at commit c56fb5a5ffec, on 2026-12-21, pinned to
+on a clean clone of main at commit 239194fb3fa7, on 2026-12-21, pinned to
 two cores (``taskset -c 0,1``) with an empty HOME and an empty build folder,
-while the full run above used the other six cores. The sample build took
-22.6 minutes, the fan-out check 0.1 minutes, signoff 9.4 minutes (552
-seconds of them for the three faults) and the whole CI run 33.0 minutes.
+while a run of the full configuration used six of the other cores. The
+sample build took 13.0 minutes (331 ngspice processes, 1508
+core-seconds), the fan-out check and the timed paths 0.1 minutes each,
+signoff 5.1 minutes (300 seconds of them for the three faults) and the
+whole CI run 18.9 minutes.
 
 ===============  =====  ==================  =================  ============
 Cell             Grid   Refinement passes   ngspice processes  Core-seconds
 ===============  =====  ==================  =================  ============
-sg13g2_inv_1     13x12  0                   28                 75
-sg13g2_nand2_1   13x11  0                   52                 289
-sg13g2_nand4_1   13x10  0                   96                 1089
-sg13g2_mux2_1    7x9    0                   132                1030
-sg13g2_buf_8     7x7    0                   18                 46
+sg13g2_inv_1     13x12  0                   28                 56
+sg13g2_nand2_1   13x11  0                   52                 198
+sg13g2_nand4_1   13x10  0                   96                 672
+sg13g2_mux2_1    7x9    0                   132                554
+sg13g2_buf_8     7x7    0                   18                 23
 ===============  =====  ==================  =================  ============
 
 signoff 1.6c judged the same build as listed below.
@@ -533,7 +538,7 @@ signoff 1.6c judged the same build as listed below.
 ==========  =========================================================================
 Check       Result
 ==========  =========================================================================
-arcs        113 of 115 items passed; every delay and slew item passed, and the two failures are signoff's capacitance items of sg13g2_inv_1 A and sg13g2_buf_8 A, on ``signoff/pending`` under 'tool:' reasons
+arcs        104 of 104 items passed; the capacitance items are printed and not compared (``[models] differs``)
 reference   median error against the kit tables 3.22% (bound 25%, plain netlists)
 logic       5 of 5 items passed
 liberty     19 of 21 items passed, the two failures on ``signoff/pending`` (not built yet)
@@ -584,6 +589,35 @@ delay at the check slews              all 32 within 5% or 2 ps, worst -4.5% (sg1
 slew at the check slews               19 of 32 past the bound, from -36.1% (sg13g2_buf_8 A rise) to +5.8% (sg13g2_nand4_1 A rise), each on ``signoff/pending``
 delay at the probe slews              10 of 32 past the bound, from -5.2% to -8.0%, all at 2.5074 ns and all on pins whose capacitance grows with the input slew
 ====================================  ==================================================
+
+8.5 Timed paths
+---------------
+
+The table below gives the arrival at the end of each checked path of the
+two-bit adder at typ_1p20V_25C, as OpenSTA and ngspice give it, and the
+error (OpenSTA minus ngspice, over ngspice). The CI sample figures are from
+``vexarc paths config/sample.toml`` in the CI run of section 8.2, where ABC
+mapped the adder onto 10 sg13g2_inv_1 and 14 sg13g2_nand2_1. The full
+configuration figures are from ``vexarc paths config/full.toml --out
+reports/timed-paths.md`` at commit 337140469d58 on the library of a run of
+``vexarc run config/full.toml`` at commit 239194fb3fa7, where ABC used one
+sg13g2_a221oi_1, 11 sg13g2_inv_1 and 13 sg13g2_nand2_1.
+
+==========  ====================  ======  ==============  ==============  ============  ============
+Path        From, to              Stages  Sample OpenSTA  Sample ngspice  Sample error  Full error
+==========  ====================  ======  ==============  ==============  ============  ============
+carry_rise  cin rise, cout rise   4       478.31 ps       509.05 ps       -6.0%         -4.7%
+carry_fall  cin fall, cout fall   4       547.12 ps       573.72 ps       -4.6%         -3.2%
+worst_rise  b0 to s1 rise         10, 9   664.08 ps       681.01 ps       -2.5%         -2.9%
+worst_fall  b0 to cout fall       8       695.16 ps       716.89 ps       -3.0%         -2.1%
+==========  ====================  ======  ==============  ==============  ============  ============
+
+Every path was sensitised statically, the carry paths with one operand 0
+and the other 3, as in the paper's own run. Every error is optimistic,
+which is the sign that the receivers' slew gives (section 4.2), and the
+largest is on the carry path, whose last stage drives the output load from a
+sg13g2_nand2_1. On the sample library OpenSTA listed one slower false path
+for worst_rise (b0 falling to s1 rising, 675.76 ps) and two for worst_fall.
 
 9. Parts not built yet
 ======================
