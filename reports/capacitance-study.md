@@ -1,6 +1,6 @@
 # Pin capacitance against driver slew and load
 
-Run: `python3 scripts/capacitance_study.py --workers 4`, commit 239194fb3fa7+changes, started 2026-12-21 06:53 UTC, 4 workers on cores 4, 5, 6, 7, ngspice-45. Of 392 decks, 217 were simulated (1536 core-seconds) and the rest read from build/study/cache.
+Run: `python3 scripts/capacitance_study.py --workers 4`, commit b6ce030959c6, started 2026-12-21 07:24 UTC, 4 workers on cores 4, 5, 6, 7, ngspice-45. 392 decks were simulated (2280 core-seconds).
 
 ## 1. Testbench
 
