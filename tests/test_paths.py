@@ -250,7 +250,7 @@ def test_abc_warning_in_the_log_fails(tmp_path, monkeypatch):
 
 
 def test_adder_maps_and_times(tmp_path, header):
-    netlist = map_design(SAMPLE, CASES / "adder2.v", "adder2", tmp_path)
+    netlist, logic = map_design(SAMPLE, CASES / "adder2.v", "adder2", tmp_path)
     mapped = read_netlist(netlist)
     assert set(mapped.inputs) == {"a0", "a1", "b0", "b1", "cin"} and set(mapped.outputs) == {"s0", "s1", "cout"}
     grid = kit_grid(header)
@@ -260,7 +260,6 @@ def test_adder_maps_and_times(tmp_path, header):
     carry = timed["carry_rise"][0]
     assert (carry.launch.pin, carry.end.pin, carry.end.edge) == ("cin", "cout", "rise")
     assert (tmp_path / "adder2.sdf").exists()
-    logic = library_logic(SAMPLE)
     # the paper's setting: one operand 0 and the other 3
     assert sensitise(carry, mapped, logic) == ({"a0": 0, "a1": 0, "b0": 1, "b1": 1}, "static")
 

@@ -324,7 +324,7 @@ def command_paths(arguments) -> int:
     from vexarc.spice.runner import JobError, Runner
     from vexarc.sta.netlist import NetlistError as GateError, read_netlist
     from vexarc.sta.paths import DESIGN, TOP, PathError, check_path, path_job, path_lines, reports, true_path
-    from vexarc.sta.tools import ToolError, library_logic, map_design, time_design
+    from vexarc.sta.tools import ToolError, map_design, time_design
 
     config = load(arguments.config)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
@@ -340,22 +340,21 @@ def command_paths(arguments) -> int:
         print(f"  timed paths at {corner.name}: {TOP} mapped on {shown}")
         checks, problems, mapping = [], [], "nothing"
         try:
-            mapped = map_design(library, ROOT / DESIGN, TOP, folder)
+            mapped, logic = map_design(library, ROOT / DESIGN, TOP, folder)
             runs = [line.strip()[len("Run: "):].rstrip(".") for line in library.read_text().split("*/", 1)[0]
                     .splitlines() if line.strip().startswith("Run: ")]
             shown = f"{shown} ({runs[0]})" if runs else shown
             netlist = read_netlist(mapped)
             counts = Counter(instance.cell for instance in netlist.instances)
             mapping = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
-            logic = library_logic(library)
             timed = time_design(library, mapped, TOP, slew, output_load, reports(), folder, header.time_scale,
                                 header.capacitance_scale)
             subckts = {cell: read_cell(config.kit.spice_netlist, cell) for cell in netlist.cells}
             jobs = []
             for listed in timed.values():
                 path, sensitised, false = true_path(listed, netlist, logic)
-                jobs.append(path_job(path, netlist, logic, subckts, sensitised, corner, header, slew, output_load))
-                jobs[-1].false = false
+                jobs.append(path_job(path, netlist, logic, subckts, sensitised, corner, header, slew, output_load,
+                                     false))
             results = runner.run(jobs, f"ngspice {corner.name} timed paths")
             checks = [check_path(corner.name, job.path, job.side, job.kind, results[job.name].result, job.false)
                       for job in jobs]

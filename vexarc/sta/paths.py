@@ -190,12 +190,12 @@ def path_deck(path, netlist, logic: dict, subckts: dict, side: dict, corner, hea
     return text, request
 
 
-def path_job(path, netlist, logic, subckts, sensitised, corner, header, slew, load) -> Job:
+def path_job(path, netlist, logic, subckts, sensitised, corner, header, slew, load, false=()) -> Job:
     side, kind = sensitised
     deck, request = path_deck(path, netlist, logic, subckts, side, corner, header, slew, load)
     digest = hashlib.sha256(deck.encode()).hexdigest()[:10]
     job = Job(f"path_{netlist.top}_{path.name}_{corner.name}_{digest}", deck, request, measure_path)
-    job.path, job.side, job.kind = path, side, kind
+    job.path, job.side, job.kind, job.false = path, side, kind, list(false)
     return job
 
 

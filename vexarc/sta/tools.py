@@ -77,8 +77,8 @@ def buffer_and_inverter(logic: dict) -> tuple:
 # Mapping
 # ------------------------------------------------------------------------------
 
-def map_design(library, design, top: str, folder) -> Path:
-    """Yosys and ABC map design onto library; returns the gate-level netlist."""
+def map_design(library, design, top: str, folder) -> tuple:
+    """Yosys and ABC map design onto library; returns the gate-level netlist and the library's logic."""
     library, design, folder = Path(library).resolve(), Path(design).resolve(), Path(folder)
     if not design.exists():
         raise ToolError(f"design {design} does not exist")
@@ -105,7 +105,7 @@ def map_design(library, design, top: str, folder) -> Path:
     foreign = [cell for cell in mapped.cells if cell not in logic]
     if foreign:
         raise ToolError(f"{netlist} uses cells outside the library: {', '.join(foreign)}")
-    return netlist
+    return netlist, logic
 
 
 # ------------------------------------------------------------------------------
