@@ -72,6 +72,15 @@ def test_garbled_netlist_fails(tmp_path, text, message):
         read_netlist(path)
 
 
+@pytest.mark.parametrize("assign", ["assign y = a;", "assign y = _0_;\n  assign z = _0_;"])
+def test_joined_ports_fail(tmp_path, assign):
+    # an output tied to an input, or two outputs on one net, would lose a port in the renaming
+    text = (CASES / "path_three_gate.v").read_text().replace("  assign y = _2_;", "  " + assign)
+    (tmp_path / "joined.v").write_text(text.replace("output y;", "output y;\n  output z;"))
+    with pytest.raises(NetlistError, match="joins two ports"):
+        read_netlist(tmp_path / "joined.v")
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(NetlistError, match="does not exist"):
         read_netlist(tmp_path / "none.v")
@@ -93,7 +102,7 @@ def test_report_read_by_hand(report):
     assert report.arrival == pytest.approx(320 * PS)
     assert report.points[4].slew == pytest.approx(50 * PS)
     assert report.stages == [("_10_", "A", "Y"), ("_11_", "A", "Y"), ("_12_", "B", "Y")]
-    assert [p.pin for p in measured_points(report)] == ["_10_/Y", "_11_/Y", "_12_/Y", "y"]
+    assert [p.pin for p in measured_points(report)] == ["_10_/Y", "_11_/Y", "_12_/Y"]
 
 
 def test_missing_path_fails():
@@ -182,17 +191,26 @@ def test_false_path_is_passed_over(report, three, logic):
         true_path([broken], three, logic)
 
 
-def test_deck_holds_the_hand_reading(report, three, logic, kit_files, typical, header):
+def test_deck_holds_the_hand_reading(report, three, kit_files, typical, header):
     subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in three.cells}
     grid = kit_grid(header)
-    deck, request = path_deck(report, three, logic, subckts, {"b": 1, "c": 1}, typical, header,
+    deck, request = path_deck(report, three, subckts, {"b": 1, "c": 1}, typical, header,
                               grid.slews[MIDDLE], grid.loads[MIDDLE])
     assert "vhold_nb nb 0 1.2" in deck and "vhold_nc nc 0 1.2" in deck
     assert "vlaunch na 0 pwl(0p 0 100p 0 649p 1.2" in deck
     assert "x_12_ ny nc n_1_ vdd 0 sg13g2_nand2_1" in deck
     assert "cload_ny ny 0 6.48e-14" in deck
     assert [(p["pin"], p["node"], p["output"]) for p in request["points"]] == [
-        ("_10_/Y", "n_0_", "fall"), ("_11_/Y", "n_1_", "rise"), ("_12_/Y", "ny", "fall"), ("y", "ny", "fall")]
+        ("_10_/Y", "n_0_", "fall"), ("_11_/Y", "n_1_", "rise"), ("_12_/Y", "ny", "fall")]
+
+
+def test_path_must_end_at_its_last_cell(three, kit_files, typical, header):
+    # an end port that the last path cell does not drive would compare arrivals of two different nets
+    moved = parse_path("carry_rise", (CASES / "path_three_gate_report.txt").read_text()
+                       .replace("v y (out)", "v b (out)"), NS)
+    subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in three.cells}
+    with pytest.raises(PathError, match="does not drive b"):
+        path_deck(moved, three, subckts, {"b": 1, "c": 1}, typical, header, 329.4 * PS, 64.8e-15)
 
 
 # ------------------------------------------------------------------------------
@@ -274,10 +292,10 @@ def hand_arrivals(kit_files, folder):
             "fall": crossing(time, raw["v(yf)"], half, True) - crossing(time, raw["v(af)"], half, False)}
 
 
-def test_deck_arrival_against_hand_deck(report, three, logic, kit_files, typical, header, tmp_path):
+def test_deck_arrival_against_hand_deck(report, three, kit_files, typical, header, tmp_path):
     subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in three.cells}
     grid = kit_grid(header)
-    job = path_job(report, three, logic, subckts, ({"b": 1, "c": 1}, "static"), typical, header,
+    job = path_job(report, three, subckts, ({"b": 1, "c": 1}, "static"), typical, header,
                    grid.slews[MIDDLE], grid.loads[MIDDLE])
     result = Runner(kit_files, tmp_path / "run", 1).run([job])[job.name].result
     arrival = result["points"][-1]["arrival"]

@@ -353,8 +353,7 @@ def command_paths(arguments) -> int:
             jobs = []
             for listed in timed.values():
                 path, sensitised, false = true_path(listed, netlist, logic)
-                jobs.append(path_job(path, netlist, logic, subckts, sensitised, corner, header, slew, output_load,
-                                     false))
+                jobs.append(path_job(path, netlist, subckts, sensitised, corner, header, slew, output_load, false))
             results = runner.run(jobs, f"ngspice {corner.name} timed paths")
             checks = [check_path(corner.name, job.path, job.side, job.kind, results[job.name].result, job.false)
                       for job in jobs]

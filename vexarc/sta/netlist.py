@@ -105,6 +105,8 @@ def read_netlist(path) -> GateNetlist:
     # One name per electrical net: an assigned port takes over its driver's net.
     renamed = {}
     for port, net in aliases.items():
+        if net in inputs or net in renamed or port in inputs:
+            raise NetlistError(f"{path}: assign {port} = {net} joins two ports, which is not supported")
         renamed[net] = port
     for instance in instances:
         for pin, net in instance.pins.items():
@@ -148,14 +150,14 @@ def order(netlist: GateNetlist, logic: dict) -> list:
     return [netlist.instance(name) for name in names]
 
 
-def simulate(netlist: GateNetlist, logic: dict, values: dict) -> dict:
-    """Every net's value for one assignment of the primary inputs."""
+def simulate(netlist: GateNetlist, logic: dict, values: dict, ordered: list = None) -> dict:
+    """Every net's value for one assignment of the primary inputs; ordered as order() gives it."""
     missing = [name for name in netlist.inputs if name not in values]
     if missing:
         raise NetlistError(f"no value for the inputs {', '.join(missing)}")
     nets = dict(netlist.constants)
     nets.update(values)
-    for instance in order(netlist, logic):
+    for instance in ordered or order(netlist, logic):
         cell = logic[instance.cell]
         known = {pin: nets[instance.pins[pin]] for pin in cell.inputs}
         try:

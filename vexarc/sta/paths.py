@@ -11,7 +11,7 @@ from vexarc.measure.path import measure_path
 from vexarc.spice.deck import Edge, Schedule, fill, max_step, on_grid, port_nodes, ps, ramp_scale, settle_time, si, \
     subckt_text
 from vexarc.spice.runner import Job
-from vexarc.sta.netlist import NetlistError, simulate
+from vexarc.sta.netlist import NetlistError, order, simulate
 
 PATH_PERCENT = 10.0            # whole-path bound against ngspice
 CANDIDATES   = 20              # paths OpenSTA lists per report, slowest first
@@ -63,11 +63,12 @@ def sensitise(path, netlist, logic: dict) -> tuple:
     if not stages:
         raise PathError(f"{path.name}: the path passes no cell")
     before_value, after_value = _levels(path.launch.edge)
+    ordered = order(netlist, logic)
     dynamic = None
     for bits in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, bits))
-        before = simulate(netlist, logic, {**side, launch: before_value})
-        after = simulate(netlist, logic, {**side, launch: after_value})
+        before = simulate(netlist, logic, {**side, launch: before_value}, ordered)
+        after = simulate(netlist, logic, {**side, launch: after_value}, ordered)
         if not _follows(path, nets, netlist, before, after):
             continue
         if _stable(stages, netlist, logic, before, after):
@@ -123,9 +124,9 @@ def true_path(paths: list, netlist, logic: dict) -> tuple:
 # ------------------------------------------------------------------------------
 
 def measured_points(path) -> list:
-    """The output of every cell on the path, and the end port."""
+    """The output of every cell on the path; the last one drives the end port."""
     outputs = {f"{instance}/{pin}" for instance, _, pin in path.stages}
-    return [point for point in path.points[1:] if point.pin in outputs or point.kind == "out"]
+    return [point for point in path.points[1:] if point.pin in outputs]
 
 
 def node_names(netlist) -> dict:
@@ -139,8 +140,7 @@ def node_names(netlist) -> dict:
     return nodes
 
 
-def path_deck(path, netlist, logic: dict, subckts: dict, side: dict, corner, header, slew: float,
-              load: float) -> tuple:
+def path_deck(path, netlist, subckts: dict, side: dict, corner, header, slew: float, load: float) -> tuple:
     """Deck and measurement request of one timed path; subckts: cell name -> Subckt."""
     nodes = node_names(netlist)
     scale = ramp_scale(header)
@@ -168,6 +168,8 @@ def path_deck(path, netlist, logic: dict, subckts: dict, side: dict, corner, hea
 
     points = [{"pin": point.pin, "node": nodes[_net(point.pin, netlist)], "output": point.edge}
               for point in measured_points(path)]
+    if not points or points[-1]["node"] != nodes[path.end.pin]:
+        raise PathError(f"{path.name}: the last cell of the path does not drive {path.end.pin}")
     saved = " ".join(f"v({name})" for name in [launch] + sorted({point["node"] for point in points}))
 
     text = fill("path", corner,
@@ -190,9 +192,9 @@ def path_deck(path, netlist, logic: dict, subckts: dict, side: dict, corner, hea
     return text, request
 
 
-def path_job(path, netlist, logic, subckts, sensitised, corner, header, slew, load, false=()) -> Job:
+def path_job(path, netlist, subckts, sensitised, corner, header, slew, load, false=()) -> Job:
     side, kind = sensitised
-    deck, request = path_deck(path, netlist, logic, subckts, side, corner, header, slew, load)
+    deck, request = path_deck(path, netlist, subckts, side, corner, header, slew, load)
     digest = hashlib.sha256(deck.encode()).hexdigest()[:10]
     job = Job(f"path_{netlist.top}_{path.name}_{corner.name}_{digest}", deck, request, measure_path)
     job.path, job.side, job.kind, job.false = path, side, kind, list(false)

@@ -13,7 +13,7 @@ from string import Template
 
 from liberty.parser import parse_liberty
 
-from vexarc.sta.netlist import NetlistError, cell_logic, read_netlist
+from vexarc.sta.netlist import NetlistError, cell_logic
 
 PROBLEM = re.compile(r"^(ABC: )?(warning|error)\b", re.I)
 
@@ -100,11 +100,8 @@ def map_design(library, design, top: str, folder) -> tuple:
     if found:
         raise ToolError(f"yosys logged {len(found)} warning or error lines ({'; '.join(found[:5])}); "
                         f"see {folder / 'map.log'}")
-
-    mapped = read_netlist(netlist)
-    foreign = [cell for cell in mapped.cells if cell not in logic]
-    if foreign:
-        raise ToolError(f"{netlist} uses cells outside the library: {', '.join(foreign)}")
+    if not netlist.exists():
+        raise ToolError(f"yosys wrote no netlist {netlist}")
     return netlist, logic
 
 
