@@ -599,7 +599,7 @@ error (OpenSTA minus ngspice, over ngspice). The CI sample figures are from
 ``vexarc paths config/sample.toml`` in the CI run of section 8.2, where ABC
 mapped the adder onto 10 sg13g2_inv_1 and 14 sg13g2_nand2_1. The full
 configuration figures are from ``vexarc paths config/full.toml --out
-reports/timed-paths.md`` at commit 337140469d58 on the library of a run of
+reports/timed-paths.md`` at commit 10eaa3482918 on the library of a run of
 ``vexarc run config/full.toml`` at commit 239194fb3fa7, where ABC used one
 sg13g2_a221oi_1, 11 sg13g2_inv_1 and 13 sg13g2_nand2_1.
 
