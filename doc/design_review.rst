@@ -62,7 +62,14 @@ built yet is named with its row in ``signoff/pending``.
        written Liberty in pocv normal mode at 2507 ps and 300 fF, and the
        sigma it applies must lie within 15% of the plain sample sigma of the
        check run's raw delays.
-     - Not built yet (POCV, ``project:unbuilt:pocv``).
+     - ``vexarc pocv config/sample.toml`` in CI on sg13g2_nand4_1 D-Y, both
+       edges and both senses. ``tests/test_pocv.py``
+       (``test_a_deck_without_a_mismatch_section_fails``,
+       ``test_zero_spread_fails_and_a_spread_just_past_it_passes``,
+       ``test_sta_points_take_each_kind_from_its_edge_member_and_a_missing_sense_fails``)
+       and ``tests/test_sta_pocv.py`` (the applied sigma against a hand
+       interpolation, with doubled, swapped-edge and swapped-sense values
+       far outside).
    * - 3
      - With 200 samples the plain sigma has a relative standard error of 5%,
        and the difference of two seeds has a spread of 7.1%. A correct table
@@ -77,7 +84,10 @@ built yet is named with its row in ``signoff/pending``.
        variance. The fit and its chi-square gate are dropped, and the POCV
        report gives the seed-to-seed spread measured on the CI arc as the
        basis of the bound.
-     - Not built yet (POCV, ``project:unbuilt:pocv``).
+     - ``tests/test_pocv.py`` (``test_estimator_recovers_sigma_within_its_expected_error``,
+       ``test_estimator_is_unbiased_with_a_large_residual``), and the seed
+       spread of ``reports/pocv.md`` from ``vexarc pocv config/full.toml
+       --spread``.
    * - 4
      - At about 2% stage sigma the late derate is 1.06 at depth 1 and 1.021
        at depth 8. A table of 1.00 misses by 5.7% and 2%, a doubled table by
@@ -216,14 +226,16 @@ sign-off figure ship, so all three are rated high.
      - At one point per edge the transition sigma read from the written
        Liberty is compared with the plain standard deviation of the check
        run's raw output slews, within 15%.
-     - Not built yet (POCV, ``project:unbuilt:pocv_transition``).
+     - ``vexarc pocv config/sample.toml`` in CI on sg13g2_nand4_1 D-Y, and
+       ``tests/test_montecarlo.py`` (the written tables read back for both
+       sigma types).
 
 4. Later findings
 =================
 
 The cases below were found by runs after the reviews. The first three came
-from the nominal tables and the last two from the timed paths and the pin
-checks. Each changed the method or the plan, and the method description
+from the nominal tables, the next two from the timed paths and the pin
+checks, and the last two from the POCV decks and gates. Each changed the method or the plan, and the method description
 gives the fix in full.
 
 .. list-table:: Later findings
@@ -347,3 +359,33 @@ gives the fix in full.
        real receiver loads, stay within their bound on the sample library.
      - ``reports/capacitance-study.md`` (its section on the slews the method does not use),
        and ``vexarc paths config/sample.toml`` in CI.
+   * - 6
+     - The planned Monte Carlo deck carried all four sigma slews in one input
+       waveform per load, so one transient held both the 18.6 ps and the
+       2507 ps ramps and had to keep the 2 ps step of the fastest. One deck
+       of sg13g2_nand4_1 D-Y took 4.6 core-seconds, which over 400 decks a
+       member and about twenty members of the full configuration is some
+       ten hours of one core.
+     - low
+     - The deck still holds one cell copy and one draw, and its control
+       section runs one transient per load and slew, each with the maximum
+       step that the nominal deck gives that slew and load. The same deck
+       took 2.5 core-seconds.
+     - ``tests/test_montecarlo.py`` (one transient per load and slew, each
+       with its own maximum step), against ``vexarc/spice/deck.py``.
+   * - 7
+     - OpenSTA 3.1.0 merges the slew at a cell output over every timing arc
+       into that pin, the arcs disabled by a ``when`` that the tied inputs
+       make false included. On a copy of the CI sample library in which each
+       of the three sg13g2_mux2_1 S groups had its own constant sigma
+       tables, the delay sigma applied with A0=0 and A1=1 tied was that of
+       the ``!A0&A1`` group, but the late rise slew sigma was that of the
+       disabled ``A0&!A1`` group. A transition gate read through OpenSTA
+       would judge another group's table.
+     - medium
+     - The delay sigma is read through OpenSTA, and the transition sigma is
+       read back from the written Liberty at the gate point and compared
+       with the plain sigma of the raw output slews.
+     - ``vexarc pocv`` on every written timing group of the full
+       configuration. The limit is stated on ``applied_sigma`` in
+       ``vexarc/sta/pocv.py``.

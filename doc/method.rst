@@ -21,8 +21,10 @@ decks         arcs, corner, grid, kit header                  one ngspice deck p
 toggle        arcs, corner, kit header                        one deck per cell, a verdict per member and input edge
 run           decks, kit ``.spiceinit``                       raw files in ``build/run/workerN``, measurements in ``build/cache``
 tables        measurements                                    ``build/tables/CORNER/CELL.npz``, ``build/reports/nominal-CORNER.txt``
+sigma         nominal tables, kit mismatch section            POCV tables in the Liberty, ``build/tables/CORNER/pocv.json`` (member choice)
 liberty       tables, kit header, LEF                         ``build/lib/CORNER/vexarc_CORNER.lib``, ``build/record.json``
 coverage      kit Liberty, written Liberty, pending list      covered against total per kit timing group
+pocv          written Liberty, ``pocv.json``                  ``build/pocv/CORNER`` (OpenSTA runs), ``pocv.md``
 paths         written Liberty, ``tests/cases/adder2.v``        ``build/paths/CORNER`` (mapped netlist, SDF, logs), ``timed-paths.md``
 report        signoff's ``report.json`` and reference csv    ``kit-error.md`` with its PNG histogram
 ============  ==============================================  =====================================================
@@ -37,7 +39,7 @@ SPICE netlist   ``libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``          
 CDL netlist     ``libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl``                read by the same parser and compared with the SPICE netlist in ``tests/test_netlist.py``
 LEF             ``libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef``                cell area from ``SIZE``
 typ Liberty     ``libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``  header conventions, the 7x7 index grid, kit timing groups for coverage
-models          ``libs.tech/ngspice/models/cornerMOSlv.lib``                      device models, section ``mos_tt``
+models          ``libs.tech/ngspice/models/cornerMOSlv.lib``                      device models, section ``mos_tt``, and ``mos_tt_mismatch`` for Monte Carlo
 ``.spiceinit``  ``libs.tech/ngspice/.spiceinit``                                  copied beside each deck
 ==============  ================================================================  ========================================================================================
 
@@ -300,7 +302,7 @@ capacitance keeps the driver's delay within 5% or 2 ps and its slew within
 value leaves the slew up to 31.1% fast. The effective capacitance of a stacked
 pin also grows with the driver's input slew, so at 2.5074 ns the delay into
 nand2 and nand4 pins B to D misses by up to 8% in the probe. Results are
-given in section 8.
+given in section 9.
 
 5. Grid and refinement
 ======================
@@ -450,10 +452,110 @@ deck written by hand cell by cell (``tests/cases/path_three_gate.sp``),
 measured by a crossing search of its own. The two arrivals must agree within
 0.5%, and the arrival of the opposite launch edge must not.
 
-8. Results
+8. POCV sigma
+=============
+
+The POCV tables of a timing group come from Monte Carlo runs of its slowest
+member under the kit's mismatch section of the corner's process
+(``mos_tt_mismatch`` at typ_1p20V_25C). That section draws the threshold
+shift (delvto), the mobility factor (factuo), the width and the length of
+every device, each per device with the kit's sigmas. The global statistical
+section is not used, because the corners cover die-to-die variation. The
+Liberty header comment states this choice. The configuration's ``pocv`` key
+names the timing groups (``"CELL/PIN"`` or ``"*"``), and the settings are
+listed below.
+
+==================  ==========================================================================
+Setting             Value
+==================  ==========================================================================
+samples             200 per member and seed
+seeds               ``.option seed`` = base seed + sample number (0 to 199)
+base seed           1000 for the written tables, 5000 for the check
+sigma grid          kit slews 1, 3, 5, 7 by kit loads 1, 3, 5, 7 (18.6 ps to 2.507 ns, 1 fF to 300 fF)
+member              per output edge, the member whose delay summed over the sigma grid is largest
+written tables      ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition``,
+                    ``ocv_sigma_fall_transition`` on template ``sigma_4x4``, sigma_type early and late
+==================  ==========================================================================
+
+8.1 Monte Carlo deck
+--------------------
+
+One sample is one deck (``vexarc/spice/templates/montecarlo.sp``), and one
+cell copy in it takes every edge at every load, so that one draw of mismatch
+serves the whole table. A control section runs one transient for each load
+and slew, setting the load capacitor and the input waveform with ``alter``,
+and each transient holds a rising and then a falling input edge in windows
+of their own. Each transient keeps the maximum step that the nominal deck
+gives that slew and load (section 3), which a single transient over all
+slews could not do. One transient per load with all four slews took 4.6
+core-seconds on sg13g2_nand4_1 D-Y at typ_1p20V_25C, and one per load and
+slew took 2.5, in a one-off run of one deck pinned to one core during
+development. The
+deck then writes the drawn delvto, factuo, w and l of every device, read
+from the instance parameters of the kit's PSP devices (for example
+``@n.xdut.xn3.nsg13_lv_nmos[delvto]``), into the same raw file as a last
+plot.
+
+A deck that names no ``_mismatch`` model section fails the stage before it
+runs, because every sample of it would be the same.
+
+8.2 Estimator
+-------------
+
+Each drawn parameter is standardised by the kit's mismatch sigma: delvto
+and factuo by their coefficient over the square root of the device area
+(m·l·w in square micrometres), and w and l by their own coefficients. The
+coefficients and the form of each ``agauss`` expression are read from the
+kit's files, and any other expression stops the stage. Over the 200 samples
+each standardised parameter must have a mean and a spread within six
+standard errors of 0 and 1, which a sigma read wrong by a factor of 2 fails.
+
+At each point the delay (and the slew) is regressed on the standardised
+draws by least squares. Sigma squared is the variance that the fit explains
+under unit-variance draws plus the residual variance, with the residual
+share that the squared coefficients carry (the residual variance times the
+trace of the inverse normal matrix) taken off. Because the draws' own sample
+spread does not enter, two seeds give nearly the same sigma where the
+plain sample standard deviation, with its relative standard error of 5% at
+200 samples, would differ by about 7%. A point with no spread across its
+samples fails the stage, and so does a regression with fewer than eleven
+samples beyond its terms. No smoothing across the table is applied, and
+early and late sigma are written equal.
+
+8.3 Gates
+---------
+
+``vexarc pocv CONFIG`` runs the gates of each written library. The reseed
+check runs the member again under the check seed at the 16 grid points and
+at the 9 centres between them. The two sigmas must agree within 15% of the
+written value or 1 ps, whichever is larger. The written value is read back
+from the Liberty, and at a centre it is the bilinear interpolation of the
+written table, as OpenSTA would look it up.
+
+Because that check shares the estimator, a second gate is independent of
+it. At 2507 ps and 300 fF OpenSTA reads the written Liberty and times the arc
+as a one-cell path in pocv normal mode (``vexarc/sta/templates/pocv.tcl``),
+with the member's side inputs tied to their levels. The delay sigma that it
+applies, the arrival minus the nominal arrival over the quantile of 3, must
+lie within 15% of the plain sample standard deviation of the check run's raw
+delays at that point, per output edge and for both the early (minimum) and
+late (maximum) path. The transition sigma is compared in the same way with
+the raw output slews, but it is read back from the Liberty. OpenSTA 3.1.0
+merges the slew at a cell output over every timing group of the pin, the
+disabled ones included, so on sg13g2_mux2_1 S its transition sigma belongs
+to no one group.
+
+``tests/test_pocv.py`` holds the estimator on synthetic samples with known
+sensitivities and residual, and each gate just inside and just past its
+bounds in both orders. ``tests/test_sta_pocv.py`` compares the sigma that
+OpenSTA applies on a hand-written library with a bilinear interpolation
+done by hand, off the grid in both axes and in the last interval, where a
+factor of 2, a rise and fall swap or an early and late swap would show.
+
+9. Results
 ==========
 
-8.1 Full configuration
+9.1 Full configuration
 ----------------------
 
 The table below is from ``vexarc run config/full.toml`` at commit
@@ -511,7 +613,7 @@ median per arc, and ``reports/kit-error.png`` plots them. The largest
 median per arc is sg13g2_a221oi_1 C1-Y cell_rise at 19.4%. Its default group
 holds the slowest of nine members.
 
-8.2 CI sample
+9.2 CI sample
 -------------
 
 The table below is from ``vexarc run config/sample.toml`` inside ``.ci/run``
@@ -547,7 +649,7 @@ faults      3 of 3 caught (the dropped nand4 D assignment by the coverage check 
 verdict     SIGNOFF OPEN
 ==========  =========================================================================
 
-8.3 Planted faults
+9.3 Planted faults
 ------------------
 
 Each fault is a patch under ``tests/faults`` that signoff applies to a copy
@@ -571,13 +673,13 @@ whole-edge charge was above the delay-matched value on sg13g2_inv_1 A. The longe
 -2.7% and -3.2% at the two A-Y fall points that signoff draws, because the
 SG13G2 lv NMOS keeps 86% of its saturation current at twice the length.
 
-8.4 Pin capacitance
+9.4 Pin capacitance
 -------------------
 
 ``reports/capacitance.md`` lists every pin of the full configuration's
 library with its written and kit capacitance and its fan-out figures, from
 ``vexarc fanout config/full.toml`` at commit 0601f434dbbe on the library of
-the run in section 8.1. The written single-width inputs lie between
+the run in section 9.1. The written single-width inputs lie between
 2.468 fF (sg13g2_mux2_1 A0 fall) and 2.789 fF (sg13g2_nand2_1 B rise),
 against the kit's 2.738 fF to 3.139 fF. The table below summarises the
 check over the 32 pin edges of the six written cells.
@@ -590,13 +692,13 @@ slew at the check slews               19 of 32 past the bound, from -36.1% (sg13
 delay at the probe slews              10 of 32 past the bound, from -5.2% to -8.0%, all at 2.5074 ns and all on pins whose capacitance grows with the input slew
 ====================================  ==================================================
 
-8.5 Timed paths
+9.5 Timed paths
 ---------------
 
 The table below gives the arrival at the end of each checked path of the
 two-bit adder at typ_1p20V_25C, as OpenSTA and ngspice give it, and the
 error (OpenSTA minus ngspice, over ngspice). The CI sample figures are from
-``vexarc paths config/sample.toml`` in the CI run of section 8.2, where ABC
+``vexarc paths config/sample.toml`` in the CI run of section 9.2, where ABC
 mapped the adder onto 10 sg13g2_inv_1 and 14 sg13g2_nand2_1. The full
 configuration figures are from ``vexarc paths config/full.toml --out
 reports/timed-paths.md`` at commit 10eaa3482918 on the library of a run of
@@ -619,8 +721,8 @@ largest is on the carry path, whose last stage drives the output load from a
 sg13g2_nand2_1. On the sample library OpenSTA listed one slower false path
 for worst_rise (b0 falling to s1 rising, 675.76 ps) and two for worst_fall.
 
-9. Parts not built yet
-======================
+10. Parts not built yet
+=======================
 
 The POCV sigma tables, the AOCV depth derates and the flight-profile corners
 other than typ_1p20V_25C are not built yet, nor is the fault patch of the

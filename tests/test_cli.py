@@ -23,7 +23,7 @@ BAD_CONFIGS = {
 # ------------------------------------------------------------------------------
 # Configuration errors
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("command", ["arcs", "toggle", "coverage", "characterise", "run"])
+@pytest.mark.parametrize("command", ["arcs", "toggle", "coverage", "characterise", "run", "pocv"])
 @pytest.mark.parametrize("case", BAD_CONFIGS)
 def test_bad_configuration_writes_nothing(tmp_path, capsys, command, case):
     config = tmp_path / "config" / "x.toml"
@@ -78,3 +78,27 @@ def test_coverage_without_pending_list_fails(tmp_path, capsys):
 
     assert main(["coverage", str(config)]) == 1
     assert "signoff/pending does not exist" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# POCV gates with nothing to judge
+# ------------------------------------------------------------------------------
+def test_pocv_without_selection_fails(tmp_path, capsys):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncells = ["sg13g2_nand4_1"]\n'
+                      'corners = ["typ_1p20V_25C"]\n')
+
+    assert main(["pocv", str(config)]) == 1
+    assert "selects no timing group for POCV" in capsys.readouterr().err
+
+
+def test_pocv_without_its_record_fails(tmp_path, capsys):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncells = ["sg13g2_nand4_1"]\n'
+                      'corners = ["typ_1p20V_25C"]\npocv = ["sg13g2_nand4_1/D"]\n')
+
+    assert main(["pocv", str(config)]) == 1
+    assert "pocv.json does not exist" in capsys.readouterr().out
+    assert "Verdict: FAIL" in (tmp_path / "build" / "reports" / "pocv.md").read_text()

@@ -171,10 +171,22 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         minutes = (time.time() - started) / 60
 
         written, left_out = split_written(results)
+        tables = config.build / "tables" / corner.name
+        sigma_source = ""
+        if config.pocv:
+            from vexarc.characterise.pocv import SOURCE, PocvError, write_sigma
+            from vexarc.kit.mismatch import read_mismatch
+            try:
+                mismatch = read_mismatch(config.kit.models, corner.mismatch_section)
+                subckts = {name: subckt for name, (subckt, _) in cells.items()}
+                write_sigma(runner, corner, header, subckts, mismatch, written, config.pocv, tables / "pocv.json")
+            except (PocvError, KitError) as error:
+                print(f"vexarc {command}: POCV at {corner.name}: {error}", file=sys.stderr)
+                return 1
+            sigma_source = SOURCE.format(section=corner.mismatch_section)
         library = f"vexarc_{corner.name}"
         path = write_library(config.build / "lib" / corner.name / f"{library}.lib", library, header, corner,
-                             written, record, left_out)
-        tables = config.build / "tables" / corner.name
+                             written, record, left_out, sigma_source)
         tables.mkdir(parents=True, exist_ok=True)
         for name, result in results.items():
             arrays = {f"{g.pin}_{g.output}_{g.when or 'default'}_{kind}": g.tables[kind]
@@ -380,6 +392,53 @@ def command_paths(arguments) -> int:
 
 
 # ------------------------------------------------------------------------------
+# POCV gates
+# ------------------------------------------------------------------------------
+
+def command_pocv(arguments) -> int:
+    from vexarc.characterise.pocv import PocvError, check_library, read_choice
+    from vexarc.kit.mismatch import read_mismatch
+    from vexarc.liberty.reader import LibertyError, read_sigma
+    from vexarc.report.pocv import pocv_lines, pocv_markdown
+    from vexarc.spice.runner import JobError, Runner
+    from vexarc.sta.tools import ToolError
+
+    config = load(arguments.config)
+    cells = discover(config)
+    if not config.pocv:
+        print(f"vexarc pocv: error: {config.path} selects no timing group for POCV", file=sys.stderr)
+        return 1
+    subckts = {name: subckt for name, (subckt, _) in cells.items()}
+    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
+    record = new_record(config.name, f"vexarc pocv {arguments.config}", ROOT)
+    passed, sections = True, []
+    for corner in selected_corners(config, arguments):
+        header = corner_header(config, corner)
+        library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
+        print(f"  POCV gates at {corner.name}: {library.relative_to(config.path.resolve().parent.parent)}")
+        try:
+            choice = read_choice(config.build / "tables" / corner.name / "pocv.json")
+            sigma = read_sigma(library, header)
+            mismatch = read_mismatch(config.kit.models, corner.mismatch_section)
+            check = check_library(runner, corner, header, subckts, mismatch, choice, sigma, library,
+                                  config.build / "pocv" / corner.name, arguments.spread)
+        except (PocvError, LibertyError, KitError, ToolError, JobError) as error:
+            print(f"    error: {error}")
+            passed = False
+            continue
+        for line in pocv_lines(check):
+            print(f"    {line}")
+        passed &= not check.failures
+        sections.append(check)
+
+    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "pocv.md"
+    markdown.parent.mkdir(parents=True, exist_ok=True)
+    markdown.write_text(pocv_markdown(record, sections, passed))
+    print(f"  wrote {markdown}")
+    return 0 if passed else 1
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
@@ -426,6 +485,15 @@ def main(argv=None) -> int:
         sub.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
         sub.add_argument("--out", help=f"markdown path (default: build/reports/{markdown})")
         sub.set_defaults(handler=handler)
+
+    pocv = commands.add_parser("pocv", help="reseed check and OpenSTA gate of the written sigma tables")
+    pocv.add_argument("config")
+    pocv.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
+    pocv.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
+    pocv.add_argument("--spread", action="store_true",
+                      help="also run three more seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread")
+    pocv.add_argument("--out", help="markdown path (default: build/reports/pocv.md)")
+    pocv.set_defaults(handler=command_pocv)
 
     arguments = parser.parse_args(argv)
     try:

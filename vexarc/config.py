@@ -8,7 +8,7 @@ from pathlib import Path
 
 from vexarc.kit.paths import corner, kit
 
-KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers"}
+KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers", "pocv"}
 
 
 class ConfigError(Exception):
@@ -26,6 +26,7 @@ class Config:
     build: Path
     workers: int
     pending: Path
+    pocv: list                  # "CELL/PIN" or "*", the timing groups that get sigma tables
 
 
 def load(path) -> Config:
@@ -53,4 +54,17 @@ def load(path) -> Config:
         build=root / data.get("build", "build"),
         workers=int(data.get("workers", 0)),
         pending=root / "signoff" / "pending",
+        pocv=_pocv(path, data.get("pocv", []), list(data["cells"])),
     )
+
+
+def _pocv(path: Path, entries, cells: list) -> list:
+    if not isinstance(entries, list) or not all(isinstance(entry, str) for entry in entries):
+        raise ConfigError(f"{path}: pocv must be a list of \"CELL/PIN\" or \"*\"")
+    for entry in entries:
+        if entry == "*":
+            continue
+        cell, slash, pin = entry.partition("/")
+        if not slash or not pin or "/" in pin or cell not in cells:
+            raise ConfigError(f"{path}: pocv entry {entry!r} is not \"CELL/PIN\" of a configured cell")
+    return list(entries)

@@ -28,6 +28,7 @@ class CellResult:
     core_seconds: float = 0.0
     spreads: list = field(default_factory=list)   # ClassSpread per class and table kind
     fanout: list = field(default_factory=list)    # FanoutPoint per member, check slew, edge and kind
+    values: dict = field(default_factory=dict)    # member -> {(slew, load): measured entry}
 
     @property
     def fanout_misses(self) -> list:
@@ -135,7 +136,8 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
         spreads = class_spreads(state.logic, state.members, store, grid.slews, grid.loads)
         results[state.cell] = CellResult(state.cell, state.logic, areas[state.cell], grid, state.groups,
                                          capacitances[state.cell], state.passes, worst, misses, state.processes,
-                                         state.core_seconds, spreads, points[state.cell])
+                                         state.core_seconds, spreads, points[state.cell],
+                                         {member: store.values.get(member, {}) for member in state.members})
     return results
 
 

@@ -163,6 +163,8 @@ class TimingGroup:
     loads: list
     label: str
     members: list = field(default_factory=list)
+    sigma: dict = field(default_factory=dict)       # kind -> POCV sigma table [slew][load] (s)
+    sigma_grid: object = None                       # SigmaGrid of the sigma tables
 
 
 def class_table(store: PointStore, group_members: list, kind: str, slews: list, loads: list) -> np.ndarray:

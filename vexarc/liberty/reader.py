@@ -95,3 +95,72 @@ def _tables(path, cell: str, timing, templates: dict, header) -> DriverTables:
         raise LibertyError(f"{path}: {cell} tables of one timing group have different indexes")
     slews, loads = used.pop()
     return DriverTables(list(slews), list(loads), tables)
+
+
+# ------------------------------------------------------------------------------
+# POCV sigma tables
+# ------------------------------------------------------------------------------
+
+SIGMA_TYPES = ("early", "late")
+
+
+def read_sigma(path, header) -> dict:
+    """(cell, pin, output, when) -> {"slews", "loads", and per kind {sigma_type: table (s)}} of every timing
+    group that holds ocv_sigma tables; a group holds all four kinds with both sigma types, or none."""
+    library = _parsed(path)
+    templates = {}
+    for template in library.get_groups("lu_table_template"):
+        templates[_text(template.args[0])] = (template.get_array("index_1")[0] * header.time_scale,
+                                             template.get_array("index_2")[0] * header.capacitance_scale)
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = _text(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                groups = [group for kind in KINDS for group in timing.get_groups(f"ocv_sigma_{kind}")]
+                if not groups:
+                    continue
+                when = _text(timing["when"]) if timing["when"] is not None else ""
+                label = f"{name} {_text(timing['related_pin'])}->{_text(pin.args[0])}" + (f" when {when}" if when else "")
+                entry = {}
+                for kind in KINDS:
+                    tables = {}
+                    for group in timing.get_groups(f"ocv_sigma_{kind}"):
+                        sigma_type = _text(group["sigma_type"]) if group["sigma_type"] is not None else ""
+                        if sigma_type not in SIGMA_TYPES or sigma_type in tables:
+                            raise LibertyError(f"{path}: {label} ocv_sigma_{kind} has sigma_type "
+                                               f"{sigma_type or 'none'} twice or out of {SIGMA_TYPES}")
+                        slews, loads, values = _sigma_values(path, label, kind, group, templates, header)
+                        tables[sigma_type] = values
+                        entry.setdefault("axes", set()).add((tuple(slews), tuple(loads)))
+                    if set(tables) != set(SIGMA_TYPES):
+                        raise LibertyError(f"{path}: {label} has ocv_sigma_{kind} for {sorted(tables) or 'no'} "
+                                           f"sigma types, not early and late")
+                    entry[kind] = tables
+                axes = entry.pop("axes")
+                if len(axes) != 1:
+                    raise LibertyError(f"{path}: {label} sigma tables have different indexes")
+                slews, loads = axes.pop()
+                entry["slews"], entry["loads"] = list(slews), list(loads)
+                found[(name, _text(timing["related_pin"]), _text(pin.args[0]), when)] = entry
+    return found
+
+
+def _sigma_values(path, label: str, kind: str, group, templates: dict, header) -> tuple:
+    template = _text(group.args[0])
+    if template not in templates:
+        raise LibertyError(f"{path}: {label} ocv_sigma_{kind} names the unknown template {template}")
+    slews, loads = templates[template]
+    if group["index_1"] is not None:
+        slews = group.get_array("index_1")[0] * header.time_scale
+    if group["index_2"] is not None:
+        loads = group.get_array("index_2")[0] * header.capacitance_scale
+    try:
+        values = np.asarray(group.get_array("values"), dtype=float) * header.time_scale
+    except ValueError as error:
+        raise LibertyError(f"{path}: {label} ocv_sigma_{kind} values could not be read: {error}") from error
+    if values.shape != (len(slews), len(loads)):
+        raise LibertyError(f"{path}: {label} ocv_sigma_{kind} is {values.shape}, its index {len(slews)}x{len(loads)}")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise LibertyError(f"{path}: {label} ocv_sigma_{kind} holds a value that is not a positive number")
+    return slews, loads, values

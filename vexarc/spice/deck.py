@@ -24,9 +24,10 @@ def template(name: str) -> Template:
 
 def fill(name: str, corner: Corner, **fields) -> str:
     """Template text with the corner's cards and the fixed simulator settings."""
-    return template(name).substitute(corner=corner.name, section=corner.section,
-                                     temperature=f"{corner.temperature:g}", options=OPTIONS,
-                                     vdd=f"{corner.vdd:g}", step="1p", **fields)
+    settings = dict(corner=corner.name, section=corner.section, temperature=f"{corner.temperature:g}",
+                    options=OPTIONS, vdd=f"{corner.vdd:g}", step="1p")
+    settings.update(fields)
+    return template(name).substitute(**settings)
 
 
 def subckt_text(subckt: Subckt) -> str:
@@ -312,3 +313,97 @@ def fanout_deck(driver: Subckt, drive: tuple, cell: Subckt, pin: str, output: st
         max_step=si(max_step([slew], fanout * 5e-15, scale)),
     )
     return text, plan
+
+
+# ------------------------------------------------------------------------------
+# Monte Carlo deck
+# ------------------------------------------------------------------------------
+
+MISMATCH_PARAMETERS = ("delvto", "factuo", "w", "l")
+SAMPLE_RAW = "sample.raw"
+
+
+class MonteCarloError(Exception):
+    pass
+
+
+def sequential(slews: list, load: float, corner: Corner, scale: float, lead: float = 100e-12) -> Schedule:
+    """Every slew as a rise then a fall on one cell copy, each edge in its own window."""
+    plan = Schedule()
+    start = lead
+    for slew in slews:
+        for direction in ("rise", "fall"):
+            ramp = on_grid(slew * scale)
+            stop = start + ramp + settle_time(load, corner)
+            plan.edges.append(Edge(slew, ramp, direction, start, stop))
+            start = stop
+    plan.stop = start + 100e-12
+    return plan
+
+
+def sequence_pwl(plan: Schedule, vdd: float) -> str:
+    level = {"rise": (0.0, vdd), "fall": (vdd, 0.0)}
+    points = [(0.0, level[plan.edges[0].direction][0])]
+    for edge in plan.edges:
+        first, last = level[edge.direction]
+        if abs(points[-1][1] - first) > 0:
+            raise MonteCarloError(f"edge at {edge.start:g} s starts from {points[-1][1]:g} V, not {first:g} V")
+        points += [(edge.start, first), (edge.start + edge.ramp, last)]
+    points.append((plan.stop, points[-1][1]))
+    return " ".join(f"{ps(time)} {si(value)}" for time, value in points)
+
+
+def device_path(device, instance: str = "xdut") -> tuple[str, str]:
+    """ngspice name of the kit model's inner device, and a vector name for its draws."""
+    name = (device.name if device.name[:1].upper() == "X" else "X" + device.name).lower()
+    return f"n.{instance}.{name}.n{device.model.lower()}", name
+
+
+def montecarlo_deck(subckt: Subckt, pin: str, output: str, side: dict, runs: list, corner: Corner, header,
+                    seed: int, sample: int) -> tuple[str, list]:
+    """runs: (load, slews) pairs; one deck is one sample under one seed, one transient per load and slew.
+
+    Each slew takes its own transient, so its maximum step follows the nominal
+    deck's rule for that slew, and a 2507 ps ramp is not integrated at the
+    2 ps step of an 18.6 ps one (four times the core-seconds in one transient).
+    """
+    if not runs or any(not slews for _, slews in runs):
+        raise MonteCarloError(f"{subckt.name}: a Monte Carlo deck needs at least one load, each with a slew")
+    scale = ramp_scale(header)
+    plans = [(load, sequential([slew], load, corner, scale)) for load, slews in runs for slew in slews]
+
+    lines = ["save v(in) v(out)"]
+    for load, plan in plans:
+        slew = plan.edges[0].slew
+        lines += [f"alter cload = {si(load)}",
+                  f"alter @vin[pwl] = [ {sequence_pwl(plan, corner.vdd)} ]",
+                  f"tran 1p {ps(plan.stop)} 0 {si(max_step([slew], load, scale))}",
+                  f"write {SAMPLE_RAW} v(in) v(out)"]
+
+    draws, drawn = [], []
+    for device in subckt.devices:
+        path, name = device_path(device)
+        for parameter in MISMATCH_PARAMETERS:
+            draws.append(f"let {name}_{parameter} = @{path}[{parameter}]")
+            drawn.append(f"{name}_{parameter}")
+
+    first_load, first_plan = plans[0]
+    side_text = " ".join(f"{name}={value}" for name, value in sorted(side.items())) or "none"
+    text = fill("montecarlo", corner,
+        section=corner.mismatch_section,
+        cell=subckt.name,
+        pin=pin,
+        output=output,
+        side=side_text,
+        sample=sample,
+        seed=seed,
+        subckt=subckt_text(subckt),
+        pwl=sequence_pwl(first_plan, corner.vdd),
+        nodes=port_nodes(subckt, {pin: "in", output: "out"}, side),
+        load=si(first_load),
+        runs="\n".join(lines),
+        draws="\n".join(draws),
+        raw=SAMPLE_RAW,
+        drawn=" ".join(drawn),
+    )
+    return text, plans

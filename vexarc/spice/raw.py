@@ -61,12 +61,37 @@ class RawData:
 # ------------------------------------------------------------------------------
 def read_raw(path: str | Path) -> RawData:
     path = Path(path)
+    blob = _blob(path)
+    plot, offset = _read_plot(path, blob, 0)
+    _check_tail(path, blob[offset:])
+    return plot
+
+
+def read_plots(path: str | Path) -> list[RawData]:
+    """Every plot of a raw file that a control section wrote with appendwrite, in order."""
+    path = Path(path)
+    blob = _blob(path)
+    plots, offset = [], 0
+    while True:
+        plot, offset = _read_plot(path, blob, offset)
+        plots.append(plot)
+        rest = blob[offset:]
+        if not rest.strip():
+            return plots
+        if not rest.lstrip().startswith(b"Title:"):
+            raise RawError(f"{path}: {len(rest)} bytes after plot {len(plots)} that start no plot")
+        offset += len(rest) - len(rest.lstrip())
+
+
+def _blob(path: Path) -> bytes:
     try:
-        blob = path.read_bytes()
+        return path.read_bytes()
     except OSError as error:
         raise RawError(f"{path}: cannot read raw file ({error.strerror})") from None
 
-    header, variables, kinds, encoding, offset = _read_header(path, blob)
+
+def _read_plot(path: Path, blob: bytes, start: int) -> tuple[RawData, int]:
+    header, variables, kinds, encoding, offset = _read_header(path, blob, start)
 
     flags = header["flags"].lower().split()
     if "complex" in flags:
@@ -82,19 +107,18 @@ def read_raw(path: str | Path) -> RawData:
         raise RawError(f"{path}: plot '{header['plotname']}' holds no points")
 
     if encoding == "binary":
-        columns = _binary_values(path, blob[offset:], points, count)
+        columns, end = _binary_values(path, blob, offset, points, count)
     else:
-        columns = _ascii_values(path, blob[offset:], points, count)
+        columns, end = _ascii_values(path, blob, offset, points, count)
 
     return RawData(path=path, title=header["title"], plotname=header["plotname"],
-                   variables=variables, kinds=kinds, columns=columns)
+                   variables=variables, kinds=kinds, columns=columns), end
 
 
-def _read_header(path: Path, blob: bytes):
+def _read_header(path: Path, blob: bytes, offset: int = 0):
     header: dict[str, str] = {}
     variables: list[str] = []
     kinds: list[str] = []
-    offset = 0
     line_number = 0
     listing = False
 
@@ -148,24 +172,20 @@ def _header_int(path: Path, header: dict[str, str], key: str) -> int:
     return number
 
 
-def _binary_values(path: Path, data: bytes, points: int, count: int) -> np.ndarray:
+def _binary_values(path: Path, blob: bytes, offset: int, points: int, count: int) -> tuple[np.ndarray, int]:
     size = points * count * 8
+    data = blob[offset:offset + size]
     if len(data) < size:
         raise RawError(f"{path}: truncated, {len(data)} data bytes for "
                        f"{points} points x {count} variables ({size} bytes)")
-    _check_tail(path, data[size:])
     values = np.frombuffer(data, dtype="<f8", count=points * count)
-    return values.reshape(points, count).T.copy()
+    return values.reshape(points, count).T.copy(), offset + size
 
 
-def _ascii_values(path: Path, data: bytes, points: int, count: int) -> np.ndarray:
-    text = data.decode("latin-1")
-    following = text.find("Title:")
-    if following >= 0:
-        _check_tail(path, text[following:].encode("latin-1"))
-        text = text[:following]
-
-    tokens = text.split()
+def _ascii_values(path: Path, blob: bytes, offset: int, points: int, count: int) -> tuple[np.ndarray, int]:
+    following = blob.find(b"Title:", offset)
+    end = following if following >= 0 else len(blob)
+    tokens = blob[offset:end].decode("latin-1").split()
     size = points * (count + 1)
     if len(tokens) < size:
         raise RawError(f"{path}: truncated, {len(tokens)} values for "
@@ -181,7 +201,7 @@ def _ascii_values(path: Path, data: bytes, points: int, count: int) -> np.ndarra
         raise RawError(f"{path}: unparsed value in Values: section ({error})") from None
     if not np.array_equal(indices, np.arange(points)):
         raise RawError(f"{path}: point indices in Values: section are out of sequence")
-    return values.T.copy()
+    return values.T.copy(), end
 
 
 def _check_tail(path: Path, tail: bytes) -> None:

@@ -14,7 +14,7 @@ from typing import Callable
 from vexarc.kit.paths import Kit
 from vexarc.spice.cache import ResultCache, cache_key, measure_source_text
 from vexarc.spice.progress import Progress
-from vexarc.spice.raw import read_raw
+from vexarc.spice.raw import read_plots, read_raw
 
 
 # A card that ngspice cannot read is dropped with a warning and the run goes
@@ -32,6 +32,7 @@ class Job:
     deck: str              # deck text
     request: dict          # measurement request, part of the cache key
     measure: Callable      # measure(raw, request) -> dict
+    written: str = ""      # raw file that the deck's control section writes; measure then gets every plot
 
 
 @dataclass
@@ -89,14 +90,15 @@ def _run_one(job: Job) -> tuple[dict, float]:
     folder = _worker["folder"]
     deck = folder / f"{job.name}.sp"
     log = folder / f"{job.name}.log"
-    raw = folder / f"{job.name}.raw"
+    raw = folder / (job.written or f"{job.name}.raw")
     deck.write_text(job.deck)
     raw.unlink(missing_ok=True)
 
+    command = ["ngspice", "-b", deck.name] if job.written else ["ngspice", "-b", "-r", raw.name, deck.name]
     before = os.times()
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", "-r", raw.name, deck.name], cwd=folder,
-                                env=_worker["env"], stdout=handle, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=folder, env=_worker["env"], stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
     after = os.times()
     seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
@@ -110,7 +112,7 @@ def _run_one(job: Job) -> tuple[dict, float]:
         raise JobError(f"ngspice wrote no raw file for {deck}; see {log}")
 
     try:
-        result = job.measure(read_raw(raw), job.request)
+        result = job.measure(read_plots(raw) if job.written else read_raw(raw), job.request)
     except Exception as error:
         raise JobError(f"measurement failed on {deck} ({error}); see {log}") from error
     raw.unlink()
