@@ -235,7 +235,7 @@ sign-off figure ship, so all three are rated high.
 
 The cases below were found by runs after the reviews. The first three came
 from the nominal tables, the next two from the timed paths and the pin
-checks, and the last two from the POCV decks and gates. Each changed the method or the plan, and the method description
+checks, and the last three from the POCV decks and gates. Each changed the method or the plan, and the method description
 gives the fix in full.
 
 .. list-table:: Later findings
@@ -389,3 +389,22 @@ gives the fix in full.
      - ``vexarc pocv`` on every written timing group of the full
        configuration. The limit is stated on ``applied_sigma`` in
        ``vexarc/sta/pocv.py``.
+   * - 8
+     - The 4x4 sigma grid (kit slews and loads 1, 3, 5 and 7) did not hold
+       sigma between its points. In the reseed check of sg13g2_nand4_1 D-Y
+       the two seeds agreed within 1.4% at all 16 grid points, but at
+       1574 ps and 73.5 fF the check sigma of rise_transition was 4.68 ps
+       against 6.01 ps interpolated from the written table, 1.33 ps against
+       the 1 ps bound, and cell_rise missed by 11.5% at 1574 ps and
+       204 fF. A 100-sample run of four members on the 7x7 kit grid found
+       delay sigma off by up to 1.04 times the bound on the 4x4 grid, and
+       transition sigma off by 3.27 times, and still by 1.57 times on the
+       whole 7x7 kit grid (rise_transition at 1885 ps and 144 fF).
+     - high
+     - The sigma grid is kit slews 1, 3, 4, 5, 6 and 7 by kit loads 1, 2,
+       3, 5 and 7, which keeps delay sigma of the four members within 0.77
+       of the bound. Transition sigma is left out of every written library
+       and stands on ``signoff/pending`` with its error.
+     - ``reports/sigma-grid-study.md`` (``scripts/sigma_grid_study.py``),
+       and the reseed check of ``vexarc pocv`` on the CI arc and on every
+       written timing group of the full configuration.

@@ -471,11 +471,26 @@ Setting             Value
 samples             200 per member and seed
 seeds               ``.option seed`` = base seed + sample number (0 to 199)
 base seed           1000 for the written tables, 5000 for the check
-sigma grid          kit slews 1, 3, 5, 7 by kit loads 1, 3, 5, 7 (18.6 ps to 2.507 ns, 1 fF to 300 fF)
+sigma grid          kit slews 1, 3, 4, 5, 6, 7 by kit loads 1, 2, 3, 5, 7 (18.6 ps to 2.507 ns, 1 fF to 300 fF)
 member              per output edge, the member whose delay summed over the sigma grid is largest
-written tables      ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition``,
-                    ``ocv_sigma_fall_transition`` on template ``sigma_4x4``, sigma_type early and late
+written tables      ``ocv_sigma_cell_rise`` and ``ocv_sigma_cell_fall`` on template ``sigma_6x5``,
+                    sigma_type early and late
 ==================  ==========================================================================
+
+The grid was first the kit's slews and loads 1, 3, 5 and 7. On that grid the
+reseed check of sg13g2_nand4_1 D-Y failed between points, where a written
+value is interpolated, while the two seeds agreed within 1.4% at every grid
+point. ``scripts/sigma_grid_study.py`` then ran four members on the whole
+7x7 kit grid and the centres of its cells, and ``reports/sigma-grid-study.md``
+gives the worst interpolation error of candidate grids against the reseed
+bound. For delay sigma the grid above keeps every studied member within 0.77
+of the bound (sg13g2_nand4_1 D-Y cell_rise), where the 4x4 grid reached 1.04
+(sg13g2_nand4_1) and 1.00 (sg13g2_a221oi_1 A1 cell_fall). Transition sigma
+bends sharply where a slow input ramp sets the output slew, and even the
+7x7 kit grid misses by 1.57 times the bound on sg13g2_nand4_1 D-Y
+rise_transition at 1885 ps and 144 fF, so transition sigma is not written.
+It stands on ``signoff/pending`` with that error, and OpenSTA applies no
+slew variation.
 
 8.1 Monte Carlo deck
 --------------------
@@ -487,9 +502,11 @@ and slew, setting the load capacitor and the input waveform with ``alter``,
 and each transient holds a rising and then a falling input edge in windows
 of their own. Each transient keeps the maximum step that the nominal deck
 gives that slew and load (section 3), which a single transient over all
-slews could not do. One transient per load with all four slews took 4.6
-core-seconds on sg13g2_nand4_1 D-Y at typ_1p20V_25C, and one per load and
-slew took 2.5, in a one-off run of one deck pinned to one core during
+slews could not do, and each plot is destroyed once it is written, because
+ngspice slows with every plot that it holds. On sg13g2_nand4_1 D-Y at
+typ_1p20V_25C one deck of the 4x4 grid took 4.6 core-seconds with one
+transient per load and 2.1 with one per load and slew and each plot
+destroyed, in one-off runs of one deck pinned to one core during
 development. The
 deck then writes the drawn delvto, factuo, w and l of every device, read
 from the instance parameters of the kit's PSP devices (for example
@@ -526,8 +543,8 @@ early and late sigma are written equal.
 ---------
 
 ``vexarc pocv CONFIG`` runs the gates of each written library. The reseed
-check runs the member again under the check seed at the 16 grid points and
-at the 9 centres between them. The two sigmas must agree within 15% of the
+check runs the member again under the check seed at the 30 grid points and
+at the 20 centres between them. The two sigmas must agree within 15% of the
 written value or 1 ps, whichever is larger. The written value is read back
 from the Liberty, and at a centre it is the bilinear interpolation of the
 written table, as OpenSTA would look it up.
@@ -539,11 +556,9 @@ with the member's side inputs tied to their levels. The delay sigma that it
 applies, the arrival minus the nominal arrival over the quantile of 3, must
 lie within 15% of the plain sample standard deviation of the check run's raw
 delays at that point, per output edge and for both the early (minimum) and
-late (maximum) path. The transition sigma is compared in the same way with
-the raw output slews, but it is read back from the Liberty. OpenSTA 3.1.0
-merges the slew at a cell output over every timing group of the pin, the
-disabled ones included, so on sg13g2_mux2_1 S its transition sigma belongs
-to no one group.
+late (maximum) path. With the side inputs tied, OpenSTA applies the timing
+group that they select (on sg13g2_mux2_1 S a ``when`` group rather than the
+default one), and that group's table at the edge is that of the same member.
 
 ``tests/test_pocv.py`` holds the estimator on synthetic samples with known
 sensitivities and residual, and each gate just inside and just past its
@@ -724,19 +739,15 @@ for worst_rise (b0 falling to s1 rising, 675.76 ps) and two for worst_fall.
 10. Parts not built yet
 =======================
 
-The POCV sigma tables, the AOCV depth derates and the flight-profile corners
-other than typ_1p20V_25C are not built yet, nor is the fault patch of the
-AOCV derates. Each stands on
-``signoff/pending`` with its reason. A receiver model that would carry the
-driver's slew into a pin, as the fan-out slew rows of ``signoff/pending``
-ask, is not built either.
+The AOCV depth derates and the flight-profile corners other than
+typ_1p20V_25C are not built yet, nor is the fault patch of the AOCV derates.
+Each stands on ``signoff/pending`` with its reason. A receiver model that
+would carry the driver's slew into a pin, as the fan-out slew rows of
+``signoff/pending`` ask, is not built either.
 
-Three rules from the second review are to be built with those parts. The
-variation part of each AOCV derate is also gated against the chain Monte
-Carlo of the check seed, with sigma taken from the raw arrivals and a bound
-set from the measured sampling spread, so that a halved sigma fails. The
+Two rules from the second review are to be built with the AOCV derates. The
+variation part of each derate is also gated against the chain Monte Carlo of
+the check seed, with sigma taken from the raw arrivals and a bound set from
+the measured sampling spread, so that a halved sigma fails. The
 ``ocv_derate`` groups are read back from the written Liberty and each value
 must equal the AOCV file's entry for the same cell, depth, edge and sense.
-The transition sigma read from the written Liberty is compared, at one point
-per edge, with the plain standard deviation of the check run's raw output
-slews within 15%.

@@ -12,12 +12,12 @@ import pytest
 
 from test_writer import CELL, RECORD, fake_result
 from vexarc.characterise.nominal import KINDS
-from vexarc.characterise.pocv import sigma_grid
+from vexarc.characterise.pocv import SigmaGrid
 from vexarc.config import ConfigError, load
 from vexarc.kit.mismatch import read_mismatch
 from vexarc.kit.paths import KitError
 from vexarc.liberty.reader import LibertyError, read_sigma
-from vexarc.liberty.writer import library_text
+from vexarc.liberty.writer import library_text, sigma_template
 from vexarc.measure.crossing import MeasureError
 from vexarc.measure.sample import measure_sample, sample_request
 from vexarc.netlist.reader import read_cell
@@ -141,16 +141,17 @@ def test_one_transient_per_load_and_slew(montecarlo, header):
     steps = [line for line in control(text)
              if line.strip() and not line.startswith(("let ", "setplot", "set ", "save", "*"))]
     pairs = [(load, slew) for load in LOADS for slew in SLEWS]
-    assert len(steps) == 4 * len(pairs) + 1
+    assert len(steps) == 5 * len(pairs) + 1
     assert [(load, plan.edges[0].slew) for load, plan in plans] == pairs
     for number, (load, slew) in enumerate(pairs):
-        alter_load, alter_pwl, tran, write = steps[4 * number:4 * number + 4]
+        alter_load, alter_pwl, tran, write, destroy = steps[5 * number:5 * number + 5]
         assert alter_load == f"alter cload = {load:.6g}"
         assert alter_pwl.startswith("alter @vin[pwl] = [ ")
         fields = tran.split()
         assert fields[:4] == ["tran", "1p", f"{round(plans[number][1].stop / PS)}p", "0"]
         assert float(fields[4]) == pytest.approx(max_step([slew], load, scale), rel=1e-5)
         assert write == "write sample.raw v(in) v(out)"
+        assert destroy == "destroy all"
 
 
 def test_pwl_rises_then_falls_on_whole_picoseconds(montecarlo):
@@ -411,6 +412,12 @@ def test_section_not_in_file_fails(models):
 SIGMA_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
+def four_by_four(header) -> SigmaGrid:
+    """Kit slews and loads 1, 3, 5 and 7, whatever grid the product writes."""
+    return SigmaGrid(tuple(value * header.time_scale for value in header.delay_index_1[::2]),
+                     tuple(value * header.capacitance_scale for value in header.delay_index_2[::2]))
+
+
 def sigma_tables(offset: float) -> dict:
     # 1 ps first, every entry and every kind different
     return {kind: (offset + 16 * number + np.arange(1, 17).reshape(4, 4)) * PS
@@ -420,7 +427,7 @@ def sigma_tables(offset: float) -> dict:
 @pytest.fixture(scope="module")
 def sigma_library(header, typical):
     result = fake_result()
-    grid = sigma_grid(header)
+    grid = four_by_four(header)
     for group, offset in ((result.groups[0], 0.0), (result.groups[2], 100.0)):
         group.sigma, group.sigma_grid = sigma_tables(offset), grid
     return result, library_text("vexarc_test", header, typical, {CELL: result}, RECORD, [])
@@ -440,7 +447,7 @@ def test_sigma_read_back(sigma_library, header, tmp_path):
     path.write_text(text)
     found = read_sigma(path, header)
     assert sorted(found) == [(CELL, "A", "Y", ""), (CELL, "B", "Y", "A")]
-    grid = sigma_grid(header)
+    grid = four_by_four(header)
     for entry, group in ((found[(CELL, "A", "Y", "")], result.groups[0]),
                          (found[(CELL, "B", "Y", "A")], result.groups[2])):
         np.testing.assert_allclose(entry["slews"], grid.slews, rtol=1e-6)
@@ -451,10 +458,11 @@ def test_sigma_read_back(sigma_library, header, tmp_path):
                 np.testing.assert_allclose(entry[kind][sigma_type], group.sigma[kind], rtol=1e-6, atol=0)
 
 
-def test_sigma_text(sigma_library):
+def test_sigma_text(sigma_library, header):
     _, text = sigma_library
-    assert text.count("lu_table_template (sigma_4x4)") == 1
-    assert text.count("(sigma_4x4) {") == 1 + 2 * len(SIGMA_KINDS) * 2
+    template = sigma_template(four_by_four(header))
+    assert text.count(f"lu_table_template ({template})") == 1
+    assert text.count(f"({template}) {{") == 1 + 2 * len(SIGMA_KINDS) * 2
     assert text.count('"0.001, 0.002, 0.003, 0.004"') == 2
 
 
@@ -471,10 +479,27 @@ def test_sigma_without_its_grid_or_off_its_grid_fails(header, typical):
     result.groups[0].sigma = sigma_tables(0.0)
     with pytest.raises(ValueError, match="without their grid"):
         library_text("vexarc_test", header, typical, {CELL: result}, RECORD, [])
-    result.groups[0].sigma_grid = sigma_grid(header)
+    result.groups[0].sigma_grid = four_by_four(header)
     result.groups[0].sigma["cell_fall"] = result.groups[0].sigma["cell_fall"][:3]
     with pytest.raises(ValueError, match=r"cell_fall sigma table is \(3, 4\)"):
         library_text("vexarc_test", header, typical, {CELL: result}, RECORD, [])
+
+
+def test_delay_sigma_alone_reads_and_a_missing_delay_kind_fails(header, typical, tmp_path):
+    result = fake_result()
+    tables = sigma_tables(0.0)
+    result.groups[0].sigma = {kind: tables[kind] for kind in ("cell_rise", "cell_fall")}
+    result.groups[0].sigma_grid = four_by_four(header)
+    path = tmp_path / "delay.lib"
+    path.write_text(library_text("vexarc_test", header, typical, {CELL: result}, RECORD, []))
+    [entry] = read_sigma(path, header).values()
+    assert sorted(kind for kind in entry if kind.startswith("cell_")) == ["cell_fall", "cell_rise"]
+    assert "rise_transition" not in entry
+
+    result.groups[0].sigma = {"cell_rise": tables["cell_rise"]}
+    path.write_text(library_text("vexarc_test", header, typical, {CELL: result}, RECORD, []))
+    with pytest.raises(LibertyError, match="ocv_sigma_cell_fall for no sigma types"):
+        read_sigma(path, header)
 
 
 def test_no_sigma_no_template(header, typical):
@@ -484,7 +509,7 @@ def test_no_sigma_no_template(header, typical):
 
 def test_early_table_alone_fails(sigma_library, header, tmp_path):
     _, text = sigma_library
-    table = re.compile(r"\n        ocv_sigma_cell_fall \(sigma_4x4\) \{\n          sigma_type : late;.*?\n        \}",
+    table = re.compile(r"\n        ocv_sigma_cell_fall \(sigma_\d+x\d+\) \{\n          sigma_type : late;.*?\n        \}",
                        re.S)
     cut, count = table.subn("", text, count=1)
     assert count == 1

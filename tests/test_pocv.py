@@ -200,7 +200,7 @@ def test_reseed_points_compare_centres_with_the_interpolated_table():
     written = {kind: np.array([[run.estimate(slew, load, kind).sigma for load in GRID.loads]
                                for slew in GRID.slews]) for kind in KINDS_SCALE}
     points = reseed_points("arc", written, GRID, centre, chosen, {member(): run})
-    assert len(points) == 4 * (4 + 1)
+    assert len(points) == 2 * (4 + 1)
     middle = [point for point in points if point.centre and point.kind == "cell_fall"][0]
     table = written["cell_fall"]
     assert middle.written == pytest.approx(table.mean())
@@ -217,8 +217,8 @@ def test_a_missing_check_point_fails():
 
 def test_a_missing_written_kind_fails():
     run = linear_run(GRID, KINDS_SCALE)
-    written = {kind: np.full((2, 2), 1e-12) for kind in ("cell_rise", "cell_fall", "rise_transition")}
-    with pytest.raises(PocvError, match="fall_transition"):
+    written = {kind: np.full((2, 2), 1e-12) for kind in ("cell_rise", "rise_transition", "fall_transition")}
+    with pytest.raises(PocvError, match="cell_fall"):
         reseed_points("arc", written, GRID, SigmaGrid((), ()), {"rise": member(), "fall": member()},
                       {member(): run})
 
@@ -244,7 +244,7 @@ def test_sta_points_take_each_kind_from_its_edge_member_and_a_missing_sense_fail
     slow = GRID.slews[-1], GRID.loads[-1]
     applied = {(kind, sense): Applied(run.plain(*slow, kind)) for kind in KINDS_SCALE for sense in ("early", "late")}
     points = sta_points("arc", applied, {"rise": member(), "fall": member()}, {member(): run}, GRID)
-    assert len(points) == 8 and not any(point.fails for point in points)
+    assert len(points) == 4 and not any(point.fails for point in points)
 
     # rise and fall swapped must show, because fall is twice rise here
     swapped = dict(applied)
@@ -308,5 +308,5 @@ def test_seed_spread_needs_three_seeds_and_is_zero_for_equal_runs():
     with pytest.raises(PocvError, match="three seeds"):
         seed_spread({1: run, 2: run}, GRID)
     spreads = seed_spread({1: run, 2: run, 3: run}, GRID)
-    assert [spread.kind for spread in spreads] == list(KINDS_SCALE)
+    assert [spread.kind for spread in spreads] == ["cell_rise", "cell_fall"]
     assert max(max(spread.regression) for spread in spreads) == pytest.approx(0.0, abs=1e-12)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vexarc.characterise.nominal import KINDS, Grid, Member, centre_grid, kit_grid
+from vexarc.characterise.nominal import Grid, Member, centre_grid, kit_grid
 from vexarc.kit.mismatch import Mismatch
 from vexarc.measure.interpolate import bilinear
 from vexarc.measure.sample import measure_sample, sample_request
@@ -22,14 +22,17 @@ SAMPLES        = 200
 WRITTEN_SEED   = 1000
 CHECK_SEED     = 5000
 SPREAD_SEEDS   = (2000, 3000, 4000)
-SIGMA_INDEX    = (0, 2, 4, 6)           # kit slews and loads 1, 3, 5 and 7
+SIGMA_SLEWS    = (0, 2, 3, 4, 5, 6)     # kit slews 1, 3, 4, 5, 6 and 7 (indices into the kit grid)
+SIGMA_LOADS    = (0, 1, 2, 4, 6)        # kit loads 1, 2, 3, 5 and 7
+SIGMA_KINDS    = ("cell_rise", "cell_fall")
 RESEED_PERCENT = 15.0
 RESEED_SECONDS = 1e-12
 STA_PERCENT    = 15.0
 CI_ARC         = ("sg13g2_nand4_1", "D", "Y")
 SOURCE         = ("the kit's mismatch section of the corner's process ({section}), which draws delvto, factuo, "
                   "w and l of every device; the global statistical section is not used, because the corners "
-                  "cover die-to-die variation")
+                  "cover die-to-die variation; transition sigma is not written, because its table misses "
+                  "the reseed bound between grid points")
 
 KIND_EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 
@@ -53,7 +56,7 @@ class SigmaGrid:
 
 def sigma_grid(header) -> SigmaGrid:
     kit = kit_grid(header)
-    return SigmaGrid(tuple(kit.slews[i] for i in SIGMA_INDEX), tuple(kit.loads[i] for i in SIGMA_INDEX))
+    return SigmaGrid(tuple(kit.slews[i] for i in SIGMA_SLEWS), tuple(kit.loads[i] for i in SIGMA_LOADS))
 
 
 def centres(grid: SigmaGrid, header) -> SigmaGrid:
@@ -209,7 +212,7 @@ def collect(member: Member, subckt, mismatch: Mismatch, jobs: list, results: dic
 def group_tables(chosen: dict, runs: dict, grid: SigmaGrid) -> dict:
     """kind -> sigma table [slew][load] (s), each kind from the member slowest in its output edge."""
     tables = {}
-    for kind in KINDS:
+    for kind in SIGMA_KINDS:
         run = runs[chosen[KIND_EDGE[kind]]]
         tables[kind] = np.array([[run.estimate(slew, load, kind).sigma for load in grid.loads]
                                  for slew in grid.slews])
@@ -318,7 +321,7 @@ def reseed_points(label: str, written: dict, grid: SigmaGrid, centre: SigmaGrid,
                   runs: dict) -> list:
     """written: kind -> table [slew][load] read back from the Liberty."""
     points = []
-    for kind in KINDS:
+    for kind in SIGMA_KINDS:
         if kind not in written:
             raise PocvError(f"{label}: the written library has no {kind} sigma table")
         run = runs[chosen[KIND_EDGE[kind]]]
@@ -336,20 +339,13 @@ def reseed_points(label: str, written: dict, grid: SigmaGrid, centre: SigmaGrid,
 # ------------------------------------------------------------------------------
 
 @dataclass
-class Applied:
-    sigma: float                # (s)
-    source: str                 # "OpenSTA" for the sigma it applied, "Liberty" for the table read back
-
-
-@dataclass
 class StaPoint:
     label: str
     kind: str
     sense: str                  # early or late
-    applied: float              # sigma OpenSTA applies, or the written table for transitions (s)
+    applied: float              # sigma OpenSTA applies (s)
     plain: float                # sample standard deviation of the check run's raw values (s)
     samples: int
-    source: str = "OpenSTA"
 
     @property
     def error(self) -> float:
@@ -361,18 +357,17 @@ class StaPoint:
 
 
 def sta_points(label: str, applied: dict, chosen: dict, runs: dict, grid: SigmaGrid) -> list:
-    """applied: (kind, sense) -> Applied at the gate point."""
+    """applied: (kind, sense) -> the sigma OpenSTA applied at the gate point, as an object with .sigma (s)."""
     slew, load = gate_point(grid)
     points = []
-    for kind in KINDS:
+    for kind in SIGMA_KINDS:
         run = runs[chosen[KIND_EDGE[kind]]]
         for sense in ("early", "late"):
             if (kind, sense) not in applied:
                 raise PocvError(f"{label}: OpenSTA gave no {sense} {kind} sigma")
             samples = run.values[(slew, load, kind)]
-            found = applied[(kind, sense)]
-            points.append(StaPoint(label, kind, sense, found.sigma, run.plain(slew, load, kind), len(samples),
-                                   getattr(found, "source", "OpenSTA")))
+            points.append(StaPoint(label, kind, sense, applied[(kind, sense)].sigma, run.plain(slew, load, kind),
+                                   len(samples)))
     return points
 
 
@@ -417,7 +412,9 @@ def written_tables(label: str, key: tuple, sigma: dict) -> dict:
         raise PocvError(f"{label}: the written library has no sigma tables for this timing group")
     entry = sigma[key]
     tables = {}
-    for kind in KINDS:
+    for kind in SIGMA_KINDS:
+        if kind not in entry:
+            raise PocvError(f"{label}: the written library has no {kind} sigma table")
         early, late = entry[kind]["early"], entry[kind]["late"]
         if not np.array_equal(early, late):
             raise PocvError(f"{label}: early and late {kind} sigma differ in the written library")
@@ -455,15 +452,8 @@ def check_library(runner, corner, header, subckts: dict, mismatch: Mismatch, cho
         for edge, member in picks.items():
             arcs = applied(library, member.cell, member.pin, member.output, dict(member.side), slew, load,
                            folder / member.label, header.time_scale, header.capacitance_scale)
-            found.update({key: Applied(value.sigma, "OpenSTA") for key, value in arcs.items()
-                          if key[0] == f"cell_{edge}"})
+            found.update({key: value for key, value in arcs.items() if key[0] == f"cell_{edge}"})
 
-        # OpenSTA merges the output slew over every timing group of a pin, the
-        # disabled ones too, so transition sigma is read from the Liberty.
-        i, j = grid.slews.index(slew), grid.loads.index(load)
-        for kind in ("rise_transition", "fall_transition"):
-            for sense in ("early", "late"):
-                found[(kind, sense)] = Applied(float(group.written[kind][i, j]), "Liberty")
         group.sta = sta_points(label, found, picks, check, grid)
         result.groups.append(group)
 
@@ -491,7 +481,7 @@ def seed_spread(runs: dict, grid: SigmaGrid) -> list:
     if len(runs) < 3:
         raise PocvError(f"a seed spread needs at least three seeds, got {len(runs)}")
     spreads = []
-    for kind in KINDS:
+    for kind in SIGMA_KINDS:
         regression, plain = [], []
         for slew, load in grid.points():
             values = np.array([run.estimate(slew, load, kind).sigma for run in runs.values()])

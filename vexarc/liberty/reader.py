@@ -106,7 +106,8 @@ SIGMA_TYPES = ("early", "late")
 
 def read_sigma(path, header) -> dict:
     """(cell, pin, output, when) -> {"slews", "loads", and per kind {sigma_type: table (s)}} of every timing
-    group that holds ocv_sigma tables; a group holds all four kinds with both sigma types, or none."""
+    group that holds ocv_sigma tables. Such a group holds both delay kinds, and each kind it holds has both
+    sigma types."""
     library = _parsed(path)
     templates = {}
     for template in library.get_groups("lu_table_template"):
@@ -133,6 +134,8 @@ def read_sigma(path, header) -> dict:
                         slews, loads, values = _sigma_values(path, label, kind, group, templates, header)
                         tables[sigma_type] = values
                         entry.setdefault("axes", set()).add((tuple(slews), tuple(loads)))
+                    if not tables and kind.endswith("_transition"):
+                        continue
                     if set(tables) != set(SIGMA_TYPES):
                         raise LibertyError(f"{path}: {label} has ocv_sigma_{kind} for {sorted(tables) or 'no'} "
                                            f"sigma types, not early and late")

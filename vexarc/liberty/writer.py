@@ -31,8 +31,11 @@ def template_name(cell: str) -> str:
     return f"delay_{cell}"
 
 
-SIGMA_TEMPLATE = "sigma_4x4"
-SIGMA_TYPES    = ("early", "late")
+SIGMA_TYPES = ("early", "late")
+
+
+def sigma_template(grid) -> str:
+    return f"sigma_{len(grid.slews)}x{len(grid.loads)}"
 
 
 def _sigma_tables(group, scale_time: float, scale_load: float, depth: int) -> list:
@@ -46,10 +49,11 @@ def _sigma_tables(group, scale_time: float, scale_load: float, depth: int) -> li
             raise ValueError(f"{group.label}: {kind} sigma table is {np.shape(table)}, its grid "
                              f"{len(grid.slews)}x{len(grid.loads)}")
     lines = []
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+    for kind in (kind for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                 if kind in group.sigma):
         rows = [f'"{_numbers(row, scale_time)}"' for row in group.sigma[kind]]
         for sigma_type in SIGMA_TYPES:
-            lines += [f"{pad}ocv_sigma_{kind} ({SIGMA_TEMPLATE}) {{",
+            lines += [f"{pad}ocv_sigma_{kind} ({sigma_template(grid)}) {{",
                       f"{pad}{INDENT}sigma_type : {sigma_type};",
                       f'{pad}{INDENT}index_1 ("{_numbers(grid.slews, scale_time)}");',
                       f'{pad}{INDENT}index_2 ("{_numbers(grid.loads, scale_load)}");',
@@ -126,7 +130,7 @@ def library_text(name: str, header, corner, results: dict, record: dict, left_ou
     if len(grids) > 1:
         raise ValueError("sigma tables of one library must share one grid")
     for grid in grids:
-        out += [f"{INDENT}lu_table_template ({SIGMA_TEMPLATE}) {{",
+        out += [f"{INDENT}lu_table_template ({sigma_template(grid)}) {{",
                 f"{INDENT * 2}variable_1 : input_net_transition;",
                 f"{INDENT * 2}variable_2 : total_output_net_capacitance;",
                 f'{INDENT * 2}index_1 ("{_numbers(grid.slews, time_scale)}");',

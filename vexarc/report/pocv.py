@@ -4,9 +4,8 @@
 
 import numpy as np
 
-from vexarc.characterise.nominal import KINDS
-from vexarc.characterise.pocv import (CHECK_SEED, RESEED_PERCENT, RESEED_SECONDS, SAMPLES, SOURCE, STA_PERCENT,
-                                      KIND_EDGE, gate_point, seed_spread)
+from vexarc.characterise.pocv import (CHECK_SEED, KIND_EDGE, RESEED_PERCENT, RESEED_SECONDS, SAMPLES, SIGMA_KINDS,
+                                      SOURCE, STA_PERCENT, gate_point, seed_spread)
 
 PLAIN_ERROR = 1 / np.sqrt(2 * (SAMPLES - 1))        # relative standard error of a plain sigma
 
@@ -38,7 +37,7 @@ def pocv_lines(check) -> list:
              f"{'timing group':<36}{'kind':<17}{'worst point':<24}{'written ps':>11}{'check ps':>10}"
              f"{'error ps':>10}{'bound ps':>10}"]
     for group in check.groups:
-        for kind in KINDS:
+        for kind in SIGMA_KINDS:
             worst = worst_reseed([point for point in group.reseed if point.kind == kind])
             where = _point(worst.slew, worst.load) + (" c" if worst.centre else "")
             verdict = "  past the bound" if worst.fails else ""
@@ -50,7 +49,7 @@ def pocv_lines(check) -> list:
     for group in check.groups:
         for point in group.sta:
             verdict = "  past the bound" if point.fails else ""
-            lines.append(f"{group.label:<36}{point.kind:<17}{point.sense:<7}{point.source:<9}"
+            lines.append(f"{group.label:<36}{point.kind:<17}{point.sense:<7}"
                          f"{_ps(point.applied):>10}{_ps(point.plain):>10}{100 * point.error:>+8.1f}%{verdict}")
     return lines
 
@@ -73,7 +72,11 @@ def pocv_markdown(record: dict, checks: list, passed: bool) -> str:
                 f"The variation source is {SOURCE.format(section=check.section)}. Each timing group's sigma comes "
                 f"from {SAMPLES} samples of its slowest member per output edge, regressed at each point on the "
                 f"drawn parameters in units of the kit's sigmas, with sigma squared equal to the explained "
-                f"variance plus the residual variance. Early and late sigma are written equal.", "",
+                f"variance plus the residual variance, on a grid of {len(check.grid.slews)} slews by "
+                f"{len(check.grid.loads)} loads. Early and late sigma are written equal. Transition sigma is not "
+                f"written: on sg13g2_nand4_1 D-Y its bilinear interpolation misses the reseed bound between "
+                f"points by up to 3.27 times on the 4x4 grid and 1.57 times on the whole 7x7 kit grid "
+                f"(reports/sigma-grid-study.md).", "",
                 f"### {number}.1 Reseed check", "",
                 f"The check seed ({CHECK_SEED} plus the sample number) is run at the {len(check.grid.points())} "
                 f"grid points and the {len(check.centre.points())} centres between them. At a centre the written "
@@ -84,7 +87,7 @@ def pocv_markdown(record: dict, checks: list, passed: bool) -> str:
                 "least R² written | least R² check | verdict |",
                 "|---|---|---|---:|---:|---:|---:|---:|---:|---|"]
         for group in check.groups:
-            for kind in KINDS:
+            for kind in SIGMA_KINDS:
                 worst = worst_reseed([point for point in group.reseed if point.kind == kind])
                 member = group.members[KIND_EDGE[kind]]
                 where = _point(worst.slew, worst.load) + (" (centre)" if worst.centre else "")
@@ -101,18 +104,16 @@ def pocv_markdown(record: dict, checks: list, passed: bool) -> str:
                 f"OpenSTA reads the written Liberty, times the arc as a one-cell path in pocv normal mode at "
                 f"{_point(slew, load)} with the member's side inputs tied, and the delay sigma it applies "
                 f"((arrival minus nominal) over the quantile of 3) is compared with the plain sample standard "
-                f"deviation of the check run's raw delays there. The transition sigma is read back from the "
-                f"written Liberty at the same point and compared with the plain standard deviation of the raw "
-                f"output slews, because OpenSTA 3.1.0 merges the output slew over every timing group of a pin, "
-                f"disabled ones included. The bound is {STA_PERCENT:g}%, and the plain sigma of {SAMPLES} "
+                f"deviation of the check run's raw delays there. With the side inputs tied, OpenSTA applies the "
+                f"timing group that they select, whose table at an edge is that of the same member as the default "
+                f"group's. The bound is {STA_PERCENT:g}%, and the plain sigma of {SAMPLES} "
                 f"samples has a relative standard error of {100 * PLAIN_ERROR:.1f}%.", "",
-                "| timing group | kind | sense | from | written (ps) | plain (ps) | error | verdict |",
-                "|---|---|---|---|---:|---:|---:|---|"]
+                "| timing group | kind | sense | OpenSTA (ps) | plain (ps) | error | verdict |",
+                "|---|---|---|---:|---:|---:|---|"]
         for group in check.groups:
             for point in group.sta:
-                out.append(f"| {group.label} | {point.kind} | {point.sense} | {point.source} | "
-                           f"{_ps(point.applied)} | {_ps(point.plain)} | {100 * point.error:+.1f}% | "
-                           f"{'fail' if point.fails else 'pass'} |")
+                out.append(f"| {group.label} | {point.kind} | {point.sense} | {_ps(point.applied)} | "
+                           f"{_ps(point.plain)} | {100 * point.error:+.1f}% | {'fail' if point.fails else 'pass'} |")
         out.append("")
 
         out += [f"### {number}.3 Seed-to-seed spread", ""]

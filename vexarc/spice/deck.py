@@ -365,7 +365,9 @@ def montecarlo_deck(subckt: Subckt, pin: str, output: str, side: dict, runs: lis
 
     Each slew takes its own transient, so its maximum step follows the nominal
     deck's rule for that slew, and a 2507 ps ramp is not integrated at the
-    2 ps step of an 18.6 ps one (four times the core-seconds in one transient).
+    2 ps step of an 18.6 ps one. Each plot is destroyed once written, because
+    ngspice slows with every plot it holds: a deck of 94 transients took about
+    two minutes with every plot kept and 17 s with each destroyed.
     """
     if not runs or any(not slews for _, slews in runs):
         raise MonteCarloError(f"{subckt.name}: a Monte Carlo deck needs at least one load, each with a slew")
@@ -378,7 +380,8 @@ def montecarlo_deck(subckt: Subckt, pin: str, output: str, side: dict, runs: lis
         lines += [f"alter cload = {si(load)}",
                   f"alter @vin[pwl] = [ {sequence_pwl(plan, corner.vdd)} ]",
                   f"tran 1p {ps(plan.stop)} 0 {si(max_step([slew], load, scale))}",
-                  f"write {SAMPLE_RAW} v(in) v(out)"]
+                  f"write {SAMPLE_RAW} v(in) v(out)",
+                  "destroy all"]
 
     draws, drawn = [], []
     for device in subckt.devices:

@@ -34,10 +34,10 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 | `vexarc run CONFIG` | every stage of a configuration |
 | `vexarc fanout CONFIG` | reads each written Liberty back and compares sg13g2_inv_1's delay and slew into four copies of every pin with its tables at the summed pin capacitance; writes build/reports/capacitance.md, or `--out PATH`, and fails on a delay miss or on a slew miss without its pending row |
 | `vexarc paths CONFIG` | maps tests/cases/adder2.v onto each written library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates the slowest true carry path and worst path, each ending rising and falling, in ngspice; writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a missing path or an arrival more than 10% from ngspice |
-| `vexarc pocv CONFIG` | the POCV gates of each written library: the reseed check under seed 5000 at the 16 sigma grid points and 9 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode and the written transition sigma against the plain sigma of the check run's raw values; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
+| `vexarc pocv CONFIG` | the POCV gates of each written library: the reseed check under seed 5000 at the 30 sigma grid points and 20 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode against the plain sigma of the check run's raw delays; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
 | `vexarc report CONFIG --signoff NAME` | error against the kit tables and fresh ngspice from build/signoff/NAME, written to build/reports/kit-error.md with a PNG histogram beside it, or to `--out PATH` |
 
-`python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md. `python3 scripts/capacitance_study.py` matches the pin capacitance of every sample cell at every kit slew and three loads on the driven copies, by delay and by slew, and writes reports/capacitance-study.md.
+`python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md. `python3 scripts/capacitance_study.py` matches the pin capacitance of every sample cell at every kit slew and three loads on the driven copies, by delay and by slew, and writes reports/capacitance-study.md. `python3 scripts/sigma_grid_study.py CELL/PIN ...` runs the mismatch Monte Carlo of one member per pin on the whole kit grid and gives the interpolation error of candidate sigma grids, as in reports/sigma-grid-study.md.
 
 `--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids, and `--kit-grid` starts from the kit's grid instead of config/grids. Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the measurement source.
 
