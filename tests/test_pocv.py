@@ -7,8 +7,8 @@ import pytest
 
 from vexarc.characterise.nominal import Member, TimingGroup
 from vexarc.characterise.pocv import (RESEED_SECONDS, MonteCarlo, PocvError, ReseedPoint, SigmaGrid, StaPoint,
-                                      reseed_points, require_mismatch, seed_spread, selected_groups,
-                                      slowest_members, sta_points)
+                                      require_recorded, reseed_points, require_mismatch, seed_spread,
+                                      selected_groups, slowest_members, sta_points)
 from vexarc.characterise.sigma import (DRAW_ERRORS, LEAST_SPREAD, SPARE_SAMPLES, SigmaError, check_draws, estimate,
                                        standardise)
 
@@ -310,3 +310,14 @@ def test_seed_spread_needs_three_seeds_and_is_zero_for_equal_runs():
     spreads = seed_spread({1: run, 2: run, 3: run}, GRID)
     assert [spread.kind for spread in spreads] == ["cell_rise", "cell_fall"]
     assert max(max(spread.regression) for spread in spreads) == pytest.approx(0.0, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Written groups against the record
+# ------------------------------------------------------------------------------
+
+def test_sigma_tables_outside_the_record_fail():
+    choice = {"groups": [{"cell": "sg13g2_mux2_1", "pin": "S", "output": "X", "when": ""}]}
+    require_recorded({("sg13g2_mux2_1", "S", "X", ""): {}}, choice)
+    with pytest.raises(PocvError, match="S->X when A0&!A1"):
+        require_recorded({("sg13g2_mux2_1", "S", "X", ""): {}, ("sg13g2_mux2_1", "S", "X", "A0&!A1"): {}}, choice)

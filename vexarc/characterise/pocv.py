@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from vexarc.characterise.nominal import Grid, Member, centre_grid, kit_grid
+from vexarc.characterise.sigma import SigmaError, check_draws, estimate, standardise
 from vexarc.kit.mismatch import Mismatch
 from vexarc.measure.interpolate import bilinear
 from vexarc.measure.sample import measure_sample, sample_request
-from vexarc.characterise.sigma import SigmaError, check_draws, estimate, standardise
 from vexarc.spice.deck import MISMATCH_PARAMETERS, SAMPLE_RAW, device_path, montecarlo_deck, ramp_scale
 from vexarc.spice.runner import Job
 from vexarc.sta.pocv import applied_sigma
@@ -29,9 +29,9 @@ RESEED_PERCENT = 15.0
 RESEED_SECONDS = 1e-12
 STA_PERCENT    = 15.0
 CI_ARC         = ("sg13g2_nand4_1", "D", "Y")
-SOURCE         = ("the kit's mismatch section of the corner's process ({section}), which draws delvto, factuo, "
-                  "w and l of every device; the global statistical section is not used, because the corners "
-                  "cover die-to-die variation; transition sigma is not written, because its table misses "
+SOURCE         = ("from the kit's mismatch section of the corner's process ({section}), which draws delvto, "
+                  "factuo, w and l of every device. The global statistical section is not used, because the "
+                  "corners cover die-to-die variation. Transition sigma is not written, because its table misses "
                   "the reseed bound between grid points")
 
 KIND_EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
@@ -60,7 +60,7 @@ def sigma_grid(header) -> SigmaGrid:
 
 
 def centres(grid: SigmaGrid, header) -> SigmaGrid:
-    """The nine points midway between the grid's, on the PWL time grid as the nominal centres are."""
+    """The points midway between the grid's, on the PWL time grid as the nominal centres are."""
     centre = centre_grid(Grid(list(grid.slews), list(grid.loads)), ramp_scale(header))
     return SigmaGrid(tuple(centre.slews), tuple(centre.loads))
 
@@ -398,7 +398,7 @@ class PocvCheck:
     written_runs: dict          # member -> MonteCarlo, written seed
     check_runs: dict            # member -> MonteCarlo, check seed
     spread_runs: dict = field(default_factory=dict)     # base seed -> MonteCarlo of the CI arc
-    problems: list = field(default_factory=list)
+    written_seconds: dict = field(default_factory=dict)  # member label -> core-seconds of the run that wrote
 
     @property
     def failures(self) -> list:
@@ -422,12 +422,23 @@ def written_tables(label: str, key: tuple, sigma: dict) -> dict:
     return tables
 
 
+def require_recorded(sigma: dict, choice: dict) -> None:
+    """Every timing group with sigma tables in the Liberty must be one that the POCV stage wrote and records."""
+    recorded = {(group["cell"], group["pin"], group["output"], group["when"]) for group in choice["groups"]}
+    unrecorded = sorted(set(sigma) - recorded)
+    if unrecorded:
+        shown = ", ".join(f"{cell} {pin}->{output}" + (f" when {when}" if when else "")
+                          for cell, pin, output, when in unrecorded)
+        raise PocvError(f"the written library has sigma tables that the POCV record does not hold: {shown}")
+
+
 def check_library(runner, corner, header, subckts: dict, mismatch: Mismatch, choice: dict, sigma: dict,
                   library: Path, folder: Path, spread: bool = False, applied=applied_sigma) -> PocvCheck:
     """The reseed check and the OpenSTA gate on every timing group that the POCV stage wrote.
 
     sigma: read_sigma of the written Liberty.
     """
+    require_recorded(sigma, choice)
     grid = choice["grid"]
     if grid != sigma_grid(header):
         raise PocvError(f"the POCV record's grid is not the sigma grid of {corner.name}")
@@ -437,7 +448,8 @@ def check_library(runner, corner, header, subckts: dict, mismatch: Mismatch, cho
                           f"ngspice {corner.name} POCV written seed")
     check = run_members(runner, corner, header, subckts, mismatch, members, check_runs(grid, centre), CHECK_SEED,
                         f"ngspice {corner.name} POCV check seed")
-    result = PocvCheck(corner.name, choice["section"], grid, centre, [], written, check)
+    result = PocvCheck(corner.name, choice["section"], grid, centre, [], written, check,
+                       written_seconds=dict(choice.get("core_seconds", {})))
 
     slew, load = gate_point(grid)
     for entry in choice["groups"]:

@@ -13,18 +13,24 @@ def _numbers(values, scale: float) -> str:
     return ", ".join(f"{value / scale:.6g}" for value in values)
 
 
-def _table(kind: str, template: str, group, scale_time: float, scale_load: float, depth: int) -> list:
+def _lookup(name: str, template: str, slews, loads, table, scale_time: float, scale_load: float, depth: int,
+            attributes: tuple = ()) -> list:
     pad = INDENT * depth
-    rows = [f'"{_numbers(row, scale_time)}"' for row in group.tables[kind]]
-    lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}{INDENT}index_1 ("{_numbers(group.slews, scale_time)}");',
-             f'{pad}{INDENT}index_2 ("{_numbers(group.loads, scale_load)}");',
-             f"{pad}{INDENT}values ( \\"]
+    rows = [f'"{_numbers(row, scale_time)}"' for row in table]
+    lines = [f"{pad}{name} ({template}) {{"]
+    lines += [f"{pad}{INDENT}{key} : {value};" for key, value in attributes]
+    lines += [f'{pad}{INDENT}index_1 ("{_numbers(slews, scale_time)}");',
+              f'{pad}{INDENT}index_2 ("{_numbers(loads, scale_load)}");',
+              f"{pad}{INDENT}values ( \\"]
     for k, row in enumerate(rows):
         ending = ", \\" if k < len(rows) - 1 else " \\"
         lines.append(f"{pad}{INDENT * 2}{row}{ending}")
     lines += [f"{pad}{INDENT});", f"{pad}}}"]
     return lines
+
+
+def _table(kind: str, template: str, group, scale_time: float, scale_load: float, depth: int) -> list:
+    return _lookup(kind, template, group.slews, group.loads, group.tables[kind], scale_time, scale_load, depth)
 
 
 def template_name(cell: str) -> str:
@@ -40,7 +46,6 @@ def sigma_template(grid) -> str:
 
 def _sigma_tables(group, scale_time: float, scale_load: float, depth: int) -> list:
     """Both sigma types carry the one regression sigma, because the spread is taken as normal."""
-    pad = INDENT * depth
     grid = group.sigma_grid
     if grid is None:
         raise ValueError(f"{group.label}: sigma tables without their grid")
@@ -51,17 +56,9 @@ def _sigma_tables(group, scale_time: float, scale_load: float, depth: int) -> li
     lines = []
     for kind in (kind for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
                  if kind in group.sigma):
-        rows = [f'"{_numbers(row, scale_time)}"' for row in group.sigma[kind]]
         for sigma_type in SIGMA_TYPES:
-            lines += [f"{pad}ocv_sigma_{kind} ({sigma_template(grid)}) {{",
-                      f"{pad}{INDENT}sigma_type : {sigma_type};",
-                      f'{pad}{INDENT}index_1 ("{_numbers(grid.slews, scale_time)}");',
-                      f'{pad}{INDENT}index_2 ("{_numbers(grid.loads, scale_load)}");',
-                      f"{pad}{INDENT}values ( \\"]
-            for k, row in enumerate(rows):
-                ending = ", \\" if k < len(rows) - 1 else " \\"
-                lines.append(f"{pad}{INDENT * 2}{row}{ending}")
-            lines += [f"{pad}{INDENT});", f"{pad}}}"]
+            lines += _lookup(f"ocv_sigma_{kind}", sigma_template(grid), grid.slews, grid.loads, group.sigma[kind],
+                             scale_time, scale_load, depth, (("sigma_type", sigma_type),))
     return lines
 
 

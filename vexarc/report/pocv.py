@@ -69,13 +69,13 @@ def pocv_markdown(record: dict, checks: list, passed: bool) -> str:
     for number, check in enumerate(checks, start=1):
         slew, load = gate_point(check.grid)
         out += [f"## {number}. {check.corner}", "",
-                f"The variation source is {SOURCE.format(section=check.section)}. Each timing group's sigma comes "
+                f"The sigma comes {SOURCE.format(section=check.section)}. Each timing group's sigma is taken "
                 f"from {SAMPLES} samples of its slowest member per output edge, regressed at each point on the "
                 f"drawn parameters in units of the kit's sigmas, with sigma squared equal to the explained "
                 f"variance plus the residual variance, on a grid of {len(check.grid.slews)} slews by "
-                f"{len(check.grid.loads)} loads. Early and late sigma are written equal. Transition sigma is not "
-                f"written: on sg13g2_nand4_1 D-Y its bilinear interpolation misses the reseed bound between "
-                f"points by up to 3.27 times on the 4x4 grid and 1.57 times on the whole 7x7 kit grid "
+                f"{len(check.grid.loads)} loads. Early and late sigma are written equal. On sg13g2_nand4_1 D-Y "
+                f"the bilinear interpolation of transition sigma misses the reseed bound between points by up to "
+                f"3.27 times on the 4x4 grid and 1.57 times on the whole 7x7 kit grid "
                 f"(reports/sigma-grid-study.md).", "",
                 f"### {number}.1 Reseed check", "",
                 f"The check seed ({CHECK_SEED} plus the sample number) is run at the {len(check.grid.points())} "
@@ -137,12 +137,14 @@ def pocv_markdown(record: dict, checks: list, passed: bool) -> str:
                     ""]
 
         out += [f"### {number}.4 Monte Carlo cost", "",
-                "Core-seconds of ngspice per member and seed in this run. A run that was served from the result "
-                "cache shows as cached.", "",
+                "Core-seconds of ngspice per member and seed. The written seed's figure is that of the run that "
+                "wrote the tables, and a run that was served from the result cache shows as cached.", "",
                 "| member | written seed | check seed |", "|---|---:|---:|"]
+
+        def shown(value: float) -> str:
+            return f"{value:.0f}" if value > 0 else "cached"
         for member, run in check.written_runs.items():
-            def shown(value: float) -> str:
-                return f"{value:.0f}" if value > 0 else "cached"
-            out.append(f"| {member.label} | {shown(run.core_seconds)} | {shown(check.check_runs[member].core_seconds)} |")
+            written = run.core_seconds or check.written_seconds.get(member.label, 0.0)
+            out.append(f"| {member.label} | {shown(written)} | {shown(check.check_runs[member].core_seconds)} |")
         out.append("")
     return "\n".join(out)

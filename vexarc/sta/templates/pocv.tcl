@@ -11,21 +11,12 @@ link_design ${top}
 set_input_transition ${slew} [get_ports ${launch}]
 set_load ${load} [get_ports ${capture}]
 
-# output rising
-puts "=== rise_max"
-report_checks -from [get_ports ${launch}] -rise_to [get_ports ${capture}] -unconstrained -path_delay max \
-    -format full -fields {slew variation input_pin} -digits 6
-puts "=== rise_min"
-report_checks -from [get_ports ${launch}] -rise_to [get_ports ${capture}] -unconstrained -path_delay min \
-    -format full -fields {slew variation input_pin} -digits 6
-
-# output falling
-puts "=== fall_max"
-report_checks -from [get_ports ${launch}] -fall_to [get_ports ${capture}] -unconstrained -path_delay max \
-    -format full -fields {slew variation input_pin} -digits 6
-puts "=== fall_min"
-report_checks -from [get_ports ${launch}] -fall_to [get_ports ${capture}] -unconstrained -path_delay min \
-    -format full -fields {slew variation input_pin} -digits 6
+# output rising and falling, late (max) and early (min); $$ is a Tcl $ in this template
+foreach {name edge delay} {rise_max -rise_to max rise_min -rise_to min fall_max -fall_to max fall_min -fall_to min} {
+    puts "=== $$name"
+    report_checks -from [get_ports ${launch}] $$edge [get_ports ${capture}] -unconstrained -path_delay $$delay \
+        -format full -fields {slew variation input_pin} -digits 6
+}
 
 puts "=== quantile"
 puts [set sta_pocv_quantile]
