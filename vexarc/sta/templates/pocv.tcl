@@ -11,7 +11,7 @@ link_design ${top}
 set_input_transition ${slew} [get_ports ${launch}]
 set_load ${load} [get_ports ${capture}]
 
-# output rising and falling, late (max) and early (min); $$ is a Tcl $ in this template
+# output rising and falling, late (max) and early (min), with Tcl variables written doubled for the template
 foreach {name edge delay} {rise_max -rise_to max rise_min -rise_to min fall_max -fall_to max fall_min -fall_to min} {
     puts "=== $$name"
     report_checks -from [get_ports ${launch}] $$edge [get_ports ${capture}] -unconstrained -path_delay $$delay \
