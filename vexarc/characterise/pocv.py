@@ -452,6 +452,7 @@ def check_library(runner, corner, header, subckts: dict, mismatch: Mismatch, cho
                        written_seconds=dict(choice.get("core_seconds", {})))
 
     slew, load = gate_point(grid)
+    timed = {}
     for entry in choice["groups"]:
         label, picks = entry["label"], entry["members"]
         key = (entry["cell"], entry["pin"], entry["output"], entry["when"])
@@ -462,9 +463,10 @@ def check_library(runner, corner, header, subckts: dict, mismatch: Mismatch, cho
         # OpenSTA sees the side inputs of each edge's member as constants
         found = {}
         for edge, member in picks.items():
-            arcs = applied(library, member.cell, member.pin, member.output, dict(member.side), slew, load,
-                           folder / member.label, header.time_scale, header.capacitance_scale)
-            found.update({key: value for key, value in arcs.items() if key[0] == f"cell_{edge}"})
+            if member not in timed:
+                timed[member] = applied(library, member.cell, member.pin, member.output, dict(member.side), slew,
+                                        load, folder / member.label, header.time_scale, header.capacitance_scale)
+            found.update({key: value for key, value in timed[member].items() if key[0] == f"cell_{edge}"})
 
         group.sta = sta_points(label, found, picks, check, grid)
         result.groups.append(group)
