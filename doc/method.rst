@@ -507,11 +507,10 @@ ngspice slows with every plot that it holds. On sg13g2_nand4_1 D-Y at
 typ_1p20V_25C one deck of the 4x4 grid took 4.6 core-seconds with one
 transient per load and 2.1 with one per load and slew and each plot
 destroyed, in one-off runs of one deck pinned to one core during
-development. The
-deck then writes the drawn delvto, factuo, w and l of every device, read
-from the instance parameters of the kit's PSP devices (for example
-``@n.xdut.xn3.nsg13_lv_nmos[delvto]``), into the same raw file as a last
-plot.
+development. The deck then writes the drawn delvto, factuo, w and l of
+every device, read from the instance parameters of the kit's PSP devices
+(for example ``@n.xdut.xn3.nsg13_lv_nmos[delvto]``), into the same raw file
+as a last plot.
 
 A deck that names no ``_mismatch`` model section fails the stage before it
 runs, because every sample of it would be the same.
@@ -527,8 +526,8 @@ kit's files, and any other expression stops the stage. Over the 200 samples
 each standardised parameter must have a mean and a spread within six
 standard errors of 0 and 1, which a sigma read wrong by a factor of 2 fails.
 
-At each point the delay (and the slew) is regressed on the standardised
-draws by least squares. Sigma squared is the variance that the fit explains
+At each point the delay is regressed on the standardised draws by least
+squares. Sigma squared is the variance that the fit explains
 under unit-variance draws plus the residual variance, with the residual
 share that the squared coefficients carry (the residual variance times the
 trace of the inverse normal matrix) taken off. Because the draws' own sample

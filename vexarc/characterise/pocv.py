@@ -4,7 +4,7 @@
 
 import hashlib
 import json
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +14,8 @@ from vexarc.characterise.sigma import SigmaError, check_draws, estimate, standar
 from vexarc.kit.mismatch import Mismatch
 from vexarc.measure.interpolate import bilinear
 from vexarc.measure.sample import measure_sample, sample_request
-from vexarc.spice.deck import MISMATCH_PARAMETERS, SAMPLE_RAW, device_path, montecarlo_deck, ramp_scale
+from vexarc.spice.deck import (MISMATCH_PARAMETERS, SAMPLE_RAW, device_params, device_path, montecarlo_deck,
+                               ramp_scale)
 from vexarc.spice.runner import Job
 from vexarc.sta.pocv import applied_sigma
 
@@ -181,7 +182,8 @@ def collect(member: Member, subckt, mismatch: Mismatch, jobs: list, results: dic
     if not jobs:
         raise PocvError(f"{member.label}: no samples")
     names = draw_names(subckt)
-    devices = {device_path(device)[1]: device for device in subckt.devices}
+    devices = {device_path(device)[1]: replace(device, params=device_params(subckt, device))
+               for device in subckt.devices}
     nominal = np.array([mismatch.nominal(devices[name.rsplit("_", 1)[0]], name.rsplit("_", 1)[1]) for name in names])
     sigma = np.array([mismatch.sigma(devices[name.rsplit("_", 1)[0]], name.rsplit("_", 1)[1]) for name in names])
 

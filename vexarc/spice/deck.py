@@ -30,11 +30,16 @@ def fill(name: str, corner: Corner, **fields) -> str:
     return template(name).substitute(**settings)
 
 
+def device_params(subckt: Subckt, device) -> dict:
+    """A device's parameters as every deck writes them, which Monte Carlo also standardises by."""
+    return dict(device.params)
+
+
 def subckt_text(subckt: Subckt) -> str:
     lines = [f".subckt {subckt.name} {' '.join(subckt.ports)}"]
     for device in subckt.devices:
         name = device.name if device.name[:1].upper() == "X" else "X" + device.name
-        params = " ".join(f"{key}={value}" for key, value in device.params.items())
+        params = " ".join(f"{key}={value}" for key, value in device_params(subckt, device).items())
         lines.append(f"{name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} {params}")
     lines.append(".ends")
     return "\n".join(lines)
