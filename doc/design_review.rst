@@ -235,7 +235,7 @@ sign-off figure ship, so all three are rated high.
 
 The cases below were found by runs after the reviews. The first three came
 from the nominal tables, the next two from the timed paths and the pin
-checks, and the last three from the POCV decks and gates. Each changed the method or the plan, and the method description
+checks, and the last four from the POCV decks and gates. Each changed the method or the plan, and the method description
 gives the fix in full.
 
 .. list-table:: Later findings
@@ -408,3 +408,17 @@ gives the fix in full.
      - ``reports/sigma-grid-study.md`` (``scripts/sigma_grid_study.py``),
        and the reseed check of ``vexarc pocv`` on the CI arc and on every
        written timing group of the full configuration.
+   * - 9
+     - The draws of a Monte Carlo deck were standardised by the device sizes
+       of the kit netlist, while the deck writer could simulate another
+       size. In the CI run at commit 79c54eb the planted fault that doubles
+       the length of sg13g2_nand4_1's output-side NMOS made the draw check
+       fail its build (xn0_delvto spread 0.699 in kit sigmas against
+       1 ± 0.301), so signoff saw no build and counted no catch.
+     - medium
+     - The deck writer's ``device_params`` gives the parameters that every
+       deck writes, and the draws are standardised by the same sizes, so a
+       changed device stays consistent and the arcs check judges it.
+     - The ``nand4_long_output_nmos`` entry of ``signoff/sample.toml``, whose
+       patch now changes ``device_params``, run by ``signoff run
+       signoff/sample.toml`` in CI.
