@@ -420,5 +420,7 @@ gives the fix in full.
        deck writes, and the draws are standardised by the same sizes, so a
        changed device stays consistent and the arcs check judges it.
      - The ``nand4_long_output_nmos`` entry of ``signoff/sample.toml``, whose
-       patch now changes ``device_params``, run by ``signoff run
-       signoff/sample.toml`` in CI.
+       patch changes ``device_params``, in the CI run at commit 2869999
+       (faults 3 of 3). Its build has since written no sigma tables
+       (``--no-sigma``), to save seven minutes of CI's two cores, so no
+       test now runs this case.

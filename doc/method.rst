@@ -649,6 +649,13 @@ sg13g2_mux2_1    7x9    0                   132                554
 sg13g2_buf_8     7x7    0                   18                 23
 ===============  =====  ==================  =================  ============
 
+The POCV stage came later. In the CI run at commit 2869999, pinned to
+cores 0 and 1 while the full configuration's POCV check ran on cores 1 to
+7, the sample build took 26.0 minutes, ``vexarc pocv`` 17.1 minutes and
+signoff 16.3 minutes (972 seconds of them for the faults, whose
+doubled-length build then still ran its own Monte Carlo), 60.3 minutes in
+all. That fault's build has since written no sigma tables.
+
 signoff 1.6c judged the same build as listed below.
 
 ==========  =========================================================================
@@ -734,6 +741,47 @@ which is the sign that the receivers' slew gives (section 4.2), and the
 largest is on the carry path, whose last stage drives the output load from a
 sg13g2_nand2_1. On the sample library OpenSTA listed one slower false path
 for worst_rise (b0 falling to s1 rising, 675.76 ps) and two for worst_fall.
+
+9.6 POCV sigma
+--------------
+
+The full configuration's tables come from ``vexarc run config/full.toml``
+at commit 79c54eb, outside CI, on six workers. Its written-seed Monte Carlo
+ran 3800 decks of 19 members (200 each) in 18,761 core-seconds, 4.9
+core-seconds a deck of 30 transients. ``vexarc pocv config/full.toml
+--spread`` at commit 2869999 then ran the check seed and the three spread
+seeds, and found one miss of the OpenSTA gate: on sg13g2_buf_8 A-X OpenSTA
+applied 14.03 ps of cell_fall sigma at 2507 ps and 300 fF against a plain
+sample sigma of 11.58 ps, +21.2%. The regression under the check seed gave
+14.05 ps there, and the check seed's draws carry 0.68 of unit variance along
+that delay's sensitivities, so its plain sigma lies 3.5 standard errors
+low. The bound stands, so the sigma of sg13g2_buf_8 A is left out of the
+full library and stands on ``signoff/pending``
+(``project:left_out:sigma/sg13g2_buf_8/A``), which the POCV stage reads.
+The library was then written again from the cache with 17 timing groups of
+18 members, and the same command passed every gate. ``reports/pocv.md``
+holds that run, and its figures are listed below.
+
+============================  ====================================================================
+Figure                        Value
+============================  ====================================================================
+reseed check                  1700 of 1700 points inside the bound, worst 0.64 of it
+                              (sg13g2_a221oi_1 C1-Y cell_fall at the centre 485.4 ps, 73.5 fF)
+OpenSTA gate                  68 of 68 within 15%, worst +12.5% (sg13g2_nand4_1 B-Y cell_fall)
+least R squared               0.9977 (written seed), 0.9974 (check seed), over every grid point
+seed spread, regression       0.25% (cell_rise) and 0.37% (cell_fall) median, 0.54% largest
+seed spread, plain sigma      3.45% and 4.62% median, 6.78% largest
+============================  ====================================================================
+
+The seed spread is the standard deviation over five base seeds (1000 to
+5000) on sg13g2_nand4_1 D-Y at the 30 grid points, over the mean. The
+regression's spread is about a tenth of the plain sigma's, and the 15%
+reseed bound lies some 30 of its standard deviations out, so only an error
+of the table, not a seed, can reach it. In the CI run at commit 2869999 the
+CI arc (sg13g2_nand4_1 D-Y) took 808 core-seconds for the written seed and
+1514 for the check seed, its worst reseed point was 0.505 ps against
+1.185 ps (cell_rise at the centre 485.4 ps, 73.5 fF), and OpenSTA applied
+sigma 2.8% (rise) and 6.3% (fall) above the plain sample sigma.
 
 10. Parts not built yet
 =======================

@@ -7,10 +7,11 @@ import pytest
 
 from vexarc.characterise.nominal import Member, TimingGroup
 from vexarc.characterise.pocv import (RESEED_SECONDS, MonteCarlo, PocvError, ReseedPoint, SigmaGrid, StaPoint,
-                                      require_recorded, reseed_points, require_mismatch, seed_spread,
+                                      left_out_pins, require_recorded, reseed_points, require_mismatch, seed_spread,
                                       selected_groups, slowest_members, sta_points)
 from vexarc.characterise.sigma import (DRAW_ERRORS, LEAST_SPREAD, SPARE_SAMPLES, SigmaError, check_draws, estimate,
                                        standardise)
+from vexarc.report.pending import read_pending
 
 GRID = SigmaGrid((10e-12, 100e-12), (1e-15, 10e-15))
 
@@ -288,6 +289,20 @@ def test_a_member_without_its_sigma_points_fails():
 class Result:
     def __init__(self, groups):
         self.groups = groups
+
+
+def test_a_listed_pin_is_left_out_and_an_entry_that_names_only_it_fails(tmp_path):
+    groups = [group_of([member()]), TimingGroup("A", "Y", "negative_unate", "", {}, [], [], "A", [])]
+    results = {"sg13g2_nand2_1": Result(groups)}
+    pending = tmp_path / "pending"
+    pending.write_text("project:left_out:sigma/sg13g2_nand2_1/B   measured past its gate\n"
+                       "project:left_out:transition_sigma   another kind of row\n")
+    rows = read_pending(pending)
+    left_out = left_out_pins(rows)
+    assert left_out == {"sg13g2_nand2_1/B"}
+    assert [group.pin for _, group in selected_groups(results, ["*"], left_out)] == ["A"]
+    with pytest.raises(PocvError, match="sg13g2_nand2_1/B"):
+        selected_groups(results, ["sg13g2_nand2_1/B"], left_out)
 
 
 def test_selection_by_cell_and_pin_and_an_unmatched_entry_fails():

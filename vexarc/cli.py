@@ -173,14 +173,16 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         written, left_out = split_written(results)
         tables = config.build / "tables" / corner.name
         sigma_source = ""
-        if config.pocv:
-            from vexarc.characterise.pocv import SOURCE, PocvError, write_sigma
+        if config.pocv and not arguments.no_sigma:
+            from vexarc.characterise.pocv import SOURCE, PocvError, left_out_pins, write_sigma
             from vexarc.kit.mismatch import read_mismatch
+            from vexarc.report.pending import PendingError, read_pending
             try:
                 mismatch = read_mismatch(config.kit.models, corner.mismatch_section)
                 subckts = {name: subckt for name, (subckt, _) in cells.items()}
-                write_sigma(runner, corner, header, subckts, mismatch, written, config.pocv, tables / "pocv.json")
-            except (PocvError, KitError) as error:
+                write_sigma(runner, corner, header, subckts, mismatch, written, config.pocv, tables / "pocv.json",
+                            left_out_pins(read_pending(config.pending)))
+            except (PocvError, KitError, PendingError) as error:
                 print(f"vexarc {command}: POCV at {corner.name}: {error}", file=sys.stderr)
                 return 1
             sigma_source = SOURCE.format(section=corner.mismatch_section)
@@ -467,6 +469,7 @@ def main(argv=None) -> int:
         sub.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
         sub.add_argument("--write-grids", action="store_true", help="write refined grids to config/grids")
         sub.add_argument("--kit-grid", action="store_true", help="start from the kit grid, not config/grids")
+        sub.add_argument("--no-sigma", action="store_true", help="write no POCV sigma tables")
         sub.set_defaults(handler=handler)
 
     report = commands.add_parser("report", help="error against the kit tables from a signoff run")

@@ -79,11 +79,24 @@ def check_runs(grid: SigmaGrid, centre: SigmaGrid) -> list:
     return written_runs(grid) + [(load, list(centre.slews)) for load in centre.loads]
 
 
-def selected_groups(results: dict, entries: list) -> list:
-    """(cell, group) of every written timing group that the configuration's pocv entries name."""
+LEFT_OUT = "project:left_out:sigma/"
+
+
+def left_out_pins(rows: list) -> set:
+    """CELL/PIN of every pending row that leaves a pin's sigma tables out, with its measured error."""
+    return {row.key[len(LEFT_OUT):] for row in rows if row.key.startswith(LEFT_OUT)}
+
+
+def selected_groups(results: dict, entries: list, left_out: set = frozenset()) -> list:
+    """(cell, group) of every written timing group that the configuration's pocv entries name.
+
+    A pin whose sigma stands on the pending list as left out is not written.
+    """
     chosen, matched = [], set()
     for cell, result in results.items():
         for group in result.groups:
+            if f"{cell}/{group.pin}" in left_out:
+                continue
             for entry in entries:
                 if entry == "*" or entry == f"{cell}/{group.pin}":
                     chosen.append((cell, group))
@@ -248,10 +261,12 @@ def member_from_json(data: dict) -> Member:
 
 
 def write_sigma(runner, corner, header, subckts: dict, mismatch: Mismatch, results: dict, entries: list,
-                record_path: Path, log=print) -> dict:
+                record_path: Path, left_out: set = frozenset(), log=print) -> dict:
     """Sigma tables on every selected written timing group; returns the member choice written to record_path."""
     grid = sigma_grid(header)
-    selected = selected_groups(results, entries)
+    selected = selected_groups(results, entries, left_out)
+    for pin in sorted(left_out):
+        log(f"  POCV at {corner.name}: sigma of {pin} left out, as signoff/pending lists it")
     chosen = {id(group): slowest_members(group, results[cell].values, grid) for cell, group in selected}
     members = list(dict.fromkeys(member for picks in chosen.values() for member in picks.values()))
     log(f"  POCV at {corner.name}: {len(selected)} timing groups, {len(members)} members, {SAMPLES} samples "

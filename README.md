@@ -39,7 +39,7 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 
 `python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md. `python3 scripts/capacitance_study.py` matches the pin capacitance of every sample cell at every kit slew and three loads on the driven copies, by delay and by slew, and writes reports/capacitance-study.md. `python3 scripts/sigma_grid_study.py CELL/PIN ...` runs the mismatch Monte Carlo of one member per pin on the whole kit grid and gives the interpolation error of candidate sigma grids, as in reports/sigma-grid-study.md.
 
-`--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids, and `--kit-grid` starts from the kit's grid instead of config/grids. Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the measurement source.
+`--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids, `--kit-grid` starts from the kit's grid instead of config/grids, and `--no-sigma` writes no POCV sigma tables (the doubled-length fault's build uses it, since signoff judges only its nominal tables). Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the measurement source.
 
 Two configurations are kept in config/. config/sample.toml is the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_mux2_1 and sg13g2_buf_8) and builds into build/. config/full.toml holds the six cells of the specification with sg13g2_inv_1 and sg13g2_nand2_1, and builds into build/full:
 
