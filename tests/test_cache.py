@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from vexarc.spice.cache import (CacheError, ResultCache, cache_key, measure_source_text,
+from vexarc.spice.cache import (CacheError, ResultCache, cache_key, measure_module, measure_source_text,
                                 reached_files)
 
 PDK_ROOT   = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -110,9 +110,32 @@ def test_nested_model_changes_key(tree):
 
 def test_measure_source_changes_key(tree):
     _, env = tree
-    source = measure_source_text()
+    source = measure_source_text("edges")
     assert "def crossing(" in source
     assert key_for(env, source=source + "\n# edit\n") != key_for(env, source=source)
+
+
+def test_measure_source_follows_imports_only():
+    assert "def edge_figures(" in measure_source_text("sample")
+    assert "def edge_figures(" not in measure_source_text("toggle")
+    assert "def crossing(" in measure_source_text("toggle")
+
+
+def test_measure_module_outside_the_package_fails():
+    from vexarc.measure.edges import measure_edges
+    assert measure_module(measure_edges) == "edges"
+    with pytest.raises(CacheError, match="not defined in vexarc.measure"):
+        measure_module(len)
+    with pytest.raises(CacheError, match="no measurement module nothere"):
+        measure_source_text("nothere")
+
+
+def test_relative_measure_import_fails(tmp_path, monkeypatch):
+    import vexarc.spice.cache as cache
+    (tmp_path / "local.py").write_text("from .crossing import crossing\n")
+    monkeypatch.setattr(cache, "MEASURE_FOLDER", tmp_path)
+    with pytest.raises(CacheError, match="cannot be followed"):
+        measure_source_text("local")
 
 
 # ------------------------------------------------------------------------------

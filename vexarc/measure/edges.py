@@ -9,15 +9,21 @@ from vexarc.measure.crossing import MeasureError, crossing, transition
 SETTLED = 0.05
 
 
+def output_edge(direction: str, sense: str) -> str:
+    if sense == "positive_unate":
+        return direction
+    return "fall" if direction == "rise" else "rise"
+
+
+def edge_entries(plan, sense: str) -> list:
+    """Slew, input and output edge and window of every edge of a schedule."""
+    return [{"slew": edge.slew, "input": edge.direction, "output": output_edge(edge.direction, sense),
+             "start": edge.start, "stop": edge.stop} for edge in plan.edges]
+
+
 def edge_request(plan, vdd: float, sense: str, header) -> dict:
     """Measurement request of a nominal deck: thresholds, edges and windows."""
-    edges = []
-    for edge in plan.edges:
-        follows = sense == "positive_unate"
-        output = edge.direction if follows else ("fall" if edge.direction == "rise" else "rise")
-        edges.append({"slew": edge.slew, "input": edge.direction, "output": output,
-                      "start": edge.start, "stop": edge.stop})
-    return {"kind": "nominal", **thresholds(vdd, header), "edges": edges}
+    return {"kind": "nominal", **thresholds(vdd, header), "edges": edge_entries(plan, sense)}
 
 
 def thresholds(vdd: float, header) -> dict:

@@ -2,18 +2,13 @@
 # fanout.py  Driver delay and slew into real pins and capacitors
 # ==============================================================================
 
-from vexarc.measure.edges import edge_figures, thresholds
+from vexarc.measure.edges import edge_entries, edge_figures, thresholds
 
 
 def fanout_request(plan, vdd: float, sense: str, header) -> dict:
     """Measurement request of a fan-out deck: thresholds, and per edge the driver's nodes."""
-    edges = []
-    for edge, pins, references in zip(plan.edges, plan.pins, plan.references):
-        follows = sense == "positive_unate"
-        output = edge.direction if follows else ("fall" if edge.direction == "rise" else "rise")
-        edges.append({"slew": edge.slew, "input": edge.direction, "output": output,
-                      "start": edge.start, "stop": edge.stop,
-                      "pins": pins, "references": [[node, value] for node, value in references]})
+    edges = [{**entry, "pins": pins, "references": [[node, value] for node, value in references]}
+             for entry, pins, references in zip(edge_entries(plan, sense), plan.pins, plan.references)]
     return {"kind": "fanout", **thresholds(vdd, header), "edges": edges}
 
 

@@ -5,20 +5,12 @@
 import math
 
 from vexarc.measure.crossing import MeasureError
-from vexarc.measure.edges import edge_figures, thresholds
+from vexarc.measure.edges import edge_entries, edge_figures, thresholds
 
 
 def sample_request(plans: list, vdd: float, sense: str, header, draws: list) -> dict:
     """plans: (load, Schedule) per transient, in deck order; draws: the vector names of the draws plot."""
-    runs = []
-    for load, plan in plans:
-        edges = []
-        for edge in plan.edges:
-            follows = sense == "positive_unate"
-            output = edge.direction if follows else ("fall" if edge.direction == "rise" else "rise")
-            edges.append({"slew": edge.slew, "input": edge.direction, "output": output,
-                          "start": edge.start, "stop": edge.stop})
-        runs.append({"load": load, "edges": edges})
+    runs = [{"load": load, "edges": edge_entries(plan, sense)} for load, plan in plans]
     return {"kind": "montecarlo", **thresholds(vdd, header), "runs": runs, "draws": list(draws)}
 
 

@@ -198,11 +198,40 @@ def cache_key(deck_text: str, spiceinit_text: str, ngspice_version: str, env: di
     return digest.hexdigest()
 
 
-def measure_source_text() -> str:
-    sources = sorted(MEASURE_FOLDER.glob("*.py"), key=lambda path: path.name)
-    if not sources:
-        raise CacheError(f"{MEASURE_FOLDER}: no measurement source found")
-    return "".join(path.read_text(encoding="utf-8") for path in sources)
+MEASURE_IMPORT = re.compile(r"^\s*(?:from|import)\s+(\.|vexarc\.measure\b)(\S*)", re.MULTILINE)
+
+
+def measure_source_text(module: str) -> str:
+    """Source of one vexarc.measure module and of every vexarc.measure module it imports, in name order.
+
+    Each job is keyed by the measurement code it runs, so a new measurement
+    module leaves the results of the others valid.
+    """
+    found, queue = {}, [module]
+    while queue:
+        name = queue.pop()
+        if name in found:
+            continue
+        path = MEASURE_FOLDER / f"{name}.py"
+        if not path.exists():
+            raise CacheError(f"{MEASURE_FOLDER}: no measurement module {name}")
+        text = path.read_text(encoding="utf-8")
+        found[name] = text
+        for prefix, rest in MEASURE_IMPORT.findall(text):
+            if prefix == "." or not rest.startswith(".") or len(rest.split(".")) != 2:
+                raise CacheError(f"{path.name}: import of {prefix}{rest} cannot be followed for the cache key; "
+                                 f"write it as from vexarc.measure.MODULE import NAME")
+            queue.append(rest[1:])
+    return "".join(f"# {name}\n{found[name]}" for name in sorted(found))
+
+
+def measure_module(function) -> str:
+    """The vexarc.measure module that defines a measurement function."""
+    package, _, name = getattr(function, "__module__", "").rpartition(".")
+    if package != "vexarc.measure":
+        raise CacheError(f"measurement {getattr(function, '__qualname__', function)!r} is not defined in "
+                         f"vexarc.measure, so its source cannot key the cache")
+    return name
 
 
 # ------------------------------------------------------------------------------

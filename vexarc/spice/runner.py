@@ -12,7 +12,7 @@ from pathlib import Path
 from typing import Callable
 
 from vexarc.kit.paths import Kit
-from vexarc.spice.cache import ResultCache, cache_key, measure_source_text
+from vexarc.spice.cache import ResultCache, cache_key, measure_module, measure_source_text
 from vexarc.spice.progress import Progress
 from vexarc.spice.raw import read_plots, read_raw
 
@@ -131,14 +131,18 @@ class Runner:
         self.env = simulation_environment(kit)
         self.spiceinit_text = kit.spiceinit.read_text()
         self.version = ngspice_version()
-        self.measure_source = measure_source_text()
+        self.measure_sources = {}
         self.cache = ResultCache(self.build / "cache")
         self.processes = 0
         self.core_seconds = 0.0
         self.wall_seconds = 0.0
 
     def key(self, job: Job) -> str:
-        return cache_key(job.deck, self.spiceinit_text, self.version, self.env, job.request, self.measure_source)
+        module = measure_module(job.measure)
+        if module not in self.measure_sources:
+            self.measure_sources[module] = measure_source_text(module)
+        return cache_key(job.deck, self.spiceinit_text, self.version, self.env, job.request,
+                         self.measure_sources[module])
 
     def run(self, jobs: list, label: str = "ngspice") -> dict:
         """Run every job not in the cache; any failure stops the stage."""
