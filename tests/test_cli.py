@@ -102,3 +102,37 @@ def test_pocv_without_its_record_fails(tmp_path, capsys):
     assert main(["pocv", str(config)]) == 1
     assert "pocv.json does not exist" in capsys.readouterr().out
     assert "Verdict: FAIL" in (tmp_path / "build" / "reports" / "pocv.md").read_text()
+
+
+# ------------------------------------------------------------------------------
+# AOCV gates with nothing to judge
+# ------------------------------------------------------------------------------
+def test_aocv_without_selection_fails(tmp_path, capsys):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncells = ["sg13g2_nand4_1"]\n'
+                      'corners = ["typ_1p20V_25C"]\n')
+
+    assert main(["aocv", str(config)]) == 1
+    assert "selects no cell for AOCV" in capsys.readouterr().err
+
+
+def test_aocv_without_its_record_fails(tmp_path, capsys):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncells = ["sg13g2_nand4_1"]\n'
+                      'corners = ["typ_1p20V_25C"]\naocv = ["sg13g2_nand4_1"]\n')
+
+    assert main(["aocv", str(config)]) == 1
+    assert "aocv.json does not exist" in capsys.readouterr().out
+    assert "Verdict: FAIL" in (tmp_path / "build" / "reports" / "aocv.md").read_text()
+
+
+def test_aocv_entry_must_be_a_configured_cell(tmp_path, capsys):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncells = ["sg13g2_nand4_1"]\n'
+                      'corners = ["typ_1p20V_25C"]\naocv = ["sg13g2_inv_1"]\n')
+
+    assert main(["aocv", str(config)]) == 2
+    assert "aocv entries ['sg13g2_inv_1'] are not configured cells" in capsys.readouterr().err

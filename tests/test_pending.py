@@ -11,7 +11,8 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.mark.parametrize("case", ["pending_arcs", "pending_reference", "pending_gate", "pending_pocv"])
+@pytest.mark.parametrize("case", ["pending_arcs", "pending_reference", "pending_gate", "pending_pocv",
+                                  "pending_aocv"])
 def test_accuracy_row_fails(case, capsys):
     assert main([str(CASES / case)]) == 1
     assert "accuracy check on the list" in capsys.readouterr().out

@@ -117,3 +117,44 @@ def test_opensta_reads_library(written, header, typical, tmp_path):
     assert run.returncode == 0, output
     assert "read vexarc_test" in output
     assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+
+
+# ------------------------------------------------------------------------------
+# Depth derates
+# ------------------------------------------------------------------------------
+def derated_result() -> CellResult:
+    result = fake_result()
+    result.derates = {("rise", "early"): [0.91 + 0.01 * depth for depth in range(8)],
+                      ("rise", "late"): [1.20 - 0.01 * depth for depth in range(8)],
+                      ("fall", "early"): [0.81 + 0.01 * depth for depth in range(8)],
+                      ("fall", "late"): [1.40 - 0.02 * depth for depth in range(8)]}
+    return result
+
+
+def test_derates_read_back_from_the_written_liberty(header, typical, tmp_path):
+    from vexarc.liberty.reader import read_derates
+    result = derated_result()
+    path = write_library(tmp_path / "vexarc_test.lib", "vexarc_test", header, typical, {CELL: result}, RECORD, [],
+                         derate_source="a test table")
+    found = read_derates(path)[CELL]
+    for key, values in result.derates.items():
+        assert found[key] == pytest.approx(values, abs=5e-7)
+    assert "AOCV depth derates: a test table." in path.read_text()
+
+
+def test_opensta_reads_derate_groups_without_warning(header, typical, tmp_path):
+    path = write_library(tmp_path / "vexarc_test.lib", "vexarc_test", header, typical, {CELL: derated_result()},
+                         RECORD, [])
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"read [get_name [get_libs vexarc_test]]\"\n")
+    run = subprocess.run([STA, "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "read vexarc_test" in output, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+
+
+def test_short_derate_table_is_not_written(header, typical):
+    result = derated_result()
+    result.derates["fall", "late"] = result.derates["fall", "late"][:7]
+    with pytest.raises(ValueError, match="no fall late derates at 8 depths"):
+        library_text("vexarc_test", header, typical, {CELL: result}, RECORD, [])

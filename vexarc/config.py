@@ -8,7 +8,7 @@ from pathlib import Path
 
 from vexarc.kit.paths import corner, kit
 
-KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers", "pocv"}
+KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers", "pocv", "aocv"}
 
 
 class ConfigError(Exception):
@@ -27,6 +27,7 @@ class Config:
     workers: int
     pending: Path
     pocv: list                  # "CELL/PIN" or "*", the timing groups that get sigma tables
+    aocv: list                  # "CELL" or "*", the cells that get depth derates
 
 
 def load(path) -> Config:
@@ -55,6 +56,7 @@ def load(path) -> Config:
         workers=int(data.get("workers", 0)),
         pending=root / "signoff" / "pending",
         pocv=_pocv(path, data.get("pocv", []), list(data["cells"])),
+        aocv=_aocv(path, data.get("aocv", []), list(data["cells"])),
     )
 
 
@@ -67,4 +69,13 @@ def _pocv(path: Path, entries, cells: list) -> list:
         cell, slash, pin = entry.partition("/")
         if not slash or not pin or "/" in pin or cell not in cells:
             raise ConfigError(f"{path}: pocv entry {entry!r} is not \"CELL/PIN\" of a configured cell")
+    return list(entries)
+
+
+def _aocv(path: Path, entries, cells: list) -> list:
+    if not isinstance(entries, list) or not all(isinstance(entry, str) for entry in entries):
+        raise ConfigError(f"{path}: aocv must be a list of cell names or \"*\"")
+    unknown = [entry for entry in entries if entry != "*" and entry not in cells]
+    if unknown:
+        raise ConfigError(f"{path}: aocv entries {unknown} are not configured cells")
     return list(entries)

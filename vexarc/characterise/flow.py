@@ -29,6 +29,7 @@ class CellResult:
     spreads: list = field(default_factory=list)   # ClassSpread per class and table kind
     fanout: list = field(default_factory=list)    # FanoutPoint per member, check slew, edge and kind
     values: dict = field(default_factory=dict)    # member -> {(slew, load): measured entry}
+    derates: dict = field(default_factory=dict)   # (output edge, sense) -> AOCV derates at depths 1 to 8
 
     @property
     def fanout_misses(self) -> list:

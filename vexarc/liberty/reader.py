@@ -167,3 +167,59 @@ def _sigma_values(path, label: str, kind: str, group, templates: dict, header) -
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise LibertyError(f"{path}: {label} ocv_sigma_{kind} holds a value that is not a positive number")
     return slews, loads, values
+
+
+# ------------------------------------------------------------------------------
+# AOCV depth derates
+# ------------------------------------------------------------------------------
+
+DERATE_EDGES  = ("rise", "fall")
+DERATE_SENSES = ("early", "late")
+
+
+def read_derates(path) -> dict:
+    """cell -> (edge, sense) -> derates at depths 1 to 8, from the ocv_derate group each cell names."""
+    library = _parsed(path)
+    templates = {}
+    for template in library.get_groups("ocv_table_template"):
+        name = _text(template.args[0])
+        if _text(template["variable_1"]) != "path_depth" or template["variable_2"] is not None:
+            raise LibertyError(f"{path}: ocv_table_template {name} is not a table over path_depth alone")
+        templates[name] = [float(value) for value in template.get_array("index_1")[0]]
+    groups = {}
+    for group in library.get_groups("ocv_derate"):
+        name = _text(group.args[0])
+        factors = {}
+        for table in group.get_groups("ocv_derate_factors"):
+            template = _text(table.args[0])
+            edge, sense = _text(table["rf_type"]), _text(table["derate_type"])
+            where = f"{path}: ocv_derate {name}"
+            if template not in templates:
+                raise LibertyError(f"{where} names the unknown template {template}")
+            if templates[template] != [float(depth) for depth in range(1, 9)]:
+                raise LibertyError(f"{where}: template {template} has depths {templates[template]}, not 1 to 8")
+            if edge not in DERATE_EDGES or sense not in DERATE_SENSES:
+                raise LibertyError(f"{where}: rf_type {edge!r} and derate_type {sense!r} must name one edge "
+                                   f"and one sense")
+            if _text(table["path_type"]) != "clock_and_data":
+                raise LibertyError(f"{where}: path_type {_text(table['path_type'])!r} is not clock_and_data")
+            if (edge, sense) in factors:
+                raise LibertyError(f"{where} holds {edge} {sense} twice")
+            try:
+                values = [float(value) for value in table.get_array("values")[0]]
+            except (ValueError, IndexError, TypeError) as error:
+                raise LibertyError(f"{where} {edge} {sense} values could not be read: {error}") from error
+            if len(values) != len(templates[template]):
+                raise LibertyError(f"{where} {edge} {sense}: {len(values)} values for 8 depths")
+            factors[edge, sense] = values
+        groups[name] = factors
+
+    found = {}
+    for cell in library.get_groups("cell"):
+        if cell["ocv_derate_group"] is None:
+            continue
+        name, group = _text(cell.args[0]), _text(cell["ocv_derate_group"])
+        if group not in groups:
+            raise LibertyError(f"{path}: {name} names the ocv_derate group {group}, which the library lacks")
+        found[name] = groups[group]
+    return found

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 # Checks whose miss must fail CI rather than stand on the list.
-ACCURACY = {"arcs", "reference", "gate", "pocv"}
+ACCURACY = {"arcs", "reference", "gate", "pocv", "aocv"}
 
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_*.\-]+(?::[A-Za-z0-9_*./\-]+){1,2})\s+(?P<reason>\S.*)$")
 

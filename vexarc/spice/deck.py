@@ -415,3 +415,74 @@ def montecarlo_deck(subckt: Subckt, pin: str, output: str, side: dict, runs: lis
         drawn=" ".join(drawn),
     )
     return text, plans
+
+
+# ------------------------------------------------------------------------------
+# Chain deck
+# ------------------------------------------------------------------------------
+
+CHAIN_LEAD = 100e-12
+
+
+@dataclass
+class Chain:
+    depth: int
+    nodes: list          # stage output nodes, stage 1 first
+    edges: list          # chain input rise, then fall
+    stop: float
+
+
+def chain_schedule(slew: float, window: float, scale: float) -> list:
+    """The chain input's rise and fall, each given the same window from its ramp start."""
+    ramp = on_grid(slew * scale)
+    window = on_grid(window)
+    if window <= ramp:
+        raise ValueError(f"chain window {window:g} s does not hold its {ramp:g} s ramp")
+    rise = Edge(slew, ramp, "rise", CHAIN_LEAD, CHAIN_LEAD + window)
+    fall = Edge(slew, ramp, "fall", rise.stop, rise.stop + window)
+    return [rise, fall]
+
+
+def chain_deck(subckt: Subckt, pin: str, output: str, side: dict, depth: int, extra: float, slew: float,
+               window: float, step: float, corner: Corner, header, seed: int | None = None) -> tuple[str, Chain]:
+    """Stages of one cell in series through pin to output; nominal models without a seed, else one mismatch draw."""
+    if depth < 1:
+        raise ValueError(f"a chain needs at least one stage, not {depth}")
+    scale = ramp_scale(header)
+    edges = chain_schedule(slew, window, scale)
+    plan = Chain(depth, [f"n{stage}" for stage in range(1, depth + 1)], edges, edges[-1].stop + 100e-12)
+    vdd = corner.vdd
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        first, last = (0.0, vdd) if edge.direction == "rise" else (vdd, 0.0)
+        points += [(edge.start, first), (edge.start + edge.ramp, last)]
+    points.append((plan.stop, 0.0))
+
+    lines = []
+    for stage in range(1, depth + 1):
+        nodes = port_nodes(subckt, {pin: f"n{stage - 1}", output: f"n{stage}"}, side)
+        lines += [f"x{stage} {nodes} {subckt.name}", f"c{stage} n{stage} 0 {si(extra)}"]
+
+    if seed is None:
+        section, draw, seed_option = corner.section, "nominal", ""
+    else:
+        section, draw, seed_option = corner.mismatch_section, f"mismatch seed {seed}", f" seed={seed}"
+    side_text = " ".join(f"{name}={value}" for name, value in sorted(side.items())) or "none"
+    text = fill("chain", corner,
+        section=section,
+        cell=subckt.name,
+        pin=pin,
+        output=output,
+        side=side_text,
+        depth=depth,
+        extra_ff=f"{extra * 1e15:.4g}",
+        draw=draw,
+        subckt=subckt_text(subckt),
+        seed=seed_option,
+        pwl=" ".join(f"{ps(time)} {si(value)}" for time, value in points),
+        stages="\n".join(lines),
+        stop=ps(plan.stop),
+        max_step=si(step),
+        saved=" ".join(["v(n0)"] + [f"v({node})" for node in plan.nodes]),
+    )
+    return text, plan

@@ -1,0 +1,127 @@
+# ==============================================================================
+# aocv.py  Depth table playback on a cell chain in OpenSTA
+# ==============================================================================
+
+from pathlib import Path
+
+from vexarc.sta.pocv import _check_cell
+from vexarc.sta.tools import ToolError, _run, parse_path, template
+
+TOP     = "aocv_chain"
+LAUNCH  = "n0"
+EDGES   = ("rise", "fall")
+SENSES  = {"late": "max", "early": "min"}
+
+
+def chain_netlist(cell: str, pin: str, output: str, side: dict, depth: int) -> str:
+    """Stage k drives the next stage's pin through an output port, so every stage output is a path end."""
+    ports = [LAUNCH] + [f"y{stage}" for stage in range(1, depth + 1)]
+    ties = "".join(f", .{name}(1'b{value})" for name, value in sorted(side.items()))
+    lines = [f"module {TOP} ({', '.join(ports)});",
+             f"  input {LAUNCH};",
+             f"  output {', '.join(ports[1:])};"]
+    for stage in range(1, depth + 1):
+        lines.append(f"  {cell} u{stage} (.{pin}({ports[stage - 1]}){ties}, .{output}({ports[stage]}));")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def _report(name: str, depth: int, launch: str, sense: str) -> str:
+    return (f'puts "=== {name}"\n'
+            f"report_checks -{launch}_from [get_ports {LAUNCH}] -to [get_ports y{depth}] -unconstrained "
+            f"-path_delay {SENSES[sense]} -format full -fields {{input_pins slew}} -digits 6")
+
+
+def _arrival(name: str, text: str, cell: str, depth: int, launch: str, time_scale: float) -> float:
+    path = parse_path(name, text, time_scale)
+    if path.launch.edge != launch or path.launch.pin != LAUNCH:
+        raise ToolError(f"{name}: the path starts {path.launch.edge} at {path.launch.pin}, not {launch} at {LAUNCH}")
+    if path.end.pin != f"y{depth}":
+        raise ToolError(f"{name}: the path ends at {path.end.pin}, not y{depth}")
+    stages = path.stages
+    if [instance for instance, _, _ in stages] != [f"u{stage}" for stage in range(1, depth + 1)]:
+        raise ToolError(f"{name}: the path runs through {[instance for instance, _, _ in stages]}, "
+                        f"not the first {depth} stages")
+    if any(kind not in (cell, "in", "out") for kind in (point.kind for point in path.points)):
+        raise ToolError(f"{name}: the path holds a cell other than {cell}")
+    return path.arrival
+
+
+def derate_lines(table: dict, depth: int, arc_sense: str) -> list:
+    """set_timing_derate commands that put each output edge's table value on the arcs with that output edge.
+
+    OpenSTA 3.1.0 keys a cell delay derate by the edge at the arc's input
+    (Search::timingDerate takes arc->fromEdge for cell delays), so on an
+    inverting arc the fall table is set as the -rise derate.
+    """
+    if arc_sense not in ("positive_unate", "negative_unate"):
+        raise ToolError(f"a chain of {arc_sense} arcs has no one output edge per input edge")
+    lines = []
+    for into in EDGES:
+        out = into if arc_sense == "positive_unate" else ("fall" if into == "rise" else "rise")
+        for sense in SENSES:
+            lines.append(f"set_timing_derate -cell_delay -{into} -{sense} {table[out, sense][depth - 1]:.9g}")
+    return lines
+
+
+def playback(library, cell: str, pin: str, output: str, side: dict, arc_sense: str, depth: int, slew: float,
+             extra: float, table: dict, folder, time_scale: float, capacitance_scale: float) -> dict:
+    """(depth, launch, sense) -> (nominal, derated) arrival at each stage output (s).
+
+    table: (output edge, sense) -> derates at depths 1 to depth. Each depth's paths
+    are timed with every cell arc derated by the table of its own output edge at
+    that depth, early on min paths and late on max paths.
+    """
+    library, folder = Path(library).resolve(), Path(folder)
+    _check_cell(library, cell, pin, output, side)
+    for edge in EDGES:
+        for sense in SENSES:
+            if len(table.get((edge, sense), [])) < depth:
+                raise ToolError(f"{cell}: no {edge} {sense} derates for {depth} depths")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{TOP}.v"
+    netlist.write_text(chain_netlist(cell, pin, output, side, depth))
+
+    nominal, derated = [], []
+    for stage in range(1, depth + 1):
+        for launch in EDGES:
+            for sense in SENSES:
+                nominal.append(_report(f"nominal_{stage}_{launch}_{sense}", stage, launch, sense))
+    for stage in range(1, depth + 1):
+        derated.append(f"# depth {stage}")
+        derated += derate_lines(table, stage, arc_sense)
+        for launch in EDGES:
+            for sense in SENSES:
+                derated.append(_report(f"derated_{stage}_{launch}_{sense}", stage, launch, sense))
+
+    script = template("aocv.tcl").substitute(library=library, netlist=netlist.name, top=TOP, launch=LAUNCH,
+                                             slew=f"{slew / time_scale:.9g}",
+                                             extra=f"{extra / capacitance_scale:.9g}",
+                                             outputs=" ".join(f"y{stage}" for stage in range(1, depth + 1)),
+                                             nominal="\n".join(nominal), derated="\n".join(derated))
+    (folder / "aocv.tcl").write_text(script)
+    log = _run(["sta", "-no_init", "-no_splash", "-exit", "aocv.tcl"], folder, "aocv.log")
+
+    parts = log.split("=== ")
+    stray = [line.strip() for line in parts[0].splitlines() if line.strip()]
+    if stray:
+        raise ToolError(f"{folder / 'aocv.log'}: unparsed line {stray[0]!r}")
+    sections = {}
+    for part in parts[1:]:
+        name, _, text = part.partition("\n")
+        if name.strip() in sections:
+            raise ToolError(f"{folder / 'aocv.log'}: report {name.strip()} printed twice")
+        sections[name.strip()] = text
+
+    found = {}
+    for stage in range(1, depth + 1):
+        for launch in EDGES:
+            for sense in SENSES:
+                values = []
+                for kind in ("nominal", "derated"):
+                    name = f"{kind}_{stage}_{launch}_{sense}"
+                    if name not in sections:
+                        raise ToolError(f"{folder / 'aocv.log'}: OpenSTA printed no report {name}")
+                    values.append(_arrival(name, sections[name], cell, stage, launch, time_scale))
+                found[stage, launch, sense] = tuple(values)
+    return found
