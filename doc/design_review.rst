@@ -100,9 +100,11 @@ built yet is named with its row in ``signoff/pending``.
        derated minus nominal OpenSTA arrival with mean ± 3 sigma minus
        nominal of the fitted Monte Carlo, within 15% or 1 ps, using the
        derates read back from the written AOCV file.
-     - Not built yet (AOCV, ``project:unbuilt:aocv``). The linear-growth
-       fault is not built yet either (AOCV,
-       ``project:unbuilt:fault_linear_derate``).
+     - ``vexarc aocv config/sample.toml`` in CI on the sg13g2_nand4_1
+       chain, and the ``linear_depth_derate`` entry of
+       ``signoff/sample.toml``, which the variation-part gate must catch at
+       depth 8. ``tests/test_aocv.py`` holds each gate just inside and just
+       past its bounds.
    * - 5
      - The CI sample had eight cells at typ but only nand4_1 at four more
        corners. signoff judges every listed cell at every corner of a
@@ -204,7 +206,10 @@ sign-off figure ship, so all three are rated high.
        Carlo, with sigma computed separately from the raw arrivals. The
        bound comes from the measured sampling spread and lies well below a
        factor of 2.
-     - Not built yet (AOCV, ``project:unbuilt:aocv_check_seed``).
+     - The check-seed variation-part gate of ``vexarc aocv`` (25% or
+       1 ps), in CI on the sg13g2_nand4_1 chain, with its bound set from the
+       seed-to-seed spread in ``reports/aocv.md``.
+       ``tests/test_aocv.py`` (``test_halved_sigma_fails_the_check_seed_gate``).
    * - 2
      - The derates are written twice, as the AOCV text file and as Liberty
        ocv_derate groups, and playback reads only the text file. If the
@@ -215,7 +220,11 @@ sign-off figure ship, so all three are rated high.
      - The ocv_derate groups are read back from the written Liberty with
        liberty-parser, and every value must equal the AOCV file entry for
        the same cell, depth, edge and sense.
-     - Not built yet (AOCV, ``project:unbuilt:aocv_liberty_readback``).
+     - ``same_tables`` in ``vexarc/characterise/aocv.py``, run by every
+       ``vexarc aocv``. ``tests/test_aocv.py``
+       (``test_liberty_and_file_must_agree_entry_by_entry``, an early and
+       late swap in the Liberty) and ``tests/test_writer.py`` (the written
+       groups read back).
    * - 3
      - ocv_sigma_rise_transition and ocv_sigma_fall_transition are written,
        but the regression and the independent gate cover delay only. A
@@ -235,7 +244,8 @@ sign-off figure ship, so all three are rated high.
 
 The cases below were found by runs after the reviews. The first three came
 from the nominal tables, the next two from the timed paths and the pin
-checks, and the last four from the POCV decks and gates. Each changed the method or the plan, and the method description
+checks, the next four from the POCV decks and gates, and the last three from
+the AOCV chains. Each changed the method or the plan, and the method description
 gives the fix in full.
 
 .. list-table:: Later findings
@@ -424,3 +434,44 @@ gives the fix in full.
        (faults 3 of 3). Its build has since written no sigma tables
        (``--no-sigma``), to save seven minutes of CI's two cores, so no
        test now runs this case.
+   * - 10
+     - OpenSTA 3.1.0 keys a cell delay derate by the edge at the arc's
+       input: ``Search::timingDerate`` takes the arc's from-edge for cell
+       delays and its to-edge for checks. On a copy of the CI sample library
+       with ``set_timing_derate -cell_delay -rise -late 2.0``, the first
+       stage of the sg13g2_nand4_1 chain (D rising, Y falling) doubled to
+       629.16 ps and the rising second stage kept 235.48 ps. A table whose
+       ``rf_type`` names the arc's output edge, played back with the same
+       edge, would derate every inverting stage with the other edge's value.
+     - medium
+     - ``rf_type`` is the edge at the arc's output, as ``cell_rise`` and
+       ``cell_fall`` are. The playback sets an inverting arc's fall table as
+       the ``-rise`` derate, and a chain of non-unate arcs is refused.
+     - ``tests/test_aocv.py`` (``test_playback_by_hand``, on a hand-written
+       inverter library whose rise and fall tables differ at every depth).
+   * - 11
+     - With an m, k and rho of its own per output edge, the fit of an
+       inverting chain traded one edge against the other, because its paths
+       hold rise and fall stages in nearly fixed shares at every depth. On
+       the full configuration's written seed sg13g2_inv_1 got a rho of 0.955
+       for rise and -0.114 for fall, and its late rise derate at depth 8 was
+       1.0561 against 1.0109 for fall.
+     - medium
+     - The stages of a path share one rho, with m and k per output edge.
+       The same chains then fit with a rho of 0.05 to 0.15.
+     - ``tests/test_aocv.py``
+       (``test_fit_recovers_a_negative_rho_shared_by_both_edges``,
+       ``test_fit_tells_the_edges_apart``) and the fits in
+       ``reports/aocv.md``.
+   * - 12
+     - The fit took its residuals relative to the nominal path delay, which
+       weights deep paths far above the standard error of their values. On
+       the full configuration's written seed it missed its own Monte Carlo
+       by 1.20 times the variation-part bound on sg13g2_a221oi_1 and 1.17
+       times on sg13g2_mux2_1, before any OpenSTA error.
+     - high
+     - Each residual is divided by the path sigma at its depth, to which
+       the standard error of mean ± 3 sigma is proportional. The same data
+       then fit within 0.84 and 0.87 of the bound.
+     - ``vexarc aocv config/full.toml`` on every chain, in
+       ``reports/aocv.md``.

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from vexarc.characterise.aocv import (CHECK_PERCENT, LEAST_STEP, MOST_STEP, VARIATION_PERCENT, AocvError,
-                                      ChainSetting, PlaybackPoint, chain_setting, playback_points,
+                                      ChainSetting, PlaybackPoint, chain_setting, left_out_cells, playback_points,
                                       predicted_chain, same_tables, selected_cells, slowest_member,
                                       variation_spread)
 from vexarc.characterise.depth import (DEPTH, ChainSamples, DepthError, DepthPoint, EdgeFit, Fit, depth_points,
@@ -59,7 +59,7 @@ def exact_points(nominal: ChainSamples, fits: dict) -> list:
 
 @pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
 def test_fit_recovers_known_k_and_rho(sense):
-    truth = {"rise": EdgeFit("rise", 1.004, 0.072, 0.15), "fall": EdgeFit("fall", 0.998, 0.051, 0.35)}
+    truth = {"rise": EdgeFit("rise", 1.004, 0.072, 0.35), "fall": EdgeFit("fall", 0.998, 0.051, 0.35)}
     nominal = nominal_chain(sense)
     fit = fit_derates(exact_points(nominal, truth), edge_parts(nominal))
     for edge, known in truth.items():
@@ -70,7 +70,7 @@ def test_fit_recovers_known_k_and_rho(sense):
 
 
 def test_fit_tells_the_edges_apart():
-    truth = {"rise": EdgeFit("rise", 1.0, 0.09, 0.0), "fall": EdgeFit("fall", 1.0, 0.03, 0.6)}
+    truth = {"rise": EdgeFit("rise", 1.0, 0.09, 0.0), "fall": EdgeFit("fall", 1.0, 0.03, 0.0)}
     nominal = nominal_chain("negative_unate")
     fit = fit_derates(exact_points(nominal, truth), edge_parts(nominal))
     table = derate_table(fit)
@@ -79,6 +79,15 @@ def test_fit_tells_the_edges_apart():
     assert table["rise", "early"][0] == pytest.approx(0.91, abs=1e-5)
     # uncorrelated stages: the depth-8 variation is the depth-1 one over sqrt(8)
     assert table["rise", "late"][7] - 1 == pytest.approx(0.09 / np.sqrt(8), rel=1e-3)
+
+
+def test_fit_recovers_a_negative_rho_shared_by_both_edges():
+    truth = {"rise": EdgeFit("rise", 1.001, 0.065, -0.12), "fall": EdgeFit("fall", 1.002, 0.058, -0.12)}
+    nominal = nominal_chain("negative_unate", rise=40e-12, fall=55e-12)
+    fit = fit_derates(exact_points(nominal, truth), edge_parts(nominal))
+    assert fit.edges["rise"].rho == fit.edges["fall"].rho == pytest.approx(-0.12, abs=1e-4)
+    assert fit.edges["rise"].k == pytest.approx(0.065, rel=1e-4)
+    assert fit.edges["fall"].k == pytest.approx(0.058, rel=1e-4)
 
 
 def test_shape_by_hand():
@@ -91,6 +100,14 @@ def test_shape_by_hand():
 def test_empty_fit_fails():
     with pytest.raises(DepthError, match="no depth points"):
         fit_derates([], {})
+
+
+def test_fit_without_spread_fails():
+    nominal = nominal_chain("negative_unate")
+    points = exact_points(nominal, {"rise": EdgeFit("rise", 1.0, 0.06, 0.1), "fall": EdgeFit("fall", 1.0, 0.05, 0.1)})
+    points[3].sigma = 0.0
+    with pytest.raises(DepthError, match="no spread across samples at depth 4 for the input rise"):
+        fit_derates(points, edge_parts(nominal))
 
 
 # ------------------------------------------------------------------------------
@@ -454,6 +471,18 @@ def test_named_cell_must_be_written():
     assert selected_cells(results, ["sg13g2_inv_1"]) == ["sg13g2_inv_1"]
     with pytest.raises(AocvError, match="sg13g2_xnor2_1"):
         selected_cells(results, ["sg13g2_xnor2_1"])
+
+
+def test_left_out_cell_is_not_run(tmp_path):
+    from vexarc.report.pending import read_pending
+    (tmp_path / "pending").write_text("project:left_out:aocv/sg13g2_inv_1   whole path -10.7% at depth 8\n"
+                                      "project:left_out:sigma/sg13g2_buf_8/A   another stage's row\n")
+    left_out = left_out_cells(read_pending(tmp_path / "pending"))
+    assert left_out == {"sg13g2_inv_1": "whole path -10.7% at depth 8"}
+    results = {"sg13g2_nand4_1": None, "sg13g2_inv_1": None}
+    assert selected_cells(results, ["*"], left_out) == ["sg13g2_nand4_1"]
+    with pytest.raises(AocvError, match="leaves out"):
+        selected_cells(results, ["sg13g2_inv_1"], left_out)
 
 
 # ------------------------------------------------------------------------------

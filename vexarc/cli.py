@@ -190,12 +190,14 @@ def command_characterise(arguments, command: str = "characterise") -> int:
             record["seeds"]["pocv"], record["samples"]["pocv"] = pocv_seed, pocv_samples
         derate_source = ""
         if config.aocv and not arguments.no_derates:
-            from vexarc.characterise.aocv import AocvError, DERATE_SOURCE, write_derates
+            from vexarc.characterise.aocv import AocvError, DERATE_SOURCE, left_out_cells, write_derates
             from vexarc.characterise.aocv import SAMPLES as aocv_samples, WRITTEN_SEED as aocv_seed
+            from vexarc.report.pending import PendingError, read_pending
             try:
                 subckts = {name: subckt for name, (subckt, _) in cells.items()}
-                write_derates(runner, corner, header, subckts, written, config.aocv, tables / "aocv.json")
-            except AocvError as error:
+                write_derates(runner, corner, header, subckts, written, config.aocv, tables / "aocv.json",
+                              left_out_cells(read_pending(config.pending)))
+            except (AocvError, PendingError) as error:
                 print(f"vexarc {command}: AOCV at {corner.name}: {error}", file=sys.stderr)
                 return 1
             derate_source = DERATE_SOURCE.format(section=corner.mismatch_section)

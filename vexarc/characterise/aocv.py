@@ -204,14 +204,25 @@ def fitted(cell: str, setting: ChainSetting, nominal: ChainRun, run: ChainRun) -
     return CellDerates(cell, setting, points, fit, derate_table(fit), run.core_seconds + nominal.core_seconds)
 
 
-def selected_cells(results: dict, entries: list) -> list:
-    """Written cells that the configuration's aocv entries name; a named cell must be written."""
-    if "*" in entries:
-        return list(results)
-    missing = [cell for cell in entries if cell not in results]
+LEFT_OUT = "project:left_out:aocv/"
+
+
+def left_out_cells(rows: list) -> dict:
+    """CELL -> reason of every pending row that leaves a cell's depth derates out, with its measured error."""
+    return {row.key[len(LEFT_OUT):]: row.reason for row in rows if row.key.startswith(LEFT_OUT)}
+
+
+def selected_cells(results: dict, entries: list, left_out=()) -> list:
+    """Written cells that the configuration's aocv entries name; a named cell must be written and not left out."""
+    named = [cell for cell in entries if cell != "*"]
+    missing = [cell for cell in named if cell not in results]
     if missing:
         raise AocvError(f"aocv entries {missing} name no written cell (left out of the library, or not configured)")
-    return [cell for cell in results if cell in entries]
+    dropped = [cell for cell in named if cell in left_out]
+    if dropped:
+        raise AocvError(f"aocv entries {dropped} name cells whose derates signoff/pending leaves out")
+    chosen = list(results) if "*" in entries else named
+    return [cell for cell in results if cell in chosen and cell not in left_out]
 
 
 def setting_json(setting: ChainSetting) -> dict:
@@ -229,9 +240,15 @@ def table_json(table: dict) -> dict:
 
 
 def write_derates(runner, corner, header, subckts: dict, results: dict, entries: list, record_path: Path,
-                  log=print) -> dict:
-    """cell -> CellDerates of every selected written cell; each result gets its table as .derates."""
-    cells = selected_cells(results, entries)
+                  left_out: dict = None, log=print) -> dict:
+    """cell -> CellDerates of every selected written cell; each result gets its table as .derates.
+
+    left_out: cell -> reason, from the pending list; such a cell's chain is not run.
+    """
+    left_out = left_out or {}
+    cells = selected_cells(results, entries, left_out)
+    for cell in sorted(set(left_out) & set(results)):
+        log(f"  AOCV at {corner.name}: depth derates of {cell} left out, as signoff/pending lists it")
     settings = {cell: chain_setting(results[cell], header) for cell in cells}
     for cell, setting in settings.items():
         log(f"  AOCV at {corner.name}: {cell} chain of {setting.depth} through {setting.member.label}, "
@@ -248,6 +265,7 @@ def write_derates(runner, corner, header, subckts: dict, results: dict, entries:
         results[cell].derates = derates[cell].table
 
     record = {"corner": corner.name, "section": corner.mismatch_section, "samples": SAMPLES, "seed": WRITTEN_SEED,
+              "left_out": {cell: reason for cell, reason in left_out.items() if cell in results},
               "cells": [{"cell": cell, "setting": setting_json(item.setting),
                          "fit": {edge: {"m": value.m, "k": value.k, "rho": value.rho}
                                  for edge, value in item.fit.edges.items()},
@@ -374,6 +392,7 @@ class AocvCheck:
     section: str
     cells: list
     spread: dict = field(default_factory=dict)       # base seed -> DepthPoint list of the CI chain
+    left_out: dict = field(default_factory=dict)     # cell -> pending reason, derates not written
 
     @property
     def failures(self) -> list:
@@ -419,7 +438,7 @@ def check_library(runner, corner, header, subckts: dict, record: dict, aocv: dic
                          f"ngspice {corner.name} AOCV written seed")
     check = run_chains(runner, corner, header, subckts, settings, CHECK_SEED,
                        f"ngspice {corner.name} AOCV check seed")
-    result = AocvCheck(corner.name, record["section"], [])
+    result = AocvCheck(corner.name, record["section"], [], left_out=dict(record.get("left_out", {})))
     for cell, setting in settings.items():
         derates = fitted(cell, setting, nominal[cell], written[cell])
         try:

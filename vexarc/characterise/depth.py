@@ -108,8 +108,8 @@ class EdgeFit:
 @dataclass
 class Fit:
     edges: dict                 # output edge -> EdgeFit
-    rms: float                  # root-mean-square residual over every path, in derate units
-    worst: float                # largest residual in derate units
+    rms: float                  # root-mean-square residual over every path, in path sigmas
+    worst: float                # largest residual in path sigmas
 
 
 def edge_parts(nominal: ChainSamples) -> dict:
@@ -126,40 +126,53 @@ def edge_parts(nominal: ChainSamples) -> dict:
 
 
 def fit_derates(points: list, parts: dict) -> Fit:
-    """m, k and rho per output edge, fitted by least squares on every path's mean plus and minus 3 sigma.
+    """m and k per output edge and one rho, fitted by least squares on every path's mean plus and minus 3 sigma.
 
     Each stage of a path is derated by the table of its own output edge at the
     path's depth, as an STA tool applies a depth table, so a path of an
-    inverting chain mixes the rise and the fall table. Residuals are taken
-    relative to the nominal path delay.
+    inverting chain mixes the rise and the fall table. Such a path holds its
+    rise and its fall stages in nearly fixed shares at every depth, so only
+    depth 1 tells the two edges apart, and a rho of their own would trade one
+    against the other. The stages of a path share one rho.
+
+    Each residual is divided by the path sigma at its depth, to which the
+    standard error of mean plus or minus 3 sigma is proportional. Taken
+    relative to the nominal path delay instead, the deep paths outweighed the
+    shallow ones, and on sg13g2_a221oi_1 the fit missed its own Monte Carlo
+    by 1.2 times the variation-part bound.
     """
     if not points:
         raise DepthError("no depth points to fit")
+    flat = [point for point in points if not point.sigma > 0]
+    if flat:
+        raise DepthError(f"no spread across samples at depth {flat[0].depth} for the input {flat[0].launch}")
     used = {edge for split in parts.values() for edge, value in split.items() if value > 0}
     edges = [edge for edge in EDGES if edge in used]
 
     def model(parameters, point, sense):
-        total = 0.0
+        rho, total = parameters[-1], 0.0
         for position, edge in enumerate(edges):
-            m, k, rho = parameters[3 * position:3 * position + 3]
+            m, k = parameters[2 * position:2 * position + 2]
             total += (m + SIGN[sense] * k * shape(point.depth, rho)) * parts[point.launch, point.depth][edge]
         return total
 
     def residuals(parameters):
-        return np.array([(model(parameters, point, sense) - point.bound(sense)) / point.nominal
+        return np.array([(model(parameters, point, sense) - point.bound(sense)) / point.sigma
                          for point in points for sense in SENSES])
 
     start = []
     for edge in edges:
         ratios = [point.mean / point.nominal for point in points if point.end == edge] or [1.0]
         spreads = [QUANTILE * point.sigma / point.nominal for point in points if point.end == edge and point.depth == 1]
-        start += [float(np.mean(ratios)), float(np.mean(spreads or [0.05])), 0.0]
-    lower = [-np.inf, 0.0, LEAST_RHO] * len(edges)
-    upper = [np.inf, np.inf, 1.0] * len(edges)
+        start += [float(np.mean(ratios)), float(np.mean(spreads or [0.05]))]
+    start.append(0.0)
+    lower = [-np.inf, 0.0] * len(edges) + [LEAST_RHO]
+    upper = [np.inf, np.inf] * len(edges) + [1.0]
     solution = least_squares(residuals, start, bounds=(lower, upper), x_scale="jac", xtol=1e-12, ftol=1e-12)
     if not solution.success:
         raise DepthError(f"the depth fit did not converge: {solution.message}")
-    found = {edge: EdgeFit(edge, *map(float, solution.x[3 * position:3 * position + 3]))
+    rho = float(solution.x[-1])
+    found = {edge: EdgeFit(edge, float(solution.x[2 * position]), float(solution.x[2 * position + 1]), rho)
              for position, edge in enumerate(edges)}
     left = residuals(solution.x)
     return Fit(found, float(np.sqrt(np.mean(left ** 2))), float(np.max(np.abs(left))))

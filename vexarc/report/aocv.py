@@ -54,7 +54,7 @@ def aocv_lines(check) -> list:
         fits = ", ".join(f"{edge} m {fit.m:.4f} k {fit.k:.4f} rho {fit.rho:+.3f}"
                          for edge, fit in cell.fitted.fit.edges.items())
         lines.append(f"{cell.cell} through {cell.setting.member.label}: {fits}, rms residual "
-                     f"{cell.fitted.fit.rms:.5f}")
+                     f"{cell.fitted.fit.rms:.3f} path sigmas")
         for gate, _ in GATES:
             point = worst(cell.playback, gate)
             error = {"whole path": f"{100 * point.whole_error:+.1f}%",
@@ -83,6 +83,10 @@ def aocv_markdown(record: dict, checks: list, passed: bool) -> str:
                 f"Each derate is the {DERATE_SOURCE.format(section=check.section)}. The table applies to a cell "
                 f"arc by the edge at the arc's output. OpenSTA keys a cell delay derate by the edge at the arc's "
                 f"input, so the playback sets an inverting cell's fall table as its -rise derate.", ""]
+        if check.left_out:
+            out += ["These cells' derates are left out of the written library, as signoff/pending lists them:", ""]
+            out += [f"- {cell}: {reason}" for cell, reason in sorted(check.left_out.items())]
+            out.append("")
         section = 0
         for cell in check.cells:
             section += 1
@@ -92,12 +96,12 @@ def aocv_markdown(record: dict, checks: list, passed: bool) -> str:
                     f"{setting.extra * 1e15:.4g} fF on every stage output, a {setting.slew * 1e12:.4g} ps input "
                     f"ramp, a window of {setting.window * 1e9:.2f} ns an edge and a {setting.step * 1e12:.1f} ps "
                     f"maximum step. The fit per output edge is given below with its residuals over all "
-                    f"{len(cell.fitted.points) * len(SENSES)} paths, in derate units.", "",
+                    f"{len(cell.fitted.points) * len(SENSES)} paths, in path sigmas.", "",
                     "| output edge | m | k | rho | rms residual | largest residual |",
                     "|---|---:|---:|---:|---:|---:|"]
             for edge, value in fit.edges.items():
-                out.append(f"| {edge} | {value.m:.5f} | {value.k:.5f} | {value.rho:+.4f} | {fit.rms:.5f} | "
-                           f"{fit.worst:.5f} |")
+                out.append(f"| {edge} | {value.m:.5f} | {value.k:.5f} | {value.rho:+.4f} | {fit.rms:.3f} | "
+                           f"{fit.worst:.3f} |")
             out += ["", "The written table, read back from the AOCV file, is the following.", "",
                     "| output edge | sense | " + " | ".join(f"d{depth}" for depth in range(1, DEPTH + 1)) + " |",
                     "|---|---|" + "---:|" * DEPTH]
