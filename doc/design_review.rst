@@ -244,7 +244,7 @@ sign-off figure ship, so all three are rated high.
 
 The cases below were found by runs after the reviews. The first three came
 from the nominal tables, the next two from the timed paths and the pin
-checks, the next four from the POCV decks and gates, and the last three from
+checks, the next four from the POCV decks and gates, and the last four from
 the AOCV chains. Each changed the method or the plan, and the method description
 gives the fix in full.
 
@@ -475,3 +475,23 @@ gives the fix in full.
        then fit within 0.84 and 0.87 of the bound.
      - ``vexarc aocv config/full.toml`` on every chain, in
        ``reports/aocv.md``.
+   * - 13
+     - NLDM tables made with straight input ramps time a stage fast when a
+       cell drives it. In the full configuration's eight-stage chains with
+       23.4 fF a stage, OpenSTA's nominal arrival at depth 8 was 1.6%
+       (sg13g2_mux2_1) to 10.3% (sg13g2_inv_1) short of the nominal chain in
+       ngspice, while each ramp-driven first stage agreed within 1.9%. On
+       sg13g2_inv_1 the first stage took 109.48 ps in OpenSTA and 109.4 ps
+       in ngspice, and the second, driven by the first with the same table
+       slew of 83.7 ps, 118.10 ps against 128.4 ps. A multiplicative
+       derate carries the same share into the variation part.
+     - high
+     - None built. Nominal tables from an input edge shaped like a cell
+       output would remove it, with signoff told the same edge by
+       ``[models] waveform``. The sg13g2_inv_1, sg13g2_nand2_1 and
+       sg13g2_mux2_1 derates miss a playback gate and are left out of the
+       full configuration's library, each on ``signoff/pending`` with its
+       error, and the ramp limit stands there as
+       ``project:unbuilt:driver_waveform``.
+     - ``vexarc aocv config/full.toml`` at commit f8574f4 with every chain
+       played back.

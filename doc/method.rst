@@ -685,6 +685,11 @@ wrong: a halved sigma moves the variation part by about half. Its bound
 rests on the seed-to-seed spread of the variation part measured on the
 sg13g2_nand4_1 chain (section 10.7).
 
+A cell whose derates miss a gate is left out of the written library. The
+AOCV stage reads the ``project:left_out:aocv/CELL`` rows of
+``signoff/pending``, each with its measured error, and runs no chain for
+such a cell.
+
 ``tests/test_aocv.py`` holds the fit on synthetic depth data with known m,
 k and rho, the depth lookup at 0 and past 8, the AOCV writer and reader on
 a table whose edges, senses and depths all differ, each gate just inside
@@ -811,12 +816,16 @@ Fault                          Change                                           
 nand4_dropped_stack_position   drops the assignments deeper than the third stack place       ``vexarc coverage``, sg13g2_nand4_1 D-Y not covered
 nand4_long_output_nmos         doubles the length of XN0 (gate A, next to Y) in every deck   signoff arcs, sg13g2_nand4_1 A-Y rise slew between grid points
 pin_capacitance_high           writes every pin capacitance 35% high                         ``vexarc fanout``, sg13g2_inv_1 A fall delay at 96.6 ps
+linear_depth_derate            writes each derate's distance from m growing linearly with    ``vexarc aocv``, variation part of the sg13g2_nand4_1
+                               depth, a tenth of its depth-1 value a stage                   chain at depth 8
 =============================  ============================================================  ===================================================
 
-The builds of the second and third faults rerun ``vexarc characterise
-config/sample.toml`` on the copied cache. For the second only the decks
-with sg13g2_nand4_1 run again, and for the third none, because the patch
-changes only the Liberty writer. The 35% of the third is about how far the
+The builds of the second, third and fourth faults rerun ``vexarc
+characterise config/sample.toml`` on the copied cache. For the second only
+the decks with sg13g2_nand4_1 run again, and for the third and fourth none,
+because their patches change only what is written from the results. The
+fourth fault's playback takes both chain Monte Carlo runs from the cache
+of the AOCV step that CI runs before signoff. The 35% of the third is about how far the
 whole-edge charge was above the delay-matched value on sg13g2_inv_1 A. The longer device moves the A-Y tables by up to
 -41% (cell_fall) and +71% (cell_rise) at 2507 ps and 1 fF, but by only
 -2.7% and -3.2% at the two A-Y fall points that signoff draws, because the
