@@ -520,3 +520,13 @@ def test_non_unate_chain_fails():
     from vexarc.sta.tools import ToolError
     with pytest.raises(ToolError, match="non_unate"):
         derate_lines({}, 1, "non_unate")
+
+
+def test_seed_score_by_hand():
+    from vexarc.report.aocv import seed_score
+    nominal = nominal_chain("positive_unate")
+    fits = {"rise": EdgeFit("rise", 1.0, 0.06, 0.1), "fall": EdgeFit("fall", 1.0, 0.05, 0.1)}
+    wider = {edge: EdgeFit(edge, 1.0, 1.1 * fit.k, 0.1) for edge, fit in fits.items()}
+    score = seed_score({1000: exact_points(nominal, wider), 5000: exact_points(nominal, fits)})
+    assert len(score) == 2 * DEPTH * 2
+    assert score == pytest.approx([0.1] * len(score), rel=1e-6)

@@ -5,7 +5,7 @@
 import numpy as np
 
 from vexarc.characterise.aocv import (CHECK_PERCENT, CHECK_SEED, DERATE_SOURCE, SAMPLES, VARIATION_PERCENT,
-                                      VARIATION_SECONDS, WHOLE_PERCENT, variation_spread)
+                                      VARIATION_SECONDS, WHOLE_PERCENT, WRITTEN_SEED, variation_spread)
 from vexarc.characterise.depth import DEPTH, EDGES, SENSES
 
 GATES = (("whole path", "whole_fails"), ("variation part", "variation_fails"),
@@ -40,6 +40,14 @@ def miss_line(gate: str, point) -> str:
     return (f"check-seed variation part miss: {_where(point)}: OpenSTA {_ps(point.variation)} ps against "
             f"{_ps(point.check_variation)} ps, error {point.check_error * 1e12:+.2f} ps against "
             f"{_ps(point.check_bound)} ps")
+
+
+def seed_score(spread: dict) -> list:
+    """Per path and sense, the written seed's variation part over the check seed's, less 1, in size."""
+    first = {(point.launch, point.depth): point for point in spread[WRITTEN_SEED]}
+    other = {(point.launch, point.depth): point for point in spread[CHECK_SEED]}
+    return [abs((first[key].bound(sense) - first[key].nominal) / (other[key].bound(sense) - other[key].nominal) - 1)
+            for key in first for sense in SENSES]
 
 
 # ------------------------------------------------------------------------------
@@ -148,13 +156,17 @@ def aocv_markdown(record: dict, checks: list, passed: bool) -> str:
             seeds = ", ".join(str(seed) for seed in sorted(check.spread))
             spreads = variation_spread(check.spread)
             relative = np.array([spread.relative for spread in spreads])
+            score = seed_score(check.spread)
             out += [f"The sg13g2_nand4_1 chain was run under {len(check.spread)} base seeds ({seeds}). For each "
                     f"depth, input edge and sense the variation part (mean plus or minus 3 sigma minus nominal) "
                     f"has a standard deviation across seeds, here over its mean. The median is "
                     f"{100 * np.median(relative):.1f}% and the largest {100 * relative.max():.1f}%, so the "
                     f"difference of two seeds has a standard deviation of about "
                     f"{100 * np.sqrt(2) * np.median(relative):.1f}% (median). That spread is the basis of the "
-                    f"{CHECK_PERCENT:g}% check-seed bound. A halved sigma moves the variation part by about half.",
+                    f"{CHECK_PERCENT:g}% check-seed bound. A halved sigma moves the variation part by about half. "
+                    f"As a score, the variation parts of the written seed ({WRITTEN_SEED}) and the check seed "
+                    f"({CHECK_SEED}) differ by a median of {100 * np.median(score):.1f}% and at most "
+                    f"{100 * max(score):.1f}% over the {len(score)} paths, against the spread above.",
                     "", "| input | sense | " + " | ".join(f"d{depth}" for depth in range(1, DEPTH + 1)) + " |",
                     "|---|---|" + "---:|" * DEPTH]
             for launch in EDGES:

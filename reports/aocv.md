@@ -1,6 +1,6 @@
 # AOCV depth derates
 
-Run: `vexarc aocv config/full.toml`, configuration full, commit f8574f4b7c05+changes, started 2026-12-21 14:07 UTC. Verdict: pass.
+Run: `vexarc aocv config/full.toml`, configuration full, commit dc27499ff6e1, started 2026-12-21 14:07 UTC. Verdict: pass.
 
 ## 1. typ_1p20V_25C
 
