@@ -458,7 +458,7 @@ gives the fix in full.
        1.0561 against 1.0109 for fall.
      - medium
      - The stages of a path share one rho, with m and k per output edge.
-       The same chains then fit with a rho of 0.05 to 0.15.
+       The same chains then fit with a rho of 0.045 to 0.150.
      - ``tests/test_aocv.py``
        (``test_fit_recovers_a_negative_rho_shared_by_both_edges``,
        ``test_fit_tells_the_edges_apart``) and the fits in

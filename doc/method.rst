@@ -920,6 +920,61 @@ CI arc (sg13g2_nand4_1 D-Y) took 808 core-seconds for the written seed and
 1.185 ps (cell_rise at the centre 485.4 ps, 73.5 fF), and OpenSTA applied
 sigma 2.8% (rise) and 6.3% (fall) above the plain sample sigma.
 
+10.7 AOCV depth derates
+-----------------------
+
+The full configuration's chains were run by ``vexarc characterise
+config/full.toml`` at commit dd01f2e (six workers), whose written seed took
+2125 core-seconds for the six chains of the written cells in 1206 decks,
+from 102 core-seconds (sg13g2_inv_1) to 662 (sg13g2_mux2_1) a chain. The check seed ran in 5.9
+minutes on six workers and each spread seed in about one. ``vexarc aocv
+config/full.toml`` at commit f8574f4 played back all six chains, and
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_mux2_1 missed a gate. Their derates
+are left out of the library and stand on ``signoff/pending`` with these
+errors, and ``vexarc aocv config/full.toml --spread --out reports/aocv.md``
+at commit 3585659 passed on the three that are written. The fit and the
+worst point of each gate are listed below. A gate's worst point is given as
+its error over its bound.
+
+===============  =========  =========  =====  ==========  ==============  ==========
+Cell             k rise     k fall     rho    Whole path  Variation part  Check seed
+===============  =========  =========  =====  ==========  ==============  ==========
+sg13g2_nand4_1   0.0694     0.0612     0.054  -3.9%       0.63            0.87
+sg13g2_a221oi_1  0.0480     0.0828     0.045  -3.7%       0.95            0.76
+sg13g2_buf_8     0.0436     0.0410     0.053  -5.6%       0.83            0.69
+sg13g2_mux2_1    0.0446     0.0590     0.068  -1.5%       0.81            1.08 (left out)
+sg13g2_inv_1     0.0609     0.0776     0.150  -10.6%      1.43            0.91 (left out)
+sg13g2_nand2_1   0.0669     0.0684     0.091  -7.7%       1.07            0.85 (left out)
+===============  =========  =========  =====  ==========  ==============  ==========
+
+Path sigma is far from the sum of the stage sigmas, as the statistical
+delay modelling paper found (section 3), and a little above their
+root-sum-square, because the stages are correlated by about rho. At depth 8
+the path sigma, the sum and the root-sum-square are given below (written
+seed, rising input).
+
+===============  ================  ===========  ===================
+Cell             Path sigma (ps)   Sum (ps)     Root-sum-square (ps)
+===============  ================  ===========  ===================
+sg13g2_nand4_1   20.83             48.06        17.13
+sg13g2_a221oi_1  21.41             58.07        21.15
+sg13g2_mux2_1    14.29             33.49        11.95
+sg13g2_buf_8     3.14              7.96         2.83
+sg13g2_inv_1     11.43             25.10        9.00
+sg13g2_nand2_1   13.79             31.67        11.31
+===============  ================  ===========  ===================
+
+Every whole-path error is negative and grows with depth, because OpenSTA
+times each cell-driven stage fast on tables made with straight ramps
+(design review, later finding 13). It takes the sg13g2_inv_1 chain past the
+10% bound and most of the variation-part bound on sg13g2_inv_1 and
+sg13g2_nand2_1. On the sg13g2_nand4_1 chain under five seeds the variation
+part had a seed-to-seed spread of 4.7% (median) and 8.1% (largest), and the
+written and check seeds differed by 4.2% (median) and 13.5% (largest).
+The chain step study (``reports/chain-step-study.md``, commit 161a489)
+found no arrival more than 0.08% and no shift from nominal more than
+0.24 ps from a 0.5 ps step.
+
 11. Parts not built yet
 =======================
 

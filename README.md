@@ -47,7 +47,7 @@ Two configurations are kept in config/. config/sample.toml is the CI sample (sg1
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
 
-`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
+`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. `python3 scripts/chain_step_study.py config/full.toml > reports/chain-step-study.md` checks the chain decks' maximum step against a 0.5 ps reference. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
 
 Both configurations start from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty sample in liberty/ is the CI sample's library at typ_1p20V_25C. `make samples` rebuilds it from config/sample.toml and copies it there, and signoff compares it with every CI build.
 

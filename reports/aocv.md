@@ -1,6 +1,6 @@
 # AOCV depth derates
 
-Run: `vexarc aocv config/full.toml`, configuration full, commit dc27499ff6e1, started 2026-12-21 14:07 UTC. Verdict: pass.
+Run: `vexarc aocv config/full.toml`, configuration full, commit 358565935fb6, started 2026-12-21 14:09 UTC. Verdict: pass.
 
 ## 1. typ_1p20V_25C
 
@@ -248,7 +248,7 @@ Inside the bound: whole path 32 of 32, variation part 32 of 32, check-seed varia
 
 ### 1.4 Seed-to-seed spread of the variation part
 
-The sg13g2_nand4_1 chain was run under 5 base seeds (1000, 2000, 3000, 4000, 5000). For each depth, input edge and sense the variation part (mean plus or minus 3 sigma minus nominal) has a standard deviation across seeds, here over its mean. The median is 4.7% and the largest 8.1%, so the difference of two seeds has a standard deviation of about 6.7% (median). That spread is the basis of the 25% check-seed bound. A halved sigma moves the variation part by about half.
+The sg13g2_nand4_1 chain was run under 5 base seeds (1000, 2000, 3000, 4000, 5000). For each depth, input edge and sense the variation part (mean plus or minus 3 sigma minus nominal) has a standard deviation across seeds, here over its mean. The median is 4.7% and the largest 8.1%, so the difference of two seeds has a standard deviation of about 6.7% (median). That spread is the basis of the 25% check-seed bound. A halved sigma moves the variation part by about half. As a score, the variation parts of the written seed (1000) and the check seed (5000) differ by a median of 4.2% and at most 13.5% over the 32 paths, against the spread above.
 
 | input | sense | d1 | d2 | d3 | d4 | d5 | d6 | d7 | d8 |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
