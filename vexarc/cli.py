@@ -427,50 +427,63 @@ def command_paths(arguments) -> int:
 
 
 # ------------------------------------------------------------------------------
-# POCV gates
+# POCV and AOCV gates
 # ------------------------------------------------------------------------------
+
+def run_gates(arguments, stage: str, selected: str, check_corner, lines, markdown, errors: tuple) -> int:
+    """The gates of one Monte Carlo stage on each written library, a report, and a failure on any miss.
+
+    check_corner(config, runner, corner, header, subckts, library) gives a check with .failures.
+    """
+    from vexarc.spice.runner import JobError, Runner
+    from vexarc.sta.tools import ToolError
+
+    config = load(arguments.config)
+    cells = discover(config)
+    if not getattr(config, stage):
+        print(f"vexarc {stage}: error: {config.path} selects no {selected} for {stage.upper()}", file=sys.stderr)
+        return 1
+    subckts = {name: subckt for name, (subckt, _) in cells.items()}
+    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
+    record = new_record(config.name, f"vexarc {stage} {arguments.config}", ROOT)
+    passed, sections = True, []
+    for corner in selected_corners(config, arguments):
+        header = corner_header(config, corner)
+        library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
+        print(f"  {stage.upper()} gates at {corner.name}: {library.relative_to(config.path.resolve().parent.parent)}")
+        try:
+            check = check_corner(config, runner, corner, header, subckts, library)
+        except (KitError, ToolError, JobError, *errors) as error:
+            print(f"    error: {error}")
+            passed = False
+            continue
+        for line in lines(check):
+            print(f"    {line}")
+        passed &= not check.failures
+        sections.append(check)
+
+    report = Path(arguments.out) if arguments.out else config.build / "reports" / f"{stage}.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(markdown(record, sections, passed))
+    print(f"  wrote {report}")
+    return 0 if passed else 1
+
 
 def command_pocv(arguments) -> int:
     from vexarc.characterise.pocv import PocvError, check_library, read_choice
     from vexarc.kit.mismatch import read_mismatch
     from vexarc.liberty.reader import LibertyError, read_sigma
     from vexarc.report.pocv import pocv_lines, pocv_markdown
-    from vexarc.spice.runner import JobError, Runner
-    from vexarc.sta.tools import ToolError
 
-    config = load(arguments.config)
-    cells = discover(config)
-    if not config.pocv:
-        print(f"vexarc pocv: error: {config.path} selects no timing group for POCV", file=sys.stderr)
-        return 1
-    subckts = {name: subckt for name, (subckt, _) in cells.items()}
-    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
-    record = new_record(config.name, f"vexarc pocv {arguments.config}", ROOT)
-    passed, sections = True, []
-    for corner in selected_corners(config, arguments):
-        header = corner_header(config, corner)
-        library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
-        print(f"  POCV gates at {corner.name}: {library.relative_to(config.path.resolve().parent.parent)}")
-        try:
-            choice = read_choice(config.build / "tables" / corner.name / "pocv.json")
-            sigma = read_sigma(library, header)
-            mismatch = read_mismatch(config.kit.models, corner.mismatch_section)
-            check = check_library(runner, corner, header, subckts, mismatch, choice, sigma, library,
-                                  config.build / "pocv" / corner.name, arguments.spread)
-        except (PocvError, LibertyError, KitError, ToolError, JobError) as error:
-            print(f"    error: {error}")
-            passed = False
-            continue
-        for line in pocv_lines(check):
-            print(f"    {line}")
-        passed &= not check.failures
-        sections.append(check)
+    def check_corner(config, runner, corner, header, subckts, library):
+        choice = read_choice(config.build / "tables" / corner.name / "pocv.json")
+        sigma = read_sigma(library, header)
+        mismatch = read_mismatch(config.kit.models, corner.mismatch_section)
+        return check_library(runner, corner, header, subckts, mismatch, choice, sigma, library,
+                             config.build / "pocv" / corner.name, arguments.spread)
 
-    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "pocv.md"
-    markdown.parent.mkdir(parents=True, exist_ok=True)
-    markdown.write_text(pocv_markdown(record, sections, passed))
-    print(f"  wrote {markdown}")
-    return 0 if passed else 1
+    return run_gates(arguments, "pocv", "timing group", check_corner, pocv_lines, pocv_markdown,
+                     (PocvError, LibertyError))
 
 
 def command_aocv(arguments) -> int:
@@ -478,51 +491,23 @@ def command_aocv(arguments) -> int:
     from vexarc.liberty.aocv import AocvFileError, read_aocv
     from vexarc.liberty.reader import LibertyError, read_derates
     from vexarc.report.aocv import aocv_lines, aocv_markdown
-    from vexarc.spice.runner import JobError, Runner
     from vexarc.sta.aocv import playback
-    from vexarc.sta.tools import ToolError
 
-    config = load(arguments.config)
-    cells = discover(config)
-    if not config.aocv:
-        print(f"vexarc aocv: error: {config.path} selects no cell for AOCV", file=sys.stderr)
-        return 1
-    subckts = {name: subckt for name, (subckt, _) in cells.items()}
-    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
-    record = new_record(config.name, f"vexarc aocv {arguments.config}", ROOT)
-    passed, sections = True, []
-    for corner in selected_corners(config, arguments):
-        header = corner_header(config, corner)
-        library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
-        table_file = library.with_suffix(".aocv")
-        print(f"  AOCV gates at {corner.name}: {table_file.relative_to(config.path.resolve().parent.parent)}")
-
-        def play(path, setting, table, folder, header=header):
+    def check_corner(config, runner, corner, header, subckts, library):
+        def play(path, setting, table, folder):
             member = setting.member
             return playback(path, member.cell, member.pin, member.output, dict(member.side), member.sense,
                             setting.depth, setting.slew, setting.extra, table, folder, header.time_scale,
                             header.capacitance_scale)
 
-        try:
-            chains = read_record(config.build / "tables" / corner.name / "aocv.json")
-            aocv = read_aocv(table_file, library.stem)
-            liberty = read_derates(library)
-            check = check_library(runner, corner, header, subckts, chains, aocv, liberty, library,
-                                  config.build / "aocv" / corner.name, play, arguments.spread)
-        except (AocvError, AocvFileError, LibertyError, KitError, ToolError, JobError) as error:
-            print(f"    error: {error}")
-            passed = False
-            continue
-        for line in aocv_lines(check):
-            print(f"    {line}")
-        passed &= not check.failures
-        sections.append(check)
+        chains = read_record(config.build / "tables" / corner.name / "aocv.json")
+        aocv = read_aocv(library.with_suffix(".aocv"), library.stem)
+        liberty = read_derates(library)
+        return check_library(runner, corner, header, subckts, chains, aocv, liberty, library,
+                             config.build / "aocv" / corner.name, play, arguments.spread)
 
-    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "aocv.md"
-    markdown.parent.mkdir(parents=True, exist_ok=True)
-    markdown.write_text(aocv_markdown(record, sections, passed))
-    print(f"  wrote {markdown}")
-    return 0 if passed else 1
+    return run_gates(arguments, "aocv", "cell", check_corner, aocv_lines, aocv_markdown,
+                     (AocvError, AocvFileError, LibertyError))
 
 
 # ------------------------------------------------------------------------------

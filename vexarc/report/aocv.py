@@ -7,6 +7,7 @@ import numpy as np
 from vexarc.characterise.aocv import (CHECK_PERCENT, CHECK_SEED, DERATE_SOURCE, SAMPLES, VARIATION_PERCENT,
                                       VARIATION_SECONDS, WHOLE_PERCENT, WRITTEN_SEED, variation_spread)
 from vexarc.characterise.depth import DEPTH, EDGES, SENSES
+from vexarc.report.record import gate_opening
 
 GATES = (("whole path", "whole_fails"), ("variation part", "variation_fails"),
          ("check-seed variation part", "check_fails"))
@@ -79,11 +80,8 @@ def aocv_lines(check) -> list:
 # ------------------------------------------------------------------------------
 
 def aocv_markdown(record: dict, checks: list, passed: bool) -> str:
-    out = ["# AOCV depth derates", "",
-           f"Run: `{record['command']}`, configuration {record['configuration']}, commit {record['commit']}, "
-           f"started {record['started']}. Verdict: {'pass' if passed else 'FAIL'}.", ""]
+    out = gate_opening("AOCV depth derates", record, bool(checks), passed)
     if not checks:
-        out += ["No corner was checked, because every corner failed before its gates could run.", ""]
         return "\n".join(out)
 
     for number, check in enumerate(checks, start=1):

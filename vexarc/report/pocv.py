@@ -6,6 +6,7 @@ import numpy as np
 
 from vexarc.characterise.pocv import (CHECK_SEED, KIND_EDGE, RESEED_PERCENT, RESEED_SECONDS, SAMPLES, SIGMA_KINDS,
                                       SOURCE, STA_PERCENT, gate_point, seed_spread)
+from vexarc.report.record import gate_opening
 
 PLAIN_ERROR = 1 / np.sqrt(2 * (SAMPLES - 1))        # relative standard error of a plain sigma
 
@@ -59,11 +60,8 @@ def pocv_lines(check) -> list:
 # ------------------------------------------------------------------------------
 
 def pocv_markdown(record: dict, checks: list, passed: bool) -> str:
-    out = ["# POCV sigma gates", "",
-           f"Run: `{record['command']}`, configuration {record['configuration']}, commit {record['commit']}, "
-           f"started {record['started']}. Verdict: {'pass' if passed else 'FAIL'}.", ""]
+    out = gate_opening("POCV sigma gates", record, bool(checks), passed)
     if not checks:
-        out += ["No corner was checked, because every corner failed before its gates could run.", ""]
         return "\n".join(out)
 
     for number, check in enumerate(checks, start=1):

@@ -34,3 +34,13 @@ def new_record(configuration: str, command: str, root: Path, seeds: dict | None 
 def write_record(path: Path, record: dict) -> None:
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
+
+
+def gate_opening(title: str, record: dict, checked: bool, passed: bool) -> list:
+    """Title and run line of a gate report, and a plain statement when no corner reached its gates."""
+    out = [f"# {title}", "",
+           f"Run: `{record['command']}`, configuration {record['configuration']}, commit {record['commit']}, "
+           f"started {record['started']}. Verdict: {'pass' if passed else 'FAIL'}.", ""]
+    if not checked:
+        out += ["No corner was checked, because every corner failed before its gates could run.", ""]
+    return out
