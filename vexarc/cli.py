@@ -195,13 +195,14 @@ def command_characterise(arguments, command: str = "characterise") -> int:
             from vexarc.report.pending import PendingError, read_pending
             try:
                 subckts = {name: subckt for name, (subckt, _) in cells.items()}
-                write_derates(runner, corner, header, subckts, written, config.aocv, tables / "aocv.json",
-                              left_out_cells(read_pending(config.pending)))
+                derates = write_derates(runner, corner, header, subckts, written, config.aocv,
+                                        tables / "aocv.json", left_out_cells(read_pending(config.pending)))
             except (AocvError, PendingError) as error:
                 print(f"vexarc {command}: AOCV at {corner.name}: {error}", file=sys.stderr)
                 return 1
-            derate_source = DERATE_SOURCE.format(section=corner.mismatch_section)
-            record["seeds"]["aocv"], record["samples"]["aocv"] = aocv_seed, aocv_samples
+            if derates:
+                derate_source = DERATE_SOURCE.format(section=corner.mismatch_section)
+                record["seeds"]["aocv"], record["samples"]["aocv"] = aocv_seed, aocv_samples
         library = f"vexarc_{corner.name}"
         path = write_library(config.build / "lib" / corner.name / f"{library}.lib", library, header, corner,
                              written, record, left_out, sigma_source, derate_source)
