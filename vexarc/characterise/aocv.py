@@ -245,16 +245,17 @@ def write_derates(runner, corner, header, subckts: dict, results: dict, entries:
 
     left_out: cell -> reason, from the pending list; such a cell's chain is not run.
     """
-    left_out = left_out or {}
-    cells = selected_cells(results, entries, left_out)
-    for cell in sorted(set(left_out) & set(results)):
+    cells = selected_cells(results, entries, left_out or {})
+    left_out = {cell: reason for cell, reason in (left_out or {}).items() if cell in results and "*" in entries}
+    for cell in sorted(left_out):
         log(f"  AOCV at {corner.name}: depth derates of {cell} left out, as signoff/pending lists it")
     settings = {cell: chain_setting(results[cell], header) for cell in cells}
     for cell, setting in settings.items():
         log(f"  AOCV at {corner.name}: {cell} chain of {setting.depth} through {setting.member.label}, "
             f"window {setting.window * 1e9:.2f} ns an edge, step {setting.step * 1e12:.1f} ps")
     nominal = run_chains(runner, corner, header, subckts, settings, None, f"ngspice {corner.name} AOCV nominal chains")
-    log(f"  AOCV at {corner.name}: {len(cells)} chains, {SAMPLES} samples each from seed {WRITTEN_SEED}, "
+    chains = f"{len(cells)} chain" + ("" if len(cells) == 1 else "s")
+    log(f"  AOCV at {corner.name}: {chains}, {SAMPLES} samples each from seed {WRITTEN_SEED}, "
         f"{corner.mismatch_section}")
     runs = run_chains(runner, corner, header, subckts, settings, WRITTEN_SEED,
                       f"ngspice {corner.name} AOCV chain Monte Carlo")
@@ -265,7 +266,7 @@ def write_derates(runner, corner, header, subckts: dict, results: dict, entries:
         results[cell].derates = derates[cell].table
 
     record = {"corner": corner.name, "section": corner.mismatch_section, "samples": SAMPLES, "seed": WRITTEN_SEED,
-              "left_out": {cell: reason for cell, reason in left_out.items() if cell in results},
+              "left_out": left_out,
               "cells": [{"cell": cell, "setting": setting_json(item.setting),
                          "fit": {edge: {"m": value.m, "k": value.k, "rho": value.rho}
                                  for edge, value in item.fit.edges.items()},
