@@ -789,7 +789,26 @@ signoff 16.3 minutes (972 seconds of them for the faults, whose
 doubled-length build then still ran its own Monte Carlo), 60.3 minutes in
 all. That fault's build has since written no sigma tables.
 
-signoff 1.6c judged the same build as listed below.
+The AOCV stage came next. In the CI run at commit d623b80 on a clean clone,
+pinned to cores 0 and 1 with an empty HOME and the other cores mostly idle,
+the steps took the minutes below, 47.1 in all. The chain Monte Carlo of the
+written seed took 3.0 minutes of the sample build (356 core-seconds), and
+that of the check seed 355 core-seconds.
+
+===============================  =======
+Step                             Minutes
+===============================  =======
+tests                            0.5
+sample build                     23.9
+fan-out check                    0.1
+timed paths                      0.1
+POCV gates                       13.7
+AOCV gates                       3.1
+signoff, four faults in 328 s    5.6
+kit error report                 0.1
+===============================  =======
+
+signoff 1.6c judged the build of commit d623b80 as listed below.
 
 ==========  =========================================================================
 Check       Result
@@ -799,7 +818,7 @@ reference   median error against the kit tables 3.22% (bound 25%, plain netlists
 logic       5 of 5 items passed
 liberty     19 of 21 items passed, the two failures on ``signoff/pending`` (not built yet)
 rebuilt     1 of 1, ``liberty/vexarc_typ_1p20V_25C.lib`` against the library just built
-faults      3 of 3 caught (the dropped nand4 D assignment by the coverage check on sg13g2_nand4_1 D-Y, the doubled output-side NMOS length by the arcs item of sg13g2_nand4_1 A-Y rise slew between grid points, the high pin capacitance by ``vexarc fanout`` on sg13g2_inv_1 A)
+faults      4 of 4 caught (the dropped nand4 D assignment by the coverage check on sg13g2_nand4_1 D-Y, the doubled output-side NMOS length by the arcs item of sg13g2_nand4_1 A-Y rise slew between grid points, the high pin capacitance by ``vexarc fanout`` on sg13g2_inv_1 A, the linear depth derate by the variation-part gate of ``vexarc aocv`` on the sg13g2_nand4_1 chain at depth 8)
 verdict     SIGNOFF OPEN
 ==========  =========================================================================
 
