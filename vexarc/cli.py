@@ -561,23 +561,19 @@ def main(argv=None) -> int:
         sub.add_argument("--out", help=f"markdown path (default: build/reports/{markdown})")
         sub.set_defaults(handler=handler)
 
-    pocv = commands.add_parser("pocv", help="reseed check and OpenSTA gate of the written sigma tables")
-    pocv.add_argument("config")
-    pocv.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
-    pocv.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
-    pocv.add_argument("--spread", action="store_true",
-                      help="also run three more seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread")
-    pocv.add_argument("--out", help="markdown path (default: build/reports/pocv.md)")
-    pocv.set_defaults(handler=command_pocv)
-
-    aocv = commands.add_parser("aocv", help="playback gates of the written depth derates in OpenSTA")
-    aocv.add_argument("config")
-    aocv.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
-    aocv.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
-    aocv.add_argument("--spread", action="store_true",
-                      help="also run three more seeds on the sg13g2_nand4_1 chain for the seed-to-seed spread")
-    aocv.add_argument("--out", help="markdown path (default: build/reports/aocv.md)")
-    aocv.set_defaults(handler=command_aocv)
+    for name, handler, text, spread in (
+            ("pocv", command_pocv, "reseed check and OpenSTA gate of the written sigma tables",
+             "sg13g2_nand4_1 D-Y"),
+            ("aocv", command_aocv, "playback gates of the written depth derates in OpenSTA",
+             "the sg13g2_nand4_1 chain")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("config")
+        sub.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
+        sub.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
+        sub.add_argument("--spread", action="store_true",
+                         help=f"also run three more seeds on {spread} for the seed-to-seed spread")
+        sub.add_argument("--out", help=f"markdown path (default: build/reports/{name}.md)")
+        sub.set_defaults(handler=handler)
 
     arguments = parser.parse_args(argv)
     try:

@@ -13,7 +13,8 @@ import numpy as np
 from vexarc.characterise.depth import (DEPTH, EDGES, SENSES, ChainSamples, DepthError, Fit, depth_points,
                                        derate_table, edge_parts, fit_derates)
 from vexarc.characterise.nominal import kit_grid
-from vexarc.characterise.pocv import PocvError, member_from_json, member_json, require_mismatch
+from vexarc.characterise.pocv import (PocvError, deck_sections, member_from_json, member_json,
+                                      require_mismatch)
 from vexarc.measure.chain import chain_request, measure_chain
 from vexarc.measure.edges import output_edge
 from vexarc.measure.interpolate import bilinear
@@ -125,7 +126,7 @@ def chain_job(setting: ChainSetting, subckt, corner, header, seed) -> Job:
     deck, plan = chain_deck(subckt, member.pin, member.output, dict(member.side), setting.depth, setting.extra,
                             setting.slew, setting.window, setting.step, corner, header, seed)
     if seed is None:
-        sections = [line.split()[2] for line in deck.splitlines() if line.lower().startswith(".lib ")]
+        sections = deck_sections(deck)
         if sections != [corner.section]:
             raise AocvError(f"nominal chain deck names {sections}, not {corner.section}")
     else:

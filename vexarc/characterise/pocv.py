@@ -134,10 +134,14 @@ def draw_names(subckt) -> list:
     return [f"{device_path(device)[1]}_{parameter}" for device in subckt.devices for parameter in MISMATCH_PARAMETERS]
 
 
+def deck_sections(deck: str) -> list:
+    """The model section of every .lib line of a deck."""
+    return [line.split()[2] for line in deck.splitlines() if line.lower().startswith(".lib ") and len(line.split()) >= 3]
+
+
 def require_mismatch(deck: str) -> None:
     """A Monte Carlo deck must take its models from a _mismatch section, or every sample is the same."""
-    sections = [line.split()[2] for line in deck.splitlines()
-                if line.lower().startswith(".lib ") and len(line.split()) >= 3]
+    sections = deck_sections(deck)
     if not sections or not all(section.lower().endswith("_mismatch") for section in sections):
         raise PocvError(f"Monte Carlo deck names {sections or 'no'} model sections, not a _mismatch section")
 
