@@ -997,8 +997,7 @@ found no arrival more than 0.08% and no shift from nominal more than
 11. Parts not built yet
 =======================
 
-The flight-profile corners other than typ_1p20V_25C and the four-NAND2
-experiment of the statistical delay modelling paper are not built yet. Each
-stands on ``signoff/pending`` with its reason. A receiver model that would
+The flight-profile corners other than typ_1p20V_25C are not built yet.
+They stand on ``signoff/pending`` with their reason. A receiver model that would
 carry the driver's slew into a pin, as the fan-out slew rows of
 ``signoff/pending`` ask, is not built either.

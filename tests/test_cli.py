@@ -136,3 +136,40 @@ def test_aocv_entry_must_be_a_configured_cell(tmp_path, capsys):
 
     assert main(["aocv", str(config)]) == 2
     assert "aocv entries ['sg13g2_inv_1'] are not configured cells" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Four-NAND2 experiment with nothing to run on
+# ------------------------------------------------------------------------------
+def experiment_config(tmp_path, cells='["sg13g2_inv_1", "sg13g2_nand2_1"]', corners='["typ_1p20V_25C"]'):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text(f'name = "x"\nkit = "ihp-sg13g2"\ncells = {cells}\ncorners = {corners}\n')
+    return config
+
+
+def test_experiment_needs_the_nand2(tmp_path, capsys):
+    config = experiment_config(tmp_path, cells='["sg13g2_inv_1"]')
+    assert main(["experiment", "four-nand2", str(config)]) == 2
+    assert "does not hold sg13g2_nand2_1" in capsys.readouterr().err
+
+
+def test_experiment_needs_the_typical_corner(tmp_path, capsys):
+    config = experiment_config(tmp_path, corners='["slow_1p08V_125C"]')
+    assert main(["experiment", "four-nand2", str(config)]) == 2
+    assert "does not hold the corner typ_1p20V_25C" in capsys.readouterr().err
+
+
+def test_experiment_without_library_fails(tmp_path, capsys):
+    config = experiment_config(tmp_path)
+    assert main(["experiment", "four-nand2", str(config)]) == 1
+    assert "vexarc_typ_1p20V_25C.lib does not exist" in capsys.readouterr().err
+
+
+def test_experiment_without_sigma_on_both_pins_fails(tmp_path, capsys):
+    config = experiment_config(tmp_path)
+    library = tmp_path / "build" / "lib" / "typ_1p20V_25C" / "vexarc_typ_1p20V_25C.lib"
+    library.parent.mkdir(parents=True)
+    shutil.copy(CASES / "experiment_chain.lib", library)
+    assert main(["experiment", "four-nand2", str(config)]) == 1
+    assert "holds no ocv_sigma tables for sg13g2_nand2_1 B" in capsys.readouterr().err

@@ -14,6 +14,7 @@ from vexarc.liberty.coverage import (CoverageError, check_coverage, coverage, co
                                      written_arcs)
 from vexarc.liberty.writer import write_library
 from vexarc.logic.arcs import CellLogic, analyse
+from vexarc.report.pending import Row
 from vexarc.netlist.reader import read_cell
 
 CASES   = Path(__file__).parent / "cases"
@@ -112,6 +113,15 @@ def test_stale_pending_row_reported(kit_library, logic):
     assert not failed
     [stale] = [line for line in lines if line.startswith("pending row project:coverage:sg13g2_nand4_1/D-Y")]
     assert "sg13g2_nand4_1 D-Y" in stale and "can be removed" in stale
+
+
+def test_rows_of_unchecked_cells_are_not_called_stale(kit, logic):
+    rows = coverage({"sg13g2_nand4_1": kit["sg13g2_nand4_1"]}, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]},
+                    written_arcs(WRITTEN))
+    other = Row(7, "project:coverage:sg13g2_nor3_2/A-Y", "left out")
+    lines, failed = coverage_verdict(rows, [other])
+    assert not failed
+    assert not [line for line in lines if "can be removed" in line]
 
 
 def test_dropped_assignment_fails(kit, logic):

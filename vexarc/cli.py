@@ -512,6 +512,75 @@ def command_aocv(arguments) -> int:
 
 
 # ------------------------------------------------------------------------------
+# Four-NAND2 experiment
+# ------------------------------------------------------------------------------
+
+def command_experiment(arguments) -> int:
+    from vexarc.characterise.aocv import AocvError, left_out_cells
+    from vexarc.characterise.experiment import (CELL, CHAIN_SLEW, OUTPUT, PINS, STAGES, ExperimentError,
+                                                depth_table, run_study)
+    from vexarc.characterise.flow import characterise
+    from vexarc.characterise.nominal import kit_grid, read_grid
+    from vexarc.liberty.reader import LibertyError, read_sigma
+    from vexarc.report.experiment import experiment_markdown
+    from vexarc.report.pending import PendingError, read_pending
+    from vexarc.spice.runner import JobError, Runner
+    from vexarc.sta.aocv import time_chain
+    from vexarc.sta.tools import ToolError
+
+    config = load(arguments.config)
+    if CELL not in config.cells:
+        raise ConfigError(f"{config.path} does not hold {CELL}")
+    [corner] = [corner for corner in config.corners if corner.name == "typ_1p20V_25C"] or [None]
+    if corner is None:
+        raise ConfigError(f"{config.path} does not hold the corner typ_1p20V_25C")
+    header = corner_header(config, corner)
+    library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
+    cells = discover(config)
+    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
+    record = new_record(config.name, f"vexarc experiment four-nand2 {arguments.config}", ROOT)
+    folder = config.build / "experiment" / corner.name
+    print(f"  four-NAND2 experiment at {corner.name}: {library}")
+    try:
+        if not library.exists():
+            raise ExperimentError(f"{library} does not exist; vexarc run {arguments.config} writes it")
+        sigma = read_sigma(library, header)
+        missing = [pin for pin in PINS if (CELL, pin, OUTPUT, "") not in sigma]
+        if missing:
+            raise ExperimentError(f"{library.name} holds no ocv_sigma tables for {CELL} {', '.join(missing)}, "
+                                  f"which the configuration's pocv key must select")
+
+        # The AOCV stage's chain needs the nominal results, which the cache serves after vexarc run.
+        grids = {name: read_grid(config.grids / f"{name}.toml", header) if (config.grids / f"{name}.toml").exists()
+                 else None for name in cells}
+        areas = {name: cell_area(config.kit.lef, name) for name in cells}
+        results = characterise(runner, corner, header, cells, grids, areas, log=lambda line: None)
+        subckt, logic = cells[CELL]
+        derates = depth_table(runner, corner, header, subckt, results[CELL])
+        left_out = left_out_cells(read_pending(config.pending)).get(CELL)
+
+        def timed(member, table, mode):
+            return time_chain(library, CELL, member.pin, OUTPUT, dict(member.side), member.sense, STAGES,
+                              kit_grid(header).slews[CHAIN_SLEW], 0.0, table, folder / member.pin,
+                              header.time_scale, header.capacitance_scale, mode, load_copy=True)
+
+        studies = [run_study(runner, corner, header, subckt, logic, pin, timed, derates.table) for pin in PINS]
+    except (ExperimentError, AocvError, LibertyError, PendingError, ToolError, JobError) as error:
+        print(f"vexarc experiment: error: {error}", file=sys.stderr)
+        return 1
+
+    comment = library.read_text().split("*/", 1)[0]
+    runs = [line.strip()[len("Run: "):].rstrip(".") for line in comment.splitlines()
+            if line.strip().startswith("Run: ")]
+    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "four-nand2.md"
+    markdown.parent.mkdir(parents=True, exist_ok=True)
+    markdown.write_text(experiment_markdown(record, corner, library.name, runs[0] if runs else "not stated",
+                                            subckt, studies, derates, left_out))
+    print(f"  wrote {markdown}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
@@ -574,6 +643,13 @@ def main(argv=None) -> int:
                          help=f"also run three more seeds on {spread} for the seed-to-seed spread")
         sub.add_argument("--out", help=f"markdown path (default: build/reports/{name}.md)")
         sub.set_defaults(handler=handler)
+
+    experiment = commands.add_parser("experiment", help="the four-NAND2 chain of the statistical delay paper")
+    experiment.add_argument("study", choices=["four-nand2"])
+    experiment.add_argument("config", nargs="?", default="config/experiment.toml")
+    experiment.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
+    experiment.add_argument("--out", help="markdown path (default: build/reports/four-nand2.md)")
+    experiment.set_defaults(handler=command_experiment)
 
     arguments = parser.parse_args(argv)
     try:

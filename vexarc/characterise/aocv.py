@@ -58,6 +58,7 @@ class ChainSetting:
     extra: float                # added on every stage output (F)
     window: float               # per input edge (s)
     step: float                 # maximum time step (s)
+    load_copy: bool = False     # one more copy of the cell on the last stage output
 
 
 def _lookup(result, member, kind: str, slew: float, load: float) -> float:
@@ -105,15 +106,22 @@ def chain_setting(result, header, member=None, depth: int = DEPTH) -> ChainSetti
     kit = kit_grid(header)
     slew, extra = kit.slews[CHAIN_SLEW], kit.loads[CHAIN_LOAD]
     member = member or slowest_member(result, slew, extra)
-    predicted = predicted_chain(result, member, depth, slew, extra)
-    scale = ramp_scale(header)
+    window, step = chain_window(slew, predicted_chain(result, member, depth, slew, extra), ramp_scale(header))
+    return ChainSetting(member, depth, slew, extra, window, step)
+
+
+def chain_window(slew: float, predicted: dict, scale: float) -> tuple[float, float]:
+    """Window per input edge and maximum step of a chain deck (s).
+
+    predicted: launch edge -> (arrival, transition) at every stage output (s).
+    """
     last_arrival = max(stages[-1][0] for stages in predicted.values())
     last_ramp = max(stages[-1][1] for stages in predicted.values())
     window = slew * scale + WINDOW_ARRIVAL * last_arrival + WINDOW_RAMPS * last_ramp * scale
     window = on_grid(math.ceil(window / 10e-12) * 10e-12)
     fastest = min(transition for stages in predicted.values() for _, transition in stages)
     step = min(MOST_STEP, max(LEAST_STEP, STEP_SHARE * fastest * scale))
-    return ChainSetting(member, depth, slew, extra, window, round(step / 1e-13) * 1e-13)
+    return window, round(step / 1e-13) * 1e-13
 
 
 # ------------------------------------------------------------------------------
@@ -124,7 +132,7 @@ def chain_job(setting: ChainSetting, subckt, corner, header, seed) -> Job:
     """seed None gives the nominal chain."""
     member = setting.member
     deck, plan = chain_deck(subckt, member.pin, member.output, dict(member.side), setting.depth, setting.extra,
-                            setting.slew, setting.window, setting.step, corner, header, seed)
+                            setting.slew, setting.window, setting.step, corner, header, seed, setting.load_copy)
     if seed is None:
         sections = deck_sections(deck)
         if sections != [corner.section]:

@@ -174,10 +174,11 @@ def coverage_verdict(rows: list[CoverageRow], pending_rows: list) -> tuple[list[
             lines.append(f"    pending line {item.line}: {item.reason}")
         failed = failed or item is None
 
-    # Pending rows with nothing under them
+    # Pending rows with nothing under them, among the cells checked here
     short_keys = {row.key for row in short}
+    checked = {row.cell for row in rows}
     for key, item in pending.items():
-        if key not in short_keys:
+        if key not in short_keys and key[len(PENDING_PREFIX):].split("/")[0] in checked:
             lines.append(f"pending row {key} (line {item.line}) can be removed, "
                          f"{_named(key)} has no uncovered kit arc")
     return lines, failed

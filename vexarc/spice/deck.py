@@ -444,10 +444,16 @@ def chain_schedule(slew: float, window: float, scale: float) -> list:
 
 
 def chain_deck(subckt: Subckt, pin: str, output: str, side: dict, depth: int, extra: float, slew: float,
-               window: float, step: float, corner: Corner, header, seed: int | None = None) -> tuple[str, Chain]:
-    """Stages of one cell in series through pin to output; nominal models without a seed, else one mismatch draw."""
+               window: float, step: float, corner: Corner, header, seed: int | None = None,
+               load_copy: bool = False) -> tuple[str, Chain]:
+    """Stages of one cell in series through pin to output; nominal models without a seed, else one mismatch draw.
+
+    load_copy puts one more copy of the cell on the last stage output, as the load that every other stage sees.
+    """
     if depth < 1:
         raise ValueError(f"a chain needs at least one stage, not {depth}")
+    if extra < 0:
+        raise ValueError(f"a chain's extra load cannot be negative ({extra:g} F)")
     scale = ramp_scale(header)
     edges = chain_schedule(slew, window, scale)
     plan = Chain(depth, [f"n{stage}" for stage in range(1, depth + 1)], edges, edges[-1].stop + 100e-12)
@@ -461,7 +467,12 @@ def chain_deck(subckt: Subckt, pin: str, output: str, side: dict, depth: int, ex
     lines = []
     for stage in range(1, depth + 1):
         nodes = port_nodes(subckt, {pin: f"n{stage - 1}", output: f"n{stage}"}, side)
-        lines += [f"x{stage} {nodes} {subckt.name}", f"c{stage} n{stage} 0 {si(extra)}"]
+        lines.append(f"x{stage} {nodes} {subckt.name}")
+        if extra > 0:
+            lines.append(f"c{stage} n{stage} 0 {si(extra)}")
+    if load_copy:
+        nodes = port_nodes(subckt, {pin: f"n{depth}", output: "nload"}, side)
+        lines.append(f"xload {nodes} {subckt.name}")
 
     if seed is None:
         section, draw, seed_option = corner.section, "nominal", ""
@@ -475,7 +486,7 @@ def chain_deck(subckt: Subckt, pin: str, output: str, side: dict, depth: int, ex
         output=output,
         side=side_text,
         depth=depth,
-        extra_ff=f"{extra * 1e15:.4g}",
+        loads=f"{extra * 1e15:.4g} fF on each stage output" + (", one more copy on the last" if load_copy else ""),
         draw=draw,
         subckt=subckt_text(subckt),
         seed=seed_option,

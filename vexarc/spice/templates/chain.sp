@@ -1,4 +1,4 @@
-* vexarc chain ${cell} ${pin} to ${output}, side ${side}, ${depth} stages, ${extra_ff} fF on each stage output, ${draw}, ${corner}
+* vexarc chain ${cell} ${pin} to ${output}, side ${side}, ${depth} stages, ${loads}, ${draw}, ${corner}
 .lib cornerMOSlv.lib ${section}
 
 ${subckt}

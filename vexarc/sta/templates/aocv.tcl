@@ -2,6 +2,9 @@
 # aocv.tcl  OpenSTA playback of a depth table on one cell chain
 # ==============================================================================
 
+# The mode is set before read_liberty, because OpenSTA 3.1.0 crashed when it
+# was changed after a report had been run.
+set sta_pocv_mode ${mode}
 read_liberty ${library}
 read_verilog ${netlist}
 link_design ${top}
@@ -13,3 +16,6 @@ ${nominal}
 
 # each depth's table values, then that depth's paths
 ${derated}
+
+puts "=== quantile"
+puts [set sta_pocv_quantile]

@@ -36,20 +36,26 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 | `vexarc paths CONFIG` | maps tests/cases/adder2.v onto each written library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates the slowest true carry path and worst path, each ending rising and falling, in ngspice; writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a missing path or an arrival more than 10% from ngspice |
 | `vexarc pocv CONFIG` | the POCV gates of each written library: the reseed check under seed 5000 at the 30 sigma grid points and 20 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode against the plain sigma of the check run's raw delays; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
 | `vexarc aocv CONFIG` | the AOCV gates of each written library: the AOCV file and the Liberty ocv_derate groups must agree value for value, and OpenSTA times each chain with the file's derates at every depth, edge and sense against the check-seed chain Monte Carlo (whole path, 10%), the written seed's (variation part, 15% or 1 ps) and the check seed's (variation part, 25% or 1 ps); writes build/reports/aocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on the sg13g2_nand4_1 chain |
+| `vexarc experiment four-nand2 [CONFIG]` | the four-NAND2 chain experiment of the statistical delay modelling paper on sg13g2_nand2_1, switched through pin A and through pin B, from config/experiment.toml by default: ngspice nominal and 100-sample mismatch Monte Carlo (seeds from 8000) of each chain, OpenSTA's nominal arrival and pocv path sigma on the written library, the sum of the stage sigmas, and the AOCV stage's depth table of the cell played back in OpenSTA; writes build/reports/four-nand2.md, or `--out PATH`, and gates nothing |
 | `vexarc report CONFIG --signoff NAME` | error against the kit tables and fresh ngspice from build/signoff/NAME, written to build/reports/kit-error.md with a PNG histogram beside it, or to `--out PATH` |
 
 `python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md. `python3 scripts/capacitance_study.py` matches the pin capacitance of every sample cell at every kit slew and three loads on the driven copies, by delay and by slew, and writes reports/capacitance-study.md. `python3 scripts/sigma_grid_study.py CELL/PIN ...` runs the mismatch Monte Carlo of one member per pin on the whole kit grid and gives the interpolation error of candidate sigma grids, as in reports/sigma-grid-study.md.
 
 `--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids, `--kit-grid` starts from the kit's grid instead of config/grids, `--no-sigma` writes no POCV sigma tables and `--no-derates` no depth derates (the doubled-length fault's build uses both, since signoff judges only its nominal tables). Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the source of the measurement module that the job runs, with the measurement modules that it imports.
 
-Two configurations are kept in config/. config/sample.toml is the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_mux2_1 and sg13g2_buf_8) and builds into build/. config/full.toml holds the six cells of the specification with sg13g2_inv_1 and sg13g2_nand2_1, and builds into build/full:
+Three configurations are kept in config/. config/sample.toml is the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_mux2_1 and sg13g2_buf_8) and builds into build/. config/full.toml holds the six cells of the specification with sg13g2_inv_1 and sg13g2_nand2_1, and builds into build/full:
 
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
 
-`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. `python3 scripts/chain_step_study.py config/full.toml > reports/chain-step-study.md` checks the chain decks' maximum step against a 0.5 ps reference. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
+`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report, `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. `python3 scripts/chain_step_study.py config/full.toml > reports/chain-step-study.md` checks the chain decks' maximum step against a 0.5 ps reference. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
 
-Both configurations start from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty sample in liberty/ is the CI sample's library at typ_1p20V_25C. `make samples` rebuilds it from config/sample.toml and copies it there, and signoff compares it with every CI build.
+config/experiment.toml holds sg13g2_nand2_1 with sigma tables on both pins, and the inverter and buffer that ABC needs, and builds into build/experiment. The committed experiment report comes from it:
+
+    make run CONFIG=config/experiment.toml
+    python3 -m vexarc.cli experiment four-nand2 --out reports/four-nand2.md
+
+Every configuration starts from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty sample in liberty/ is the CI sample's library at typ_1p20V_25C. `make samples` rebuilds it from config/sample.toml and copies it there, and signoff compares it with every CI build.
 
 ## 3. Sign-off
 
