@@ -232,7 +232,7 @@ def _reading(studies: list) -> list:
         errors = [figure.sigma_error(getattr(figure.sta, attribute)) for figure in ends]
         out.append(f"- {name[0].upper() + name[1:]}: {_span(errors)} on the path sigma at stage {STAGES}.")
     out[-3] += (" It assumes that the stages vary together, which the mismatch section does not do, so it "
-                "overstates the path sigma, as the statistical delay modelling paper (section 3) found.")
+                "overstates the path sigma.")
     out[-2] += (" It carries the error of the library sigma of each stage, which was made on one gate driven by a "
                 "ramp while a stage here is driven by the gate before it, and it leaves out the small correlation "
                 "above.")
@@ -240,8 +240,8 @@ def _reading(studies: list) -> list:
                 "this chain's pin and load.")
     nominal = [figure.nominal_error for figure in ends]
     out += [f"- Nominal delay: {_span(nominal)} at stage {STAGES}. The tables were made from a ramp, and a cell "
-            "driven by a cell output is timed fast (design review finding 15), which the first stage, driven by "
-            "a ramp, does not show.", "",
+            "driven by a cell output is timed fast (design review, later finding 13), which the first stage, "
+            "driven by a ramp, does not show.", "",
             f"With {SAMPLES} samples a plain sigma has a relative standard error of about "
             f"{100 * standard_error:.0f}%, so two sigmas of one population differ by under about "
             f"{100 * 2 * math.sqrt(2) * standard_error:.0f}% in about 19 draws of 20. The paper's figures of about 5% "
