@@ -699,6 +699,56 @@ against arrivals worked by hand, where an edge swap would show.
 ``tests/test_chain.py`` holds the chain deck and the stage arrivals on
 made-up waveforms.
 
+9.4 Four-NAND2 experiment
+-------------------------
+
+``vexarc experiment four-nand2`` repeats the experiment of the statistical
+delay modelling paper (section 3, Fig. 2) on sg13g2_nand2_1. Four copies are
+chained through one pin with the other pin at VDD. Each stage is loaded by
+the next, and the last by one more copy, whose output is left open. Pin A
+drives the NMOS device nearest the output, as the paper did (section 4,
+Example 1), and pin B, nearest ground, is run as well. The chain deck is the
+AOCV chain deck with no added load. The settings are listed below.
+
+==================  ==========================================================================
+Setting             Value
+==================  ==========================================================================
+configuration       ``config/experiment.toml``: sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_8
+                    at typ_1p20V_25C, with sigma tables on both pins of sg13g2_nand2_1
+samples             100 per pin (the paper's count), seeds 8000 to 8099, ``mos_tt_mismatch``
+chain input         ramp of the kit's second slew (96.6 ps), rising then falling
+window and step     the AOCV chain's rule, from OpenSTA's nominal arrivals and slews
+==================  ==========================================================================
+
+The seeds lie apart from the library's own, so that no stage repeats a
+draw that made its sigma table. OpenSTA times the chain on the written
+library in scalar mode, once without derates and once per depth with the
+AOCV table of sg13g2_nand2_1, and in pocv normal mode. Three path sigmas are
+predicted at every stage. The sum adds the library sigma of every stage.
+The root-sum-square is OpenSTA's path sigma in normal mode, and each
+stage's own library sigma is the root of the difference of the path
+variances at its output and its input. The AOCV prediction is the late
+minus the early derated arrival over six. The AOCV table is the one that
+the AOCV stage fits for the cell from its own chain and seed, because the
+written libraries leave it out (``signoff/pending``). Nothing is gated on
+the result.
+
+In the run of ``reports/four-nand2.md`` (commit 26c1f91, on the library of
+commit 673a2dc) OpenSTA's nominal arrival at stage 4 is 3.5% to 6.5% short
+of ngspice, against about 4% for the paper's simplified formulas. OpenSTA's
+pocv path sigma lies within -19.4% to -1.5% of the Monte Carlo and the AOCV
+table within -19.3% to +8.1%, while the sum of stage sigmas overstates it by
+54.5% to 90.5%. The Monte Carlo's own path sigma lies 4% to 14% of the way
+from the root-sum-square of its stage sigmas to their sum, because the
+kit's mismatch section shares no variation between gates. A plain sigma
+from 100 samples has a relative standard error of about 7%.
+
+``tests/test_experiment.py`` compares the sum, the root-sum-square, the
+stage sigma and the AOCV prediction at two stages with a hand calculation
+on ``tests/cases/experiment_chain.lib``, where a factor of 2, a swapped
+edge or a swapped sense would show, and checks the report generator on a
+made-up result set with a stage or a sigma missing.
+
 10. Results
 ===========
 
