@@ -7,10 +7,12 @@ import re
 import pytest
 
 from vexarc.netlist.reader import parse_netlist
-from vexarc.spice.deck import max_step, nominal_deck, ramp_scale
+from vexarc.characterise.nominal import jobs_for, members
+from vexarc.logic.arcs import analyse
+from vexarc.spice.deck import SLEW_BANDS, load_step, max_step, nominal_deck, ramp_scale, slew_bands
 
 LOAD  = 64.8e-15
-SLEWS = [18.6e-12, 96.6e-12, 329.4e-12]
+SLEWS = [140e-12, 174e-12, 239.4e-12]     # one deck band
 
 
 @pytest.fixture(scope="module")
@@ -69,6 +71,54 @@ def test_split_slew_thresholds_raise(header):
 ])
 def test_max_step(slews, load, step):
     assert max_step(slews, load, 1 / 0.6) == pytest.approx(step, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Slew bands of the nominal decks
+# ------------------------------------------------------------------------------
+def test_edge_at_a_band_bound_in_both_orders():
+    bound, above = 60e-12, 60.001e-12
+    for slews in ([bound, above], [above, bound]):
+        assert slew_bands(slews) == {60e-12: [bound], 130e-12: [above]}
+
+
+def test_slews_outside_the_bands_fail():
+    with pytest.raises(ValueError, match="outside"):
+        slew_bands([SLEW_BANDS[-1] * 1.0001])
+    with pytest.raises(ValueError, match="outside"):
+        slew_bands([0.0])
+
+
+def deck_stop(text: str) -> str:
+    [line] = [line for line in text.splitlines() if line.startswith(".tran")]
+    return line.split()[2]
+
+
+def test_band_bound_sets_the_stop(inverter, typical, header):
+    alone, _ = nominal_deck(inverter, "A", "Y", {}, LOAD, [174e-12], typical, header)
+    together, _ = nominal_deck(inverter, "A", "Y", {}, LOAD, SLEWS, typical, header)
+    assert deck_stop(alone) == deck_stop(together)
+    faster, _ = nominal_deck(inverter, "A", "Y", {}, LOAD, [96.6e-12], typical, header)
+    assert deck_stop(faster) < deck_stop(alone)
+
+
+def test_deck_spanning_two_bands_fails(inverter, typical, header):
+    with pytest.raises(ValueError, match="span 2 deck bands"):
+        nominal_deck(inverter, "A", "Y", {}, LOAD, [18.6e-12, 329.4e-12], typical, header)
+
+
+@pytest.mark.parametrize("slew, load", [(600e-12, 1e-15), (2.5074e-9, 1e-15), (18.6e-12, 300e-15)])
+def test_nominal_step_is_the_load_step(inverter, typical, header, slew, load):
+    text, _ = nominal_deck(inverter, "A", "Y", {}, load, [slew], typical, header)
+    [line] = [line for line in text.splitlines() if line.startswith(".tran")]
+    assert float(line.split()[4]) == pytest.approx(load_step(load), rel=1e-5)
+
+
+def test_one_deck_per_band_that_holds_a_slew(inverter, typical, header):
+    [member] = members(analyse(inverter))
+    assert len(jobs_for(member, inverter, {LOAD: [96.6e-12]}, typical, header)) == 1
+    jobs = jobs_for(member, inverter, {LOAD: [18.6e-12, 600e-12, 32.4e-12], 1e-15: [18.6e-12]}, typical, header)
+    assert sorted((job.load, len(job.request["edges"])) for job in jobs) == [(1e-15, 2), (LOAD, 2), (LOAD, 4)]
 
 
 # ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ from vexarc.spice.runner import Job, JobError, Runner
 
 VDD   = 1.2
 LOAD  = 1e-15
-SLEWS = [18.6e-12, 329.4e-12]
+SLEWS = [18.6e-12, 55.8e-12]
 PS    = 1e-12
 
 

@@ -15,7 +15,7 @@ from vexarc.logic.arcs import CellLogic
 from vexarc.measure.edges import edge_request, measure_edges
 from vexarc.measure.interpolate import bilinear, centres
 from vexarc.netlist.reader import Subckt
-from vexarc.spice.deck import MIDDLE, nominal_deck, snap_slew
+from vexarc.spice.deck import MIDDLE, nominal_deck, slew_bands, snap_slew
 from vexarc.spice.runner import Job
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -121,16 +121,17 @@ class PointStore:
 
 
 def jobs_for(member: Member, subckt: Subckt, by_load: dict, corner: Corner, header) -> list:
+    """One deck per load and slew band."""
     jobs = []
     for load, slews in sorted(by_load.items()):
-        side = dict(member.side)
-        deck, plan = nominal_deck(subckt, member.pin, member.output, side, load, slews, corner, header)
-        request = edge_request(plan, corner.vdd, member.sense, header)
-        digest = hashlib.sha256(deck.encode()).hexdigest()[:10]
-        name = f"{member.label}_{load * 1e15:.4g}f_{digest}"
-        job = Job(name, deck, request, measure_edges)
-        job.member, job.load = member, load
-        jobs.append(job)
+        for band in slew_bands(slews).values():
+            deck, plan = nominal_deck(subckt, member.pin, member.output, dict(member.side), load, band, corner,
+                                      header)
+            request = edge_request(plan, corner.vdd, member.sense, header)
+            digest = hashlib.sha256(deck.encode()).hexdigest()[:10]
+            job = Job(f"{member.label}_{load * 1e15:.4g}f_{digest}", deck, request, measure_edges)
+            job.member, job.load = member, load
+            jobs.append(job)
     return jobs
 
 

@@ -107,17 +107,45 @@ def settle_time(load: float, corner: Corner) -> float:
     return on_grid((0.3e-9 + per_farad * load) * factor)
 
 
-def schedule(slews: list, load: float, corner: Corner, scale: float, lead: float = 100e-12) -> Schedule:
-    """One edge per cell copy, each from its own DC operating point."""
+def schedule(slews: list, load: float, corner: Corner, scale: float, lead: float = 100e-12,
+             longest: float | None = None) -> Schedule:
+    """One edge per cell copy, each from its own DC operating point.
+
+    longest: the table slew whose window sets the deck's stop, if not the slowest edge's.
+    """
     plan = Schedule()
     for slew in slews:
         for direction in ("rise", "fall"):
             ramp = on_grid(slew * scale)
             plan.edges.append(Edge(slew, ramp, direction, lead, lead + ramp + settle_time(load, corner)))
+    last = max(edge.stop for edge in plan.edges)
+    if longest is not None:
+        if longest < max(slews):
+            raise ValueError(f"a deck stop set by {longest * 1e12:.4g} ps cannot hold a {max(slews) * 1e12:.4g} ps edge")
+        last = lead + on_grid(longest * scale) + settle_time(load, corner)
 
     # a short tail keeps the last window inside the samples after rounding
-    plan.stop = max(edge.stop for edge in plan.edges) + 100e-12
+    plan.stop = last + 100e-12
     return plan
+
+
+# Nominal decks group their slews into fixed bands, upper bounds of the table
+# slew below. A deck holds one band and stops after the window of the band's
+# upper bound, so a refined slew gets the same deck text whichever pass adds
+# it. The last bound lies above the kit's largest index slew (2.5074 ns).
+SLEW_BANDS = (60e-12, 130e-12, 280e-12, 600e-12, 1300e-12, 2600e-12)
+
+
+def slew_bands(slews: list) -> dict:
+    """Upper bound -> the slews of its band, lower bound excluded, for the bands that hold a slew."""
+    bands = {}
+    for slew in slews:
+        upper = next((bound for bound in SLEW_BANDS if slew <= bound), None)
+        if upper is None or not slew > 0:
+            raise ValueError(f"slew {slew * 1e12:.4g} ps lies outside the nominal decks' bands "
+                             f"(0 to {SLEW_BANDS[-1] * 1e12:g} ps)")
+        bands.setdefault(upper, []).append(slew)
+    return {upper: sorted(found) for upper, found in sorted(bands.items())}
 
 
 # ------------------------------------------------------------------------------
@@ -156,20 +184,33 @@ def stimulus(subckt: Subckt, pin: str, output: str, side: dict, load: float, pla
     return "\n".join(lines), " ".join(saved)
 
 
-def max_step(slews: list, load: float, scale: float) -> float:
-    """2 ps, or 1% of the fastest ramp above 100 ps, widened in step with the load.
+def load_step(load: float) -> float:
+    """2 ps, widened by 2 ps per 23.4 fF of load.
 
-    An output edge slows in proportion to its load, so above 23.4 fF the step
-    grows by 2 ps per 23.4 fF (reports/step-study.md gives the measured error).
+    An output edge slows in proportion to its load (reports/step-study.md gives the measured error).
+    """
+    return max(2e-12, 2e-12 * load / 23.4e-15)
+
+
+def max_step(slews: list, load: float, scale: float) -> float:
+    """The load step, or 1% of the fastest ramp above 100 ps where that is wider.
+
+    Nominal decks keep the load step, because a step taken from a slow edge's
+    own ramp lost up to 1.2% of its transition at fast_1p32V_m40C.
     """
     by_slew = 2e-12 if min(slews) <= 100e-12 else max(2e-12, 0.01 * min(slews) * scale)
-    return max(by_slew, 2e-12 * load / 23.4e-15)
+    return max(by_slew, load_step(load))
 
 
 def nominal_deck(subckt: Subckt, pin: str, output: str, side: dict, load: float,
                  slews: list, corner: Corner, header) -> tuple[str, Schedule]:
+    """One deck of one slew band; the band's upper bound sets the stop."""
     scale = ramp_scale(header)
-    plan = schedule(slews, load, corner, scale)
+    bands = slew_bands(slews)
+    if len(bands) != 1:
+        raise ValueError(f"slews {[round(slew * 1e12, 4) for slew in slews]} ps span {len(bands)} deck bands")
+    [upper] = bands
+    plan = schedule(slews, load, corner, scale, longest=upper)
     stimulus_text, saved = stimulus(subckt, pin, output, side, load, plan, corner.vdd)
     side_text = " ".join(f"{name}={value}" for name, value in sorted(side.items())) or "none"
     text = fill("nominal", corner,
@@ -182,7 +223,7 @@ def nominal_deck(subckt: Subckt, pin: str, output: str, side: dict, load: float,
         stimulus=stimulus_text,
         saved=saved,
         stop=ps(plan.stop),
-        max_step=si(max_step(slews, load, scale)),
+        max_step=si(load_step(load)),
     )
     return text, plan
 
