@@ -152,9 +152,14 @@ kit library, because the kit's arcs do not depend on the corner.
 3. Simulation decks
 ===================
 
-A nominal deck holds one class member, one load and a block of slews, so a
-refinement pass adds decks for its new points and earlier decks keep their
-text. The cell subcircuit is written into the deck from the parsed netlist.
+A nominal deck holds one class member, one load and the slews of one slew
+band, so a refinement pass adds decks for its new points and earlier decks
+keep their text. The bands are fixed, with upper bounds of 60, 130, 280,
+600, 1300 and 2600 ps of table slew, and each deck stops after the window
+of its band's upper bound. A slew therefore gets the same deck stop
+whichever pass adds it and whichever slews share its deck, and a fast edge
+is no longer integrated over the window of the slowest. The cell
+subcircuit is written into the deck from the parsed netlist.
 Each edge of the block drives a separate copy of the cell, with an input
 source and load of its own, so that each edge starts from its DC operating
 point. When edges followed each other in one transient, the internal nodes
@@ -176,8 +181,8 @@ options                 ``reltol=1e-3`` (trapezoidal)
 supply                  ideal source through 1 mohm to the cell VDD
 ramp start              100 ps
 settle window           (0.3 ns + 30 ps per fF of load) times 1.0 (tt), 2.0 (ss) or 0.8 (ff), after the ramp
-transient               ``.tran 1p``, to the longest window plus 100 ps
-maximum step            2 ps, or 1% of the fastest full ramp when every slew exceeds 100 ps, and never below 2 ps per 23.4 fF of load
+transient               ``.tran 1p``, to the window of the band's upper bound plus 100 ps
+maximum step            2 ps, and 2 ps per 23.4 fF of load above 23.4 fF
 saved vectors           ``v(inN)``, ``v(outN)``, ``i(vinN)`` per copy
 ======================  ==========================================================
 
@@ -188,9 +193,13 @@ options, and none of 72 run with the 1 mohm resistor failed.
 
 The maximum step grows with the load because an output edge slows in
 proportion to it, and a 2 ps step over a 300 fF window costs five times more
-than it gains. ``reports/step-study.md`` compares these settings with a run
-at ``reltol=1e-5`` and a 0.5 ps step on every edge of sg13g2_nand4_1 over
-the kit grid, and gives their error and cost.
+than it gains. It does not grow with the slew. A step of 1% of each edge's
+own ramp gave the 2507 ps edge at 1 fF a transition error of +0.68% at
+typ_1p20V_25C and +1.19% at fast_1p32V_m40C (design review, later finding
+14), where the 2 ps step stays under 0.07%. ``reports/step-study.md``
+compares these settings with a run at ``reltol=1e-5`` and a 0.5 ps step on
+every edge of sg13g2_nand4_1 over the kit grid, in the same bands, and
+gives their error and cost.
 
 Each run is one ``ngspice -b`` process with PDK=ihp-sg13g2 and
 OMP_NUM_THREADS=1. A pool of workers (``--workers``, by default every core

@@ -137,7 +137,7 @@ def command_toggle(arguments) -> int:
 
 def command_characterise(arguments, command: str = "characterise") -> int:
     from vexarc.characterise.flow import characterise, left_out as split_written
-    from vexarc.characterise.nominal import read_grid, write_grid
+    from vexarc.characterise.nominal import write_grid
     from vexarc.liberty.writer import write_library
     from vexarc.spice.runner import Runner
 
@@ -161,10 +161,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         if not run_toggles(runner, corner, header, cells):
             print(f"vexarc {command}: a discovered member did not toggle at {corner.name}", file=sys.stderr)
             return 1
-        grids = {}
-        for name in cells:
-            grid_file = config.grids / f"{name}.toml"
-            grids[name] = read_grid(grid_file, header) if grid_file.exists() and not arguments.kit_grid else None
+        grids = configured_grids(config, cells, header, arguments.kit_grid)
 
         started = time.time()
         results = characterise(runner, corner, header, cells, grids, areas)
@@ -253,6 +250,25 @@ def command_characterise(arguments, command: str = "characterise") -> int:
 
     covered = all([run_coverage(config, corner, cells) for corner in corners])
     return 0 if covered else 1
+
+
+def configured_grids(config, cells: dict, header, kit: bool = False) -> dict:
+    """Each cell's grid from config/grids, or None where the kit grid is to be used."""
+    from vexarc.characterise.nominal import read_grid
+
+    grids = {}
+    for name in cells:
+        path = config.grids / f"{name}.toml"
+        grids[name] = read_grid(path, header) if path.exists() and not kit else None
+    return grids
+
+
+def library_run(library: Path) -> str | None:
+    """The run line of a written library's header comment."""
+    comment = library.read_text().split("*/", 1)[0]
+    runs = [line.strip()[len("Run: "):].rstrip(".") for line in comment.splitlines()
+            if line.strip().startswith("Run: ")]
+    return runs[0] if runs else None
 
 
 def summarise(corner, results: dict, minutes: float, record: dict, workers: int) -> str:
@@ -389,9 +405,8 @@ def command_paths(arguments) -> int:
         checks, problems, mapping = [], [], "nothing"
         try:
             mapped, logic = map_design(library, ROOT / DESIGN, TOP, folder)
-            runs = [line.strip()[len("Run: "):].rstrip(".") for line in library.read_text().split("*/", 1)[0]
-                    .splitlines() if line.strip().startswith("Run: ")]
-            shown = f"{shown} ({runs[0]})" if runs else shown
+            run = library_run(library)
+            shown = f"{shown} ({run})" if run else shown
             netlist = read_netlist(mapped)
             counts = Counter(instance.cell for instance in netlist.instances)
             mapping = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
@@ -520,7 +535,7 @@ def command_experiment(arguments) -> int:
     from vexarc.characterise.experiment import (CELL, CHAIN_SLEW, OUTPUT, PINS, STAGES, ExperimentError,
                                                 depth_table, run_study)
     from vexarc.characterise.flow import characterise
-    from vexarc.characterise.nominal import kit_grid, read_grid
+    from vexarc.characterise.nominal import kit_grid
     from vexarc.liberty.reader import LibertyError, read_sigma
     from vexarc.report.experiment import experiment_markdown
     from vexarc.report.pending import PendingError, read_pending
@@ -531,7 +546,7 @@ def command_experiment(arguments) -> int:
     config = load(arguments.config)
     if CELL not in config.cells:
         raise ConfigError(f"{config.path} does not hold {CELL}")
-    [corner] = [corner for corner in config.corners if corner.name == "typ_1p20V_25C"] or [None]
+    corner = next((corner for corner in config.corners if corner.name == "typ_1p20V_25C"), None)
     if corner is None:
         raise ConfigError(f"{config.path} does not hold the corner typ_1p20V_25C")
     header = corner_header(config, corner)
@@ -551,10 +566,9 @@ def command_experiment(arguments) -> int:
                                   f"which the configuration's pocv key must select")
 
         # The AOCV stage's chain needs the nominal results, which the cache serves after vexarc run.
-        grids = {name: read_grid(config.grids / f"{name}.toml", header) if (config.grids / f"{name}.toml").exists()
-                 else None for name in cells}
         areas = {name: cell_area(config.kit.lef, name) for name in cells}
-        results = characterise(runner, corner, header, cells, grids, areas, log=lambda line: None)
+        results = characterise(runner, corner, header, cells, configured_grids(config, cells, header), areas,
+                               log=lambda line: None)
         subckt, logic = cells[CELL]
         derates = depth_table(runner, corner, header, subckt, results[CELL])
         left_out = left_out_cells(read_pending(config.pending)).get(CELL)
@@ -565,17 +579,15 @@ def command_experiment(arguments) -> int:
                               header.time_scale, header.capacitance_scale, mode, load_copy=True)
 
         studies = [run_study(runner, corner, header, subckt, logic, pin, timed, derates.table) for pin in PINS]
+        text = experiment_markdown(record, corner, library.name, library_run(library) or "run not stated", subckt,
+                                   studies, derates, left_out)
     except (ExperimentError, AocvError, LibertyError, PendingError, ToolError, JobError) as error:
         print(f"vexarc experiment: error: {error}", file=sys.stderr)
         return 1
 
-    comment = library.read_text().split("*/", 1)[0]
-    runs = [line.strip()[len("Run: "):].rstrip(".") for line in comment.splitlines()
-            if line.strip().startswith("Run: ")]
     markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "four-nand2.md"
     markdown.parent.mkdir(parents=True, exist_ok=True)
-    markdown.write_text(experiment_markdown(record, corner, library.name, runs[0] if runs else "not stated",
-                                            subckt, studies, derates, left_out))
+    markdown.write_text(text)
     print(f"  wrote {markdown}")
     return 0
 
