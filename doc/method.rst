@@ -154,11 +154,13 @@ kit library, because the kit's arcs do not depend on the corner.
 
 A nominal deck holds one class member, one load and the slews of one slew
 band, so a refinement pass adds decks for its new points and earlier decks
-keep their text. The bands are fixed, with upper bounds of 60, 130, 280,
-600, 1300 and 2600 ps of table slew, and each deck stops after the window
-of its band's upper bound. A slew therefore gets the same deck stop
-whichever pass adds it and whichever slews share its deck, and a fast edge
-is no longer integrated over the window of the slowest. The cell
+keep their text. The bands are fixed, with upper bounds of 250, 900 and
+2600 ps of table slew, and each deck stops after the window of its band's
+upper bound. A slew therefore gets the same deck stop whichever pass adds
+it and whichever slews share its deck, and a fast edge is no longer
+integrated over the window of the slowest. Six bands (60 to 2600 ps) cost
+more than three on the CI sample, because every deck also pays about
+0.24 core-seconds of its own start. The cell
 subcircuit is written into the deck from the parsed netlist.
 Each edge of the block drives a separate copy of the cell, with an input
 source and load of its own, so that each edge starts from its DC operating

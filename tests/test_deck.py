@@ -12,7 +12,7 @@ from vexarc.logic.arcs import analyse
 from vexarc.spice.deck import SLEW_BANDS, load_step, max_step, nominal_deck, ramp_scale, slew_bands
 
 LOAD  = 64.8e-15
-SLEWS = [140e-12, 174e-12, 239.4e-12]     # one deck band
+SLEWS = [96.6e-12, 174e-12, 239.4e-12]     # one deck band
 
 
 @pytest.fixture(scope="module")
@@ -77,9 +77,9 @@ def test_max_step(slews, load, step):
 # Slew bands of the nominal decks
 # ------------------------------------------------------------------------------
 def test_edge_at_a_band_bound_in_both_orders():
-    bound, above = 60e-12, 60.001e-12
+    bound, above = SLEW_BANDS[0], SLEW_BANDS[0] * 1.00001
     for slews in ([bound, above], [above, bound]):
-        assert slew_bands(slews) == {60e-12: [bound], 130e-12: [above]}
+        assert slew_bands(slews) == {SLEW_BANDS[0]: [bound], SLEW_BANDS[1]: [above]}
 
 
 def test_slews_outside_the_bands_fail():
@@ -98,8 +98,8 @@ def test_band_bound_sets_the_stop(inverter, typical, header):
     alone, _ = nominal_deck(inverter, "A", "Y", {}, LOAD, [174e-12], typical, header)
     together, _ = nominal_deck(inverter, "A", "Y", {}, LOAD, SLEWS, typical, header)
     assert deck_stop(alone) == deck_stop(together)
-    faster, _ = nominal_deck(inverter, "A", "Y", {}, LOAD, [96.6e-12], typical, header)
-    assert deck_stop(faster) < deck_stop(alone)
+    slower, _ = nominal_deck(inverter, "A", "Y", {}, LOAD, [329.4e-12], typical, header)
+    assert deck_stop(slower) > deck_stop(alone)
 
 
 def test_deck_spanning_two_bands_fails(inverter, typical, header):
@@ -117,7 +117,7 @@ def test_nominal_step_is_the_load_step(inverter, typical, header, slew, load):
 def test_one_deck_per_band_that_holds_a_slew(inverter, typical, header):
     [member] = members(analyse(inverter))
     assert len(jobs_for(member, inverter, {LOAD: [96.6e-12]}, typical, header)) == 1
-    jobs = jobs_for(member, inverter, {LOAD: [18.6e-12, 600e-12, 32.4e-12], 1e-15: [18.6e-12]}, typical, header)
+    jobs = jobs_for(member, inverter, {LOAD: [18.6e-12, 1263e-12, 32.4e-12], 1e-15: [18.6e-12]}, typical, header)
     assert sorted((job.load, len(job.request["edges"])) for job in jobs) == [(1e-15, 2), (LOAD, 2), (LOAD, 4)]
 
 
