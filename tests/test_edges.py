@@ -81,6 +81,16 @@ def test_inverter_edges(kit_files, tmp_path, inverter_job):
         assert edge["delay"] > 0 and edge["transition"] > 0
 
 
+def test_core_seconds_by_stage(kit_files, tmp_path, inverter_job):
+    job, _ = inverter_job
+    runner = Runner(kit_files, tmp_path, 1)
+    first = runner.run([job], "first stage")[job.name]
+    runner.run([job], "cached stage")
+    assert first.seconds > 0
+    assert runner.stage_seconds == {"first stage": pytest.approx(first.seconds)}
+    assert runner.core_seconds == pytest.approx(first.seconds)
+
+
 def test_short_window_fails(kit_files, tmp_path, inverter_job):
     job, plan = inverter_job
     last = plan.edges[-1]

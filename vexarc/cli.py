@@ -247,6 +247,8 @@ def command_characterise(arguments, command: str = "characterise") -> int:
 
     write_record(config.build / "record.json", record)
     print(f"  ngspice processes {runner.processes}, core-seconds {runner.core_seconds:.0f}")
+    for label, seconds in runner.stage_seconds.items():
+        print(f"    {label}: {seconds:.0f} core-seconds")
 
     covered = all([run_coverage(config, corner, cells) for corner in corners])
     return 0 if covered else 1

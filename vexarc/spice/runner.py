@@ -136,6 +136,7 @@ class Runner:
         self.processes = 0
         self.core_seconds = 0.0
         self.wall_seconds = 0.0
+        self.stage_seconds = {}     # label -> core-seconds of the jobs run under it
 
     def key(self, job: Job) -> str:
         module = measure_module(job.measure)
@@ -175,6 +176,7 @@ class Runner:
                     self.cache.put(key, result)
                     self.processes += 1
                     self.core_seconds += seconds
+                    self.stage_seconds[label] = self.stage_seconds.get(label, 0.0) + seconds
                     results[job.name] = JobResult(job.name, result, False, seconds)
                     progress.step()
         finally:
