@@ -24,7 +24,8 @@ class Progress:
                  interval: float = 30.0):
         self.total = total
         self.label = label
-        self.stream = sys.stdout if stream is None else stream
+        # Standard error, so that a report that a script prints holds no progress lines
+        self.stream = sys.stderr if stream is None else stream
         self.clock = clock
         self.interval = interval
         self.terminal = self.stream.isatty()
