@@ -141,11 +141,13 @@ def test_runner_label_and_cached_wall_time(kit_files, typical, header, inverter,
     runner = Runner(kit_files, tmp_path, 1)
 
     runner.run([job], "inverter edges")
-    lines = capsys.readouterr().out.splitlines()
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    lines = printed.err.splitlines()
     assert lines[0] == "inverter edges: 0 of 1 jobs, 0 s elapsed"
     assert lines[-1].startswith("inverter edges: 1 of 1 jobs")
     assert runner.wall_seconds > 0.0
 
     assert runner.run([job])[job.name].cached
     assert runner.wall_seconds == 0.0
-    assert capsys.readouterr().out == ""
+    assert capsys.readouterr().err == ""
