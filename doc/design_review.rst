@@ -244,9 +244,10 @@ sign-off figure ship, so all three are rated high.
 
 The cases below were found by runs after the reviews. The first three came
 from the nominal tables, the next two from the timed paths and the pin
-checks, the next four from the POCV decks and gates, and the last four from
-the AOCV chains. Each changed the method or the plan, and the method description
-gives the fix in full.
+checks, the next four from the POCV decks and gates, the next four from
+the AOCV chains, and the last from the cost of the nominal decks. Each
+changed the method or the plan, and the method description gives the fix in
+full.
 
 .. list-table:: Later findings
    :header-rows: 1
@@ -495,3 +496,23 @@ gives the fix in full.
        ``project:unbuilt:driver_waveform``.
      - ``vexarc aocv config/full.toml`` at commit f8574f4 with every chain
        played back.
+   * - 14
+     - Every nominal deck integrated all of its edges over the window of its
+       slowest edge, and a deck whose slews all exceeded 100 ps took a step
+       of 1% of its fastest ramp. At commit 1730bf2, sg13g2_nand4_1 A-Y at
+       10.64 fF with the 13 slews of its grid took 10.5 core-seconds as one
+       deck and 4.4 as 13 one-slew decks, and a step of 1% of each edge's
+       own ramp gave the 2507 ps edge at 1 fF a transition error of +0.68%
+       at typ_1p20V_25C and +1.19% at fast_1p32V_m40C.
+     - medium
+     - The slews of one member and load are split into three fixed bands
+       (up to 250, 900 and 2600 ps), one deck each, and each deck stops
+       after the window of its band's upper bound, so a refined slew gets
+       the same deck stop whichever pass adds it. Every nominal deck keeps
+       the 2 ps step, widened by 2 ps per 23.4 fF of load.
+     - ``tests/test_deck.py`` (a slew at a band bound in both orders, one
+       slew, a band that holds no slew and gets no deck, the stop set by
+       the band bound, the load step at slow slews), and
+       ``reports/step-study.md`` (the largest error of the banded decks
+       against the tight reference, and the core-seconds of the nominal
+       step before and after).

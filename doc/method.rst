@@ -159,9 +159,9 @@ keep their text. The bands are fixed, with upper bounds of 250, 900 and
 upper bound. A slew therefore gets the same deck stop whichever pass adds
 it and whichever slews share its deck, and a fast edge is no longer
 integrated over the window of the slowest. Six bands (60 to 2600 ps) cost
-more than three on the CI sample, because every deck also pays about
-0.24 core-seconds of its own start. The cell
-subcircuit is written into the deck from the parsed netlist.
+more than three on the CI sample, because every deck also pays for its own
+start, 0.13 core-seconds for a deck that only loads the kit models. The
+cell subcircuit is written into the deck from the parsed netlist.
 Each edge of the block drives a separate copy of the cell, with an input
 source and load of its own, so that each edge starts from its DC operating
 point. When edges followed each other in one transient, the internal nodes

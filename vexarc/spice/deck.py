@@ -132,8 +132,8 @@ def schedule(slews: list, load: float, corner: Corner, scale: float, lead: float
 # Nominal decks group their slews into fixed bands, upper bounds of the table
 # slew below. A deck holds one band and stops after the window of the band's
 # upper bound, so a refined slew gets the same deck text whichever pass adds
-# it. Three bands cost less than six, because every deck also pays about
-# 0.24 core-seconds of its own start. The last bound lies above the kit's
+# it. Three bands cost less than six, because every deck also pays for its
+# own start (reports/step-study.md). The last bound lies above the kit's
 # largest index slew (2.5074 ns).
 SLEW_BANDS = (250e-12, 900e-12, 2600e-12)
 
