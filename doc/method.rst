@@ -883,6 +883,46 @@ faults      4 of 4 caught (the dropped nand4 D assignment by the coverage check 
 verdict     SIGNOFF OPEN
 ==========  =========================================================================
 
+The slew-band decks came next. In the CI run at commit 98f805c on a clean
+clone, pinned to cores 0 and 1 with an empty HOME and the other cores idle,
+the steps took the minutes below, 36.0 in all. The sample build held 8.5
+minutes of nominal decks (grid 3.8, centres 3.5, pin capacitance 0.5, fan-out
+check 0.7), 6.4 of POCV Monte Carlo and 2.4 of AOCV chain Monte Carlo.
+signoff passed 104 of 104 arcs items, the kit median error was 3.22%, and
+every fault was caught, as at d623b80.
+
+The projection for the three corners that the sample limits name adds the
+nominal tables, the fan-out check, the timed paths and signoff's arcs items
+at slow_1p08V_125C and fast_1p32V_m40C. The POCV and AOCV arcs and the
+faults stay at typ_1p20V_25C. A trial characterisation of the sample at the
+two corners (commit 5d8f2ff, six workers) took 1.23 times the nominal
+core-seconds of typ_1p20V_25C at slow_1p08V_125C and 1.11 times at
+fast_1p32V_m40C.
+
+===============================  ==================  ====================
+Step                             Minutes at 98f805c  Three corners
+===============================  ==================  ====================
+tests                            0.6                 0.6
+sample build, nominal tables     8.5                 28.4
+sample build, the rest            9.1                 9.1
+fan-out check                    0.1                 0.3
+timed paths                      0.1                 0.3
+POCV gates                       11.1                11.1
+AOCV gates                       2.6                 2.6
+signoff, four faults in 224 s    3.9                 4.1
+kit error report                 0.1                 0.1
+total                            36.0                56.6
+===============================  ==================  ====================
+
+The rest of the sample build is mostly the two Monte Carlo runs. The
+projection stays under 60 minutes, by 3.4. The input edge shaped like a
+cell output, which is planned for the nominal tables, was measured at 1.4
+to 1.8 times the deck work of a ramp (sg13g2_nand4_1 D-Y at 2507 ps and
+1 fF), which would add 11 to 23 minutes to the nominal tables at three
+corners. The POCV gates, 11.1 minutes of the check seed's Monte Carlo
+on sg13g2_nand4_1 D-Y, are the step that must shrink then, through the
+cell of the POCV CI arc.
+
 10.3 Planted faults
 -------------------
 

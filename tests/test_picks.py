@@ -53,6 +53,18 @@ def test_schedule_stop_in_both_orders(typical):
         assert schedule(order, 10e-15, typical, SCALE).stop == slowest
 
 
+def test_stop_from_a_longer_slew(typical):
+    own = schedule([150 * PS], 10e-15, typical, SCALE).stop
+    assert schedule([150 * PS], 10e-15, typical, SCALE, longest=600 * PS).stop == slowest_stop(typical)
+    assert schedule([150 * PS], 10e-15, typical, SCALE, longest=150 * PS).stop == own
+    with pytest.raises(ValueError, match="cannot hold"):
+        schedule([150 * PS, 601 * PS], 10e-15, typical, SCALE, longest=600 * PS)
+
+
+def slowest_stop(typical):
+    return schedule([600 * PS], 10e-15, typical, SCALE).stop
+
+
 def test_max_step_in_both_orders():
     # the fastest slew sets the step
     for slews in ([121 * PS, 600 * PS], [600 * PS, 121 * PS]):

@@ -121,7 +121,8 @@ def schedule(slews: list, load: float, corner: Corner, scale: float, lead: float
     last = max(edge.stop for edge in plan.edges)
     if longest is not None:
         if longest < max(slews):
-            raise ValueError(f"a deck stop set by {longest * 1e12:.4g} ps cannot hold a {max(slews) * 1e12:.4g} ps edge")
+            raise ValueError(f"a deck stop set by {longest * 1e12:.4g} ps cannot hold a "
+                             f"{max(slews) * 1e12:.4g} ps edge")
         last = lead + on_grid(longest * scale) + settle_time(load, corner)
 
     # a short tail keeps the last window inside the samples after rounding
