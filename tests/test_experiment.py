@@ -177,7 +177,11 @@ def test_falling_path_sigma_fails():
 def test_missing_path_fails():
     scalar, normal = made_up([3e-12, 5e-12])
     del normal["nominal", 2, "fall", "late"]
-    with pytest.raises(KeyError):
+    with pytest.raises(ExperimentError, match="normal run holds no path nominal 2 fall late"):
+        timed_stages(scalar, normal, 2)
+    scalar, normal = made_up([3e-12, 5e-12])
+    del scalar["derated", 1, "rise", "early"]
+    with pytest.raises(ExperimentError, match="scalar run holds no path derated 1 rise early"):
         timed_stages(scalar, normal, 2)
 
 

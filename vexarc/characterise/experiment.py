@@ -91,11 +91,17 @@ def spice_stages(nominal: ChainSamples, run: ChainSamples) -> dict:
     return stages
 
 
+def _arrival(timed: dict, key: tuple, mode: str) -> float:
+    if key not in timed:
+        raise ExperimentError(f"OpenSTA's {mode} run holds no path {' '.join(map(str, key))}")
+    return timed[key].arrival
+
+
 def _shift(scalar: dict, normal: dict, key: tuple) -> float:
     """Path sigma that normal mode adds to one scalar arrival, the same in both senses (s)."""
     quantile = normal["quantile",]
-    late = (normal[(*key, "late")].arrival - scalar[(*key, "late")].arrival) / quantile
-    early = (scalar[(*key, "early")].arrival - normal[(*key, "early")].arrival) / quantile
+    late = (_arrival(normal, (*key, "late"), "normal") - _arrival(scalar, (*key, "late"), "scalar")) / quantile
+    early = (_arrival(scalar, (*key, "early"), "scalar") - _arrival(normal, (*key, "early"), "normal")) / quantile
     if abs(late - early) > AGREEMENT:
         raise ExperimentError(f"OpenSTA's normal mode moved the late and early arrivals of {key} by different "
                               f"sigmas ({late * 1e12:.4f} and {early * 1e12:.4f} ps)")
@@ -113,7 +119,8 @@ def timed_stages(scalar: dict, normal: dict, depth: int) -> dict:
         before, total = 0.0, 0.0
         for stage in range(1, depth + 1):
             key = ("nominal", stage, launch)
-            if abs(scalar[(*key, "late")].arrival - scalar[(*key, "early")].arrival) > AGREEMENT:
+            nominal = _arrival(scalar, (*key, "late"), "scalar")
+            if abs(nominal - _arrival(scalar, (*key, "early"), "scalar")) > AGREEMENT:
                 raise ExperimentError(f"scalar mode gave different late and early arrivals at stage {stage} "
                                       f"for the input {launch}")
             rss = _shift(scalar, normal, key)
@@ -123,9 +130,9 @@ def timed_stages(scalar: dict, normal: dict, depth: int) -> dict:
                                       f"at stage {stage} for the input {launch}")
             own = float(np.sqrt(variance))
             total += own
-            late = scalar["derated", stage, launch, "late"].arrival
-            early = scalar["derated", stage, launch, "early"].arrival
-            stages[launch, stage] = TimedStage(scalar[(*key, "late")].arrival, own, total, rss, 0.5 * (late + early),
+            late = _arrival(scalar, ("derated", stage, launch, "late"), "scalar")
+            early = _arrival(scalar, ("derated", stage, launch, "early"), "scalar")
+            stages[launch, stage] = TimedStage(nominal, own, total, rss, 0.5 * (late + early),
                                                (late - early) / (2 * QUANTILE))
             before = rss
     return stages
