@@ -13,14 +13,14 @@ from pathlib import Path
 
 import numpy as np
 
-from vexarc.characterise.nominal import kit_grid, members
+from vexarc.characterise.nominal import jobs_for, kit_grid, members
 from vexarc.kit.header import read_header
 from vexarc.kit.paths import corner, kit
 from vexarc.logic.arcs import analyse
-from vexarc.measure.edges import edge_request, measure_edges
+from vexarc.measure.edges import measure_edges
 from vexarc.netlist.reader import read_cell
 from vexarc.report.record import new_record
-from vexarc.spice.deck import load_step, nominal_deck, slew_bands
+from vexarc.spice.deck import load_step
 from vexarc.spice.runner import Job, Runner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,19 +49,15 @@ def main() -> int:
 
     jobs = []
     for member in members(analyse(subckt)):
-        for load in grid.loads:
-            for upper, band in slew_bands(grid.slews).items():
-                deck, plan = nominal_deck(subckt, member.pin, member.output, dict(member.side), load, band,
-                                          typical, header)
-                request = edge_request(plan, typical.vdd, member.sense, header)
-                for name, (options, step) in SETTINGS.items():
-                    text = re.sub(r"^\.option .*$", f".option {options}", deck, flags=re.M)
-                    text = re.sub(r"^(\.tran \S+ \S+ 0) \S+$",
-                                  lambda match: f"{match.group(1)} {step(load):.4g}", text, flags=re.M)
-                    job = Job(f"{member.label}_{load * 1e15:.4g}f_{upper * 1e12:.0f}p_"
-                              f"{name.replace(', ', '_').replace(' ', '')}", text, request, measure_edges)
-                    job.setting, job.point = name, (member.label, load, upper)
-                    jobs.append(job)
+        for deck in jobs_for(member, subckt, {load: list(grid.slews) for load in grid.loads}, typical, header):
+            for name, (options, step) in SETTINGS.items():
+                text = re.sub(r"^\.option .*$", f".option {options}", deck.deck, flags=re.M)
+                text = re.sub(r"^(\.tran \S+ \S+ 0) \S+$",
+                              lambda match: f"{match.group(1)} {step(deck.load):.4g}", text, flags=re.M)
+                job = Job(f"{deck.name}_{name.replace(', ', '_').replace(' ', '')}", text, deck.request,
+                          measure_edges)
+                job.setting, job.point = name, deck.name
+                jobs.append(job)
 
     runner = Runner(where, ROOT / "build" / "study", workers)
     results = runner.run(jobs)

@@ -100,12 +100,13 @@ def time_chain(library, cell: str, pin: str, output: str, side: dict, arc_sense:
         for launch in EDGES:
             for sense in SENSES:
                 nominal.append(_report(f"nominal_{stage}_{launch}_{sense}", stage, launch, sense))
-    for stage in range(1, depth + 1) if table is not None else ():
-        derated.append(f"# depth {stage}")
-        derated += derate_lines(table, stage, arc_sense)
-        for launch in EDGES:
-            for sense in SENSES:
-                derated.append(_report(f"derated_{stage}_{launch}_{sense}", stage, launch, sense))
+    if table is not None:
+        for stage in range(1, depth + 1):
+            derated.append(f"# depth {stage}")
+            derated += derate_lines(table, stage, arc_sense)
+            for launch in EDGES:
+                for sense in SENSES:
+                    derated.append(_report(f"derated_{stage}_{launch}_{sense}", stage, launch, sense))
 
     script = template("aocv.tcl").substitute(mode=mode, library=library, netlist=netlist.name, top=TOP,
                                              launch=LAUNCH, slew=f"{slew / time_scale:.9g}",
