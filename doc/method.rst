@@ -681,11 +681,17 @@ every depth, input edge and sense.
 ==========================  =======================================================================  ================
 Gate                        Compared with                                                            Bound
 ==========================  =======================================================================  ================
+nominal chain               OpenSTA arrival without derates against the nominal chain in ngspice     10%
 whole path                  derated OpenSTA arrival against mean ± 3 sigma of the check seed          10%
 variation part              derated minus nominal OpenSTA arrival against mean ± 3 sigma minus the    15% or 1 ps
                             nominal chain, written seed
 check-seed variation part   the same against the check seed                                           25% or 1 ps
 ==========================  =======================================================================  ================
+
+The nominal-chain gate holds the nominal tables to a path of cells that
+drive cells, which the tables alone never see. Ramp-made tables were 1.6% to
+10.3% fast at depth 8 on the six chain cells of the full configuration
+(design review, later finding 13).
 
 The whole-path gate alone cannot tell a good table from none, because the
 whole late derate is a few percent. The variation-part gate fails a missing

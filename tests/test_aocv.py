@@ -18,6 +18,7 @@ from vexarc.characterise.nominal import Grid, Member
 from vexarc.liberty.aocv import AocvFileError, aocv_text, read_aocv, write_aocv
 from vexarc.liberty.reader import LibertyError, read_derates
 from vexarc.report.aocv import miss_line, worst
+from vexarc.spice.edge import EDGE
 
 CASES = Path(__file__).parent / "cases"
 INVERTING = Member("sg13g2_inv_1", "A", "Y", "negative_unate", (), 0, 0)
@@ -318,6 +319,13 @@ def test_whole_path_gate_at_its_bound(ratio, fails):
     assert found.whole_fails is fails
 
 
+@pytest.mark.parametrize("ratio, fails", [(1.0999, False), (1.1001, True), (0.9001, False), (0.8999, True)])
+def test_nominal_chain_gate_at_its_bound(ratio, fails):
+    found = point(sta_nominal=300e-12 * ratio, spice_nominal=300e-12)
+    assert found.nominal_error == pytest.approx(ratio - 1)
+    assert found.nominal_fails is fails
+
+
 @pytest.mark.parametrize("error, fails", [(1.49e-12, False), (1.51e-12, True), (-1.49e-12, False),
                                           (-1.51e-12, True)])
 def test_variation_gate_at_its_fifteen_percent(error, fails):
@@ -449,10 +457,11 @@ class Header:
 def test_chain_window_and_step_by_hand():
     result = constant_result({INVERTING: (50e-12, 30e-12)}, transition=40e-12)
     setting = chain_setting(result, Header(), depth=8)
-    # ramp 96.6 ps / 0.6, 1.5 times the last arrival (rise launch ends at 4 x 30 + 4 x 50 ps),
-    # 3 last ramps of 40 ps / 0.6, rounded up to 10 ps
-    ramp = round(96.6e-12 / 0.6 / 1e-12) * 1e-12
-    expected = ramp + 1.5 * 320e-12 + 3 * 40e-12 / 0.6
+    # the 96.6 ps edge, 1.5 times the last arrival (rise launch ends at 4 x 30 + 4 x 50 ps),
+    # 3 last edges of 40 ps, rounded up to 10 ps; the step is 5% of the last stage's kit ramp
+    length = EDGE.time_at(1.0) - EDGE.time_at(0.0)
+    per_slew = length / (EDGE.time_at(0.8) - EDGE.time_at(0.2))
+    expected = 96.6e-12 * per_slew + 1.5 * 320e-12 + 3 * 40e-12 * per_slew
     assert setting.window == pytest.approx(np.ceil(expected / 10e-12 - 1e-9) * 10e-12)
     assert setting.step == pytest.approx(0.05 * 40e-12 / 0.6)
     assert setting.member is INVERTING and setting.extra == pytest.approx(23.4e-15)

@@ -10,6 +10,7 @@ from vexarc.netlist.reader import parse_netlist
 from vexarc.characterise.nominal import jobs_for, members
 from vexarc.logic.arcs import analyse
 from vexarc.spice.deck import SLEW_BANDS, load_step, max_step, nominal_deck, ramp_scale, slew_bands
+from vexarc.spice.edge import EDGE
 
 LOAD  = 64.8e-15
 SLEWS = [96.6e-12, 174e-12, 239.4e-12]     # one deck band
@@ -29,13 +30,14 @@ def test_title_and_cards(deck):
     assert not [line for line in lines if line.lower().startswith(".meas")]
 
 
-def test_pwl_on_whole_picoseconds(deck):
+def test_pwl_is_the_edge_from_its_start(deck):
     sources = re.findall(r"pwl\(([^)]*)\)", deck)
     assert len(sources) == 2 * len(SLEWS)
     for points in sources:
-        times = points.split()[::2]
-        assert len(times) == 4
-        assert all(re.fullmatch(r"\d+p", time) for time in times), times
+        times = [float(time[:-1]) for time in points.split()[::2]]
+        assert times[0] == 0 and times[1] == pytest.approx(100)
+        assert len(times) == len(EDGE.points) + 2
+        assert times == sorted(times)
 
 
 def test_subckt_matches_netlist(deck, inverter):
@@ -163,4 +165,4 @@ def test_fanout_window_serves_the_largest_reference(inverter, typical, header):
                            typical, header)
     for plan, load in ((small, 1e-15), (large, 80e-15)):
         edge = plan.edges[0]
-        assert edge.stop - edge.start - edge.ramp == pytest.approx(settle_time(load, typical), abs=1e-15)
+        assert edge.stop - edge.start - edge.length == pytest.approx(settle_time(load, typical), abs=0.5e-12)

@@ -94,7 +94,7 @@ def test_core_seconds_by_stage(kit_files, tmp_path, inverter_job):
 def test_short_window_fails(kit_files, tmp_path, inverter_job):
     job, plan = inverter_job
     last = plan.edges[-1]
-    cut = ps(last.start + last.ramp / 2)
+    cut = ps(last.start + last.length / 2)
     deck = re.sub(r"^\.tran 1p \S+", f".tran 1p {cut}", job.deck, flags=re.M)
     assert deck != job.deck
     short = Job("inv_1_short", deck, job.request, job.measure)

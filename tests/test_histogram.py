@@ -293,3 +293,44 @@ def test_report_missing_csv_fails(tmp_path):
 def test_report_bad_corner_fails(tmp_path, corners, message):
     with pytest.raises(HistogramError, match=message):
         kit_error_report(RUN, RUN / "record.json", corners, tmp_path / "kit-error.md")
+
+
+# ------------------------------------------------------------------------------
+# Before and after
+# ------------------------------------------------------------------------------
+
+def test_earlier_medians_read(tmp_path):
+    from vexarc.report.histogram import earlier_medians
+
+    assert earlier_medians(CASES / "kit_error_before.md") == ("c56fb5a5ffec", {"typ_1p20V_25C": 3.2567})
+
+
+@pytest.mark.parametrize("change, message", [
+    (("|    3.2567 |", "|    3.2.567 |"), "not understood"),
+    (("| commit          | c56fb5a5ffec", "| commit          | unknown"), "no run commit"),
+    (("## 2. Corner typ_1p20V_25C", "## 2. Corners"), "not understood"),
+])
+def test_garbled_earlier_report_fails(tmp_path, change, message):
+    from vexarc.report.histogram import earlier_medians
+
+    path = tmp_path / "before.md"
+    path.write_text((CASES / "kit_error_before.md").read_text().replace(*change))
+    with pytest.raises(HistogramError, match=message):
+        earlier_medians(path)
+
+
+def test_missing_earlier_report_fails(tmp_path):
+    from vexarc.report.histogram import earlier_medians
+
+    with pytest.raises(HistogramError, match="does not exist"):
+        earlier_medians(tmp_path / "none.md")
+
+
+@pytest.mark.parametrize("before, after, direction", [(3.0, 2.5, "down"), (2.5, 3.0, "up")])
+def test_before_and_after_direction(before, after, direction):
+    from vexarc.report.histogram import before_section
+
+    lines = before_section(2, "typ_1p20V_25C", after, ("abc1234", {"typ_1p20V_25C": before}), "run x")
+    assert f"It moved {direction}, by {after - before:+.4f} points." in " ".join(lines)
+    with pytest.raises(HistogramError, match="no median at slow_1p08V_125C"):
+        before_section(2, "slow_1p08V_125C", after, ("abc1234", {"typ_1p20V_25C": before}), "run x")

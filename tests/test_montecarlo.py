@@ -13,6 +13,7 @@ import pytest
 from test_writer import CELL, RECORD, fake_result
 from vexarc.characterise.nominal import KINDS
 from vexarc.characterise.pocv import SigmaGrid
+from vexarc.spice.edge import EDGE
 from vexarc.config import ConfigError, load
 from vexarc.kit.mismatch import read_mismatch
 from vexarc.kit.paths import KitError
@@ -154,7 +155,7 @@ def test_one_transient_per_load_and_slew(montecarlo, header):
         assert destroy == "destroy all"
 
 
-def test_pwl_rises_then_falls_on_whole_picoseconds(montecarlo):
+def test_pwl_rises_then_falls(montecarlo):
     text, _ = montecarlo
     alters = [line for line in control(text) if line.startswith("alter @vin[pwl]")]
     assert len(alters) == len(LOADS) * len(SLEWS)
@@ -162,10 +163,12 @@ def test_pwl_rises_then_falls_on_whole_picoseconds(montecarlo):
     assert alters[0] == f"alter @vin[pwl] = [ {source} ]"
     for line in alters:
         points = pwl_points(line.split("[ ", 1)[1].rstrip(" ]"))
-        assert all(re.fullmatch(r"\d+p", time) for time, _ in points), points
-        times = [int(time[:-1]) for time, _ in points]
+        times = [float(time[:-1]) for time, _ in points]
         assert times == sorted(times)
-        assert [value for _, value in points] == [0.0, 0.0, VDD, VDD, 0.0, 0.0]
+        shares = [share for _, share in EDGE.points]
+        rise = [VDD * share for share in shares]
+        fall = [VDD * (1 - share) for share in shares]
+        assert [value for _, value in points] == pytest.approx([0.0] + rise + fall + [0.0])
 
 
 def test_every_device_parameter_drawn(montecarlo, nand4):

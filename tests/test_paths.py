@@ -3,10 +3,12 @@
 # ==============================================================================
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from vexarc.characterise.nominal import MIDDLE, kit_grid
 from vexarc.netlist.reader import read_cell
+from vexarc.spice.edge import EDGE
 from vexarc.spice.runner import Runner
 from vexarc.sta.netlist import NetlistError, read_netlist, simulate
 from vexarc.sta.paths import (PATH_PERCENT, PathCheck, PathError, check_path, measured_points, path_deck, path_job,
@@ -197,7 +199,7 @@ def test_deck_holds_the_hand_reading(report, three, kit_files, typical, header):
     deck, request = path_deck(report, three, subckts, {"b": 1, "c": 1}, typical, header,
                               grid.slews[MIDDLE], grid.loads[MIDDLE])
     assert "vhold_nb nb 0 1.2" in deck and "vhold_nc nc 0 1.2" in deck
-    assert "vlaunch na 0 pwl(0p 0 100p 0 649p 1.2" in deck
+    assert "vlaunch na 0 pwl(0.0000p 0 100.0000p 0 " in deck
     assert "x_12_ ny nc n_1_ vdd 0 sg13g2_nand2_1" in deck
     assert "cload_ny ny 0 6.48e-14" in deck
     assert [(p["pin"], p["node"], p["output"]) for p in request["points"]] == [
@@ -285,8 +287,19 @@ def test_adder_maps_and_times(tmp_path, header):
 # ------------------------------------------------------------------------------
 # Second simulation, written by hand cell by cell
 # ------------------------------------------------------------------------------
+def hand_edge(rising: bool, slew: float = 329.4e-12, start: float = 100e-12, stop: float = 4e-9) -> str:
+    # the project's edge from its points, scaled here so that its 20% to 80% time is the slew
+    times = [time for time, _ in EDGE.points]
+    span = np.interp(0.8, EDGE.shares, EDGE.times) - np.interp(0.2, EDGE.shares, EDGE.times)
+    points = [(0.0, 0.0)] + [(start + (time - times[0]) * slew / span, share) for time, share in EDGE.points]
+    points.append((stop, 1.0))
+    return " ".join(f"{time * 1e12:.4f}p {1.2 * (share if rising else 1 - share):.6g}" for time, share in points)
+
+
 def hand_arrivals(kit_files, folder):
-    raw = run_hand_deck(kit_files, folder, (CASES / "path_three_gate.sp").read_text(), "path")
+    text = (CASES / "path_three_gate.sp").read_text()
+    text = text.replace("EDGE_RISE", hand_edge(True)).replace("EDGE_FALL", hand_edge(False))
+    raw = run_hand_deck(kit_files, folder, text, "path")
     time, half = raw["time"], 0.6
     return {"rise": crossing(time, raw["v(yr)"], half, False) - crossing(time, raw["v(ar)"], half, True),
             "fall": crossing(time, raw["v(yf)"], half, True) - crossing(time, raw["v(af)"], half, False)}

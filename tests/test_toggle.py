@@ -126,7 +126,7 @@ def test_deck_cards(typical, header, nand2):
     assert not [line for line in lines if line.lower().startswith(".meas")]
     sources = re.findall(r"pwl\(([^)]*)\)", deck)
     assert len(sources) == len(plan) == 2
-    assert all(re.fullmatch(r"\d+p", time) for points in sources for time in points.split()[::2])
+    assert all(re.fullmatch(r"\d+\.\d{4}p", time) for points in sources for time in points.split()[::2])
 
 
 def test_nand2_toggles(kit_files, tmp_path, typical, header, nand2):

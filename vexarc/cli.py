@@ -18,6 +18,7 @@ from vexarc.logic.arcs import analyse
 from vexarc.netlist.reader import NetlistError, read_cell
 from vexarc.report.arcs import arc_report
 from vexarc.report.record import new_record, write_record
+from vexarc.spice.edge import EDGE, waveform_line, with_waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -168,6 +169,15 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         minutes = (time.time() - started) / 60
 
         written, left_out = split_written(results)
+        from vexarc.characterise.regime import left_out_cells as regime_left_out
+        from vexarc.report.pending import PendingError, read_pending
+        try:
+            for cell, reason in regime_left_out(read_pending(config.pending)).items():
+                if written.pop(cell, None) is not None:
+                    left_out.append(f"{cell} regime chain miss, as signoff/pending lists it: {reason}")
+        except PendingError as error:
+            print(f"vexarc {command}: {error}", file=sys.stderr)
+            return 1
         tables = config.build / "tables" / corner.name
         sigma_source = ""
         if config.pocv and not arguments.no_sigma:
@@ -321,7 +331,8 @@ def command_report(arguments) -> int:
         # signoff writes under the project's own build folder, whatever the configuration's build is
         signoff = config.path.resolve().parent.parent / "build" / "signoff" / arguments.signoff
         kit_error_report(signoff, config.build / "record.json",
-                         [corner.name for corner in config.corners], markdown)
+                         [corner.name for corner in config.corners], markdown,
+                         Path(arguments.before) if arguments.before else None)
     except HistogramError as error:
         print(f"vexarc report: error: {error}", file=sys.stderr)
         return 1
@@ -374,6 +385,70 @@ def command_fanout(arguments) -> int:
     markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "capacitance.md"
     markdown.parent.mkdir(parents=True, exist_ok=True)
     markdown.write_text(capacitance_markdown(record, sections))
+    print(f"  wrote {markdown}")
+    return 0 if passed else 1
+
+
+# ------------------------------------------------------------------------------
+# Regime chain of the written libraries
+# ------------------------------------------------------------------------------
+
+def command_regime(arguments) -> int:
+    from vexarc.characterise.nominal import kit_grid
+    from vexarc.characterise.regime import (PIN_LOAD, RegimeError, driver_member, line_keys, regime_job,
+                                            regime_points, selected_members)
+    from vexarc.liberty.reader import LibertyError, read_written
+    from vexarc.report.regime import regime_lines, regime_markdown
+    from vexarc.spice.runner import JobError, Runner
+    from vexarc.sta.regime import time_regime
+    from vexarc.sta.tools import ToolError
+
+    config = load(arguments.config)
+    if not config.regime:
+        print(f"vexarc regime: error: {config.path} names no regime pins", file=sys.stderr)
+        return 1
+    cells = discover(config)
+    runner = Runner(config.kit, config.build, arguments.workers or config.workers)
+    record = new_record(config.name, f"vexarc regime {arguments.config}", ROOT)
+    passed, sections = True, []
+    try:
+        driver, drive = driver_member(cells)
+        for corner in selected_corners(config, arguments):
+            header = corner_header(config, corner)
+            library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
+            print(f"  regime chain at {corner.name}: {library.relative_to(config.build.parent)}")
+            capacitances, _ = read_written(library, header)
+            chosen, notes = selected_members(cells, config.regime, set(capacitances))
+            grid = kit_grid(header)
+            jobs = [regime_job(driver, drive, subckt, member, slew, corner, header)
+                    for subckt, member in chosen for slew in grid.slews]
+            results = runner.run(jobs, f"ngspice {corner.name} regime chain")
+            points = []
+            for subckt, member in chosen:
+                folder = config.build / "regime" / corner.name / member.label
+                timed = time_regime(library, (drive.cell, drive.pin, drive.output, dict(drive.side)),
+                                    (member.cell, member.pin, member.output, dict(member.side)),
+                                    line_keys(header), grid.slews, grid.loads[PIN_LOAD], folder,
+                                    header.time_scale, header.capacitance_scale)
+                for job in (job for job in jobs if job.member == member):
+                    points += regime_points(job, results[job.name].result, timed)
+            problems = [f"{point.member.label} {point.key.text()} {point.key.direction} at {point.slew * 1e12:.4g} ps, "
+                        f"stage {point.stage}: ngspice {point.simulated * 1e12:.2f} ps, OpenSTA early "
+                        f"{point.errors['early']:+.1f}%, late {point.errors['late']:+.1f}%"
+                        for point in points if point.fails]
+            for line in regime_lines(points) + notes:
+                print(f"    {line}")
+            for line in problems:
+                print(f"    error: {line}")
+            passed &= not problems
+            sections.append((corner.name, points, notes, problems))
+    except (RegimeError, LibertyError, ToolError, JobError) as error:
+        print(f"vexarc regime: error: {error}", file=sys.stderr)
+        return 1
+
+    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "regime.md"
+    markdown.parent.mkdir(parents=True, exist_ok=True)
+    markdown.write_text(regime_markdown(record, sections))
     print(f"  wrote {markdown}")
     return 0 if passed else 1
 
@@ -598,6 +673,24 @@ def command_experiment(arguments) -> int:
 # Entry
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# Input edge
+# ------------------------------------------------------------------------------
+
+SIGNOFF_CONFIGURATIONS = ("signoff/sample.toml", "signoff/vexarc.toml")
+
+
+def command_edge(arguments) -> int:
+    print(f"input edge: {EDGE.name}, (time, share of swing) with the 20-80% span as the time unit")
+    print(waveform_line(EDGE))
+    if arguments.write:
+        for name in SIGNOFF_CONFIGURATIONS:
+            path = ROOT / name
+            path.write_text(with_waveform(path.read_text(), EDGE))
+            print(f"wrote {name}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="vexarc")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -631,10 +724,12 @@ def main(argv=None) -> int:
     report.add_argument("config")
     report.add_argument("--signoff", required=True, help="signoff run name under build/signoff")
     report.add_argument("--out", help="markdown path (default: build/reports/kit-error.md)")
+    report.add_argument("--before", help="an earlier kit error report whose medians are set beside this run's")
     report.set_defaults(handler=command_report)
 
     for name, handler, text, markdown in (
             ("fanout", command_fanout, "fan-out check of the written libraries against ngspice", "capacitance.md"),
+            ("regime", command_regime, "regime chain of the written libraries against ngspice", "regime.md"),
             ("paths", command_paths, "map a design, time it in OpenSTA and check its paths in ngspice",
              "timed-paths.md")):
         sub = commands.add_parser(name, help=text)
@@ -657,6 +752,11 @@ def main(argv=None) -> int:
                          help=f"also run three more seeds on {spread} for the seed-to-seed spread")
         sub.add_argument("--out", help=f"markdown path (default: build/reports/{name}.md)")
         sub.set_defaults(handler=handler)
+
+    edge = commands.add_parser("edge", help="print the input edge, or write it into the signoff configurations")
+    edge.add_argument("--write", action="store_true", help="set [models] waveform in signoff/sample.toml and "
+                      "signoff/vexarc.toml")
+    edge.set_defaults(handler=command_edge)
 
     experiment = commands.add_parser("experiment", help="the four-NAND2 chain of the statistical delay paper")
     experiment.add_argument("study", choices=["four-nand2"])

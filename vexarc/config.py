@@ -8,7 +8,7 @@ from pathlib import Path
 
 from vexarc.kit.paths import corner, kit
 
-KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers", "pocv", "aocv"}
+KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers", "pocv", "aocv", "regime"}
 
 
 class ConfigError(Exception):
@@ -28,6 +28,7 @@ class Config:
     pending: Path
     pocv: list                  # "CELL/PIN" or "*", the timing groups that get sigma tables
     aocv: list                  # "CELL" or "*", the cells that get depth derates
+    regime: list                # "CELL/PIN" or "*", the pins whose regime chain is run
 
 
 def load(path) -> Config:
@@ -57,18 +58,23 @@ def load(path) -> Config:
         pending=root / "signoff" / "pending",
         pocv=_pocv(path, data.get("pocv", []), list(data["cells"])),
         aocv=_aocv(path, data.get("aocv", []), list(data["cells"])),
+        regime=_pins(path, "regime", data.get("regime", []), list(data["cells"])),
     )
 
 
 def _pocv(path: Path, entries, cells: list) -> list:
+    return _pins(path, "pocv", entries, cells)
+
+
+def _pins(path: Path, key: str, entries, cells: list) -> list:
     if not isinstance(entries, list) or not all(isinstance(entry, str) for entry in entries):
-        raise ConfigError(f"{path}: pocv must be a list of \"CELL/PIN\" or \"*\"")
+        raise ConfigError(f"{path}: {key} must be a list of \"CELL/PIN\" or \"*\"")
     for entry in entries:
         if entry == "*":
             continue
         cell, slash, pin = entry.partition("/")
         if not slash or not pin or "/" in pin or cell not in cells:
-            raise ConfigError(f"{path}: pocv entry {entry!r} is not \"CELL/PIN\" of a configured cell")
+            raise ConfigError(f"{path}: {key} entry {entry!r} is not \"CELL/PIN\" of a configured cell")
     return list(entries)
 
 

@@ -1,6 +1,7 @@
 * Three-gate path written by hand for the timed-path test, cell by cell
-* a rises (329.4 ps table slew, 549 ps full ramp), b and c held high, y loaded by 64.8 fF;
-* the same path again with a falling. The test reads the arrivals from the raw file.
+* a rises (the project's edge at 329.4 ps table slew, which the test writes in for
+* EDGE_RISE and EDGE_FALL), b and c held high, y loaded by 64.8 fF; the same path again
+* with a falling. The test reads the arrivals from the raw file.
 .lib cornerMOSlv.lib mos_tt
 .include KIT_NETLIST
 
@@ -13,14 +14,14 @@ vb b 0 1.2
 vc c 0 1.2
 
 * a rises
-var ar 0 pwl(0 0 100p 0 649p 1.2 4n 1.2)
+var ar 0 pwl(EDGE_RISE)
 xinv_r n0r ar vdd 0 sg13g2_inv_1
 xnand1_r n1r n0r b vdd 0 sg13g2_nand2_1
 xnand2_r yr c n1r vdd 0 sg13g2_nand2_1
 cy_r yr 0 64.8f
 
 * a falls
-vaf af 0 pwl(0 1.2 100p 1.2 649p 0 4n 0)
+vaf af 0 pwl(EDGE_FALL)
 xinv_f n0f af vdd 0 sg13g2_inv_1
 xnand1_f n1f n0f b vdd 0 sg13g2_nand2_1
 xnand2_f yf c n1f vdd 0 sg13g2_nand2_1

@@ -18,18 +18,18 @@ from vexarc.characterise.pocv import (PocvError, deck_sections, member_from_json
 from vexarc.measure.chain import chain_request, measure_chain
 from vexarc.measure.edges import output_edge
 from vexarc.measure.interpolate import bilinear
-from vexarc.spice.deck import chain_deck, on_grid, ramp_scale
+from vexarc.spice.deck import chain_deck, edge_scale, on_grid, ramp_scale
 from vexarc.spice.runner import Job
 
 SAMPLES          = 200
 WRITTEN_SEED     = 1000
 CHECK_SEED       = 5000
 SPREAD_SEEDS     = (2000, 3000, 4000)
-CHAIN_SLEW       = 1            # kit slew 2 (96.6 ps), the chain input ramp
+CHAIN_SLEW       = 1            # kit slew 2 (96.6 ps), the chain input edge
 CHAIN_LOAD       = 1            # kit load 2 (23.4 fF), extra on every stage output
-WINDOW_ARRIVAL   = 1.5          # window per edge: ramp, 1.5 times the last arrival, 3 last ramps
+WINDOW_ARRIVAL   = 1.5          # window per edge: the edge, 1.5 times the last arrival, 3 last edges
 WINDOW_RAMPS     = 3.0
-STEP_SHARE       = 0.05         # maximum step: 5% of the fastest stage ramp, within 2 to 10 ps
+STEP_SHARE       = 0.05         # maximum step: 5% of the fastest stage's kit ramp, within 2 to 10 ps
 LEAST_STEP       = 2e-12
 MOST_STEP        = 10e-12
 WHOLE_PERCENT    = 10.0
@@ -106,21 +106,23 @@ def chain_setting(result, header, member=None, depth: int = DEPTH) -> ChainSetti
     kit = kit_grid(header)
     slew, extra = kit.slews[CHAIN_SLEW], kit.loads[CHAIN_LOAD]
     member = member or slowest_member(result, slew, extra)
-    window, step = chain_window(slew, predicted_chain(result, member, depth, slew, extra), ramp_scale(header))
+    window, step = chain_window(slew, predicted_chain(result, member, depth, slew, extra), header)
     return ChainSetting(member, depth, slew, extra, window, step)
 
 
-def chain_window(slew: float, predicted: dict, scale: float) -> tuple[float, float]:
+def chain_window(slew: float, predicted: dict, header) -> tuple[float, float]:
     """Window per input edge and maximum step of a chain deck (s).
 
     predicted: launch edge -> (arrival, transition) at every stage output (s).
+    The window holds whole input edges, and the step follows the kit's ramp convention.
     """
+    scale, ramp = edge_scale(header), ramp_scale(header)
     last_arrival = max(stages[-1][0] for stages in predicted.values())
-    last_ramp = max(stages[-1][1] for stages in predicted.values())
-    window = slew * scale + WINDOW_ARRIVAL * last_arrival + WINDOW_RAMPS * last_ramp * scale
+    last_slew = max(stages[-1][1] for stages in predicted.values())
+    window = slew * scale + WINDOW_ARRIVAL * last_arrival + WINDOW_RAMPS * last_slew * scale
     window = on_grid(math.ceil(window / 10e-12) * 10e-12)
     fastest = min(transition for stages in predicted.values() for _, transition in stages)
-    step = min(MOST_STEP, max(LEAST_STEP, STEP_SHARE * fastest * scale))
+    step = min(MOST_STEP, max(LEAST_STEP, STEP_SHARE * fastest * ramp))
     return window, round(step / 1e-13) * 1e-13
 
 
@@ -322,6 +324,14 @@ class PlaybackPoint:
     check: float                # mean plus or minus 3 sigma, check seed (s)
 
     @property
+    def nominal_error(self) -> float:
+        return self.sta_nominal / self.spice_nominal - 1.0
+
+    @property
+    def nominal_fails(self) -> bool:
+        return abs(self.nominal_error) > WHOLE_PERCENT / 100
+
+    @property
     def whole_error(self) -> float:
         return self.sta_derated / self.check - 1.0
 
@@ -407,7 +417,8 @@ class AocvCheck:
     @property
     def failures(self) -> list:
         return [(gate, point) for cell in self.cells for point in cell.playback
-                for gate, fails in (("whole path", point.whole_fails), ("variation part", point.variation_fails),
+                for gate, fails in (("nominal chain", point.nominal_fails), ("whole path", point.whole_fails),
+                                    ("variation part", point.variation_fails),
                                     ("check-seed variation part", point.check_fails)) if fails]
 
 

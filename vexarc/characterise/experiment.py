@@ -10,7 +10,6 @@ from vexarc.characterise.aocv import (SAMPLES as AOCV_SAMPLES, WRITTEN_SEED as A
                                       chain_setting, chain_window, fitted, run_chains)
 from vexarc.characterise.depth import EDGES, QUANTILE, ChainSamples, DepthError, depth_points, stage_delays
 from vexarc.characterise.nominal import kit_grid, members
-from vexarc.spice.deck import ramp_scale
 
 CELL       = "sg13g2_nand2_1"
 OUTPUT     = "Y"
@@ -203,7 +202,7 @@ def run_study(runner, corner, header, subckt, logic, pin: str, time_chain, table
                  for launch in EDGES}
     if any(transition is None for stages in predicted.values() for _, transition in stages):
         raise ExperimentError(f"OpenSTA printed no slew at a stage output of the {pin} chain")
-    window, step = chain_window(slew, predicted, ramp_scale(header))
+    window, step = chain_window(slew, predicted, header)
     setting = ChainSetting(member, STAGES, slew, 0.0, window, step, load_copy=True)
 
     label = f"{CELL}/{pin}"

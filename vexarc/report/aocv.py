@@ -9,7 +9,7 @@ from vexarc.characterise.aocv import (CHECK_PERCENT, CHECK_SEED, DERATE_SOURCE, 
 from vexarc.characterise.depth import DEPTH, EDGES, SENSES
 from vexarc.report.record import gate_opening
 
-GATES = (("whole path", "whole_fails"), ("variation part", "variation_fails"),
+GATES = (("nominal chain", "nominal_fails"), ("whole path", "whole_fails"), ("variation part", "variation_fails"),
          ("check-seed variation part", "check_fails"))
 
 
@@ -23,6 +23,8 @@ def _where(point) -> str:
 
 def worst(points: list, gate: str):
     """The point with the largest error against its bound for one gate."""
+    if gate == "nominal chain":
+        return max(points, key=lambda point: abs(point.nominal_error))
     if gate == "whole path":
         return max(points, key=lambda point: abs(point.whole_error) / (WHOLE_PERCENT / 100))
     if gate == "variation part":
@@ -31,6 +33,9 @@ def worst(points: list, gate: str):
 
 
 def miss_line(gate: str, point) -> str:
+    if gate == "nominal chain":
+        return (f"nominal chain miss: {_where(point)}: OpenSTA {_ps(point.sta_nominal)} ps without derates against "
+                f"{_ps(point.spice_nominal)} ps, {100 * point.nominal_error:+.1f}% against {WHOLE_PERCENT:g}%")
     if gate == "whole path":
         return (f"whole path miss: {_where(point)}: OpenSTA {_ps(point.sta_derated)} ps against "
                 f"{_ps(point.check)} ps, {100 * point.whole_error:+.1f}% against {WHOLE_PERCENT:g}%")
@@ -66,7 +71,8 @@ def aocv_lines(check) -> list:
                      f"{cell.fitted.fit.rms:.3f} path sigmas")
         for gate, _ in GATES:
             point = worst(cell.playback, gate)
-            error = {"whole path": f"{100 * point.whole_error:+.1f}%",
+            error = {"nominal chain": f"{100 * point.nominal_error:+.1f}%",
+                     "whole path": f"{100 * point.whole_error:+.1f}%",
                      "variation part": f"{point.variation_error * 1e12:+.2f} ps of {_ps(point.variation_bound)}",
                      "check-seed variation part": f"{point.check_error * 1e12:+.2f} ps of {_ps(point.check_bound)}"}
             lines.append(f"  worst {gate}: {_where(point)}, {error[gate]}")
@@ -124,19 +130,24 @@ def aocv_markdown(record: dict, checks: list, passed: bool) -> str:
                 out.append(f"| {point.launch} | {point.depth} | {point.end} | {_ps(point.nominal)} | "
                            f"{_ps(point.mean)} | {_ps(point.sigma)} | {_ps(point.stage_sum)} | "
                            f"{_ps(point.stage_rss)} | {point.derate('late'):.4f} | {point.derate('early'):.4f} |")
-            out += ["", f"Each gate is applied at every depth, input edge and sense. Whole path: the derated "
+            out += ["", f"Each gate is applied at every depth, input edge and sense. Nominal chain: the OpenSTA "
+                    f"arrival without derates against the nominal chain in ngspice, within {WHOLE_PERCENT:g}%. "
+                    f"Whole path: the derated "
                     f"OpenSTA arrival against mean plus or minus 3 sigma of the check seed ({CHECK_SEED}), within "
                     f"{WHOLE_PERCENT:g}%. Variation part: derated minus nominal OpenSTA arrival against mean plus or "
                     f"minus 3 sigma minus the nominal chain, within {VARIATION_PERCENT:g}% or "
                     f"{VARIATION_SECONDS * 1e12:g} ps, on the written seed and, within {CHECK_PERCENT:g}% or "
                     f"{VARIATION_SECONDS * 1e12:g} ps, on the check seed.", "",
-                    "| input | depth | sense | OpenSTA nominal (ps) | OpenSTA derated (ps) | check (ps) | whole | "
+                    "| input | depth | sense | OpenSTA nominal (ps) | ngspice nominal (ps) | nominal | "
+                    "OpenSTA derated (ps) | check (ps) | whole | "
                     "OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | "
                     "bound (ps) | verdict |",
-                    "|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+                    "|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
             for point in cell.playback:
-                verdict = "fail" if point.whole_fails or point.variation_fails or point.check_fails else "pass"
+                verdict = "fail" if (point.nominal_fails or point.whole_fails or point.variation_fails
+                                     or point.check_fails) else "pass"
                 out.append(f"| {point.launch} | {point.depth} | {point.sense} | {_ps(point.sta_nominal)} | "
+                           f"{_ps(point.spice_nominal)} | {100 * point.nominal_error:+.1f}% | "
                            f"{_ps(point.sta_derated)} | {_ps(point.check)} | {100 * point.whole_error:+.1f}% | "
                            f"{_ps(point.variation)} | {_ps(point.fitted_variation)} | "
                            f"{point.variation_error * 1e12:+.2f} | {_ps(point.variation_bound)} | "

@@ -5,6 +5,7 @@
 import csv
 import json
 import math
+import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -386,6 +387,46 @@ def percent(value, digits: int = 3) -> str:
     return "n/a" if value is None else f"{value:.{digits}f}"
 
 
+EARLIER_CORNER = re.compile(r"^## \d+\. Corner (\S+)$")
+EARLIER_MEDIAN = re.compile(r"^\| median over every entry +\| +(-?\d+(?:\.\d+)?) +\|$")
+EARLIER_COMMIT = re.compile(r"^\| commit +\| +([0-9a-f]{7,40}) +\|$")
+
+
+def earlier_medians(path: Path) -> tuple[str, dict]:
+    """(commit, corner -> median over every entry in percent) of an earlier kit error report."""
+    path = Path(path)
+    if not path.exists():
+        raise HistogramError(f"earlier report {path} does not exist")
+    commit, corner, found = None, None, {}
+    for line in path.read_text().splitlines():
+        if EARLIER_COMMIT.match(line):
+            commit = EARLIER_COMMIT.match(line)[1]
+        elif EARLIER_CORNER.match(line):
+            corner = EARLIER_CORNER.match(line)[1]
+        elif line.startswith("| median over every entry"):
+            match = EARLIER_MEDIAN.match(line)
+            if match is None or corner is None or corner in found:
+                raise HistogramError(f"{path}: median line not understood: {line!r}")
+            found[corner] = float(match[1])
+    if commit is None or not found:
+        raise HistogramError(f"{path} holds no run commit or no median over every entry")
+    return commit, found
+
+
+def before_section(section: int, corner: str, median: float, earlier: tuple, run: str) -> list:
+    commit, medians = earlier
+    if corner not in medians:
+        raise HistogramError(f"the earlier report gives no median at {corner}")
+    before = medians[corner]
+    direction = "down" if median < before else "up" if median > before else "unchanged"
+    lines = [f"### {section}.5 Before and after", "",
+             f"The median over every entry of run {run} is set beside that of the earlier report of commit "
+             f"{commit} in the table below. It moved {direction}, by {median - before:+.4f} points.", ""]
+    lines += markdown_table(["run", "median over every entry (%)"],
+                            [[f"commit {commit}", f"{before:.4f}"], [run, f"{median:.4f}"]], [False, True])
+    return lines
+
+
 def kit_section(section: int, corner, entries: list, signoff: Signoff, run: str) -> list:
     medians = kind_medians(entries)
     median = overall_median(entries)
@@ -450,8 +491,11 @@ def arcs_section(title: str, items: list, run: str) -> list:
     return lines
 
 
-def kit_error_report(signoff_folder: Path, record_path: Path, corners: list, markdown: Path) -> str:
+def kit_error_report(signoff_folder: Path, record_path: Path, corners: list, markdown: Path,
+                     before: Path | None = None) -> str:
+    """before: an earlier kit error report, whose medians are set beside this run's."""
     signoff_folder, markdown = Path(signoff_folder), Path(markdown)
+    earlier = earlier_medians(before) if before is not None else None
     record = read_record(record_path)
     signoff = read_signoff(signoff_folder / "report.json")
     try:
@@ -475,6 +519,8 @@ def kit_error_report(signoff_folder: Path, record_path: Path, corners: list, mar
             lines += kit_section(section, corner, kit[corner.name], signoff, run)
             lines += [""] + arcs_section(f"### {section}.4 Fresh ngspice", arcs, run)
             lines += ["", f"The histograms of this corner are plotted in [{picture.name}]({picture.name})."]
+            if earlier is not None:
+                lines += [""] + before_section(section, corner.name, overall_median(kit[corner.name]), earlier, run)
         else:
             lines += ["There is no kit library at this corner, so the error against the kit is not given.", ""]
             lines += arcs_section(f"### {section}.1 Fresh ngspice", arcs, run)

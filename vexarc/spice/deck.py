@@ -7,7 +7,9 @@ from importlib import resources
 from string import Template
 
 from vexarc.kit.paths import Corner
+from vexarc.measure.edges import output_edge
 from vexarc.netlist.reader import Subckt
+from vexarc.spice.edge import EDGE
 
 OPTIONS = "reltol=1e-3"
 MIDDLE  = 3                     # index of the middle kit slew and load
@@ -58,7 +60,10 @@ def ps(value: float) -> str:
 # ------------------------------------------------------------------------------
 
 def ramp_scale(header) -> float:
-    """Full-swing ramp time per unit of table slew, from the kit's slew convention."""
+    """Full-swing ramp time per unit of table slew, from the kit's slew convention.
+
+    Refined slews are snapped on it, as the kit's own index slews are.
+    """
     for edge in ("rise", "fall"):
         if (header.slew_lower[edge], header.slew_upper[edge]) != (header.slew_lower["rise"], header.slew_upper["rise"]):
             raise ValueError("rise and fall slew thresholds differ; one ramp cannot serve both")
@@ -66,13 +71,40 @@ def ramp_scale(header) -> float:
     return header.slew_derate / span
 
 
+def edge_thresholds(header) -> tuple[float, float, float]:
+    """Slew thresholds as shares of the swing, and the derate, from the kit's slew convention."""
+    for edge in ("rise", "fall"):
+        if (header.slew_lower[edge], header.slew_upper[edge]) != (header.slew_lower["rise"], header.slew_upper["rise"]):
+            raise ValueError("rise and fall slew thresholds differ; one mirrored edge cannot serve both")
+    return header.slew_lower["rise"] / 100, header.slew_upper["rise"] / 100, header.slew_derate
+
+
+def edge_scale(header, shape=None) -> float:
+    """Whole input edge, rail to rail, per unit of table slew."""
+    lower, upper, derate = edge_thresholds(header)
+    return (shape or EDGE).length(lower, upper, derate)
+
+
 @dataclass
 class Edge:
     slew: float          # table slew (s)
-    ramp: float          # full-swing ramp time (s)
+    length: float        # whole edge, rail to rail (s)
     direction: str       # input edge, "rise" or "fall"
-    start: float         # ramp start (s)
+    start: float         # edge start (s)
     stop: float          # window end (s)
+
+
+def edge_voltages(edge: Edge, vdd: float, shape=None) -> list:
+    """(time, voltage) of the edge's shape stretched over its length; a falling edge is the mirror."""
+    shape = shape or EDGE
+    times, shares = shape.times, shape.shares
+    unit = edge.length / (times[-1] - times[0])
+    levels = shares if edge.direction == "rise" else 1.0 - shares
+    return [(edge.start + (time - times[0]) * unit, level * vdd) for time, level in zip(times, levels)]
+
+
+def level_pwl(points: list) -> str:
+    return " ".join(f"{time * 1e12:.4f}p {si(value)}" for time, value in points)
 
 
 @dataclass
@@ -81,13 +113,13 @@ class Schedule:
     stop: float = 0.0
 
     def pwl(self, edge: Edge, vdd: float) -> str:
-        first, last = (0.0, vdd) if edge.direction == "rise" else (vdd, 0.0)
-        points = [(0.0, first), (edge.start, first), (edge.start + edge.ramp, last), (self.stop, last)]
-        return " ".join(f"{ps(time)} {si(value)}" for time, value in points)
+        shaped = edge_voltages(edge, vdd)
+        return level_pwl([(0.0, shaped[0][1])] + shaped + [(self.stop, shaped[-1][1])])
 
 
-# PWL corners sit on whole picoseconds, and refined slews are snapped to
-# match, so each ramp in a deck is exactly its table slew.
+# Windows end on whole picoseconds, and refined slews are snapped so that a
+# ramp of the kit's convention would be whole picoseconds, as the kit's
+# index slews are.
 TIME_GRID = 1e-12
 
 
@@ -116,14 +148,14 @@ def schedule(slews: list, load: float, corner: Corner, scale: float, lead: float
     plan = Schedule()
     for slew in slews:
         for direction in ("rise", "fall"):
-            ramp = on_grid(slew * scale)
-            plan.edges.append(Edge(slew, ramp, direction, lead, lead + ramp + settle_time(load, corner)))
+            length = slew * scale
+            plan.edges.append(Edge(slew, length, direction, lead, on_grid(lead + length + settle_time(load, corner))))
     last = max(edge.stop for edge in plan.edges)
     if longest is not None:
         if longest < max(slews):
             raise ValueError(f"a deck stop set by {longest * 1e12:.4g} ps cannot hold a "
                              f"{max(slews) * 1e12:.4g} ps edge")
-        last = lead + on_grid(longest * scale) + settle_time(load, corner)
+        last = on_grid(lead + longest * scale + settle_time(load, corner))
 
     # a short tail keeps the last window inside the samples after rounding
     plan.stop = last + 100e-12
@@ -208,7 +240,7 @@ def max_step(slews: list, load: float, scale: float) -> float:
 def nominal_deck(subckt: Subckt, pin: str, output: str, side: dict, load: float,
                  slews: list, corner: Corner, header) -> tuple[str, Schedule]:
     """One deck of one slew band; the band's upper bound sets the stop."""
-    scale = ramp_scale(header)
+    scale = edge_scale(header)
     bands = slew_bands(slews)
     if len(bands) != 1:
         raise ValueError(f"slews {[round(slew * 1e12, 4) for slew in slews]} ps span {len(bands)} deck bands")
@@ -252,21 +284,18 @@ def toggle_deck(subckt: Subckt, members: list, corner: Corner, header) -> tuple[
             raise ValueError(f"member {member.label} does not belong to {subckt.name}")
 
     # middle kit slew and load
-    scale = ramp_scale(header)
     slew = header.delay_index_1[MIDDLE] * header.time_scale
     load = header.delay_index_2[MIDDLE] * header.capacitance_scale
 
     # input rise, then input fall, each with its own window
-    ramp = on_grid(slew * scale)
+    length = slew * edge_scale(header)
     settle = settle_time(load, corner)
     lead = 100e-12
-    rise = Edge(slew, ramp, "rise", lead, lead + ramp + settle)
-    fall = Edge(slew, ramp, "fall", rise.stop, rise.stop + ramp + settle)
+    rise = Edge(slew, length, "rise", lead, on_grid(lead + length + settle))
+    fall = Edge(slew, length, "fall", rise.stop, on_grid(rise.stop + length + settle))
     stop = fall.stop + 100e-12
     vdd = corner.vdd
-    points = [(0.0, 0.0), (rise.start, 0.0), (rise.start + ramp, vdd),
-              (fall.start, vdd), (fall.start + ramp, 0.0), (stop, 0.0)]
-    pwl = " ".join(f"{ps(time)} {si(value)}" for time, value in points)
+    pwl = level_pwl([(0.0, 0.0)] + edge_voltages(rise, vdd) + edge_voltages(fall, vdd) + [(stop, 0.0)])
 
     plan, lines, saved = [], [], []
     for copy, member in enumerate(members):
@@ -291,7 +320,7 @@ def toggle_deck(subckt: Subckt, members: list, corner: Corner, header) -> tuple[
         stimulus="\n".join(lines),
         saved=" ".join(saved),
         stop=ps(stop),
-        max_step=si(max_step([slew], load, scale)),
+        max_step=si(max_step([slew], load, ramp_scale(header))),
     )
     return text, plan
 
@@ -311,12 +340,11 @@ def fanout_deck(driver: Subckt, drive: tuple, cell: Subckt, pin: str, output: st
                 load: float, slew: float, references: list, corner: Corner, header) -> tuple[str, Fanout]:
     """drive: (input, output, side) of the driver; each driven copy's output carries load."""
     driver_input, driver_output, driver_side = drive
-    scale = ramp_scale(header)
-    ramp = on_grid(slew * scale)
+    length = slew * edge_scale(header)
     lead = 100e-12
     # the window serves the largest reference capacitor as well as the copies' outputs
-    stop = lead + ramp + settle_time(max([load] + list(references)), corner)
-    edges = [Edge(slew, ramp, direction, lead, stop) for direction in ("rise", "fall")]
+    stop = on_grid(lead + length + settle_time(max([load] + list(references)), corner))
+    edges = [Edge(slew, length, direction, lead, stop) for direction in ("rise", "fall")]
     timing = Schedule(edges, stop + 100e-12)
 
     plan = Fanout(edges, [], [])
@@ -359,7 +387,7 @@ def fanout_deck(driver: Subckt, drive: tuple, cell: Subckt, pin: str, output: st
         stimulus="\n".join(lines),
         saved=" ".join(saved),
         stop=ps(timing.stop),
-        max_step=si(max_step([slew], fanout * 5e-15, scale)),
+        max_step=si(max_step([slew], fanout * 5e-15, ramp_scale(header))),
     )
     return text, plan
 
@@ -382,9 +410,9 @@ def sequential(slews: list, load: float, corner: Corner, scale: float, lead: flo
     start = lead
     for slew in slews:
         for direction in ("rise", "fall"):
-            ramp = on_grid(slew * scale)
-            stop = start + ramp + settle_time(load, corner)
-            plan.edges.append(Edge(slew, ramp, direction, start, stop))
+            length = slew * scale
+            stop = on_grid(start + length + settle_time(load, corner))
+            plan.edges.append(Edge(slew, length, direction, start, stop))
             start = stop
     plan.stop = start + 100e-12
     return plan
@@ -397,9 +425,9 @@ def sequence_pwl(plan: Schedule, vdd: float) -> str:
         first, last = level[edge.direction]
         if abs(points[-1][1] - first) > 0:
             raise MonteCarloError(f"edge at {edge.start:g} s starts from {points[-1][1]:g} V, not {first:g} V")
-        points += [(edge.start, first), (edge.start + edge.ramp, last)]
+        points += edge_voltages(edge, vdd)
     points.append((plan.stop, points[-1][1]))
-    return " ".join(f"{ps(time)} {si(value)}" for time, value in points)
+    return level_pwl(points)
 
 
 def device_path(device, instance: str = "xdut") -> tuple[str, str]:
@@ -420,7 +448,7 @@ def montecarlo_deck(subckt: Subckt, pin: str, output: str, side: dict, runs: lis
     """
     if not runs or any(not slews for _, slews in runs):
         raise MonteCarloError(f"{subckt.name}: a Monte Carlo deck needs at least one load, each with a slew")
-    scale = ramp_scale(header)
+    scale = edge_scale(header)
     plans = [(load, sequential([slew], load, corner, scale)) for load, slews in runs for slew in slews]
 
     lines = ["save v(in) v(out)"]
@@ -428,7 +456,7 @@ def montecarlo_deck(subckt: Subckt, pin: str, output: str, side: dict, runs: lis
         slew = plan.edges[0].slew
         lines += [f"alter cload = {si(load)}",
                   f"alter @vin[pwl] = [ {sequence_pwl(plan, corner.vdd)} ]",
-                  f"tran 1p {ps(plan.stop)} 0 {si(max_step([slew], load, scale))}",
+                  f"tran 1p {ps(plan.stop)} 0 {si(max_step([slew], load, ramp_scale(header)))}",
                   f"write {SAMPLE_RAW} v(in) v(out)",
                   "destroy all"]
 
@@ -477,13 +505,13 @@ class Chain:
 
 
 def chain_schedule(slew: float, window: float, scale: float) -> list:
-    """The chain input's rise and fall, each given the same window from its ramp start."""
-    ramp = on_grid(slew * scale)
+    """The chain input's rise and fall, each given the same window from its edge start."""
+    length = slew * scale
     window = on_grid(window)
-    if window <= ramp:
-        raise ValueError(f"chain window {window:g} s does not hold its {ramp:g} s ramp")
-    rise = Edge(slew, ramp, "rise", CHAIN_LEAD, CHAIN_LEAD + window)
-    fall = Edge(slew, ramp, "fall", rise.stop, rise.stop + window)
+    if window <= length:
+        raise ValueError(f"chain window {window:g} s does not hold its {length:g} s edge")
+    rise = Edge(slew, length, "rise", CHAIN_LEAD, CHAIN_LEAD + window)
+    fall = Edge(slew, length, "fall", rise.stop, rise.stop + window)
     return [rise, fall]
 
 
@@ -498,14 +526,12 @@ def chain_deck(subckt: Subckt, pin: str, output: str, side: dict, depth: int, ex
         raise ValueError(f"a chain needs at least one stage, not {depth}")
     if extra < 0:
         raise ValueError(f"a chain's extra load cannot be negative ({extra:g} F)")
-    scale = ramp_scale(header)
-    edges = chain_schedule(slew, window, scale)
+    edges = chain_schedule(slew, window, edge_scale(header))
     plan = Chain(depth, [f"n{stage}" for stage in range(1, depth + 1)], edges, edges[-1].stop + 100e-12)
     vdd = corner.vdd
     points = [(0.0, 0.0)]
     for edge in edges:
-        first, last = (0.0, vdd) if edge.direction == "rise" else (vdd, 0.0)
-        points += [(edge.start, first), (edge.start + edge.ramp, last)]
+        points += edge_voltages(edge, vdd)
     points.append((plan.stop, 0.0))
 
     lines = []
@@ -534,10 +560,92 @@ def chain_deck(subckt: Subckt, pin: str, output: str, side: dict, depth: int, ex
         draw=draw,
         subckt=subckt_text(subckt),
         seed=seed_option,
-        pwl=" ".join(f"{ps(time)} {si(value)}" for time, value in points),
+        pwl=level_pwl(points),
         stages="\n".join(lines),
         stop=ps(plan.stop),
         max_step=si(step),
         saved=" ".join(["v(n0)"] + [f"v({node})" for node in plan.nodes]),
     )
     return text, plan
+
+
+# ------------------------------------------------------------------------------
+# Stage deck
+# ------------------------------------------------------------------------------
+
+STAGE_STEP = 5e-12              # maximum step, for a fast stage after a slow one as well
+
+
+@dataclass
+class Stage:
+    cell: Subckt
+    pin: str
+    output: str
+    side: dict
+    sense: str
+    load: float                 # capacitor on the stage output (F)
+
+
+@dataclass
+class Line:
+    label: str
+    stages: list                # stage 1 is driven by the source
+    slew: float                 # table slew of the source edge (s)
+    direction: str              # source edge
+    shape: object = None        # EdgeShape of the source, the project's edge when None
+
+
+@dataclass
+class LinePlan:
+    label: str
+    source: str
+    nodes: list                 # stage outputs, stage 1 first
+    outputs: list               # output edge of each stage
+    edge: Edge
+
+
+def stage_deck(lines: list, corner: Corner, header, title: str, lead: float = 100e-12) -> tuple[str, list]:
+    """Independent lines of stages, each from its own source edge, in one deck."""
+    if not lines:
+        raise ValueError(f"{title}: a stage deck needs at least one line")
+    lower, upper, derate = edge_thresholds(header)
+    plans, text, saved, bodies = [], [], [], {}
+    for index, line in enumerate(lines):
+        if not line.stages:
+            raise ValueError(f"{line.label}: a line needs at least one stage")
+        shape = line.shape or EDGE
+        length = shape.length(lower, upper, derate) * line.slew
+        settle = sum(settle_time(stage.load + 5e-15, corner) for stage in line.stages)
+        edge = Edge(line.slew, length, line.direction, lead, on_grid(lead + length + settle))
+        source = f"s{index}_0"
+        nodes, outputs, level = [], [], line.direction
+        points = edge_voltages(edge, corner.vdd, shape)
+        text += [f"* {line.label}, source {line.direction} at {line.slew * 1e12:.4g} ps ({shape.name})",
+                 f"v{index} {source} 0 pwl({level_pwl([(0.0, points[0][1])] + points + [(edge.stop, points[-1][1])])})"]
+        saved.append(f"v({source})")
+        into = source
+        for number, stage in enumerate(line.stages, 1):
+            node = f"s{index}_{number}"
+            level = output_edge(level, stage.sense)
+            text.append(f"x{index}_{number} {port_nodes(stage.cell, {stage.pin: into, stage.output: node}, stage.side)} "
+                        f"{stage.cell.name}")
+            if stage.load > 0:
+                text.append(f"c{index}_{number} {node} 0 {si(stage.load)}")
+            bodies.setdefault(stage.cell.name, subckt_text(stage.cell))
+            nodes.append(node)
+            outputs.append(level)
+            saved.append(f"v({node})")
+            into = node
+        plans.append(LinePlan(line.label, source, nodes, outputs, edge))
+
+    stop = max(plan.edge.stop for plan in plans) + 100e-12
+    deck = fill("stages", corner,
+        title=title,
+        count=len(lines),
+        subckts="\n\n".join(bodies.values()),
+        stimulus="\n".join(text),
+        saved=" ".join(saved),
+        stop=ps(stop),
+        max_step=si(STAGE_STEP),
+    )
+    return deck, plans

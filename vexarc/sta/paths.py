@@ -8,8 +8,8 @@ from dataclasses import dataclass
 
 from vexarc.measure.edges import thresholds
 from vexarc.measure.path import measure_path
-from vexarc.spice.deck import Edge, Schedule, fill, max_step, on_grid, port_nodes, ps, ramp_scale, settle_time, si, \
-    subckt_text
+from vexarc.spice.deck import Edge, Schedule, edge_scale, fill, max_step, on_grid, port_nodes, ps, ramp_scale, settle_time, \
+    si, subckt_text
 from vexarc.spice.runner import Job
 from vexarc.sta.netlist import NetlistError, order, simulate
 
@@ -143,12 +143,11 @@ def node_names(netlist) -> dict:
 def path_deck(path, netlist, subckts: dict, side: dict, corner, header, slew: float, load: float) -> tuple:
     """Deck and measurement request of one timed path; subckts: cell name -> Subckt."""
     nodes = node_names(netlist)
-    scale = ramp_scale(header)
-    ramp = on_grid(slew * scale)
+    length = slew * edge_scale(header)
     lead = 100e-12
     # OpenSTA's arrival sets the window, and the measurement fails if the path has not settled
-    stop = on_grid(lead + ramp + 2 * path.arrival + settle_time(load, corner))
-    edge = Edge(slew, ramp, path.launch.edge, lead, stop)
+    stop = on_grid(lead + length + 2 * path.arrival + settle_time(load, corner))
+    edge = Edge(slew, length, path.launch.edge, lead, stop)
     timing = Schedule([edge], stop + 100e-12)
 
     cells = []
@@ -185,7 +184,7 @@ def path_deck(path, netlist, subckts: dict, side: dict, corner, header, slew: fl
         stimulus="\n".join(lines),
         saved=saved,
         stop=ps(timing.stop),
-        max_step=si(max_step([slew], load, scale)),
+        max_step=si(max_step([slew], load, ramp_scale(header))),
     )
     request = {"kind": "path", **thresholds(corner.vdd, header), "launch": launch, "input": path.launch.edge,
                "slew": slew, "start": lead, "stop": stop, "points": points}

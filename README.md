@@ -33,13 +33,15 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 | `vexarc coverage CONFIG` | kit timing groups against fresh arc discovery and the written Liberty of each corner, with the kit arcs not found |
 | `vexarc run CONFIG` | every stage of a configuration |
 | `vexarc fanout CONFIG` | reads each written Liberty back and compares sg13g2_inv_1's delay and slew into four copies of every pin with its tables at the summed pin capacitance; writes build/reports/capacitance.md, or `--out PATH`, and fails on a delay miss or on a slew miss without its pending row |
+| `vexarc regime CONFIG` | times the configuration's `regime` pins (every state of each) on each written library: the input edge reaches the pin from sg13g2_inv_1 beside a 64.8 fF or 300 fF net, and from a second sg13g2_inv_1 that drives the pin alone after that net, at every kit slew; OpenSTA's early and late arrival at every stage must lie within 10% of ngspice. Writes build/reports/regime.md, or `--out PATH`, and fails on a miss |
+| `vexarc edge [--write]` | prints the input edge of every deck, and with `--write` sets it as `[models] waveform` in signoff/sample.toml and signoff/vexarc.toml |
 | `vexarc paths CONFIG` | maps tests/cases/adder2.v onto each written library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates the slowest true carry path and worst path, each ending rising and falling, in ngspice; writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a missing path or an arrival more than 10% from ngspice |
 | `vexarc pocv CONFIG` | the POCV gates of each written library: the reseed check under seed 5000 at the 30 sigma grid points and 20 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode against the plain sigma of the check run's raw delays; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
 | `vexarc aocv CONFIG` | the AOCV gates of each written library: the AOCV file and the Liberty ocv_derate groups must agree value for value, and OpenSTA times each chain with the file's derates at every depth, edge and sense against the check-seed chain Monte Carlo (whole path, 10%), the written seed's (variation part, 15% or 1 ps) and the check seed's (variation part, 25% or 1 ps); writes build/reports/aocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on the sg13g2_nand4_1 chain |
 | `vexarc experiment four-nand2 [CONFIG]` | the four-NAND2 chain experiment of the statistical delay modelling paper on sg13g2_nand2_1, switched through pin A and through pin B, from config/experiment.toml by default: ngspice nominal and 100-sample mismatch Monte Carlo (seeds from 8000) of each chain, OpenSTA's nominal arrival and pocv path sigma on the written library, the sum of the stage sigmas, and the AOCV stage's depth table of the cell played back in OpenSTA; writes build/reports/four-nand2.md, or `--out PATH`, and gates nothing |
 | `vexarc report CONFIG --signoff NAME` | error against the kit tables and fresh ngspice from build/signoff/NAME, written to build/reports/kit-error.md with a PNG histogram beside it, or to `--out PATH` |
 
-`python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md. `python3 scripts/capacitance_study.py` matches the pin capacitance of every sample cell at every kit slew and three loads on the driven copies, by delay and by slew, and writes reports/capacitance-study.md. `python3 scripts/sigma_grid_study.py CELL/PIN ...` runs the mismatch Monte Carlo of one member per pin on the whole kit grid and gives the interpolation error of candidate sigma grids, as in reports/sigma-grid-study.md.
+`python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md. `python3 scripts/capacitance_study.py` matches the pin capacitance of every sample cell at every kit slew and three loads on the driven copies, by delay and by slew, and writes reports/capacitance-study.md. `python3 scripts/input_edge_study.py` drives every pin of the CI sample from real sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_8 outputs at every kit slew, in two regimes and at three corners, replays each candidate input edge at the same slew, and writes reports/input-edge-study.md. `python3 scripts/sigma_grid_study.py CELL/PIN ...` runs the mismatch Monte Carlo of one member per pin on the whole kit grid and gives the interpolation error of candidate sigma grids, as in reports/sigma-grid-study.md.
 
 `--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids, `--kit-grid` starts from the kit's grid instead of config/grids, `--no-sigma` writes no POCV sigma tables and `--no-derates` no depth derates (the doubled-length fault's build uses both, since signoff judges only its nominal tables). Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the source of the measurement module that the job runs, with the measurement modules that it imports.
 
@@ -63,10 +65,10 @@ Every configuration starts from the refined grids in config/grids, which `vexarc
 
     signoff run signoff/sample.toml
 
-The written pin capacitance is the capacitor that gives sg13g2_inv_1 its delay into four real pins, not signoff's charge over the whole edge, so both configurations set `[models] differs` for capacitance and signoff prints that item without comparing it. `vexarc fanout` checks the value instead.
+The written pin capacitance is the capacitor that gives sg13g2_inv_1 its delay into four real pins, not signoff's charge over the whole edge, so both configurations set `[models] differs` for capacitance and signoff prints that item without comparing it. `vexarc fanout` checks the value instead. Both also set `[models] waveform` to the input edge of every deck, written there by `vexarc edge --write`, so signoff drives each table point with the edge that made it. Every written Liberty carries the same edge as its normalized_driver_waveform.
 
 signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. The dropped nand4 D assignment must fail the kit arc coverage on sg13g2_nand4_1 D-Y, the doubled length of nand4's output-side NMOS, after its build remakes the sample Liberty on the copied cache, must fail signoff's arcs item of sg13g2_nand4_1 A-Y (on its rise slew between points), pin capacitances written 35% high must fail `vexarc fanout` on the delay of sg13g2_inv_1 into its own pin, and a depth derate whose variation part grows linearly with depth must fail the variation-part gate of `vexarc aocv` on the sg13g2_nand4_1 chain at depth 8. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
 
 ## 4. CI
 
-.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `vexarc fanout config/sample.toml`, `vexarc paths config/sample.toml`, `vexarc pocv config/sample.toml`, `vexarc aocv config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
+.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `vexarc fanout config/sample.toml`, `vexarc regime config/sample.toml`, `vexarc paths config/sample.toml`, `vexarc pocv config/sample.toml`, `vexarc aocv config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
