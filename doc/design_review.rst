@@ -516,3 +516,72 @@ full.
        ``reports/step-study.md`` (the largest error of the banded decks
        against the tight reference, and the core-seconds of the nominal
        step before and after).
+
+5. Third review
+===============
+
+The third review took the plan for the input edge and the chain checks, and
+worked its cases by hand on the kit netlists at typ_1p20V_25C and, for the
+budget, on the CI run of an earlier commit.
+
+.. list-table:: Third review
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Ramp-driven tables time every cell-driven stage fast. On a chain of
+       sg13g2_inv_1 with 23.4 fF a stage and a 96.6 ps first edge, the
+       second stage takes 128.39 ps (input rising) and 132.55 ps (falling)
+       in ngspice, with an input slew that the tables predict within 1.2%.
+       Driven alone by a ramp of that slew it takes 118.11 and 116.76 ps
+       (-8.0% and -11.9%), and by the first stage's own output shape,
+       replayed and scaled to the same slew, 127.67 and 131.68 ps.
+     - high
+     - Every deck drives cell inputs with one edge shaped like a cell
+       output, written as normalized_driver_waveform in every Liberty and
+       given to signoff as ``[models] waveform`` (method, section 3.1).
+     - ``tests/test_edge.py``: a hand-written deck of three sg13g2_inv_1
+       stages against OpenSTA on the committed sample, which a ramp-made
+       table must miss, and the three written forms of the edge against
+       its definition. The nominal-chain gate of ``vexarc aocv`` at every
+       depth, and the regime chain of ``vexarc regime``.
+   * - 2
+     - One edge shape is right only for the drivers it came from. After an
+       sg13g2_inv_1 that drives 64.8 fF, an sg13g2_inv_1 with 5 fF drives
+       one with 23.4 fF. The third stage takes 105.93 and 118.14 ps in
+       ngspice, +10.0% and +8.9% from the shape of case 1 at the same
+       slew, and -3.4% and +0.2% from a ramp. After a 300 fF net the shape
+       is +10.3% to +13.8% at typ and up to +15.5% at slow_1p08V_125C. The
+       inv_1 AOCV chain is the set-up the shape came from, so it cannot
+       judge it.
+     - high
+     - The shape is chosen by a study of real drivers over the kit slews
+       in two regimes, both edges and three corners, by the least worst
+       receiver error, with the ramp among the candidates. A regime chain
+       at every kit slew gates both kinds of driver at the whole-path
+       bound of 10%.
+     - ``reports/input-edge-study.md`` and ``vexarc regime`` in CI on five
+       named sample pins (sg13g2_inv_1 A, sg13g2_nand2_1 B, sg13g2_nand4_1
+       D, sg13g2_mux2_1 S, sg13g2_buf_8 A), and on every written pin of
+       the full configuration. ``tests/test_regime.py`` (the bound just
+       inside and past in both analyses and signs, and OpenSTA on a
+       hand-written library against arrivals worked by hand).
+   * - 3
+     - The input edge and the chain checks break the CI budget. From 1% to
+       99% of the swing a cell-shaped edge spans 2.85 to 3.15 slews against
+       1.67 for a ramp, and a 13 by 10 grid costs 1.36 to 1.77 times the
+       ramp's work. On the CI run of an earlier commit (47.1 minutes) the
+       sample build and POCV alone would reach 59 to 72 minutes.
+     - high (estimated)
+     - The deck windows came first. The edge is cut at 5% of the swing,
+       2.53 slews from rail to rail, after the study showed the same worst
+       error as at 1% (3.29 slews). The regime chain runs in CI on five
+       named pins, config/grids is regenerated on the edge, and the CI
+       minutes are measured on two cores.
+     - ``.ci/run`` on a clean clone pinned to two cores, with the minutes
+       of each step in method section 10.2.

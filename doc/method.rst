@@ -167,11 +167,12 @@ source and load of its own, so that each edge starts from its DC operating
 point. When edges followed each other in one transient, the internal nodes
 of the nand4 stack held a charge that depended on the edges before.
 
-The input is a straight ramp whose 20% to 80% time equals the table slew.
-With the kit's slew derate of 1 and thresholds of 20% and 80%, the full-swing
-ramp is the slew divided by 0.6 (0.3294 ns gives 549 ps). PWL corners are
-placed on whole picoseconds, and refined slews are snapped so that their
-ramps land there too. The deck settings are listed below.
+The input is the edge of section 3.1, scaled in time so that its 20% to
+80% time equals the table slew times the kit's slew derate of 1. Its PWL
+points are written to a tenth of a femtosecond, and the window starts and
+ends on whole picoseconds. Refined slews are still snapped so that a ramp of
+the kit's convention (the slew divided by 0.6) would be whole picoseconds, as
+the kit's own index slews are. The deck settings are listed below.
 
 ======================  ==========================================================
 Setting                 Value
@@ -181,8 +182,8 @@ models                  ``.lib cornerMOSlv.lib mos_tt``
 temperature             ``.temp 25``
 options                 ``reltol=1e-3`` (trapezoidal)
 supply                  ideal source through 1 mohm to the cell VDD
-ramp start              100 ps
-settle window           (0.3 ns + 30 ps per fF of load) times 1.0 (tt), 2.0 (ss) or 0.8 (ff), after the ramp
+edge start              100 ps
+settle window           (0.3 ns + 30 ps per fF of load) times 1.0 (tt), 2.0 (ss) or 0.8 (ff), after the edge
 transient               ``.tran 1p``, to the window of the band's upper bound plus 100 ps
 maximum step            2 ps, and 2 ps per 23.4 fF of load above 23.4 fF
 saved vectors           ``v(inN)``, ``v(outN)``, ``i(vinN)`` per copy
@@ -202,6 +203,59 @@ typ_1p20V_25C and +1.19% at fast_1p32V_m40C (design review, later finding
 compares these settings with a run at ``reltol=1e-5`` and a 0.5 ps step on
 every edge of sg13g2_nand4_1 over the kit grid, in the same bands, and
 gives their error and cost.
+
+3.1 Input edge
+--------------
+
+A cell output reaches its 20% and 80% points at the same times as a ramp of
+equal slew but spends longer near the rails, and the next stage sees that
+tail. On a chain of sg13g2_inv_1 with 23.4 fF a stage and a 96.6 ps first
+edge, the second stage takes 128.39 ps (chain input rising) and 132.55 ps
+(falling) in ngspice, and 118.11 ps and 116.76 ps (-8.0% and -11.9%) when a
+ramp of the same 20-80% slew drives it alone (design review, third review
+finding 1). One edge shape therefore drives every cell input from an ideal
+source: the nominal decks with their centre and refinement passes, the
+Monte Carlo, chain, fan-out, capacitance match, toggle, regime and timed-path
+decks. A falling edge is the rising one mirrored, voltage for voltage.
+
+The shape is defined once, in ``vexarc/spice/edge.py``, as (time, share of
+swing) points with the 20-80% span as the time unit. Every written Liberty
+carries it as the library's ``normalized_driver_waveform``, one row of times
+for each kit slew, and ``vexarc edge --write`` puts the same points into
+``[models] waveform`` of both signoff configurations. signoff scales those
+points so that their 20-80% span is the slew, as the decks do (read from
+the deck that it writes under ``build/signoff``), so it drives each table
+point with the edge that made it. ``tests/test_edge.py`` fails when the
+committed Liberty sample, either signoff configuration or a deck's source
+differs from the definition. The cache key holds the deck text, so it
+follows the edge.
+
+No one shape is right for every driver. An output that follows a fast input
+into a heavy load has a long tail, and one that follows a slow input into a
+light load is sharper than a ramp, while OpenSTA knows only the slew. The
+shape was chosen by ``scripts/input_edge_study.py``. It drives the 11 input
+pins of the CI sample, each with 23.4 fF on its output, from real
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_8 outputs at every kit slew, in
+two regimes (the driver carrying the pin beside 64.8 fF or 300 fF, and the
+driver fed across that net and carrying the pin alone), at both edges and at
+typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Each candidate then
+drives the same pin alone at the same 20-80% slew, and the candidate with
+the least worst receiver delay error over all 5544 lines is taken, worst
+errors within a tenth of a percent being taken as equal and the shorter edge
+then preferred. The straight ramp is one of the candidates and would have
+stayed had none done better.
+
+The chosen edge is the median shape of the real driver outputs over the
+study's lines at typ_1p20V_25C, kept from 5% to 95% of the swing and carried
+straight on to the rails, 2.53 slews from rail to rail against 1.67 for a
+ramp. Its worst error over the study is 8.8% and its median 1.52%, against
+9.9% and 1.29% for the ramp. The ramp is up to 9.9% fast in the heavy regime
+and up to 6.4% slow in the light one, and the edge moves both towards zero
+without closing either, so a cell-driven stage keeps an error of several
+percent of either sign. Cutting the same shape at 1% of the swing gives the
+same worst error, moves the receiver delay by at most 1.55%, and makes the
+edge 3.29 slews long, with 14% more replay core-seconds. The figures are
+those of ``reports/input-edge-study.md``, which names its run.
 
 Each run is one ``ngspice -b`` process with PDK=ihp-sg13g2 and
 OMP_NUM_THREADS=1. A pool of workers (``--workers``, by default every core
@@ -314,6 +368,36 @@ value leaves the slew up to 31.1% fast. The effective capacitance of a stacked
 pin also grows with the driver's input slew, so at 2.5074 ns the delay into
 nand2 and nand4 pins B to D misses by up to 8% in the probe. Results are
 given in section 10.
+
+4.3 Regime chain
+----------------
+
+The regime chain times each pin after a real driver in both regimes of
+section 3.1, at every kit slew and both edges, as a path. Each line starts
+at the input edge. In the heavy line sg13g2_inv_1 carries the pin beside a
+net capacitor of 64.8 fF or 300 fF. In the light line sg13g2_inv_1 drives
+that net and a second sg13g2_inv_1, which carries the pin alone. The pin's
+cell has 23.4 fF on its output and its other inputs at the member's state.
+One deck (``vexarc/spice/templates/stages.sp``) holds the eight lines of one
+pin state and slew. OpenSTA times the same lines on the written library
+(``vexarc/sta/templates/regime.tcl``), each stage output a port with its
+capacitor set by ``set_load``, and its early (min) and late (max) arrival at
+every stage output must lie within 10% of ngspice, the whole-path bound.
+
+``vexarc regime CONFIG`` runs the check on the configuration's ``regime``
+pins, each at every sensitising state. CI runs sg13g2_inv_1 A,
+sg13g2_nand2_1 B, sg13g2_nand4_1 D, sg13g2_mux2_1 S and sg13g2_buf_8 A, one
+pin of each sample cell (the stacked and transmission-gate pins among them),
+and the full configuration every written pin. A cell with a pin that misses
+is left out of the library. The build reads the
+``project:left_out:regime/CELL`` rows of ``signoff/pending``, each with its
+measured error, and writes no such cell.
+
+``tests/test_regime.py`` holds the bound just inside and just past in both
+analyses and signs, the worst point in both orders, the line decks, stage
+arrivals on made-up waveforms, missing arrivals and nodes, and OpenSTA on a
+hand-written library (``tests/cases/regime_inverter.lib``, unequal rise and
+fall pin capacitance) against arrivals worked by hand.
 
 5. Grid and refinement
 ======================

@@ -10,7 +10,6 @@ Usage:
 
 import argparse
 import json
-import math
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -346,10 +345,12 @@ def report(setups, truths, candidates, errors, replays, chosen, cut_shapes, head
 
     # per regime and corner
     lines += ["## 3. Error by regime and corner", "",
-              "Worst and median absolute error, and the worst signed error, over the lines of each regime and corner.",
+              "Worst and median absolute error, and the worst signed error, over the lines of each regime and corner, "
+              "for every candidate and for the chosen one at the other cuts of section 6.",
               ""]
+    shown = candidates + [shape for _, shape in cut_shapes]
     rows = []
-    for shape in candidates:
+    for shape in shown:
         for regime in REGIMES:
             for name in CORNERS:
                 values = [value for (setup, _), value in errors[shape.name].items()
@@ -363,7 +364,7 @@ def report(setups, truths, candidates, errors, replays, chosen, cut_shapes, head
     # by driver
     lines += ["## 4. Error by driver", "", "The same figures for each driver, over both regimes and every corner.", ""]
     rows = []
-    for shape in candidates:
+    for shape in shown:
         for driver in DRIVERS:
             values = [value for (setup, _), value in errors[shape.name].items() if setup.driver == driver]
             worst, median = summary(values)

@@ -173,3 +173,37 @@ def test_experiment_without_sigma_on_both_pins_fails(tmp_path, capsys):
     shutil.copy(CASES / "experiment_chain.lib", library)
     assert main(["experiment", "four-nand2", str(config)]) == 1
     assert "holds no ocv_sigma tables for sg13g2_nand2_1 B" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Regime chain with nothing to judge
+# ------------------------------------------------------------------------------
+def regime_config(tmp_path, text: str) -> Path:
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncorners = ["typ_1p20V_25C"]\n' + text)
+    return config
+
+
+def test_regime_without_selection_fails(tmp_path, capsys):
+    config = regime_config(tmp_path, 'cells = ["sg13g2_inv_1"]\n')
+    assert main(["regime", str(config)]) == 1
+    assert "names no regime pins" in capsys.readouterr().err
+
+
+def test_regime_without_library_fails(tmp_path, capsys):
+    config = regime_config(tmp_path, 'cells = ["sg13g2_inv_1"]\nregime = ["sg13g2_inv_1/A"]\n')
+    assert main(["regime", str(config)]) == 1
+    assert "vexarc_typ_1p20V_25C.lib" in capsys.readouterr().err
+
+
+def test_regime_needs_its_driver(tmp_path, capsys):
+    config = regime_config(tmp_path, 'cells = ["sg13g2_nand2_1"]\nregime = ["sg13g2_nand2_1/A"]\n')
+    assert main(["regime", str(config)]) == 1
+    assert "driver sg13g2_inv_1 is not in the configuration" in capsys.readouterr().err
+
+
+def test_regime_entry_must_be_a_pin(tmp_path, capsys):
+    config = regime_config(tmp_path, 'cells = ["sg13g2_inv_1"]\nregime = ["sg13g2_inv_1"]\n')
+    assert main(["regime", str(config)]) == 2
+    assert "regime entry 'sg13g2_inv_1' is not \"CELL/PIN\"" in capsys.readouterr().err

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from vexarc.characterise.capacitance import CHECK_SLEWS, DRIVER, FANOUT, PROBE_SLEWS, worst_points
+from vexarc.report.record import notes_and_misses
 
 
 def capacitance_markdown(record: dict, sections: list) -> str:
@@ -36,11 +37,7 @@ def capacitance_markdown(record: dict, sections: list) -> str:
                     out.append(f"| {cell} | {pin} | {edge} | {values[edge] * 1e15:.3f} | {kit_value} | "
                                + " | ".join(_figure(point) for point in figures) + " |")
         out.append("")
-        if notes or problems:
-            out += ["Notes and misses of this corner:", ""]
-            out += [f"- {line}" for line in notes]
-            out += [f"- miss: {line}" for line in problems]
-            out.append("")
+        out += notes_and_misses(notes, problems)
     return "\n".join(out)
 
 

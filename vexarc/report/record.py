@@ -44,3 +44,11 @@ def gate_opening(title: str, record: dict, checked: bool, passed: bool) -> list:
     if not checked:
         out += ["No corner was checked, because every corner failed before its gates could run.", ""]
     return out
+
+
+def notes_and_misses(notes: list, problems: list) -> list:
+    """Markdown list of one corner's notes and misses, or nothing."""
+    if not notes and not problems:
+        return []
+    return (["Notes and misses of this corner:", ""] + [f"- {line}" for line in notes]
+            + [f"- miss: {line}" for line in problems] + [""])

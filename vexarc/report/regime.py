@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from vexarc.characterise.regime import BOUND_PERCENT, DRIVER, REGIMES, worst_points
+from vexarc.report.record import notes_and_misses
 
 
 def regime_lines(points: list) -> list:
@@ -41,9 +42,5 @@ def regime_markdown(record: dict, sections: list) -> str:
             out.append(f"| {label} | {point.key.text()} | {point.simulated * 1e12:.2f} | {errors[0]} | {errors[1]} | "
                        f"{point.slew * 1e12:.4g} | {point.key.direction} | {point.stage} |")
         out.append("")
-        if notes or problems:
-            out += ["Notes and misses of this corner:", ""]
-            out += [f"- {line}" for line in notes]
-            out += [f"- miss: {line}" for line in problems]
-            out.append("")
+        out += notes_and_misses(notes, problems)
     return "\n".join(out)

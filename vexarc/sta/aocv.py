@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from vexarc.sta.pocv import _check_cell, parse_quantile
-from vexarc.sta.tools import ToolError, _run, parse_path, template
+from vexarc.sta.tools import ToolError, _run, log_sections, parse_path, template
 
 TOP     = "aocv_chain"
 LAUNCH  = "n0"
@@ -117,16 +117,7 @@ def time_chain(library, cell: str, pin: str, output: str, side: dict, arc_sense:
     log = _run(["sta", "-no_init", "-no_splash", "-exit", f"{TOP}_{mode}.tcl"], folder, f"{TOP}_{mode}.log")
     source = folder / f"{TOP}_{mode}.log"
 
-    parts = log.split("=== ")
-    stray = [line.strip() for line in parts[0].splitlines() if line.strip()]
-    if stray:
-        raise ToolError(f"{source}: unparsed line {stray[0]!r}")
-    sections = {}
-    for part in parts[1:]:
-        name, _, text = part.partition("\n")
-        if name.strip() in sections:
-            raise ToolError(f"{source}: report {name.strip()} printed twice")
-        sections[name.strip()] = text
+    sections = log_sections(log, source)
 
     found = {("quantile",): parse_quantile(sections.get("quantile", ""))}
     for kind in kinds:

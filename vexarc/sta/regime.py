@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from vexarc.sta.pocv import _check_cell
-from vexarc.sta.tools import ToolError, _run, parse_path, template
+from vexarc.sta.tools import ToolError, _run, log_sections, parse_path, template
 
 TOP    = "regime_chain"
 EDGES  = ("rise", "fall")
@@ -72,16 +72,7 @@ def time_regime(library, driver: tuple, cell: tuple, keys: list, slews: list, pi
     log = _run(["sta", "-no_init", "-no_splash", "-exit", f"{TOP}.tcl"], folder, f"{TOP}.log")
     source = folder / f"{TOP}.log"
 
-    parts = log.split("=== ")
-    stray = [line.strip() for line in parts[0].splitlines() if line.strip()]
-    if stray:
-        raise ToolError(f"{source}: unparsed line {stray[0]!r}")
-    sections = {}
-    for part in parts[1:]:
-        name, _, text = part.partition("\n")
-        if name.strip() in sections:
-            raise ToolError(f"{source}: report {name.strip()} printed twice")
-        sections[name.strip()] = text
+    sections = log_sections(log, source)
 
     found = {}
     for slew_index, slew in enumerate(slews):

@@ -218,6 +218,21 @@ def same_arrivals(calculated: dict, annotated: dict) -> None:
             raise ToolError(f"{name}: arrivals with the SDF read back differ from the calculated ones")
 
 
+def log_sections(log: str, source) -> dict:
+    """Report name -> text of an OpenSTA log split at its '=== NAME' lines; a line before the first fails."""
+    parts = log.split("=== ")
+    stray = [line.strip() for line in parts[0].splitlines() if line.strip()]
+    if stray:
+        raise ToolError(f"{source}: unparsed line {stray[0]!r}")
+    sections = {}
+    for part in parts[1:]:
+        name, _, text = part.partition("\n")
+        if name.strip() in sections:
+            raise ToolError(f"{source}: report {name.strip()} printed twice")
+        sections[name.strip()] = text
+    return sections
+
+
 def _sections(text: str, reports: dict, time_scale: float) -> dict:
     parts = re.split(r"^=== (\S+)\s*$", text, flags=re.M)
     found = dict(zip(parts[1::2], parts[2::2]))

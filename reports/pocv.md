@@ -2,6 +2,8 @@
 
 Run: `vexarc pocv config/full.toml`, configuration full, commit 2869999f0874+changes, started 2026-12-21 12:13 UTC. Verdict: pass.
 
+These figures come from that run, whose tables and Monte Carlo decks were made with a straight input ramp. The full configuration's POCV Monte Carlo has not been run on the input edge shaped like a cell output (doc/method.rst, section 3.1), because the cores did not allow it within that issue; the flight-corners issue runs it again. The CI sample's POCV gates run on the new edge in every CI run.
+
 ## 1. typ_1p20V_25C
 
 The sigma comes from the kit's mismatch section of the corner's process (mos_tt_mismatch), which draws delvto, factuo, w and l of every device. The global statistical section is not used, because the corners cover die-to-die variation. Transition sigma is not written, because its table misses the reseed bound between grid points. Each timing group's sigma is taken from 200 samples of its slowest member per output edge, regressed at each point on the drawn parameters in units of the kit's sigmas, with sigma squared equal to the explained variance plus the residual variance, on a grid of 6 slews by 5 loads. Early and late sigma are written equal. On sg13g2_nand4_1 D-Y the bilinear interpolation of transition sigma misses the reseed bound between points by up to 3.27 times on the 4x4 grid and 1.57 times on the whole 7x7 kit grid (reports/sigma-grid-study.md).
