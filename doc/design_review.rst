@@ -487,15 +487,18 @@ full.
        slew of 83.7 ps, 118.10 ps against 128.4 ps. A multiplicative
        derate carries the same share into the variation part.
      - high
-     - None built. Nominal tables from an input edge shaped like a cell
-       output would remove it, with signoff told the same edge by
-       ``[models] waveform``. The sg13g2_inv_1, sg13g2_nand2_1 and
-       sg13g2_mux2_1 derates miss a playback gate and are left out of the
-       full configuration's library, each on ``signoff/pending`` with its
-       error, and the ramp limit stands there as
-       ``project:unbuilt:driver_waveform``.
+     - Built after the third review: every deck drives cell inputs with
+       the edge of method section 3.1 (third review, case 1). On tables
+       from that edge the depth-8 errors are -7.9% (sg13g2_inv_1), -6.2%
+       (sg13g2_nand2_1), -4.8% (sg13g2_buf_8), -4.2% (sg13g2_nand4_1),
+       -3.7% (sg13g2_a221oi_1) and -2.0% (sg13g2_mux2_1), and the
+       nominal-chain gate of ``vexarc aocv`` holds every depth within 10%.
+       The sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_mux2_1 derates still
+       miss a variation-part gate and stay left out, each on
+       ``signoff/pending`` with its new error.
      - ``vexarc aocv config/full.toml`` at commit f8574f4 with every chain
-       played back.
+       played back on ramp-made tables, and at commit e09e9b6 on tables
+       from the edge (the run before the three cells were left out again).
    * - 14
      - Every nominal deck integrated all of its edges over the window of its
        slowest edge, and a deck whose slews all exceeded 100 ps took a step

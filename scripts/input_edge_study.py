@@ -218,11 +218,11 @@ def main(argv=None) -> int:
     truths = {job.setup: truth_figures(job, results[job.name].result) for job in jobs}
     truth_seconds = sum(results[job.name].seconds for job in jobs)
 
-    # candidates: the ramp, RC blends and the median shapes of the typical corner
+    # candidates: the ramp, an RC blend and the median shapes of the typical corner
     typical = [figure for setup in setups if setup.corner == CORNERS[0] for figure in truths[setup]]
     by_regime = {regime: [figure for setup in setups if setup.corner == CORNERS[0] and setup.regime == regime
                           for figure in truths[setup]] for regime in REGIMES}
-    candidates = [RAMP] + [exponential(weight, CUT) for weight in (0.5, 0.75, 1.0)]
+    candidates = [RAMP, exponential(0.5, CUT)]
     for label, figures in (("median", typical), ("median heavy", by_regime["heavy"]),
                            ("median light", by_regime["light"])):
         times = np.median(np.array([figure[3] for figure in figures]), axis=0)
@@ -328,7 +328,8 @@ def report(setups, truths, candidates, errors, replays, chosen, cut_shapes, head
               "Each candidate is a rising edge, mirrored for the falling one, scaled so that its 20-80% span is the "
               f"slew. Measured shapes are the median over the typical corner's lines of the driver output's time at "
               f"each share, kept from {CUT:g} to {1 - CUT:g} of the swing and carried straight on to the rails. The "
-              "RC blends mix, share by share, the time of an RC charge (tail at the far rail) with that of the ramp.",
+              "RC blend takes, share by share, the mean of the time of an RC charge (tail at the far rail) and that "
+              "of the ramp.",
               ""]
     rows = []
     for shape in candidates:

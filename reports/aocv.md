@@ -1,258 +1,479 @@
 # AOCV depth derates
 
-Run: `vexarc aocv config/full.toml`, configuration full, commit 358565935fb6, started 2026-12-21 14:09 UTC. Verdict: pass.
+Run: `vexarc aocv config/full.toml`, configuration full, commit e09e9b66c7e1, started 2026-12-22 01:00 UTC. Verdict: FAIL.
 
 ## 1. typ_1p20V_25C
 
 Each derate is the mean plus or minus 3 sigma over nominal of an eight-stage chain of each cell through its slowest arc, 200 samples of the kit's mismatch section (mos_tt_mismatch), fitted against depth as m plus or minus k sqrt((1 + (d - 1) rho) / d) per output edge. The table applies to a cell arc by the edge at the arc's output. OpenSTA keys a cell delay derate by the edge at the arc's input, so the playback sets an inverting cell's fall table as its -rise derate.
 
-These cells' derates are left out of the written library, as signoff/pending lists them:
-
-- sg13g2_inv_1: left out of the full configuration's library: whole path -10.6% against the 10% bound at depth 8 (input fall, early, OpenSTA 907.48 ps against 1015.25 ps under seed 5000), and the variation part -5.36 ps against 3.75 ps at depth 4 (input fall, late; vexarc aocv config/full.toml at f8574f4); OpenSTA times the nominal chain 10.3% fast at depth 8 (project:unbuilt:driver_waveform)
-- sg13g2_mux2_1: left out of the full configuration's library: check-seed variation part +3.12 ps against 2.88 ps at depth 1 (input rise, late, OpenSTA 14.65 ps against 11.53 ps under seed 5000, where the written seed gives 13.06 ps; vexarc aocv config/full.toml at f8574f4)
-- sg13g2_nand2_1: left out of the full configuration's library: variation part -3.79 ps against 3.55 ps at depth 3 (input fall, late, OpenSTA 19.88 ps against 23.67 ps; vexarc aocv config/full.toml at f8574f4); OpenSTA times the nominal chain 7.7% fast at depth 8 (project:unbuilt:driver_waveform)
-
 ### 1.1 sg13g2_nand4_1
 
-The chain runs through sg13g2_nand4_1_D_Y_A1B1C1 (negative_unate), with 23.4 fF on every stage output, a 96.6 ps input ramp, a window of 4.99 ns an edge and a 10.0 ps maximum step. The fit per output edge is given below with its residuals over all 32 paths, in path sigmas.
+The chain runs through sg13g2_nand4_1_D_Y_A1B1C1 (negative_unate), with 23.4 fF on every stage output, a 96.6 ps input ramp, a window of 5.81 ns an edge and a 10.0 ps maximum step. The fit per output edge is given below with its residuals over all 32 paths, in path sigmas.
 
 | output edge | m | k | rho | rms residual | largest residual |
 |---|---:|---:|---:|---:|---:|
-| rise | 1.00027 | 0.06937 | +0.0542 | 0.136 | 0.289 |
-| fall | 1.00183 | 0.06115 | +0.0542 | 0.136 | 0.289 |
+| rise | 1.00031 | 0.06892 | +0.0550 | 0.136 | 0.292 |
+| fall | 1.00181 | 0.06123 | +0.0550 | 0.136 | 0.292 |
 
 The written table, read back from the AOCV file, is the following.
 
 | output edge | sense | d1 | d2 | d3 | d4 | d5 | d6 | d7 | d8 |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| rise | early | 0.9309 | 0.9499 | 0.9581 | 0.9629 | 0.9661 | 0.9683 | 0.9701 | 0.9715 |
-| rise | late | 1.0696 | 1.0506 | 1.0424 | 1.0377 | 1.0345 | 1.0322 | 1.0305 | 1.0291 |
-| fall | early | 0.9407 | 0.9574 | 0.9647 | 0.9689 | 0.9717 | 0.9737 | 0.9752 | 0.9764 |
-| fall | late | 1.0630 | 1.0462 | 1.0390 | 1.0348 | 1.0320 | 1.0300 | 1.0284 | 1.0272 |
+| rise | early | 0.9314 | 0.9503 | 0.9584 | 0.9631 | 0.9663 | 0.9685 | 0.9703 | 0.9716 |
+| rise | late | 1.0692 | 1.0504 | 1.0422 | 1.0375 | 1.0343 | 1.0321 | 1.0303 | 1.0290 |
+| fall | early | 0.9406 | 0.9573 | 0.9646 | 0.9688 | 0.9716 | 0.9736 | 0.9751 | 0.9763 |
+| fall | late | 1.0630 | 1.0463 | 1.0391 | 1.0349 | 1.0321 | 1.0300 | 1.0285 | 1.0273 |
 
 The path statistics of the written seed follow. Path sigma is set beside the sum and the root-sum-square of the stage sigmas, each stage's sigma being that of its own delay.
 
 | input | depth | output | nominal (ps) | mean (ps) | sigma (ps) | sum of stage sigmas (ps) | root-sum-square (ps) | late derate | early derate |
 |---|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| rise | 1 | fall | 314.78 | 315.22 | 5.94 | 5.94 | 5.94 | 1.0580 | 0.9448 |
-| rise | 2 | rise | 566.81 | 567.48 | 9.02 | 11.17 | 7.91 | 1.0489 | 0.9535 |
-| rise | 3 | fall | 909.61 | 910.43 | 11.93 | 17.76 | 10.30 | 1.0403 | 0.9615 |
-| rise | 4 | rise | 1161.84 | 1163.07 | 14.16 | 23.17 | 11.63 | 1.0376 | 0.9645 |
-| rise | 5 | fall | 1504.66 | 1506.49 | 16.26 | 30.29 | 13.64 | 1.0336 | 0.9688 |
-| rise | 6 | rise | 1756.90 | 1759.20 | 17.72 | 36.13 | 14.84 | 1.0316 | 0.9710 |
-| rise | 7 | fall | 2099.73 | 2102.43 | 19.45 | 43.09 | 16.39 | 1.0291 | 0.9735 |
-| rise | 8 | rise | 2340.50 | 2343.51 | 20.83 | 48.06 | 17.13 | 1.0280 | 0.9746 |
-| fall | 1 | rise | 142.30 | 142.16 | 3.11 | 3.11 | 3.11 | 1.0646 | 0.9335 |
-| fall | 2 | fall | 466.65 | 467.54 | 7.44 | 9.59 | 7.19 | 1.0497 | 0.9541 |
-| fall | 3 | rise | 718.82 | 720.17 | 9.95 | 14.82 | 8.89 | 1.0434 | 0.9604 |
-| fall | 4 | fall | 1052.39 | 1053.93 | 13.15 | 21.66 | 11.21 | 1.0390 | 0.9640 |
-| fall | 5 | rise | 1304.59 | 1306.09 | 14.41 | 26.83 | 12.35 | 1.0343 | 0.9680 |
-| fall | 6 | fall | 1638.15 | 1640.04 | 16.12 | 33.34 | 13.96 | 1.0307 | 0.9716 |
-| fall | 7 | rise | 1890.35 | 1892.54 | 17.25 | 39.14 | 15.12 | 1.0285 | 0.9738 |
-| fall | 8 | fall | 2202.66 | 2204.65 | 18.13 | 45.09 | 16.25 | 1.0256 | 0.9762 |
+| rise | 1 | fall | 313.99 | 314.43 | 5.93 | 5.93 | 5.93 | 1.0581 | 0.9447 |
+| rise | 2 | rise | 566.01 | 566.69 | 9.01 | 11.16 | 7.91 | 1.0490 | 0.9534 |
+| rise | 3 | fall | 908.82 | 909.64 | 11.93 | 17.75 | 10.29 | 1.0403 | 0.9615 |
+| rise | 4 | rise | 1161.05 | 1162.27 | 14.16 | 23.16 | 11.63 | 1.0376 | 0.9645 |
+| rise | 5 | fall | 1503.88 | 1505.70 | 16.25 | 30.29 | 13.64 | 1.0336 | 0.9688 |
+| rise | 6 | rise | 1756.11 | 1758.41 | 17.72 | 36.13 | 14.83 | 1.0316 | 0.9710 |
+| rise | 7 | fall | 2098.95 | 2101.63 | 19.45 | 43.08 | 16.39 | 1.0291 | 0.9735 |
+| rise | 8 | rise | 2339.72 | 2342.71 | 20.82 | 48.06 | 17.12 | 1.0280 | 0.9746 |
+| fall | 1 | rise | 144.84 | 144.71 | 3.14 | 3.14 | 3.14 | 1.0642 | 0.9341 |
+| fall | 2 | fall | 469.39 | 470.28 | 7.46 | 9.62 | 7.20 | 1.0496 | 0.9542 |
+| fall | 3 | rise | 721.56 | 722.92 | 9.97 | 14.86 | 8.91 | 1.0433 | 0.9604 |
+| fall | 4 | fall | 1055.37 | 1056.93 | 13.16 | 21.70 | 11.23 | 1.0389 | 0.9641 |
+| fall | 5 | rise | 1307.57 | 1309.09 | 14.42 | 26.87 | 12.36 | 1.0342 | 0.9681 |
+| fall | 6 | fall | 1641.39 | 1643.29 | 16.13 | 33.38 | 13.97 | 1.0306 | 0.9717 |
+| fall | 7 | rise | 1893.59 | 1895.79 | 17.26 | 39.19 | 15.13 | 1.0285 | 0.9738 |
+| fall | 8 | fall | 2206.15 | 2208.15 | 18.14 | 45.14 | 16.26 | 1.0256 | 0.9762 |
 
-Each gate is applied at every depth, input edge and sense. Whole path: the derated OpenSTA arrival against mean plus or minus 3 sigma of the check seed (5000), within 10%. Variation part: derated minus nominal OpenSTA arrival against mean plus or minus 3 sigma minus the nominal chain, within 15% or 1 ps, on the written seed and, within 25% or 1 ps, on the check seed.
+Each gate is applied at every depth, input edge and sense. Nominal chain: the OpenSTA arrival without derates against the nominal chain in ngspice, within 10%. Whole path: the derated OpenSTA arrival against mean plus or minus 3 sigma of the check seed (5000), within 10%. Variation part: derated minus nominal OpenSTA arrival against mean plus or minus 3 sigma minus the nominal chain, within 15% or 1 ps, on the written seed and, within 25% or 1 ps, on the check seed.
 
-| input | depth | sense | OpenSTA nominal (ps) | OpenSTA derated (ps) | check (ps) | whole | OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | bound (ps) | verdict |
-|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| rise | 1 | early | 314.58 | 295.92 | 299.47 | -1.2% | -18.66 | -17.38 | -1.28 | 2.61 | -15.32 | -3.34 | 3.83 | pass |
-| rise | 1 | late | 314.58 | 334.39 | 331.06 | +1.0% | 19.81 | 18.26 | +1.56 | 2.74 | 16.28 | +3.53 | 4.07 | pass |
-| rise | 2 | early | 550.05 | 524.87 | 540.63 | -2.9% | -25.19 | -26.38 | +1.20 | 3.96 | -26.18 | +0.99 | 6.54 | pass |
-| rise | 2 | late | 550.05 | 576.52 | 593.97 | -2.9% | 26.47 | 27.73 | -1.26 | 4.16 | 27.16 | -0.69 | 6.79 | pass |
-| rise | 3 | early | 883.63 | 850.86 | 875.94 | -2.9% | -32.77 | -34.98 | +2.21 | 5.25 | -33.67 | +0.91 | 8.42 | pass |
-| rise | 3 | late | 883.63 | 918.90 | 944.87 | -2.7% | 35.27 | 36.62 | -1.35 | 5.49 | 35.26 | +0.01 | 8.82 | pass |
-| rise | 4 | early | 1119.11 | 1081.44 | 1124.89 | -3.9% | -37.66 | -41.25 | +3.59 | 6.19 | -36.95 | -0.71 | 9.24 | pass |
-| rise | 4 | late | 1119.11 | 1159.40 | 1201.35 | -3.5% | 40.30 | 43.70 | -3.41 | 6.56 | 39.51 | +0.78 | 9.88 | pass |
-| rise | 5 | early | 1452.68 | 1408.88 | 1460.58 | -3.5% | -43.80 | -46.94 | +3.13 | 7.04 | -44.08 | +0.28 | 11.02 | pass |
-| rise | 5 | late | 1452.68 | 1500.34 | 1551.70 | -3.3% | 47.66 | 50.60 | -2.94 | 7.59 | 47.04 | +0.62 | 11.76 | pass |
-| rise | 6 | early | 1688.16 | 1639.97 | 1707.23 | -3.9% | -48.19 | -50.87 | +2.68 | 7.63 | -49.68 | +1.49 | 12.42 | pass |
-| rise | 6 | late | 1688.16 | 1740.33 | 1810.20 | -3.9% | 52.17 | 55.46 | -3.29 | 8.32 | 53.30 | -1.12 | 13.32 | pass |
-| rise | 7 | early | 2021.73 | 1968.02 | 2045.13 | -3.8% | -53.71 | -55.67 | +1.96 | 8.35 | -54.60 | +0.89 | 13.65 | pass |
-| rise | 7 | late | 2021.73 | 2080.65 | 2158.27 | -3.6% | 58.92 | 61.05 | -2.13 | 9.16 | 58.53 | +0.39 | 14.63 | pass |
-| rise | 8 | early | 2248.71 | 2191.10 | 2280.55 | -3.9% | -57.62 | -59.48 | +1.86 | 8.92 | -59.95 | +2.33 | 14.99 | pass |
-| rise | 8 | late | 2248.71 | 2311.66 | 2404.47 | -3.9% | 62.95 | 65.48 | -2.54 | 9.82 | 63.96 | -1.01 | 15.99 | pass |
-| fall | 1 | early | 142.34 | 132.50 | 133.31 | -0.6% | -9.83 | -9.46 | -0.38 | 1.42 | -8.99 | -0.85 | 2.25 | pass |
-| fall | 1 | late | 142.34 | 152.25 | 150.68 | +1.0% | 9.91 | 9.19 | +0.73 | 1.38 | 8.38 | +1.53 | 2.09 | pass |
-| fall | 2 | early | 467.14 | 446.18 | 445.20 | +0.2% | -20.95 | -21.43 | +0.48 | 3.22 | -21.45 | +0.49 | 5.36 | pass |
-| fall | 2 | late | 467.14 | 489.36 | 487.47 | +0.4% | 22.22 | 23.21 | -0.99 | 3.48 | 20.82 | +1.40 | 5.21 | pass |
-| fall | 3 | early | 702.61 | 675.31 | 690.63 | -2.2% | -27.30 | -28.50 | +1.20 | 4.27 | -28.19 | +0.88 | 7.05 | pass |
-| fall | 3 | late | 702.61 | 731.31 | 746.78 | -2.1% | 28.70 | 31.22 | -2.52 | 4.68 | 27.96 | +0.74 | 6.99 | pass |
-| fall | 4 | early | 1036.19 | 1001.66 | 1016.29 | -1.4% | -34.52 | -37.90 | +3.38 | 5.69 | -36.10 | +1.58 | 9.03 | pass |
-| fall | 4 | late | 1036.19 | 1073.33 | 1088.73 | -1.4% | 37.14 | 40.99 | -3.85 | 6.15 | 36.34 | +0.81 | 9.08 | pass |
-| fall | 5 | early | 1271.66 | 1232.19 | 1261.97 | -2.4% | -39.47 | -41.73 | +2.26 | 6.26 | -42.62 | +3.15 | 10.66 | pass |
-| fall | 5 | late | 1271.66 | 1313.88 | 1348.34 | -2.6% | 42.22 | 44.73 | -2.51 | 6.71 | 43.74 | -1.52 | 10.94 | pass |
-| fall | 6 | early | 1605.24 | 1559.73 | 1589.81 | -1.9% | -45.51 | -46.47 | +0.96 | 6.97 | -48.34 | +2.83 | 12.08 | pass |
-| fall | 6 | late | 1605.24 | 1654.72 | 1688.30 | -2.0% | 49.48 | 50.25 | -0.77 | 7.54 | 50.15 | -0.67 | 12.54 | pass |
-| fall | 7 | early | 1840.71 | 1790.76 | 1837.75 | -2.6% | -49.96 | -49.54 | -0.42 | 7.43 | -52.59 | +2.63 | 13.15 | pass |
-| fall | 7 | late | 1840.71 | 1894.77 | 1945.43 | -2.6% | 54.06 | 53.93 | +0.12 | 8.09 | 55.08 | -1.02 | 13.77 | pass |
-| fall | 8 | early | 2153.25 | 2098.31 | 2144.98 | -2.2% | -54.95 | -52.41 | -2.54 | 7.86 | -57.68 | +2.74 | 14.42 | pass |
-| fall | 8 | late | 2153.25 | 2213.44 | 2262.25 | -2.2% | 60.19 | 56.39 | +3.80 | 8.46 | 59.59 | +0.60 | 14.90 | pass |
+| input | depth | sense | OpenSTA nominal (ps) | ngspice nominal (ps) | nominal | OpenSTA derated (ps) | check (ps) | whole | OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | bound (ps) | verdict |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| rise | 1 | early | 313.87 | 313.99 | -0.0% | 295.22 | 298.69 | -1.2% | -18.65 | -17.36 | -1.29 | 2.60 | -15.30 | -3.35 | 3.82 | pass |
+| rise | 1 | late | 313.87 | 313.99 | -0.0% | 333.66 | 330.25 | +1.0% | 19.79 | 18.24 | +1.55 | 2.74 | 16.26 | +3.52 | 4.07 | pass |
+| rise | 2 | early | 546.88 | 566.01 | -3.4% | 521.90 | 539.85 | -3.3% | -24.98 | -26.36 | +1.38 | 3.95 | -26.16 | +1.18 | 6.54 | pass |
+| rise | 2 | late | 546.88 | 566.01 | -3.4% | 573.14 | 593.16 | -3.4% | 26.26 | 27.72 | -1.46 | 4.16 | 27.15 | -0.89 | 6.79 | pass |
+| rise | 3 | early | 881.93 | 908.82 | -3.0% | 849.24 | 875.15 | -3.0% | -32.69 | -34.97 | +2.28 | 5.24 | -33.66 | +0.98 | 8.42 | pass |
+| rise | 3 | late | 881.93 | 908.82 | -3.0% | 917.11 | 944.07 | -2.9% | 35.18 | 36.61 | -1.43 | 5.49 | 35.25 | -0.07 | 8.81 | pass |
+| rise | 4 | early | 1115.04 | 1161.05 | -4.0% | 1077.59 | 1124.11 | -4.1% | -37.46 | -41.24 | +3.79 | 6.19 | -36.94 | -0.52 | 9.24 | pass |
+| rise | 4 | late | 1115.04 | 1161.05 | -4.0% | 1155.14 | 1200.55 | -3.8% | 40.10 | 43.69 | -3.59 | 6.55 | 39.50 | +0.60 | 9.87 | pass |
+| rise | 5 | early | 1450.11 | 1503.88 | -3.6% | 1406.41 | 1459.80 | -3.7% | -43.70 | -46.93 | +3.23 | 7.04 | -44.08 | +0.38 | 11.02 | pass |
+| rise | 5 | late | 1450.11 | 1503.88 | -3.6% | 1497.66 | 1550.90 | -3.4% | 47.55 | 50.58 | -3.02 | 7.59 | 47.02 | +0.53 | 11.75 | pass |
+| rise | 6 | early | 1683.22 | 1756.11 | -4.2% | 1635.24 | 1706.44 | -4.2% | -47.99 | -50.86 | +2.87 | 7.63 | -49.67 | +1.68 | 12.42 | pass |
+| rise | 6 | late | 1683.22 | 1756.11 | -4.2% | 1735.21 | 1809.40 | -4.1% | 51.98 | 55.45 | -3.46 | 8.32 | 53.29 | -1.31 | 13.32 | pass |
+| rise | 7 | early | 2018.28 | 2098.95 | -3.8% | 1964.68 | 2044.35 | -3.9% | -53.60 | -55.66 | +2.06 | 8.35 | -54.61 | +1.01 | 13.65 | pass |
+| rise | 7 | late | 2018.28 | 2098.95 | -3.8% | 2077.10 | 2157.47 | -3.7% | 58.81 | 61.02 | -2.21 | 9.15 | 58.52 | +0.30 | 14.63 | pass |
+| rise | 8 | early | 2241.92 | 2339.72 | -4.2% | 2184.53 | 2279.77 | -4.2% | -57.39 | -59.47 | +2.08 | 8.92 | -59.96 | +2.57 | 14.99 | pass |
+| rise | 8 | late | 2241.92 | 2339.72 | -4.2% | 2304.66 | 2403.67 | -4.1% | 62.74 | 65.45 | -2.71 | 9.82 | 63.95 | -1.21 | 15.99 | pass |
+| fall | 1 | early | 144.83 | 144.84 | -0.0% | 134.89 | 135.76 | -0.6% | -9.94 | -9.55 | -0.39 | 1.43 | -9.08 | -0.85 | 2.27 | pass |
+| fall | 1 | late | 144.83 | 144.84 | -0.0% | 154.85 | 153.33 | +1.0% | 10.03 | 9.30 | +0.73 | 1.39 | 8.49 | +1.53 | 2.12 | pass |
+| fall | 2 | early | 469.44 | 469.39 | +0.0% | 448.39 | 447.89 | +0.1% | -21.05 | -21.48 | +0.43 | 3.22 | -21.50 | +0.44 | 5.37 | pass |
+| fall | 2 | late | 469.44 | 469.39 | +0.0% | 491.76 | 490.26 | +0.3% | 22.32 | 23.26 | -0.94 | 3.49 | 20.87 | +1.45 | 5.22 | pass |
+| fall | 3 | early | 702.51 | 721.56 | -2.6% | 675.28 | 693.34 | -2.6% | -27.23 | -28.54 | +1.32 | 4.28 | -28.22 | +0.99 | 7.06 | pass |
+| fall | 3 | late | 702.51 | 721.56 | -2.6% | 731.14 | 749.56 | -2.5% | 28.63 | 31.26 | -2.62 | 4.69 | 28.00 | +0.64 | 7.00 | pass |
+| fall | 4 | early | 1037.56 | 1055.37 | -1.7% | 1003.02 | 1019.25 | -1.6% | -34.54 | -37.93 | +3.39 | 5.69 | -36.12 | +1.58 | 9.03 | pass |
+| fall | 4 | late | 1037.56 | 1055.37 | -1.7% | 1074.72 | 1091.75 | -1.6% | 37.16 | 41.04 | -3.88 | 6.16 | 36.38 | +0.78 | 9.09 | pass |
+| fall | 5 | early | 1270.68 | 1307.57 | -2.8% | 1231.31 | 1264.94 | -2.7% | -39.37 | -41.75 | +2.38 | 6.26 | -42.64 | +3.27 | 10.66 | pass |
+| fall | 5 | late | 1270.68 | 1307.57 | -2.8% | 1312.81 | 1351.36 | -2.9% | 42.13 | 44.78 | -2.65 | 6.72 | 43.79 | -1.65 | 10.95 | pass |
+| fall | 6 | early | 1605.74 | 1641.39 | -2.2% | 1560.24 | 1593.04 | -2.1% | -45.50 | -46.50 | +1.00 | 6.97 | -48.36 | +2.86 | 12.09 | pass |
+| fall | 6 | late | 1605.74 | 1641.39 | -2.2% | 1655.21 | 1691.58 | -2.1% | 49.47 | 50.29 | -0.82 | 7.54 | 50.18 | -0.71 | 12.55 | pass |
+| fall | 7 | early | 1838.86 | 1893.59 | -2.9% | 1789.01 | 1840.98 | -2.8% | -49.84 | -49.57 | -0.27 | 7.44 | -52.61 | +2.77 | 13.15 | pass |
+| fall | 7 | late | 1838.86 | 1893.59 | -2.9% | 1892.82 | 1948.70 | -2.9% | 53.97 | 53.98 | -0.01 | 8.10 | 55.11 | -1.14 | 13.78 | pass |
+| fall | 8 | early | 2152.91 | 2206.15 | -2.4% | 2098.00 | 2148.46 | -2.3% | -54.91 | -52.44 | -2.47 | 7.87 | -57.69 | +2.78 | 14.42 | pass |
+| fall | 8 | late | 2152.91 | 2206.15 | -2.4% | 2213.09 | 2265.76 | -2.3% | 60.18 | 56.43 | +3.75 | 8.46 | 59.61 | +0.57 | 14.90 | pass |
 
-Inside the bound: whole path 32 of 32, variation part 32 of 32, check-seed variation part 32 of 32. Monte Carlo core-seconds: 0 for the written seed and nominal chain, 0 for the check seed (0 where the result cache served the run).
+Inside the bound: nominal chain 32 of 32, whole path 32 of 32, variation part 32 of 32, check-seed variation part 32 of 32. Monte Carlo core-seconds: 0 for the written seed and nominal chain, 534 for the check seed (0 where the result cache served the run).
 
 ### 1.2 sg13g2_a221oi_1
 
-The chain runs through sg13g2_a221oi_1_A2_Y_A11B11B20C10 (negative_unate), with 23.4 fF on every stage output, a 96.6 ps input ramp, a window of 6.12 ns an edge and a 10.0 ps maximum step. The fit per output edge is given below with its residuals over all 32 paths, in path sigmas.
+The chain runs through sg13g2_a221oi_1_A2_Y_A11B11B20C10 (negative_unate), with 23.4 fF on every stage output, a 96.6 ps input ramp, a window of 7.11 ns an edge and a 10.0 ps maximum step. The fit per output edge is given below with its residuals over all 32 paths, in path sigmas.
 
 | output edge | m | k | rho | rms residual | largest residual |
 |---|---:|---:|---:|---:|---:|
-| rise | 0.99952 | 0.04795 | +0.0453 | 0.223 | 0.368 |
-| fall | 1.00054 | 0.08277 | +0.0453 | 0.223 | 0.368 |
+| rise | 0.99952 | 0.04804 | +0.0442 | 0.222 | 0.368 |
+| fall | 1.00055 | 0.08302 | +0.0442 | 0.222 | 0.368 |
 
 The written table, read back from the AOCV file, is the following.
 
 | output edge | sense | d1 | d2 | d3 | d4 | d5 | d6 | d7 | d8 |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| rise | early | 0.9516 | 0.9649 | 0.9706 | 0.9740 | 0.9762 | 0.9778 | 0.9791 | 0.9801 |
-| rise | late | 1.0475 | 1.0342 | 1.0284 | 1.0251 | 1.0228 | 1.0212 | 1.0200 | 1.0190 |
-| fall | early | 0.9178 | 0.9407 | 0.9506 | 0.9564 | 0.9603 | 0.9631 | 0.9653 | 0.9670 |
-| fall | late | 1.0833 | 1.0604 | 1.0504 | 1.0446 | 1.0408 | 1.0380 | 1.0358 | 1.0341 |
+| rise | early | 0.9515 | 0.9648 | 0.9706 | 0.9740 | 0.9762 | 0.9778 | 0.9791 | 0.9801 |
+| rise | late | 1.0476 | 1.0342 | 1.0285 | 1.0251 | 1.0228 | 1.0212 | 1.0199 | 1.0190 |
+| fall | early | 0.9175 | 0.9406 | 0.9505 | 0.9564 | 0.9603 | 0.9631 | 0.9653 | 0.9670 |
+| fall | late | 1.0836 | 1.0605 | 1.0506 | 1.0447 | 1.0408 | 1.0380 | 1.0358 | 1.0341 |
 
 The path statistics of the written seed follow. Path sigma is set beside the sum and the root-sum-square of the stage sigmas, each stage's sigma being that of its own delay.
 
 | input | depth | output | nominal (ps) | mean (ps) | sigma (ps) | sum of stage sigmas (ps) | root-sum-square (ps) | late derate | early derate |
 |---|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| rise | 1 | fall | 193.52 | 193.95 | 4.88 | 4.88 | 4.88 | 1.0779 | 0.9265 |
-| rise | 2 | rise | 609.85 | 610.47 | 9.11 | 11.42 | 8.16 | 1.0458 | 0.9562 |
-| rise | 3 | fall | 925.03 | 924.30 | 12.39 | 20.12 | 11.93 | 1.0394 | 0.9590 |
-| rise | 4 | rise | 1348.06 | 1346.93 | 14.19 | 26.51 | 13.53 | 1.0307 | 0.9676 |
-| rise | 5 | fall | 1663.29 | 1661.65 | 17.30 | 36.36 | 16.74 | 1.0302 | 0.9678 |
-| rise | 6 | rise | 2086.30 | 2085.05 | 18.70 | 42.59 | 17.86 | 1.0263 | 0.9725 |
-| rise | 7 | fall | 2401.54 | 2400.29 | 20.69 | 52.38 | 20.37 | 1.0253 | 0.9736 |
-| rise | 8 | rise | 2798.12 | 2796.35 | 21.41 | 58.07 | 21.15 | 1.0223 | 0.9764 |
-| fall | 1 | rise | 368.77 | 368.39 | 5.33 | 5.33 | 5.33 | 1.0423 | 0.9556 |
-| fall | 2 | fall | 681.53 | 681.73 | 11.81 | 15.44 | 11.43 | 1.0523 | 0.9483 |
-| fall | 3 | rise | 1092.08 | 1092.48 | 13.98 | 21.22 | 12.81 | 1.0388 | 0.9620 |
-| fall | 4 | fall | 1405.11 | 1405.69 | 17.54 | 31.96 | 16.71 | 1.0379 | 0.9630 |
-| fall | 5 | rise | 1815.68 | 1816.85 | 19.38 | 37.92 | 17.74 | 1.0327 | 0.9686 |
-| fall | 6 | fall | 2128.72 | 2130.10 | 21.51 | 46.74 | 19.82 | 1.0310 | 0.9703 |
-| fall | 7 | rise | 2539.28 | 2540.65 | 22.67 | 52.80 | 20.72 | 1.0273 | 0.9738 |
-| fall | 8 | fall | 2838.54 | 2840.58 | 24.41 | 61.97 | 22.66 | 1.0265 | 0.9749 |
+| rise | 1 | fall | 194.10 | 194.55 | 4.92 | 4.92 | 4.92 | 1.0783 | 0.9263 |
+| rise | 2 | rise | 610.44 | 611.07 | 9.13 | 11.46 | 8.18 | 1.0459 | 0.9561 |
+| rise | 3 | fall | 925.63 | 924.89 | 12.41 | 20.16 | 11.94 | 1.0394 | 0.9590 |
+| rise | 4 | rise | 1348.65 | 1347.52 | 14.21 | 26.54 | 13.54 | 1.0308 | 0.9676 |
+| rise | 5 | fall | 1663.88 | 1662.25 | 17.31 | 36.40 | 16.75 | 1.0302 | 0.9678 |
+| rise | 6 | rise | 2086.91 | 2085.64 | 18.71 | 42.62 | 17.87 | 1.0263 | 0.9725 |
+| rise | 7 | fall | 2402.14 | 2400.88 | 20.70 | 52.42 | 20.38 | 1.0253 | 0.9736 |
+| rise | 8 | rise | 2798.73 | 2796.94 | 21.42 | 58.10 | 21.16 | 1.0223 | 0.9764 |
+| fall | 1 | rise | 368.71 | 368.33 | 5.34 | 5.34 | 5.34 | 1.0424 | 0.9555 |
+| fall | 2 | fall | 681.52 | 681.73 | 11.82 | 15.46 | 11.44 | 1.0523 | 0.9483 |
+| fall | 3 | rise | 1092.46 | 1092.88 | 14.00 | 21.25 | 12.82 | 1.0388 | 0.9619 |
+| fall | 4 | fall | 1405.57 | 1406.17 | 17.56 | 32.00 | 16.73 | 1.0379 | 0.9629 |
+| fall | 5 | rise | 1816.53 | 1817.72 | 19.40 | 37.96 | 17.76 | 1.0327 | 0.9686 |
+| fall | 6 | fall | 2129.64 | 2131.03 | 21.52 | 46.79 | 19.83 | 1.0310 | 0.9703 |
+| fall | 7 | rise | 2540.59 | 2541.97 | 22.69 | 52.86 | 20.74 | 1.0273 | 0.9738 |
+| fall | 8 | fall | 2839.90 | 2841.96 | 24.42 | 62.04 | 22.68 | 1.0265 | 0.9749 |
 
-Each gate is applied at every depth, input edge and sense. Whole path: the derated OpenSTA arrival against mean plus or minus 3 sigma of the check seed (5000), within 10%. Variation part: derated minus nominal OpenSTA arrival against mean plus or minus 3 sigma minus the nominal chain, within 15% or 1 ps, on the written seed and, within 25% or 1 ps, on the check seed.
+Each gate is applied at every depth, input edge and sense. Nominal chain: the OpenSTA arrival without derates against the nominal chain in ngspice, within 10%. Whole path: the derated OpenSTA arrival against mean plus or minus 3 sigma of the check seed (5000), within 10%. Variation part: derated minus nominal OpenSTA arrival against mean plus or minus 3 sigma minus the nominal chain, within 15% or 1 ps, on the written seed and, within 25% or 1 ps, on the check seed.
 
-| input | depth | sense | OpenSTA nominal (ps) | OpenSTA derated (ps) | check (ps) | whole | OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | bound (ps) | verdict |
-|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| rise | 1 | early | 195.24 | 179.19 | 178.83 | +0.2% | -16.06 | -14.22 | -1.83 | 2.13 | -14.69 | -1.36 | 3.67 | pass |
-| rise | 1 | late | 195.24 | 211.51 | 207.19 | +2.1% | 16.26 | 15.08 | +1.18 | 2.26 | 13.67 | +2.60 | 3.42 | pass |
-| rise | 2 | early | 598.70 | 572.95 | 584.17 | -1.9% | -25.76 | -26.73 | +0.97 | 4.01 | -25.68 | -0.07 | 6.42 | pass |
-| rise | 2 | late | 598.70 | 624.28 | 634.33 | -1.6% | 25.58 | 27.96 | -2.38 | 4.19 | 24.47 | +1.11 | 6.12 | pass |
-| rise | 3 | early | 899.05 | 862.73 | 882.98 | -2.3% | -36.32 | -37.88 | +1.56 | 5.68 | -42.05 | +5.72 | 10.51 | pass |
-| rise | 3 | late | 899.05 | 935.52 | 964.64 | -3.0% | 36.47 | 36.43 | +0.04 | 5.46 | 39.61 | -3.14 | 9.90 | pass |
-| rise | 4 | early | 1307.84 | 1265.11 | 1300.57 | -2.7% | -42.74 | -43.70 | +0.97 | 6.56 | -47.49 | +4.75 | 11.87 | pass |
-| rise | 4 | late | 1307.84 | 1350.34 | 1393.26 | -3.1% | 42.49 | 41.44 | +1.05 | 6.22 | 45.20 | -2.71 | 11.30 | pass |
-| rise | 5 | early | 1608.25 | 1557.34 | 1606.93 | -3.1% | -50.91 | -53.52 | +2.61 | 8.03 | -56.35 | +5.44 | 14.09 | pass |
-| rise | 5 | late | 1608.25 | 1659.24 | 1718.29 | -3.4% | 50.99 | 50.25 | +0.74 | 7.54 | 55.01 | -4.02 | 13.75 | pass |
-| rise | 6 | early | 2017.05 | 1960.63 | 2026.20 | -3.2% | -56.41 | -57.36 | +0.94 | 8.60 | -60.11 | +3.69 | 15.03 | pass |
-| rise | 6 | late | 2017.05 | 2073.14 | 2147.47 | -3.5% | 56.10 | 54.84 | +1.26 | 8.23 | 61.17 | -5.07 | 15.29 | pass |
-| rise | 7 | early | 2317.45 | 2253.82 | 2331.91 | -3.3% | -63.63 | -63.32 | -0.31 | 9.50 | -69.63 | +6.00 | 17.41 | pass |
-| rise | 7 | late | 2317.45 | 2381.09 | 2472.54 | -3.7% | 63.64 | 60.83 | +2.81 | 9.12 | 71.00 | -7.36 | 17.75 | pass |
-| rise | 8 | early | 2701.81 | 2633.58 | 2726.01 | -3.4% | -68.23 | -66.00 | -2.23 | 9.90 | -72.11 | +3.88 | 18.03 | pass |
-| rise | 8 | late | 2701.81 | 2769.68 | 2870.55 | -3.5% | 67.87 | 62.47 | +5.40 | 9.37 | 72.44 | -4.57 | 18.11 | pass |
-| fall | 1 | early | 375.72 | 357.52 | 352.24 | +1.5% | -18.20 | -16.36 | -1.83 | 2.45 | -16.53 | -1.67 | 4.13 | pass |
-| fall | 1 | late | 375.72 | 393.55 | 384.34 | +2.4% | 17.83 | 15.61 | +2.23 | 2.34 | 15.57 | +2.26 | 3.89 | pass |
-| fall | 2 | early | 676.02 | 645.01 | 647.39 | -0.4% | -31.01 | -35.23 | +4.22 | 5.28 | -34.14 | +3.13 | 8.53 | pass |
-| fall | 2 | late | 676.02 | 706.99 | 716.12 | -1.3% | 30.98 | 35.62 | -4.65 | 5.34 | 34.58 | -3.61 | 8.65 | pass |
-| fall | 3 | early | 1084.80 | 1046.92 | 1050.31 | -0.3% | -37.88 | -41.55 | +3.67 | 6.23 | -41.76 | +3.88 | 10.44 | pass |
-| fall | 3 | late | 1084.80 | 1122.26 | 1133.94 | -1.0% | 37.45 | 42.36 | -4.91 | 6.35 | 41.86 | -4.41 | 10.47 | pass |
-| fall | 4 | early | 1385.21 | 1338.62 | 1354.53 | -1.2% | -46.59 | -52.06 | +5.47 | 7.81 | -50.58 | +3.99 | 12.64 | pass |
-| fall | 4 | late | 1385.21 | 1431.70 | 1456.82 | -1.7% | 46.49 | 53.21 | -6.72 | 7.98 | 51.71 | -5.22 | 12.93 | pass |
-| fall | 5 | early | 1794.00 | 1741.78 | 1761.65 | -1.1% | -52.22 | -56.98 | +4.76 | 8.55 | -54.03 | +1.81 | 13.51 | pass |
-| fall | 5 | late | 1794.00 | 1845.73 | 1870.82 | -1.3% | 51.73 | 59.32 | -7.60 | 8.90 | 55.14 | -3.42 | 13.79 | pass |
-| fall | 6 | early | 2094.41 | 2034.73 | 2068.60 | -1.6% | -59.68 | -63.15 | +3.48 | 9.47 | -60.13 | +0.45 | 15.03 | pass |
-| fall | 6 | late | 2094.41 | 2153.91 | 2190.16 | -1.7% | 59.50 | 65.90 | -6.40 | 9.88 | 61.43 | -1.93 | 15.36 | pass |
-| fall | 7 | early | 2503.20 | 2438.39 | 2473.44 | -1.4% | -64.82 | -66.65 | +1.84 | 10.00 | -65.85 | +1.03 | 16.46 | pass |
-| fall | 7 | late | 2503.20 | 2567.45 | 2606.24 | -1.5% | 64.25 | 69.39 | -5.14 | 10.41 | 66.96 | -2.71 | 16.74 | pass |
-| fall | 8 | early | 2792.00 | 2720.75 | 2766.05 | -1.6% | -71.25 | -71.17 | -0.08 | 10.68 | -72.49 | +1.24 | 18.12 | pass |
-| fall | 8 | late | 2792.00 | 2863.00 | 2912.78 | -1.7% | 71.00 | 75.26 | -4.26 | 11.29 | 74.24 | -3.24 | 18.56 | pass |
+| input | depth | sense | OpenSTA nominal (ps) | ngspice nominal (ps) | nominal | OpenSTA derated (ps) | check (ps) | whole | OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | bound (ps) | verdict |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| rise | 1 | early | 195.82 | 194.10 | +0.9% | 179.67 | 179.35 | +0.2% | -16.15 | -14.30 | -1.85 | 2.15 | -14.75 | -1.40 | 3.69 | pass |
+| rise | 1 | late | 195.82 | 194.10 | +0.9% | 212.19 | 207.85 | +2.1% | 16.37 | 15.20 | +1.16 | 2.28 | 13.74 | +2.62 | 3.44 | pass |
+| rise | 2 | early | 598.82 | 610.44 | -1.9% | 573.00 | 584.72 | -2.0% | -25.82 | -26.78 | +0.96 | 4.02 | -25.72 | -0.10 | 6.43 | pass |
+| rise | 2 | late | 598.82 | 610.44 | -1.9% | 624.47 | 634.94 | -1.6% | 25.65 | 28.03 | -2.38 | 4.20 | 24.50 | +1.15 | 6.13 | pass |
+| rise | 3 | early | 895.94 | 925.63 | -3.2% | 859.71 | 883.55 | -2.7% | -36.23 | -37.96 | +1.72 | 5.69 | -42.08 | +5.85 | 10.52 | pass |
+| rise | 3 | late | 895.94 | 925.63 | -3.2% | 932.33 | 965.22 | -3.4% | 36.39 | 36.48 | -0.09 | 5.47 | 39.59 | -3.21 | 9.90 | pass |
+| rise | 4 | early | 1305.63 | 1348.65 | -3.2% | 1262.96 | 1301.12 | -2.9% | -42.67 | -43.75 | +1.08 | 6.56 | -47.53 | +4.86 | 11.88 | pass |
+| rise | 4 | late | 1305.63 | 1348.65 | -3.2% | 1348.06 | 1393.87 | -3.3% | 42.43 | 41.50 | +0.93 | 6.22 | 45.22 | -2.79 | 11.30 | pass |
+| rise | 5 | early | 1602.97 | 1663.88 | -3.7% | 1552.24 | 1607.48 | -3.4% | -50.72 | -53.56 | +2.84 | 8.03 | -56.40 | +5.68 | 14.10 | pass |
+| rise | 5 | late | 1602.97 | 1663.88 | -3.7% | 1653.78 | 1718.91 | -3.8% | 50.81 | 50.30 | +0.52 | 7.54 | 55.03 | -4.22 | 13.76 | pass |
+| rise | 6 | early | 2012.68 | 2086.91 | -3.6% | 1956.44 | 2026.75 | -3.5% | -56.24 | -57.42 | +1.18 | 8.61 | -60.16 | +3.92 | 15.04 | pass |
+| rise | 6 | late | 2012.68 | 2086.91 | -3.6% | 2068.61 | 2148.08 | -3.7% | 55.93 | 54.87 | +1.06 | 8.23 | 61.17 | -5.24 | 15.29 | pass |
+| rise | 7 | early | 2310.01 | 2402.14 | -3.8% | 2246.67 | 2332.47 | -3.7% | -63.34 | -63.36 | +0.02 | 9.50 | -69.67 | +6.33 | 17.42 | pass |
+| rise | 7 | late | 2310.01 | 2402.14 | -3.8% | 2373.37 | 2473.14 | -4.0% | 63.36 | 60.85 | +2.51 | 9.13 | 71.00 | -7.64 | 17.75 | pass |
+| rise | 8 | early | 2695.35 | 2798.73 | -3.7% | 2627.40 | 2726.56 | -3.6% | -67.95 | -66.04 | -1.91 | 9.91 | -72.17 | +4.22 | 18.04 | pass |
+| rise | 8 | late | 2695.35 | 2798.73 | -3.7% | 2762.94 | 2871.16 | -3.8% | 67.60 | 62.46 | +5.13 | 9.37 | 72.43 | -4.83 | 18.11 | pass |
+| fall | 1 | early | 375.44 | 368.71 | +1.8% | 357.22 | 352.16 | +1.4% | -18.22 | -16.40 | -1.82 | 2.46 | -16.55 | -1.67 | 4.14 | pass |
+| fall | 1 | late | 375.44 | 368.71 | +1.8% | 393.29 | 384.30 | +2.3% | 17.86 | 15.65 | +2.21 | 2.35 | 15.60 | +2.26 | 3.90 | pass |
+| fall | 2 | early | 672.40 | 681.52 | -1.3% | 641.54 | 647.38 | -0.9% | -30.86 | -35.25 | +4.38 | 5.29 | -34.14 | +3.28 | 8.54 | pass |
+| fall | 2 | late | 672.40 | 681.52 | -1.3% | 703.23 | 716.13 | -1.8% | 30.83 | 35.66 | -4.83 | 5.35 | 34.61 | -3.78 | 8.65 | pass |
+| fall | 3 | early | 1082.08 | 1092.46 | -1.0% | 1044.30 | 1050.68 | -0.6% | -37.78 | -41.58 | +3.79 | 6.24 | -41.78 | +4.00 | 10.45 | pass |
+| fall | 3 | late | 1082.08 | 1092.46 | -1.0% | 1119.43 | 1134.37 | -1.3% | 37.35 | 42.42 | -5.06 | 6.36 | 41.90 | -4.55 | 10.48 | pass |
+| fall | 4 | early | 1379.41 | 1405.57 | -1.9% | 1333.04 | 1354.99 | -1.6% | -46.37 | -52.09 | +5.71 | 7.81 | -50.58 | +4.20 | 12.64 | pass |
+| fall | 4 | late | 1379.41 | 1405.57 | -1.9% | 1425.68 | 1457.33 | -2.2% | 46.27 | 53.28 | -7.00 | 7.99 | 51.76 | -5.48 | 12.94 | pass |
+| fall | 5 | early | 1789.12 | 1816.53 | -1.5% | 1737.09 | 1762.50 | -1.4% | -52.03 | -57.01 | +4.98 | 8.55 | -54.03 | +2.00 | 13.51 | pass |
+| fall | 5 | late | 1789.12 | 1816.53 | -1.5% | 1840.66 | 1871.72 | -1.7% | 51.53 | 59.39 | -7.86 | 8.91 | 55.19 | -3.66 | 13.80 | pass |
+| fall | 6 | early | 2086.46 | 2129.64 | -2.0% | 2027.09 | 2069.52 | -2.1% | -59.37 | -63.18 | +3.81 | 9.48 | -60.12 | +0.75 | 15.03 | pass |
+| fall | 6 | late | 2086.46 | 2129.64 | -2.0% | 2145.66 | 2191.10 | -2.1% | 59.20 | 65.96 | -6.76 | 9.89 | 61.46 | -2.26 | 15.37 | pass |
+| fall | 7 | early | 2496.17 | 2540.59 | -1.7% | 2431.65 | 2474.74 | -1.7% | -64.52 | -66.68 | +2.16 | 10.00 | -65.85 | +1.33 | 16.46 | pass |
+| fall | 7 | late | 2496.17 | 2540.59 | -1.7% | 2560.13 | 2607.58 | -1.8% | 63.96 | 69.45 | -5.50 | 10.42 | 67.00 | -3.04 | 16.75 | pass |
+| fall | 8 | early | 2781.30 | 2839.90 | -2.1% | 2710.47 | 2767.41 | -2.1% | -70.83 | -71.20 | +0.37 | 10.68 | -72.49 | +1.66 | 18.12 | pass |
+| fall | 8 | late | 2781.30 | 2839.90 | -2.1% | 2851.88 | 2914.19 | -2.1% | 70.58 | 75.32 | -4.74 | 11.30 | 74.28 | -3.70 | 18.57 | pass |
 
-Inside the bound: whole path 32 of 32, variation part 32 of 32, check-seed variation part 32 of 32. Monte Carlo core-seconds: 0 for the written seed and nominal chain, 0 for the check seed (0 where the result cache served the run).
+Inside the bound: nominal chain 32 of 32, whole path 32 of 32, variation part 32 of 32, check-seed variation part 32 of 32. Monte Carlo core-seconds: 0 for the written seed and nominal chain, 584 for the check seed (0 where the result cache served the run).
 
-### 1.3 sg13g2_buf_8
+### 1.3 sg13g2_mux2_1
 
-The chain runs through sg13g2_buf_8_A_X_none (positive_unate), with 23.4 fF on every stage output, a 96.6 ps input ramp, a window of 1.13 ns an edge and a 2.0 ps maximum step. The fit per output edge is given below with its residuals over all 32 paths, in path sigmas.
+The chain runs through sg13g2_mux2_1_S_X_A01A10 (negative_unate), with 23.4 fF on every stage output, a 96.6 ps input ramp, a window of 3.87 ns an edge and a 7.2 ps maximum step. The fit per output edge is given below with its residuals over all 32 paths, in path sigmas.
 
 | output edge | m | k | rho | rms residual | largest residual |
 |---|---:|---:|---:|---:|---:|
-| rise | 0.99961 | 0.04359 | +0.0531 | 0.134 | 0.324 |
-| fall | 1.00039 | 0.04101 | +0.0531 | 0.134 | 0.324 |
+| rise | 1.00039 | 0.04521 | +0.0628 | 0.175 | 0.391 |
+| fall | 1.00144 | 0.05960 | +0.0628 | 0.175 | 0.391 |
 
 The written table, read back from the AOCV file, is the following.
 
 | output edge | sense | d1 | d2 | d3 | d4 | d5 | d6 | d7 | d8 |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| rise | early | 0.9560 | 0.9680 | 0.9731 | 0.9761 | 0.9781 | 0.9796 | 0.9807 | 0.9816 |
-| rise | late | 1.0432 | 1.0312 | 1.0261 | 1.0231 | 1.0211 | 1.0196 | 1.0185 | 1.0177 |
-| fall | early | 0.9594 | 0.9706 | 0.9755 | 0.9783 | 0.9802 | 0.9816 | 0.9826 | 0.9834 |
-| fall | late | 1.0414 | 1.0302 | 1.0253 | 1.0225 | 1.0206 | 1.0192 | 1.0182 | 1.0174 |
+| rise | early | 0.9552 | 0.9674 | 0.9727 | 0.9757 | 0.9778 | 0.9792 | 0.9803 | 0.9812 |
+| rise | late | 1.0456 | 1.0333 | 1.0281 | 1.0250 | 1.0230 | 1.0215 | 1.0204 | 1.0196 |
+| fall | early | 0.9418 | 0.9580 | 0.9649 | 0.9689 | 0.9716 | 0.9735 | 0.9750 | 0.9762 |
+| fall | late | 1.0610 | 1.0449 | 1.0379 | 1.0339 | 1.0313 | 1.0293 | 1.0279 | 1.0267 |
 
 The path statistics of the written seed follow. Path sigma is set beside the sum and the root-sum-square of the stage sigmas, each stage's sigma being that of its own delay.
 
 | input | depth | output | nominal (ps) | mean (ps) | sigma (ps) | sum of stage sigmas (ps) | root-sum-square (ps) | late derate | early derate |
 |---|---:|---|---:|---:|---:|---:|---:|---:|---:|
-| rise | 1 | rise | 92.35 | 92.25 | 1.23 | 1.23 | 1.23 | 1.0389 | 0.9590 |
-| rise | 2 | rise | 158.28 | 158.15 | 1.72 | 2.23 | 1.58 | 1.0317 | 0.9666 |
-| rise | 3 | rise | 224.24 | 224.15 | 2.12 | 3.28 | 1.90 | 1.0279 | 0.9713 |
-| rise | 4 | rise | 290.20 | 290.15 | 2.45 | 4.27 | 2.14 | 1.0251 | 0.9745 |
-| rise | 5 | rise | 356.16 | 356.03 | 2.67 | 5.25 | 2.36 | 1.0221 | 0.9772 |
-| rise | 6 | rise | 422.12 | 421.98 | 2.84 | 6.12 | 2.51 | 1.0198 | 0.9795 |
-| rise | 7 | rise | 488.08 | 487.94 | 2.94 | 7.05 | 2.68 | 1.0178 | 0.9817 |
-| rise | 8 | rise | 551.14 | 550.91 | 3.14 | 7.96 | 2.83 | 1.0167 | 0.9825 |
-| fall | 1 | fall | 98.62 | 98.57 | 1.29 | 1.29 | 1.29 | 1.0386 | 0.9603 |
-| fall | 2 | fall | 169.17 | 169.20 | 1.72 | 2.40 | 1.70 | 1.0307 | 0.9696 |
-| fall | 3 | fall | 239.71 | 239.75 | 2.01 | 3.44 | 1.99 | 1.0254 | 0.9750 |
-| fall | 4 | fall | 310.24 | 310.38 | 2.32 | 4.53 | 2.27 | 1.0229 | 0.9780 |
-| fall | 5 | fall | 380.78 | 380.93 | 2.62 | 5.65 | 2.53 | 1.0210 | 0.9798 |
-| fall | 6 | fall | 451.32 | 451.54 | 2.82 | 6.74 | 2.76 | 1.0192 | 0.9817 |
-| fall | 7 | fall | 521.86 | 522.15 | 3.09 | 7.78 | 2.95 | 1.0183 | 0.9828 |
-| fall | 8 | fall | 589.68 | 589.97 | 3.28 | 8.88 | 3.15 | 1.0172 | 0.9838 |
+| rise | 1 | fall | 241.51 | 241.67 | 4.34 | 4.34 | 4.34 | 1.0546 | 0.9467 |
+| rise | 2 | rise | 470.67 | 471.26 | 6.34 | 8.24 | 5.84 | 1.0417 | 0.9608 |
+| rise | 3 | fall | 726.72 | 727.51 | 8.85 | 13.09 | 7.59 | 1.0376 | 0.9646 |
+| rise | 4 | rise | 955.86 | 957.23 | 10.03 | 16.90 | 8.49 | 1.0329 | 0.9700 |
+| rise | 5 | fall | 1211.89 | 1214.01 | 11.56 | 21.63 | 9.72 | 1.0304 | 0.9731 |
+| rise | 6 | rise | 1441.05 | 1443.33 | 12.26 | 25.26 | 10.38 | 1.0271 | 0.9760 |
+| rise | 7 | fall | 1697.07 | 1699.24 | 13.70 | 30.24 | 11.51 | 1.0255 | 0.9771 |
+| rise | 8 | rise | 1913.34 | 1915.64 | 14.31 | 33.53 | 11.97 | 1.0236 | 0.9788 |
+| fall | 1 | rise | 222.50 | 222.60 | 3.17 | 3.17 | 3.17 | 1.0431 | 0.9578 |
+| fall | 2 | fall | 476.34 | 476.48 | 6.17 | 8.06 | 5.83 | 1.0391 | 0.9615 |
+| fall | 3 | rise | 703.59 | 704.21 | 7.57 | 11.77 | 6.91 | 1.0332 | 0.9686 |
+| fall | 4 | fall | 957.44 | 958.52 | 9.28 | 16.35 | 8.29 | 1.0302 | 0.9720 |
+| fall | 5 | rise | 1184.67 | 1185.52 | 10.35 | 19.77 | 8.97 | 1.0269 | 0.9745 |
+| fall | 6 | fall | 1438.52 | 1439.45 | 11.45 | 24.31 | 10.05 | 1.0245 | 0.9768 |
+| fall | 7 | rise | 1665.78 | 1666.67 | 12.08 | 27.66 | 10.59 | 1.0223 | 0.9788 |
+| fall | 8 | fall | 1909.06 | 1909.42 | 13.03 | 32.53 | 11.66 | 1.0207 | 0.9797 |
 
-Each gate is applied at every depth, input edge and sense. Whole path: the derated OpenSTA arrival against mean plus or minus 3 sigma of the check seed (5000), within 10%. Variation part: derated minus nominal OpenSTA arrival against mean plus or minus 3 sigma minus the nominal chain, within 15% or 1 ps, on the written seed and, within 25% or 1 ps, on the check seed.
+Each gate is applied at every depth, input edge and sense. Nominal chain: the OpenSTA arrival without derates against the nominal chain in ngspice, within 10%. Whole path: the derated OpenSTA arrival against mean plus or minus 3 sigma of the check seed (5000), within 10%. Variation part: derated minus nominal OpenSTA arrival against mean plus or minus 3 sigma minus the nominal chain, within 15% or 1 ps, on the written seed and, within 25% or 1 ps, on the check seed.
 
-| input | depth | sense | OpenSTA nominal (ps) | OpenSTA derated (ps) | check (ps) | whole | OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | bound (ps) | verdict |
-|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| rise | 1 | early | 92.44 | 88.37 | 88.94 | -0.6% | -4.07 | -3.79 | -0.28 | 1.00 | -3.41 | -0.66 | 1.00 | pass |
-| rise | 1 | late | 92.44 | 96.43 | 95.77 | +0.7% | 3.99 | 3.59 | +0.40 | 1.00 | 3.43 | +0.57 | 1.00 | pass |
-| rise | 2 | early | 154.24 | 149.30 | 153.57 | -2.8% | -4.94 | -5.29 | +0.35 | 1.00 | -4.71 | -0.23 | 1.18 | pass |
-| rise | 2 | late | 154.24 | 159.06 | 163.11 | -2.5% | 4.82 | 5.02 | -0.21 | 1.00 | 4.83 | -0.01 | 1.21 | pass |
-| rise | 3 | early | 215.77 | 209.98 | 218.34 | -3.8% | -5.80 | -6.43 | +0.64 | 1.00 | -5.90 | +0.10 | 1.47 | pass |
-| rise | 3 | late | 215.77 | 221.40 | 230.05 | -3.8% | 5.63 | 6.26 | -0.64 | 1.00 | 5.82 | -0.19 | 1.45 | pass |
-| rise | 4 | early | 277.30 | 270.68 | 283.24 | -4.4% | -6.62 | -7.40 | +0.78 | 1.11 | -6.96 | +0.34 | 1.74 | pass |
-| rise | 4 | late | 277.30 | 283.69 | 297.07 | -4.5% | 6.40 | 7.30 | -0.90 | 1.09 | 6.87 | -0.47 | 1.72 | pass |
-| rise | 5 | early | 338.82 | 331.42 | 348.49 | -4.9% | -7.41 | -8.13 | +0.73 | 1.22 | -7.67 | +0.26 | 1.92 | pass |
-| rise | 5 | late | 338.82 | 345.96 | 363.76 | -4.9% | 7.14 | 7.89 | -0.75 | 1.18 | 7.60 | -0.46 | 1.90 | pass |
-| rise | 6 | early | 400.35 | 392.18 | 413.61 | -5.2% | -8.17 | -8.65 | +0.48 | 1.30 | -8.50 | +0.33 | 2.13 | pass |
-| rise | 6 | late | 400.35 | 408.20 | 430.37 | -5.2% | 7.86 | 8.37 | -0.51 | 1.26 | 8.26 | -0.40 | 2.06 | pass |
-| rise | 7 | early | 461.87 | 452.95 | 478.83 | -5.4% | -8.92 | -8.95 | +0.03 | 1.34 | -9.24 | +0.32 | 2.31 | pass |
-| rise | 7 | late | 461.87 | 470.43 | 497.07 | -5.4% | 8.56 | 8.68 | -0.13 | 1.30 | 8.99 | -0.44 | 2.25 | pass |
-| rise | 8 | early | 520.43 | 510.83 | 541.24 | -5.6% | -9.60 | -9.66 | +0.06 | 1.45 | -9.91 | +0.31 | 2.48 | pass |
-| rise | 8 | late | 520.43 | 529.62 | 560.62 | -5.5% | 9.19 | 9.18 | +0.00 | 1.38 | 9.48 | -0.29 | 2.37 | pass |
-| fall | 1 | early | 98.63 | 94.62 | 95.17 | -0.6% | -4.01 | -3.91 | -0.09 | 1.00 | -3.45 | -0.56 | 1.00 | pass |
-| fall | 1 | late | 98.63 | 102.71 | 102.01 | +0.7% | 4.08 | 3.80 | +0.28 | 1.00 | 3.39 | +0.69 | 1.00 | pass |
-| fall | 2 | early | 167.03 | 162.13 | 164.28 | -1.3% | -4.90 | -5.14 | +0.23 | 1.00 | -4.89 | -0.02 | 1.22 | pass |
-| fall | 2 | late | 167.03 | 172.07 | 174.05 | -1.1% | 5.04 | 5.20 | -0.16 | 1.00 | 4.88 | +0.16 | 1.22 | pass |
-| fall | 3 | early | 235.26 | 229.49 | 233.37 | -1.7% | -5.77 | -6.00 | +0.23 | 1.00 | -6.34 | +0.57 | 1.58 | pass |
-| fall | 3 | late | 235.26 | 241.21 | 246.00 | -1.9% | 5.95 | 6.08 | -0.13 | 1.00 | 6.29 | -0.34 | 1.57 | pass |
-| fall | 4 | early | 303.48 | 296.90 | 302.95 | -2.0% | -6.58 | -6.83 | +0.25 | 1.02 | -7.29 | +0.71 | 1.82 | pass |
-| fall | 4 | late | 303.48 | 310.30 | 317.28 | -2.2% | 6.82 | 7.10 | -0.28 | 1.06 | 7.04 | -0.22 | 1.76 | pass |
-| fall | 5 | early | 371.70 | 364.34 | 372.58 | -2.2% | -7.36 | -7.71 | +0.35 | 1.16 | -8.20 | +0.84 | 2.05 | pass |
-| fall | 5 | late | 371.70 | 379.35 | 388.77 | -2.4% | 7.65 | 7.99 | -0.34 | 1.20 | 7.99 | -0.34 | 2.00 | pass |
-| fall | 6 | early | 439.92 | 431.80 | 442.23 | -2.4% | -8.11 | -8.24 | +0.13 | 1.24 | -9.09 | +0.98 | 2.27 | pass |
-| fall | 6 | late | 439.92 | 448.37 | 460.26 | -2.6% | 8.46 | 8.68 | -0.22 | 1.30 | 8.95 | -0.49 | 2.24 | pass |
-| fall | 7 | early | 508.14 | 499.29 | 512.02 | -2.5% | -8.84 | -8.98 | +0.14 | 1.35 | -9.84 | +0.99 | 2.46 | pass |
-| fall | 7 | late | 508.14 | 517.38 | 531.47 | -2.7% | 9.24 | 9.57 | -0.33 | 1.44 | 9.62 | -0.37 | 2.40 | pass |
-| fall | 8 | early | 573.66 | 564.14 | 579.11 | -2.6% | -9.51 | -9.56 | +0.04 | 1.43 | -10.57 | +1.05 | 2.64 | pass |
-| fall | 8 | late | 573.66 | 583.63 | 599.96 | -2.7% | 9.97 | 10.14 | -0.17 | 1.52 | 10.28 | -0.31 | 2.57 | pass |
+| input | depth | sense | OpenSTA nominal (ps) | ngspice nominal (ps) | nominal | OpenSTA derated (ps) | check (ps) | whole | OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | bound (ps) | verdict |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| rise | 1 | early | 241.40 | 241.51 | -0.0% | 227.36 | 228.93 | -0.7% | -14.04 | -12.87 | -1.17 | 1.93 | -12.57 | -1.47 | 3.14 | pass |
+| rise | 1 | late | 241.40 | 241.51 | -0.0% | 256.14 | 253.18 | +1.2% | 14.74 | 13.19 | +1.55 | 1.98 | 11.67 | +3.06 | 2.92 | fail |
+| rise | 2 | early | 466.33 | 470.67 | -0.9% | 448.86 | 452.52 | -0.8% | -17.47 | -18.45 | +0.98 | 2.77 | -18.15 | +0.68 | 4.54 | pass |
+| rise | 2 | late | 466.33 | 470.67 | -0.9% | 484.67 | 487.88 | -0.7% | 18.34 | 19.62 | -1.29 | 2.94 | 17.21 | +1.13 | 4.30 | pass |
+| rise | 3 | early | 715.10 | 726.72 | -1.6% | 691.76 | 702.04 | -1.5% | -23.33 | -25.75 | +2.42 | 3.86 | -24.68 | +1.35 | 6.17 | pass |
+| rise | 3 | late | 715.14 | 726.72 | -1.6% | 740.06 | 750.34 | -1.4% | 24.92 | 27.34 | -2.42 | 4.10 | 23.62 | +1.30 | 5.91 | pass |
+| rise | 4 | early | 940.02 | 955.86 | -1.7% | 913.89 | 926.05 | -1.3% | -26.13 | -28.72 | +2.59 | 4.31 | -29.81 | +3.67 | 7.45 | pass |
+| rise | 4 | late | 940.13 | 955.86 | -1.6% | 968.02 | 984.14 | -1.6% | 27.89 | 31.47 | -3.58 | 4.72 | 28.29 | -0.40 | 7.07 | pass |
+| rise | 5 | early | 1188.80 | 1211.89 | -1.9% | 1157.83 | 1176.97 | -1.6% | -30.97 | -32.57 | +1.59 | 4.88 | -34.92 | +3.95 | 8.73 | pass |
+| rise | 5 | late | 1188.94 | 1211.89 | -1.9% | 1222.39 | 1246.05 | -1.9% | 33.45 | 36.80 | -3.35 | 5.52 | 34.16 | -0.71 | 8.54 | pass |
+| rise | 6 | early | 1413.72 | 1441.05 | -1.9% | 1380.16 | 1404.11 | -1.7% | -33.57 | -34.52 | +0.95 | 5.18 | -36.94 | +3.37 | 9.23 | pass |
+| rise | 6 | late | 1413.93 | 1441.05 | -1.9% | 1450.15 | 1476.63 | -1.8% | 36.22 | 39.07 | -2.85 | 5.86 | 35.57 | +0.64 | 8.89 | pass |
+| rise | 7 | early | 1662.50 | 1697.07 | -2.0% | 1624.54 | 1657.65 | -2.0% | -37.96 | -38.93 | +0.97 | 5.84 | -39.42 | +1.46 | 9.86 | pass |
+| rise | 7 | late | 1662.74 | 1697.07 | -2.0% | 1704.07 | 1734.94 | -1.8% | 41.33 | 43.26 | -1.93 | 6.49 | 37.87 | +3.46 | 9.47 | pass |
+| rise | 8 | early | 1874.34 | 1913.34 | -2.0% | 1834.12 | 1871.27 | -2.0% | -40.22 | -40.63 | +0.41 | 6.09 | -42.06 | +1.85 | 10.52 | pass |
+| rise | 8 | late | 1874.64 | 1913.34 | -2.0% | 1918.39 | 1953.58 | -1.8% | 43.75 | 45.24 | -1.49 | 6.79 | 40.25 | +3.50 | 10.06 | pass |
+| fall | 1 | early | 224.23 | 222.50 | +0.8% | 214.17 | 212.53 | +0.8% | -10.05 | -9.40 | -0.65 | 1.41 | -9.97 | -0.08 | 2.49 | pass |
+| fall | 1 | late | 224.23 | 222.50 | +0.8% | 234.45 | 232.09 | +1.0% | 10.22 | 9.60 | +0.62 | 1.44 | 9.58 | +0.64 | 2.40 | pass |
+| fall | 2 | early | 473.00 | 476.34 | -0.7% | 455.24 | 457.26 | -0.4% | -17.76 | -18.36 | +0.60 | 2.75 | -19.08 | +1.32 | 4.77 | pass |
+| fall | 2 | late | 473.00 | 476.34 | -0.7% | 491.65 | 495.26 | -0.7% | 18.64 | 18.64 | +0.00 | 2.80 | 18.92 | -0.28 | 4.73 | pass |
+| fall | 3 | early | 697.92 | 703.59 | -0.8% | 676.93 | 680.46 | -0.5% | -20.99 | -22.09 | +1.10 | 3.31 | -23.13 | +2.14 | 5.78 | pass |
+| fall | 3 | late | 697.99 | 703.59 | -0.8% | 720.04 | 726.08 | -0.8% | 22.05 | 23.34 | -1.28 | 3.50 | 22.49 | -0.44 | 5.62 | pass |
+| fall | 4 | early | 946.70 | 957.44 | -1.1% | 920.35 | 931.14 | -1.2% | -26.34 | -26.77 | +0.43 | 4.02 | -26.29 | -0.05 | 6.57 | pass |
+| fall | 4 | late | 946.80 | 957.44 | -1.1% | 974.93 | 983.56 | -0.9% | 28.13 | 28.93 | -0.81 | 4.34 | 26.12 | +2.01 | 6.53 | pass |
+| fall | 5 | early | 1171.62 | 1184.67 | -1.1% | 1142.52 | 1155.22 | -1.1% | -29.10 | -30.20 | +1.09 | 4.53 | -29.45 | +0.35 | 7.36 | pass |
+| fall | 5 | late | 1171.78 | 1184.67 | -1.1% | 1202.85 | 1212.98 | -0.8% | 31.06 | 31.90 | -0.83 | 4.78 | 28.31 | +2.75 | 7.08 | pass |
+| fall | 6 | early | 1420.40 | 1438.52 | -1.3% | 1386.65 | 1403.58 | -1.2% | -33.75 | -33.41 | -0.34 | 5.01 | -34.94 | +1.19 | 8.73 | pass |
+| fall | 6 | late | 1420.60 | 1438.52 | -1.2% | 1457.02 | 1472.05 | -1.0% | 36.42 | 35.27 | +1.15 | 5.29 | 33.53 | +2.89 | 8.38 | pass |
+| fall | 7 | early | 1645.32 | 1665.78 | -1.2% | 1608.99 | 1628.01 | -1.2% | -36.33 | -35.34 | -0.99 | 5.30 | -37.77 | +1.44 | 9.44 | pass |
+| fall | 7 | late | 1645.58 | 1665.78 | -1.2% | 1684.77 | 1701.25 | -1.0% | 39.18 | 37.13 | +2.05 | 5.57 | 35.48 | +3.70 | 8.87 | pass |
+| fall | 8 | early | 1883.59 | 1909.06 | -1.3% | 1843.21 | 1868.14 | -1.3% | -40.38 | -38.73 | -1.65 | 5.81 | -40.92 | +0.54 | 10.23 | pass |
+| fall | 8 | late | 1883.89 | 1909.06 | -1.3% | 1927.80 | 1947.41 | -1.0% | 43.91 | 39.44 | +4.46 | 5.92 | 38.35 | +5.55 | 9.59 | pass |
 
-Inside the bound: whole path 32 of 32, variation part 32 of 32, check-seed variation part 32 of 32. Monte Carlo core-seconds: 0 for the written seed and nominal chain, 0 for the check seed (0 where the result cache served the run).
+Inside the bound: nominal chain 32 of 32, whole path 32 of 32, variation part 32 of 32, check-seed variation part 31 of 32. Monte Carlo core-seconds: 0 for the written seed and nominal chain, 618 for the check seed (0 where the result cache served the run).
 
-### 1.4 Seed-to-seed spread of the variation part
+### 1.4 sg13g2_buf_8
 
-The sg13g2_nand4_1 chain was run under 5 base seeds (1000, 2000, 3000, 4000, 5000). For each depth, input edge and sense the variation part (mean plus or minus 3 sigma minus nominal) has a standard deviation across seeds, here over its mean. The median is 4.7% and the largest 8.1%, so the difference of two seeds has a standard deviation of about 6.7% (median). That spread is the basis of the 25% check-seed bound. A halved sigma moves the variation part by about half. As a score, the variation parts of the written seed (1000) and the check seed (5000) differ by a median of 4.2% and at most 13.5% over the 32 paths, against the spread above.
+The chain runs through sg13g2_buf_8_A_X_none (positive_unate), with 23.4 fF on every stage output, a 96.6 ps input ramp, a window of 1.28 ns an edge and a 2.0 ps maximum step. The fit per output edge is given below with its residuals over all 32 paths, in path sigmas.
 
-| input | sense | d1 | d2 | d3 | d4 | d5 | d6 | d7 | d8 |
+| output edge | m | k | rho | rms residual | largest residual |
+|---|---:|---:|---:|---:|---:|
+| rise | 0.99960 | 0.04667 | +0.0281 | 0.103 | 0.262 |
+| fall | 1.00039 | 0.04407 | +0.0281 | 0.103 | 0.262 |
+
+The written table, read back from the AOCV file, is the following.
+
+| output edge | sense | d1 | d2 | d3 | d4 | d5 | d6 | d7 | d8 |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| rise | early | 7.1% | 5.7% | 4.8% | 7.2% | 4.4% | 5.0% | 4.2% | 3.8% |
-| rise | late | 5.8% | 4.1% | 2.4% | 4.0% | 4.2% | 5.2% | 4.2% | 5.4% |
-| fall | early | 2.4% | 4.6% | 6.7% | 5.0% | 3.3% | 3.6% | 3.0% | 4.9% |
-| fall | late | 4.6% | 4.5% | 5.4% | 6.0% | 4.2% | 5.4% | 6.6% | 8.1% |
+| rise | early | 0.9529 | 0.9661 | 0.9719 | 0.9753 | 0.9776 | 0.9793 | 0.9805 | 0.9815 |
+| rise | late | 1.0463 | 1.0331 | 1.0273 | 1.0239 | 1.0216 | 1.0199 | 1.0187 | 1.0176 |
+| fall | early | 0.9563 | 0.9688 | 0.9742 | 0.9774 | 0.9796 | 0.9812 | 0.9824 | 0.9833 |
+| fall | late | 1.0445 | 1.0320 | 1.0265 | 1.0233 | 1.0212 | 1.0196 | 1.0184 | 1.0174 |
+
+The path statistics of the written seed follow. Path sigma is set beside the sum and the root-sum-square of the stage sigmas, each stage's sigma being that of its own delay.
+
+| input | depth | output | nominal (ps) | mean (ps) | sigma (ps) | sum of stage sigmas (ps) | root-sum-square (ps) | late derate | early derate |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|
+| rise | 1 | rise | 91.72 | 91.61 | 1.33 | 1.33 | 1.33 | 1.0425 | 0.9553 |
+| rise | 2 | rise | 157.92 | 157.78 | 1.79 | 2.33 | 1.67 | 1.0332 | 0.9651 |
+| rise | 3 | rise | 223.88 | 223.79 | 2.17 | 3.39 | 1.97 | 1.0287 | 0.9705 |
+| rise | 4 | rise | 289.84 | 289.78 | 2.50 | 4.37 | 2.20 | 1.0257 | 0.9740 |
+| rise | 5 | rise | 355.80 | 355.67 | 2.71 | 5.36 | 2.41 | 1.0225 | 0.9768 |
+| rise | 6 | rise | 421.76 | 421.61 | 2.88 | 6.23 | 2.57 | 1.0201 | 0.9792 |
+| rise | 7 | rise | 487.72 | 487.58 | 2.98 | 7.16 | 2.73 | 1.0180 | 0.9814 |
+| rise | 8 | rise | 550.79 | 550.54 | 3.18 | 8.06 | 2.88 | 1.0169 | 0.9823 |
+| fall | 1 | fall | 98.55 | 98.49 | 1.41 | 1.41 | 1.41 | 1.0423 | 0.9565 |
+| fall | 2 | fall | 169.41 | 169.43 | 1.81 | 2.52 | 1.79 | 1.0322 | 0.9681 |
+| fall | 3 | fall | 239.94 | 239.98 | 2.09 | 3.56 | 2.07 | 1.0263 | 0.9741 |
+| fall | 4 | fall | 310.48 | 310.61 | 2.39 | 4.65 | 2.34 | 1.0235 | 0.9774 |
+| fall | 5 | fall | 381.02 | 381.16 | 2.68 | 5.77 | 2.60 | 1.0215 | 0.9793 |
+| fall | 6 | fall | 451.56 | 451.77 | 2.88 | 6.86 | 2.82 | 1.0196 | 0.9813 |
+| fall | 7 | fall | 522.09 | 522.38 | 3.15 | 7.90 | 3.00 | 1.0187 | 0.9825 |
+| fall | 8 | fall | 589.91 | 590.20 | 3.34 | 9.01 | 3.20 | 1.0175 | 0.9835 |
+
+Each gate is applied at every depth, input edge and sense. Nominal chain: the OpenSTA arrival without derates against the nominal chain in ngspice, within 10%. Whole path: the derated OpenSTA arrival against mean plus or minus 3 sigma of the check seed (5000), within 10%. Variation part: derated minus nominal OpenSTA arrival against mean plus or minus 3 sigma minus the nominal chain, within 15% or 1 ps, on the written seed and, within 25% or 1 ps, on the check seed.
+
+| input | depth | sense | OpenSTA nominal (ps) | ngspice nominal (ps) | nominal | OpenSTA derated (ps) | check (ps) | whole | OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | bound (ps) | verdict |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| rise | 1 | early | 91.80 | 91.72 | +0.1% | 87.48 | 88.02 | -0.6% | -4.32 | -4.10 | -0.22 | 1.00 | -3.70 | -0.62 | 1.00 | pass |
+| rise | 1 | late | 91.80 | 91.72 | +0.1% | 96.04 | 95.45 | +0.6% | 4.25 | 3.89 | +0.35 | 1.00 | 3.73 | +0.52 | 1.00 | pass |
+| rise | 2 | early | 154.60 | 157.92 | -2.1% | 149.37 | 152.99 | -2.4% | -5.23 | -5.52 | +0.28 | 1.00 | -4.93 | -0.31 | 1.23 | pass |
+| rise | 2 | late | 154.60 | 157.92 | -2.1% | 159.71 | 162.98 | -2.0% | 5.11 | 5.24 | -0.13 | 1.00 | 5.06 | +0.05 | 1.27 | pass |
+| rise | 3 | early | 216.72 | 223.88 | -3.2% | 210.63 | 217.79 | -3.3% | -6.09 | -6.60 | +0.51 | 1.00 | -6.09 | +0.00 | 1.52 | pass |
+| rise | 3 | late | 216.72 | 223.88 | -3.2% | 222.63 | 229.91 | -3.2% | 5.91 | 6.43 | -0.51 | 1.00 | 6.03 | -0.12 | 1.51 | pass |
+| rise | 4 | early | 278.83 | 289.84 | -3.8% | 271.94 | 282.71 | -3.8% | -6.89 | -7.55 | +0.66 | 1.13 | -7.13 | +0.24 | 1.78 | pass |
+| rise | 4 | late | 278.83 | 289.84 | -3.8% | 285.49 | 296.89 | -3.8% | 6.66 | 7.44 | -0.77 | 1.12 | 7.06 | -0.39 | 1.76 | pass |
+| rise | 5 | early | 340.94 | 355.80 | -4.2% | 333.30 | 347.98 | -4.2% | -7.64 | -8.27 | +0.63 | 1.24 | -7.81 | +0.17 | 1.95 | pass |
+| rise | 5 | late | 340.94 | 355.80 | -4.2% | 348.31 | 363.56 | -4.2% | 7.37 | 8.01 | -0.65 | 1.20 | 7.76 | -0.40 | 1.94 | pass |
+| rise | 6 | early | 403.05 | 421.76 | -4.4% | 394.69 | 413.12 | -4.5% | -8.36 | -8.78 | +0.42 | 1.32 | -8.64 | +0.28 | 2.16 | pass |
+| rise | 6 | late | 403.05 | 421.76 | -4.4% | 411.09 | 430.17 | -4.4% | 8.04 | 8.50 | -0.46 | 1.27 | 8.41 | -0.37 | 2.10 | pass |
+| rise | 7 | early | 465.16 | 487.72 | -4.6% | 456.11 | 478.35 | -4.6% | -9.06 | -9.07 | +0.01 | 1.36 | -9.37 | +0.31 | 2.34 | pass |
+| rise | 7 | late | 465.16 | 487.72 | -4.6% | 473.85 | 496.85 | -4.6% | 8.68 | 8.79 | -0.11 | 1.32 | 9.13 | -0.45 | 2.28 | pass |
+| rise | 8 | early | 524.29 | 550.79 | -4.8% | 514.62 | 540.76 | -4.8% | -9.67 | -9.77 | +0.10 | 1.47 | -10.03 | +0.36 | 2.51 | pass |
+| rise | 8 | late | 524.29 | 550.79 | -4.8% | 533.54 | 560.40 | -4.8% | 9.25 | 9.28 | -0.03 | 1.39 | 9.61 | -0.36 | 2.40 | pass |
+| fall | 1 | early | 98.53 | 98.55 | -0.0% | 94.23 | 94.77 | -0.6% | -4.30 | -4.28 | -0.02 | 1.00 | -3.77 | -0.53 | 1.00 | pass |
+| fall | 1 | late | 98.53 | 98.55 | -0.0% | 102.91 | 102.25 | +0.6% | 4.38 | 4.17 | +0.21 | 1.00 | 3.71 | +0.67 | 1.00 | pass |
+| fall | 2 | early | 167.95 | 169.41 | -0.9% | 162.71 | 164.29 | -1.0% | -5.24 | -5.40 | +0.16 | 1.00 | -5.11 | -0.13 | 1.28 | pass |
+| fall | 2 | late | 167.95 | 169.41 | -0.9% | 173.32 | 174.50 | -0.7% | 5.37 | 5.46 | -0.08 | 1.00 | 5.10 | +0.27 | 1.27 | pass |
+| fall | 3 | early | 236.69 | 239.94 | -1.4% | 230.59 | 233.41 | -1.2% | -6.10 | -6.22 | +0.13 | 1.00 | -6.53 | +0.44 | 1.63 | pass |
+| fall | 3 | late | 236.69 | 239.94 | -1.4% | 242.97 | 246.42 | -1.4% | 6.28 | 6.30 | -0.02 | 1.00 | 6.48 | -0.20 | 1.62 | pass |
+| fall | 4 | early | 305.43 | 310.48 | -1.6% | 298.54 | 303.01 | -1.5% | -6.89 | -7.03 | +0.14 | 1.05 | -7.47 | +0.58 | 1.87 | pass |
+| fall | 4 | late | 305.43 | 310.48 | -1.6% | 312.55 | 317.69 | -1.6% | 7.13 | 7.29 | -0.16 | 1.09 | 7.21 | -0.08 | 1.80 | pass |
+| fall | 5 | early | 374.16 | 381.02 | -1.8% | 366.53 | 372.64 | -1.6% | -7.63 | -7.90 | +0.27 | 1.18 | -8.38 | +0.75 | 2.10 | pass |
+| fall | 5 | late | 374.16 | 381.02 | -1.8% | 382.09 | 389.19 | -1.8% | 7.92 | 8.18 | -0.26 | 1.23 | 8.17 | -0.25 | 2.04 | pass |
+| fall | 6 | early | 442.90 | 451.56 | -1.9% | 434.56 | 442.29 | -1.7% | -8.34 | -8.42 | +0.09 | 1.26 | -9.27 | +0.93 | 2.32 | pass |
+| fall | 6 | late | 442.90 | 451.56 | -1.9% | 451.58 | 460.67 | -2.0% | 8.68 | 8.85 | -0.17 | 1.33 | 9.12 | -0.43 | 2.28 | pass |
+| fall | 7 | early | 511.64 | 522.09 | -2.0% | 502.62 | 512.10 | -1.8% | -9.01 | -9.16 | +0.15 | 1.37 | -10.00 | +0.98 | 2.50 | pass |
+| fall | 7 | late | 511.64 | 522.09 | -2.0% | 521.05 | 531.87 | -2.0% | 9.41 | 9.74 | -0.33 | 1.46 | 9.77 | -0.36 | 2.44 | pass |
+| fall | 8 | early | 577.67 | 589.91 | -2.1% | 568.05 | 579.21 | -1.9% | -9.62 | -9.73 | +0.11 | 1.46 | -10.70 | +1.08 | 2.68 | pass |
+| fall | 8 | late | 577.67 | 589.91 | -2.1% | 587.74 | 600.33 | -2.1% | 10.07 | 10.31 | -0.23 | 1.55 | 10.41 | -0.34 | 2.60 | pass |
+
+Inside the bound: nominal chain 32 of 32, whole path 32 of 32, variation part 32 of 32, check-seed variation part 32 of 32. Monte Carlo core-seconds: 0 for the written seed and nominal chain, 263 for the check seed (0 where the result cache served the run).
+
+### 1.5 sg13g2_inv_1
+
+The chain runs through sg13g2_inv_1_A_Y_none (negative_unate), with 23.4 fF on every stage output, a 96.6 ps input ramp, a window of 2.49 ns an edge and a 7.0 ps maximum step. The fit per output edge is given below with its residuals over all 32 paths, in path sigmas.
+
+| output edge | m | k | rho | rms residual | largest residual |
+|---|---:|---:|---:|---:|---:|
+| rise | 1.00044 | 0.06026 | +0.1498 | 0.205 | 0.397 |
+| fall | 0.99898 | 0.07812 | +0.1498 | 0.205 | 0.397 |
+
+The written table, read back from the AOCV file, is the following.
+
+| output edge | sense | d1 | d2 | d3 | d4 | d5 | d6 | d7 | d8 |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| rise | early | 0.9402 | 0.9547 | 0.9608 | 0.9642 | 0.9664 | 0.9679 | 0.9691 | 0.9699 |
+| rise | late | 1.0607 | 1.0461 | 1.0401 | 1.0367 | 1.0345 | 1.0330 | 1.0318 | 1.0309 |
+| fall | early | 0.9209 | 0.9397 | 0.9476 | 0.9520 | 0.9548 | 0.9568 | 0.9583 | 0.9594 |
+| fall | late | 1.0771 | 1.0582 | 1.0504 | 1.0460 | 1.0432 | 1.0412 | 1.0397 | 1.0385 |
+
+The path statistics of the written seed follow. Path sigma is set beside the sum and the root-sum-square of the stage sigmas, each stage's sigma being that of its own delay.
+
+| input | depth | output | nominal (ps) | mean (ps) | sigma (ps) | sum of stage sigmas (ps) | root-sum-square (ps) | late derate | early derate |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|
+| rise | 1 | fall | 112.00 | 111.80 | 2.69 | 2.69 | 2.69 | 1.0702 | 0.9263 |
+| rise | 2 | rise | 240.37 | 240.03 | 4.69 | 5.61 | 3.97 | 1.0571 | 0.9401 |
+| rise | 3 | fall | 374.01 | 373.23 | 6.07 | 8.94 | 5.18 | 1.0466 | 0.9492 |
+| rise | 4 | rise | 507.05 | 506.36 | 7.05 | 11.80 | 5.92 | 1.0404 | 0.9569 |
+| rise | 5 | fall | 640.78 | 640.44 | 8.24 | 15.91 | 7.21 | 1.0381 | 0.9609 |
+| rise | 6 | rise | 773.81 | 773.64 | 9.19 | 18.70 | 7.73 | 1.0354 | 0.9641 |
+| rise | 7 | fall | 907.55 | 907.47 | 10.53 | 22.52 | 8.62 | 1.0347 | 0.9651 |
+| rise | 8 | rise | 1032.56 | 1032.67 | 11.46 | 25.19 | 9.02 | 1.0334 | 0.9668 |
+| fall | 1 | rise | 126.02 | 125.93 | 2.29 | 2.29 | 2.29 | 1.0539 | 0.9447 |
+| fall | 2 | fall | 258.54 | 258.44 | 4.79 | 5.84 | 4.22 | 1.0552 | 0.9440 |
+| fall | 3 | rise | 391.51 | 391.51 | 6.20 | 8.55 | 5.02 | 1.0475 | 0.9525 |
+| fall | 4 | fall | 525.26 | 525.49 | 8.27 | 12.39 | 6.32 | 1.0477 | 0.9532 |
+| fall | 5 | rise | 658.29 | 658.64 | 9.17 | 15.19 | 6.91 | 1.0423 | 0.9587 |
+| fall | 6 | fall | 792.03 | 792.05 | 9.83 | 18.81 | 7.80 | 1.0373 | 0.9628 |
+| fall | 7 | rise | 925.04 | 925.09 | 10.79 | 21.90 | 8.39 | 1.0351 | 0.9650 |
+| fall | 8 | fall | 1051.72 | 1051.94 | 12.04 | 25.41 | 9.10 | 1.0346 | 0.9658 |
+
+Each gate is applied at every depth, input edge and sense. Nominal chain: the OpenSTA arrival without derates against the nominal chain in ngspice, within 10%. Whole path: the derated OpenSTA arrival against mean plus or minus 3 sigma of the check seed (5000), within 10%. Variation part: derated minus nominal OpenSTA arrival against mean plus or minus 3 sigma minus the nominal chain, within 15% or 1 ps, on the written seed and, within 25% or 1 ps, on the check seed.
+
+| input | depth | sense | OpenSTA nominal (ps) | ngspice nominal (ps) | nominal | OpenSTA derated (ps) | check (ps) | whole | OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | bound (ps) | verdict |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| rise | 1 | early | 112.01 | 112.00 | +0.0% | 103.14 | 104.19 | -1.0% | -8.86 | -8.25 | -0.61 | 1.24 | -7.80 | -1.06 | 1.95 | pass |
+| rise | 1 | late | 112.01 | 112.00 | +0.0% | 120.64 | 119.97 | +0.6% | 8.64 | 7.87 | +0.77 | 1.18 | 7.97 | +0.66 | 1.99 | pass |
+| rise | 2 | early | 233.86 | 240.37 | -2.7% | 221.59 | 225.92 | -1.9% | -12.26 | -14.41 | +2.15 | 2.16 | -14.45 | +2.19 | 3.61 | pass |
+| rise | 2 | late | 233.86 | 240.37 | -2.7% | 246.00 | 254.91 | -3.5% | 12.14 | 13.72 | -1.58 | 2.06 | 14.54 | -2.39 | 3.63 | pass |
+| rise | 3 | early | 353.37 | 374.01 | -5.5% | 336.45 | 355.23 | -5.3% | -16.92 | -18.99 | +2.07 | 2.85 | -18.78 | +1.86 | 4.69 | pass |
+| rise | 3 | late | 353.37 | 374.01 | -5.5% | 369.93 | 394.23 | -6.2% | 16.55 | 17.44 | -0.88 | 2.62 | 20.22 | -3.67 | 5.06 | pass |
+| rise | 4 | early | 476.70 | 507.05 | -6.0% | 456.79 | 484.96 | -5.8% | -19.91 | -21.83 | +1.92 | 3.27 | -22.08 | +2.17 | 5.52 | pass |
+| rise | 4 | late | 476.70 | 507.05 | -6.0% | 496.35 | 531.16 | -6.6% | 19.65 | 20.46 | -0.81 | 3.07 | 24.11 | -4.46 | 6.03 | pass |
+| rise | 5 | early | 596.33 | 640.78 | -6.9% | 572.21 | 612.34 | -6.6% | -24.12 | -25.06 | +0.94 | 3.76 | -28.43 | +4.31 | 7.11 | pass |
+| rise | 5 | late | 596.33 | 640.78 | -6.9% | 619.95 | 670.44 | -7.5% | 23.62 | 24.38 | -0.76 | 3.66 | 29.67 | -6.05 | 7.42 | pass |
+| rise | 6 | early | 719.68 | 773.81 | -7.0% | 692.68 | 741.13 | -6.5% | -27.00 | -27.76 | +0.76 | 4.16 | -32.68 | +5.68 | 8.17 | pass |
+| rise | 6 | late | 719.68 | 773.81 | -7.0% | 746.28 | 807.39 | -7.6% | 26.60 | 27.41 | -0.81 | 4.11 | 33.58 | -6.97 | 8.39 | pass |
+| rise | 7 | early | 839.31 | 907.55 | -7.5% | 808.27 | 870.98 | -7.2% | -31.04 | -31.67 | +0.63 | 4.75 | -36.57 | +5.53 | 9.14 | pass |
+| rise | 7 | late | 839.31 | 907.55 | -7.5% | 869.71 | 944.71 | -7.9% | 30.40 | 31.51 | -1.11 | 4.73 | 37.16 | -6.76 | 9.29 | pass |
+| rise | 8 | early | 954.94 | 1032.56 | -7.5% | 921.30 | 993.98 | -7.3% | -33.64 | -34.28 | +0.63 | 5.14 | -38.58 | +4.94 | 9.64 | pass |
+| rise | 8 | late | 954.94 | 1032.56 | -7.5% | 988.05 | 1071.15 | -7.8% | 33.11 | 34.50 | -1.39 | 5.18 | 38.59 | -5.48 | 9.65 | pass |
+| fall | 1 | early | 126.08 | 126.02 | +0.0% | 118.54 | 118.88 | -0.3% | -7.54 | -6.97 | -0.57 | 1.05 | -7.14 | -0.40 | 1.78 | pass |
+| fall | 1 | late | 126.08 | 126.02 | +0.0% | 133.73 | 133.00 | +0.6% | 7.65 | 6.79 | +0.86 | 1.02 | 6.98 | +0.67 | 1.75 | pass |
+| fall | 2 | early | 245.94 | 258.54 | -4.9% | 233.01 | 243.96 | -4.5% | -12.93 | -14.47 | +1.54 | 2.17 | -14.58 | +1.65 | 3.64 | pass |
+| fall | 2 | late | 245.94 | 258.54 | -4.9% | 258.73 | 272.69 | -5.1% | 12.79 | 14.26 | -1.47 | 2.14 | 14.15 | -1.36 | 3.54 | pass |
+| fall | 3 | early | 369.33 | 391.51 | -5.7% | 353.26 | 372.86 | -5.3% | -16.07 | -18.61 | +2.54 | 2.79 | -18.65 | +2.58 | 4.66 | pass |
+| fall | 3 | late | 369.33 | 391.51 | -5.7% | 385.37 | 409.80 | -6.0% | 16.05 | 18.62 | -2.57 | 2.79 | 18.29 | -2.25 | 4.57 | pass |
+| fall | 4 | early | 488.96 | 525.26 | -6.9% | 468.52 | 501.71 | -6.6% | -20.45 | -24.58 | +4.14 | 3.69 | -23.55 | +3.10 | 5.89 | fail |
+| fall | 4 | late | 488.96 | 525.26 | -6.9% | 509.14 | 548.34 | -7.1% | 20.18 | 25.04 | -4.86 | 3.76 | 23.07 | -2.90 | 5.77 | fail |
+| fall | 5 | early | 612.31 | 658.29 | -7.0% | 588.95 | 631.84 | -6.8% | -23.37 | -27.16 | +3.79 | 4.07 | -26.44 | +3.07 | 6.61 | pass |
+| fall | 5 | late | 612.31 | 658.29 | -7.0% | 635.52 | 684.25 | -7.1% | 23.21 | 27.87 | -4.66 | 4.18 | 25.96 | -2.76 | 6.49 | fail |
+| fall | 6 | early | 731.95 | 792.03 | -7.6% | 704.47 | 761.99 | -7.5% | -27.48 | -29.48 | +2.00 | 4.42 | -30.04 | +2.56 | 7.51 | pass |
+| fall | 6 | late | 731.95 | 792.03 | -7.6% | 759.02 | 821.31 | -7.6% | 27.07 | 29.52 | -2.44 | 4.43 | 29.28 | -2.20 | 7.32 | pass |
+| fall | 7 | early | 855.30 | 925.04 | -7.5% | 824.96 | 892.89 | -7.6% | -30.33 | -32.33 | +2.00 | 4.85 | -32.15 | +1.81 | 8.04 | pass |
+| fall | 7 | late | 855.30 | 925.04 | -7.5% | 885.33 | 956.49 | -7.4% | 30.04 | 32.43 | -2.39 | 4.86 | 31.45 | -1.41 | 7.86 | pass |
+| fall | 8 | early | 968.83 | 1051.72 | -7.9% | 934.75 | 1017.80 | -8.2% | -34.08 | -35.92 | +1.84 | 5.39 | -33.92 | -0.16 | 8.48 | pass |
+| fall | 8 | late | 968.83 | 1051.72 | -7.9% | 1002.38 | 1085.37 | -7.6% | 33.55 | 36.34 | -2.79 | 5.45 | 33.64 | -0.09 | 8.41 | pass |
+
+Inside the bound: nominal chain 32 of 32, whole path 32 of 32, variation part 29 of 32, check-seed variation part 32 of 32. Monte Carlo core-seconds: 0 for the written seed and nominal chain, 109 for the check seed (0 where the result cache served the run).
+
+### 1.6 sg13g2_nand2_1
+
+The chain runs through sg13g2_nand2_1_B_Y_A1 (negative_unate), with 23.4 fF on every stage output, a 96.6 ps input ramp, a window of 3.35 ns an edge and a 10.0 ps maximum step. The fit per output edge is given below with its residuals over all 32 paths, in path sigmas.
+
+| output edge | m | k | rho | rms residual | largest residual |
+|---|---:|---:|---:|---:|---:|
+| rise | 1.00144 | 0.06640 | +0.0913 | 0.172 | 0.344 |
+| fall | 0.99929 | 0.06856 | +0.0913 | 0.172 | 0.344 |
+
+The written table, read back from the AOCV file, is the following.
+
+| output edge | sense | d1 | d2 | d3 | d4 | d5 | d6 | d7 | d8 |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| rise | early | 0.9350 | 0.9524 | 0.9597 | 0.9640 | 0.9667 | 0.9687 | 0.9702 | 0.9714 |
+| rise | late | 1.0678 | 1.0505 | 1.0431 | 1.0389 | 1.0361 | 1.0342 | 1.0327 | 1.0315 |
+| fall | early | 0.9307 | 0.9486 | 0.9562 | 0.9606 | 0.9635 | 0.9655 | 0.9670 | 0.9683 |
+| fall | late | 1.0679 | 1.0499 | 1.0423 | 1.0380 | 1.0351 | 1.0331 | 1.0315 | 1.0303 |
+
+The path statistics of the written seed follow. Path sigma is set beside the sum and the root-sum-square of the stage sigmas, each stage's sigma being that of its own delay.
+
+| input | depth | output | nominal (ps) | mean (ps) | sigma (ps) | sum of stage sigmas (ps) | root-sum-square (ps) | late derate | early derate |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|
+| rise | 1 | fall | 168.22 | 168.03 | 3.61 | 3.61 | 3.61 | 1.0633 | 0.9344 |
+| rise | 2 | rise | 340.41 | 339.80 | 6.03 | 7.20 | 5.09 | 1.0513 | 0.9451 |
+| rise | 3 | fall | 533.51 | 532.69 | 7.63 | 11.73 | 6.82 | 1.0413 | 0.9556 |
+| rise | 4 | rise | 706.83 | 706.32 | 8.72 | 15.19 | 7.64 | 1.0363 | 0.9623 |
+| rise | 5 | fall | 899.99 | 899.94 | 10.36 | 20.23 | 9.16 | 1.0345 | 0.9654 |
+| rise | 6 | rise | 1073.28 | 1073.13 | 11.58 | 23.78 | 9.82 | 1.0322 | 0.9675 |
+| rise | 7 | fall | 1266.46 | 1265.95 | 12.86 | 28.23 | 10.78 | 1.0301 | 0.9691 |
+| rise | 8 | rise | 1430.64 | 1429.98 | 13.79 | 31.69 | 11.32 | 1.0285 | 0.9706 |
+| fall | 1 | rise | 133.08 | 133.00 | 2.73 | 2.73 | 2.73 | 1.0608 | 0.9379 |
+| fall | 2 | fall | 320.53 | 320.84 | 5.76 | 7.25 | 5.29 | 1.0549 | 0.9470 |
+| fall | 3 | rise | 493.75 | 494.36 | 7.71 | 10.92 | 6.43 | 1.0481 | 0.9544 |
+| fall | 4 | fall | 685.26 | 686.35 | 9.10 | 15.50 | 7.90 | 1.0414 | 0.9617 |
+| fall | 5 | rise | 858.57 | 859.96 | 10.28 | 19.10 | 8.68 | 1.0375 | 0.9657 |
+| fall | 6 | fall | 1050.08 | 1051.41 | 11.95 | 23.76 | 9.85 | 1.0354 | 0.9671 |
+| fall | 7 | rise | 1223.37 | 1225.06 | 13.10 | 27.48 | 10.53 | 1.0335 | 0.9692 |
+| fall | 8 | fall | 1403.50 | 1405.46 | 14.73 | 32.12 | 11.50 | 1.0329 | 0.9699 |
+
+Each gate is applied at every depth, input edge and sense. Nominal chain: the OpenSTA arrival without derates against the nominal chain in ngspice, within 10%. Whole path: the derated OpenSTA arrival against mean plus or minus 3 sigma of the check seed (5000), within 10%. Variation part: derated minus nominal OpenSTA arrival against mean plus or minus 3 sigma minus the nominal chain, within 15% or 1 ps, on the written seed and, within 25% or 1 ps, on the check seed.
+
+| input | depth | sense | OpenSTA nominal (ps) | ngspice nominal (ps) | nominal | OpenSTA derated (ps) | check (ps) | whole | OpenSTA variation (ps) | written (ps) | error (ps) | bound (ps) | check (ps) | error (ps) | bound (ps) | verdict |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| rise | 1 | early | 168.25 | 168.22 | +0.0% | 156.59 | 156.95 | -0.2% | -11.65 | -11.03 | -0.62 | 1.65 | -11.28 | -0.38 | 2.82 | pass |
+| rise | 1 | late | 168.25 | 168.22 | +0.0% | 179.66 | 179.31 | +0.2% | 11.41 | 10.65 | +0.76 | 1.60 | 11.09 | +0.33 | 2.77 | pass |
+| rise | 2 | early | 327.12 | 340.41 | -3.9% | 310.91 | 322.77 | -3.7% | -16.20 | -18.70 | +2.50 | 2.81 | -17.64 | +1.43 | 4.41 | pass |
+| rise | 2 | late | 327.12 | 340.41 | -3.9% | 343.54 | 358.18 | -4.1% | 16.42 | 17.48 | -1.06 | 2.62 | 17.77 | -1.35 | 4.44 | pass |
+| rise | 3 | early | 508.09 | 533.51 | -4.8% | 486.42 | 508.65 | -4.4% | -21.68 | -23.70 | +2.02 | 3.56 | -24.85 | +3.18 | 6.21 | pass |
+| rise | 3 | late | 508.09 | 533.51 | -4.8% | 529.73 | 558.34 | -5.1% | 21.64 | 22.06 | -0.42 | 3.31 | 24.83 | -3.20 | 6.21 | pass |
+| rise | 4 | early | 667.91 | 706.83 | -5.5% | 642.66 | 676.65 | -5.0% | -25.24 | -26.65 | +1.40 | 4.00 | -30.17 | +4.93 | 7.54 | pass |
+| rise | 4 | late | 667.91 | 706.83 | -5.5% | 693.57 | 736.46 | -5.8% | 25.67 | 25.65 | +0.02 | 3.85 | 29.63 | -3.97 | 7.41 | pass |
+| rise | 5 | early | 849.01 | 899.99 | -5.7% | 819.03 | 865.49 | -5.4% | -29.97 | -31.13 | +1.16 | 4.67 | -34.50 | +4.52 | 8.62 | pass |
+| rise | 5 | late | 849.01 | 899.99 | -5.7% | 879.15 | 934.72 | -5.9% | 30.14 | 31.04 | -0.90 | 4.66 | 34.73 | -4.59 | 8.68 | pass |
+| rise | 6 | early | 1008.83 | 1073.28 | -6.0% | 975.57 | 1035.50 | -5.8% | -33.26 | -34.88 | +1.62 | 5.23 | -37.78 | +4.52 | 9.44 | pass |
+| rise | 6 | late | 1008.83 | 1073.28 | -6.0% | 1042.71 | 1110.88 | -6.1% | 33.88 | 34.58 | -0.70 | 5.19 | 37.60 | -3.72 | 9.40 | pass |
+| rise | 7 | early | 1189.93 | 1266.46 | -6.0% | 1152.24 | 1226.60 | -6.1% | -37.70 | -39.11 | +1.41 | 5.87 | -39.86 | +2.16 | 9.96 | pass |
+| rise | 7 | late | 1189.93 | 1266.46 | -6.0% | 1227.99 | 1306.13 | -6.0% | 38.06 | 38.08 | -0.02 | 5.71 | 39.67 | -1.61 | 9.92 | pass |
+| rise | 8 | early | 1341.69 | 1430.64 | -6.2% | 1301.07 | 1387.69 | -6.2% | -40.62 | -42.02 | +1.40 | 6.30 | -42.95 | +2.33 | 10.74 | pass |
+| rise | 8 | late | 1341.69 | 1430.64 | -6.2% | 1383.12 | 1472.84 | -6.1% | 41.43 | 40.71 | +0.71 | 6.11 | 42.20 | -0.77 | 10.55 | pass |
+| fall | 1 | early | 133.17 | 133.08 | +0.1% | 124.52 | 125.14 | -0.5% | -8.65 | -8.26 | -0.39 | 1.24 | -7.95 | -0.70 | 1.99 | pass |
+| fall | 1 | late | 133.17 | 133.08 | +0.1% | 142.20 | 140.56 | +1.2% | 9.03 | 8.09 | +0.94 | 1.21 | 7.47 | +1.56 | 1.87 | pass |
+| fall | 2 | early | 310.83 | 320.53 | -3.0% | 295.36 | 302.84 | -2.5% | -15.46 | -16.97 | +1.51 | 2.55 | -17.69 | +2.23 | 4.42 | pass |
+| fall | 2 | late | 310.83 | 320.53 | -3.0% | 326.42 | 337.22 | -3.2% | 15.59 | 17.60 | -2.00 | 2.64 | 16.68 | -1.09 | 4.17 | pass |
+| fall | 3 | early | 470.39 | 493.75 | -4.7% | 450.84 | 470.17 | -4.1% | -19.56 | -22.51 | +2.95 | 3.38 | -23.58 | +4.03 | 5.90 | pass |
+| fall | 3 | late | 470.39 | 493.75 | -4.7% | 490.54 | 516.03 | -4.9% | 20.15 | 23.73 | -3.58 | 3.56 | 22.28 | -2.13 | 5.57 | fail |
+| fall | 4 | early | 651.46 | 685.26 | -4.9% | 626.78 | 658.36 | -4.8% | -24.68 | -26.21 | +1.53 | 3.93 | -26.90 | +2.22 | 6.72 | pass |
+| fall | 4 | late | 651.46 | 685.26 | -4.9% | 676.48 | 711.09 | -4.9% | 25.02 | 28.38 | -3.36 | 4.26 | 25.83 | -0.81 | 6.46 | pass |
+| fall | 5 | early | 811.28 | 858.57 | -5.5% | 783.12 | 828.59 | -5.5% | -28.16 | -29.44 | +1.28 | 4.42 | -29.99 | +1.83 | 7.50 | pass |
+| fall | 5 | late | 811.28 | 858.57 | -5.5% | 840.24 | 887.63 | -5.3% | 28.95 | 32.22 | -3.26 | 4.83 | 29.06 | -0.11 | 7.26 | pass |
+| fall | 6 | early | 992.39 | 1050.08 | -5.5% | 959.61 | 1015.80 | -5.5% | -32.78 | -34.54 | +1.76 | 5.18 | -34.28 | +1.50 | 8.57 | pass |
+| fall | 6 | late | 992.39 | 1050.08 | -5.5% | 1025.70 | 1083.88 | -5.4% | 33.31 | 37.19 | -3.88 | 5.58 | 33.80 | -0.49 | 8.45 | pass |
+| fall | 7 | early | 1152.21 | 1223.37 | -5.8% | 1116.18 | 1188.05 | -6.0% | -36.03 | -37.62 | +1.59 | 5.64 | -35.32 | -0.71 | 8.83 | pass |
+| fall | 7 | late | 1152.21 | 1223.37 | -5.8% | 1189.23 | 1258.94 | -5.5% | 37.02 | 41.01 | -3.98 | 6.15 | 35.58 | +1.45 | 8.89 | pass |
+| fall | 8 | early | 1322.36 | 1403.50 | -5.8% | 1282.30 | 1365.71 | -6.1% | -40.06 | -42.23 | +2.17 | 6.34 | -37.78 | -2.28 | 9.45 | pass |
+| fall | 8 | late | 1322.36 | 1403.50 | -5.8% | 1363.18 | 1442.48 | -5.5% | 40.82 | 46.15 | -5.33 | 6.92 | 38.98 | +1.83 | 9.75 | pass |
+
+Inside the bound: nominal chain 32 of 32, whole path 32 of 32, variation part 31 of 32, check-seed variation part 32 of 32. Monte Carlo core-seconds: 0 for the written seed and nominal chain, 160 for the check seed (0 where the result cache served the run).
+
+### 1.7 Seed-to-seed spread of the variation part
+
+Not run: the seed-to-seed spread takes `vexarc aocv --spread`, which this run was not given.
