@@ -128,7 +128,7 @@ faster side state is timed pessimistically.
 
 A toggle deck is run for every cell at every corner before its tables. It
 holds one cell copy per member, with the side inputs tied to the rails and
-the pin driven up and then down by a ramp of the middle kit slew
+the pin driven up and then down by the input edge at the middle kit slew
 (0.3294 ns), into the middle kit load (64.8 fF). For each input edge the
 output must start within 10% of the supply of its rail and must then cross
 10% and 90% of the supply in the expected direction within the edge's
@@ -277,7 +277,7 @@ deleted once it has been measured, and a failed job is not cached.
 
 Every figure is taken from the raw files with NumPy, and no ``.measure``
 line is used. A crossing is found by linear interpolation between the two
-samples that bracket the threshold, inside the edge's window from the ramp
+samples that bracket the threshold, inside the edge's window from the edge
 start to the window end. The quantities are defined below.
 
 =================  ===================================================================
@@ -300,7 +300,7 @@ the real pin does. sg13g2_inv_1 is the driver. In one deck it drives four
 copies of the cell through the pin, with the other inputs at one
 sensitising assignment and the middle kit load (64.8 fF) on each copy's
 output, and from the same input source it drives 40 capacitors of 2 fF to
-80 fF, each through its own copy of the driver. The input ramp has the
+80 fF, each through its own copy of the driver. The input edge has the
 middle kit slew (0.3294 ns). The driver's 50% delay into the real pins is
 located on the delays into the capacitors by linear interpolation, and a
 quarter of that capacitance is the pin's value. The rising edge at the pin
@@ -533,9 +533,9 @@ marks it dynamic. A listed path that no assignment moves is false, and the
 report names it with its arrival.
 
 The deck (``vexarc/spice/templates/path.sp``) holds every cell of the mapped
-netlist, so every net carries its real pins. The launch input is a ramp of
-the OpenSTA slew, the side inputs are held at their rails and every output
-carries the OpenSTA load. The window runs from the ramp start to twice
+netlist, so every net carries its real pins. The launch input is the input
+edge at the OpenSTA slew, the side inputs are held at their rails and every output
+carries the OpenSTA load. The window runs from the edge start to twice
 OpenSTA's arrival plus the settle time of the output load, and every node on
 the path must start and settle at its rails inside it. The arrival at each
 cell output of the path is taken from the launch input's 50% point, and the
@@ -669,8 +669,8 @@ gets one chain of eight copies. Stage k drives the switching pin of stage
 k + 1 through the cell's slowest member, the one with the largest rise plus
 fall delay at the chain's operating point, and its side inputs are tied to
 that member's levels. Every stage output carries 23.4 fF (kit load 2) on top
-of the next stage's pin, and the chain input is a ramp of the kit's second
-slew (96.6 ps). One Monte Carlo sample is one deck
+of the next stage's pin, and the chain input is the input edge at the kit's
+second slew (96.6 ps). One Monte Carlo sample is one deck
 (``vexarc/spice/templates/chain.sp``) in which the chain input rises and
 then falls, each edge in a window of its own, and the 50% arrival at every
 stage output gives the path delays of depths 1 to 8 for both input edges.
@@ -682,9 +682,9 @@ Setting             Value
 samples             200 per cell and seed, one deck each, ``.option seed`` = base seed + sample number
 base seed           1000 for the written table, 5000 for the check, 2000, 3000 and 4000 for the spread
 models              ``mos_tt_mismatch`` for the samples, ``mos_tt`` for the nominal chain
-window              per edge: the ramp, 1.5 times the last stage's arrival and 3 of its output
-                    ramps, from the cell's nominal tables, rounded up to 10 ps
-maximum step        5% of the fastest stage output ramp from the nominal tables, within 2 to 10 ps
+window              per edge: the input edge, 1.5 times the last stage's arrival and 3 input edges
+                    at its output slew, from the cell's nominal tables, rounded up to 10 ps
+maximum step        5% of the fastest stage output slew over 0.6 from the nominal tables, within 2 to 10 ps
 written table       depths 1 to 8 per output edge and sense, in the AOCV file and as Liberty
                     ``ocv_derate`` groups on template ``aocv_depth_8``
 ==================  ==========================================================================
@@ -817,7 +817,7 @@ Setting             Value
 configuration       ``config/experiment.toml``: sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_8
                     at typ_1p20V_25C, with sigma tables on both pins of sg13g2_nand2_1
 samples             100 per pin (the paper's count), seeds 8000 to 8099, ``mos_tt_mismatch``
-chain input         ramp of the kit's second slew (96.6 ps), rising then falling
+chain input         the input edge at the kit's second slew (96.6 ps), rising then falling
 window and step     the AOCV chain's rule, from OpenSTA's nominal arrivals and slews
 ==================  ==========================================================================
 
@@ -856,60 +856,45 @@ made-up result set with a stage or a sigma missing.
 10.1 Full configuration
 -----------------------
 
-The table below is from ``vexarc run config/full.toml`` at commit
-c56fb5a5ffec on 2026-12-21, outside CI, on six workers from the committed
-grids. The nominal decks ran from an empty result cache, and the check
-decks of the fan-out step were served from the cache of an earlier
-``vexarc fanout`` run of the same code. The run took 31.8 minutes and
-11,023 core-seconds in 922 ngspice processes. Every member of the eight
-cells toggled and every centre met half the arc bound in the one centre
-pass.
+The table below is from ``vexarc run config/full.toml --kit-grid
+--write-grids --no-sigma`` at commit 1bdfdac46b0d on 2026-12-22, outside CI,
+on six workers, the first run on the input edge of section 3.1. It started
+from the kit grid, refined it to the grids now in ``config/grids``, and took
+24.5 minutes of nominal tables and 10,655 core-seconds in all (6537 ngspice
+processes, 2241 of the core-seconds for the written seed's chain Monte
+Carlo). Every member of the eight cells toggled, and every centre met half
+the arc bound after at most two refinement passes. The POCV Monte Carlo of
+the full configuration was not run on the new edge (section 10.6).
 
-================  =====  =================  ============
-Cell              Grid   ngspice processes  Core-seconds
-================  =====  =================  ============
-sg13g2_nand4_1    13x10  80                 947
-sg13g2_a221oi_1   12x11  462                6763
-sg13g2_mux2_1     7x9    108                888
-sg13g2_xnor2_1    13x11  104                1386
-sg13g2_nor3_2     13x11  78                 629
-sg13g2_buf_8      7x7    14                 38
-sg13g2_inv_1      13x12  24                 82
-sg13g2_nand2_1    13x11  44                 272
-================  =====  =================  ============
+================  =====  ======  =================  ============
+Cell              Grid   Passes  ngspice processes  Core-seconds
+================  =====  ======  =================  ============
+sg13g2_nand4_1    11x10  2       533                787
+sg13g2_a221oi_1   12x10  2       2757               4831
+sg13g2_mux2_1     8x9    2       522                1028
+sg13g2_xnor2_1    10x11  2       494                825
+sg13g2_nor3_2     13x10  2       454                499
+sg13g2_buf_8      8x7    1       60                 39
+sg13g2_inv_1      13x12  2       174                104
+sg13g2_nand2_1    13x11  2       329                279
+================  =====  ======  =================  ============
 
-The fan-out check left two cells out of the library. The two sensitising
-states of sg13g2_xnor2_1 B differ by 14% in delay-matched capacitance, so
-the written largest value puts the driver's delay 7.5% slow at 0.0966 ns
-with A high. The delay-matched capacitance of sg13g2_nor3_2 A and B falling
-grows with the driver's input slew, and at 1.263 ns the driver's table is
-5.6% and 5.3% fast. Both cells stand on ``signoff/pending`` with these
-errors, and their kit arcs stand there as not covered.
+The fan-out check left two cells out, as it did on ramp-made tables. The two
+sensitising states of sg13g2_xnor2_1 B differ by 14% in delay-matched
+capacitance, so the written largest value puts the driver's delay 7.3% slow
+at 0.0966 ns with A high. The delay-matched capacitance of sg13g2_nor3_2 A
+and B falling grows with the driver's input slew, and at 1.263 ns the
+driver's table is 5.5% and 5.0% fast. The regime chain (``vexarc regime
+config/full.toml`` at commit e09e9b6) left sg13g2_a221oi_1 out. Each of its
+timing groups holds the slowest state of its class, and the fastest state of
+C1 (A1, A2, B1 and B2 low) is timed 24.0% slow in both analyses, with eight
+more pin states between 10.1% and 14.7% slow. The three cells stand on
+``signoff/pending`` with these errors, and their kit arcs stand there as not
+covered. Every other written pin and state met the regime chain, and the
+library was written again from the cached run without the three cells
+(commit eb495e0) before the checks below.
 
-The grids were found by ``vexarc characterise config/full.toml --kit-grid
---write-grids`` at commit 77ed39bddff8, which reached every centre after at
-most three refinement passes. signoff 1.6c judged the library of a later
-run of the same configuration from an empty build folder, at commit
-239194fb3fa7 (18.8 minutes on six workers, 1062 ngspice processes and 6620
-core-seconds, which left out the same two cells), as listed below
-(``signoff run signoff/vexarc.toml``).
-
-==========  =========================================================================
-Check       Result
-==========  =========================================================================
-arcs        144 of 144 items passed; the capacitance items are printed and not compared (``[models] differs``)
-reference   median error against the kit tables 3.26% (bound 25%, plain netlists)
-logic       6 of 6 items passed
-liberty     22 of 28 items passed, the failures are the two cells left out and the four corners not built yet, on ``signoff/pending``
-verdict     SIGNOFF OPEN
-==========  =========================================================================
-
-The median error against the kit tables per table kind is 3.05% for
-cell_rise, 3.47% for cell_fall, 3.63% for rise_transition and 2.90% for
-fall_transition. ``reports/kit-error.md`` holds the histograms and the
-median per arc, and ``reports/kit-error.png`` plots them. The largest
-median per arc is sg13g2_a221oi_1 C1-Y cell_rise at 19.4%. Its default group
-holds the slowest of nine members.
+SIGNOFF_FULL
 
 10.2 CI sample
 --------------
@@ -1046,18 +1031,18 @@ SG13G2 lv NMOS keeps 86% of its saturation current at twice the length.
 
 ``reports/capacitance.md`` lists every pin of the full configuration's
 library with its written and kit capacitance and its fan-out figures, from
-``vexarc fanout config/full.toml`` at commit 0601f434dbbe on the library of
-the run in section 10.1. The written single-width inputs lie between
-2.468 fF (sg13g2_mux2_1 A0 fall) and 2.789 fF (sg13g2_nand2_1 B rise),
-against the kit's 2.738 fF to 3.139 fF. The table below summarises the
-check over the 32 pin edges of the six written cells.
+``vexarc fanout config/full.toml`` at commit cb374dc on the library of the
+run in section 10.1. The written single-width inputs lie between
+2.463 fF (sg13g2_mux2_1 A0 fall) and 2.785 fF (sg13g2_inv_1 A rise), against the kit's 2.738 fF to 3.138 fF.
+The table below summarises the check over the 22 pin edges of the five
+written cells.
 
 ====================================  ==================================================
 Figure                                Result
 ====================================  ==================================================
-delay at the check slews              all 32 within 5% or 2 ps, worst -4.5% (sg13g2_a221oi_1 B2 rise at 1.263 ns)
-slew at the check slews               19 of 32 past the bound, from -36.1% (sg13g2_buf_8 A rise) to +5.8% (sg13g2_nand4_1 A rise), each on ``signoff/pending``
-delay at the probe slews              10 of 32 past the bound, from -5.2% to -8.0%, all at 2.5074 ns and all on pins whose capacitance grows with the input slew
+delay at the check slews              all 22 within 5% or 2 ps, worst -4.2% (sg13g2_nand2_1 B rise at 1.263 ns)
+slew at the check slews               13 of 22 past the bound, from -35.7% (sg13g2_buf_8 A rise) to +5.3% (sg13g2_nand4_1 A rise), each on ``signoff/pending``
+delay at the probe slews              6 of 22 past the bound, from -6.2% to -8.0%, all at 2.5074 ns and all on pins whose capacitance grows with the input slew
 ====================================  ==================================================
 
 10.5 Timed paths
@@ -1068,10 +1053,11 @@ two-bit adder at typ_1p20V_25C, as OpenSTA and ngspice give it, and the
 error (OpenSTA minus ngspice, over ngspice). The CI sample figures are from
 ``vexarc paths config/sample.toml`` in the CI run of section 10.2, where ABC
 mapped the adder onto 10 sg13g2_inv_1 and 14 sg13g2_nand2_1. The full
-configuration figures are from ``vexarc paths config/full.toml --out
-reports/timed-paths.md`` at commit 10eaa3482918 on the library of a run of
-``vexarc run config/full.toml`` at commit 239194fb3fa7, where ABC used one
-sg13g2_a221oi_1, 11 sg13g2_inv_1 and 13 sg13g2_nand2_1.
+configuration figures are from ``vexarc paths config/full.toml`` at commit
+cb374dc on the library of section 10.1, which holds no sg13g2_a221oi_1, so
+ABC used 10 sg13g2_inv_1 and 14 sg13g2_nand2_1 there too. Both libraries
+come from the input edge, and the launch input of each path deck is that
+edge at OpenSTA's slew.
 
 ==========  ====================  ======  ==============  ==============  ============  ============
 Path        From, to              Stages  Sample OpenSTA  Sample ngspice  Sample error  Full error
@@ -1133,53 +1119,58 @@ sigma 2.8% (rise) and 6.3% (fall) above the plain sample sigma.
 10.7 AOCV depth derates
 -----------------------
 
-The full configuration's chains were run by ``vexarc characterise
-config/full.toml`` at commit dd01f2e (six workers), whose written seed took
-2125 core-seconds for the six chains of the written cells in 1206 decks,
-from 102 core-seconds (sg13g2_inv_1) to 662 (sg13g2_mux2_1) a chain. The check seed ran in 5.9
-minutes on six workers and each spread seed in about one. ``vexarc aocv
-config/full.toml`` at commit f8574f4 played back all six chains, and
-sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_mux2_1 missed a gate. Their derates
-are left out of the library and stand on ``signoff/pending`` with these
-errors, and ``vexarc aocv config/full.toml --spread --out reports/aocv.md``
-at commit 3585659 passed on the three that are written. The fit and the
-worst point of each gate are listed below. A gate's worst point is given as
-its error over its bound.
+The full configuration's chains were run on the input edge by ``vexarc run
+config/full.toml`` at commit 1bdfdac (six workers), whose written seed took
+2241 core-seconds for the six chains in 1200 decks. ``vexarc aocv
+config/full.toml`` at commit e09e9b6 played back all six chains, and
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_mux2_1 missed a variation-part
+gate, as they did on ramp-made tables. Their derates stay out of the
+library and stand on ``signoff/pending`` with the new errors, and ``vexarc
+aocv config/full.toml --out reports/aocv.md`` passed on the three that are
+written. The fit, the worst nominal-chain and whole-path errors, and the
+worst point of each variation gate (its error over its bound) are listed
+below, from the run at e09e9b6.
 
-===============  =========  =========  =====  ==========  ==============  ==========
-Cell             k rise     k fall     rho    Whole path  Variation part  Check seed
-===============  =========  =========  =====  ==========  ==============  ==========
-sg13g2_nand4_1   0.0694     0.0612     0.054  -3.9%       0.63            0.87
-sg13g2_a221oi_1  0.0480     0.0828     0.045  -3.7%       0.95            0.76
-sg13g2_buf_8     0.0436     0.0410     0.053  -5.6%       0.83            0.69
-sg13g2_mux2_1    0.0446     0.0590     0.068  -1.5%       0.81            1.08 (left out)
-sg13g2_inv_1     0.0609     0.0776     0.150  -10.6%      1.43            0.91 (left out)
-sg13g2_nand2_1   0.0669     0.0684     0.091  -7.7%       1.07            0.85 (left out)
-===============  =========  =========  =====  ==========  ==============  ==========
+===============  =========  =========  =====  =============  ==========  ==============  ==========
+Cell             k rise     k fall     rho    Nominal chain  Whole path  Variation part  Check seed
+===============  =========  =========  =====  =============  ==========  ==============  ==========
+sg13g2_nand4_1   0.0689     0.0612     0.055  -4.2%          -4.2%       0.63            0.88
+sg13g2_a221oi_1  0.0480     0.0830     0.044  -3.8%          -4.0%       0.94            0.76
+sg13g2_buf_8     0.0467     0.0441     0.028  -4.8%          -4.8%       0.69            0.67
+sg13g2_mux2_1    0.0452     0.0596     0.063  -2.0%          -2.0%       0.78            1.05 (left out)
+sg13g2_inv_1     0.0603     0.0781     0.150  -7.9%          -8.2%       1.29 (left out) 0.83
+sg13g2_nand2_1   0.0664     0.0686     0.091  -6.2%          -6.2%       1.01 (left out) 0.83
+===============  =========  =========  =====  =============  ==========  ==============  ==========
+
+On ramp-made tables (commit f8574f4) the nominal chains were 1.6%
+(sg13g2_mux2_1) to 10.3% (sg13g2_inv_1) fast at depth 8 and the
+sg13g2_inv_1 whole path -10.6%. The input edge brings every chain within
+the 10% gates, but the variation part, which the nominal tables do not set,
+still misses on the same three cells. sg13g2_a221oi_1 is written with its
+derates in the run above and then left out of the library by its regime
+chain (section 10.1).
 
 Path sigma is far from the sum of the stage sigmas, as the statistical
 delay modelling paper found (section 3), and a little above their
 root-sum-square, because the stages are correlated by about rho. At depth 8
 the path sigma, the sum and the root-sum-square are given below (written
-seed, rising input).
+seed, rising input, run at e09e9b6).
 
 ===============  ================  ===========  ===================
 Cell             Path sigma (ps)   Sum (ps)     Root-sum-square (ps)
 ===============  ================  ===========  ===================
-sg13g2_nand4_1   20.83             48.06        17.13
-sg13g2_a221oi_1  21.41             58.07        21.15
-sg13g2_mux2_1    14.29             33.49        11.95
-sg13g2_buf_8     3.14              7.96         2.83
-sg13g2_inv_1     11.43             25.10        9.00
-sg13g2_nand2_1   13.79             31.67        11.31
+sg13g2_nand4_1   20.82             48.06        17.12
+sg13g2_a221oi_1  21.42             58.10        21.16
+sg13g2_mux2_1    14.31             33.53        11.97
+sg13g2_buf_8     3.18              8.06         2.88
+sg13g2_inv_1     11.46             25.19        9.02
+sg13g2_nand2_1   13.79             31.69        11.32
 ===============  ================  ===========  ===================
 
 Every whole-path error is negative and grows with depth, because OpenSTA
-times each cell-driven stage fast on tables made with straight ramps
-(design review, later finding 13). It takes the sg13g2_inv_1 chain past the
-10% bound and most of the variation-part bound on sg13g2_inv_1 and
-sg13g2_nand2_1. On the sg13g2_nand4_1 chain under five seeds the variation
-part had a seed-to-seed spread of 4.7% (median) and 8.1% (largest), and the
+still times each cell-driven stage a few percent fast (section 3.1). On the
+sg13g2_nand4_1 chain under five seeds (ramp-made tables, commit 3585659)
+the variation part had a seed-to-seed spread of 4.7% (median) and 8.1% (largest), and the
 written and check seeds differed by 4.2% (median) and 13.5% (largest).
 The chain step study (``reports/chain-step-study.md``, commit 161a489)
 found no arrival more than 0.08% and no shift from nominal more than

@@ -106,7 +106,7 @@ def aocv_markdown(record: dict, checks: list, passed: bool) -> str:
             out += [f"### {number}.{section} {cell.cell}", "",
                     f"The chain runs through {setting.member.label} ({setting.member.sense}), with "
                     f"{setting.extra * 1e15:.4g} fF on every stage output, a {setting.slew * 1e12:.4g} ps input "
-                    f"ramp, a window of {setting.window * 1e9:.2f} ns an edge and a {setting.step * 1e12:.1f} ps "
+                    f"edge, a window of {setting.window * 1e9:.2f} ns an edge and a {setting.step * 1e12:.1f} ps "
                     f"maximum step. The fit per output edge is given below with its residuals over all "
                     f"{len(cell.fitted.points) * len(SENSES)} paths, in path sigmas.", "",
                     "| output edge | m | k | rho | rms residual | largest residual |",

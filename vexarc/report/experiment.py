@@ -144,7 +144,7 @@ def experiment_markdown(record: dict, corner, library: str, library_run: str, su
            f"| variation | the process's statistical noise parameters | the kit's mismatch section "
            f"({corner.mismatch_section}), drawn for each device on its own |",
            f"| samples | 100 | {SAMPLES}, seeds {SEED} to {SEED + SAMPLES - 1} |",
-           f"| input edge | not stated | ramp of {setting.slew * 1e12:.1f} ps (20% to 80%) |",
+           f"| input edge | not stated | the project's input edge at {setting.slew * 1e12:.1f} ps (20% to 80%) |",
            "| model under test | simplified delay formulas | the written NLDM and ocv_sigma tables in OpenSTA "
            "3.1.0, and the AOCV depth table |", "",
            f"OpenSTA reads {library} ({library_run}). The sum of stage sigmas adds the library sigma of every "
@@ -233,15 +233,15 @@ def _reading(studies: list) -> list:
         out.append(f"- {name[0].upper() + name[1:]}: {_span(errors)} on the path sigma at stage {STAGES}.")
     out[-3] += (" It assumes that the stages vary together, which the mismatch section does not do, so it "
                 "overstates the path sigma.")
-    out[-2] += (" It carries the error of the library sigma of each stage, which was made on one gate driven by a "
-                "ramp while a stage here is driven by the gate before it, and it leaves out the small correlation "
-                "above.")
+    out[-2] += (" It carries the error of the library sigma of each stage, which was made on one gate driven by an "
+                "ideal source while a stage here is driven by the gate before it, and it leaves out the small "
+                "correlation above.")
     out[-1] += (" It was fitted on a chain through the cell's slowest arc with 23.4 fF on every stage, not on "
                 "this chain's pin and load.")
     nominal = [figure.nominal_error for figure in ends]
-    out += [f"- Nominal delay: {_span(nominal)} at stage {STAGES}. The tables were made from a ramp, and a cell "
-            "driven by a cell output is timed fast (design review, later finding 13), which the first stage, "
-            "driven by a ramp, does not show.", "",
+    out += [f"- Nominal delay: {_span(nominal)} at stage {STAGES}. The tables were made from one input edge, "
+            "and a cell driven by a cell output is timed several percent fast (design review, later finding 13, "
+            "and third review, cases 1 and 2), which the first stage, driven by that edge, does not show.", "",
             f"With {SAMPLES} samples a plain sigma has a relative standard error of about "
             f"{100 * standard_error:.0f}%, so two sigmas of one population differ by under about "
             f"{100 * 2 * math.sqrt(2) * standard_error:.0f}% in about 19 draws of 20. The paper's figures of about 5% "

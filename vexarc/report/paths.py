@@ -23,7 +23,7 @@ def paths_markdown(record: dict, sections: list) -> str:
              "Four paths are checked: the carry path from cin to cout and the worst path of the design, "
              "each ending with a rising and with a falling edge. Each is simulated in ngspice on the kit's "
              "transistor netlists with every cell of the mapped netlist in the deck, so every net carries "
-             "its real pins. The launch input is a ramp of the slew OpenSTA assumed, each output carries "
+             "its real pins. The launch input is the input edge at the slew OpenSTA assumed, each output carries "
              "OpenSTA's load, and the other inputs are held at the first assignment that sensitises the "
              "path statically (every path net takes the path's edge and every other input of a path cell "
              f"holds its value), or, where none exists, at the first that moves every path net, marked "

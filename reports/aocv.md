@@ -1,6 +1,6 @@
 # AOCV depth derates
 
-Run: `vexarc aocv config/full.toml`, configuration full, commit eb495e0cd4db+changes, started 2026-12-22 01:18 UTC. Verdict: pass.
+Run: `vexarc aocv config/full.toml`, configuration full, commit cb374dc72a0f, started 2026-12-22 01:24 UTC. Verdict: pass.
 
 ## 1. typ_1p20V_25C
 
