@@ -250,12 +250,26 @@ study's lines at typ_1p20V_25C, kept from 5% to 95% of the swing and carried
 straight on to the rails, 2.53 slews from rail to rail against 1.67 for a
 ramp. Its worst error over the study is 8.8% and its median 1.52%, against
 9.9% and 1.29% for the ramp. The ramp is up to 9.9% fast in the heavy regime
-and up to 6.4% slow in the light one, and the edge moves both towards zero
-without closing either, so a cell-driven stage keeps an error of several
-percent of either sign. Cutting the same shape at 1% of the swing gives the
-same worst error, moves the receiver delay by at most 1.55%, and makes the
-edge 3.29 slews long, with 14% more replay core-seconds. The figures are
-those of ``reports/input-edge-study.md``, which names its run.
+and up to 6.4% slow in the light one. The edge takes the heavy regime's
+worst to 8.8% and leaves the light one's at 6.0%, so a cell-driven stage
+keeps an error of several percent of either sign, and no one shape closes
+both regimes. Cutting the same shape at 1% of the swing gives the same worst
+error, moves the receiver delay by at most 1.55%, and makes the edge 3.29
+slews long, with 12% more replay core-seconds (2509 against 2249). The
+figures are those of ``reports/input-edge-study.md``, which names its run.
+The points in ``vexarc/spice/edge.py`` were taken from an earlier run of
+the same study code and differ from the report's in the sixth decimal.
+
+On tables from the edge, OpenSTA times the second stage of the chain above
+(``tests/cases/edge_three_inverters.sp``, written by hand and measured by
+its own crossing search) 10.4% fast with its input rising and 6.3% with it
+falling, where ramp-made tables give 11.9% and 8.0%. That is past the 2%
+that ``tests/test_edge.py`` asks, so the case stands there as an expected
+failure and on ``signoff/pending`` (``project:input_edge:second_stage``).
+The chain checks judge the edge on whole paths instead. Every nominal chain
+lies within the 10% gate at every depth (section 10.7), every written pin
+and state of the full configuration meets the regime chain within 4.4%, and
+the timed paths lie within -5.6% to -2.2% (section 10.5).
 
 Each run is one ``ngspice -b`` process with PDK=ihp-sg13g2 and
 OMP_NUM_THREADS=1. A pool of workers (``--workers``, by default every core
