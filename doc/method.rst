@@ -908,7 +908,28 @@ covered. Every other written pin and state met the regime chain, and the
 library was written again from the cached run without the three cells
 (commit eb495e0) before the checks below.
 
-SIGNOFF_FULL
+signoff 1.6c judged that library's six-cell build, written again from the
+cached run with sg13g2_a221oi_1 kept for this one run (commit cf7d2ae), as
+listed below (``signoff run signoff/vexarc.toml`` with ``[models]
+waveform`` set to the edge). The same run on the five-cell library of commit
+cb374dc passed 104 of 104 arcs items and the reference check.
+
+==========  =========================================================================
+Check       Result
+==========  =========================================================================
+arcs        144 of 144 items passed, as on ramp-made tables; the capacitance items are printed and not compared (``[models] differs``)
+reference   median error against the kit tables 3.26% (bound 25%, plain netlists), up 0.004 points from the ramp-made 3.2567%
+logic       6 of 6 items passed
+liberty     22 of 29 items passed, the failures being the two cells left out on fan-out, the four corners not built yet and, in this run only, the a221oi_1 row that the six-cell build left with nothing to fail under it
+verdict     SIGNOFF FAIL for that one row; SIGNOFF OPEN on the five-cell library
+==========  =========================================================================
+
+The median error against the kit tables per table kind is 3.29% for
+cell_rise, 3.35% for cell_fall, 3.41% for rise_transition and 2.95% for
+fall_transition, over 7592 entries. ``reports/kit-error.md`` holds the
+histograms, the median per arc and the before-and-after table, and
+``reports/kit-error.png`` plots them. The input edge moved the median by
+less than a hundredth of a point.
 
 10.2 CI sample
 --------------
@@ -1004,13 +1025,45 @@ total                            36.0                56.6
 ===============================  ==================  ====================
 
 The rest of the sample build is mostly the two Monte Carlo runs. The
-projection stays under 60 minutes, by 3.4. The input edge shaped like a
-cell output, which is planned for the nominal tables, was measured at 1.4
-to 1.8 times the deck work of a ramp (sg13g2_nand4_1 D-Y at 2507 ps and
-1 fF), which would add 11 to 23 minutes to the nominal tables at three
-corners. The POCV gates, 11.1 minutes of the check seed's Monte Carlo
-on sg13g2_nand4_1 D-Y, are the step that must shrink then, through the
-cell of the POCV CI arc.
+projection stayed under 60 minutes, by 3.4, before the input edge.
+
+The input edge came next. In the CI run at commit f9479bd on a clean clone,
+pinned to cores 0 and 1 with an empty HOME while the input edge study and
+signoff's run of the full configuration used the other six cores, the steps
+took the minutes below, 43.3 in all. The POCV CI arc moved to
+sg13g2_nand2_1 B for this run (``config/sample.toml``), because the edge
+makes every deck longer. Its written seed took 698 core-seconds and its
+gates 10.6 minutes, where sg13g2_nand4_1 D took 808 core-seconds and 11.1
+minutes on ramp-made decks. The nominal tables took 12.2 minutes (1434
+core-seconds with the pin capacitance and fan-out decks), 1.4 times the 8.5
+minutes at 98f805c. signoff passed 104 of 104 arcs items with ``[models]
+waveform`` set to the edge and caught every fault, and the regime chain of
+the five CI pins took 1.8 minutes.
+
+================================  ==================  ====================
+Step                              Minutes at f9479bd  Three corners
+================================  ==================  ====================
+tests                             0.7                 0.7
+sample build, nominal tables      12.2                40.7
+sample build, the rest            9.7                 9.7
+fan-out check                     0.1                 0.3
+regime chain                      1.8                 6.0
+timed paths                       0.2                 0.7
+POCV gates                        10.6                10.6
+AOCV gates                        3.5                 3.5
+signoff, four faults in 270 s     4.6                 5.0
+kit error report                  0.1                 0.1
+total                             43.3                77.3
+================================  ==================  ====================
+
+The three-corner column scales the nominal tables, the fan-out check, the
+regime chain and the timed paths by the trial's 1.23 and 1.11 of section
+10.2 above. It passes 60 minutes by 17.3, and the nominal tables at the two
+extra corners (28.5 minutes) are the step that must shrink. sg13g2_mux2_1
+and sg13g2_nand4_1 take 1191 of the sample's 1434 nominal core-seconds, so
+the levers are the sample's cell set and the settle windows, which run
+0.3 ns plus 30 ps per fF past the end of every edge. The flight-corners
+issue must choose one, with its measured minutes.
 
 10.3 Planted faults
 -------------------
@@ -1076,18 +1129,19 @@ edge at OpenSTA's slew.
 ==========  ====================  ======  ==============  ==============  ============  ============
 Path        From, to              Stages  Sample OpenSTA  Sample ngspice  Sample error  Full error
 ==========  ====================  ======  ==============  ==============  ============  ============
-carry_rise  cin rise, cout rise   4       478.31 ps       509.05 ps       -6.0%         -4.7%
-carry_fall  cin fall, cout fall   4       547.12 ps       573.72 ps       -4.6%         -3.2%
-worst_rise  b0 to s1 rise         10, 9   664.08 ps       681.01 ps       -2.5%         -2.9%
-worst_fall  b0 to cout fall       8       695.16 ps       716.89 ps       -3.0%         -2.1%
+carry_rise  cin rise, cout rise   4       476.59 ps       504.88 ps       -5.6%         -5.6%
+carry_fall  cin fall, cout fall   4       544.50 ps       570.26 ps       -4.5%         -4.5%
+worst_rise  b0 to s1 rise         10      663.92 ps       678.65 ps       -2.2%         -2.2%
+worst_fall  b0 to cout fall       8       693.82 ps       714.93 ps       -3.0%         -3.0%
 ==========  ====================  ======  ==============  ==============  ============  ============
 
 Every path was sensitised statically, the carry paths with one operand 0
-and the other 3, as in the paper's own run. Every error is optimistic,
-which is the sign that the receivers' slew gives (section 4.2), and the
+and the other 3, as in the paper's own run. Every error is optimistic, as
+the cell-driven stages of section 3.1 and the receivers' slew of section
+4.2 give, and the
 largest is on the carry path, whose last stage drives the output load from a
 sg13g2_nand2_1. On the sample library OpenSTA listed one slower false path
-for worst_rise (b0 falling to s1 rising, 675.76 ps) and two for worst_fall.
+for worst_rise (b0 falling to s1 rising, 672.80 ps) and two for worst_fall.
 
 10.6 POCV sigma
 ---------------
