@@ -548,11 +548,14 @@ budget, on the CI run of an earlier commit.
      - Every deck drives cell inputs with one edge shaped like a cell
        output, written as normalized_driver_waveform in every Liberty and
        given to signoff as ``[models] waveform`` (method, section 3.1).
-     - ``tests/test_edge.py``: a hand-written deck of three sg13g2_inv_1
-       stages against OpenSTA on the committed sample, which a ramp-made
-       table must miss, and the three written forms of the edge against
-       its definition. The nominal-chain gate of ``vexarc aocv`` at every
-       depth, and the regime chain of ``vexarc regime``.
+     - ``tests/test_edge.py``: the three written forms of the edge against
+       its definition, and a hand-written deck of three sg13g2_inv_1 stages
+       against OpenSTA, which the ramp-made table misses by 11.9% and 8.0%
+       and the committed sample by 10.4% and 6.3%. That is past the test's
+       2%, so the case is an expected failure on ``signoff/pending``
+       (``project:input_edge:second_stage``). The nominal-chain gate of
+       ``vexarc aocv``, within 10% at every depth on all six chain cells,
+       and the regime chain of ``vexarc regime``.
    * - 2
      - One edge shape is right only for the drivers it came from. After an
        sg13g2_inv_1 that drives 64.8 fF, an sg13g2_inv_1 with 5 fF drives
@@ -565,9 +568,10 @@ budget, on the CI run of an earlier commit.
      - high
      - The shape is chosen by a study of real drivers over the kit slews
        in two regimes, both edges and three corners, by the least worst
-       receiver error, with the ramp among the candidates. A regime chain
-       at every kit slew gates both kinds of driver at the whole-path
-       bound of 10%.
+       receiver error, with the ramp among the candidates. The chosen edge
+       has 8.8% worst error against the ramp's 9.9%, and no candidate
+       closes both regimes. A regime chain at every kit slew gates both
+       kinds of driver at the whole-path bound of 10%.
      - ``reports/input-edge-study.md`` and ``vexarc regime`` in CI on five
        named sample pins (sg13g2_inv_1 A, sg13g2_nand2_1 B, sg13g2_nand4_1
        D, sg13g2_mux2_1 S, sg13g2_buf_8 A), and on every written pin of
@@ -584,7 +588,10 @@ budget, on the CI run of an earlier commit.
      - The deck windows came first. The edge is cut at 5% of the swing,
        2.53 slews from rail to rail, after the study showed the same worst
        error as at 1% (3.29 slews). The regime chain runs in CI on five
-       named pins, config/grids is regenerated on the edge, and the CI
-       minutes are measured on two cores.
+       named pins, the POCV CI arc moved to sg13g2_nand2_1 B, config/grids
+       is regenerated on the edge, and the CI minutes are measured on two
+       cores. The run at f9479bd took 43.3 minutes at one corner, and the
+       projection for three corners (77.3 minutes) names the nominal tables
+       at the two extra corners as the step that must shrink.
      - ``.ci/run`` on a clean clone pinned to two cores, with the minutes
        of each step in method section 10.2.

@@ -1146,8 +1146,12 @@ for worst_rise (b0 falling to s1 rising, 672.80 ps) and two for worst_fall.
 10.6 POCV sigma
 ---------------
 
-The full configuration's tables come from ``vexarc run config/full.toml``
-at commit 79c54eb, outside CI, on six workers. Its written-seed Monte Carlo
+The figures of the full configuration in this section come from runs with
+ramp-made decks. Its POCV Monte Carlo has not been run on the input edge of
+section 3.1, because the cores did not allow it within that change, and
+``reports/pocv.md`` says so. The flight-corners issue runs it again. Its
+tables come from ``vexarc run config/full.toml`` at commit 79c54eb, outside
+CI, on six workers. Its written-seed Monte Carlo
 ran 3800 decks of 19 members (200 each) in 18,761 core-seconds, 4.9
 core-seconds a deck of 30 transients. ``vexarc pocv config/full.toml
 --spread`` at commit 2869999 then ran the check seed and the three spread
@@ -1182,7 +1186,11 @@ of the table, not a seed, can reach it. In the CI run at commit 2869999 the
 CI arc (sg13g2_nand4_1 D-Y) took 808 core-seconds for the written seed and
 1514 for the check seed, its worst reseed point was 0.505 ps against
 1.185 ps (cell_rise at the centre 485.4 ps, 73.5 fF), and OpenSTA applied
-sigma 2.8% (rise) and 6.3% (fall) above the plain sample sigma.
+sigma 2.8% (rise) and 6.3% (fall) above the plain sample sigma. The CI arc
+is now sg13g2_nand2_1 B (section 10.2). In the CI run at commit f9479bd, on
+the input edge, its worst reseed point was 0.679 ps against 2.091 ps
+(cell_fall at the centre 951.6 ps, 12.2 fF), and OpenSTA applied sigma 2.6%
+(rise) and 4.1% (fall) above the plain sample sigma.
 
 10.7 AOCV depth derates
 -----------------------
