@@ -1,7 +1,6 @@
 # ==============================================================================
 # test_regime.py  Regime chain decks, arrivals and the 10% bound
 # ==============================================================================
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -166,7 +165,6 @@ def hand_arrivals(slew: float, loads: list, launch: str) -> list:
     return arrivals
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not installed")
 def test_openSTA_arrivals_by_hand(tmp_path, header):
     keys = line_keys(header)
     inverter = ("sg13g2_inv_1", "A", "Y", {})
