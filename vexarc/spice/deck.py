@@ -64,9 +64,7 @@ def ramp_scale(header) -> float:
 
     Refined slews are snapped on it, as the kit's own index slews are.
     """
-    for edge in ("rise", "fall"):
-        if (header.slew_lower[edge], header.slew_upper[edge]) != (header.slew_lower["rise"], header.slew_upper["rise"]):
-            raise ValueError("rise and fall slew thresholds differ; one ramp cannot serve both")
+    edge_thresholds(header)
     span = (header.slew_upper["rise"] - header.slew_lower["rise"]) / 100
     return header.slew_derate / span
 
@@ -75,7 +73,7 @@ def edge_thresholds(header) -> tuple[float, float, float]:
     """Slew thresholds as shares of the swing, and the derate, from the kit's slew convention."""
     for edge in ("rise", "fall"):
         if (header.slew_lower[edge], header.slew_upper[edge]) != (header.slew_lower["rise"], header.slew_upper["rise"]):
-            raise ValueError("rise and fall slew thresholds differ; one mirrored edge cannot serve both")
+            raise ValueError("rise and fall slew thresholds differ; one edge cannot serve both")
     return header.slew_lower["rise"] / 100, header.slew_upper["rise"] / 100, header.slew_derate
 
 
@@ -95,16 +93,18 @@ class Edge:
 
 
 def edge_voltages(edge: Edge, vdd: float, shape=None) -> list:
-    """(time, voltage) of the edge's shape stretched over its length; a falling edge is the mirror."""
-    shape = shape or EDGE
-    times, shares = shape.times, shape.shares
-    unit = edge.length / (times[-1] - times[0])
-    levels = shares if edge.direction == "rise" else 1.0 - shares
-    return [(edge.start + (time - times[0]) * unit, level * vdd) for time, level in zip(times, levels)]
+    """(time, voltage) of the edge's shape stretched over its length."""
+    return (shape or EDGE).stretched(edge.start, edge.length, edge.direction, vdd)
 
 
 def level_pwl(points: list) -> str:
     return " ".join(f"{time * 1e12:.4f}p {si(value)}" for time, value in points)
+
+
+def source_pwl(edge: Edge, vdd: float, stop: float, shape=None) -> str:
+    """One edge held at its rails from time 0 and to stop."""
+    shaped = edge_voltages(edge, vdd, shape)
+    return level_pwl([(0.0, shaped[0][1])] + shaped + [(stop, shaped[-1][1])])
 
 
 @dataclass
@@ -113,8 +113,7 @@ class Schedule:
     stop: float = 0.0
 
     def pwl(self, edge: Edge, vdd: float) -> str:
-        shaped = edge_voltages(edge, vdd)
-        return level_pwl([(0.0, shaped[0][1])] + shaped + [(self.stop, shaped[-1][1])])
+        return source_pwl(edge, vdd, self.stop)
 
 
 # Windows end on whole picoseconds, and refined slews are snapped so that a
@@ -608,20 +607,18 @@ def stage_deck(lines: list, corner: Corner, header, title: str, lead: float = 10
     """Independent lines of stages, each from its own source edge, in one deck."""
     if not lines:
         raise ValueError(f"{title}: a stage deck needs at least one line")
-    lower, upper, derate = edge_thresholds(header)
     plans, text, saved, bodies = [], [], [], {}
     for index, line in enumerate(lines):
         if not line.stages:
             raise ValueError(f"{line.label}: a line needs at least one stage")
         shape = line.shape or EDGE
-        length = shape.length(lower, upper, derate) * line.slew
+        length = edge_scale(header, shape) * line.slew
         settle = sum(settle_time(stage.load + 5e-15, corner) for stage in line.stages)
         edge = Edge(line.slew, length, line.direction, lead, on_grid(lead + length + settle))
         source = f"s{index}_0"
         nodes, outputs, level = [], [], line.direction
-        points = edge_voltages(edge, corner.vdd, shape)
         text += [f"* {line.label}, source {line.direction} at {line.slew * 1e12:.4g} ps ({shape.name})",
-                 f"v{index} {source} 0 pwl({level_pwl([(0.0, points[0][1])] + points + [(edge.stop, points[-1][1])])})"]
+                 f"v{index} {source} 0 pwl({source_pwl(edge, corner.vdd, edge.stop, shape)})"]
         saved.append(f"v({source})")
         into = source
         for number, stage in enumerate(line.stages, 1):

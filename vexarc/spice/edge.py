@@ -58,14 +58,19 @@ class EdgeShape:
         start = self.points[0][0]
         return [((time - start) * unit, share) for time, share in self.points]
 
-    def voltages(self, start: float, slew: float, direction: str, vdd: float, lower: float, upper: float,
-                 derate: float = 1.0) -> list:
-        """(time, voltage) of one edge from start; a falling edge mirrors the rising one."""
+    def stretched(self, start: float, length: float, direction: str, vdd: float) -> list:
+        """(time, voltage) of one edge of the given length from start; a falling edge mirrors the rising one."""
         if direction not in ("rise", "fall"):
             raise EdgeError(f"edge direction must be 'rise' or 'fall', not {direction!r}")
-        if direction == "rise":
-            return [(start + time, share * vdd) for time, share in self.scaled(slew, lower, upper, derate)]
-        return [(start + time, (1.0 - share) * vdd) for time, share in self.scaled(slew, lower, upper, derate)]
+        times, shares = self.times, self.shares
+        unit = length / (times[-1] - times[0])
+        levels = shares if direction == "rise" else 1.0 - shares
+        return [(start + (time - times[0]) * unit, level * vdd) for time, level in zip(times, levels)]
+
+    def voltages(self, start: float, slew: float, direction: str, vdd: float, lower: float, upper: float,
+                 derate: float = 1.0) -> list:
+        """(time, voltage) of one edge at a table slew from start."""
+        return self.stretched(start, slew * self.length(lower, upper, derate), direction, vdd)
 
 
 def _checked(name: str, points) -> tuple:
