@@ -365,11 +365,12 @@ full.
      - high
      - None built. The gate that asked for this slew at a light load would
        leave every sample cell out, the inverter and buffer that ABC needs
-       among them. The miss stands on ``signoff/pending`` as
-       ``project:unbuilt:receiver_model``. The timed paths, which carry the
-       real receiver loads, stay within their bound on the sample library.
+       among them. The slew and the receiver stage are now reported per pin
+       edge with their sign and carry no bound, and the two chain checks
+       gate their effect on timing (section 6, case 2).
      - ``reports/capacitance-study.md`` (its section on the slews the method does not use),
-       and ``vexarc paths config/sample.toml`` in CI.
+       ``reports/capacitance.md``, and ``vexarc paths``, ``vexarc regime``
+       and ``vexarc fanout-chain`` on ``config/sample.toml`` in CI.
    * - 6
      - The planned Monte Carlo deck carried all four sigma slews in one input
        waveform per load, so one transient held both the 18.6 ps and the
@@ -595,3 +596,87 @@ budget, on the CI run of an earlier commit.
        at the two extra corners as the step that must shrink.
      - ``.ci/run`` on a clean clone pinned to two cores, with the minutes
        of each step in method section 10.2.
+
+6. Fan-out review
+=================
+
+The review of the input edge also took the fan-out check, and worked its
+cases on the committed reports and with short runs by hand. Case 4 was
+found by the run that built its fix.
+
+.. list-table:: Fan-out review
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The fan-out delay was gated at two kit slews and one load. Single
+       valued pins passed at 96.6 and 1263 ps (worst -4.5%) but missed at
+       2507 ps, which was reported as a probe: sg13g2_nand2_1 B rise
+       -7.9%, sg13g2_a221oi_1 B2 rise -8.0% and A2 rise -7.9%,
+       sg13g2_nand4_1 C and D rise -7.6%, sg13g2_mux2_1 S rise -6.8%. With
+       5 fF on the copies no single value holds sg13g2_nand2_1 B rise or
+       sg13g2_nand4_1 B, C and D rise over the kit slews.
+     - high
+     - The fan-out delay is gated at every kit slew and state with 5 fF and
+       with the middle kit load on each copy. A pin edge that no single
+       value serves is written with a capacitance range, each analysis
+       held to the real case it bounds and the spread held to one class
+       bound of 10%. Otherwise its cell is left out and listed.
+     - ``vexarc fanout`` in CI and on the full configuration, at all seven
+       kit slews and both loads (``reports/capacitance.md``).
+       ``tests/test_fanout.py``: a capacitance just past the bound on both
+       edges and both signs, the range's containment, ends and spread just
+       inside and past, and the narrowest range worked by hand in both
+       orders.
+   * - 2
+     - The driver's slew into real pins and the receiver stage carry no
+       bound. sg13g2_inv_1 into four sg13g2_buf_8 A pins with 5 fF on each
+       buf_8 output, at 96.6 ps: OpenSTA gives the pins 93.8 and 125.8 ps
+       against 122.3 and 180.2 ps in ngspice (-23% and -30%), and the
+       buf_8 stage alone is -12.3% and -17.6%. The arrival at the buf_8
+       output is -5.8% and -8.2%, and the worst pins never sat on a timed
+       path of the mapped adder.
+     - high (fix in part)
+     - Every written pin and state is timed as a path by the regime chain
+       and the fan-out chain (depth four, fan-out four), at every level and
+       in both analyses, within 10%, and a cell that misses is left out.
+       The slew and the receiver stage are reported per pin edge with
+       their sign and not bounded, because OpenSTA 3.1.0 applies one
+       capacitance per pin edge and analysis to delay and slew alike and
+       holds receiver capacitance constant.
+     - ``vexarc regime`` and ``vexarc fanout-chain`` in CI on five named
+       sample pins and on every written pin of the full configuration,
+       ``tests/test_fanout_chain.py``, and the slew and receiver columns
+       of ``reports/capacitance.md``.
+   * - 3
+     - A capacitance range had no check that could see swapped edges.
+       Swapping rise and fall capacitance moves the driver's delay by about
+       1.7% (capacitance study, section 8), inside the 5% to which the
+       fan-out check holds each end, and signoff prints capacitance without
+       comparing it.
+     - low
+     - Both ends of a range are compared per edge with a second deck
+       written by hand, within 0.5%, and the spread is one figure for the
+       class of ranged pins.
+     - ``tests/test_capacitance.py`` (``test_range_ends_against_a_second_deck``
+       on sg13g2_mux2_1 S of the committed sample, with
+       ``test_swapped_range_ends_fail`` and ``test_swapped_range_edges_fail``).
+   * - 4
+     - A range from the least to the largest delay-matched value is too
+       wide. On the CI sample it put the late delay 11.2% to 13.5% above
+       ngspice at 18.6 ps on the six pin edges that need a range
+       (sg13g2_nand2_1 B rise at 2.652 fF to 3.226 fF, 13.5%), past the
+       10% class bound, and would have left sg13g2_nand2_1, sg13g2_nand4_1
+       and sg13g2_mux2_1 out.
+     - high
+     - The range is the narrowest that reaches every point's window of one
+       values at 0.9 of the arc bound, so each end holds the case that sets
+       it at 4.5% of its delay. On the same decks the late spread is 4.7%
+       to 8.0% and the early spread 4.6% to 7.1% (method, section 4.2).
+     - ``tests/test_fanout.py`` (``test_narrowest_range_by_hand_in_both_orders``,
+       ``test_one_value_moved_into_the_windows``) and ``vexarc fanout`` in CI.

@@ -215,8 +215,9 @@ edge, the second stage takes 128.39 ps (chain input rising) and 132.55 ps
 ramp of the same 20-80% slew drives it alone (design review, third review
 finding 1). One edge shape therefore drives every cell input from an ideal
 source: the nominal decks with their centre and refinement passes, the
-Monte Carlo, chain, fan-out, capacitance match, toggle, regime and timed-path
-decks. A falling edge is the rising one mirrored, voltage for voltage.
+Monte Carlo, chain, fan-out, capacitance match, toggle, regime, fan-out chain
+and timed-path decks. A falling edge is the rising one mirrored, voltage for
+voltage.
 
 The shape is defined once, in ``vexarc/spice/edge.py``, as (time, share of
 swing) points with the 20-80% span as the time unit. Every written Liberty
@@ -312,16 +313,23 @@ named.
 A pin's capacitance is the capacitor that gives a driver the same delay as
 the real pin does. sg13g2_inv_1 is the driver. In one deck it drives four
 copies of the cell through the pin, with the other inputs at one
-sensitising assignment and the middle kit load (64.8 fF) on each copy's
-output, and from the same input source it drives 40 capacitors of 2 fF to
-80 fF, each through its own copy of the driver. The input edge has the
-middle kit slew (0.3294 ns). The driver's 50% delay into the real pins is
-located on the delays into the capacitors by linear interpolation, and a
-quarter of that capacitance is the pin's value. The rising edge at the pin
-gives ``rise_capacitance`` and the falling edge ``fall_capacitance``. Each
-is the largest over the pin's sensitising assignments. A delay outside the
-capacitor sweep, or a sweep whose delay does not grow with the capacitance,
-fails the run.
+sensitising assignment and a capacitor on each copy's output, and from the
+same input source it drives 16 capacitors of 4 fF to 96 fF in geometric
+steps (a ratio of 1.236), each through its own copy of the driver. The
+driver's 50% delay into the real pins is located on the delays into the
+capacitors by linear interpolation, and a quarter of that capacitance is
+the pin's delay-matched value at that point. A delay
+outside the capacitor sweep, or a sweep whose delay does not grow with the
+capacitance, fails the run.
+
+The same deck is run at every kit slew, at every sensitising assignment of
+every pin, and with 5 fF and with the middle kit load (64.8 fF) on each
+copy's output: 14 decks a pin state. Each deck also records the first
+copy's delay from the pins to its own output, which section 4.2 reports.
+The rising edge at the pin gives ``rise_capacitance`` and the falling edge
+``fall_capacitance``. A pin edge's one value is its largest delay-matched
+value over the pin's assignments at the middle kit slew (0.3294 ns) and the
+middle kit load.
 
 The charge drawn over the whole edge, divided by the swing, was used
 before. It counts the Miller charge that each load's output swing sends
@@ -336,52 +344,83 @@ while the capacitor that matches the driver's output slew moves from
 2.704 fF to 6.705 fF. The driver's input slew moves the delay match more
 than the load does, by up to 19.2% on one pin edge (sg13g2_nand2_1 B rise).
 
-``tests/test_capacitance.py`` holds the value to a second deck, written by
-hand and measured by a crossing search of its own, in which the driver sees
-four real pins and a capacitor of four matched pin capacitances. The two
-delays must agree within 0.4%, and with rise and fall swapped they must not.
+``tests/test_capacitance.py`` holds the one value to a second deck, written
+by hand and measured by a crossing search of its own, in which the driver
+sees four real pins and a capacitor of four matched pin capacitances. The
+two delays must agree within 0.4%, and with rise and fall swapped they must
+not.
 
-4.2 Fan-out check
------------------
+4.2 Fan-out check and capacitance ranges
+----------------------------------------
 
-Every pin of every cell is checked after the tables. sg13g2_inv_1 drives
-four copies of the pin at every sensitising assignment, as above but
-without capacitors, from the kit slews 0.0966 ns and 1.263 ns, which the
-delay match did not use. The driver's delay and output slew are compared
-with its written tables, interpolated at the sum of the four written pin
-capacitances as OpenSTA does. The bound is the arc bound, 5% or 2 ps.
+Every point of section 4.1 is a fan-out point: the driver's delay into the
+four real pins is compared with its written tables, interpolated at the
+sum of the four pins' written capacitance as OpenSTA does. The bound is the
+arc bound, 5% or 2 ps. Only the middle kit slew at the middle kit load set
+the one value, so the other 13 points of each pin state are points that the
+fit never saw.
 
-A delay past the bound leaves the cell out of the written library, with the
-miss listed on the console and in the header comment.
-``vexarc fanout`` repeats the check on each written Liberty as read back by
-liberty-parser, and CI fails when a written cell misses. The same figures
-at the ends of the slew axis (0.0186 ns and 2.5074 ns) are measured and
-reported as a probe, and are not gated.
+A pin edge whose one value meets the bound at every point is written with
+that value alone. A pin edge whose delay-matched value moves with the
+driver's input slew or with the other inputs' state cannot. The effective
+capacitance of a pin low in a stack grows as the driver's edge slows,
+because the cell's output then swings while the pin is still moving and
+its gate-drain overlap counts twice (sg13g2_nand2_1 B rise, 2.652 fF at
+18.6 ps and 3.226 fF at 2.5074 ns). Such a pin edge is written with
+``rise_capacitance_range`` or ``fall_capacitance_range`` as well, and
+``rise_capacitance`` or ``fall_capacitance`` takes the range's upper end.
+OpenSTA 3.1.0 applies the lower end in early analysis and the upper end in
+late analysis. At each point the arc bound allows a window of one values.
+The range is the narrowest that reaches every window at 0.9 of the bound:
+its low end is the least of the windows' upper edges and its high end the
+largest of their lower edges. Each end therefore holds the real case that
+sets it at 4.5% of the delay (0.9 of the bound), which leaves half a point
+for the Liberty's six digits and the second deck's tolerance. Where the
+windows at 0.9 of the bound still meet, the one value is moved into them
+and no range is written.
 
-One capacitance cannot carry both the delay and the output slew into a pin
-whose cell takes Miller charge late in the edge, such as a pin whose NMOS
-sits low in a stack, sg13g2_mux2_1, whose inputs feed transmission gates,
-and sg13g2_buf_8, whose first stage drives the large second one. The
-driver's 50% point then arrives on time but its 80% point late. A sweep of
-the capacitor on the sample cells found no value that meets both bounds on
-those pins. A slew miss therefore does not leave the cell out. It must
-stand on signoff/pending as ``project:fanout_slew:CELL/CORNER/PIN/EDGE``
-with its measured error, and ``vexarc fanout`` fails on a slew miss without
-its row and on a row without its miss. A receiver model with separate
-capacitances before and after the delay threshold, as CCS gives, would
-carry the slew too. It is not built, because OpenSTA 3.1.0 reads
+The range over every delay-matched value does not serve. On the CI sample
+it put the late delay 11.2% to 13.5% above ngspice at 18.6 ps on the six
+ranged pin edges, past any class bound that the specification allows
+(twice the arc bound). The narrowest range puts it at most 8.0% above
+(sg13g2_nand2_1 B rise at 18.6 ps, build at 3a7f2ef with this method).
+
+For a ranged pin edge the check holds each analysis to the case it bounds.
+At every point the real delay must lie between the early and the late
+table delay, each widened by the arc bound. The low end must lie within the
+arc bound of the real delay at the point where the early delay comes
+closest to exceeding it, and the high end likewise where the late delay
+comes closest to falling short. Elsewhere the late delay may lie above the
+real one, and the early delay below it, by the range's spread. That spread
+has one class bound for every ranged pin edge, 10%. It is the widest class
+bound the specification allows, twice the arc bound, and its reason is the
+capacitance that moves with a slew that the timer cannot see. The measured
+spreads are given per pin edge in ``reports/capacitance.md``.
+
+A pin edge that misses leaves its cell out of the written library, with the
+miss listed on the console and in the header comment. ``vexarc fanout``
+repeats the check on each written Liberty as read back by liberty-parser,
+on the same decks, and CI fails when a written cell misses. It also fails
+when a written range's upper end is not the pin edge's capacitance, and
+when a range is written where the one value holds at every point.
+
+Two figures at the same points carry no bound and are reported with their
+sign: the driver's table slew at the late capacitance against its slew
+into the real pins, and the first copy's table delay at that slew and its
+own load against its delay from the pins in ngspice (the receiver stage
+on its own). OpenSTA 3.1.0 applies one capacitance per pin edge and
+analysis to the driver's delay and slew alike, and holds receiver
+capacitance constant in every delay calculator. It reads
 ``receiver_capacitance1`` and ``receiver_capacitance2`` but none of its
 delay calculators applies them: a library whose second capacitance is ten
 times its first gives the same delay and slew under ``dmp_ceff_elmore``,
 ``dmp_ceff_two_pole``, ``lumped_cap``, ``arnoldi``, ``prima`` and
-``ccs_ceff``. The slew misses most with a light receiver load. With 5 fF on
-each driven copy, the capacitance study finds no sample pin edge whose
-capacitance keeps the driver's delay within 5% or 2 ps and its slew within
-10% at the six kit slews that the method does not use, and the written
-value leaves the slew up to 31.1% fast. The effective capacitance of a stacked
-pin also grows with the driver's input slew, so at 2.5074 ns the delay into
-nand2 and nand4 pins B to D misses by up to 8% in the probe. Results are
-given in section 10.
+``ccs_ceff``. The capacitor that matches the driver's slew into real pins
+is up to twice the one that matches its delay, and with 5 fF on each copy
+no sample pin edge has one value that holds both (capacitance study), so
+no value or range can bound both figures. Their effect on timing is gated
+by the two chain checks at every level and in both analyses (sections 4.3
+and 4.4). Results are given in section 10.
 
 4.3 Regime chain
 ----------------
@@ -398,7 +437,7 @@ pin state and slew. OpenSTA times the same lines on the written library
 capacitor set by ``set_load``, and its early (min) and late (max) arrival at
 every stage output must lie within 10% of ngspice, the whole-path bound.
 
-``vexarc regime CONFIG`` runs the check on the configuration's ``regime``
+``vexarc regime CONFIG`` runs the check on the configuration's ``chains``
 pins, each at every sensitising state. CI runs sg13g2_inv_1 A,
 sg13g2_nand2_1 B, sg13g2_nand4_1 D, sg13g2_mux2_1 S and sg13g2_buf_8 A, one
 pin of each sample cell (the stacked and transmission-gate pins among them),
@@ -412,6 +451,64 @@ analyses and signs, the worst point in both orders, the line decks, stage
 arrivals on made-up waveforms, missing arrivals and nodes, and OpenSTA on a
 hand-written library (``tests/cases/regime_inverter.lib``, unequal rise and
 fall pin capacitance) against arrivals worked by hand.
+
+4.4 Fan-out chain
+-----------------
+
+The fan-out chain times each pin in a tree in which every net carries four
+copies of the pin. sg13g2_inv_1, fed by the input edge, drives four copies
+of the pin (level 1). The first copy of each level drives four copies at the
+next level, to a depth of four levels. The other three copies of each level
+carry the line's capacitor on their output, and at level 4 all four copies
+carry it. The side inputs of every copy are at the member's state. The two
+lines are listed below.
+
+=====  ========================================================
+Line   Capacitor on each copy off the main path and at level 4
+=====  ========================================================
+light  5 fF
+heavy  64.8 fF (the middle kit load)
+=====  ========================================================
+
+Each line is run at every kit slew except the middle one (0.3294 ns), which
+the pin capacitance match uses, with the source rising and falling. One deck
+(``vexarc/spice/templates/fanout_chain.sp``) holds the four lines of one pin
+state and slew. OpenSTA times the same trees on the written library
+(``vexarc/sta/templates/fanout_chain.tcl``). Every copy is in its netlist,
+with ``set_load`` on the port of each capacitor, so each net carries the pin
+load that the deck has. OpenSTA 3.1.0 applies ``rise_capacitance_range`` and
+``fall_capacitance_range`` where a pin has them, the upper end in late
+analysis and the lower end in early, so the library is read as written.
+The early (min) and late (max) arrival at the driver's output and at the
+output of every level along the main path (the copy that drives the next
+level, and one loaded copy at level 4) must each lie within 10% of ngspice.
+
+A stage deck gives each stage the settle window of section 3 for its
+capacitor plus 5 fF for every pin on its output net, so a net of four pins
+is allowed 20 fF. The window was checked by measurement on one state of each
+CI pin, with windows long enough to see every node settle. At 18.6 ps the
+last node of a line came within 1% of its rail at most 2.38 ns after the
+edge start (sg13g2_nand4_1 D, heavy line, source rising), where the window
+is 6.04 ns. At 2507.4 ps it took at most 6.30 ns, where the window is
+12.33 ns. The settle check of section 4 fails a deck whose node has not
+settled.
+
+``vexarc fanout-chain CONFIG`` runs the check on the same ``chains`` pins
+as the regime chain, each at every sensitising state, so CI runs the five
+sample pins of section 4.3. A cell with a pin that misses is left out of the
+library in the same way, by its ``project:left_out:fanout_chain/CELL`` row
+of ``signoff/pending``.
+
+``tests/test_fanout_chain.py`` holds the bound just inside and just past in
+both analyses and signs, the worst point in both orders, the deck netlist,
+garbled and missing vectors, a missing OpenSTA report and OpenSTA on a
+hand-written library (``tests/cases/fanout_chain_cells.lib``, unequal rise
+and fall pin capacitance and a ``rise_capacitance_range`` on
+sg13g2_nand2_1 B) against arrivals worked by hand. The flow's deck for
+sg13g2_inv_1 A at 96.6 ps must also agree within 0.5% at every level with a
+deck written by hand (``tests/cases/fanout_chain_inverter.sp``) and measured
+by its own crossing search, and the other source edge and twice the
+capacitor must not.
 
 5. Grid and refinement
 ======================

@@ -8,6 +8,7 @@ at every kit slew and at four loads on the driven copies. Usage:
 """
 
 import argparse
+import hashlib
 import os
 import sys
 from dataclasses import dataclass
@@ -15,14 +16,14 @@ from pathlib import Path
 
 import numpy as np
 
-from vexarc.characterise.capacitance import (DRIVER, EDGES, FANOUT, METHOD_SLEW, REFERENCES, CapacitanceError,
-                                             driver_member, fanout_job, matched, pin_capacitance)
+from vexarc.characterise.capacitance import DRIVER, EDGES, FANOUT, METHOD_SLEW, CapacitanceError, driver_member, matched
 from vexarc.characterise.nominal import ARC_PERCENT, ARC_SECONDS, Member, kit_grid, members
 from vexarc.cli import discover
 from vexarc.config import load as load_config
 from vexarc.kit.header import read_header
+from vexarc.measure.fanout import fanout_request, measure_fanout
 from vexarc.report.record import new_record
-from vexarc.spice.deck import MIDDLE
+from vexarc.spice.deck import MIDDLE, fanout_deck
 from vexarc.spice.runner import Job, Runner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +34,7 @@ FF   = 1e-15
 # kit's first, middle and last loads by hand.
 LIGHT        = 5 * FF           # on each driven copy's output
 SLEW_PERCENT = 10.0             # widest slew class bound
+REFERENCES   = [2 * FF * step for step in range(1, 41)]     # 2 fF to 80 fF, finer than the flow's sweep
 
 # ------------------------------------------------------------------------------
 # Per-pin capacitance axis
@@ -92,7 +94,11 @@ class Point:
 
 
 def study_job(driver, drive: Member, subckt, member: Member, slew: float, load: float, corner, header) -> Job:
-    job = fanout_job(driver, drive, subckt, member, slew, REFERENCES, corner, header, load)
+    deck, plan = fanout_deck(driver, (drive.pin, drive.output, dict(drive.side)), subckt, member.pin,
+                             member.output, dict(member.side), FANOUT, load, slew, REFERENCES, corner, header)
+    request = fanout_request(plan, corner.vdd, drive.sense, header, member.sense)
+    digest = hashlib.sha256(deck.encode()).hexdigest()[:10]
+    job = Job(f"study_{member.label}_{slew / PS:.4g}p_{load / FF:.4g}f_{digest}", deck, request, measure_fanout)
     job.member, job.slew, job.load = member, slew, load
     return job
 
@@ -258,7 +264,8 @@ def report(points, cells, loads, middle, grid, corner, record, runner, cores, de
         if point.slew == method:
             found = by_cell.setdefault(point.member.cell, {}).setdefault(point.member, {})
             found[point.edge] = point.match("delay")
-    written = {(cell, pin, edge): pin_capacitance(by_cell[cell], pin)[edge] for cell, pin, edge in groups}
+    written = {(cell, pin, edge): max(values[edge] for member, values in by_cell[cell].items() if member.pin == pin)
+               for cell, pin, edge in groups}
     intersections = {}
     rows = []
     for (cell, pin, edge), group in groups.items():

@@ -7,6 +7,7 @@ import subprocess
 
 import numpy as np
 
+from vexarc.spice.edge import EDGE
 from vexarc.spice.raw import read_raw
 
 
@@ -32,3 +33,12 @@ def run_hand_deck(kit_files, folder, text: str, name: str) -> dict:
     assert run.returncode == 0 and not [line for line in log.splitlines()
                                         if line.lower().startswith(("error", "warning"))], log
     return read_raw(folder / f"{name}.raw")
+
+
+def hand_edge(rising: bool, slew: float = 329.4e-12, start: float = 100e-12, stop: float = 4e-9) -> str:
+    # the project's edge from its points, scaled here so that its 20% to 80% time is the slew
+    times = [time for time, _ in EDGE.points]
+    span = np.interp(0.8, EDGE.shares, EDGE.times) - np.interp(0.2, EDGE.shares, EDGE.times)
+    points = [(0.0, 0.0)] + [(start + (time - times[0]) * slew / span, share) for time, share in EDGE.points]
+    points.append((stop, 1.0))
+    return " ".join(f"{time * 1e12:.4f}p {1.2 * (share if rising else 1 - share):.6g}" for time, share in points)

@@ -178,7 +178,7 @@ def test_experiment_without_sigma_on_both_pins_fails(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 # Regime chain with nothing to judge
 # ------------------------------------------------------------------------------
-def regime_config(tmp_path, text: str) -> Path:
+def chains_config(tmp_path, text: str) -> Path:
     config = tmp_path / "config" / "x.toml"
     config.parent.mkdir()
     config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncorners = ["typ_1p20V_25C"]\n' + text)
@@ -186,24 +186,24 @@ def regime_config(tmp_path, text: str) -> Path:
 
 
 def test_regime_without_selection_fails(tmp_path, capsys):
-    config = regime_config(tmp_path, 'cells = ["sg13g2_inv_1"]\n')
+    config = chains_config(tmp_path, 'cells = ["sg13g2_inv_1"]\n')
     assert main(["regime", str(config)]) == 1
-    assert "names no regime pins" in capsys.readouterr().err
+    assert "names no chains pins" in capsys.readouterr().err
 
 
 def test_regime_without_library_fails(tmp_path, capsys):
-    config = regime_config(tmp_path, 'cells = ["sg13g2_inv_1"]\nregime = ["sg13g2_inv_1/A"]\n')
+    config = chains_config(tmp_path, 'cells = ["sg13g2_inv_1"]\nchains = ["sg13g2_inv_1/A"]\n')
     assert main(["regime", str(config)]) == 1
     assert "vexarc_typ_1p20V_25C.lib" in capsys.readouterr().err
 
 
 def test_regime_needs_its_driver(tmp_path, capsys):
-    config = regime_config(tmp_path, 'cells = ["sg13g2_nand2_1"]\nregime = ["sg13g2_nand2_1/A"]\n')
+    config = chains_config(tmp_path, 'cells = ["sg13g2_nand2_1"]\nchains = ["sg13g2_nand2_1/A"]\n')
     assert main(["regime", str(config)]) == 1
     assert "driver sg13g2_inv_1 is not in the configuration" in capsys.readouterr().err
 
 
 def test_regime_entry_must_be_a_pin(tmp_path, capsys):
-    config = regime_config(tmp_path, 'cells = ["sg13g2_inv_1"]\nregime = ["sg13g2_inv_1"]\n')
+    config = chains_config(tmp_path, 'cells = ["sg13g2_inv_1"]\nchains = ["sg13g2_inv_1"]\n')
     assert main(["regime", str(config)]) == 2
-    assert "regime entry 'sg13g2_inv_1' is not \"CELL/PIN\"" in capsys.readouterr().err
+    assert "chains entry 'sg13g2_inv_1' is not \"CELL/PIN\"" in capsys.readouterr().err

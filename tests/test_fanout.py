@@ -1,19 +1,19 @@
 # ==============================================================================
-# test_fanout.py  Delay match, fan-out check and its pending rows
+# test_fanout.py  Delay match, capacitance ranges and fan-out check
 # ==============================================================================
 import numpy as np
 import pytest
 
-from vexarc.characterise.capacitance import (DRIVER, FANOUT, SLEW_PREFIX, CapacitanceError, DriverTables,
-                                             check_library, fanout_points, matched, pin_capacitance, pin_edges,
+from vexarc.characterise.capacitance import (DRIVER, FANOUT, METHOD_LOAD, METHOD_SLEW, SPREAD_PERCENT,
+                                             CapacitanceError, DriverTables, Measured, PinEdge, check_library,
+                                             check_loads, choose, extreme, judge, matched, measured_edges,
+                                             method_value, pin_models, receiver_lookup, widest_note,
                                              worst_points)
-from vexarc.characterise.nominal import Member, kit_grid, members
+from vexarc.characterise.nominal import Member, kit_grid
 from vexarc.logic.arcs import analyse
 from vexarc.measure.crossing import MeasureError
 from vexarc.measure.fanout import measure_fanout
 from vexarc.netlist.reader import read_cell
-from vexarc.report.pending import Row
-from vexarc.spice.deck import Edge
 from vexarc.spice.runner import JobResult
 
 PS = 1e-12
@@ -25,7 +25,8 @@ FF = 1e-15
 # ------------------------------------------------------------------------------
 def match_edge(output, pins_delay, slope=4 * PS / FF, offset=30 * PS):
     references = [[value * FF, {"delay": offset + slope * value * FF, "transition": 0.0}] for value in (4, 8, 12, 16)]
-    return {"output": output, "pins": {"delay": pins_delay, "transition": 0.0}, "references": references}
+    return {"output": output, "pins": {"delay": pins_delay, "transition": 50 * PS}, "receiver": 40 * PS,
+            "references": references}
 
 
 def test_match_by_hand():
@@ -53,9 +54,13 @@ def test_match_outside_sweep_fails():
         matched(match_edge("rise", 40 * PS))
 
 
-def test_match_needs_growing_delay():
+def test_match_needs_growing_finite_delay():
     edge = match_edge("rise", 50 * PS)
     edge["references"][2][1]["delay"] = edge["references"][1][1]["delay"]
+    with pytest.raises(CapacitanceError, match="does not grow"):
+        matched(edge)
+    edge = match_edge("rise", 50 * PS)
+    edge["references"][2][1]["delay"] = float("nan")
     with pytest.raises(CapacitanceError, match="does not grow"):
         matched(edge)
 
@@ -67,135 +72,247 @@ def test_match_needs_two_references():
         matched(edge)
 
 
+def member(pin, side=(), cell="cell"):
+    return Member(cell, pin, "Y", "negative_unate", tuple(side), 0, 0)
+
+
+class DeckJob:
+    def __init__(self, pin="A", side=(), slew=100 * PS, load=5 * FF, cell="cell"):
+        self.member, self.slew, self.load = member(pin, side, cell), slew, load
+        self.name = f"{cell}_{pin}_{slew}_{load}"
+
+
 def test_rise_and_fall_kept_apart_in_both_orders():
     # the pin rising sees 2.75 fF and falling 2.5 fF, whichever edge the deck lists first
     rise, fall = match_edge("rise", 74 * PS), match_edge("fall", 70 * PS)
     for edges in ([rise, fall], [fall, rise]):
-        found = pin_edges({"edges": edges})
+        found = {entry.edge: entry.matched for entry in measured_edges(DeckJob(), {"edges": edges})}
         assert found["rise"] == pytest.approx(2.75 * FF) and found["fall"] == pytest.approx(2.5 * FF)
 
 
 def test_missing_or_doubled_edge_fails():
     with pytest.raises(CapacitanceError, match="not rise and fall"):
-        pin_edges({"edges": [match_edge("rise", 74 * PS)]})
+        measured_edges(DeckJob(), {"edges": [match_edge("rise", 74 * PS)]})
     with pytest.raises(CapacitanceError, match="two rise edges"):
-        pin_edges({"edges": [match_edge("rise", 74 * PS), match_edge("rise", 70 * PS)]})
+        measured_edges(DeckJob(), {"edges": [match_edge("rise", 74 * PS), match_edge("rise", 70 * PS)]})
 
 
-def member(pin, side=(), cell="cell"):
-    return Member(cell, pin, "Y", "negative_unate", tuple(side), 0, 0)
+def entry(matched_value, slew=100 * PS, load=5 * FF, pin="A", side=(), edge="rise", delay=80 * PS, cell="cell"):
+    return Measured(member(pin, side, cell), slew, load, edge, delay, 50 * PS, 40 * PS, matched_value)
 
 
-def test_largest_member_per_edge_in_both_orders():
-    # one member has the larger rise and the other the larger fall
-    first, second, other = member("A", [("B", 1)]), member("A", [("B", 0)]), member("B")
-    values = {first: {"rise": 3 * FF, "fall": 2 * FF}, second: {"rise": 2.5 * FF, "fall": 2.8 * FF},
-              other: {"rise": 9 * FF, "fall": 9 * FF}}
-    for order in (list(values), list(values)[::-1]):
-        chosen = pin_capacitance({key: values[key] for key in order}, "A")
-        assert chosen == {"rise": 3 * FF, "fall": 2.8 * FF}
-    with pytest.raises(CapacitanceError, match="no member"):
-        pin_capacitance(values, "C")
+def test_method_value_is_the_largest_member_at_the_method_point(header):
+    kit = kit_grid(header)
+    slew, load = kit.slews[METHOD_SLEW], kit.loads[METHOD_LOAD]
+    first = entry(3.0 * FF, slew, load, side=[("B", 1)])
+    second = entry(2.8 * FF, slew, load, side=[("B", 0)])
+    elsewhere = [entry(9.0 * FF, kit.slews[0], load), entry(9.0 * FF, slew, check_loads(header)[0]),
+                 entry(9.0 * FF, slew, load, pin="B")]
+    for order in ([first, second], [second, first]):
+        assert method_value(order + elsewhere, "cell", "A", "rise", header) == 3.0 * FF
+    with pytest.raises(CapacitanceError, match="no fan-out deck at the method slew"):
+        method_value(elsewhere[:2], "cell", "A", "rise", header)
 
 
 # ------------------------------------------------------------------------------
-# Check against the driver's tables
+# Driver tables, whose corners all differ
 # ------------------------------------------------------------------------------
 SLEWS = [20 * PS, 100 * PS, 400 * PS]
 LOADS = [1 * FF, 10 * FF, 30 * FF]
-
-
-def plane(base, per_slew, per_load):
-    return np.array([[base + per_slew * slew + per_load * load for load in LOADS] for slew in SLEWS])
-
-
-# rise and fall differ in every table, so a swapped edge shows
-DRIVER_TABLES = DriverTables(SLEWS, LOADS, {
-    "cell_rise":       plane(20 * PS, 0.2, 4 * PS / FF),
-    "cell_fall":       plane(15 * PS, 0.3, 3 * PS / FF),
-    "rise_transition": plane(10 * PS, 0.1, 6 * PS / FF),
-    "fall_transition": plane(8 * PS, 0.1, 5 * PS / FF)})
-WRITTEN = {"rise": 2.5 * FF, "fall": 3.0 * FF}
+PLANES = {"cell_rise": (20, 0.2, 4), "cell_fall": (15, 0.3, 3),
+          "rise_transition": (10, 0.1, 6), "fall_transition": (8, 0.1, 5)}
 
 
 def table(kind, slew, capacitance):
-    base, per_slew, per_load = {"cell_rise": (20, 0.2, 4), "cell_fall": (15, 0.3, 3),
-                                "rise_transition": (10, 0.1, 6), "fall_transition": (8, 0.1, 5)}[kind]
+    base, per_slew, per_load = PLANES[kind]
     return base * PS + per_slew * slew + per_load * PS / FF * capacitance
 
 
-def check_result(slew, written=WRITTEN, scale=None):
-    """ngspice stand-in: the driver behaves exactly as its tables say at the written load."""
-    scale = scale or {}
-    edges = []
-    for output in ("fall", "rise"):
-        load = FANOUT * written[output]
-        edges.append({"output": output, "references": [], "pins": {
-            "delay": table(f"cell_{output}", slew, load) * scale.get((output, "delay"), 1.0),
-            "transition": table(f"{output}_transition", slew, load) * scale.get((output, "transition"), 1.0)}})
-    return {"edges": edges}
+DRIVER_TABLES = DriverTables(SLEWS, LOADS, {kind: np.array([[table(kind, slew, load) for load in LOADS]
+                                                            for slew in SLEWS]) for kind in PLANES})
 
 
-def test_points_use_the_edge_own_table_and_capacitance():
-    slew = 150 * PS
-    points = fanout_points(member("A"), slew, check_result(slew), DRIVER_TABLES, WRITTEN)
-    assert len(points) == 4 and not [point for point in points if point.fails]
-    by_key = {(point.edge, point.kind): point for point in points}
-    # rise: 20 ps + 0.2 x 150 ps + 4 ps/fF x 10 fF = 90 ps
-    assert by_key[("rise", "delay")].table == pytest.approx(90 * PS)
-    assert by_key[("rise", "delay")].load == pytest.approx(10 * FF)
-    # fall: 15 ps + 0.3 x 150 ps + 3 ps/fF x 12 fF = 96 ps
-    assert by_key[("fall", "delay")].table == pytest.approx(96 * PS)
+def real(capacitance, slew=150 * PS, edge="rise", load=5 * FF, side=(), pin="A"):
+    """A point whose real delay is the driver's table at four times capacitance."""
+    return Measured(member(pin, side), slew, load, edge, table(f"cell_{edge}", slew, FANOUT * capacitance),
+                    table(f"{edge}_transition", slew, FANOUT * capacitance), 40 * PS, capacitance)
+
+
+def test_points_by_hand_off_the_grid_and_in_the_last_interval():
+    # rise at 150 ps and 2.5 fF: 20 + 0.2 x 150 + 4 x 10 = 90 ps; fall at 300 ps and 6 fF (24 fF,
+    # the last interval of both axes): 15 + 0.3 x 300 + 3 x 24 = 177 ps
+    [rise] = judge([real(2.5 * FF)], PinEdge(2.5 * FF), DRIVER_TABLES)
+    assert rise.late == pytest.approx(90 * PS) and rise.early == rise.late and not rise.fails
+    assert rise.slew_table == pytest.approx((10 + 0.1 * 150 + 6 * 10) * PS)
+    [fall] = judge([real(6 * FF, 300 * PS, "fall")], PinEdge(6 * FF), DRIVER_TABLES)
+    assert fall.late == pytest.approx(177 * PS)
 
 
 def test_swapped_capacitance_fails():
-    slew = 150 * PS
-    swapped = {"rise": WRITTEN["fall"], "fall": WRITTEN["rise"]}
-    points = fanout_points(member("A"), slew, check_result(slew), DRIVER_TABLES, swapped)
-    assert {(point.edge, point.kind) for point in points if point.fails} >= {("rise", "delay"), ("fall", "delay")}
+    # 2.5 fF rising and 3.0 fF falling; each edge judged with the other's value misses
+    rise, fall = real(2.5 * FF), real(3.0 * FF, edge="fall")
+    assert judge([rise], PinEdge(3.0 * FF), DRIVER_TABLES)[0].fails
+    assert judge([fall], PinEdge(2.5 * FF), DRIVER_TABLES)[0].fails
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_capacitance_just_past_the_bound_fails(edge):
-    # ngspice holds to the written value; a copy whose capacitance puts the table
-    # 5% plus a little off fails, and one just inside 5% passes
-    slew = 150 * PS
-    result = check_result(slew)
-    simulated = table(f"cell_{edge}", slew, FANOUT * WRITTEN[edge])
-    per_farad = {"rise": 4, "fall": 3}[edge] * PS / FF * FANOUT
+@pytest.mark.parametrize("sign", [1, -1])
+def test_capacitance_just_past_the_bound_fails(edge, sign):
+    point = real(2.5 * FF, edge=edge)
+    per_farad = PLANES[f"cell_{edge}"][2] * PS / FF * FANOUT
     for share, fails in ((1.01, True), (0.99, False)):
-        copy = dict(WRITTEN)
-        copy[edge] = WRITTEN[edge] + share * 0.05 * simulated / per_farad
-        points = fanout_points(member("A"), slew, result, DRIVER_TABLES, copy)
-        [point] = [point for point in points if point.edge == edge and point.kind == "delay"]
-        assert point.fails is fails
+        written = 2.5 * FF + sign * share * 0.05 * point.delay / per_farad
+        [judged] = judge([point], PinEdge(written), DRIVER_TABLES)
+        assert judged.fails is fails
 
 
 def test_two_picoseconds_floor():
     # 20 ps of delay: 5% is 1 ps, so the 2 ps floor decides
-    slew = 150 * PS
-    point = fanout_points(member("A"), slew, check_result(slew), DRIVER_TABLES, WRITTEN)[0]
-    point.simulated, point.table = 20 * PS, 21.9 * PS
+    [point] = judge([real(2.5 * FF)], PinEdge(2.5 * FF), DRIVER_TABLES)
+    point.measured = Measured(point.measured.member, point.slew, 5 * FF, "rise", 20 * PS, 50 * PS, 40 * PS, 0.0)
+    point.late = point.early = 21.9 * PS
     assert not point.fails
-    point.table = 22.1 * PS
+    point.late = point.early = 22.1 * PS
     assert point.fails
 
 
-def test_missing_edge_in_result_fails():
-    result = check_result(150 * PS)
-    result["edges"] = result["edges"][:1]
-    with pytest.raises(CapacitanceError, match="not rise and fall"):
-        fanout_points(member("A"), 150 * PS, result, DRIVER_TABLES, WRITTEN)
-
-
 def test_worst_point_in_both_orders():
-    slew = 150 * PS
-    small = fanout_points(member("A"), slew, check_result(slew, scale={("rise", "delay"): 1.02}),
-                          DRIVER_TABLES, WRITTEN)
-    large = fanout_points(member("A", [("B", 1)]), slew, check_result(slew, scale={("rise", "delay"): 0.9}),
-                          DRIVER_TABLES, WRITTEN)
+    small = judge([real(2.5 * FF)], PinEdge(2.52 * FF), DRIVER_TABLES)
+    large = judge([real(2.5 * FF, side=[("B", 1)])], PinEdge(2.3 * FF), DRIVER_TABLES)
     for points in (small + large, large + small):
-        assert worst_points(points)[("cell", "A", "rise", "delay")].member == large[0].member
+        assert worst_points(points)[("cell", "A", "rise")].member == large[0].member
+
+
+def test_slew_and_receiver_extremes_in_both_orders():
+    [low] = judge([real(2.5 * FF)], PinEdge(2.5 * FF), DRIVER_TABLES, lambda entry, slew: 44 * PS)
+    [high] = judge([real(2.5 * FF, 300 * PS)], PinEdge(2.5 * FF), DRIVER_TABLES, lambda entry, slew: 30 * PS)
+    assert low.receiver_percent == pytest.approx(10.0) and high.receiver_percent == pytest.approx(-25.0)
+    for points in ([low, high], [high, low]):
+        assert extreme(points, lambda point: point.receiver_percent)[("cell", "A", "rise")] is high
+
+
+# ------------------------------------------------------------------------------
+# One value or a range
+# ------------------------------------------------------------------------------
+def test_one_value_kept_where_it_holds():
+    points = [real(2.5 * FF), real(2.55 * FF, 400 * PS), real(2.45 * FF, load=64.8 * FF)]
+    assert choose(points, 2.5 * FF, DRIVER_TABLES) == PinEdge(2.5 * FF)
+
+
+def test_narrowest_range_by_hand_in_both_orders():
+    # rise delay is 20 ps + 0.2 x slew + 16 ps a fF per pin. At 400 ps: 2.5 fF gives 140 ps,
+    # 2.0 fF at another state 132 ps and 3.0 fF at another load 148 ps, where 2.5 fF is 6.1% slow.
+    # Each point's window is 0.9 of its 5% bound: the 2.0 fF point's upper edge is
+    # (132 + 5.94 - 100) / 16 = 2.37125 fF and the 3.0 fF point's lower edge
+    # (148 - 6.66 - 100) / 16 = 2.58375 fF, which are the range's ends.
+    points = [real(2.5 * FF, 400 * PS), real(2.0 * FF, 400 * PS, side=[("B", 1)]),
+              real(3.0 * FF, 400 * PS, load=64.8 * FF)]
+    for order in (points, points[::-1]):
+        chosen = choose(order, 2.5 * FF, DRIVER_TABLES)
+        assert chosen.low == pytest.approx(2.37125 * FF) and chosen.high == pytest.approx(2.58375 * FF)
+        assert chosen.value == chosen.high
+        judged = judge(order, chosen, DRIVER_TABLES)
+        assert {point.end: point.measured.matched for point in judged if point.end} == {"low": 2.0 * FF,
+                                                                                       "high": 3.0 * FF}
+        assert not [point for point in judged if point.fails]
+        # the late end is 7.1% slow at the 2.0 fF point, the early end 6.8% fast at the 3.0 fF point
+        late = max(point.percent["late"] for point in judged)
+        early = min(point.percent["early"] for point in judged)
+        assert late == pytest.approx(100 * (141.34 - 132) / 132) and early == pytest.approx(100 * (137.94 - 148) / 148)
+
+
+def test_widest_range_note_by_hand():
+    # over every match, 2.0 fF to 3.0 fF: the late end gives the 2.0 fF point 148 ps against 132 ps
+    points = [real(2.5 * FF, 400 * PS), real(2.0 * FF, 400 * PS, side=[("B", 1)]),
+              real(3.0 * FF, 400 * PS, load=64.8 * FF)]
+    note = widest_note(points, DRIVER_TABLES)
+    assert note.startswith("cell/A/rise: a range over every delay-matched value (2.000 to 3.000 fF)")
+    assert f"{100 * (148 - 132) / 132:+.1f}% from ngspice at 400 ps (cell_A_Y_B1" in note
+
+
+def test_one_value_moved_into_the_windows():
+    # 2.5 fF is 5.6% slow at the 2.2 fF point (85.2 ps at 150 ps); the windows at 0.9 of the
+    # bound still meet, between 2.2495 fF and 2.43963 fF, so the nearest one value is written
+    points = [real(2.5 * FF), real(2.2 * FF, side=[("B", 1)]), real(2.65 * FF, 400 * PS, load=64.8 * FF)]
+    chosen = choose(points, 2.5 * FF, DRIVER_TABLES)
+    assert not chosen.ranged and chosen.value == pytest.approx((85.2 + 0.9 * 4.26 - 50) / 16 * FF)
+    assert not [point for point in judge(points, chosen, DRIVER_TABLES) if point.fails]
+
+
+def ranged(written_low, written_high, matched_value=2.5 * FF, end=""):
+    [point] = judge([real(matched_value)], PinEdge(written_high, written_low, written_high), DRIVER_TABLES)
+    point.end = end
+    return point
+
+
+def capacitance_at(delay, slew=150 * PS):
+    """Per pin, the capacitance whose rise table delay is delay."""
+    return (delay - 20 * PS - 0.2 * slew) / (4 * PS / FF) / FANOUT
+
+
+def test_range_holds_the_real_delay_between_its_ends():
+    real_delay = real(2.5 * FF).delay
+    # late just below the real delay by the arc bound: 5% a little less, then a little more
+    for share, fails in ((0.99, False), (1.01, True)):
+        low = capacitance_at(real_delay * (1 - 0.05 * share) - 1 * PS)
+        high = capacitance_at(real_delay * (1 - 0.05 * share))
+        assert ranged(low, high).fails is fails
+        assert "above late" in ranged(low, high).ratios
+    # early just above it
+    for share, fails in ((0.99, False), (1.01, True)):
+        low = capacitance_at(real_delay * (1 + 0.05 * share))
+        high = capacitance_at(real_delay * (1 + 0.05 * share) + 1 * PS)
+        assert ranged(low, high).fails is fails
+
+
+@pytest.mark.parametrize("side", ["late", "early"])
+def test_spread_just_past_the_class_bound(side):
+    real_delay = real(2.5 * FF).delay
+    for share, fails in ((0.99, False), (1.01, True)):
+        shift = SPREAD_PERCENT / 100 * share * real_delay
+        if side == "late":
+            low, high = 2.5 * FF, capacitance_at(real_delay + shift)
+        else:
+            low, high = capacitance_at(real_delay - shift), 2.5 * FF
+        assert ranged(low, high).fails is fails
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_each_end_within_the_arc_bound_at_its_point(end):
+    real_delay = real(2.5 * FF).delay
+    for share, fails in ((0.99, False), (1.01, True)):
+        if end == "low":
+            low, high = capacitance_at(real_delay * (1 - 0.05 * share)), 2.5 * FF
+        else:
+            low, high = 2.5 * FF, capacitance_at(real_delay * (1 + 0.05 * share))
+        assert ranged(low, high, end=end).fails is fails
+        # the same range, away from the point that set that end, passes
+        assert not ranged(low, high).fails
+
+
+def test_pin_models_pick_value_or_range(header):
+    kit = kit_grid(header)
+    slew, load = kit.slews[METHOD_SLEW], kit.loads[METHOD_LOAD]
+    steady = [real(2.5 * FF, slew, edge, load) for edge in ("rise", "fall")]
+    steady += [real(2.52 * FF, kit.slews[0], edge) for edge in ("rise", "fall")]
+    moving = [real(2.5 * FF, slew, "rise", load, pin="B"), real(2.2 * FF, kit.slews[0], "rise", pin="B"),
+              real(2.75 * FF, kit.slews[0], "rise", side=[("A", 1)], pin="B"),
+              real(2.5 * FF, slew, "fall", load, pin="B"), real(2.49 * FF, kit.slews[0], "fall", pin="B")]
+    models = pin_models(steady + moving, {"cell": ["A", "B"]}, DRIVER_TABLES, header)
+    assert models["cell"]["A"] == {"rise": PinEdge(2.5 * FF), "fall": PinEdge(2.5 * FF)}
+    rise = [entry for entry in moving if entry.edge == "rise"]
+    assert models["cell"]["B"]["rise"].ranged
+    assert models["cell"]["B"]["rise"] == choose(rise, 2.5 * FF, DRIVER_TABLES)
+    assert models["cell"]["B"]["fall"] == PinEdge(2.5 * FF)
+    with pytest.raises(CapacitanceError, match="pin C rise: no fan-out point"):
+        pin_models(steady, {"cell": ["A", "C"]}, DRIVER_TABLES, header)
+
+
+def test_window_beyond_the_table_fails():
+    # a real delay above what 75 fF a pin gives cannot be matched on the driver's table
+    far = Measured(member("A"), 150 * PS, 5 * FF, "rise", 5000 * PS, 50 * PS, 40 * PS, 2.5 * FF)
+    with pytest.raises(CapacitanceError, match="no capacitance up to"):
+        choose([far, real(2.5 * FF)], 2.5 * FF, DRIVER_TABLES)
 
 
 # ------------------------------------------------------------------------------
@@ -205,7 +322,8 @@ def fanout_raw(pins=True, value=None):
     time = np.arange(1001) * PS
     raw = {"time": time,
            "v(in0)": np.interp(time, [100 * PS, 200 * PS], [0.0, 1.2]),
-           "v(r0_0)": np.interp(time, [150 * PS, 250 * PS], [1.2, 0.0])}
+           "v(r0_0)": np.interp(time, [150 * PS, 250 * PS], [1.2, 0.0]),
+           "v(y0_0)": np.interp(time, [250 * PS, 330 * PS], [0.0, 1.2])}
     if pins:
         raw["v(p0)"] = np.interp(time, [160 * PS, 300 * PS], [1.2, 0.0]) if value is None else value
     return raw
@@ -216,20 +334,29 @@ def fanout_request():
             "input_threshold": {"rise": 50.0, "fall": 50.0}, "output_threshold": {"rise": 50.0, "fall": 50.0},
             "slew_low": {"rise": 20.0, "fall": 20.0}, "slew_high": {"rise": 80.0, "fall": 80.0},
             "edges": [{"slew": 60 * PS, "input": "rise", "output": "fall", "start": 50 * PS, "stop": 900 * PS,
-                       "pins": "p0", "references": [["r0_0", 4 * FF]]}]}
+                       "pins": "p0", "references": [["r0_0", 4 * FF]], "receiver": "y0_0",
+                       "receiver_output": "rise"}]}
 
 
 def test_measure_by_hand():
     [edge] = measure_fanout(fanout_raw(), fanout_request())["edges"]
-    # input 50% at 150 ps, pins 50% at 230 ps, 20-80% over 84 ps
+    # input 50% at 150 ps, pins 50% at 230 ps, 20-80% over 84 ps, receiver 50% at 290 ps
     assert edge["pins"]["delay"] == pytest.approx(80 * PS)
     assert edge["pins"]["transition"] == pytest.approx(84 * PS)
+    assert edge["receiver"] == pytest.approx(60 * PS)
     assert edge["references"][0][1]["delay"] == pytest.approx(50 * PS)
 
 
 def test_missing_vector_fails():
     with pytest.raises(KeyError):
         measure_fanout(fanout_raw(pins=False), fanout_request())
+
+
+def test_receiver_on_the_wrong_edge_fails():
+    request = fanout_request()
+    request["edges"][0]["receiver_output"] = "fall"
+    with pytest.raises(MeasureError):
+        measure_fanout(fanout_raw(), request)
 
 
 def test_garbled_waveform_fails():
@@ -241,21 +368,33 @@ def test_garbled_waveform_fails():
 
 
 # ------------------------------------------------------------------------------
-# Written library check and its pending rows
+# Written library check
 # ------------------------------------------------------------------------------
-class CheckRunner:
-    """Stands in for ngspice: the driver meets its tables, with the slew scaled per cell."""
+def deck_result(slew, capacitance, scale=1.0):
+    """ngspice stand-in: the driver meets its tables at capacitance per pin, times scale, on both edges."""
+    edges = []
+    for output in ("fall", "rise"):
+        delay = table(f"cell_{output}", slew, FANOUT * capacitance[output]) * scale
+        references = [[value * FF, {"delay": table(f"cell_{output}", slew, value * FF), "transition": 0.0}]
+                      for value in (4, 8, 16, 32, 64)]
+        edges.append({"output": output, "references": references, "receiver": 40 * PS,
+                      "pins": {"delay": delay, "transition": table(f"{output}_transition", slew, FANOUT *
+                                                                   capacitance[output])}})
+    return {"edges": edges}
 
-    def __init__(self, slew_scale):
-        self.slew_scale = slew_scale
+
+WRITTEN = {"rise": 2.5 * FF, "fall": 3.0 * FF}
+
+
+class CheckRunner:
+    """Stands in for ngspice; capacitance(job) gives the pins' real value per edge."""
+
+    def __init__(self, capacitance=lambda job: WRITTEN, scale=lambda job: 1.0):
+        self.capacitance, self.scale = capacitance, scale
 
     def run(self, jobs, label=""):
-        results = {}
-        for job in jobs:
-            scale = self.slew_scale.get(job.member.cell, 1.0)
-            result = check_result(job.slew, scale={("rise", "transition"): scale})
-            results[job.name] = JobResult(job.name, result, False, 0.0)
-        return results
+        return {job.name: JobResult(job.name, deck_result(job.slew, self.capacitance(job), self.scale(job)),
+                                    False, 0.0) for job in jobs}
 
 
 @pytest.fixture(scope="module")
@@ -266,90 +405,111 @@ def two_cells(kit_files, inverter):
 
 def written_library(cells):
     capacitances = {name: {pin: dict(WRITTEN) for pin in logic.inputs} for name, (_, logic) in cells.items()}
-    return capacitances, {(DRIVER, "A", "Y"): DRIVER_TABLES}
-
-
-def row(key):
-    return Row(1, key, "reason")
+    groups = {(DRIVER, "A", "Y", ""): DRIVER_TABLES}
+    for pin in "AB":
+        groups[("sg13g2_nand2_1", pin, "Y", "")] = DRIVER_TABLES
+    return capacitances, groups
 
 
 def test_written_library_passes(two_cells, typical, header):
-    capacitances, arcs = written_library(two_cells)
-    points, problems, notes = check_library(CheckRunner({}), typical, header, two_cells, capacitances, arcs, [])
+    capacitances, groups = written_library(two_cells)
+    points, problems, notes = check_library(CheckRunner(), typical, header, two_cells, capacitances, groups)
     assert problems == [] and notes == []
-    # two check and two probe slews, four figures, three members
-    assert len(points) == 4 * 4 * (1 + 2)
-    assert len([point for point in points if point.gated]) == 2 * 4 * (1 + 2)
-
-
-def test_slew_miss_needs_its_row(two_cells, typical, header):
-    capacitances, arcs = written_library(two_cells)
-    runner = CheckRunner({"sg13g2_nand2_1": 0.8})
-    _, problems, _ = check_library(runner, typical, header, two_cells, capacitances, arcs, [])
-    assert len(problems) == 2 and all("not on the pending list" in line for line in problems)
-
-    rows = [row(f"{SLEW_PREFIX}sg13g2_nand2_1/typ_1p20V_25C/{pin}/rise") for pin in "AB"]
-    _, problems, notes = check_library(runner, typical, header, two_cells, capacitances, arcs, rows)
-    assert problems == [] and len(notes) == 2
-
-
-def test_stale_row_fails(two_cells, typical, header):
-    capacitances, arcs = written_library(two_cells)
-    rows = [row(f"{SLEW_PREFIX}sg13g2_nand2_1/typ_1p20V_25C/A/rise")]
-    _, problems, _ = check_library(CheckRunner({}), typical, header, two_cells, capacitances, arcs, rows)
-    assert problems == [f"{SLEW_PREFIX}sg13g2_nand2_1/typ_1p20V_25C/A/rise: on the pending list, "
-                        f"but the slew now meets the bound; remove the row"]
-
-
-def test_probe_miss_is_no_problem(two_cells, typical, header):
-    capacitances, arcs = written_library(two_cells)
-
-    class ProbeRunner(CheckRunner):
-        def run(self, jobs, label=""):
-            results = super().run(jobs, label)
-            for job in jobs:
-                if job.slew == kit_grid(header).slews[-1]:
-                    for edge in results[job.name].result["edges"]:
-                        edge["pins"]["delay"] *= 1.2
-            return results
-
-    points, problems, _ = check_library(ProbeRunner({}), typical, header, two_cells, capacitances, arcs, [])
-    assert problems == []
-    assert [point for point in points if point.fails and not point.gated]
+    # seven slews, two loads, two edges, three members
+    assert len(points) == 7 * 2 * 2 * 3
+    assert {point.measured.load for point in points} == set(check_loads(header))
+    assert all(point.receiver_table is not None for point in points)
 
 
 def test_delay_miss_is_a_problem(two_cells, typical, header):
-    capacitances, arcs = written_library(two_cells)
+    capacitances, groups = written_library(two_cells)
     capacitances["sg13g2_nand2_1"]["B"]["fall"] *= 1.5
-    _, problems, _ = check_library(CheckRunner({}), typical, header, two_cells, capacitances, arcs, [])
-    delays = [line for line in problems if "/delay" in line]
-    assert delays and all(line.startswith("sg13g2_nand2_1/B/fall/delay at") for line in delays)
+    _, problems, _ = check_library(CheckRunner(), typical, header, two_cells, capacitances, groups)
+    assert problems and all(line.startswith("sg13g2_nand2_1/B/fall/delay at") for line in problems)
+
+
+def moving_pin(header):
+    """nand2_1 B rising: 2.5 fF, and 2.75 fF at the fastest kit slew, where that is 6.3% of its delay."""
+    fastest = kit_grid(header).slews[0]
+
+    def capacitance(job):
+        if job.member.cell == "sg13g2_nand2_1" and job.member.pin == "B" and job.slew == fastest:
+            return {"rise": 2.75 * FF, "fall": WRITTEN["fall"]}
+        return WRITTEN
+    return capacitance
+
+
+def test_written_range_passes_and_must_end_at_its_value(two_cells, typical, header):
+    capacitances, groups = written_library(two_cells)
+    runner = CheckRunner(moving_pin(header))
+    _, problems, _ = check_library(runner, typical, header, two_cells, capacitances, groups)
+    assert problems and all(line.startswith("sg13g2_nand2_1/B/rise/delay at") for line in problems)
+
+    capacitances["sg13g2_nand2_1"]["B"].update({"rise": 2.75 * FF, "rise_range": (2.5 * FF, 2.75 * FF)})
+    points, problems, _ = check_library(runner, typical, header, two_cells, capacitances, groups)
+    assert problems == []
+    assert {point.end for point in points if point.written.ranged} == {"", "low", "high"}
+
+    capacitances["sg13g2_nand2_1"]["B"]["rise"] = 2.7 * FF
+    _, problems, _ = check_library(runner, typical, header, two_cells, capacitances, groups)
+    assert problems == ["sg13g2_nand2_1/B/rise: rise_capacitance 2.7 fF is not the upper end of its range, 2.75 fF"]
+
+
+def test_range_that_one_value_serves_is_a_problem(two_cells, typical, header):
+    capacitances, groups = written_library(two_cells)
+    capacitances["sg13g2_nand2_1"]["A"].update({"rise_range": (2.4 * FF, 2.5 * FF)})
+    _, problems, _ = check_library(CheckRunner(), typical, header, two_cells, capacitances, groups)
+    assert problems == ["sg13g2_nand2_1/A/rise: written with a range, but its one value 2.5 fF holds at every point"]
 
 
 def test_missing_deck_result_fails(two_cells, typical, header):
-    capacitances, arcs = written_library(two_cells)
+    capacitances, groups = written_library(two_cells)
 
     class LosingRunner(CheckRunner):
         def run(self, jobs, label=""):
             results = super().run(jobs, label)
-            del results[jobs[-1].name]
+            results.pop(jobs[-1].name)
             return results
 
     with pytest.raises(CapacitanceError, match="no result for the fan-out deck"):
-        check_library(LosingRunner({}), typical, header, two_cells, capacitances, arcs, [])
+        check_library(LosingRunner(), typical, header, two_cells, capacitances, groups)
 
 
-def test_missing_driver_fails(two_cells, typical, header):
-    capacitances, arcs = written_library(two_cells)
-    del capacitances[DRIVER]
-    with pytest.raises(CapacitanceError, match="fan-out driver"):
-        check_library(CheckRunner({}), typical, header, two_cells, capacitances, arcs, [])
-    with pytest.raises(CapacitanceError, match="no default timing group"):
-        check_library(CheckRunner({}), typical, header, two_cells, written_library(two_cells)[0], {}, [])
+def test_garbled_deck_result_fails(two_cells, typical, header):
+    capacitances, groups = written_library(two_cells)
+
+    class GarblingRunner(CheckRunner):
+        def run(self, jobs, label=""):
+            results = super().run(jobs, label)
+            results[jobs[0].name].result["edges"].pop()
+            return results
+
+    with pytest.raises(CapacitanceError, match="not rise and fall"):
+        check_library(GarblingRunner(), typical, header, two_cells, capacitances, groups)
 
 
-def test_cell_left_out_is_noted(two_cells, typical, header):
-    capacitances, arcs = written_library(two_cells)
-    del capacitances["sg13g2_nand2_1"]
-    points, problems, notes = check_library(CheckRunner({}), typical, header, two_cells, capacitances, arcs, [])
-    assert problems == [] and notes == ["sg13g2_nand2_1: not in the written library, so not checked"]
+def test_missing_receiver_group_fails(two_cells, typical, header):
+    capacitances, groups = written_library(two_cells)
+    del groups[("sg13g2_nand2_1", "B", "Y", "")]
+    with pytest.raises(CapacitanceError, match="no timing group sg13g2_nand2_1 B->Y"):
+        check_library(CheckRunner(), typical, header, two_cells, capacitances, groups)
+
+
+def test_receiver_read_on_its_class_group(kit_files, header):
+    # mux2_1 S has one class per state of A0 and A1; each must be read on its own group
+    mux = read_cell(kit_files.spice_netlist, "sg13g2_mux2_1")
+    logic = analyse(mux)
+    classes = {klass.when: klass for arc in logic.arcs if arc.pin == "S" for klass in arc.classes}
+    assert len(classes) == 2
+    groups = {("sg13g2_mux2_1", "S", "X", when): DriverTables(SLEWS, LOADS, {
+        kind: np.full((3, 3), (10 + number) * PS) for kind in PLANES}) for number, when in enumerate(classes)}
+    lookup = receiver_lookup(groups, {"sg13g2_mux2_1": logic})
+    for arc_index, arc in enumerate(logic.arcs):
+        if arc.pin != "S":
+            continue
+        for class_index, klass in enumerate(arc.classes):
+            side = klass.members[0]
+            found = Member("sg13g2_mux2_1", "S", "X", klass.sense, tuple(sorted(side.items())), arc_index,
+                           class_index)
+            value = lookup(Measured(found, 100 * PS, 5 * FF, "rise", 80 * PS, 50 * PS, 40 * PS, 2.5 * FF), 50 * PS)
+            assert value == pytest.approx((10 + list(classes).index(klass.when)) * PS)

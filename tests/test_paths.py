@@ -8,7 +8,6 @@ import pytest
 
 from vexarc.characterise.nominal import MIDDLE, kit_grid
 from vexarc.netlist.reader import read_cell
-from vexarc.spice.edge import EDGE
 from vexarc.spice.runner import Runner
 from vexarc.sta.netlist import NetlistError, read_netlist, simulate
 from vexarc.sta.paths import (PATH_PERCENT, PathCheck, PathError, check_path, measured_points, path_deck, path_job,
@@ -16,7 +15,7 @@ from vexarc.sta.paths import (PATH_PERCENT, PathCheck, PathError, check_path, me
 from vexarc.sta.tools import (ROUND_TRIP, ToolError, _run, buffer_and_inverter, library_logic, map_design,
                               parse_path, parse_paths, problems, same_arrivals, time_design)
 
-from handdeck import crossing, run_hand_deck
+from handdeck import crossing, hand_edge, run_hand_deck
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = Path(__file__).parent / "cases"
@@ -287,15 +286,6 @@ def test_adder_maps_and_times(tmp_path, header):
 # ------------------------------------------------------------------------------
 # Second simulation, written by hand cell by cell
 # ------------------------------------------------------------------------------
-def hand_edge(rising: bool, slew: float = 329.4e-12, start: float = 100e-12, stop: float = 4e-9) -> str:
-    # the project's edge from its points, scaled here so that its 20% to 80% time is the slew
-    times = [time for time, _ in EDGE.points]
-    span = np.interp(0.8, EDGE.shares, EDGE.times) - np.interp(0.2, EDGE.shares, EDGE.times)
-    points = [(0.0, 0.0)] + [(start + (time - times[0]) * slew / span, share) for time, share in EDGE.points]
-    points.append((stop, 1.0))
-    return " ".join(f"{time * 1e12:.4f}p {1.2 * (share if rising else 1 - share):.6g}" for time, share in points)
-
-
 def hand_arrivals(kit_files, folder):
     text = (CASES / "path_three_gate.sp").read_text()
     text = text.replace("EDGE_RISE", hand_edge(True)).replace("EDGE_FALL", hand_edge(False))

@@ -62,3 +62,42 @@ def test_cell_missing_from_kit_fails(header):
     library = parse_liberty((CASES / "reader_inverter.lib").read_text())
     with pytest.raises(LibertyError, match="nokit.lib has no cell sg13g2_nand2_1"):
         pin_capacitances(library, header, ["sg13g2_inv_1", "sg13g2_nand2_1"], "nokit.lib")
+
+
+# ------------------------------------------------------------------------------
+# Capacitance ranges and conditional groups
+# ------------------------------------------------------------------------------
+def with_pin_lines(tmp_path, lines: str):
+    text = (CASES / "reader_inverter.lib").read_text()
+    anchor = text.index("fall_capacitance")
+    anchor = text.index("\n", anchor) + 1
+    (tmp_path / "ranged.lib").write_text(text[:anchor] + lines + text[anchor:])
+    return tmp_path / "ranged.lib"
+
+
+def test_range_read_per_edge(header, tmp_path):
+    path = with_pin_lines(tmp_path, "      rise_capacitance_range (0.0025, 0.00278486);\n")
+    capacitances, _ = read_written(path, header)
+    pin = capacitances["sg13g2_inv_1"]["A"]
+    assert pin["rise_range"] == (pytest.approx(2.5 * FF), pytest.approx(2.78486 * FF))
+    assert "fall_range" not in pin
+
+
+@pytest.mark.parametrize("line, message", [
+    ("      fall_capacitance_range (0.003, 0.002);\n", "is not a range"),
+    ("      fall_capacitance_range (0.003);\n", "is not two numbers"),
+    ('      fall_capacitance_range ("low", 0.003);\n', "is not two numbers"),
+])
+def test_garbled_range_fails(header, tmp_path, line, message):
+    with pytest.raises(LibertyError, match=message):
+        read_written(with_pin_lines(tmp_path, line), header)
+
+
+def test_conditional_groups_kept_apart(header):
+    library = Path(__file__).parent.parent / "liberty" / "vexarc_typ_1p20V_25C.lib"
+    _, defaults = read_written(library, header)
+    _, groups = read_written(library, header, when=True)
+    assert ("sg13g2_mux2_1", "S", "X", "!A0&A1") in groups and ("sg13g2_mux2_1", "S", "X", "A0&!A1") in groups
+    assert groups[("sg13g2_inv_1", "A", "Y", "")].tables["cell_rise"][0, 0] == \
+        defaults[("sg13g2_inv_1", "A", "Y")].tables["cell_rise"][0, 0]
+    assert ("sg13g2_mux2_1", "S", "X", "") in groups and ("sg13g2_mux2_1", "S", "X") in defaults

@@ -6,7 +6,8 @@ import dataclasses
 import numpy as np
 import pytest
 
-from vexarc.characterise.capacitance import FANOUT
+from vexarc.characterise import flow
+from vexarc.characterise.capacitance import FANOUT, PinEdge
 from vexarc.characterise.nominal import (KINDS, MAX_POINTS, CentreError, Grid, Member, PointStore,
                                          TimingGroup, _slowest, _split, centre_grid, choose_refinement,
                                          class_table, edge_points, edge_ratios, kit_grid, limit, refine)
@@ -271,16 +272,15 @@ class TableRunner:
         return results
 
     def fanout(self, request):
-        # the driver's delay grows by 1 ps per fF, and the real pins act as 2.7 fF each
+        # the real pins act as 2.7 fF each, and the driver's delay grows by 1 ps per fF around them
         pins = FANOUT * 2.7e-15
         edges = []
         for edge in request["edges"]:
             value = self.value(edge["slew"], pins)
-            references = [[capacitance, {"delay": 1e-12 + capacitance * 1e3, "transition": value}]
+            references = [[capacitance, {"delay": value + (capacitance - pins) * 1e3, "transition": value}]
                           for _, capacitance in edge["references"]]
-            delay = 1e-12 + pins * 1e3 if references else value
-            edges.append({"output": edge["output"], "pins": {"delay": delay, "transition": value},
-                          "references": references})
+            edges.append({"output": edge["output"], "pins": {"delay": value, "transition": value},
+                          "receiver": value, "references": references})
         return {"edges": edges}
 
 
@@ -338,10 +338,17 @@ def test_three_passes_end_the_loop_and_the_cell_is_left_out(inverter, typical, h
     assert all(line.startswith("sg13g2_inv_1 A->Y ") and " ps against " in line for line in left)
 
 
-def test_full_axes_end_the_loop(inverter, typical, header):
-    # Ripple finer than any grid fails everywhere, so both axes fill in one pass.
+def test_full_axes_end_the_loop(inverter, typical, header, monkeypatch):
+    # Ripple finer than any grid fails everywhere, so both axes fill in one pass. Its driver
+    # table does not grow with load, so no fan-out window exists; the fan-out stage is left out.
     def value(slew, load):
         return 1e-9 * (1.2 + 0.3 * np.sin(slew / 7e-12) * np.sin(load / 0.9e-15))
+
+    def no_fanout(runner, states, corner, header):
+        models = {state.cell: {pin: {edge: PinEdge(2.7e-15) for edge in ("rise", "fall")}
+                               for pin in state.logic.inputs} for state in states}
+        return models, {state.cell: [] for state in states}
+    monkeypatch.setattr(flow, "fanout", no_fanout)
     result, lines = run_loop(inverter, typical, header, value)
     assert len(result.grid.slews) == MAX_POINTS and len(result.grid.loads) == MAX_POINTS
     assert result.passes < 3 and result.misses

@@ -158,3 +158,25 @@ def test_short_derate_table_is_not_written(header, typical):
     result.derates["fall", "late"] = result.derates["fall", "late"][:7]
     with pytest.raises(ValueError, match="no fall late derates at 8 depths"):
         library_text("vexarc_test", header, typical, {CELL: result}, RECORD, [])
+
+
+# ------------------------------------------------------------------------------
+# Capacitance ranges
+# ------------------------------------------------------------------------------
+def test_range_written_per_edge_and_read_back(header, typical, tmp_path):
+    from vexarc.liberty.reader import read_written
+    result = fake_result()
+    result.capacitance["B"] = {"rise": 3.1e-15, "fall": FALL_C}
+    result.ranges = {"B": {"rise": (2.8e-15, 3.1e-15)}}
+    path = write_library(tmp_path / "ranged.lib", "vexarc_test", header, typical, {CELL: result}, RECORD, [])
+    assert "rise_capacitance_range (0.0028, 0.0031);" in path.read_text()
+    assert "fall_capacitance_range" not in path.read_text()
+    capacitances, _ = read_written(path, header)
+    assert capacitances[CELL]["B"]["rise_range"] == (pytest.approx(2.8e-15), pytest.approx(3.1e-15))
+    assert "rise_range" not in capacitances[CELL]["A"]
+    # OpenSTA reads the range without a word
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs done\n")
+    run = subprocess.run([STA, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert run.returncode == 0 and run.stdout.strip().splitlines()[-1] == "done", run.stdout + run.stderr
+    assert "warning" not in (run.stdout + run.stderr).lower()

@@ -248,7 +248,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         spreads = arc_report(corner, results, record)
         print(spreads)
         (reports / f"arcs-{corner.name}.txt").write_text(spreads + "\n")
-        checked = fanout_summary(corner, results, record)
+        checked = fanout_summary(corner, header, results, record)
         print(checked)
         (reports / f"fanout-{corner.name}.txt").write_text(checked + "\n")
         print(f"  wrote {path}")
@@ -296,21 +296,17 @@ def summarise(corner, results: dict, minutes: float, record: dict, workers: int)
     return "\n".join(lines)
 
 
-def fanout_summary(corner, results: dict, record: dict) -> str:
-    from vexarc.characterise.capacitance import DRIVER, FANOUT, fanout_lines
+def fanout_summary(corner, header, results: dict, record: dict) -> str:
+    from vexarc.characterise.capacitance import DRIVER, FANOUT, check_loads, fanout_lines
 
+    loads = " and ".join(f"{load * 1e15:.4g} fF" for load in check_loads(header))
     lines = [f"Pin capacitance and fan-out check at {corner.name}",
              f"Run: {record['command']}, configuration {record['configuration']}, commit {record['commit']}",
-             f"{'cell':<18}{'pin':<5}{'rise fF':>9}{'fall fF':>9}"]
-    for name, result in results.items():
-        for pin, values in result.capacitance.items():
-            lines.append(f"{name:<18}{pin:<5}{values['rise'] * 1e15:>9.3f}{values['fall'] * 1e15:>9.3f}")
-    points = [point for result in results.values() for point in result.fanout]
-    lines.append(f"{DRIVER} drives {FANOUT} copies of each pin; worst point per pin, edge and kind "
-                 f"against its written tables at the summed written capacitance, at the check slews")
-    lines += fanout_lines(points)
-    lines.append("The same at the probe slews, the ends of the slew axis, which are reported and not gated")
-    lines += fanout_lines(points, gated=False)
+             f"{DRIVER} drives {FANOUT} copies of each pin at every kit slew and state, with {loads} on each copy. "
+             f"Worst delay point per pin edge against the driver's tables at the written capacitance (early and "
+             f"late: table minus ngspice; of bound: share of the bound used, a range's gates included), and the "
+             f"largest slew and receiver stage errors, which carry no bound"]
+    lines += fanout_lines([point for result in results.values() for point in result.fanout])
     return "\n".join(lines)
 
 
@@ -348,9 +344,9 @@ def command_fanout(arguments) -> int:
     from vexarc.characterise.capacitance import CapacitanceError, check_library, fanout_lines
     from vexarc.kit.header import parsed_liberty
     from vexarc.liberty.reader import LibertyError, pin_capacitances, read_written
+    from vexarc.measure.crossing import MeasureError
     from vexarc.report.capacitance import capacitance_markdown
-    from vexarc.report.pending import PendingError, read_pending
-    from vexarc.spice.runner import Runner
+    from vexarc.spice.runner import JobError, Runner
 
     config = load(arguments.config)
     cells = discover(config)
@@ -358,16 +354,15 @@ def command_fanout(arguments) -> int:
     record = new_record(config.name, f"vexarc fanout {arguments.config}", ROOT)
     passed, sections = True, []
     try:
-        rows = read_pending(config.pending)
         for corner in selected_corners(config, arguments):
             header = corner_header(config, corner)
             library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
             print(f"  fan-out check at {corner.name}: {library.relative_to(config.build.parent)}")
-            capacitances, arcs = read_written(library, header)
-            points, problems, notes = check_library(runner, corner, header, cells, capacitances, arcs, rows)
+            capacitances, groups = read_written(library, header, when=True)
+            points, problems, notes = check_library(runner, corner, header, cells, capacitances, groups)
             comment = library.read_text().split("*/", 1)[0]
             notes += [line.strip() for line in comment.splitlines() if line.strip().startswith("Left out:")]
-            for line in fanout_lines(points) + ["probe slews, not gated:"] + fanout_lines(points, False) + notes:
+            for line in fanout_lines(points) + notes:
                 print(f"    {line}")
             for line in problems:
                 print(f"    error: {line}")
@@ -377,8 +372,8 @@ def command_fanout(arguments) -> int:
                 reference = config.kit.liberty(corner.reference)
                 kit = pin_capacitances(parsed_liberty(str(reference)), header, list(capacitances),
                                        f"kit Liberty {reference}")
-            sections.append((corner.name, capacitances, kit, points, notes, problems))
-    except (CapacitanceError, LibertyError, PendingError) as error:
+            sections.append((corner.name, header, capacitances, kit, points, notes, problems))
+    except (CapacitanceError, LibertyError, JobError, MeasureError) as error:
         print(f"vexarc fanout: error: {error}", file=sys.stderr)
         return 1
 
@@ -390,67 +385,71 @@ def command_fanout(arguments) -> int:
 
 
 # ------------------------------------------------------------------------------
-# Regime chain of the written libraries
+# Regime and fan-out chains of the written libraries
 # ------------------------------------------------------------------------------
 
-def command_regime(arguments) -> int:
-    from vexarc.characterise.nominal import kit_grid
-    from vexarc.characterise.regime import (PIN_LOAD, RegimeError, driver_member, line_keys, regime_job,
-                                            regime_points, selected_members)
+def chain_command(arguments, command: str, check, lines, markdown_of, report: str) -> int:
+    """One chain check on the configuration's chains pins; lines and markdown_of format its points."""
+    from vexarc.characterise.chains import ChainError, driver_member, listed_misses, run_corner, selected_members
     from vexarc.liberty.reader import LibertyError, read_written
-    from vexarc.report.regime import regime_lines, regime_markdown
+    from vexarc.report.pending import PendingError, read_pending
     from vexarc.spice.runner import JobError, Runner
-    from vexarc.sta.regime import time_regime
     from vexarc.sta.tools import ToolError
 
     config = load(arguments.config)
-    if not config.regime:
-        print(f"vexarc regime: error: {config.path} names no regime pins", file=sys.stderr)
+    if not config.chains:
+        print(f"vexarc {command}: error: {config.path} names no chains pins", file=sys.stderr)
         return 1
     cells = discover(config)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
-    record = new_record(config.name, f"vexarc regime {arguments.config}", ROOT)
+    record = new_record(config.name, f"vexarc {command} {arguments.config}", ROOT)
     passed, sections = True, []
     try:
-        driver, drive = driver_member(cells)
+        driver = driver_member(cells, check.name)
         for corner in selected_corners(config, arguments):
             header = corner_header(config, corner)
             library = config.build / "lib" / corner.name / f"vexarc_{corner.name}.lib"
-            print(f"  regime chain at {corner.name}: {library.relative_to(config.build.parent)}")
+            print(f"  {check.name} at {corner.name}: {library.relative_to(config.build.parent)}")
             capacitances, _ = read_written(library, header)
-            chosen, notes = selected_members(cells, config.regime, set(capacitances))
-            grid = kit_grid(header)
-            jobs = [regime_job(driver, drive, subckt, member, slew, corner, header)
-                    for subckt, member in chosen for slew in grid.slews]
-            results = runner.run(jobs, f"ngspice {corner.name} regime chain")
-            points = []
-            for subckt, member in chosen:
-                folder = config.build / "regime" / corner.name / member.label
-                timed = time_regime(library, (drive.cell, drive.pin, drive.output, dict(drive.side)),
-                                    (member.cell, member.pin, member.output, dict(member.side)),
-                                    line_keys(header), grid.slews, grid.loads[PIN_LOAD], folder,
-                                    header.time_scale, header.capacitance_scale)
-                for job in (job for job in jobs if job.member == member):
-                    points += regime_points(job, results[job.name].result, timed)
-            problems = [f"{point.member.label} {point.key.text()} {point.key.direction} at {point.slew * 1e12:.4g} ps, "
-                        f"stage {point.stage}: ngspice {point.simulated * 1e12:.2f} ps, OpenSTA early "
-                        f"{point.errors['early']:+.1f}%, late {point.errors['late']:+.1f}%"
-                        for point in points if point.fails]
-            for line in regime_lines(points) + notes:
+            chosen, notes = selected_members(cells, config.chains, set(capacitances), check.name)
+            points, cost = run_corner(check, runner, corner, header, library, driver, chosen,
+                                      config.build / check.folder / corner.name)
+            notes.append(cost)
+            if check.listed:
+                problems, listed = listed_misses(points, read_pending(config.pending), check.listed, corner.name,
+                                                 {member.cell for _, member in chosen})
+                notes += listed
+            else:
+                problems = [point.problem() for point in points if point.fails]
+            for line in lines(points) + notes:
                 print(f"    {line}")
             for line in problems:
                 print(f"    error: {line}")
             passed &= not problems
             sections.append((corner.name, points, notes, problems))
-    except (RegimeError, LibertyError, ToolError, JobError) as error:
-        print(f"vexarc regime: error: {error}", file=sys.stderr)
+    except (ChainError, LibertyError, PendingError, ToolError, JobError) as error:
+        print(f"vexarc {command}: error: {error}", file=sys.stderr)
         return 1
 
-    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "regime.md"
+    markdown = Path(arguments.out) if arguments.out else config.build / "reports" / report
     markdown.parent.mkdir(parents=True, exist_ok=True)
-    markdown.write_text(regime_markdown(record, sections))
+    markdown.write_text(markdown_of(record, sections))
     print(f"  wrote {markdown}")
     return 0 if passed else 1
+
+
+def command_regime(arguments) -> int:
+    from vexarc.characterise.regime import CHECK
+    from vexarc.report.regime import regime_lines, regime_markdown
+
+    return chain_command(arguments, "regime", CHECK, regime_lines, regime_markdown, "regime.md")
+
+
+def command_fanout_chain(arguments) -> int:
+    from vexarc.characterise.fanout_chain import CHECK
+    from vexarc.report.fanout_chain import chain_lines, fanout_chain_markdown
+
+    return chain_command(arguments, "fanout-chain", CHECK, chain_lines, fanout_chain_markdown, "fanout-chain.md")
 
 
 # ------------------------------------------------------------------------------
@@ -730,6 +729,8 @@ def main(argv=None) -> int:
     for name, handler, text, markdown in (
             ("fanout", command_fanout, "fan-out check of the written libraries against ngspice", "capacitance.md"),
             ("regime", command_regime, "regime chain of the written libraries against ngspice", "regime.md"),
+            ("fanout-chain", command_fanout_chain, "fan-out chain of the written libraries against ngspice",
+             "fanout-chain.md"),
             ("paths", command_paths, "map a design, time it in OpenSTA and check its paths in ngspice",
              "timed-paths.md")):
         sub = commands.add_parser(name, help=text)

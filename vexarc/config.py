@@ -8,7 +8,7 @@ from pathlib import Path
 
 from vexarc.kit.paths import corner, kit
 
-KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers", "pocv", "aocv", "regime"}
+KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers", "pocv", "aocv", "chains"}
 
 
 class ConfigError(Exception):
@@ -28,7 +28,7 @@ class Config:
     pending: Path
     pocv: list                  # "CELL/PIN" or "*", the timing groups that get sigma tables
     aocv: list                  # "CELL" or "*", the cells that get depth derates
-    regime: list                # "CELL/PIN" or "*", the pins whose regime chain is run
+    chains: list                # "CELL/PIN" or "*", the pins of the regime and fan-out chains
 
 
 def load(path) -> Config:
@@ -58,7 +58,7 @@ def load(path) -> Config:
         pending=root / "signoff" / "pending",
         pocv=_pocv(path, data.get("pocv", []), list(data["cells"])),
         aocv=_aocv(path, data.get("aocv", []), list(data["cells"])),
-        regime=_pins(path, "regime", data.get("regime", []), list(data["cells"])),
+        chains=_pins(path, "chains", data.get("chains", []), list(data["cells"])),
     )
 
 

@@ -4,9 +4,8 @@
 
 from dataclasses import dataclass, field
 
-from vexarc.characterise.capacitance import (DRIVER, METHOD_SLEW, REFERENCES, CapacitanceError, DriverTables,
-                                             check_jobs, check_points, driver_member, fanout_job,
-                                             pin_capacitance, pin_edges)
+from vexarc.characterise.capacitance import (DRIVER, CapacitanceError, DriverTables, by_pin_edge, collect,
+                                             driver_member, fanout_jobs, judge, pin_models, receiver_lookup)
 from vexarc.characterise.nominal import (MAX_PASSES, MIDDLE, Grid, PointStore, centre_errors, centre_grid,
                                          choose_refinement, class_spreads, edge_points, jobs_for, kit_grid,
                                          members, refine, store_results, timing_groups)
@@ -27,13 +26,14 @@ class CellResult:
     processes: int = 0
     core_seconds: float = 0.0
     spreads: list = field(default_factory=list)   # ClassSpread per class and table kind
-    fanout: list = field(default_factory=list)    # FanoutPoint per member, check slew, edge and kind
+    fanout: list = field(default_factory=list)    # FanoutPoint per member, slew, load and edge
     values: dict = field(default_factory=dict)    # member -> {(slew, load): measured entry}
     derates: dict = field(default_factory=dict)   # (output edge, sense) -> AOCV derates at depths 1 to 8
+    ranges: dict = field(default_factory=dict)    # pin -> {edge: (low, high)} of the pins written with a range
 
     @property
     def fanout_misses(self) -> list:
-        return [point for point in self.fanout if point.gated and point.kind == "delay" and point.fails]
+        return [point for point in self.fanout if point.fails]
 
 
 @dataclass
@@ -127,7 +127,7 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
 
     for state in states:
         state.groups = timing_groups(state.logic, state.members, store, state.grid.slews, state.grid.loads)
-    capacitances, points = fanout(runner, states, corner, header)
+    models, points = fanout(runner, states, corner, header)
 
     results = {}
     for state in states:
@@ -135,10 +135,15 @@ def characterise(runner, corner, header, cells: dict, grids: dict, areas: dict, 
         worst = worst_per_kind(state.errors)
         misses = state.failures
         spreads = class_spreads(state.logic, state.members, store, grid.slews, grid.loads)
+        capacitance = {pin: {edge: written.value for edge, written in edges.items()}
+                       for pin, edges in models[state.cell].items()}
+        ranges = {pin: {edge: (written.low, written.high) for edge, written in edges.items() if written.ranged}
+                  for pin, edges in models[state.cell].items()}
         results[state.cell] = CellResult(state.cell, state.logic, areas[state.cell], grid, state.groups,
-                                         capacitances[state.cell], state.passes, worst, misses, state.processes,
+                                         capacitance, state.passes, worst, misses, state.processes,
                                          state.core_seconds, spreads, points[state.cell],
-                                         {member: store.values.get(member, {}) for member in state.members})
+                                         {member: store.values.get(member, {}) for member in state.members},
+                                         ranges={pin: found for pin, found in ranges.items() if found})
     return results
 
 
@@ -153,40 +158,36 @@ def _run_jobs(runner, jobs: list, owner: dict, label: str) -> dict:
 
 
 def fanout(runner, states: list, corner, header) -> tuple[dict, dict]:
-    """Delay-matched pin capacitance of every cell, then the fan-out check against the driver's tables."""
+    """Delay-matched pin capacitance of every cell at every kit slew and both check loads, its one
+    value or range, and the fan-out points under it."""
     by_name = {state.cell: state for state in states}
     if DRIVER not in by_name:
         raise CapacitanceError(f"the fan-out driver {DRIVER} must be in the cell set")
     driver = by_name[DRIVER]
     drive = driver_member(driver.members)
-    kit = kit_grid(header)
-    load = kit.loads[MIDDLE]
 
-    # delay match at the method slew
-    jobs, owner = [], {}
-    for state in states:
-        for member in state.members:
-            job = fanout_job(driver.subckt, drive, state.subckt, member, kit.slews[METHOD_SLEW], REFERENCES,
-                             corner, header, load)
-            jobs.append(job)
-            owner[job.name] = state
-    results = _run_jobs(runner, jobs, owner, f"ngspice {corner.name} pin capacitance")
-    capacitances = {}
-    for state in states:
-        by_member = {job.member: pin_edges(results[job.name].result) for job in jobs if owner[job.name] is state}
-        capacitances[state.cell] = {pin: pin_capacitance(by_member, pin) for pin in state.logic.inputs}
+    jobs = fanout_jobs(driver.subckt, drive, [(state.subckt, member) for state in states
+                                              for member in state.members], corner, header)
+    owner = {job.name: by_name[job.member.cell] for job in jobs}
+    results = _run_jobs(runner, jobs, owner, f"ngspice {corner.name} pin capacitance and fan-out")
+    measured = collect(jobs, results)
 
-    # check at slews the match did not use, and a probe at both ends of the slew axis
     [group] = [group for group in driver.groups if group.pin == drive.pin and not group.when]
     tables = DriverTables(group.slews, group.loads, group.tables)
-    jobs = check_jobs(driver.subckt, drive, [(state.subckt, member) for state in states
-                                             for member in state.members], corner, header)
-    owner = {job.name: by_name[job.member.cell] for job in jobs}
-    results = _run_jobs(runner, jobs, owner, f"ngspice {corner.name} fan-out check")
+    models = pin_models(measured, {state.cell: state.logic.inputs for state in states}, tables, header)
+    receiver = _receiver_lookup(states)
     points = {state.cell: [] for state in states}
-    for point in check_points(jobs, results, tables, capacitances, header):
-        points[point.cell].append(point)
-    return capacitances, points
+    for (cell, pin, edge), entries in by_pin_edge(measured).items():
+        points[cell] += judge(entries, models[cell][pin][edge], tables, receiver)
+    return models, points
+
+
+def _receiver_lookup(states: list):
+    """The receiver stage read on the timing group of the member's own class."""
+    groups = {(state.cell, group.pin, group.output, group.when or ""): DriverTables(group.slews, group.loads,
+                                                                                    group.tables)
+              for state in states for group in state.groups}
+    return receiver_lookup(groups, {state.cell: state.logic for state in states})
 
 
 def left_out(results: dict) -> tuple[dict, list]:
@@ -198,6 +199,5 @@ def left_out(results: dict) -> tuple[dict, list]:
             lines.append(f"{miss.label} {miss.kind} centre ({miss.slew},{miss.load}) error "
                          f"{miss.error * 1e12:.2f} ps against {miss.bound * 1e12:.2f} ps")
         for point in result.fanout_misses:
-            lines.append(f"{point.label} fan-out at {point.slew * 1e12:.4g} ps ({point.member}) error "
-                         f"{point.error * 1e12:.2f} ps ({point.percent:+.1f}%) against {point.bound * 1e12:.2f} ps")
+            lines.append(f"fan-out {point.describe()}")
     return written, lines

@@ -41,11 +41,27 @@ def _capacitance(path, cell: str, pin, header) -> dict:
     values = {edge: pin[f"{edge}_capacitance"] for edge in ("rise", "fall")}
     if any(value is None for value in values.values()):
         raise LibertyError(f"{path}: {cell} pin {_text(pin.args[0])} lacks rise or fall capacitance")
-    return {edge: float(value) * header.capacitance_scale for edge, value in values.items()}
+    found = {edge: float(value) * header.capacitance_scale for edge, value in values.items()}
+    for edge in ("rise", "fall"):
+        ends = pin[f"{edge}_capacitance_range"]
+        if ends is None:
+            continue
+        try:
+            low, high = (float(value) * header.capacitance_scale for value in ends)
+        except (TypeError, ValueError) as error:
+            raise LibertyError(f"{path}: {cell} pin {_text(pin.args[0])} {edge}_capacitance_range "
+                               f"is not two numbers") from error
+        if not 0 < low <= high:
+            raise LibertyError(f"{path}: {cell} pin {_text(pin.args[0])} {edge}_capacitance_range "
+                               f"({low:.4g}, {high:.4g}) F is not a range")
+        found[f"{edge}_range"] = (low, high)
+    return found
 
 
-def read_written(path, header) -> tuple:
-    """Per cell, {pin: {"rise": F, "fall": F}}, and per arc (cell, pin, output) its default timing tables."""
+def read_written(path, header, when: bool = False) -> tuple:
+    """Per cell, {pin: {"rise": F, "fall": F}} with "rise_range" and "fall_range" where written, and
+    per arc (cell, pin, output) its default timing tables, or with when, per (cell, pin, output,
+    when) every timing group's tables ("" for the default group)."""
     library = _parsed(path)
 
     templates = {}
@@ -62,9 +78,13 @@ def read_written(path, header) -> tuple:
             if _text(pin["direction"]) == "input":
                 pins[pin_name] = _capacitance(path, name, pin, header)
             for timing in pin.get_groups("timing"):
-                if timing["when"] is not None:
+                condition = "" if timing["when"] is None else _text(timing["when"])
+                if condition and not when:
                     continue
-                arcs[(name, _text(timing["related_pin"]), pin_name)] = _tables(path, name, timing, templates, header)
+                key = (name, _text(timing["related_pin"]), pin_name) + ((condition,) if when else ())
+                if key in arcs:
+                    raise LibertyError(f"{path}: {name} has two timing groups {' '.join(key[1:])}")
+                arcs[key] = _tables(path, name, timing, templates, header)
     return capacitances, arcs
 
 

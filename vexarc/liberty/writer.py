@@ -234,8 +234,10 @@ def _cell(result, time_scale: float, load_scale: float) -> list:
                 f"{pad}{INDENT}related_ground_pin : VSS;",
                 f"{pad}{INDENT}capacitance        : {0.5 * (rise + fall):.6g};",
                 f"{pad}{INDENT}rise_capacitance   : {rise:.6g};",
-                f"{pad}{INDENT}fall_capacitance   : {fall:.6g};",
-                f"{pad}}}"]
+                f"{pad}{INDENT}fall_capacitance   : {fall:.6g};"]
+        for edge, (low, high) in sorted(result.ranges.get(pin, {}).items(), key=lambda item: item[0] != "rise"):
+            out.append(f"{pad}{INDENT}{edge}_capacitance_range ({low / load_scale:.6g}, {high / load_scale:.6g});")
+        out.append(f"{pad}}}")
     for output in logic.outputs:
         out += [f"{pad}pin ({output}) {{",
                 f"{pad}{INDENT}direction          : output;",

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from vexarc.measure.crossing import MeasureError
+from vexarc.measure.crossing import MeasureError, _waveform
 from vexarc.measure.edges import edge_figures, thresholds
 
 
@@ -60,6 +60,7 @@ def measure_stages(raw, request: dict) -> dict:
         for node in [line["source"]] + line["nodes"]:
             if f"v({node})" not in raw:
                 raise MeasureError(f"the raw file holds no v({node})")
+            _waveform(time, raw[f"v({node})"], f"v({node})")
         launch = raw[f"v({line['source']})"]
         arrivals, transitions = [], []
         for node, output in zip(line["nodes"], line["outputs"]):

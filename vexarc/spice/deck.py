@@ -333,6 +333,7 @@ class Fanout:
     edges: list          # driver input rise, then fall
     pins: list           # per edge, the node of the driven pins
     references: list     # per edge, (node, capacitance) of each reference copy
+    receivers: list = field(default_factory=list)   # per edge, the output node of the first copy
 
 
 def fanout_deck(driver: Subckt, drive: tuple, cell: Subckt, pin: str, output: str, side: dict, fanout: int,
@@ -358,8 +359,9 @@ def fanout_deck(driver: Subckt, drive: tuple, cell: Subckt, pin: str, output: st
             lines += [f"xload{copy}_{index} {port_nodes(cell, {pin: node, output: f'y{copy}_{index}'}, side)} "
                       f"{cell.name}",
                       f"cload{copy}_{index} y{copy}_{index} 0 {si(load)}"]
-        saved += [f"v(in{copy})", f"v({node})"]
+        saved += [f"v(in{copy})", f"v({node})", f"v(y{copy}_0)"]
         plan.pins.append(node)
+        plan.receivers.append(f"y{copy}_0")
 
         copies = []
         for index, capacitance in enumerate(references):
@@ -573,6 +575,7 @@ def chain_deck(subckt: Subckt, pin: str, output: str, side: dict, depth: int, ex
 # ------------------------------------------------------------------------------
 
 STAGE_STEP = 5e-12              # maximum step, for a fast stage after a slow one as well
+PIN_SETTLE = 5e-15              # settle allowance for each pin on a stage's output net
 
 
 @dataclass
@@ -583,6 +586,8 @@ class Stage:
     side: dict
     sense: str
     load: float                 # capacitor on the stage output (F)
+    copies: int = 0             # more copies on the same input, off the line
+    copy_load: float = 0.0      # capacitor on each of those copies' outputs (F)
 
 
 @dataclass
@@ -603,8 +608,9 @@ class LinePlan:
     edge: Edge
 
 
-def stage_deck(lines: list, corner: Corner, header, title: str, lead: float = 100e-12) -> tuple[str, list]:
-    """Independent lines of stages, each from its own source edge, in one deck."""
+def stage_deck(lines: list, corner: Corner, header, title: str, lead: float = 100e-12,
+               name: str = "stages") -> tuple[str, list]:
+    """Independent lines of stages, each from its own source edge, in one deck; name: the deck template."""
     if not lines:
         raise ValueError(f"{title}: a stage deck needs at least one line")
     plans, text, saved, bodies = [], [], [], {}
@@ -613,7 +619,8 @@ def stage_deck(lines: list, corner: Corner, header, title: str, lead: float = 10
             raise ValueError(f"{line.label}: a line needs at least one stage")
         shape = line.shape or EDGE
         length = edge_scale(header, shape) * line.slew
-        settle = sum(settle_time(stage.load + 5e-15, corner) for stage in line.stages)
+        pins = [1 + after.copies for after in line.stages[1:]] + [1]
+        settle = sum(settle_time(stage.load + count * PIN_SETTLE, corner) for stage, count in zip(line.stages, pins))
         edge = Edge(line.slew, length, line.direction, lead, on_grid(lead + length + settle))
         source = f"s{index}_0"
         nodes, outputs, level = [], [], line.direction
@@ -628,6 +635,13 @@ def stage_deck(lines: list, corner: Corner, header, title: str, lead: float = 10
                         f"{stage.cell.name}")
             if stage.load > 0:
                 text.append(f"c{index}_{number} {node} 0 {si(stage.load)}")
+            for copy in range(1, stage.copies + 1):
+                beside = f"{node}_{copy}"
+                text.append(f"x{index}_{number}_{copy} "
+                            f"{port_nodes(stage.cell, {stage.pin: into, stage.output: beside}, stage.side)} "
+                            f"{stage.cell.name}")
+                if stage.copy_load > 0:
+                    text.append(f"c{index}_{number}_{copy} {beside} 0 {si(stage.copy_load)}")
             bodies.setdefault(stage.cell.name, subckt_text(stage.cell))
             nodes.append(node)
             outputs.append(level)
@@ -636,7 +650,7 @@ def stage_deck(lines: list, corner: Corner, header, title: str, lead: float = 10
         plans.append(LinePlan(line.label, source, nodes, outputs, edge))
 
     stop = max(plan.edge.stop for plan in plans) + 100e-12
-    deck = fill("stages", corner,
+    deck = fill(name, corner,
         title=title,
         count=len(lines),
         subckts="\n\n".join(bodies.values()),

@@ -29,11 +29,12 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 |---|---|
 | `vexarc arcs CONFIG` | reads each cell, writes build/arcs/CELL.json and prints its functions, senses and classes |
 | `vexarc toggle CONFIG` | one ngspice deck per cell and corner that toggles every discovered member |
-| `vexarc characterise CONFIG` | toggles, nominal NLDM tables with the centre pass and refinement, delay-matched pin capacitance with its fan-out check, POCV sigma tables from mismatch Monte Carlo on the timing groups that the configuration's `pocv` key names, AOCV depth derates from an eight-stage chain Monte Carlo of each cell that its `aocv` key names (Liberty ocv_derate groups and build/lib/CORNER/vexarc_CORNER.aocv), Liberty, kit arc coverage |
+| `vexarc characterise CONFIG` | toggles, nominal NLDM tables with the centre pass and refinement, delay-matched pin capacitance, or a capacitance range where one value cannot serve, with its fan-out check, POCV sigma tables from mismatch Monte Carlo on the timing groups that the configuration's `pocv` key names, AOCV depth derates from an eight-stage chain Monte Carlo of each cell that its `aocv` key names (Liberty ocv_derate groups and build/lib/CORNER/vexarc_CORNER.aocv), Liberty, kit arc coverage |
 | `vexarc coverage CONFIG` | kit timing groups against fresh arc discovery and the written Liberty of each corner, with the kit arcs not found |
 | `vexarc run CONFIG` | every stage of a configuration |
-| `vexarc fanout CONFIG` | reads each written Liberty back and compares sg13g2_inv_1's delay and slew into four copies of every pin with its tables at the summed pin capacitance; writes build/reports/capacitance.md, or `--out PATH`, and fails on a delay miss or on a slew miss without its pending row |
-| `vexarc regime CONFIG` | times the configuration's `regime` pins (every state of each) on each written library: the input edge reaches the pin from sg13g2_inv_1 beside a 64.8 fF or 300 fF net, and from a second sg13g2_inv_1 that drives the pin alone after that net, at every kit slew; OpenSTA's early and late arrival at every stage must lie within 10% of ngspice. Writes build/reports/regime.md, or `--out PATH`, and fails on a miss |
+| `vexarc fanout CONFIG` | reads each written Liberty back and compares sg13g2_inv_1's delay into four copies of every pin, at every kit slew and state with 5 fF and with 64.8 fF on each copy, with its tables at the summed written capacitance (the early and late end of a pin written with a capacitance range, each held to the case it bounds); reports the driver's slew into the pins and the receiver stage with their sign, without a bound; writes build/reports/capacitance.md, or `--out PATH`, and fails on a miss |
+| `vexarc regime CONFIG` | times the configuration's `chains` pins (every state of each) on each written library: the input edge reaches the pin from sg13g2_inv_1 beside a 64.8 fF or 300 fF net, and from a second sg13g2_inv_1 that drives the pin alone after that net, at every kit slew; OpenSTA's early and late arrival at every stage must lie within 10% of ngspice. Writes build/reports/regime.md, or `--out PATH`, and fails on a miss |
+| `vexarc fanout-chain CONFIG` | times the same `chains` pins (every state of each) on each written library in a tree of four levels: sg13g2_inv_1 drives four copies of the pin, and one copy of each level drives four more, while the other copies, and every copy of the last level, carry 5 fF in one line and 64.8 fF in the other, at every kit slew but the middle one. OpenSTA's early and late arrival at the driver's output and at every level's output along the main path must lie within 10% of ngspice. Writes build/reports/fanout-chain.md, or `--out PATH`, and fails on a miss |
 | `vexarc edge [--write]` | prints the input edge of every deck, and with `--write` sets it as `[models] waveform` in signoff/sample.toml and signoff/vexarc.toml |
 | `vexarc paths CONFIG` | maps tests/cases/adder2.v onto each written library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates the slowest true carry path and worst path, each ending rising and falling, in ngspice; writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a missing path or an arrival more than 10% from ngspice |
 | `vexarc pocv CONFIG` | the POCV gates of each written library: the reseed check under seed 5000 at the 30 sigma grid points and 20 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode against the plain sigma of the check run's raw delays; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
@@ -71,4 +72,4 @@ signoff also plants each patch of tests/faults (deliberate test bugs) in a copy 
 
 ## 4. CI
 
-.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `vexarc fanout config/sample.toml`, `vexarc regime config/sample.toml`, `vexarc paths config/sample.toml`, `vexarc pocv config/sample.toml`, `vexarc aocv config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
+.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `vexarc fanout config/sample.toml`, `vexarc regime config/sample.toml`, `vexarc fanout-chain config/sample.toml`, `vexarc paths config/sample.toml`, `vexarc pocv config/sample.toml`, `vexarc aocv config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
