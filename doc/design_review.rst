@@ -601,8 +601,8 @@ budget, on the CI run of an earlier commit.
 =================
 
 The review of the input edge also took the fan-out check, and worked its
-cases on the committed reports and with short runs by hand. Case 4 was
-found by the run that built its fix.
+cases on the committed reports and with short runs by hand. Cases 4 and 5
+were found by the runs that built the fixes of cases 1 and 2.
 
 .. list-table:: Fan-out review
    :header-rows: 1
@@ -680,3 +680,24 @@ found by the run that built its fix.
        to 8.0% and the early spread 4.6% to 7.1% (method, section 4.2).
      - ``tests/test_fanout.py`` (``test_narrowest_range_by_hand_in_both_orders``,
        ``test_one_value_moved_into_the_windows``) and ``vexarc fanout`` in CI.
+   * - 5
+     - The fan-out chain cannot be met at a light receiver load. With 5 fF on
+       every copy off the main path, every CI sample pin misses the 10%
+       bound, OpenSTA early: sg13g2_inv_1 A -18.9% at level 4 (321.09 ps in
+       ngspice, 18.6 ps source), sg13g2_nand2_1 B -13.9%, sg13g2_buf_8 A
+       -12.3% at level 1, sg13g2_mux2_1 S -11.6%, and sg13g2_nand4_1 D
+       -9.9% just inside. sg13g2_buf_8 A and sg13g2_mux2_1 S also miss with
+       64.8 fF. Each level's pins get the driver's table slew, up to 25% fast,
+       and each receiver stage follows it. Leaving these cells out would
+       leave the sample without its inverter and its only buffer.
+     - high (no fix in OpenSTA 3.1.0)
+     - A miss of the fan-out chain does not leave its cell out. It stands on
+       ``signoff/pending`` by pin and line with its measured error, and the
+       check fails on a miss without its row and on a row without its miss.
+       A receiver capacitance before and after the delay threshold (CCS
+       ``receiver_capacitance1`` and ``2``) would close it in a timer that
+       applies it.
+     - ``vexarc fanout-chain`` in CI and on the full configuration
+       (``reports/fanout-chain.md``), and ``tests/test_fanout_chain.py``
+       (``test_a_miss_needs_its_row_and_a_row_its_miss``).
+

@@ -485,8 +485,9 @@ level, and one loaded copy at level 4) must each lie within 10% of ngspice.
 
 A stage deck gives each stage the settle window of section 3 for its
 capacitor plus 5 fF for every pin on its output net, so a net of four pins
-is allowed 20 fF. The window was checked by measurement on one state of each
-CI pin, with windows long enough to see every node settle. At 18.6 ps the
+is allowed 20 fF. The window was checked by a one-off run on one state of each
+CI pin, with windows long enough to see every node settle (on the library
+built at e09e9b6, a script not kept in the project). At 18.6 ps the
 last node of a line came within 1% of its rail at most 2.38 ns after the
 edge start (sg13g2_nand4_1 D, heavy line, source rising), where the window
 is 6.04 ns. At 2507.4 ps it took at most 6.30 ns, where the window is
@@ -495,12 +496,28 @@ settled.
 
 ``vexarc fanout-chain CONFIG`` runs the check on the same ``chains`` pins
 as the regime chain, each at every sensitising state, so CI runs the five
-sample pins of section 4.3. A cell with a pin that misses is left out of the
-library in the same way, by its ``project:left_out:fanout_chain/CELL`` row
-of ``signoff/pending``.
+sample pins of section 4.3.
+
+Unlike the regime chain, a miss does not leave its cell out. No sample pin
+meets the light line. OpenSTA gives the pins of every level the driver's
+table slew, which at a light receiver load is up to 25% faster than the
+real slew into them (section 4.2), and each receiver stage follows that
+slew, so the arrival runs 10% to 19% early by level 3 or 4 (sg13g2_inv_1 A
+-18.9% at level 4). sg13g2_buf_8 A and sg13g2_mux2_1 S miss the heavy line
+as well. The fan-out check holds each pin capacitance to the driver's delay,
+so no value or range that OpenSTA 3.1.0 applies can also give the slew, and
+leaving the cells out would take the CI sample's inverter and its only
+buffer with them. Each miss therefore stands on ``signoff/pending`` as
+``project:fanout_chain:CELL/CORNER/PIN/LINE`` (the line by its capacitor,
+``5fF`` or ``64.8fF``) with its measured error, and the check fails on a
+miss without its row and on a row without its miss. A receiver capacitance
+applied before and after the delay threshold, as CCS
+``receiver_capacitance1`` and ``receiver_capacitance2`` give it, would close
+these misses in a timer that applies it.
 
 ``tests/test_fanout_chain.py`` holds the bound just inside and just past in
-both analyses and signs, the worst point in both orders, the deck netlist,
+both analyses and signs, the worst point in both orders, a miss without its
+row and a row without its miss, the deck netlist,
 garbled and missing vectors, a missing OpenSTA report and OpenSTA on a
 hand-written library (``tests/cases/fanout_chain_cells.lib``, unequal rise
 and fall pin capacitance and a ``rise_capacitance_range`` on

@@ -78,25 +78,26 @@ def rows(tmp_path, text: str) -> list:
 def test_a_miss_needs_its_row_and_a_row_its_miss(tmp_path):
     corner, miss = "typ_1p20V_25C", point(88.0, 88.0)
     key = f"{LISTED}sg13g2_inv_1/{corner}/A/5fF"
-    problems, notes = listed_misses([point(95.0, 96.0), miss], [], LISTED, corner, {"sg13g2_inv_1"})
+    problems, notes = listed_misses([point(95.0, 96.0), miss], [], LISTED, corner, {("sg13g2_inv_1", "A")})
     assert problems == [f"{key}: {miss.problem()}, and it is not on the pending list"] and notes == []
 
     listed = rows(tmp_path, f"{key}  fan-out chain -12.0% at level 4\n")
-    problems, notes = listed_misses([miss], listed, LISTED, corner, {"sg13g2_inv_1"})
+    problems, notes = listed_misses([miss], listed, LISTED, corner, {("sg13g2_inv_1", "A")})
     assert problems == [] and notes == [f"{key}: {miss.problem()}, on the pending list"]
 
-    problems, _ = listed_misses([point(95.0, 96.0)], listed, LISTED, corner, {"sg13g2_inv_1"})
+    problems, _ = listed_misses([point(95.0, 96.0)], listed, LISTED, corner, {("sg13g2_inv_1", "A")})
     assert problems == [f"{key}: on the pending list, but every point now meets the bound; remove the row"]
 
-    # a row of a cell that was not checked, or of another corner, is left alone
-    other = rows(tmp_path, f"{LISTED}sg13g2_nand4_1/{corner}/D/5fF  reason\n{LISTED}sg13g2_inv_1/fast/A/5fF  reason\n")
-    assert listed_misses([], other, LISTED, corner, {"sg13g2_inv_1"}) == ([], [])
+    # a row of a pin that was not checked, or of another corner, is left alone
+    other = rows(tmp_path, f"{LISTED}sg13g2_nand4_1/{corner}/D/5fF  reason\n{LISTED}sg13g2_inv_1/fast/A/5fF  reason\n"
+                           f"{LISTED}sg13g2_inv_1/{corner}/B/5fF  reason\n")
+    assert listed_misses([], other, LISTED, corner, {("sg13g2_inv_1", "A")}) == ([], [])
 
 
 def test_listed_miss_names_the_worst_in_both_orders():
     small, large = point(89.0, 89.0), point(85.0, 85.0)
     for order in ([small, large], [large, small]):
-        problems, _ = listed_misses(order, [], LISTED, "typ_1p20V_25C", {"sg13g2_inv_1"})
+        problems, _ = listed_misses(order, [], LISTED, "typ_1p20V_25C", {("sg13g2_inv_1", "A")})
         assert problems == [f"{LISTED}sg13g2_inv_1/typ_1p20V_25C/A/5fF: {large.problem()}, and it is not on "
                             "the pending list"]
 

@@ -417,7 +417,7 @@ def chain_command(arguments, command: str, check, lines, markdown_of, report: st
             notes.append(cost)
             if check.listed:
                 problems, listed = listed_misses(points, read_pending(config.pending), check.listed, corner.name,
-                                                 {member.cell for _, member in chosen})
+                                                 {(member.cell, member.pin) for _, member in chosen})
                 notes += listed
             else:
                 problems = [point.problem() for point in points if point.fails]

@@ -184,15 +184,15 @@ def left_out_cells(rows: list, prefix: str) -> dict:
     return {row.key[len(prefix):]: row.reason for row in rows if row.key.startswith(prefix)}
 
 
-def listed_misses(points: list, rows: list, prefix: str, corner: str, cells: set) -> tuple[list, list]:
+def listed_misses(points: list, rows: list, prefix: str, corner: str, pins: set) -> tuple[list, list]:
     """Each miss must stand on the pending list as PREFIX CELL/CORNER/PIN/LINE, and each such row of a
-    checked cell must still have its miss; returns (problems, notes)."""
+    checked (cell, pin) must still have its miss; returns (problems, notes)."""
     worst = {}
     for point in (point for point in points if point.fails):
         key = f"{prefix}{point.member.cell}/{corner}/{point.member.pin}/{point.key.text().replace(' ', '')}"
         if key not in worst or abs(point.worst[1]) > abs(worst[key].worst[1]):
             worst[key] = point
-    checked = tuple(f"{prefix}{cell}/{corner}/" for cell in cells)
+    checked = tuple(f"{prefix}{cell}/{corner}/{pin}/" for cell, pin in pins)
     listed = {row.key for row in rows if row.key.startswith(checked)}
     problems = [f"{key}: {worst[key].problem()}, and it is not on the pending list" for key in sorted(set(worst) - listed)]
     problems += [f"{key}: on the pending list, but every point now meets the bound; remove the row"
