@@ -668,16 +668,18 @@ were found by the runs that built the fixes of cases 1 and 2.
        ``test_swapped_range_ends_fail`` and ``test_swapped_range_edges_fail``).
    * - 4
      - A range from the least to the largest delay-matched value is too
-       wide. On the CI sample it put the late delay 11.2% to 13.5% above
+       wide. On the CI sample it puts the late delay 11.4% to 13.7% above
        ngspice at 18.6 ps on the six pin edges that need a range
-       (sg13g2_nand2_1 B rise at 2.652 fF to 3.226 fF, 13.5%), past the
-       10% class bound, and would have left sg13g2_nand2_1, sg13g2_nand4_1
-       and sg13g2_mux2_1 out.
+       (sg13g2_nand2_1 B rise at 2.653 fF to 3.233 fF, 13.7%), and 13.5% to
+       16.5% on sg13g2_nor3_2 A, B and C. That is past the 10% class bound,
+       and would leave sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_mux2_1 and
+       sg13g2_nor3_2 out.
      - high
      - The range is the narrowest that reaches every point's window of one
        values at 0.9 of the arc bound, so each end holds the case that sets
        it at 4.5% of its delay. On the same decks the late spread is 4.7%
-       to 8.0% and the early spread 4.6% to 7.1% (method, section 4.2).
+       to 9.3% and the early spread 4.6% to 7.5% (``vexarc fanout
+       config/full.toml`` at 7aa6e36, ``reports/capacitance.md``).
      - ``tests/test_fanout.py`` (``test_narrowest_range_by_hand_in_both_orders``,
        ``test_one_value_moved_into_the_windows``) and ``vexarc fanout`` in CI.
    * - 5

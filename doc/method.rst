@@ -269,8 +269,10 @@ that ``tests/test_edge.py`` asks, so the case stands there as an expected
 failure and on ``signoff/pending`` (``project:input_edge:second_stage``).
 The chain checks judge the edge on whole paths instead. Every nominal chain
 lies within the 10% gate at every depth (section 10.7), every written pin
-and state of the full configuration meets the regime chain within 4.4%, and
-the timed paths lie within -5.6% to -2.2% (section 10.5).
+and state of the full configuration meets the regime chain within 4.4%
+(``vexarc regime config/full.toml`` at commit 7aa6e36), and the timed paths
+lie within -5.6% to -1.7% (section 10.5). The fan-out chain finds the
+limit of a light receiver load (section 4.4).
 
 Each run is one ``ngspice -b`` process with PDK=ihp-sg13g2 and
 OMP_NUM_THREADS=1. A pool of workers (``--workers``, by default every core
@@ -379,11 +381,13 @@ for the Liberty's six digits and the second deck's tolerance. Where the
 windows at 0.9 of the bound still meet, the one value is moved into them
 and no range is written.
 
-The range over every delay-matched value does not serve. On the CI sample
-it put the late delay 11.2% to 13.5% above ngspice at 18.6 ps on the six
-ranged pin edges, past any class bound that the specification allows
-(twice the arc bound). The narrowest range puts it at most 8.0% above
-(sg13g2_nand2_1 B rise at 18.6 ps, build at 3a7f2ef with this method).
+The range over every delay-matched value does not serve. It would put the
+late delay 11.4% to 13.7% above ngspice at 18.6 ps on the six ranged pin
+edges of the CI sample, and up to 16.5% on sg13g2_nor3_2 B fall, past any
+class bound that the specification allows (twice the arc bound). The
+narrowest range puts it at most 9.3% above (sg13g2_nor3_2 B fall) and the
+early delay at most 7.5% below. ``vexarc fanout`` gives both figures per
+ranged pin edge (``vexarc fanout config/full.toml`` at commit 7aa6e36).
 
 For a ranged pin edge the check holds each analysis to the case it bounds.
 At every point the real delay must lie between the early and the late
@@ -603,7 +607,9 @@ The library also holds ``delay_model : table_lookup``, a
 (primary_power) and VSS (primary_ground), and each signal pin names them as ``related_power_pin``
 and ``related_ground_pin``. The area is the width times the height of the
 cell's LEF ``SIZE``. An input pin carries ``rise_capacitance``,
-``fall_capacitance`` and ``capacitance`` as their mean. An output pin
+``fall_capacitance`` and ``capacitance`` as their mean, and
+``rise_capacitance_range`` or ``fall_capacitance_range`` on a pin edge that
+one value cannot serve (section 4.2). An output pin
 carries its function and a ``max_capacitance`` equal to the largest load of
 the grid.
 
@@ -1007,43 +1013,46 @@ sg13g2_inv_1      13x12  2       174                104
 sg13g2_nand2_1    13x11  2       329                279
 ================  =====  ======  =================  ============
 
-The fan-out check left two cells out, as it did on ramp-made tables. The two
-sensitising states of sg13g2_xnor2_1 B differ by 14% in delay-matched
-capacitance, so the written largest value puts the driver's delay 7.3% slow
-at 0.0966 ns with A high. The delay-matched capacitance of sg13g2_nor3_2 A
-and B falling grows with the driver's input slew, and at 1.263 ns the
-driver's table is 5.5% and 5.0% fast. The regime chain (``vexarc regime
-config/full.toml`` at commit e09e9b6) left sg13g2_a221oi_1 out. Each of its
-timing groups holds the slowest state of its class, and the fastest state of
-C1 (A1, A2, B1 and B2 low) is timed 24.0% slow in both analyses, with eight
-more pin states between 10.1% and 14.7% slow. The three cells stand on
-``signoff/pending`` with these errors, and their kit arcs stand there as not
-covered. Every other written pin and state met the regime chain, and the
-library was written again from the cached run without the three cells
-(commit eb495e0) before the checks below.
+The run was repeated from its cache at commit 7aa6e36 (``vexarc run
+config/full.toml --kit-grid --no-sigma``), with the fan-out check at every
+kit slew and both loads and the capacitance ranges of section 4.2. Its new
+decks had been run once before on the same tree: 588 pin capacitance and
+fan-out decks (2203 core-seconds, 6.2 minutes on six workers), the chain
+Monte Carlo of sg13g2_nor3_2 (421 core-seconds), 102 fan-out chain decks
+(2155 core-seconds) and 119 regime chain decks (549 core-seconds).
 
-signoff 1.6c judged that library's six-cell build, written again from the
-cached run with sg13g2_a221oi_1 kept for this one run (commit cf7d2ae), as
-listed below (``signoff run signoff/vexarc.toml`` with ``[models]
-waveform`` set to the edge). The same run on the five-cell library of commit
-cb374dc passed 104 of 104 arcs items and the reference check.
+sg13g2_nor3_2 is back in the library. Its pins A and B falling and C rising
+are written with ranges, whose late spread is at most 9.3%. sg13g2_xnor2_1
+stays out: its pin B rising needs a range whose late delay is 11.0% above
+ngspice at 18.6 ps, past the class bound (section 10.4). The regime chain
+row of sg13g2_a221oi_1 still leaves that cell out. Each of its timing
+groups holds the slowest state of its class, and the fastest state of C1
+(A1, A2, B1 and B2 low) was timed 24.0% slow in both analyses (``vexarc
+regime config/full.toml`` at commit e09e9b6). Every other written pin and
+state met the regime chain at 7aa6e36. The depth derates of sg13g2_nor3_2
+miss the variation-part gate (-2.97 ps against 2.50 ps at depth 3) and are
+left out, as those of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_mux2_1 are.
+The fan-out chain misses on 13 pin lines stand on ``signoff/pending``
+(``reports/fanout-chain.md``).
+
+signoff 1.6c judged the library of 7aa6e36 as listed below (``signoff run
+signoff/vexarc.toml`` with ``[models] waveform`` set to the edge).
 
 ==========  =========================================================================
 Check       Result
 ==========  =========================================================================
-arcs        144 of 144 items passed, as on ramp-made tables; the capacitance items are printed and not compared (``[models] differs``)
-reference   median error against the kit tables 3.26% (bound 25%, plain netlists), up 0.004 points from the ramp-made 3.2567%
+arcs        128 of 128 items passed; the capacitance items are printed and not compared (``[models] differs``)
+reference   median error against the kit tables 3.74% (bound 25%, plain netlists) over 6752 entries, sg13g2_buf_8 furthest at 9.9%
 logic       6 of 6 items passed
-liberty     22 of 29 items passed, the failures being the two cells left out on fan-out, the four corners not built yet and, in this run only, the a221oi_1 row that the six-cell build left with nothing to fail under it
-verdict     SIGNOFF FAIL for that one row; SIGNOFF OPEN on the five-cell library
+liberty     22 of 28 items passed, the failures being sg13g2_a221oi_1 and sg13g2_xnor2_1, left out, and the four corners not built yet, all on ``signoff/pending``
+verdict     SIGNOFF OPEN
 ==========  =========================================================================
 
-The median error against the kit tables per table kind is 3.29% for
-cell_rise, 3.35% for cell_fall, 3.41% for rise_transition and 2.95% for
-fall_transition, over 7592 entries. ``reports/kit-error.md`` holds the
-histograms, the median per arc and the before-and-after table, and
-``reports/kit-error.png`` plots them. The input edge moved the median by
-less than a hundredth of a point.
+The median moved from 3.26% on the six-cell build of commit cf7d2ae, which
+held sg13g2_a221oi_1 and not sg13g2_nor3_2, to 3.74%, because the cell set
+changed. Pin capacitance does not enter signoff's reference figure.
+``reports/kit-error.md`` holds the histograms, the median per arc and the
+before-and-after table, and ``reports/kit-error.png`` plots them.
 
 10.2 CI sample
 --------------
@@ -1179,6 +1188,39 @@ the levers are the sample's cell set and the settle windows, which run
 0.3 ns plus 30 ps per fF past the end of every edge. The flight-corners
 issue must choose one, with its measured minutes.
 
+The fan-out check at every kit slew and both loads and the fan-out chain
+came next. In the CI run at commit 7aa6e36 on a clean clone, pinned to
+cores 0 and 1 with an empty HOME while the full configuration's checks ran
+on the other cores, the steps took the minutes below, 52.5 in all. The
+sample build's nominal tables took 15.2 minutes, of which the 196 pin
+capacitance and fan-out decks (14 a pin state) took 533 core-seconds,
+against 154 for the 70 decks of the check at two slews. signoff passed 104
+of 104 arcs items, the kit median error was 3.23%, and every fault was
+caught.
+
+================================  ==================  ====================
+Step                              Minutes at 7aa6e36  Three corners
+================================  ==================  ====================
+tests                             1.7                 1.7
+sample build, nominal tables      15.2                50.8
+sample build, the rest            9.4                 9.4
+fan-out check                     0.1                 0.3
+regime chain                      1.5                 5.0
+fan-out chain                     4.9                 16.4
+timed paths                       0.1                 0.3
+POCV gates                        10.3                10.3
+AOCV gates                        3.2                 3.2
+signoff, four faults in 355 s     6.0                 6.5
+kit error report                  0.1                 0.1
+total                             52.5                104.0
+================================  ==================  ====================
+
+The three-corner column scales the nominal tables and the three fan-out
+and chain checks as section 10.2 did above. It passes 60 minutes by 44.0.
+The flight-corners issue must run the chain checks and the pin capacitance
+decks at the typical corner only, or on fewer CI pins, besides shrinking the
+nominal tables, and state its measured minutes.
+
 10.3 Planted faults
 -------------------
 
@@ -1212,19 +1254,27 @@ SG13G2 lv NMOS keeps 86% of its saturation current at twice the length.
 
 ``reports/capacitance.md`` lists every pin of the full configuration's
 library with its written and kit capacitance and its fan-out figures, from
-``vexarc fanout config/full.toml`` at commit cb374dc on the library of the
-run in section 10.1. The written single-width inputs lie between
-2.463 fF (sg13g2_mux2_1 A0 fall) and 2.785 fF (sg13g2_inv_1 A rise), against the kit's 2.738 fF to 3.138 fF.
-The table below summarises the check over the 22 pin edges of the five
-written cells.
+``vexarc fanout config/full.toml`` at commit 7aa6e36 on the library of the
+run in section 10.1. It checked 28 pin edges of the six written cells at
+every kit slew, state and both loads. The table below summarises it.
 
 ====================================  ==================================================
 Figure                                Result
 ====================================  ==================================================
-delay at the check slews              all 22 within 5% or 2 ps, worst -4.2% (sg13g2_nand2_1 B rise at 1.263 ns)
-slew at the check slews               13 of 22 past the bound, from -35.7% (sg13g2_buf_8 A rise) to +5.3% (sg13g2_nand4_1 A rise), each on ``signoff/pending``
-delay at the probe slews              6 of 22 past the bound, from -6.2% to -8.0%, all at 2.5074 ns and all on pins whose capacitance grows with the input slew
+one value                             19 pin edges, worst -4.8% (sg13g2_mux2_1 A0 rise at 2.5074 ns), all within 5% or 2 ps
+capacitance range                     9 pin edges (sg13g2_nand2_1 B rise, sg13g2_nand4_1 B, C and D rise, sg13g2_mux2_1 S both edges, sg13g2_nor3_2 A and B fall and C rise), late spread 4.7% to 9.3%, early spread 4.6% to 7.5%, each end at 4.5% of its point
+range over every match                would have put the late delay 11.4% to 16.5% above ngspice on the same 9
+slew into the pins                    fast on every pin edge, by 13.0% to 38.6% at its worst point (no bound)
+receiver stage                        fast on every pin edge, by 6.8% to 25.1% at its worst point (no bound)
 ====================================  ==================================================
+
+The written single-width inputs lie between 2.467 fF (sg13g2_mux2_1 A0
+fall) and 2.990 fF (the upper end of sg13g2_nand2_1 B rise). sg13g2_xnor2_1
+stays out. Its pin B rising has no one value, and the narrowest range,
+4.399 fF to 4.772 fF, puts the late delay 11.0% above ngspice at 18.6 ps
+with A high, past the class bound. The two states of A move the pin's
+delay-matched capacitance by 14%, which a receiver capacitance that follows
+the state of A would carry, and OpenSTA 3.1.0 applies none.
 
 10.5 Timed paths
 ----------------
@@ -1232,22 +1282,22 @@ delay at the probe slews              6 of 22 past the bound, from -6.2% to -8.0
 The table below gives the arrival at the end of each checked path of the
 two-bit adder at typ_1p20V_25C, as OpenSTA and ngspice give it, and the
 error (OpenSTA minus ngspice, over ngspice). The CI sample figures are from
-``vexarc paths config/sample.toml`` in the CI run of section 10.2, where ABC
-mapped the adder onto 10 sg13g2_inv_1 and 14 sg13g2_nand2_1. The full
-configuration figures are from ``vexarc paths config/full.toml`` at commit
-cb374dc on the library of section 10.1, which holds no sg13g2_a221oi_1, so
-ABC used 10 sg13g2_inv_1 and 14 sg13g2_nand2_1 there too. Both libraries
-come from the input edge, and the launch input of each path deck is that
-edge at OpenSTA's slew.
+``vexarc paths config/sample.toml`` in the CI run at commit 7aa6e36 of
+section 10.2, where ABC mapped the adder onto 10 sg13g2_inv_1 and 14
+sg13g2_nand2_1. The full configuration figures are from ``vexarc paths
+config/full.toml`` at the same commit on the library of section 10.1, onto
+which ABC mapped 12 sg13g2_inv_1, 13 sg13g2_nand2_1 and 2 sg13g2_nor3_2, so
+its paths differ from the sample's. Both libraries come from the input
+edge, and the launch input of each path deck is that edge at OpenSTA's slew.
 
-==========  ====================  ======  ==============  ==============  ============  ============
-Path        From, to              Stages  Sample OpenSTA  Sample ngspice  Sample error  Full error
-==========  ====================  ======  ==============  ==============  ============  ============
-carry_rise  cin rise, cout rise   4       476.59 ps       504.88 ps       -5.6%         -5.6%
-carry_fall  cin fall, cout fall   4       544.50 ps       570.26 ps       -4.5%         -4.5%
-worst_rise  b0 to s1 rise         10      663.92 ps       678.65 ps       -2.2%         -2.2%
-worst_fall  b0 to cout fall       8       693.82 ps       714.93 ps       -3.0%         -3.0%
-==========  ====================  ======  ==============  ==============  ============  ============
+==========  ======================  ======  ==============  ==============  ============  ======================  ============
+Path        Sample from, to         Stages  Sample OpenSTA  Sample ngspice  Sample error  Full from, to (stages)  Full error
+==========  ======================  ======  ==============  ==============  ============  ======================  ============
+carry_rise  cin rise, cout rise     4       476.64 ps       504.88 ps       -5.6%         cin, cout (4)           -4.6%
+carry_fall  cin fall, cout fall     4       547.05 ps       570.26 ps       -4.1%         cin, cout (4)           -2.8%
+worst_rise  b0 rise to s1 rise      10      666.95 ps       678.65 ps       -1.7%         b0 fall, s1 rise (9)    -2.3%
+worst_fall  b0 fall to cout fall    8       698.82 ps       714.93 ps       -2.3%         b0 fall, cout fall (8)  -1.8%
+==========  ======================  ======  ==============  ==============  ============  ======================  ============
 
 Every path was sensitised statically, the carry paths with one operand 0
 and the other 3, as in the paper's own run. Every error is optimistic, as
@@ -1255,7 +1305,7 @@ the cell-driven stages of section 3.1 and the receivers' slew of section
 4.2 give, and the
 largest is on the carry path, whose last stage drives the output load from a
 sg13g2_nand2_1. On the sample library OpenSTA listed one slower false path
-for worst_rise (b0 falling to s1 rising, 672.80 ps) and two for worst_fall.
+for worst_rise (b0 falling to s1 rising, 674.80 ps) and two for worst_fall.
 
 10.6 POCV sigma
 ---------------
@@ -1339,6 +1389,15 @@ the 10% gates, but the variation part, which the nominal tables do not set,
 still misses on the same three cells. sg13g2_a221oi_1 is written with its
 derates in the run above and then left out of the library by its regime
 chain (section 10.1).
+
+sg13g2_nor3_2, back in the library at commit 7aa6e36, was played back on
+the build of the tree committed as 3f79344. Its fit is k 0.0423 (rise) and
+0.0585 (fall) with rho 0.096, its nominal chain and whole path are -4.5% at
+depth 7, and its variation part misses at 1.19 of the bound (-2.97 ps
+against 2.50 ps at depth 3, input rising, late), so its derates are left
+out as well. ``vexarc aocv config/full.toml`` at 7aa6e36 passes on the two
+cells whose derates are written, sg13g2_nand4_1 and sg13g2_buf_8
+(``reports/aocv.md``).
 
 Path sigma is far from the sum of the stage sigmas, as the statistical
 delay modelling paper found (section 3), and a little above their

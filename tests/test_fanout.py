@@ -513,3 +513,23 @@ def test_receiver_read_on_its_class_group(kit_files, header):
                            class_index)
             value = lookup(Measured(found, 100 * PS, 5 * FF, "rise", 80 * PS, 50 * PS, 40 * PS, 2.5 * FF), 50 * PS)
             assert value == pytest.approx((10 + list(classes).index(klass.when)) * PS)
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+def test_report_gives_ranges_their_ends_and_names_what_was_not_checked(header):
+    from vexarc.report.capacitance import capacitance_markdown
+    points = [real(2.5 * FF, 400 * PS), real(2.0 * FF, 400 * PS, side=[("B", 1)]),
+              real(3.0 * FF, 400 * PS, load=64.8 * FF)]
+    chosen = choose(points, 2.5 * FF, DRIVER_TABLES)
+    judged = judge(points, chosen, DRIVER_TABLES, lambda entry, slew: 44 * PS)
+    written = {"cell": {"A": {"rise": chosen.value, "fall": 2.5 * FF, "rise_range": (chosen.low, chosen.high)},
+                        "B": {"rise": 2.5 * FF, "fall": 2.5 * FF}}}
+    record = {"command": "vexarc fanout x", "configuration": "x", "commit": "none", "started": "now"}
+    text = capacitance_markdown(record, [("typ_1p20V_25C", header, written, None, judged, [], [])])
+    assert "| cell | A | rise | 2.371 to 2.584 | none | " in text
+    assert "| cell | B | fall | 2.500 | none | not checked |" in text
+    # the range table: each end at 0.9 of the 5% bound, the largest late excess 7.1%
+    assert "| cell | A | rise | 2.371 to 2.584 | 400 ps, 5 fF, cell_A_Y_B1 | +4.5% | 400 ps, 64.8 fF, cell_A_Y_none | -4.5% | +7.1% | -6.8% |" in text
+    assert "+10.0% at 400 ps, 5 fF" in text

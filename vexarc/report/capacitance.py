@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from vexarc.characterise.capacitance import (DRIVER, EDGES, FANOUT, SPREAD_PERCENT, check_loads, extreme,
-                                             worst_points, written_text)
+                                             worst_points, written_edge, written_text)
 from vexarc.characterise.nominal import ARC_PERCENT, ARC_SECONDS
 from vexarc.report.record import notes_and_misses
 
@@ -53,7 +53,7 @@ def capacitance_markdown(record: dict, sections: list) -> str:
                     kit_value = f"{kit[cell][pin][edge] * 1e15:.3f}" if kit else "none"
                     point = worst.get(key)
                     if point is None:
-                        out.append(f"| {cell} | {pin} | {edge} | {_written(pins[pin], edge)} | {kit_value} | "
+                        out.append(f"| {cell} | {pin} | {edge} | {written_text(written_edge(pins[pin], edge))} | {kit_value} | "
                                    "not checked | | | | | |")
                         continue
                     percent = point.percent
@@ -86,13 +86,6 @@ def capacitance_markdown(record: dict, sections: list) -> str:
             out.append("")
         out += notes_and_misses(notes, problems)
     return "\n".join(out)
-
-
-def _written(capacitance: dict, edge: str) -> str:
-    if f"{edge}_range" in capacitance:
-        low, high = capacitance[f"{edge}_range"]
-        return f"{low * 1e15:.3f} to {high * 1e15:.3f}"
-    return f"{capacitance[edge] * 1e15:.3f}"
 
 
 def _where(point) -> str:

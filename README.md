@@ -51,7 +51,7 @@ Three configurations are kept in config/. config/sample.toml is the CI sample (s
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
 
-`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report, `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. `python3 scripts/chain_step_study.py config/full.toml > reports/chain-step-study.md` checks the chain decks' maximum step against a 0.5 ps reference. reports/full holds the run's nominal and arc summaries, and reports/ those of the last CI sample run, each naming its run.
+`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc regime config/full.toml --out reports/regime.md` and `vexarc fanout-chain config/full.toml --out reports/fanout-chain.md` the committed chain reports, `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report, `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. `python3 scripts/chain_step_study.py config/full.toml > reports/chain-step-study.md` checks the chain decks' maximum step against a 0.5 ps reference. reports/full holds the run's nominal, arc and fan-out summaries, and reports/ those of the last CI sample run, each naming its run.
 
 config/experiment.toml holds sg13g2_nand2_1 with sigma tables on both pins, and the inverter and buffer that ABC needs, and builds into build/experiment. The committed experiment report comes from it:
 

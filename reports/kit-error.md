@@ -8,186 +8,184 @@ This report compares the Liberty tables written by one run with the kit's tables
 
 The run and the signoff report read for it are given in the table below.
 
-| item            | value                            |
-|-----------------|----------------------------------|
-| configuration   | full                             |
-| command         | vexarc run config/full.toml      |
-| commit          | cf7d2aee6ee4                     |
-| started         | 2026-12-22 02:15 UTC             |
-| signoff report  | build/signoff/vexarc/report.json |
-| signoff name    | vexarc                           |
-| signoff version | 1.6c                             |
-| signoff verdict | FAIL                             |
+| item            | value                                     |
+|-----------------|-------------------------------------------|
+| configuration   | full                                      |
+| command         | vexarc run config/full.toml               |
+| commit          | 7aa6e365d9ba                              |
+| started         | 2026-12-22 04:59 UTC                      |
+| signoff report  | /tmp/wt7/build/signoff/vexarc/report.json |
+| signoff name    | vexarc                                    |
+| signoff version | 1.6c                                      |
+| signoff verdict | OPEN                                      |
 
 ## 2. Corner typ_1p20V_25C
 
 ### 2.1 Median error per table kind
 
-The median error of run full (commit cf7d2aee6ee4, started 2026-12-22 02:15 UTC) against sg13g2_stdcell_typ_1p20V_25C is given per table kind in the table below.
+The median error of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) against sg13g2_stdcell_typ_1p20V_25C is given per table kind in the table below.
 
 | table           | entries | median error (%) |
 |-----------------|--------:|-----------------:|
-| cell_rise       |    1898 |            3.285 |
-| cell_fall       |    1898 |            3.351 |
-| rise_transition |    1898 |            3.405 |
-| fall_transition |    1898 |            2.945 |
-| every table     |    7592 |            3.261 |
+| cell_rise       |    1688 |            3.836 |
+| cell_fall       |    1688 |            3.676 |
+| rise_transition |    1688 |            3.858 |
+| fall_transition |    1688 |            3.415 |
+| every table     |    6752 |            3.740 |
 
-The median over every entry of run full (commit cf7d2aee6ee4, started 2026-12-22 02:15 UTC) is compared with the signoff figure and the specification in the table below.
+The median over every entry of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) is compared with the signoff figure and the specification in the table below.
 
 | figure                                                  | value (%) |
 |---------------------------------------------------------|----------:|
-| median over every entry                                 |    3.2611 |
-| signoff figure kit_median_error_typ_1p20V_25C_plain_pct |    3.2611 |
+| median over every entry                                 |    3.7398 |
+| signoff figure kit_median_error_typ_1p20V_25C_plain_pct |    3.7398 |
 | bound for plain netlists                                |        25 |
 
-The signoff reference check typ_1p20V_25C/plain has status pass and reads "3.2611 % (at most 25), the median of 7592 entries; sg13g2_buf_8 is furthest, at 9.9%".
+The signoff reference check typ_1p20V_25C/plain has status pass and reads "3.7398 % (at most 25), the median of 6752 entries; sg13g2_buf_8 is furthest, at 9.9%".
 
 ### 2.2 Histogram of the signed error
 
-The entries of run full (commit cf7d2aee6ee4, started 2026-12-22 02:15 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
+The entries of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
 
 ```
-cell_rise, 1898 entries
+cell_rise, 1688 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |                                              0
     -22.5 to -20.0 |                                              0
     -20.0 to -17.5 |#                                             2
     -17.5 to -15.0 |#                                             2
-    -15.0 to -12.5 |#                                             4
-    -12.5 to -10.0 |#                                            17
-     -10.0 to -7.5 |#                                            14
-      -7.5 to -5.0 |##############                              198
-      -5.0 to -2.5 |####################                        279
-       -2.5 to 0.0 |########################################    561
-       0.0 to +2.5 |#################                           234
-      +2.5 to +5.0 |##########                                  145
-      +5.0 to +7.5 |########                                    109
-     +7.5 to +10.0 |#####                                        75
-    +10.0 to +12.5 |#####                                        67
-    +12.5 to +15.0 |####                                         52
-    +15.0 to +17.5 |###                                          36
-    +17.5 to +20.0 |##                                           33
-    +20.0 to +22.5 |##                                           34
-    +22.5 to +25.0 |#                                            10
-   +25.0 and above |##                                           26
+    -15.0 to -12.5 |#                                             6
+    -12.5 to -10.0 |##                                           24
+     -10.0 to -7.5 |###                                          31
+      -7.5 to -5.0 |########################                    260
+      -5.0 to -2.5 |################################            344
+       -2.5 to 0.0 |########################################    434
+       0.0 to +2.5 |###############                             165
+      +2.5 to +5.0 |#########                                   100
+      +5.0 to +7.5 |#######                                      80
+     +7.5 to +10.0 |#######                                      75
+    +10.0 to +12.5 |######                                       62
+    +12.5 to +15.0 |####                                         47
+    +15.0 to +17.5 |###                                          29
+    +17.5 to +20.0 |##                                           17
+    +20.0 to +22.5 |#                                             9
+    +22.5 to +25.0 |#                                             1
+   +25.0 and above |                                              0
 
-cell_fall, 1898 entries
+cell_fall, 1688 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |                                              0
     -22.5 to -20.0 |                                              0
     -20.0 to -17.5 |                                              0
-    -17.5 to -15.0 |#                                             3
-    -15.0 to -12.5 |#                                             2
-    -12.5 to -10.0 |#                                            19
-     -10.0 to -7.5 |########                                    106
-      -7.5 to -5.0 |##################                          239
-      -5.0 to -2.5 |######################                      293
-       -2.5 to 0.0 |########################################    542
-       0.0 to +2.5 |##################                          239
-      +2.5 to +5.0 |#########                                   119
-      +5.0 to +7.5 |########                                    110
-     +7.5 to +10.0 |######                                       88
-    +10.0 to +12.5 |####                                         56
-    +12.5 to +15.0 |###                                          44
-    +15.0 to +17.5 |#                                            17
-    +17.5 to +20.0 |#                                            17
+    -17.5 to -15.0 |#                                             6
+    -15.0 to -12.5 |#                                             4
+    -12.5 to -10.0 |###                                          34
+     -10.0 to -7.5 |############                                132
+      -7.5 to -5.0 |#################                           183
+      -5.0 to -2.5 |####################                        226
+       -2.5 to 0.0 |########################################    441
+       0.0 to +2.5 |#####################                       227
+      +2.5 to +5.0 |#########                                   104
+      +5.0 to +7.5 |########                                     92
+     +7.5 to +10.0 |########                                     86
+    +10.0 to +12.5 |######                                       61
+    +12.5 to +15.0 |####                                         46
+    +15.0 to +17.5 |##                                           21
+    +17.5 to +20.0 |##                                           21
     +20.0 to +22.5 |#                                             4
     +22.5 to +25.0 |                                              0
    +25.0 and above |                                              0
 
-rise_transition, 1898 entries
+rise_transition, 1688 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |#                                             3
     -22.5 to -20.0 |#                                             3
     -20.0 to -17.5 |#                                             6
     -17.5 to -15.0 |#                                             3
-    -15.0 to -12.5 |#                                            10
-    -12.5 to -10.0 |#                                            19
-     -10.0 to -7.5 |###########                                 188
-      -7.5 to -5.0 |#############                               230
-      -5.0 to -2.5 |###############                             257
-       -2.5 to 0.0 |########################################    702
-       0.0 to +2.5 |#######                                     129
-      +2.5 to +5.0 |###                                          58
-      +5.0 to +7.5 |###                                          61
-     +7.5 to +10.0 |####                                         69
-    +10.0 to +12.5 |###                                          57
-    +12.5 to +15.0 |#                                            24
-    +15.0 to +17.5 |#                                             6
-    +17.5 to +20.0 |#                                            20
-    +20.0 to +22.5 |#                                            21
-    +22.5 to +25.0 |#                                            11
-   +25.0 and above |#                                            21
+    -15.0 to -12.5 |##                                           22
+    -12.5 to -10.0 |###                                          38
+     -10.0 to -7.5 |###############                             210
+      -7.5 to -5.0 |###################                         254
+      -5.0 to -2.5 |##################                          247
+       -2.5 to 0.0 |########################################    545
+       0.0 to +2.5 |#########                                   120
+      +2.5 to +5.0 |####                                         60
+      +5.0 to +7.5 |####                                         57
+     +7.5 to +10.0 |####                                         59
+    +10.0 to +12.5 |###                                          40
+    +12.5 to +15.0 |#                                             9
+    +15.0 to +17.5 |#                                             2
+    +17.5 to +20.0 |                                              0
+    +20.0 to +22.5 |#                                             2
+    +22.5 to +25.0 |#                                             1
+   +25.0 and above |#                                             7
 
-fall_transition, 1898 entries
+fall_transition, 1688 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |#                                             1
     -22.5 to -20.0 |#                                             4
-    -20.0 to -17.5 |#                                             1
-    -17.5 to -15.0 |#                                             6
-    -15.0 to -12.5 |##                                           28
-    -12.5 to -10.0 |#####                                        88
-     -10.0 to -7.5 |###########                                 173
-      -7.5 to -5.0 |#############                               217
-      -5.0 to -2.5 |################                            264
-       -2.5 to 0.0 |########################################    651
-       0.0 to +2.5 |##############                              223
-      +2.5 to +5.0 |######                                       98
-      +5.0 to +7.5 |###                                          53
-     +7.5 to +10.0 |#                                            24
-    +10.0 to +12.5 |##                                           28
-    +12.5 to +15.0 |#                                            17
-    +15.0 to +17.5 |#                                             5
-    +17.5 to +20.0 |#                                             4
-    +20.0 to +22.5 |#                                             5
-    +22.5 to +25.0 |#                                             4
-   +25.0 and above |#                                             4
+    -20.0 to -17.5 |#                                             3
+    -17.5 to -15.0 |##                                           21
+    -15.0 to -12.5 |######                                       82
+    -12.5 to -10.0 |########                                    114
+     -10.0 to -7.5 |##########                                  130
+      -7.5 to -5.0 |############                                163
+      -5.0 to -2.5 |#################                           230
+       -2.5 to 0.0 |########################################    540
+       0.0 to +2.5 |#############                               173
+      +2.5 to +5.0 |#######                                      88
+      +5.0 to +7.5 |####                                         56
+     +7.5 to +10.0 |###                                          37
+    +10.0 to +12.5 |##                                           29
+    +12.5 to +15.0 |#                                            16
+    +15.0 to +17.5 |#                                             1
+    +17.5 to +20.0 |                                              0
+    +20.0 to +22.5 |                                              0
+    +22.5 to +25.0 |                                              0
+   +25.0 and above |                                              0
 ```
 
 ### 2.3 Median error per arc
 
-The median error (%) of run full (commit cf7d2aee6ee4, started 2026-12-22 02:15 UTC) is given per cell, arc and table kind in the table below.
+The median error (%) of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) is given per cell, arc and table kind in the table below.
 
-| cell            | arc        | entries | cell_rise | cell_fall | rise_transition | fall_transition |
-|-----------------|------------|--------:|----------:|----------:|----------------:|----------------:|
-| sg13g2_a221oi_1 | A1-Y       |     480 |     1.703 |     4.306 |           1.527 |           3.758 |
-| sg13g2_a221oi_1 | A2-Y       |     480 |     1.768 |     3.232 |           1.020 |           2.581 |
-| sg13g2_a221oi_1 | B1-Y       |     480 |     1.960 |     4.590 |           1.846 |           3.871 |
-| sg13g2_a221oi_1 | B2-Y       |     480 |     1.688 |     3.556 |           1.254 |           3.715 |
-| sg13g2_a221oi_1 | C1-Y       |     480 |    19.968 |     5.930 |          18.039 |           7.889 |
-| sg13g2_buf_8    | A-X        |     224 |     9.589 |     9.444 |          10.558 |          10.852 |
-| sg13g2_inv_1    | A-Y        |     624 |     5.151 |     6.244 |           5.704 |           8.030 |
-| sg13g2_mux2_1   | A0-X       |     288 |     1.876 |     1.553 |           1.061 |           1.858 |
-| sg13g2_mux2_1   | A1-X       |     288 |     1.337 |     1.528 |           1.637 |           1.937 |
-| sg13g2_mux2_1   | S-X        |     288 |     1.732 |     1.325 |           1.482 |           1.984 |
-| sg13g2_mux2_1   | S-X@!A0&A1 |     288 |     1.536 |     1.175 |           1.482 |           1.878 |
-| sg13g2_mux2_1   | S-X@A0&!A1 |     288 |     1.271 |     1.164 |           1.327 |           1.820 |
-| sg13g2_nand2_1  | A-Y        |     572 |     5.449 |     5.160 |           4.709 |           4.373 |
-| sg13g2_nand2_1  | B-Y        |     572 |     4.841 |     4.390 |           4.275 |           3.731 |
-| sg13g2_nand4_1  | A-Y        |     440 |     5.525 |     3.960 |           5.472 |           2.227 |
-| sg13g2_nand4_1  | B-Y        |     440 |     5.069 |     3.662 |           5.122 |           2.031 |
-| sg13g2_nand4_1  | C-Y        |     440 |     4.600 |     2.932 |           4.163 |           1.798 |
-| sg13g2_nand4_1  | D-Y        |     440 |     4.401 |     2.320 |           3.841 |           1.343 |
+| cell           | arc        | entries | cell_rise | cell_fall | rise_transition | fall_transition |
+|----------------|------------|--------:|----------:|----------:|----------------:|----------------:|
+| sg13g2_buf_8   | A-X        |     224 |     9.589 |     9.444 |          10.558 |          10.852 |
+| sg13g2_inv_1   | A-Y        |     624 |     5.151 |     6.244 |           5.704 |           8.030 |
+| sg13g2_mux2_1  | A0-X       |     288 |     1.876 |     1.553 |           1.061 |           1.858 |
+| sg13g2_mux2_1  | A1-X       |     288 |     1.337 |     1.528 |           1.637 |           1.937 |
+| sg13g2_mux2_1  | S-X        |     288 |     1.732 |     1.325 |           1.482 |           1.984 |
+| sg13g2_mux2_1  | S-X@!A0&A1 |     288 |     1.536 |     1.175 |           1.482 |           1.878 |
+| sg13g2_mux2_1  | S-X@A0&!A1 |     288 |     1.271 |     1.164 |           1.327 |           1.820 |
+| sg13g2_nand2_1 | A-Y        |     572 |     5.449 |     5.160 |           4.709 |           4.373 |
+| sg13g2_nand2_1 | B-Y        |     572 |     4.841 |     4.390 |           4.275 |           3.731 |
+| sg13g2_nand4_1 | A-Y        |     440 |     5.525 |     3.960 |           5.472 |           2.227 |
+| sg13g2_nand4_1 | B-Y        |     440 |     5.069 |     3.662 |           5.122 |           2.031 |
+| sg13g2_nand4_1 | C-Y        |     440 |     4.600 |     2.932 |           4.163 |           1.798 |
+| sg13g2_nand4_1 | D-Y        |     440 |     4.401 |     2.320 |           3.841 |           1.343 |
+| sg13g2_nor3_2  | A-Y        |     520 |     3.436 |     5.685 |           3.700 |           8.332 |
+| sg13g2_nor3_2  | B-Y        |     520 |     4.348 |     5.877 |           4.044 |           8.284 |
+| sg13g2_nor3_2  | C-Y        |     520 |     4.632 |     6.377 |           4.128 |           8.348 |
 
 ### 2.4 Fresh ngspice
 
-The delay and slew tables of run full (commit cf7d2aee6ee4, started 2026-12-22 02:15 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+The delay and slew tables of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
 
-| items                     | count | past bound | worst (%) | at                      | worst (ps) | at                        |
-|---------------------------|------:|-----------:|----------:|-------------------------|-----------:|---------------------------|
-| delay on the grid         |    36 |          0 |      0.30 | sg13g2_inv_1 A-Y rise   |      -3.32 | sg13g2_nand2_1 A-Y fall   |
-| slew on the grid          |    36 |          0 |      0.63 | sg13g2_inv_1 A-Y rise   |      -9.73 | sg13g2_nand2_1 A-Y fall   |
-| delay between grid points |    36 |          0 |      1.64 | sg13g2_nand4_1 A-Y rise |      -8.90 | sg13g2_a221oi_1 B1-Y fall |
-| slew between grid points  |    36 |          0 |      1.62 | sg13g2_nand2_1 A-Y fall |      -7.56 | sg13g2_nand2_1 B-Y fall   |
+| items                     | count | past bound | worst (%) | at                      | worst (ps) | at                      |
+|---------------------------|------:|-----------:|----------:|-------------------------|-----------:|-------------------------|
+| delay on the grid         |    32 |          0 |      0.30 | sg13g2_inv_1 A-Y rise   |      -3.32 | sg13g2_nand2_1 A-Y fall |
+| slew on the grid          |    32 |          0 |      0.63 | sg13g2_inv_1 A-Y rise   |      -9.73 | sg13g2_nand2_1 A-Y fall |
+| delay between grid points |    32 |          0 |      1.64 | sg13g2_nand4_1 A-Y rise |      -4.75 | sg13g2_nand2_1 A-Y fall |
+| slew between grid points  |    32 |          0 |      1.62 | sg13g2_nand2_1 A-Y fall |      -7.56 | sg13g2_nand2_1 B-Y fall |
 
 The histograms of this corner are plotted in [kit-error.png](kit-error.png).
 
 ### 2.5 Before and after
 
-The median over every entry of run full (commit cf7d2aee6ee4, started 2026-12-22 02:15 UTC) is set beside that of the earlier report of commit c56fb5a5ffec in the table below. It moved up, by +0.0044 points.
+The median over every entry of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) is set beside that of the earlier report of commit cf7d2aee6ee4 in the table below. It moved up, by +0.4787 points.
 
 | run                                                      | median over every entry (%) |
 |----------------------------------------------------------|----------------------------:|
-| commit c56fb5a5ffec                                      |                      3.2567 |
-| full (commit cf7d2aee6ee4, started 2026-12-22 02:15 UTC) |                      3.2611 |
+| commit cf7d2aee6ee4                                      |                      3.2611 |
+| full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) |                      3.7398 |
