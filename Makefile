@@ -19,7 +19,9 @@ test: setup
 signoff:
 	signoff run signoff/sample.toml
 
-# Committed Liberty sample, regenerated from the CI sample
+# Committed Liberty samples, the released and the check library, regenerated from the CI sample
 samples: setup
 	$(PYTHON) -m vexarc.cli run config/sample.toml
 	cp build/lib/typ_1p20V_25C/vexarc_typ_1p20V_25C.lib liberty/
+	mkdir -p liberty/checked
+	cp build/checked/typ_1p20V_25C/vexarc_typ_1p20V_25C.lib liberty/checked/

@@ -21,8 +21,10 @@ decks         arcs, corner, grid, kit header                  one ngspice deck p
 toggle        arcs, corner, kit header                        one deck per cell, a verdict per member and input edge
 run           decks, kit ``.spiceinit``                       raw files in ``build/run/workerN``, measurements in ``build/cache``
 tables        measurements                                    ``build/tables/CORNER/CELL.npz``, ``build/reports/nominal-CORNER.txt``
+fit           fan-out points, chain decks, tables             fitted pin capacitance, trial libraries in ``build/fit/CORNER``, ``build/reports/capacitance-fit-CORNER.md``
+checked       fitted tables                                   ``build/checked/CORNER/vexarc_CORNER.lib``, every cell that passed, for the chain checks
 sigma         nominal tables, kit mismatch section            POCV tables in the Liberty, ``build/tables/CORNER/pocv.json`` (member choice)
-liberty       tables, kit header, LEF                         ``build/lib/CORNER/vexarc_CORNER.lib``, ``build/record.json``
+liberty       tables, kit header, LEF, pending list           ``build/lib/CORNER/vexarc_CORNER.lib`` without the left-out cells, ``build/record.json``
 coverage      kit Liberty, written Liberty, pending list      covered against total per kit timing group
 pocv          written Liberty, ``pocv.json``                  ``build/pocv/CORNER`` (OpenSTA runs), ``pocv.md``
 paths         written Liberty, ``tests/cases/adder2.v``        ``build/paths/CORNER`` (mapped netlist, SDF, logs), ``timed-paths.md``
@@ -358,12 +360,16 @@ not.
 Every point of section 4.1 is a fan-out point: the driver's delay into the
 four real pins is compared with its written tables, interpolated at the
 sum of the four pins' written capacitance as OpenSTA does. The bound is the
-arc bound, 5% or 2 ps. Only the middle kit slew at the middle kit load set
-the one value, so the other 13 points of each pin state are points that the
-fit never saw.
+arc bound, 5% or 2 ps. The one value of a pin edge that is neither ranged
+nor fitted is set by the middle kit slew at the middle kit load alone, so
+the other 13 points of each pin state are points that it never saw. A
+range's ends and a fitted value are set from all 14 points and from the
+chains (section 4.5), so for those pin edges the fan-out check and the
+chains judge the runs that chose them. The timed paths of section 7, whose
+designs and ngspice runs the fit never reads, are their unseen check.
 
 A pin edge whose one value meets the bound at every point is written with
-that value alone. A pin edge whose delay-matched value moves with the
+that value alone, unless the fit of section 4.5 moves it. A pin edge whose delay-matched value moves with the
 driver's input slew or with the other inputs' state cannot. The effective
 capacitance of a pin low in a stack grows as the driver's edge slows,
 because the cell's output then swings while the pin is still moving and
@@ -502,22 +508,16 @@ settled.
 as the regime chain, each at every sensitising state, so CI runs the five
 sample pins of section 4.3.
 
-Unlike the regime chain, a miss does not leave its cell out. No sample pin
-meets the light line. OpenSTA gives the pins of every level the driver's
-table slew, which at a light receiver load is up to 25% faster than the
-real slew into them (section 4.2), and each receiver stage follows that
-slew, so the arrival runs 10% to 19% early by level 3 or 4 (sg13g2_inv_1 A
--18.9% at level 4). sg13g2_buf_8 A and sg13g2_mux2_1 S miss the heavy line
-as well. The fan-out check holds each pin capacitance to the driver's delay,
-so no value or range that OpenSTA 3.1.0 applies can also give the slew, and
-leaving the cells out would take the CI sample's inverter and its only
-buffer with them. Each miss therefore stands on ``signoff/pending`` as
-``project:fanout_chain:CELL/CORNER/PIN/LINE`` (the line by its capacitor,
-``5fF`` or ``64.8fF``) with its measured error, and the check fails on a
-miss without its row and on a row without its miss. A receiver capacitance
-applied before and after the delay threshold, as CCS
-``receiver_capacitance1`` and ``receiver_capacitance2`` give it, would close
-these misses in a timer that applies it.
+A cell with a pin that misses is left out of the released library, as for
+the regime chain, through a ``project:left_out:chain/CELL`` row on
+``signoff/pending`` with the pin, line, level and measured error (section
+4.5). The light line is the hard one. OpenSTA gives the pins of every level
+the driver's table slew, which at a light receiver load is up to 25% faster
+than the real slew into them (section 4.2), and each receiver stage follows
+that slew, so the arrival runs early by level 3 or 4. A receiver
+capacitance applied before and after the delay threshold, as CCS
+``receiver_capacitance1`` and ``receiver_capacitance2`` give it, would
+close these misses in a timer that applies it.
 
 ``tests/test_fanout_chain.py`` holds the bound just inside and just past in
 both analyses and signs, the worst point in both orders, a miss without its
@@ -530,6 +530,70 @@ sg13g2_inv_1 A at 96.6 ps must also agree within 0.5% at every level with a
 deck written by hand (``tests/cases/fanout_chain_inverter.sp``) and measured
 by its own crossing search, and the other source edge and twice the
 capacitor must not.
+
+4.5 Capacitance fit
+-------------------
+
+The fan-out check of section 4.2 allows each pin edge a window of values,
+and the chains of sections 4.3 and 4.4 can prefer another value inside it.
+Before the library is written, every pin that the configuration's
+``chains`` key names is therefore fitted to the chains. Its rise and fall
+models move inside the fan-out check's windows to the least worst error
+over the fan-out check, the regime chain and the fan-out chain together.
+A pin that no chain runs keeps its fan-out model, so the CI sample fits
+one pin of each cell and the full configuration every pin.
+
+Each pin edge gets five candidates. The first is the fan-out model. A one
+value then takes four values spaced across the overlap of its points'
+windows at 0.9 of the arc bound. A range stays a range: its low end takes
+four values from the lower window edge of the point that sets it up to the
+model's low end, and its high end four values from the model's high end up
+to the upper window edge of its own point. Every candidate is judged by
+the fan-out check, a range's ends each alone beside the model's other end,
+because each gate of a range reads one end. A value or end that fails is
+replaced by the model's.
+
+OpenSTA times each pin on a trial library at each of the 25 pairs of rise
+and fall candidates, on both chains at every state and against the same
+ngspice runs as the checks. Early arrivals read only the low ends and late
+arrivals only the high ends, so a ranged edge may take its low end from one
+candidate and its high end from another, while a one value serves both
+analyses. The choice minimises the largest share of bound over the chains
+(10%) and the fan-out check (the arc bound, and for a range its spread).
+Shares within 0.01 of each other count as a tie, which keeps the earlier
+candidate, so the fan-out model stands where nothing does clearly better.
+Where even the best candidates leave a share above 1, the pin keeps its
+fan-out model. Its cell is left out either way, and a value moved only to
+shrink a miss would model the pin worse on every other net.
+
+sg13g2_inv_1 A is fitted first with every other pin at its model, because
+every regime chain passes through it. All other pins are then fitted at
+once, since each pin's chains read no other fitted pin. The search is
+limited by count: 25 trial libraries for each pass, and one more on the
+chosen values, whose chain errors are reported. The fan-out check then
+judges every fitted cell again on the chosen values, and a miss fails the
+build. ``vexarc characterise`` writes the fit's table to
+``build/reports/capacitance-fit-CORNER.md``.
+
+A cell with a pin that still misses a chain is left out of the released
+library through a ``project:left_out:chain/CELL`` row (fan-out chain) or a
+``project:left_out:regime/CELL`` row (regime chain) on ``signoff/pending``,
+with the pin, line, level and measured error. Each check fails on a miss
+whose cell has no row, and on a row whose cell meets the bound at every pin
+once every pin of it has run. A row of a cell with a pin that the
+configuration does not run stands, with a note, so a cell that the full
+configuration leaves out is left out of the CI sample too. The check
+library of section 6 keeps every left-out cell, so its chains still run and
+its row goes when its miss does.
+
+``tests/test_fit.py`` holds the candidates against windows worked by hand
+(a one value, a range, and a case with no room), the fan-out and chain
+shares by hand, the choice in both orders, a ranged edge whose ends
+come from different candidates, a one value that must serve both
+analyses, the fan-out check outweighing the chains, a tie just inside and
+just past 0.01 in both orders, a best share just inside and just past 1, a
+candidate just inside and just past the fan-out bound, missing timings and
+a truncated OpenSTA report.
 
 5. Grid and refinement
 ======================
@@ -577,8 +641,20 @@ taken separately for each of the four tables.
 6. Liberty
 ==========
 
-One library is written per corner. The header comment names the command, the
-configuration, the commit and the start time. The values below are written
+Two libraries are written per corner. The check library,
+``build/checked/CORNER/vexarc_CORNER.lib``, holds every cell that passed its
+nominal tables and its fan-out check, with its sigma tables and depth
+derates. signoff, the kit arc coverage and every gate of the project judge
+it. The released library, ``build/lib/CORNER/vexarc_CORNER.lib``, is the
+check library less the cells that ``signoff/pending`` leaves out by a
+``project:left_out:regime`` or ``project:left_out:chain`` row. Its cell
+groups are copied unchanged, and the build fails unless every released
+cell group, and every library attribute and group other than the
+templates and ``ocv_derate`` groups of the cells left out, equals the
+check library's (``vexarc/liberty/release.py``). A verdict on the check
+library therefore holds for every cell that is released. The header comment
+of each names the command, the configuration, the commit and the start
+time, and the check library's says that it is not released. The values below are written
 in the library header, taken from the kit header unless the corner is named
 as the source.
 
@@ -623,9 +699,11 @@ refined grid. Each arc is written as a ``combinational`` timing group with
 7. Mapping and timed paths
 ==========================
 
-Every written library maps and times a small design, and the slowest true
+Every check library maps and times a small design, and the slowest true
 paths of that design are simulated in ngspice on the kit's transistor
-netlists. ``vexarc paths CONFIG`` does this at each corner of a
+netlists. The released library is checked for a buffer and an inverter, which
+ABC needs. One that lacks either must stand on ``signoff/pending`` as
+``project:mapping:CONFIG/CORNER``, and a row whose library holds both fails. ``vexarc paths CONFIG`` does this at each corner of a
 configuration and writes ``build/reports/timed-paths.md``, or ``--out PATH``.
 
 The design is the two-bit adder of the statistical delay modelling paper

@@ -71,7 +71,7 @@ def test_edges_differ_and_lie_below_whole_edge_charge(matched):
 # ------------------------------------------------------------------------------
 # Capacitance range of sg13g2_mux2_1 S against a second deck
 # ------------------------------------------------------------------------------
-SAMPLE = Path(__file__).parent.parent / "liberty" / "vexarc_typ_1p20V_25C.lib"
+SAMPLE = Path(__file__).parent.parent / "liberty" / "checked" / "vexarc_typ_1p20V_25C.lib"
 FAST, SLOW = 18.6e-12, 2507.4e-12
 RANGE_TOLERANCE = 0.005
 # (edge at the pins, end): (case in the deck, slew at the driver's input, load on each copy, A0, A1)

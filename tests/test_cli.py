@@ -72,7 +72,7 @@ def test_coverage_without_pending_list_fails(tmp_path, capsys):
     config.parent.mkdir()
     config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncells = ["sg13g2_nand4_1"]\n'
                       'corners = ["typ_1p20V_25C"]\n')
-    library = tmp_path / "build" / "lib" / "typ_1p20V_25C" / "vexarc_typ_1p20V_25C.lib"
+    library = tmp_path / "build" / "checked" / "typ_1p20V_25C" / "vexarc_typ_1p20V_25C.lib"
     library.parent.mkdir(parents=True)
     shutil.copyfile(CASES / "coverage_written.lib", library)
 
@@ -168,7 +168,7 @@ def test_experiment_without_library_fails(tmp_path, capsys):
 
 def test_experiment_without_sigma_on_both_pins_fails(tmp_path, capsys):
     config = experiment_config(tmp_path)
-    library = tmp_path / "build" / "lib" / "typ_1p20V_25C" / "vexarc_typ_1p20V_25C.lib"
+    library = tmp_path / "build" / "checked" / "typ_1p20V_25C" / "vexarc_typ_1p20V_25C.lib"
     library.parent.mkdir(parents=True)
     shutil.copy(CASES / "experiment_chain.lib", library)
     assert main(["experiment", "four-nand2", str(config)]) == 1

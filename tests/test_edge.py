@@ -120,7 +120,7 @@ def test_signoff_waveform_is_the_edge(name):
 
 
 def test_committed_liberty_waveform_is_the_edge(header):
-    library = parse_liberty((ROOT / "liberty/vexarc_typ_1p20V_25C.lib").read_text())
+    library = parse_liberty((ROOT / "liberty/checked/vexarc_typ_1p20V_25C.lib").read_text())
     assert_library_waveform(library, header)
 
 
@@ -219,7 +219,7 @@ def second_stage(kit_files, tmp_path_factory):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_second_stage_within_two_percent_on_the_written_library(second_stage, edge, tmp_path):
     slew, delay = second_stage[edge]
-    timed = openSTA_stage(ROOT / "liberty/vexarc_typ_1p20V_25C.lib", slew, edge, tmp_path)
+    timed = openSTA_stage(ROOT / "liberty/checked/vexarc_typ_1p20V_25C.lib", slew, edge, tmp_path)
     assert timed == pytest.approx(delay, rel=0.02)
 
 
@@ -233,6 +233,6 @@ def test_ramp_made_table_misses_the_second_stage(second_stage, edge, tmp_path):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_written_library_is_nearer_than_the_ramp_made_one(second_stage, edge, tmp_path):
     slew, delay = second_stage[edge]
-    written = openSTA_stage(ROOT / "liberty/vexarc_typ_1p20V_25C.lib", slew, edge, tmp_path / "written")
+    written = openSTA_stage(ROOT / "liberty/checked/vexarc_typ_1p20V_25C.lib", slew, edge, tmp_path / "written")
     ramp = openSTA_stage(CASES / "ramp_inverter.lib", slew, edge, tmp_path / "ramp")
     assert abs(written / delay - 1) < abs(ramp / delay - 1)

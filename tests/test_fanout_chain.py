@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vexarc.characterise.chains import ChainError, listed_misses
-from vexarc.characterise.fanout_chain import (BOUND_PERCENT, DEPTH, FANOUT, LISTED, ChainKey, ChainPoint,
+from vexarc.characterise.chains import ChainError, left_out_misses
+from vexarc.characterise.fanout_chain import (BOUND_PERCENT, DEPTH, FANOUT, LEFT_OUT, ChainKey, ChainPoint,
                                               chain_job, chain_points, chain_slews, line_keys, worst_points)
 from vexarc.characterise.nominal import Member, members
 from vexarc.cli import main
@@ -75,31 +75,45 @@ def rows(tmp_path, text: str) -> list:
     return read_pending(pending)
 
 
+INPUTS = {"sg13g2_inv_1": ["A"], "sg13g2_nand2_1": ["A", "B"]}
+
+
 def test_a_miss_needs_its_row_and_a_row_its_miss(tmp_path):
-    corner, miss = "typ_1p20V_25C", point(88.0, 88.0)
-    key = f"{LISTED}sg13g2_inv_1/{corner}/A/5fF"
-    problems, notes = listed_misses([point(95.0, 96.0), miss], [], LISTED, corner, {("sg13g2_inv_1", "A")})
+    miss = point(88.0, 88.0)
+    key = f"{LEFT_OUT}sg13g2_inv_1"
+    checked = {"sg13g2_inv_1": {"A"}}
+    problems, notes = left_out_misses([point(95.0, 96.0), miss], [], LEFT_OUT, checked, INPUTS)
     assert problems == [f"{key}: {miss.problem()}, and it is not on the pending list"] and notes == []
 
-    listed = rows(tmp_path, f"{key}  fan-out chain -12.0% at level 4\n")
-    problems, notes = listed_misses([miss], listed, LISTED, corner, {("sg13g2_inv_1", "A")})
-    assert problems == [] and notes == [f"{key}: {miss.problem()}, on the pending list"]
+    listed = rows(tmp_path, f"{key}  left out: fan-out chain A 5 fF -12.0% at level 4\n")
+    problems, notes = left_out_misses([miss], listed, LEFT_OUT, checked, INPUTS)
+    assert problems == []
+    assert notes == [f"{key}: {miss.problem()}, on the pending list, so it is left out of the released library"]
 
-    problems, _ = listed_misses([point(95.0, 96.0)], listed, LISTED, corner, {("sg13g2_inv_1", "A")})
-    assert problems == [f"{key}: on the pending list, but every point now meets the bound; remove the row"]
+    problems, _ = left_out_misses([point(95.0, 96.0)], listed, LEFT_OUT, checked, INPUTS)
+    assert problems == [f"{key}: on the pending list, but every point of every pin now meets the bound; "
+                        "remove the row"]
 
-    # a row of a pin that was not checked, or of another corner, is left alone
-    other = rows(tmp_path, f"{LISTED}sg13g2_nand4_1/{corner}/D/5fF  reason\n{LISTED}sg13g2_inv_1/fast/A/5fF  reason\n"
-                           f"{LISTED}sg13g2_inv_1/{corner}/B/5fF  reason\n")
-    assert listed_misses([], other, LISTED, corner, {("sg13g2_inv_1", "A")}) == ([], [])
+    # a row of a cell that was not checked is left alone
+    other = rows(tmp_path, f"{LEFT_OUT}sg13g2_nand4_1  reason\n")
+    assert left_out_misses([], other, LEFT_OUT, checked, INPUTS) == ([], [])
 
 
-def test_listed_miss_names_the_worst_in_both_orders():
+def test_a_row_stands_while_a_pin_of_its_cell_was_not_run(tmp_path):
+    listed = rows(tmp_path, f"{LEFT_OUT}sg13g2_nand2_1  left out: fan-out chain A 5 fF -11.0% at level 4\n")
+    problems, notes = left_out_misses([], listed, LEFT_OUT, {"sg13g2_nand2_1": {"B"}}, INPUTS)
+    assert problems == []
+    assert notes == [f"{LEFT_OUT}sg13g2_nand2_1: no miss on the pins run here, and pins A were not run, so the "
+                     "row stands"]
+    problems, _ = left_out_misses([], listed, LEFT_OUT, {"sg13g2_nand2_1": {"A", "B"}}, INPUTS)
+    assert len(problems) == 1 and "remove the row" in problems[0]
+
+
+def test_left_out_miss_names_the_worst_in_both_orders():
     small, large = point(89.0, 89.0), point(85.0, 85.0)
     for order in ([small, large], [large, small]):
-        problems, _ = listed_misses(order, [], LISTED, "typ_1p20V_25C", {("sg13g2_inv_1", "A")})
-        assert problems == [f"{LISTED}sg13g2_inv_1/typ_1p20V_25C/A/5fF: {large.problem()}, and it is not on "
-                            "the pending list"]
+        problems, _ = left_out_misses(order, [], LEFT_OUT, {"sg13g2_inv_1": {"A"}}, INPUTS)
+        assert problems == [f"{LEFT_OUT}sg13g2_inv_1: {large.problem()}, and it is not on the pending list"]
 
 
 # ------------------------------------------------------------------------------

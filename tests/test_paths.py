@@ -19,7 +19,7 @@ from handdeck import crossing, hand_edge, run_hand_deck
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = Path(__file__).parent / "cases"
-SAMPLE    = ROOT / "liberty" / "vexarc_typ_1p20V_25C.lib"
+SAMPLE    = ROOT / "liberty" / "checked" / "vexarc_typ_1p20V_25C.lib"
 PS, NS    = 1e-12, 1e-9
 TOLERANCE = 0.005            # rising and falling arrivals of the three-gate path differ by far more
 
@@ -307,3 +307,52 @@ def test_deck_arrival_against_hand_deck(report, three, kit_files, typical, heade
     assert arrival != pytest.approx(hand["fall"], rel=TOLERANCE, abs=0)
     check = check_path(typical.name, report, {"b": 1, "c": 1}, "static", result)
     assert isinstance(check, PathCheck) and check.spice == arrival
+
+
+# ------------------------------------------------------------------------------
+# Released library against its project:mapping row
+# ------------------------------------------------------------------------------
+FUNCTIONS = {"sg13g2_inv_1": ("A", "Y", "!A"), "sg13g2_buf_4": ("A", "X", "A"),
+             "sg13g2_nand2_1": ("A", "Y", "!(A&B)")}
+
+
+def function_library(path: Path, names: list) -> Path:
+    body = ""
+    for name in names:
+        pin, output, function = FUNCTIONS[name]
+        extra = "    pin (B) { direction : input; }\n" if "B" in function else ""
+        body += (f"  cell ({name}) {{\n    pin ({pin}) {{ direction : input; }}\n{extra}"
+                 f"    pin ({output}) {{ direction : output; function : \"{function}\"; }}\n  }}\n")
+    path.write_text(f"library (released) {{\n{body}}}\n")
+    return path
+
+
+@pytest.mark.parametrize("names, row, fails", [
+    (["sg13g2_inv_1", "sg13g2_buf_4"], False, False),
+    (["sg13g2_inv_1", "sg13g2_buf_4"], True, True),
+    (["sg13g2_buf_4", "sg13g2_nand2_1"], True, False),
+    (["sg13g2_buf_4", "sg13g2_nand2_1"], False, True),
+    (["sg13g2_inv_1"], False, True),
+])
+def test_released_mapping_against_its_row(tmp_path, names, row, fails):
+    from types import SimpleNamespace
+    from vexarc.cli import released_mapping
+    pending = tmp_path / "pending"
+    pending.write_text("project:mapping:sample/typ_1p20V_25C  no inverter passes the fan-out chain\n" if row else
+                       "project:unbuilt:flight_corners  not built yet\n")
+    config = SimpleNamespace(name="sample", pending=pending)
+    corner = SimpleNamespace(name="typ_1p20V_25C")
+    note, problem = released_mapping(config, corner, function_library(tmp_path / "released.lib", names))
+    assert bool(problem) == fails and bool(note) != fails
+    if not fails and row:
+        assert "lacks an inverter" in note and "stands" in note
+
+
+def test_released_mapping_needs_the_library(tmp_path):
+    from types import SimpleNamespace
+    from vexarc.cli import released_mapping
+    pending = tmp_path / "pending"
+    pending.write_text("project:unbuilt:flight_corners  not built yet\n")
+    note, problem = released_mapping(SimpleNamespace(name="sample", pending=pending),
+                                     SimpleNamespace(name="typ_1p20V_25C"), tmp_path / "missing.lib")
+    assert not note and "does not exist" in problem

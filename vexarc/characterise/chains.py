@@ -27,7 +27,7 @@ class ChainCheck:
     job: Callable               # (driver, drive, cell, member, slew, corner, header) -> Job
     timed: Callable             # (library, drive, member, header, folder) -> OpenSTA arrivals
     points: Callable            # (job, result, timed) -> points
-    listed: str = ""            # pending-row prefix of misses that stand on the list, "" where a miss fails
+    left_out: str               # pending-row prefix that leaves a cell with a miss out of the released library
 
 
 # ------------------------------------------------------------------------------
@@ -184,18 +184,24 @@ def left_out_cells(rows: list, prefix: str) -> dict:
     return {row.key[len(prefix):]: row.reason for row in rows if row.key.startswith(prefix)}
 
 
-def listed_misses(points: list, rows: list, prefix: str, corner: str, pins: set) -> tuple[list, list]:
-    """Each miss must stand on the pending list as PREFIX CELL/CORNER/PIN/LINE, and each such row of a
-    checked (cell, pin) must still have its miss; returns (problems, notes)."""
-    worst = {}
-    for point in (point for point in points if point.fails):
-        key = f"{prefix}{point.member.cell}/{corner}/{point.member.pin}/{point.key.text().replace(' ', '')}"
-        if key not in worst or abs(point.worst[1]) > abs(worst[key].worst[1]):
-            worst[key] = point
-    checked = tuple(f"{prefix}{cell}/{corner}/{pin}/" for cell, pin in pins)
-    listed = {row.key for row in rows if row.key.startswith(checked)}
-    problems = [f"{key}: {worst[key].problem()}, and it is not on the pending list" for key in sorted(set(worst) - listed)]
-    problems += [f"{key}: on the pending list, but every point now meets the bound; remove the row"
-                 for key in sorted(listed - set(worst))]
-    notes = [f"{key}: {worst[key].problem()}, on the pending list" for key in sorted(set(worst) & listed)]
+def left_out_misses(points: list, rows: list, prefix: str, checked: dict, inputs: dict) -> tuple[list, list]:
+    """A cell with a miss must stand on the pending list as PREFIX CELL, which leaves it out of the
+    released library, and such a row must still have a miss once every input of its cell was checked.
+
+    checked: cell -> the pins run here; inputs: cell -> every input pin. Returns (problems, notes).
+    """
+    worst = worst_by([point for point in points if point.fails], lambda point: point.member.cell)
+    listed = left_out_cells(rows, prefix)
+    problems = [f"{prefix}{cell}: {worst[cell].problem()}, and it is not on the pending list"
+                for cell in sorted(set(worst) - set(listed))]
+    notes = [f"{prefix}{cell}: {worst[cell].problem()}, on the pending list, so it is left out of the released "
+             "library" for cell in sorted(set(worst) & set(listed))]
+    for cell in sorted(set(listed) & set(checked) - set(worst)):
+        unchecked = sorted(set(inputs[cell]) - set(checked[cell]))
+        if unchecked:
+            notes.append(f"{prefix}{cell}: no miss on the pins run here, and pins {', '.join(unchecked)} were not "
+                         "run, so the row stands")
+        else:
+            problems.append(f"{prefix}{cell}: on the pending list, but every point of every pin now meets the "
+                            "bound; remove the row")
     return problems, notes

@@ -4,6 +4,7 @@
 
 from dataclasses import dataclass
 
+from vexarc.characterise import chains
 from vexarc.characterise.chains import (BOUND_PERCENT, DRIVER, ChainCheck, LinePoint, line_points, lines_job,
                                        sta_cell, worst_by)
 from vexarc.characterise.nominal import Member, kit_grid
@@ -17,7 +18,7 @@ DEPTH       = 4                 # levels of copies after the driver
 LIGHT_LOAD  = 5e-15             # the light line's capacitor on every copy off the main path (F)
 SKIPPED     = MIDDLE            # kit slew index of the pin capacitance match, left out here
 DIRECTIONS  = ("rise", "fall")
-LISTED      = "project:fanout_chain:"
+LEFT_OUT    = "project:left_out:chain/"
 
 
 # ------------------------------------------------------------------------------
@@ -90,6 +91,11 @@ def worst_points(points: list) -> dict:
     return worst_by(points, lambda point: (point.member.label, point.key.load))
 
 
+def left_out_cells(rows: list) -> dict:
+    """CELL -> reason of every pending row that leaves a cell out on its fan-out chain miss."""
+    return chains.left_out_cells(rows, LEFT_OUT)
+
+
 # ------------------------------------------------------------------------------
 # OpenSTA and the check
 # ------------------------------------------------------------------------------
@@ -99,4 +105,4 @@ def time_member(library, drive: Member, member: Member, header, folder) -> dict:
                              FANOUT, DEPTH, folder, header.time_scale, header.capacitance_scale)
 
 
-CHECK = ChainCheck(NAME, "fanout_chain", chain_slews, chain_job, time_member, chain_points, LISTED)
+CHECK = ChainCheck(NAME, "fanout_chain", chain_slews, chain_job, time_member, chain_points, LEFT_OUT)

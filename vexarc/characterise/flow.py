@@ -2,6 +2,7 @@
 # flow.py  Nominal characterisation of a cell set
 # ==============================================================================
 
+import dataclasses
 from dataclasses import dataclass, field
 
 from vexarc.characterise.capacitance import (DRIVER, CapacitanceError, DriverTables, by_pin_edge, collect,
@@ -188,6 +189,24 @@ def _receiver_lookup(states: list):
                                                                                     group.tables)
               for state in states for group in state.groups}
     return receiver_lookup(groups, {state.cell: state.logic for state in states})
+
+
+def refit_points(results: dict) -> dict:
+    """Copies of the results with their fan-out points judged again under the pin models they now hold."""
+    from vexarc.characterise.fit import rejudge
+
+    if DRIVER not in results:
+        raise CapacitanceError(f"the fan-out driver {DRIVER} must be in the cell set")
+    drive = driver_member(members(results[DRIVER].logic))
+    [group] = [group for group in results[DRIVER].groups if group.pin == drive.pin and not group.when]
+    tables = DriverTables(group.slews, group.loads, group.tables)
+    groups = {(result.cell, group.pin, group.output, group.when or ""): DriverTables(group.slews, group.loads,
+                                                                                     group.tables)
+              for result in results.values() for group in result.groups}
+    receiver = receiver_lookup(groups, {result.cell: result.logic for result in results.values()})
+    entries = by_pin_edge([point.measured for result in results.values() for point in result.fanout])
+    return {name: dataclasses.replace(result, fanout=rejudge(result, entries, tables, receiver))
+            for name, result in results.items()}
 
 
 def left_out(results: dict) -> tuple[dict, list]:

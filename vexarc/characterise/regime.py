@@ -117,4 +117,5 @@ def time_member(library, drive: Member, member: Member, header, folder) -> dict:
                        grid.loads[PIN_LOAD], folder, header.time_scale, header.capacitance_scale)
 
 
-CHECK = ChainCheck(NAME, "regime", lambda header: kit_grid(header).slews, regime_job, time_member, regime_points)
+CHECK = ChainCheck(NAME, "regime", lambda header: kit_grid(header).slews, regime_job, time_member, regime_points,
+                   LEFT_OUT)

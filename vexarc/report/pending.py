@@ -7,8 +7,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# Checks whose miss must fail CI rather than stand on the list.
-ACCURACY = {"arcs", "reference", "gate", "pocv", "aocv"}
+# Checks whose limit is the specification's accuracy limit: a miss must fail CI rather than stand on
+# the list. The project's own checks are refused beside signoff's, so a chain or path miss leaves its
+# cell out through a left_out row instead.
+ACCURACY = {"arcs", "reference", "gate", "pocv", "aocv", "fanout", "fanout_chain", "regime", "paths"}
+
+# Checks a row may name: signoff's own for the models kind, and the project's. input_edge holds a
+# hand-written case with a project aim tighter than the specification, so it may stay as a listed miss;
+# mapping holds a released library that ABC cannot map because its inverter or buffer is left out.
+KNOWN = {"lock", "logic", "liberty", "spec", "rebuilt", "goals", "faults",
+         "unbuilt", "coverage", "left_out", "input_edge", "mapping"} | ACCURACY
 
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_*.\-]+(?::[A-Za-z0-9_*./\-]+){1,2})\s+(?P<reason>\S.*)$")
 
@@ -39,7 +47,10 @@ def read_pending(path) -> list:
         match = ROW.match(text)
         if match is None:
             raise PendingError(f"{path}:{number}: row not understood: {text!r}")
-        rows.append(Row(number, match["key"], match["reason"].strip()))
+        row = Row(number, match["key"], match["reason"].strip())
+        if row.check not in KNOWN:
+            raise PendingError(f"{path}:{number}: row of an unknown check {row.check!r}: {row.key}")
+        rows.append(row)
     return rows
 
 

@@ -29,12 +29,12 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 |---|---|
 | `vexarc arcs CONFIG` | reads each cell, writes build/arcs/CELL.json and prints its functions, senses and classes |
 | `vexarc toggle CONFIG` | one ngspice deck per cell and corner that toggles every discovered member |
-| `vexarc characterise CONFIG` | toggles, nominal NLDM tables with the centre pass and refinement, delay-matched pin capacitance, or a capacitance range where one value cannot serve, with its fan-out check, POCV sigma tables from mismatch Monte Carlo on the timing groups that the configuration's `pocv` key names, AOCV depth derates from an eight-stage chain Monte Carlo of each cell that its `aocv` key names (Liberty ocv_derate groups and build/lib/CORNER/vexarc_CORNER.aocv), Liberty, kit arc coverage |
+| `vexarc characterise CONFIG` | toggles, nominal NLDM tables with the centre pass and refinement, delay-matched pin capacitance, or a capacitance range where one value cannot serve, with its fan-out check, the fit of every `chains` pin's capacitance inside the fan-out check's windows to the regime and fan-out chains (build/reports/capacitance-fit-CORNER.md), a check library of every cell that passed (build/checked/CORNER/vexarc_CORNER.lib, not released), POCV sigma tables from mismatch Monte Carlo on the timing groups that the configuration's `pocv` key names, AOCV depth derates from an eight-stage chain Monte Carlo of each cell that its `aocv` key names (Liberty ocv_derate groups and build/lib/CORNER/vexarc_CORNER.aocv), Liberty without the cells that signoff/pending leaves out, kit arc coverage |
 | `vexarc coverage CONFIG` | kit timing groups against fresh arc discovery and the written Liberty of each corner, with the kit arcs not found |
 | `vexarc run CONFIG` | every stage of a configuration |
 | `vexarc fanout CONFIG` | reads each written Liberty back and compares sg13g2_inv_1's delay into four copies of every pin, at every kit slew and state with 5 fF and with 64.8 fF on each copy, with its tables at the summed written capacitance (the early and late end of a pin written with a capacitance range, each held to the case it bounds); reports the driver's slew into the pins and the receiver stage with their sign, without a bound; writes build/reports/capacitance.md, or `--out PATH`, and fails on a miss |
-| `vexarc regime CONFIG` | times the configuration's `chains` pins (every state of each) on each written library: the input edge reaches the pin from sg13g2_inv_1 beside a 64.8 fF or 300 fF net, and from a second sg13g2_inv_1 that drives the pin alone after that net, at every kit slew; OpenSTA's early and late arrival at every stage must lie within 10% of ngspice. Writes build/reports/regime.md, or `--out PATH`, and fails on a miss |
-| `vexarc fanout-chain CONFIG` | times the same `chains` pins (every state of each) on each written library in a tree of four levels: sg13g2_inv_1 drives four copies of the pin, and one copy of each level drives four more, while the other copies, and every copy of the last level, carry 5 fF in one line and 64.8 fF in the other, at every kit slew but the middle one. OpenSTA's early and late arrival at the driver's output and at every level's output along the main path must lie within 10% of ngspice. Writes build/reports/fanout-chain.md, or `--out PATH`, and fails on a miss |
+| `vexarc regime CONFIG` | times the configuration's `chains` pins (every state of each) on each check library, so a left-out cell is still timed: the input edge reaches the pin from sg13g2_inv_1 beside a 64.8 fF or 300 fF net, and from a second sg13g2_inv_1 that drives the pin alone after that net, at every kit slew; OpenSTA's early and late arrival at every stage must lie within 10% of ngspice. Writes build/reports/regime.md, or `--out PATH`, and fails on a miss whose cell has no project:left_out:regime/CELL row and on a row whose cell meets the bound at every pin |
+| `vexarc fanout-chain CONFIG` | times the same `chains` pins (every state of each) on each check library in a tree of four levels: sg13g2_inv_1 drives four copies of the pin, and one copy of each level drives four more, while the other copies, and every copy of the last level, carry 5 fF in one line and 64.8 fF in the other, at every kit slew but the middle one. OpenSTA's early and late arrival at the driver's output and at every level's output along the main path must lie within 10% of ngspice. Writes build/reports/fanout-chain.md, or `--out PATH`, and fails on a miss whose cell has no project:left_out:chain/CELL row and on a row whose cell meets the bound at every pin |
 | `vexarc edge [--write]` | prints the input edge of every deck, and with `--write` sets it as `[models] waveform` in signoff/sample.toml and signoff/vexarc.toml |
 | `vexarc paths CONFIG` | maps tests/cases/adder2.v onto each written library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates the slowest true carry path and worst path, each ending rising and falling, in ngspice; writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a missing path or an arrival more than 10% from ngspice |
 | `vexarc pocv CONFIG` | the POCV gates of each written library: the reseed check under seed 5000 at the 30 sigma grid points and 20 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode against the plain sigma of the check run's raw delays; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
@@ -68,7 +68,7 @@ Every configuration starts from the refined grids in config/grids, which `vexarc
 
 The written pin capacitance is the capacitor that gives sg13g2_inv_1 its delay into four real pins, not signoff's charge over the whole edge, so both configurations set `[models] differs` for capacitance and signoff prints that item without comparing it. `vexarc fanout` checks the value instead. Both also set `[models] waveform` to the input edge of every deck, written there by `vexarc edge --write`, so signoff drives each table point with the edge that made it. Every written Liberty carries the same edge as its normalized_driver_waveform.
 
-signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. The dropped nand4 D assignment must fail the kit arc coverage on sg13g2_nand4_1 D-Y, the doubled length of nand4's output-side NMOS, after its build remakes the sample Liberty on the copied cache, must fail signoff's arcs item of sg13g2_nand4_1 A-Y (on its rise slew between points), pin capacitances written 35% high must fail `vexarc fanout` on the delay of sg13g2_inv_1 into its own pin, and a depth derate whose variation part grows linearly with depth must fail the variation-part gate of `vexarc aocv` on the sg13g2_nand4_1 chain at depth 8. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list and fails when an accuracy check stands on it.
+signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. The dropped nand4 D assignment must fail the kit arc coverage on sg13g2_nand4_1 D-Y, the doubled length of nand4's output-side NMOS, after its build remakes the sample Liberty on the copied cache, must fail signoff's arcs item of sg13g2_nand4_1 A-Y (on its rise slew between points), pin capacitances written 35% high must fail `vexarc fanout` on the delay of sg13g2_inv_1 into its own pin, and a depth derate whose variation part grows linearly with depth must fail the variation-part gate of `vexarc aocv` on the sg13g2_nand4_1 chain at depth 8. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list with `python3 -m vexarc.report.pending signoff/pending`, which fails on a row of an accuracy check: signoff's arcs, reference, gate, pocv and aocv, and the project's fanout, fanout_chain, regime and paths, whose limits are the specification's. It also fails on a row of a check that it does not know. A cell whose model misses one of these checks is left out of the written library through a project:left_out: row with its measured error instead, and its check still runs on it.
 
 ## 4. CI
 
