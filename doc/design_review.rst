@@ -693,13 +693,132 @@ were found by the runs that built the fixes of cases 1 and 2.
        and each receiver stage follows it. Leaving these cells out would
        leave the sample without its inverter and its only buffer.
      - high (no fix in OpenSTA 3.1.0)
-     - A miss of the fan-out chain does not leave its cell out. It stands on
-       ``signoff/pending`` by pin and line with its measured error, and the
-       check fails on a miss without its row and on a row without its miss.
-       A receiver capacitance before and after the delay threshold (CCS
-       ``receiver_capacitance1`` and ``2``) would close it in a timer that
-       applies it.
+     - First, a miss of the fan-out chain stood on ``signoff/pending`` by
+       pin and line and did not leave its cell out. That put an accuracy
+       gate on the list of unmet figures, which the specification forbids,
+       and it is replaced by the capacitance fit and the leave-out of
+       section 7. A receiver capacitance before and after the delay
+       threshold (CCS ``receiver_capacitance1`` and ``2``) would close the
+       misses in a timer that applies it.
      - ``vexarc fanout-chain`` in CI and on the full configuration
-       (``reports/fanout-chain.md``), and ``tests/test_fanout_chain.py``
-       (``test_a_miss_needs_its_row_and_a_row_its_miss``).
+       (``reports/fanout-chain.md``), ``tests/test_fanout_chain.py`` and
+       section 7.
 
+7. Capacitance fit review
+=========================
+
+The capacitance fit (method, section 4.5) was reviewed with only the
+specification and the plan, sections 1 and 4 of the method. Its cases were
+worked by hand and nothing was run for the review. The budget of section
+4.2 holds when recomputed: 4.5% at the end's point, 0.4% for the second
+deck and the Liberty's six digits make 4.94% against 5%. The findings and
+their fixes are listed below, with the runs that measured their effect.
+
+.. list-table:: Capacitance fit review
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The fit is judged on the runs that it was fitted to. A fitted pin
+       edge reads every fan-out point and every chain run, and the fan-out
+       check and both chains then judge it on the same decks, so none of
+       them is an unseen check, and the least of 25 tries reads low.
+       Section 4.2 also claimed 13 unseen points per pin state for pin
+       edges whose range ends read all 14.
+     - high (fix in part)
+     - Section 4.2 claims unseen points only for a one value that is
+       neither ranged nor fitted. The unseen check of a fitted value is the
+       timed paths of section 7, whose design and ngspice runs the fit
+       never reads. A fit moves a value only where it closes the pin (case
+       3), which limits what it can learn from one set of runs. A split of
+       the chain runs into a fitting and a judging half is not built.
+     - ``vexarc paths`` in CI on the check library, ``tests/test_fit.py``
+       (``test_choice_keeps_the_model_where_the_best_still_misses``).
+   * - 2
+     - Sections 4.4 and 4.5 gave two rules for a fan-out chain miss. 4.4
+       kept the cell and listed the miss, which puts an accuracy gate on the
+       list of unmet figures. 4.5 left it out, and because no value inside
+       the fan-out windows can give a receiver the real slew, it would leave
+       out every CI cell and empty the released library.
+     - high
+     - One rule: a miss leaves its cell out through a
+       ``project:left_out:chain/CELL`` row. The review's second fix, a class
+       bound of up to 20% for light fan-out trees, is not taken, because no
+       bound is widened to pass a cell. The run confirmed the case: every
+       cell of both configurations misses, and the released libraries hold
+       no cell (``project:mapping`` rows). signoff, the coverage and every
+       gate judge the check library, of which each released library is a
+       subset, cell group for cell group unchanged.
+     - ``tests/test_pending.py`` (``test_planted_chain_row_fails``),
+       ``tests/test_fanout_chain.py``, ``tests/test_release.py``,
+       ``tests/test_paths.py`` (``test_released_mapping_against_its_row``),
+       and CI.
+   * - 3
+     - The least worst share is led by a miss that no candidate clears.
+       sg13g2_inv_1 A reads 1.89 of the bound on its model and 1.68 at the
+       top of its windows, so the fit took the top, where the fan-out check
+       reads 0.9, to shrink a miss that leaves the cell out either way.
+     - medium
+     - A pin whose best candidates still leave a share above 1 keeps its
+       fan-out model, and the log names the best share that it found.
+     - ``tests/test_fit.py``
+       (``test_choice_keeps_the_model_where_the_best_still_misses``, just
+       inside and just past 1).
+   * - 4
+     - A range candidate was described as judged and replaced as a pair,
+       while the choice mixes the ends of different candidates, so a mixed
+       pair could be unjudged, or a passing end could be dropped with its
+       partner.
+     - medium
+     - Each end is judged alone beside the model's other end and replaced
+       alone, which the gates allow because each gate of a range reads one
+       end. The fitted cells are judged again by the fan-out check before
+       the library is written, and a miss fails the build.
+     - ``tests/test_fit.py``
+       (``test_range_candidates_widen_each_end_within_its_point``), the
+       fit step of ``vexarc run``, and ``vexarc fanout`` in CI.
+   * - 5
+     - The second deck of ``tests/test_capacitance.py`` holds the measured
+       one value, not the fitted one, so a swapped fitted rise and fall
+       (4% apart on sg13g2_inv_1 A) would meet the 5% fan-out check.
+     - medium
+     - None to the deck: it checks the measurement, and the fitted value is
+       a choice inside the fan-out windows that ``vexarc fanout`` judges
+       against ngspice. The step from a fitted pair to the Liberty is held
+       with unequal rise and fall values.
+     - ``tests/test_fit.py`` (``test_with_models_replaces_values_and_ranges``),
+       ``tests/test_writer.py`` (``test_pins_in_library_units``).
+   * - 6
+     - Left-out rows name no corner, so a cell that misses at one corner only
+       would need a row that fails at the other. A row of the full
+       configuration for a pin that CI does not chain keeps the cell out of
+       the CI sample, whose own values of that pin were not fitted.
+     - medium
+     - The corner joins the key with the flight corners
+       (``project:unbuilt:flight_corners``). A cell that misses at any pin in
+       the full configuration is left out of every released library by
+       design, and the CI sample prints the row as standing.
+     - ``tests/test_fanout_chain.py`` (a row of a cell with a pin not run
+       stands), and the flight corners issue.
+   * - 7
+     - Ties needed an exact match, so a 0.1% move on the 300 fF line could
+       beat the model while taking the fan-out share from 0.4 to 0.9.
+     - low
+     - Shares within 0.01 count as a tie, which keeps the earlier
+       candidate, the model first.
+     - ``tests/test_fit.py``
+       (``test_choice_counts_shares_within_the_tie_as_equal``, both orders
+       and just past).
+   * - 8
+     - ``tests/test_fit.py`` had no candidate just inside and just past the
+       fan-out bound and no truncated OpenSTA report from a trial library.
+     - low
+     - Both added.
+     - ``tests/test_fit.py``
+       (``test_a_candidate_just_past_the_fanout_bound_fails``,
+       ``test_timer_fails_on_a_truncated_report``).

@@ -22,13 +22,14 @@ toggle        arcs, corner, kit header                        one deck per cell,
 run           decks, kit ``.spiceinit``                       raw files in ``build/run/workerN``, measurements in ``build/cache``
 tables        measurements                                    ``build/tables/CORNER/CELL.npz``, ``build/reports/nominal-CORNER.txt``
 fit           fan-out points, chain decks, tables             fitted pin capacitance, trial libraries in ``build/fit/CORNER``, ``build/reports/capacitance-fit-CORNER.md``
-checked       fitted tables                                   ``build/checked/CORNER/vexarc_CORNER.lib``, every cell that passed, for the chain checks
-sigma         nominal tables, kit mismatch section            POCV tables in the Liberty, ``build/tables/CORNER/pocv.json`` (member choice)
-liberty       tables, kit header, LEF, pending list           ``build/lib/CORNER/vexarc_CORNER.lib`` without the left-out cells, ``build/record.json``
-coverage      kit Liberty, written Liberty, pending list      covered against total per kit timing group
-pocv          written Liberty, ``pocv.json``                  ``build/pocv/CORNER`` (OpenSTA runs), ``pocv.md``
-paths         written Liberty, ``tests/cases/adder2.v``        ``build/paths/CORNER`` (mapped netlist, SDF, logs), ``timed-paths.md``
-report        signoff's ``report.json`` and reference csv    ``kit-error.md`` with its PNG histogram
+sigma         nominal tables, kit mismatch section            POCV tables, ``build/tables/CORNER/pocv.json`` (member choice)
+derates       nominal tables, kit mismatch section            AOCV depth derates, ``build/tables/CORNER/aocv.json``
+checked       tables, sigma, derates, kit header, LEF         ``build/checked/CORNER/vexarc_CORNER.lib`` and ``.aocv``, every cell that passed
+liberty       check library, pending list                     ``build/lib/CORNER/vexarc_CORNER.lib`` and ``.aocv`` without the left-out cells, ``build/record.json``
+coverage      kit Liberty, check library, pending list        covered against total per kit timing group
+pocv          check library, ``pocv.json``                    ``build/pocv/CORNER`` (OpenSTA runs), ``pocv.md``
+paths         check library, ``tests/cases/adder2.v``         ``build/paths/CORNER`` (mapped netlist, SDF, logs), ``timed-paths.md``
+report        signoff's ``report.json`` and reference csv     ``kit-error.md`` with its PNG histogram
 ============  ==============================================  =====================================================
 
 The kit files below are read from ``$PDK_ROOT/ihp-sg13g2``. No table value
@@ -1449,16 +1450,16 @@ written. The fit, the worst nominal-chain and whole-path errors, and the
 worst point of each variation gate (its error over its bound) are listed
 below, from the run at e09e9b6.
 
-===============  =========  =========  =====  =============  ==========  ==============  ==========
-Cell             k rise     k fall     rho    Nominal chain  Whole path  Variation part  Check seed
-===============  =========  =========  =====  =============  ==========  ==============  ==========
-sg13g2_nand4_1   0.0689     0.0612     0.055  -4.2%          -4.2%       0.63            0.88
-sg13g2_a221oi_1  0.0480     0.0830     0.044  -3.8%          -4.0%       0.94            0.76
-sg13g2_buf_8     0.0467     0.0441     0.028  -4.8%          -4.8%       0.69            0.67
-sg13g2_mux2_1    0.0452     0.0596     0.063  -2.0%          -2.0%       0.78            1.05 (left out)
-sg13g2_inv_1     0.0603     0.0781     0.150  -7.9%          -8.2%       1.29 (left out) 0.83
-sg13g2_nand2_1   0.0664     0.0686     0.091  -6.2%          -6.2%       1.01 (left out) 0.83
-===============  =========  =========  =====  =============  ==========  ==============  ==========
+===============  =========  =========  =====  =============  ==========  ===============  ================
+Cell             k rise     k fall     rho    Nominal chain  Whole path  Variation part   Check seed
+===============  =========  =========  =====  =============  ==========  ===============  ================
+sg13g2_nand4_1   0.0689     0.0612     0.055  -4.2%          -4.2%       0.63             0.88
+sg13g2_a221oi_1  0.0480     0.0830     0.044  -3.8%          -4.0%       0.94             0.76
+sg13g2_buf_8     0.0467     0.0441     0.028  -4.8%          -4.8%       0.69             0.67
+sg13g2_mux2_1    0.0452     0.0596     0.063  -2.0%          -2.0%       0.78             1.05 (left out)
+sg13g2_inv_1     0.0603     0.0781     0.150  -7.9%          -8.2%       1.29 (left out)  0.83
+sg13g2_nand2_1   0.0664     0.0686     0.091  -6.2%          -6.2%       1.01 (left out)  0.83
+===============  =========  =========  =====  =============  ==========  ===============  ================
 
 On ramp-made tables (commit f8574f4) the nominal chains were 1.6%
 (sg13g2_mux2_1) to 10.3% (sg13g2_inv_1) fast at depth 8 and the

@@ -6,7 +6,9 @@ The method is described in doc/method.rst, and the review findings that shaped i
 
 ## 1. Set-up and use
 
-Two commands set up a fresh machine and run. The first runs the main job on the CI sample (config/sample.toml) and writes build/lib/CORNER/vexarc_CORNER.lib. The second passes the tests.
+Two commands set up a fresh machine and run. The first runs the main job on the CI sample (config/sample.toml) and writes build/checked/CORNER/vexarc_CORNER.lib, the check library of every cell that passed its nominal and fan-out checks, and build/lib/CORNER/vexarc_CORNER.lib, the released library, which leaves out the cells that signoff/pending lists as missing a chain check. The second passes the tests.
+
+Every cell of both configurations misses the fan-out chain's light line at present, so both released libraries hold no cell (signoff/pending, project:left_out:chain and project:mapping rows). The check libraries hold every cell, and signoff and every gate judge them.
 
     make run
     make test
@@ -30,15 +32,15 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 | `vexarc arcs CONFIG` | reads each cell, writes build/arcs/CELL.json and prints its functions, senses and classes |
 | `vexarc toggle CONFIG` | one ngspice deck per cell and corner that toggles every discovered member |
 | `vexarc characterise CONFIG` | toggles, nominal NLDM tables with the centre pass and refinement, delay-matched pin capacitance, or a capacitance range where one value cannot serve, with its fan-out check, the fit of every `chains` pin's capacitance inside the fan-out check's windows to the regime and fan-out chains (build/reports/capacitance-fit-CORNER.md), a check library of every cell that passed (build/checked/CORNER/vexarc_CORNER.lib, not released), POCV sigma tables from mismatch Monte Carlo on the timing groups that the configuration's `pocv` key names, AOCV depth derates from an eight-stage chain Monte Carlo of each cell that its `aocv` key names (Liberty ocv_derate groups and build/lib/CORNER/vexarc_CORNER.aocv), Liberty without the cells that signoff/pending leaves out, kit arc coverage |
-| `vexarc coverage CONFIG` | kit timing groups against fresh arc discovery and the written Liberty of each corner, with the kit arcs not found |
+| `vexarc coverage CONFIG` | kit timing groups against fresh arc discovery and the check library of each corner, with the kit arcs not found |
 | `vexarc run CONFIG` | every stage of a configuration |
-| `vexarc fanout CONFIG` | reads each written Liberty back and compares sg13g2_inv_1's delay into four copies of every pin, at every kit slew and state with 5 fF and with 64.8 fF on each copy, with its tables at the summed written capacitance (the early and late end of a pin written with a capacitance range, each held to the case it bounds); reports the driver's slew into the pins and the receiver stage with their sign, without a bound; writes build/reports/capacitance.md, or `--out PATH`, and fails on a miss |
+| `vexarc fanout CONFIG` | reads each check library back and compares sg13g2_inv_1's delay into four copies of every pin, at every kit slew and state with 5 fF and with 64.8 fF on each copy, with its tables at the summed written capacitance (the early and late end of a pin written with a capacitance range, each held to the case it bounds); reports the driver's slew into the pins and the receiver stage with their sign, without a bound; writes build/reports/capacitance.md, or `--out PATH`, and fails on a miss |
 | `vexarc regime CONFIG` | times the configuration's `chains` pins (every state of each) on each check library, so a left-out cell is still timed: the input edge reaches the pin from sg13g2_inv_1 beside a 64.8 fF or 300 fF net, and from a second sg13g2_inv_1 that drives the pin alone after that net, at every kit slew; OpenSTA's early and late arrival at every stage must lie within 10% of ngspice. Writes build/reports/regime.md, or `--out PATH`, and fails on a miss whose cell has no project:left_out:regime/CELL row and on a row whose cell meets the bound at every pin |
 | `vexarc fanout-chain CONFIG` | times the same `chains` pins (every state of each) on each check library in a tree of four levels: sg13g2_inv_1 drives four copies of the pin, and one copy of each level drives four more, while the other copies, and every copy of the last level, carry 5 fF in one line and 64.8 fF in the other, at every kit slew but the middle one. OpenSTA's early and late arrival at the driver's output and at every level's output along the main path must lie within 10% of ngspice. Writes build/reports/fanout-chain.md, or `--out PATH`, and fails on a miss whose cell has no project:left_out:chain/CELL row and on a row whose cell meets the bound at every pin |
 | `vexarc edge [--write]` | prints the input edge of every deck, and with `--write` sets it as `[models] waveform` in signoff/sample.toml and signoff/vexarc.toml |
-| `vexarc paths CONFIG` | maps tests/cases/adder2.v onto each written library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates the slowest true carry path and worst path, each ending rising and falling, in ngspice; writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a missing path or an arrival more than 10% from ngspice |
-| `vexarc pocv CONFIG` | the POCV gates of each written library: the reseed check under seed 5000 at the 30 sigma grid points and 20 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode against the plain sigma of the check run's raw delays; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
-| `vexarc aocv CONFIG` | the AOCV gates of each written library: the AOCV file and the Liberty ocv_derate groups must agree value for value, and OpenSTA times each chain with the file's derates at every depth, edge and sense against the check-seed chain Monte Carlo (whole path, 10%), the written seed's (variation part, 15% or 1 ps) and the check seed's (variation part, 25% or 1 ps); writes build/reports/aocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on the sg13g2_nand4_1 chain |
+| `vexarc paths CONFIG` | maps tests/cases/adder2.v onto each check library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates the slowest true carry path and worst path, each ending rising and falling, in ngspice; writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a missing path or an arrival more than 10% from ngspice. It also fails where the released library lacks a buffer or an inverter without a project:mapping:CONFIG/CORNER row, or has both with one |
+| `vexarc pocv CONFIG` | the POCV gates of each check library: the reseed check under seed 5000 at the 30 sigma grid points and 20 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode against the plain sigma of the check run's raw delays; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
+| `vexarc aocv CONFIG` | the AOCV gates of each check library: the AOCV file and the Liberty ocv_derate groups must agree value for value, and OpenSTA times each chain with the file's derates at every depth, edge and sense against the check-seed chain Monte Carlo (whole path, 10%), the written seed's (variation part, 15% or 1 ps) and the check seed's (variation part, 25% or 1 ps); writes build/reports/aocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on the sg13g2_nand4_1 chain |
 | `vexarc experiment four-nand2 [CONFIG]` | the four-NAND2 chain experiment of the statistical delay modelling paper on sg13g2_nand2_1, switched through pin A and through pin B, from config/experiment.toml by default: ngspice nominal and 100-sample mismatch Monte Carlo (seeds from 8000) of each chain, OpenSTA's nominal arrival and pocv path sigma on the written library, the sum of the stage sigmas, and the AOCV stage's depth table of the cell played back in OpenSTA; writes build/reports/four-nand2.md, or `--out PATH`, and gates nothing |
 | `vexarc report CONFIG --signoff NAME` | error against the kit tables and fresh ngspice from build/signoff/NAME, written to build/reports/kit-error.md with a PNG histogram beside it, or to `--out PATH` |
 
@@ -51,18 +53,18 @@ Three configurations are kept in config/. config/sample.toml is the CI sample (s
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
 
-`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc regime config/full.toml --out reports/regime.md` and `vexarc fanout-chain config/full.toml --out reports/fanout-chain.md` the committed chain reports, `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report, `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. `python3 scripts/chain_step_study.py config/full.toml > reports/chain-step-study.md` checks the chain decks' maximum step against a 0.5 ps reference. reports/full holds the run's nominal, arc and fan-out summaries, and reports/ those of the last CI sample run, each naming its run.
+`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc regime config/full.toml --out reports/regime.md` and `vexarc fanout-chain config/full.toml --out reports/fanout-chain.md` the committed chain reports, `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report, `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. The build of config/full.toml writes the capacitance fit to build/full/reports/capacitance-fit-typ_1p20V_25C.md, committed as reports/capacitance-fit.md, and `vexarc characterise config/next_sizes.toml` fits the kit's next sizes of the sample's inverter, buffer and NAND2 (reports/capacitance-fit-next-sizes.md). `python3 scripts/chain_step_study.py config/full.toml > reports/chain-step-study.md` checks the chain decks' maximum step against a 0.5 ps reference. reports/full holds the run's nominal, arc and fan-out summaries, and reports/ those of the last CI sample run, each naming its run.
 
 config/experiment.toml holds sg13g2_nand2_1 with sigma tables on both pins, and the inverter and buffer that ABC needs, and builds into build/experiment. The committed experiment report comes from it:
 
     make run CONFIG=config/experiment.toml
     python3 -m vexarc.cli experiment four-nand2 --out reports/four-nand2.md
 
-Every configuration starts from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty sample in liberty/ is the CI sample's library at typ_1p20V_25C. `make samples` rebuilds it from config/sample.toml and copies it there, and signoff compares it with every CI build.
+Every configuration starts from the refined grids in config/grids, which `vexarc characterise config/full.toml --kit-grid --write-grids` regenerates. The Liberty samples in liberty/ are the CI sample's released library at typ_1p20V_25C and, in liberty/checked/, its check library. `make samples` rebuilds both from config/sample.toml and copies them there, and signoff compares them with every CI build.
 
 ## 3. Sign-off
 
-`signoff` is a tool that the project needs. It is installed on the machine, not part of this repository, and it judges the written Liberty files: reading by OpenSTA and Yosys, logic, delays and slews against fresh ngspice runs on and between grid points, and the median error against the kit's tables. The project configures it in signoff/sample.toml (the CI sample) and signoff/vexarc.toml (the full configuration), each with its limits file, and CI runs the sample whole:
+`signoff` is a tool that the project needs. It is installed on the machine, not part of this repository, and it judges the check libraries, of which each released library is a subset, cell group for cell group unchanged (the build checks this as it writes them): reading by OpenSTA and Yosys, logic, delays and slews against fresh ngspice runs on and between grid points, and the median error against the kit's tables. The project configures it in signoff/sample.toml (the CI sample) and signoff/vexarc.toml (the full configuration), each with its limits file, and CI runs the sample whole:
 
     signoff run signoff/sample.toml
 
@@ -72,4 +74,4 @@ signoff also plants each patch of tests/faults (deliberate test bugs) in a copy 
 
 ## 4. CI
 
-.ci/run runs `make test`, builds config/sample.toml from an empty build folder, runs `vexarc fanout config/sample.toml`, `vexarc regime config/sample.toml`, `vexarc fanout-chain config/sample.toml`, `vexarc paths config/sample.toml`, `vexarc pocv config/sample.toml`, `vexarc aocv config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails.
+.ci/run runs `make test`, builds config/sample.toml from an empty build folder (nominal tables, fan-out check, capacitance fit, POCV and AOCV, check and released libraries), runs `vexarc fanout config/sample.toml`, `vexarc regime config/sample.toml`, `vexarc fanout-chain config/sample.toml`, `vexarc paths config/sample.toml`, `vexarc pocv config/sample.toml`, `vexarc aocv config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails. The pending list step fails on a row of an accuracy check, so a chain miss that has no project:left_out row fails the chain step, and one listed as an accuracy row fails the last step.
