@@ -707,7 +707,7 @@ were found by the runs that built the fixes of cases 1 and 2.
 7. Capacitance fit review
 =========================
 
-The capacitance fit (method, section 4.5) was reviewed with only the
+The capacitance fit (method, section 4.5) was examined with only the
 specification and the plan, sections 1 and 4 of the method. Its cases were
 worked by hand and nothing was run for the review. The budget of section
 4.2 holds when recomputed: 4.5% at the end's point, 0.4% for the second

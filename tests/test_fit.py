@@ -250,3 +250,29 @@ def test_timer_fails_on_a_truncated_report(tmp_path):
     reports["timed"] = {key: value for key, value in whole.items() if key[3] == 1}
     with pytest.raises(ChainError, match="no OpenSTA arrival"):
         timer.time("truncated", {}, [member])
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+def test_report_lists_each_edge_and_the_misses():
+    from vexarc.characterise.fit import PinFit
+    from vexarc.report.fit import fit_lines, fit_markdown
+
+    point = SimpleNamespace(worst=("early", -16.8), text=lambda: "sg13g2_inv_1_A_Y_none 5 fF fall at 18.6 ps, level 4")
+    fits = [PinFit("sg13g2_inv_1", "A", {"rise": 2.783 * FF, "fall": 2.677 * FF},
+                   {"rise": PinEdge(2.783 * FF), "fall": PinEdge(2.677 * FF)},
+                   {"rise": PinEdge(2.783 * FF), "fall": PinEdge(2.677 * FF)}, 1.89, 1.89, 0.70, 1.68, point, point),
+            PinFit("sg13g2_nand4_1", "D", {"rise": 2.782 * FF, "fall": 2.671 * FF},
+                   {"rise": PinEdge(2.962 * FF, 2.850 * FF, 2.962 * FF), "fall": PinEdge(2.671 * FF)},
+                   {"rise": PinEdge(2.962 * FF, 2.850 * FF, 2.962 * FF), "fall": PinEdge(2.817 * FF)},
+                   0.99, 0.83, 0.90, 0.90, point, point)]
+    record = {"command": "vexarc run config/sample.toml", "configuration": "sample", "commit": "abc",
+              "started": "now"}
+    text = fit_markdown(record, "typ_1p20V_25C", fits)
+    assert "| sg13g2_nand4_1 | D | fall | 2.671 | 2.671 | 2.817 | 0.99 | 0.83 | 0.90 | 0.90 |" in text
+    assert "| sg13g2_nand4_1 | D | rise | 2.782 | 2.850 to 2.962 | 2.850 to 2.962 |" in text
+    misses = text.split("## 4. Misses")[1]
+    assert "sg13g2_inv_1 A: -16.8% early" in misses and "sg13g2_nand4_1" not in misses
+    lines = fit_lines(fits)
+    assert len(lines) == 5 and lines[1].endswith("miss") and not lines[3].endswith("miss")

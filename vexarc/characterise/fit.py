@@ -222,6 +222,7 @@ class PinFit:
     before: float               # worst chain share of bound on the fan-out models
     after: float                # the same on the fitted library
     fanout: float               # worst fan-out check share of bound under the fitted models
+    best: float                 # least worst share that the search found
     before_point: object = None
     after_point: object = None
 
@@ -244,7 +245,7 @@ def fit_pins(timer: Timer, results: dict, chosen: list, entries: dict, driver: D
         pins.setdefault((member.cell, member.pin), []).append(member)
     if not pins:
         raise FitError("no chained pin to fit")
-    options, models = {}, {}
+    options, models, bests = {}, {}, {}
     for cell, pin in pins:
         models[cell, pin] = {edge: model_of(results[cell], pin, edge) for edge in EDGES}
         for edge in EDGES:
@@ -276,6 +277,7 @@ def fit_pins(timer: Timer, results: dict, chosen: list, entries: dict, driver: D
             choice = choose_pin(grid[cell, pin], fanout, ranged,
                                 {edge: options[cell, pin, edge] for edge in EDGES})
             current[cell, pin] = {"rise": choice.rise, "fall": choice.fall}
+            bests[cell, pin] = choice.best
             kept = f"; best {choice.best:.2f} still misses, so the model is kept" if choice.best > 1.0 else ""
             log(f"  fit pass {number}: {cell} {pin} candidates {choice.indices}, worst {choice.worst:.2f} of bound"
                 f"{kept}")
@@ -290,7 +292,7 @@ def fit_pins(timer: Timer, results: dict, chosen: list, entries: dict, driver: D
                     for edge in EDGES)
         fits.append(PinFit(cell, pin, {edge: matched[cell, pin, edge] for edge in EDGES}, models[cell, pin],
                            current[cell, pin], max(chain_ratios(old)), max(chain_ratios(new)), share,
-                           worst_point(old), worst_point(new)))
+                           bests[cell, pin], worst_point(old), worst_point(new)))
     return fitted, fits
 
 

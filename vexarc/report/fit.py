@@ -4,7 +4,7 @@
 
 from vexarc.characterise.capacitance import EDGES, END_SHARE, written_text
 from vexarc.characterise.chains import BOUND_PERCENT
-from vexarc.characterise.fit import CANDIDATES
+from vexarc.characterise.fit import CANDIDATES, TIE
 
 
 def _point_text(point) -> str:
@@ -14,12 +14,12 @@ def _point_text(point) -> str:
 
 def fit_lines(fits: list) -> list:
     lines = [f"{'cell':<18}{'pin':<5}{'edge':<6}{'matched fF':>12}{'fan-out model fF':>20}{'fitted fF':>20}"
-             f"{'chain before':>14}{'chain after':>13}{'fan-out':>9}"]
+             f"{'chain before':>14}{'chain after':>13}{'best':>7}{'fan-out':>9}"]
     for fit in fits:
         for edge in EDGES:
             lines.append(f"{fit.cell:<18}{fit.pin:<5}{edge:<6}{fit.matched[edge] * 1e15:>12.3f}"
                          f"{written_text(fit.model[edge]):>20}{written_text(fit.chosen[edge]):>20}"
-                         f"{fit.before:>14.2f}{fit.after:>13.2f}{fit.fanout:>9.2f}"
+                         f"{fit.before:>14.2f}{fit.after:>13.2f}{fit.best:>7.2f}{fit.fanout:>9.2f}"
                          f"{'  miss' if fit.after > 1 else ''}")
     return lines
 
@@ -33,8 +33,9 @@ def fit_markdown(record: dict, corner: str, fits: list) -> str:
            f"whose ends hold their points at {END_SHARE:g} of the arc bound. {CANDIDATES - 1} further candidates "
            f"are spaced across the fan-out check's windows at {END_SHARE:g} of the arc bound: a one value over the "
            "windows' overlap, a range's low end from its point's lower window edge up to the model's low end and "
-           "its high end from the model's high end up to its point's upper window edge. A candidate that fails "
-           "the fan-out check is replaced by the model.",
+           "its high end from the model's high end up to its point's upper window edge. Each value, and each "
+           "end of a range beside the model's other end, is judged by the fan-out check, and one that fails is "
+           "replaced by the model's.",
            "",
            f"Every pin is timed in OpenSTA on a trial library at each of the {CANDIDATES * CANDIDATES} pairs of rise "
            "and fall candidates, on the regime chain and the fan-out chain of every sensitising state, against "
@@ -43,20 +44,24 @@ def fit_markdown(record: dict, corner: str, fits: list) -> str:
            "each pin's chains read no other fitted pin. Early arrivals read only low ends and late arrivals only "
            "high ends, so a ranged edge may take its ends from different candidates. The chosen candidates give "
            f"the least worst share of bound over the chains (the whole-path bound, {BOUND_PERCENT:g}%) and the "
-           "fan-out check (its arc bound and spread), and a tie keeps the earlier candidate, the model first. "
-           "The search is limited by count: two passes of 25 trial libraries, and a last library timed on the "
-           "chosen values.", "",
+           f"fan-out check (its arc bound and spread). Shares within {TIE:g} count as a tie, which keeps the "
+           "earlier candidate, the model first. A pin whose best candidates still leave a share above 1 keeps "
+           "its fan-out model, because its cell is left out either way. The search is limited by count: two "
+           f"passes of {CANDIDATES * CANDIDATES} trial libraries, and a last library timed on the chosen "
+           "values. The fan-out check then judges every fitted cell again.", "",
            "## 2. Chosen values", "",
            "The table gives each pin edge's delay-matched value at the middle kit slew and load, the fan-out "
-           "model, the fitted value or range, and per pin the worst chain error before and after the fit and "
-           "the fan-out check's worst use of its bound, as shares of their bounds (above 1 is a miss).", "",
-           "| cell | pin | edge | matched fF | fan-out model fF | fitted fF | chain before | chain after | fan-out |",
-           "|---|---|---|---:|---:|---:|---:|---:|---:|"]
+           "model, the fitted value or range, and per pin the worst chain error before and after the fit, the "
+           "least worst share over the chains and the fan-out check that the search found, and the fan-out "
+           "check's worst use of its bound, as shares of their bounds (above 1 is a miss).", "",
+           "| cell | pin | edge | matched fF | fan-out model fF | fitted fF | chain before | chain after | best | "
+           "fan-out |",
+           "|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
     for fit in fits:
         for edge in EDGES:
             out.append(f"| {fit.cell} | {fit.pin} | {edge} | {fit.matched[edge] * 1e15:.3f} | "
                        f"{written_text(fit.model[edge])} | {written_text(fit.chosen[edge])} | {fit.before:.2f} | "
-                       f"{fit.after:.2f} | {fit.fanout:.2f} |")
+                       f"{fit.after:.2f} | {fit.best:.2f} | {fit.fanout:.2f} |")
     out += ["", "## 3. Worst chain point per pin", "",
             "The table gives the worst chain point of each pin on the fan-out models and on the fitted library.",
             "", "| cell | pin | before | after |", "|---|---|---|---|"]
