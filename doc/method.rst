@@ -1111,8 +1111,8 @@ regime config/full.toml`` at commit e09e9b6). Every other written pin and
 state met the regime chain at 7aa6e36. The depth derates of sg13g2_nor3_2
 miss the variation-part gate (-2.97 ps against 2.50 ps at depth 3) and are
 left out, as those of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_mux2_1 are.
-The fan-out chain misses on 13 pin lines stand on ``signoff/pending``
-(``reports/fanout-chain.md``).
+The fan-out chain and the capacitance fit of section 4.5 leave every
+cell of the configuration out of the released library (section 10.8).
 
 signoff 1.6c judged the library of 7aa6e36 as listed below (``signoff run
 signoff/vexarc.toml`` with ``[models] waveform`` set to the edge).
@@ -1504,10 +1504,55 @@ The chain step study (``reports/chain-step-study.md``, commit 161a489)
 found no arrival more than 0.08% and no shift from nominal more than
 0.24 ps from a 0.5 ps step.
 
+10.8 Capacitance fit and the fan-out chain
+------------------------------------------
+
+``vexarc run config/full.toml --no-sigma --no-derates`` at commit 249af33,
+from the cache of the same tree's earlier runs, fitted the 19 written pins
+with 2052 OpenSTA runs, in 6.7 minutes on four workers
+(``reports/capacitance-fit.md``). The table gives the worst share of the
+10% bound over both chains per pin on the fan-out models, the least worst
+share over the chains and the fan-out check that the search found (the
+fan-out check sets it for sg13g2_mux2_1 A0 and A1), and the chain share on
+the written values. Only sg13g2_nand4_1 C and D moved, and every
+other pin kept its fan-out model, because no candidate closed it.
+
+================  ==========  ======================  ======================  ======================
+Cell              Pins        Before                  Best                    Written
+================  ==========  ======================  ======================  ======================
+sg13g2_inv_1      A           1.89                    1.68                    1.89
+sg13g2_nand2_1    A, B        1.64, 1.39              1.48, 1.26              1.64, 1.39
+sg13g2_nand4_1    A, B, C, D  1.28, 1.10, 1.01, 0.99  1.18, 1.01, 0.90, 0.90  1.28, 1.10, 0.88, 0.83
+sg13g2_mux2_1     A0, A1, S   0.85, 0.85, 1.16        0.96, 0.96, 1.16        0.85, 0.85, 1.16
+sg13g2_nor3_2     A, B, C     1.30, 1.40, 1.76        1.10, 1.26, 1.70        1.30, 1.40, 1.76
+sg13g2_buf_8      A           1.26                    1.03                    1.26
+sg13g2_a221oi_1   A1 to C1    1.60 to 4.97            1.36 to 4.86            1.60 to 4.97
+================  ==========  ======================  ======================  ======================
+
+Every cell has a pin that misses the fan-out chain, and sg13g2_a221oi_1
+misses the regime chain as well, so every cell of both configurations
+stands under
+``project:left_out:chain`` and both released libraries hold no cell. The
+check libraries hold them all, and the gates and signoff judge those. The
+CI sample fits one pin of each cell: sg13g2_nand4_1 D moves from 0.99 to
+0.83 and the others keep their models, with the figures above. The worst
+lines are at the fastest kit slew, 18.6 ps, in the 5 fF line, where
+sg13g2_inv_1 A runs 16.6 ps (22%) fast in one stage, from level 1 to level
+2, against 74.7 ps in ngspice. The regime chain and the timed paths, whose
+nets carry one to three pins, stay within 4.4% and 5.6% on the same cells.
+
+``vexarc characterise config/next_sizes.toml`` at 249af33 tried the kit's
+next sizes (``reports/capacitance-fit-next-sizes.md``). sg13g2_inv_2 and
+sg13g2_inv_4 A (best 1.82 and 2.01), sg13g2_nand2_2 A and B (1.61 and
+1.37), sg13g2_buf_1 A (1.08) and sg13g2_buf_2 A (1.02) miss as well.
+sg13g2_buf_4 A meets both chains at 0.90, but without an inverter ABC still
+cannot map a released library.
+
 11. Parts not built yet
 =======================
 
 The flight-profile corners other than typ_1p20V_25C are not built yet.
-They stand on ``signoff/pending`` with their reason. A receiver model that would
-carry the driver's slew into a pin, as the fan-out slew rows of
-``signoff/pending`` ask, is not built either.
+They stand on ``signoff/pending`` with their reason. A receiver model that
+would give each pin the real slew of its driver, which the fan-out chain
+misses of ``project:left_out:chain`` need, is not built either, and until
+a timer applies one the released libraries hold no cell.

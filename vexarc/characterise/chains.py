@@ -63,7 +63,7 @@ def selected_members(cells: dict, entries: list, written: set, check: str) -> tu
         if pins is None and "*" not in entries:
             continue
         if name not in written:
-            notes.append(f"{name}: not in the written library, so its {check} was not run")
+            notes.append(f"{name}: not in the check library, so its {check} was not run")
             continue
         chosen += [(subckt, member) for member in members(logic) if pins is None or member.pin in pins]
     return chosen, notes

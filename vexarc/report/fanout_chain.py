@@ -12,7 +12,8 @@ DESCRIPTION = (
     "one, and the side inputs sit at the member's state. Both source edges are run. OpenSTA's early and late "
     "arrival at the driver's output and at the output of every level along the main path must lie within "
     f"{BOUND_PERCENT:g}% of ngspice. The tables give each pin member's worst point per line, as OpenSTA minus "
-    "ngspice over ngspice. Bold figures are past the bound.")
+    "ngspice over ngspice. Bold figures are past the bound. OpenSTA times the check library, so a cell that a "
+    "project:left_out:chain row leaves out of the released library is still timed.")
 
 
 def _worst(points: list) -> list:
