@@ -1331,11 +1331,12 @@ SG13G2 lv NMOS keeps 86% of its saturation current at twice the length.
 10.4 Pin capacitance
 --------------------
 
-``reports/capacitance.md`` lists every pin of the full configuration's
-library with its written and kit capacitance and its fan-out figures, from
-``vexarc fanout config/full.toml`` at commit 7aa6e36 on the library of the
-run in section 10.1. It checked 28 pin edges of the six written cells at
+``vexarc fanout config/full.toml`` at commit 7aa6e36, on the library of
+the run in section 10.1, checked 28 pin edges of the six written cells at
 every kit slew, state and both loads. The table below summarises it.
+``reports/capacitance.md`` now holds the same check at a1560d7 on the check
+library of section 10.8, which adds sg13g2_a221oi_1 and the fitted fall
+values of sg13g2_nand4_1 C and D, each at 0.90 of its bound.
 
 ====================================  ==================================================
 Figure                                Result
@@ -1364,9 +1365,10 @@ error (OpenSTA minus ngspice, over ngspice). The CI sample figures are from
 ``vexarc paths config/sample.toml`` in the CI run at commit 7aa6e36 of
 section 10.2, where ABC mapped the adder onto 10 sg13g2_inv_1 and 14
 sg13g2_nand2_1. The full configuration figures are from ``vexarc paths
-config/full.toml`` at the same commit on the library of section 10.1, onto
-which ABC mapped 12 sg13g2_inv_1, 13 sg13g2_nand2_1 and 2 sg13g2_nor3_2, so
-its paths differ from the sample's. Both libraries come from the input
+config/full.toml`` at a1560d7 on the check library of section 10.8, onto
+which ABC mapped 11 sg13g2_inv_1, 13 sg13g2_nand2_1 and 1 sg13g2_a221oi_1,
+so its paths differ from the sample's. Both released libraries hold no cell
+at present, and ABC cannot map them (section 10.8). Both libraries come from the input
 edge, and the launch input of each path deck is that edge at OpenSTA's slew.
 
 ==========  ======================  ======  ==============  ==============  ============  ======================  ============
@@ -1374,8 +1376,8 @@ Path        Sample from, to         Stages  Sample OpenSTA  Sample ngspice  Samp
 ==========  ======================  ======  ==============  ==============  ============  ======================  ============
 carry_rise  cin rise, cout rise     4       476.64 ps       504.88 ps       -5.6%         cin, cout (4)           -4.6%
 carry_fall  cin fall, cout fall     4       547.05 ps       570.26 ps       -4.1%         cin, cout (4)           -2.8%
-worst_rise  b0 rise to s1 rise      10      666.95 ps       678.65 ps       -1.7%         b0 fall, s1 rise (9)    -2.3%
-worst_fall  b0 fall to cout fall    8       698.82 ps       714.93 ps       -2.3%         b0 fall, cout fall (8)  -1.8%
+worst_rise  b0 rise to s1 rise      10      666.95 ps       678.65 ps       -1.7%         b0 fall, s1 rise (9)    -2.0%
+worst_fall  b0 fall to cout fall    8       698.82 ps       714.93 ps       -2.3%         b0 fall, cout fall (8)  -1.5%
 ==========  ======================  ======  ==============  ==============  ============  ======================  ============
 
 Every path was sensitised statically, the carry paths with one operand 0
@@ -1509,8 +1511,9 @@ found no arrival more than 0.08% and no shift from nominal more than
 
 ``vexarc run config/full.toml --no-sigma --no-derates`` at commit 249af33,
 from the cache of the same tree's earlier runs, fitted the 19 written pins
-with 2052 OpenSTA runs, in 6.7 minutes on four workers
-(``reports/capacitance-fit.md``). The table gives the worst share of the
+with 2052 OpenSTA runs (``reports/capacitance-fit.md``). The chain checks
+of ``reports/regime.md`` and ``reports/fanout-chain.md`` ran on its check
+library at a1560d7. The table gives the worst share of the
 10% bound over both chains per pin on the fan-out models, the least worst
 share over the chains and the fan-out check that the search found (the
 fan-out check sets it for sg13g2_mux2_1 A0 and A1), and the chain share on
@@ -1541,7 +1544,7 @@ sg13g2_inv_1 A runs 16.6 ps (22%) fast in one stage, from level 1 to level
 2, against 74.7 ps in ngspice. The regime chain and the timed paths, whose
 nets carry one to three pins, stay within 4.4% and 5.6% on the same cells.
 
-``vexarc characterise config/next_sizes.toml`` at 249af33 tried the kit's
+``vexarc characterise config/next_sizes.toml`` at fec0451 tried the kit's
 next sizes (``reports/capacitance-fit-next-sizes.md``). sg13g2_inv_2 and
 sg13g2_inv_4 A (best 1.82 and 2.01), sg13g2_nand2_2 A and B (1.61 and
 1.37), sg13g2_buf_1 A (1.08) and sg13g2_buf_2 A (1.02) miss as well.

@@ -134,7 +134,7 @@ def test_selected_members(cells):
     assert [member.pin for _, member in chosen] == ["B"]
     chosen, notes = selected_members(cells, ["*"], {"sg13g2_inv_1"})
     assert {member.cell for _, member in chosen} == {"sg13g2_inv_1"}
-    assert notes == ["sg13g2_nand2_1: not in the written library, so its regime chain was not run"]
+    assert notes == ["sg13g2_nand2_1: not in the check library, so its regime chain was not run"]
     with pytest.raises(RegimeError, match="no configured cell"):
         selected_members(cells, ["sg13g2_nor2_1/A"], set(cells))
     with pytest.raises(RegimeError, match="has no input C"):

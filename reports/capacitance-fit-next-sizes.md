@@ -1,6 +1,6 @@
 # Capacitance fit at typ_1p20V_25C
 
-Run: `vexarc characterise config/next_sizes.toml`, configuration next_sizes, commit a1560d794686+changes, started 2026-12-22 19:23 UTC.
+Run: `vexarc characterise config/next_sizes.toml`, configuration next_sizes, commit fec04515578d, started 2026-12-22 19:24 UTC.
 
 ## 1. Method
 
