@@ -70,7 +70,10 @@ def test_signoff_list():
 def test_planted_chain_row_fails(tmp_path, capsys):
     # a fan-out chain miss planted on a copy of the list, without its left_out row, must fail CI
     copy = tmp_path / "pending"
-    copy.write_text((ROOT / "signoff" / "pending").read_text()
-                    + "project:fanout_chain:sg13g2_inv_1/typ_1p20V_25C/A/5fF   -16.1% at level 4\n")
+    rows = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if not line.startswith("project:left_out:chain/sg13g2_inv_1 ")]
+    rows.append("project:fanout_chain:sg13g2_inv_1/typ_1p20V_25C/A/5fF   -18.9% at level 4")
+    copy.write_text("\n".join(rows) + "\n")
     assert main([str(copy)]) == 1
     assert "accuracy check on the list" in capsys.readouterr().out
+    assert main([str(ROOT / "signoff" / "pending")]) == 0
