@@ -1300,6 +1300,33 @@ The flight-corners issue must run the chain checks and the pin capacitance
 decks at the typical corner only, or on fewer CI pins, besides shrinking the
 nominal tables, and state its measured minutes.
 
+With the capacitance fit, the check library and the leave-out of section
+10.8, CI on a clean clone of main at commit 9fb2061, pinned to cores 0 and 1
+with an empty HOME, took the minutes below, 43.9 in all, while other runs
+used the other cores. The fit runs the regime and fan-out chain decks inside
+the sample build, with 324 OpenSTA runs on five pins, so the two chain steps
+after it read their decks from the cache. signoff's fault builds run the fit
+again, and the nand4 length fault simulates the sg13g2_nand4_1 chain decks
+anew, which took the faults from 355 to 555 seconds. signoff passed 104 of
+104 arcs items on the check library, the kit median error was 3.23%, every
+fault was caught, and the pending list step passed with no accuracy row.
+
+================================  ==================
+Step                              Minutes at 9fb2061
+================================  ==================
+tests                             1.2
+sample build, with the fit        22.4
+fan-out check                     0.1
+regime chain                      0.1
+fan-out chain                     0.1
+timed paths                       0.1
+POCV gates                        8.1
+AOCV gates                        2.6
+signoff, four faults in 555 s     9.3
+kit error report                  0.0
+total                             43.9
+================================  ==================
+
 10.3 Planted faults
 -------------------
 
