@@ -4,6 +4,11 @@
 
 PYTHON ?= python3
 CONFIG ?= config/sample.toml
+export PYTHON
+
+# Ask for the interpreter only as a recipe runs, because the set-up before it
+# may make .venv.
+INTERPRETER = "$$(bash scripts/python)"
 
 .PHONY: setup run test signoff samples
 
@@ -11,17 +16,17 @@ setup:
 	bash scripts/setup.sh
 
 run: setup
-	$(PYTHON) -m vexarc.cli run $(CONFIG)
+	$(INTERPRETER) -m vexarc.cli run $(CONFIG)
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(INTERPRETER) -m pytest -q tests
 
 signoff:
 	signoff run signoff/sample.toml
 
 # Committed Liberty samples, the released and the check library, regenerated from the CI sample
 samples: setup
-	$(PYTHON) -m vexarc.cli run config/sample.toml
+	$(INTERPRETER) -m vexarc.cli run config/sample.toml
 	cp build/lib/typ_1p20V_25C/vexarc_typ_1p20V_25C.lib liberty/
 	mkdir -p liberty/checked
 	cp build/checked/typ_1p20V_25C/vexarc_typ_1p20V_25C.lib liberty/checked/

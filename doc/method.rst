@@ -28,7 +28,7 @@ checked       tables, sigma, derates, kit header, LEF         ``build/checked/CO
 liberty       check library, pending list                     ``build/lib/CORNER/vexarc_CORNER.lib`` and ``.aocv`` without the left-out cells, ``build/record.json``
 coverage      kit Liberty, check library, pending list        covered against total per kit timing group
 pocv          check library, ``pocv.json``                    ``build/pocv/CORNER`` (OpenSTA runs), ``pocv.md``
-paths         check library, ``tests/cases/adder2.v``         ``build/paths/CORNER`` (mapped netlist, SDF, logs), ``timed-paths.md``
+paths         check library, designs of section 7             ``build/paths/CORNER/TOP`` (mapped netlist, SDF, logs), ``timed-paths.md``
 report        signoff's ``report.json`` and reference csv     ``kit-error.md`` with its PNG histogram
 ============  ==============================================  =====================================================
 
@@ -700,65 +700,116 @@ refined grid. Each arc is written as a ``combinational`` timing group with
 7. Mapping and timed paths
 ==========================
 
-Every check library maps and times a small design, and the slowest true
-paths of that design are simulated in ngspice on the kit's transistor
+Every check library maps and times the project's designs, and the slowest
+true paths of each design are simulated in ngspice on the kit's transistor
 netlists. The released library is checked for a buffer and an inverter, which
 ABC needs. One that lacks either must stand on ``signoff/pending`` as
-``project:mapping:CONFIG/CORNER``, and a row whose library holds both fails. ``vexarc paths CONFIG`` does this at each corner of a
-configuration and writes ``build/reports/timed-paths.md``, or ``--out PATH``.
+``project:mapping:CONFIG/CORNER``, and a row whose library holds both fails.
+``vexarc paths CONFIG`` does this at each corner of a configuration and
+writes ``build/reports/timed-paths.md``, or ``--out PATH``. ``--design FILE
+--top NAME``, repeatable, names the designs, and ``--pair FROM TO`` names a
+path of a single design. The designs are listed below.
 
-The design is the two-bit adder of the statistical delay modelling paper
-(section 4, Example 2), written behaviourally in ``tests/cases/adder2.v``
-with the scalar ports a0, a1, b0, b1, cin, s0, s1 and cout. Yosys maps it
-with ``vexarc/sta/templates/map.ys``, which runs ``synth -flatten -noabc``
-and then ``abc -liberty`` on the written library. A library without a
-single-input buffer and inverter is refused before Yosys runs, because ABC
-needs both, and no netlist is written. The ABC script leaves out ``scorr``,
-which prints a warning on a combinational network.
+====================  ======  =================================  ============  =============================================================================
+File                  Top     Ports                              Named path    Form
+====================  ======  =================================  ============  =============================================================================
+tests/cases/adder2.v  adder2  a0, a1, b0, b1, cin; s0, s1, cout  cin to cout   two-bit adder of the statistical delay modelling paper (section 4, Example 2)
+tests/cases/mult4.v   mult4   a[3:0], b[3:0]; p[7:0]             a[0] to p[7]  4-by-4 array multiplier of full- and half-adder modules
+====================  ======  =================================  ============  =============================================================================
+
+The adder is the default. The multiplier has bused ports, and flattening
+its adder modules leaves escaped wire names such as ``\u_r1_b0.sum``, so it
+exercises what a user's design holds.
+
+Yosys maps a design with ``vexarc/sta/templates/map.ys``, which runs
+``synth -flatten -noabc`` and then ``abc -liberty`` on the written library.
+A library without a single-input buffer and inverter is refused before Yosys
+runs, because ABC needs both, and so is a design that defines no module of
+the top's name. The ABC script leaves out ``scorr``, which prints a warning
+on a combinational network. The mapped netlist is read back with its
+vectors, bit-selects, part-selects, concatenations and escaped names. Bits
+are named as the design names them (``p[7]``), and nets joined by
+assignments take one name, a port's where the group holds one. A netlist
+with no output port, no cell, an unparsed statement or assignments of
+unequal widths fails with its own error.
 
 OpenSTA (``vexarc/sta/templates/time.tcl``) reads the library and the mapped
 netlist, reports the paths, writes SDF, reads it back and reports the same
-paths again. Each arrival after the read-back must equal the calculated one
-within 10 fs, since the SDF is written to 1 fs. Any output line of Yosys,
-ABC or OpenSTA that begins with a warning or an error fails the corner, and
-so does a non-zero exit. Yosys runs quietly, which keeps ABC's messages off
-its console, so its full log is read as well. The settings are listed below.
+paths again. Every path listed before the read-back must come back with the
+same arrival at every point, within 10 fs since the SDF is written to 1 fs.
+Paths are matched by their start, end, edges and the pins they pass, not by
+their place in the list, because paths of equal arrival come back in another
+order. Two exceptions hold. A report cut at its count may cut differently
+at its fastest arrival, so paths within 10 fs of it are not matched. SDF
+holds one IOPATH delay per output edge and condition, so for a pin on which
+the cell's function is not unate (sg13g2_mux2_1 S) both input edges come
+back with the larger delay, and paths through such a pin are not compared.
+Every conditional timing group is written with an ``sdf_cond`` beside its
+``when``, so that its COND entry in the SDF stays apart from the default
+group's. Any output line of Yosys, ABC or OpenSTA that begins with a warning
+or an error fails the design, and so does a non-zero exit. Yosys runs
+quietly, which keeps ABC's messages off its console, so its full log is
+read as well. The settings are listed below.
 
 ==============  ====================================================================
 Setting         Value
 ==============  ====================================================================
 input slew      middle kit slew (0.3294 ns) on every input
 output load     middle kit load (64.8 fF) on every output
-reports         cin to cout, and any input to any output, each ending rising and falling
-listed paths    20 per report, slowest first
-bound           10% of the ngspice arrival at the path end
+reports         the named path and any input to any output, each ending rising and falling
+listed paths    10000 per report, slowest first; the search fails past them
+assignments     2 static, then 1 dynamic, per path
+decks           12 per report; the search fails past them
+inputs          21 at most, one launch and 20 side inputs
+bound           10% of the ngspice arrival at every cell output of the path
 ==============  ====================================================================
 
 For each report the slowest listed path that some input assignment
 sensitises is simulated. The mapped netlist is evaluated with the library's
-functions, for the launch input at both levels, under every assignment of
-the other inputs in counting order of their sorted names. An assignment
-that moves every path net with the path's edge and holds every other input
-of every path cell still sensitises the path statically, and the first such
-one is taken. Where none exists, as on a path through both halves of a NAND2
-XOR, the first assignment that moves every path net is taken and the report
-marks it dynamic. A listed path that no assignment moves is false, and the
-report names it with its arrival.
+functions for the launch input at both levels, under every assignment of
+the other inputs at once, each net a bit vector with one bit per assignment.
+An assignment that moves every path net with the path's edge and holds every
+other input of every path cell still sensitises the path statically, and
+the first two in counting order of the sorted input names are tried in that
+order. Then comes the first assignment that moves every path net without
+holding the side inputs, as on a path through both halves of a NAND2 XOR,
+which the report marks dynamic. A listed path that no assignment moves is
+false, and the report counts it and names the first five. On the
+multiplier most listed paths are false (section 10.5), which sets the
+listed count.
 
 The deck (``vexarc/spice/templates/path.sp``) holds every cell of the mapped
-netlist, so every net carries its real pins. The launch input is the input
-edge at the OpenSTA slew, the side inputs are held at their rails and every output
-carries the OpenSTA load. The window runs from the edge start to twice
-OpenSTA's arrival plus the settle time of the output load, and every node on
-the path must start and settle at its rails inside it. The arrival at each
-cell output of the path is taken from the launch input's 50% point, and the
-error is OpenSTA minus ngspice, over ngspice, so a positive error is
-pessimistic.
+netlist, so every net carries its real pins. SPICE folds case and reads
+brackets as syntax, so each net becomes a node of lower-case letters,
+digits and underscores, and two nets that would share one are refused. The
+launch input is the input edge at the OpenSTA slew, the side inputs are held
+at their rails and every output carries the OpenSTA load. The window runs
+from the edge start to twice OpenSTA's arrival plus the settle time of the
+output load, and every node on the path must start and settle at its rails
+inside it.
+
+Zero-delay sensitisation cannot see a glitch. Where the side input of a
+stage is held statically but reaches it through reconvergent logic of
+unequal delay, it can pulse, and the path nodes after it cross their
+threshold three times. The first crossing belongs to no timed path. Every
+path node must therefore cross its threshold exactly once inside the window.
+A deck where one crosses more than once is a hazard, gives no arrivals and
+is neither a pass nor a miss. Its assignment is refused and the next one is
+tried, and a path with none left is named in the report with its hazards,
+and the next listed path is taken. The arrival at each cell output of the
+path is taken from the launch input's 50% point. The error is OpenSTA minus
+ngspice, over ngspice, so a positive error is pessimistic, and every cell
+output must agree within 10%.
 
 ``tests/test_paths.py`` simulates a three-gate path with this deck and with a
 deck written by hand cell by cell (``tests/cases/path_three_gate.sp``),
 measured by a crossing search of its own. The two arrivals must agree within
-0.5%, and the arrival of the opposite launch edge must not.
+0.5%, and the arrival of the opposite launch edge must not. It also runs
+``tests/cases/path_hazard.v``, a netlist whose statically held side input
+pulses while the launch input rises, through OpenSTA and ngspice. The first
+static assignment must be refused with the path's output crossing three
+times and the second taken, and with the side input held by a constant the
+path must be passed over.
 
 8. POCV sigma
 =============

@@ -29,4 +29,30 @@ ngspice -v | grep -q "ngspice-45" || { echo "setup: error: ngspice 45 is require
 # ------------------------------------------------------------------------------
 # Python packages
 # ------------------------------------------------------------------------------
-"$PYTHON" -m pip install --quiet --disable-pip-version-check -e .
+# An externally managed interpreter refuses pip, so the packages go into the
+# project's own environment in .venv.
+interpreter=$(bash scripts/python)
+if [ "$interpreter" = "$PWD/.venv/bin/python" ]; then
+    if ! "$PYTHON" -m ensurepip --version >/dev/null 2>&1; then
+        # Refuse removals, because apt-get takes out leftover packages of an
+        # older python3 that conflict with python3-venv.
+        echo "setup: installing python3-venv from Debian's packages"
+        { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-remove python3-venv; } || true
+        "$PYTHON" -m ensurepip --version >/dev/null 2>&1 || {
+            echo "setup: error: $PYTHON cannot make a venv. Install its venv package (python3-venv on Debian)"; exit 1; }
+    fi
+
+    # Environment of another interpreter
+    base='import sys; print(sys.base_prefix, sys.version)'
+    if [ -x .venv/bin/python ] && [ "$(.venv/bin/python -c "$base")" != "$("$PYTHON" -c "$base")" ]; then
+        echo "setup: .venv belongs to another interpreter, making it anew"
+        rm -rf .venv
+    fi
+
+    if [ ! -x .venv/bin/python ]; then
+        echo "setup: making .venv with $PYTHON, which is externally managed"
+        "$PYTHON" -m venv .venv || { rm -rf .venv; echo "setup: error: $PYTHON -m venv .venv failed"; exit 1; }
+    fi
+fi
+
+"$interpreter" -m pip install --quiet --disable-pip-version-check -e .

@@ -207,3 +207,42 @@ def test_regime_entry_must_be_a_pin(tmp_path, capsys):
     config = chains_config(tmp_path, 'cells = ["sg13g2_inv_1"]\nchains = ["sg13g2_inv_1"]\n')
     assert main(["regime", str(config)]) == 2
     assert "chains entry 'sg13g2_inv_1' is not \"CELL/PIN\"" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Designs of the timed-path check
+# ------------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.mark.parametrize("extra, match", [
+    (["--design", "tests/cases/mult4.v"], "--design is given 1 times and --top 0 times"),
+    (["--design", "a.v", "--top", "a", "--design", "b.v", "--top", "b", "--pair", "x", "y"], "exactly one --design"),
+])
+def test_paths_design_options_refused(capsys, extra, match):
+    assert main(["paths", str(ROOT / "config" / "sample.toml")] + extra) == 2
+    assert match in capsys.readouterr().err
+
+
+def test_paths_designs_take_their_named_paths():
+    from vexarc.cli import chosen_designs
+    from vexarc.sta.paths import ADDER
+    options = SimpleNamespace(design=None, top=None, pair=None)
+    assert chosen_designs(options) == [ADDER]
+    options = SimpleNamespace(design=[str(ROOT / "tests/cases/mult4.v"), str(CASES / "path_three_gate.v")],
+                              top=["mult4", "three"], pair=None)
+    multiplier, three = chosen_designs(options)
+    assert multiplier.pair == ("a[0]", "p[7]") and three.pair == ()
+    options = SimpleNamespace(design=[str(CASES / "path_three_gate.v")], top=["three"], pair=["a", "y"])
+    assert chosen_designs(options)[0].pair == ("a", "y")
+
+
+def test_paths_with_a_missing_top_fail(tmp_path, capsys):
+    config = tmp_path / "config" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('name = "x"\nkit = "ihp-sg13g2"\ncells = ["sg13g2_inv_1"]\ncorners = ["typ_1p20V_25C"]\n')
+    library = tmp_path / "build" / "checked" / "typ_1p20V_25C" / "vexarc_typ_1p20V_25C.lib"
+    library.parent.mkdir(parents=True)
+    shutil.copyfile(ROOT / "liberty" / "checked" / "vexarc_typ_1p20V_25C.lib", library)
+    assert main(["paths", str(config), "--design", str(CASES / "adder2.v"), "--top", "nosuch"]) == 1
+    assert "defines no module nosuch" in capsys.readouterr().out

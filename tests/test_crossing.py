@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from vexarc.measure.crossing import MeasureError, crossing, delay, transition
+from vexarc.measure.crossing import MeasureError, crossing, crossings, delay, transition
 
 PULSE_TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
 PULSE_UP   = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0, 1.0]
@@ -90,3 +90,29 @@ def test_garbled_waveform_raises(time, value, start, stop):
 def test_bad_direction_raises():
     with pytest.raises(MeasureError):
         crossing([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+
+
+# ------------------------------------------------------------------------------
+# Every crossing, for hazards
+# ------------------------------------------------------------------------------
+def test_every_crossing_in_the_window():
+    # falls through 0.6 V at 1.5, rises at 2.5, falls at 3.5; the window leaves out the last
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([1.2, 0.9, 0.3, 0.9, 0.3])
+    assert crossings(time, value, 0.6) == pytest.approx([1.5, 2.5, 3.5])
+    assert crossings(time, value, 0.6, 0.0, 3.4) == pytest.approx([1.5, 2.5])
+    assert crossings(time, value, 0.2) == []
+
+
+def test_touch_counts_twice():
+    # reaching the level and leaving it on the same side is two crossings, so it reads as a hazard
+    time = np.array([0.0, 1.0, 2.0])
+    assert len(crossings(time, np.array([0.0, 0.6, 0.0]), 0.6)) == 2
+    assert crossings(time, np.array([0.0, 0.59, 0.0]), 0.6) == []
+
+
+def test_crossings_refuse_a_garbled_waveform():
+    with pytest.raises(MeasureError, match="NaN"):
+        crossings([0.0, 1.0], [0.0, float("nan")], 0.6)
+    with pytest.raises(MeasureError, match="samples"):
+        crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.6)

@@ -210,3 +210,39 @@ def test_boolean_garbled(garbled):
 def test_boolean_unknown_pin():
     with pytest.raises(boolean.BooleanError, match="C"):
         boolean.truth_table("A&C", ["A", "B"])
+
+
+# ------------------------------------------------------------------------------
+# Many assignments at once, and SDF conditions
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("expr", ["!(A&B)", "(A0&!S)|(A1&S)", "A^B'", "!(A&B&C&D)", "1", "0&A"])
+def test_bit_vectors_match_one_assignment_at_a_time(expr):
+    names = sorted(set(boolean.pins(expr)) | {"A"})
+    size = 1 << len(names)
+    vectors = {name: sum(1 << k for k in range(size) if (k >> (len(names) - 1 - place)) & 1)
+               for place, name in enumerate(names)}
+    found = boolean.evaluate_bits(expr, vectors, (1 << size) - 1)
+    for k in range(size):
+        values = {name: (k >> (len(names) - 1 - place)) & 1 for place, name in enumerate(names)}
+        assert (found >> k) & 1 == boolean.evaluate(expr, values)
+
+
+def test_bit_vectors_need_every_pin():
+    with pytest.raises(boolean.BooleanError, match="no value given for pin B"):
+        boolean.evaluate_bits("A&B", {"A": 1}, 1)
+
+
+@pytest.mark.parametrize("when, condition", [
+    ("!A0&A1", "A0 == 1'b0 && A1 == 1'b1"),
+    ("A0&!A1", "A0 == 1'b1 && A1 == 1'b0"),
+    ("!A|B&C", "A == 1'b0 || (B == 1'b1 && C == 1'b1)"),
+    ("(A|B)&!C", "(A == 1'b1 || B == 1'b1) && C == 1'b0"),
+    ("!(A&B)", "!(A == 1'b1 && B == 1'b1)"),
+])
+def test_sdf_condition(when, condition):
+    assert boolean.sdf_condition(when) == condition
+
+
+def test_sdf_condition_of_a_garbled_when():
+    with pytest.raises(boolean.BooleanError, match="cannot parse"):
+        boolean.sdf_condition("A&&")

@@ -10,9 +10,9 @@ from vexarc.characterise.nominal import MIDDLE, kit_grid
 from vexarc.netlist.reader import read_cell
 from vexarc.spice.runner import Runner
 from vexarc.sta.netlist import NetlistError, read_netlist, simulate
-from vexarc.sta.paths import (PATH_PERCENT, PathCheck, PathError, check_path, measured_points, path_deck, path_job,
-                              reports, sensitise, true_path)
-from vexarc.sta.tools import (ROUND_TRIP, ToolError, _run, buffer_and_inverter, library_logic, map_design,
+from vexarc.sta.paths import (INPUTS, PATH_PERCENT, PathCheck, PathError, PathSearch, Simulation, assignments,
+                              check_path, measured_points, path_deck, path_job, patterns, reports, sensitise, true_path)
+from vexarc.sta.tools import (ROUND_TRIP, ToolError, _run, buffer_and_inverter, library_logic, map_design, not_unate,
                               parse_path, parse_paths, problems, same_arrivals, time_design)
 
 from handdeck import crossing, hand_edge, run_hand_deck
@@ -61,9 +61,9 @@ def test_netlist_logic(three, logic):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("module bus(a, y);\n input [1:0] a;\n endmodule\n", "only scalar declarations"),
+    ("module bus(a, y);\n input [1:0] a;\n endmodule\n", "has no output port"),
     ("module m(a, y);\n input a;\n sg13g2_inv_1 u (.A(a) .Y(y));\nendmodule\n", "connection not understood"),
-    ("module m(a, y);\n input a;\nendmodule\n", "no cell instances"),
+    ("module m(a, y);\n input a;\n output y;\nendmodule\n", "no cell instances"),
     ("input a;\n", "holds no module"),
 ])
 def test_garbled_netlist_fails(tmp_path, text, message):
@@ -145,6 +145,38 @@ def test_sdf_round_trip_bound(report, shift, fails):
         same_arrivals({"carry_rise": [report]}, {})
 
 
+def twin(report, start: str):
+    """The three-gate path launched from another port at the same arrivals."""
+    text = (CASES / "path_three_gate_report.txt").read_text().replace("^ a (in)", f"^ {start} (in)")
+    return parse_path("carry_rise", text, NS)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_sdf_round_trip_matches_paths_by_identity(report, order):
+    # two paths of equal arrival may come back from the SDF in either order
+    listed = [report, twin(report, "b")]
+    again = [twin(report, "a"), twin(report, "b")]
+    same_arrivals({"carry_rise": listed}, {"carry_rise": [again[place] for place in order]})
+    moved = [twin(report, "a"), twin(report, "b")]
+    moved[1].points[2].time += 2 * ROUND_TRIP
+    with pytest.raises(ToolError, match=r"differ from the calculated ones on b\^"):
+        same_arrivals({"carry_rise": listed}, {"carry_rise": [moved[place] for place in order]})
+
+
+def test_sdf_round_trip_missing_path(report):
+    # a path listed only on one side fails, unless the report was cut at its count at that arrival
+    listed, again = [report, twin(report, "b")], [twin(report, "a"), twin(report, "c")]
+    for count in (None, 3):
+        with pytest.raises(ToolError, match="b\\^ .* is listed only before"):
+            same_arrivals({"carry_rise": listed}, {"carry_rise": again}, count)
+    same_arrivals({"carry_rise": listed}, {"carry_rise": again}, 2)
+    slower = twin(report, "b")
+    slower.points[-1].time += 1e-12
+    slower.arrival += 1e-12
+    with pytest.raises(ToolError, match="listed only before"):
+        same_arrivals({"carry_rise": [slower, report]}, {"carry_rise": again}, 2)
+
+
 # ------------------------------------------------------------------------------
 # Sensitisation
 # ------------------------------------------------------------------------------
@@ -179,6 +211,30 @@ def test_reconvergent_path_is_dynamic(tmp_path, logic):
     assert sensitise(path, netlist, logic) == ({}, "dynamic")
 
 
+ORDERED = """module ordered(a, k, s, u, w, y);
+  input a;
+  input k;
+  input s;
+  input u;
+  input w;
+  output y;
+  wire b;
+  sg13g2_mux2_1 _1_ (.A0(k), .A1(a), .S(s), .X(b));
+  sg13g2_nand2_1 _2_ (.A(a), .B(b), .Y(y));
+endmodule
+"""
+
+
+def test_assignments_in_their_order(tmp_path, logic):
+    # k=1 s=0 holds b high for any u and w (four static ones); s=1 makes b follow a (dynamic)
+    (tmp_path / "ordered.v").write_text(ORDERED)
+    netlist = read_netlist(tmp_path / "ordered.v")
+    path = parse_path("worst_fall", RECONVERGENT_PATH, NS)
+    assert assignments(path, netlist, logic) == [
+        ({"k": 1, "s": 0, "u": 0, "w": 0}, "static"), ({"k": 1, "s": 0, "u": 0, "w": 1}, "static"),
+        ({"k": 0, "s": 1, "u": 0, "w": 0}, "dynamic")]
+
+
 def test_false_path_is_passed_over(report, three, logic):
     broken = parse_path("carry_rise", (CASES / "path_three_gate_report.txt").read_text()
                         .replace("^ _11_/Y", "v _11_/Y"), NS)
@@ -188,8 +244,27 @@ def test_false_path_is_passed_over(report, three, logic):
     assert path is report and false == [broken] and sensitised[0] == {"b": 1, "c": 1}
     path, _, false = true_path([report, broken], three, logic)
     assert path is report and false == []
-    with pytest.raises(PathError, match="none of the 1 paths"):
+    with pytest.raises(PathError, match="none of the first 1 paths"):
         true_path([broken], three, logic)
+
+
+@pytest.mark.parametrize("false, found", [(9, True), (10, False)])
+def test_search_stops_at_its_count(report, three, logic, false, found):
+    # the first true path is the tenth listed, just inside a count of 10, or the eleventh, just past it
+    broken = parse_path("carry_rise", (CASES / "path_three_gate_report.txt").read_text()
+                        .replace("^ _11_/Y", "v _11_/Y"), NS)
+    listed = [broken] * false + [report]
+    if found:
+        path, _, skipped = true_path(listed, three, logic, count=10)
+        assert path is report and len(skipped) == 9
+        search = PathSearch("carry_rise", listed, three, logic, Simulation(three, logic), count=10)
+        assert search.next()[0] is report and len(search.false) == 9
+    else:
+        with pytest.raises(PathError, match="none of the first 10 paths .* stops at 10"):
+            true_path(listed, three, logic, count=10)
+        search = PathSearch("carry_rise", listed, three, logic, Simulation(three, logic), count=10)
+        with pytest.raises(PathError, match="none of the first 10 paths .* stops at 10"):
+            search.next()
 
 
 def test_deck_holds_the_hand_reading(report, three, kit_files, typical, header):
@@ -219,12 +294,40 @@ def test_path_must_end_at_its_last_cell(three, kit_files, typical, header):
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("ratio, fails", [(1.099, False), (1.101, True), (0.901, False), (0.899, True)])
 def test_path_bound(report, ratio, fails):
-    simulated = [{"pin": p.pin, "arrival": report.arrival / ratio, "transition": 0.0}
-                 for p in measured_points(report)]
+    simulated = [{"pin": p.pin, "arrival": p.time / ratio, "transition": 0.0} for p in measured_points(report)]
     check = check_path("typ_1p20V_25C", report, {"b": 1, "c": 1}, "static", {"points": simulated})
     assert check.fails is fails
     assert abs(check.error) == pytest.approx(abs(ratio - 1), rel=1e-9)
     assert PATH_PERCENT == 10.0
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.099, False), (1.101, True), (0.901, False), (0.899, True)])
+@pytest.mark.parametrize("place", [0, 1])
+def test_every_arrival_is_bound(report, place, ratio, fails):
+    # the end agrees exactly, so only the inner point can fail the path
+    simulated = [{"pin": p.pin, "arrival": p.time, "transition": 0.0} for p in measured_points(report)]
+    simulated[place]["arrival"] /= ratio
+    check = check_path("typ_1p20V_25C", report, {"b": 1, "c": 1}, "static", {"points": simulated})
+    assert check.error == 0 and check.fails is fails
+    assert check.worst == (measured_points(report)[place].pin, pytest.approx(ratio - 1, rel=1e-9))
+
+
+@pytest.mark.parametrize("first, second", [(1.05, 0.93), (0.93, 1.05)])
+def test_worst_point_in_both_orders(report, first, second):
+    simulated = [{"pin": p.pin, "arrival": p.time, "transition": 0.0} for p in measured_points(report)]
+    simulated[0]["arrival"] /= first
+    simulated[1]["arrival"] /= second
+    check = check_path("typ_1p20V_25C", report, {}, "static", {"points": simulated})
+    place = 0 if abs(first - 1) > abs(second - 1) else 1
+    assert check.worst[0] == measured_points(report)[place].pin
+
+
+def test_hazard_is_no_path_figure(report):
+    # a deck that measured a glitch must neither pass nor fail the bound
+    simulated = [{"pin": p.pin, "arrival": p.time, "transition": 0.0} for p in measured_points(report)]
+    result = {"points": simulated, "hazards": [{"pin": "_12_/Y", "crossings": 3, "times": [1e-10, 2e-10, 3e-10]}]}
+    with pytest.raises(PathError, match=r"measured at a hazard \(_12_/Y crosses 3 times"):
+        check_path("typ_1p20V_25C", report, {}, "static", result)
 
 
 def test_short_simulation_fails(report):
@@ -356,3 +459,88 @@ def test_released_mapping_needs_the_library(tmp_path):
     note, problem = released_mapping(SimpleNamespace(name="sample", pending=pending),
                                      SimpleNamespace(name="typ_1p20V_25C"), tmp_path / "missing.lib")
     assert not note and "does not exist" in problem
+
+
+# ------------------------------------------------------------------------------
+# Hazards, measured in ngspice
+# ------------------------------------------------------------------------------
+def test_glitching_side_input_is_refused(tmp_path, logic, kit_files, typical, header):
+    # e=0 lets g glitch low while x rises, so y crosses three times; e=1 is the next static assignment
+    from vexarc.sta.paths import measure_reports
+    netlist = read_netlist(CASES / "path_hazard.v")
+    listed = "-unconstrained -group_path_count 50 -endpoint_path_count 50"
+    timed = time_design(SAMPLE, CASES / "path_hazard.v", "hazard", 96.6 * PS, 5e-15,
+                        {"worst_fall": f"{listed} -fall_to [get_ports y]", "worst_rise": f"{listed} -rise_to [get_ports y]"},
+                        tmp_path, NS, 1e-12, 50)
+    subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in netlist.cells}
+    checks, searches, problems = measure_reports(timed, netlist, logic, subckts, typical, header, 96.6 * PS, 5e-15,
+                                                 Runner(kit_files, tmp_path / "run", 2))
+    assert problems == []
+    falling, rising = checks
+    assert (falling.path.launch.pin, falling.path.launch.edge, falling.side, falling.kind) == ("x", "rise", {"e": 1},
+                                                                                              "static")
+    [refused] = searches["worst_fall"].refused
+    assert refused.path is falling.path and refused.side == {"e": 0}
+    assert [(hazard["pin"], hazard["crossings"]) for hazard in refused.hazards] == [("_8_/Y", 3)]
+    # a falling x leaves g high, so the first assignment stands
+    assert rising.side == {"e": 0} and searches["worst_rise"].refused == []
+    assert len(searches["worst_fall"].false) == 4 and not falling.fails
+
+
+def test_path_with_no_clean_assignment_is_passed_over(tmp_path, logic, kit_files, typical, header):
+    # with the mux held by a constant, both static assignments of the now unused e glitch, and no other
+    # listed path is true
+    from vexarc.sta.paths import measure_reports
+    text = (CASES / "path_hazard.v").read_text().replace(".S(e)", ".S(1'h0)")
+    (tmp_path / "held.v").write_text(text)
+    netlist = read_netlist(tmp_path / "held.v")
+    listed = "-unconstrained -group_path_count 50 -endpoint_path_count 50"
+    timed = time_design(SAMPLE, tmp_path / "held.v", "hazard", 96.6 * PS, 5e-15,
+                        {"worst_fall": f"{listed} -fall_to [get_ports y]"}, tmp_path, NS, 1e-12, 50)
+    subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in netlist.cells}
+    checks, searches, problems = measure_reports(timed, netlist, logic, subckts, typical, header, 96.6 * PS, 5e-15,
+                                                 Runner(kit_files, tmp_path / "run", 2))
+    assert checks == []
+    assert [refused.side for refused in searches["worst_fall"].refused] == [{"e": 0}, {"e": 1}]
+    assert len(searches["worst_fall"].hazardous) == 1
+    assert problems == ["worst_fall: none of the first 3 paths OpenSTA listed has an assignment free of hazards "
+                        "(2 refused)"]
+
+
+# ------------------------------------------------------------------------------
+# Bit vectors and pins that are not unate
+# ------------------------------------------------------------------------------
+def test_patterns_count_with_the_first_input_most_significant():
+    found, mask = patterns(3)
+    assert mask == 0xFF
+    assert [[(vector >> k) & 1 for k in range(8)] for vector in found] == [
+        [0, 0, 0, 0, 1, 1, 1, 1], [0, 0, 1, 1, 0, 0, 1, 1], [0, 1, 0, 1, 0, 1, 0, 1]]
+    assert patterns(0) == ([], 1)
+
+
+def test_too_many_inputs_fail(tmp_path, logic):
+    names = [f"i{k}" for k in range(INPUTS + 2)]
+    cells = "\n".join(f"  sg13g2_inv_1 _{k}_ (.A({name}), .Y(o{k}));" for k, name in enumerate(names))
+    outputs = [f"o{k}" for k in range(len(names))]
+    text = (f"module wide({', '.join(names + outputs)});\n" + "".join(f"  input {name};\n" for name in names) +
+            "".join(f"  output {name};\n" for name in outputs) + cells + "\nendmodule\n")
+    (tmp_path / "wide.v").write_text(text)
+    with pytest.raises(PathError, match=f"has {INPUTS + 2} inputs"):
+        Simulation(read_netlist(tmp_path / "wide.v"), logic)
+
+
+def test_mux_select_is_the_one_pin_not_unate(logic):
+    assert not_unate(logic) == {("sg13g2_mux2_1", "S")}
+
+
+def test_paths_through_a_select_are_not_compared(report):
+    # the SDF holds one delay per output edge for S, so such a path may come back slower
+    text = (CASES / "path_three_gate_report.txt").read_text().replace("_11_/A (sg13g2_nand2_1)", "_11_/S (sg13g2_mux2_1)") \
+        .replace("_11_/Y (sg13g2_nand2_1)", "_11_/X (sg13g2_mux2_1)")
+    through = parse_path("carry_rise", text, NS)
+    slower = parse_path("carry_rise", text, NS)
+    slower.points[-1].time += 5e-12
+    same_arrivals({"carry_rise": [through]}, {"carry_rise": [slower]}, None, {("sg13g2_mux2_1", "S")})
+    assert not through.compared and not slower.compared
+    with pytest.raises(ToolError, match="differ"):
+        same_arrivals({"carry_rise": [through]}, {"carry_rise": [slower]}, None, {("sg13g2_mux2_1", "A0")})

@@ -92,8 +92,9 @@ def test_tables_off_grid(written, cell):
         assert timing["related_pin"].value == group.pin
         if group.when:
             assert timing["when"].value == group.when
+            assert timing["sdf_cond"].value == "A == 1'b1"
         else:
-            assert timing["when"] is None
+            assert timing["when"] is None and timing["sdf_cond"] is None
         for kind in KINDS:
             [lookup] = timing.get_groups(kind)
             index_1 = lookup.get_array("index_1")[0]

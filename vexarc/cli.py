@@ -552,69 +552,81 @@ def command_fanout_chain(arguments) -> int:
 # ------------------------------------------------------------------------------
 
 def command_paths(arguments) -> int:
-    from collections import Counter
-
     from vexarc.characterise.nominal import MIDDLE, kit_grid
     from vexarc.report.paths import paths_markdown
-    from vexarc.spice.runner import JobError, Runner
-    from vexarc.sta.netlist import NetlistError as GateError, read_netlist
-    from vexarc.sta.paths import DESIGN, TOP, PathError, check_path, path_job, path_lines, reports, true_path
-    from vexarc.sta.tools import ToolError, map_design, time_design
+    from vexarc.spice.runner import Runner
+    from vexarc.sta.paths import check_design, path_lines
 
     config = load(arguments.config)
+    designs = chosen_designs(arguments)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
-    record = new_record(config.name, f"vexarc paths {arguments.config}", ROOT)
+    record = new_record(config.name, f"vexarc {' '.join(arguments.argv)}", ROOT)
     passed, sections = True, []
     for corner in selected_corners(config, arguments):
         header = corner_header(config, corner)
         kit = kit_grid(header)
         slew, output_load = kit.slews[MIDDLE], kit.loads[MIDDLE]
         library = checked_library(config, corner)
-        folder = config.build / "paths" / corner.name
         shown = library.relative_to(config.path.resolve().parent.parent)
-        print(f"  timed paths at {corner.name}: {TOP} mapped on {shown}")
-        checks, problems, mapping = [], [], "nothing"
+        run = library_run(library) if library.exists() else None
+        shown = f"{shown} ({run})" if run else shown
         released = config.build / "lib" / corner.name / library.name
         note, problem = released_mapping(config, corner, released)
+        print(f"  timed paths at {corner.name} on {shown}")
         print(f"    released library: {note or problem}")
-        problems += [problem] if problem else []
-        try:
-            mapped, logic = map_design(library, ROOT / DESIGN, TOP, folder)
-            run = library_run(library)
-            shown = f"{shown} ({run})" if run else shown
-            netlist = read_netlist(mapped)
-            counts = Counter(instance.cell for instance in netlist.instances)
-            mapping = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
-            timed = time_design(library, mapped, TOP, slew, output_load, reports(), folder, header.time_scale,
-                                header.capacitance_scale)
-            subckts = {cell: read_cell(config.kit.spice_netlist, cell) for cell in netlist.cells}
-            jobs = []
-            for listed in timed.values():
-                path, sensitised, false = true_path(listed, netlist, logic)
-                jobs.append(path_job(path, netlist, subckts, sensitised, corner, header, slew, output_load, false))
-            results = runner.run(jobs, f"ngspice {corner.name} timed paths")
-            checks = [check_path(corner.name, job.path, job.side, job.kind, results[job.name].result, job.false)
-                      for job in jobs]
-        except (ToolError, GateError, PathError, JobError) as error:
-            problems.append(str(error))
-        print(f"    mapped: {mapping}")
-        for line in path_lines(checks) if checks else []:
-            print(f"    {line}")
-        for problem in problems:
-            print(f"    error: {problem}")
-        for check in checks:
-            if check.fails:
-                problems.append(f"{check.label}: OpenSTA {check.path.arrival * 1e12:.2f} ps, ngspice "
-                                f"{check.spice * 1e12:.2f} ps, {100 * check.error:+.1f}%")
-                print(f"    error: {problems[-1]}")
-        passed &= not problems
-        sections.append((corner.name, shown, mapping, slew, output_load, checks, problems, note))
+        passed &= not problem
+        checked = []
+        for design in designs:
+            found = check_design(design, library, corner, header, config.kit.spice_netlist, runner,
+                                 config.build / "paths" / corner.name / design.top, slew, output_load, ROOT)
+            print(f"    {design.top} mapped: {found.mapping}")
+            for line in path_lines(found.checks) if found.checks else []:
+                print(f"      {line}")
+            for check in found.checks:
+                for refused in check.refused:
+                    shown_hazards = ", ".join(f"{hazard['pin']} {hazard['crossings']} crossings"
+                                              for hazard in refused.hazards)
+                    print(f"      refused {refused.path.name} {refused.path.launch.pin} to {refused.path.end.pin} "
+                          f"({refused.kind} {refused.side}): {shown_hazards}")
+                if check.fails:
+                    pin, error = check.worst
+                    found.problems.append(f"{check.label}: OpenSTA {check.path.arrival * 1e12:.2f} ps, ngspice "
+                                          f"{check.spice * 1e12:.2f} ps, {100 * check.error:+.1f}% at the end, "
+                                          f"{100 * error:+.1f}% at {pin}")
+            for line in found.problems:
+                print(f"      error: {line}")
+            passed &= not found.problems
+            checked.append(found)
+        sections.append((corner.name, shown, slew, output_load, checked, [problem] if problem else [], note))
 
     markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "timed-paths.md"
     markdown.parent.mkdir(parents=True, exist_ok=True)
     markdown.write_text(paths_markdown(record, sections))
     print(f"  wrote {markdown}")
     return 0 if passed else 1
+
+
+def chosen_designs(arguments) -> list:
+    """The designs of --design and --top, in pairs; the adder where none is given."""
+    from vexarc.sta.paths import ADDER, DESIGNS, Design
+
+    files, tops = arguments.design or [], arguments.top or []
+    if len(files) != len(tops):
+        raise ConfigError(f"--design is given {len(files)} times and --top {len(tops)} times; each design "
+                          "needs its top")
+    if arguments.pair and len(files) != 1:
+        raise ConfigError("--pair names a path of one design, so it needs exactly one --design")
+    if not files:
+        return [ADDER]
+    chosen = []
+    for file, top in zip(files, tops):
+        path = Path(file).resolve()
+        known = [design for design in DESIGNS if (ROOT / design.file).resolve() == path and design.top == top]
+        if arguments.pair:
+            chosen.append(Design(str(path), top, tuple(arguments.pair)))
+        else:
+            chosen.append(Design(str(path), top, *((known[0].pair, known[0].pair_name) if known else ())))
+    return chosen
 
 
 def released_mapping(config, corner, released: Path) -> tuple[str, str]:
@@ -858,6 +870,12 @@ def main(argv=None) -> int:
         sub.add_argument("--corner", action="append", help="limit to this corner (repeatable)")
         sub.add_argument("--workers", type=int, default=0, help="ngspice workers (default: cores)")
         sub.add_argument("--out", help=f"markdown path (default: build/reports/{markdown})")
+        if name == "paths":
+            sub.add_argument("--design", action="append", help="Verilog file of a design (repeatable, each with "
+                             "its --top; default tests/cases/adder2.v)")
+            sub.add_argument("--top", action="append", help="top module of the --design before it")
+            sub.add_argument("--pair", nargs=2, metavar=("FROM", "TO"),
+                             help="ports of a named path of the one design, timed rising and falling")
         sub.set_defaults(handler=handler)
 
     for name, handler, text, spread in (
@@ -887,6 +905,7 @@ def main(argv=None) -> int:
     experiment.set_defaults(handler=command_experiment)
 
     arguments = parser.parse_args(argv)
+    arguments.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return arguments.handler(arguments)
     except (ConfigError, KitError, NetlistError) as error:

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from vexarc.logic.boolean import sdf_condition
 from vexarc.liberty.aocv import DEPTHS, EDGES, SENSES, value_text
 from vexarc.spice.edge import EDGE
 
@@ -253,7 +254,9 @@ def _cell(result, time_scale: float, load_scale: float) -> list:
                     f"{pad}{INDENT * 2}timing_sense : {group.sense};",
                     f"{pad}{INDENT * 2}timing_type  : combinational;"]
             if group.when:
+                # sdf_cond carries the condition into SDF, where arcs of one pin pair are otherwise one IOPATH
                 out.append(f'{pad}{INDENT * 2}when         : "{group.when}";')
+                out.append(f'{pad}{INDENT * 2}sdf_cond     : "{sdf_condition(group.when)}";')
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 out += _table(kind, template_name(result.cell), group, time_scale, load_scale, 4)
             if group.sigma:

@@ -82,3 +82,59 @@ def truth_table(expr: str, pins_in_order) -> tuple:
     tree = parse(expr)
     return tuple(_value(tree, dict(zip(names, bits)))
                  for bits in itertools.product((0, 1), repeat=len(names)))
+
+
+def _bits(node, values: dict, mask: int) -> int:
+    kind = node.data
+    children = node.children
+
+    if kind == "pin":
+        name = str(children[0])
+        if name not in values:
+            raise BooleanError(f"no value given for pin {name}")
+        return values[name] & mask
+    if kind == "constant":
+        return mask if str(children[0]) == "1" else 0
+    if kind == "not_op":
+        return mask ^ _bits(children[0], values, mask)
+
+    left, right = _bits(children[0], values, mask), _bits(children[-1], values, mask)
+    if kind == "or_op":
+        return left | right
+    if kind == "and_op":
+        return left & right
+    if kind == "xor_op":
+        return left ^ right
+    raise BooleanError(f"unexpected node {kind}")
+
+
+def evaluate_bits(expr: str, values: dict[str, int], mask: int) -> int:
+    """The function over many assignments at once: bit k of each value and of the result is assignment k."""
+    return _bits(parse(expr), values, mask)
+
+
+# ------------------------------------------------------------------------------
+# SDF conditions
+# ------------------------------------------------------------------------------
+
+def _condition(node, inside: str = "") -> str:
+    kind = node.data
+    children = node.children
+    if kind == "pin":
+        return f"{children[0]} == 1'b1"
+    if kind == "constant":
+        return f"1'b{children[0]}"
+    if kind == "not_op" and children[0].data == "pin":
+        return f"{children[0].children[0]} == 1'b0"
+    if kind == "not_op":
+        return f"!({_condition(children[0])})"
+    operator = {"or_op": "||", "and_op": "&&", "xor_op": "^"}.get(kind)
+    if operator is None:
+        raise BooleanError(f"unexpected node {kind}")
+    text = f"{_condition(children[0], kind)} {operator} {_condition(children[-1], kind)}"
+    return f"({text})" if inside and inside != kind else text
+
+
+def sdf_condition(expr: str) -> str:
+    """A when condition written as an SDF COND expression, as Liberty's sdf_cond gives it."""
+    return _condition(parse(expr))

@@ -3,33 +3,50 @@
 # ==============================================================================
 
 import hashlib
-import itertools
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 
+from vexarc.logic.boolean import BooleanError, evaluate_bits
 from vexarc.measure.edges import thresholds
 from vexarc.measure.path import measure_path
 from vexarc.spice.deck import Edge, Schedule, edge_scale, fill, max_step, on_grid, port_nodes, ps, ramp_scale, settle_time, \
     si, subckt_text
 from vexarc.spice.runner import Job
-from vexarc.sta.netlist import NetlistError, order, simulate
+from vexarc.sta.netlist import NetlistError, order
 
-PATH_PERCENT = 10.0            # whole-path bound against ngspice
-CANDIDATES   = 20              # paths OpenSTA lists per report, slowest first
+PATH_PERCENT = 10.0            # bound on every arrival of a path against ngspice
+LISTED       = 10000           # paths OpenSTA lists per report, slowest first; the search stops past them
+INPUTS       = 20              # design inputs, every assignment of which is simulated at once
+STATIC       = 2               # static assignments tried per path before its first dynamic one
+DECKS        = 12              # ngspice decks per report before hazards stop the search
+
+
+@dataclass(frozen=True)
+class Design:
+    file: str
+    top: str
+    pair: tuple = ()            # (start port, end port) of a named path, timed rising and falling
+    pair_name: str = "pair"
+
 
 # design of the statistical delay modelling paper, section 4, Example 2
-DESIGN = "tests/cases/adder2.v"
-TOP    = "adder2"
-CARRY  = ("cin", "cout")
+ADDER      = Design("tests/cases/adder2.v", "adder2", ("cin", "cout"), "carry")
+MULTIPLIER = Design("tests/cases/mult4.v", "mult4", ("a[0]", "p[7]"), "carry")
+DESIGNS    = (ADDER, MULTIPLIER)
+DESIGN, TOP, CARRY = ADDER.file, ADDER.top, ADDER.pair
 
 
-def reports(carry=CARRY) -> dict:
-    """report_checks arguments of the carry path and of the worst path, each ending rising and falling."""
-    start, end = carry
-    listed = f"-unconstrained -group_path_count {CANDIDATES} -endpoint_path_count {CANDIDATES}"
-    return {"carry_rise": f"{listed} -from [get_ports {start}] -rise_to [get_ports {end}]",
-            "carry_fall": f"{listed} -from [get_ports {start}] -fall_to [get_ports {end}]",
-            "worst_rise": f"{listed} -rise_to [all_outputs]",
-            "worst_fall": f"{listed} -fall_to [all_outputs]"}
+def reports(design: Design = ADDER, count: int = LISTED) -> dict:
+    """report_checks arguments of the named path and of the worst path, each ending rising and falling."""
+    listed = f"-unconstrained -group_path_count {count} -endpoint_path_count {count}"
+    found = {}
+    if design.pair:
+        start, end = design.pair
+        found[f"{design.pair_name}_rise"] = f"{listed} -from [get_ports {{{start}}}] -rise_to [get_ports {{{end}}}]"
+        found[f"{design.pair_name}_fall"] = f"{listed} -from [get_ports {{{start}}}] -fall_to [get_ports {{{end}}}]"
+    found["worst_rise"] = f"{listed} -rise_to [all_outputs]"
+    found["worst_fall"] = f"{listed} -fall_to [all_outputs]"
+    return found
 
 
 class PathError(Exception):
@@ -44,44 +61,117 @@ def _levels(edge: str) -> tuple:
     return (0, 1) if edge == "rise" else (1, 0)
 
 
-def sensitise(path, netlist, logic: dict) -> tuple:
-    """Values of the other inputs under which the launch edge runs along the path, and how.
+def patterns(count: int) -> tuple:
+    """Bit vectors of count inputs over all their assignments, the first input the most significant."""
+    size = 1 << count
+    found = []
+    for index in range(count):
+        half = 1 << (count - 1 - index)
+        pattern, length = ((1 << half) - 1) << half, 2 * half
+        while length < size:
+            pattern |= pattern << length
+            length *= 2
+        found.append(pattern)
+    return found, (1 << size) - 1
 
-    Every path net must take the path's edge. Where some assignment also holds
-    every other input of every path cell still, the path is sensitised
-    statically and the first such assignment (counting order of the sorted input
-    names) is taken. Paths through reconvergent logic, such as the two halves of
-    an XOR, have none; the first assignment that moves every path net then
-    stands, with the kind given as "dynamic".
+
+class Simulation:
+    """Every net of a mapped design over every assignment of the inputs other than one launch input."""
+
+    def __init__(self, netlist, logic: dict):
+        if len(netlist.inputs) > INPUTS + 1:
+            raise PathError(f"{netlist.top} has {len(netlist.inputs)} inputs; sensitisation tries every "
+                            f"assignment of the side inputs and stops at {INPUTS}")
+        self.netlist, self.logic = netlist, logic
+        self.ordered = order(netlist, logic)
+        self.found = {}
+
+    def launch(self, name: str) -> tuple:
+        """(side inputs, mask, nets with the launch low, nets with it high)."""
+        if name not in self.found:
+            others = sorted(net for net in self.netlist.inputs if net != name)
+            bits, mask = patterns(len(others))
+            side = dict(zip(others, bits))
+            self.found[name] = (others, mask, self.nets({**side, name: 0}, mask), self.nets({**side, name: mask}, mask))
+        return self.found[name]
+
+    def nets(self, values: dict, mask: int) -> dict:
+        nets = {net: mask if value else 0 for net, value in self.netlist.constants.items()}
+        nets.update(values)
+        for instance in self.ordered:
+            cell = self.logic[instance.cell]
+            known = {}
+            for pin in cell.inputs:
+                if instance.pins[pin] not in nets:
+                    raise NetlistError(f"{instance.name}: net {instance.pins[pin]} on {pin} has no driver")
+                known[pin] = nets[instance.pins[pin]]
+            try:
+                nets[instance.pins[cell.output]] = evaluate_bits(cell.function, known, mask)
+            except BooleanError as error:
+                raise NetlistError(f"{instance.name}: {cell.function!r} cannot be evaluated: {error}") from error
+        return nets
+
+
+def _first(bits: int, count: int) -> list:
+    found = []
+    while bits and len(found) < count:
+        lowest = bits & -bits
+        found.append(lowest.bit_length() - 1)
+        bits ^= lowest
+    return found
+
+
+def assignments(path, netlist, logic: dict, simulation: Simulation = None) -> list:
+    """(side inputs, kind) under which the launch edge runs along the path, in the order they are tried.
+
+    Every path net must take the path's edge. An assignment that also holds every other input of every
+    path cell still sensitises the path statically; the first STATIC of these in counting order of the
+    sorted input names come first. Paths through reconvergent logic, such as the two halves of an XOR,
+    may have none; the first assignment that moves every path net without holding the side inputs
+    still comes last, with the kind given as "dynamic".
     """
     launch = path.launch.pin
     if launch not in netlist.inputs:
         raise PathError(f"{path.name}: {launch} is not an input of {netlist.top}")
-    others = sorted(name for name in netlist.inputs if name != launch)
-    nets = [(point.pin, point.edge) for point in path.points[1:]]
-    stages = path.stages
-    if not stages:
+    if not path.stages:
         raise PathError(f"{path.name}: the path passes no cell")
-    before_value, after_value = _levels(path.launch.edge)
-    ordered = order(netlist, logic)
-    dynamic = None
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, bits))
-        before = simulate(netlist, logic, {**side, launch: before_value}, ordered)
-        after = simulate(netlist, logic, {**side, launch: after_value}, ordered)
-        if not _follows(path, nets, netlist, before, after):
-            continue
-        if _stable(stages, netlist, logic, before, after):
-            return side, "static"
-        dynamic = dynamic or side
-    if dynamic is None:
-        raise PathError(f"{path.name}: no assignment of {', '.join(others)} moves every net of the path")
-    return dynamic, "dynamic"
+    simulation = simulation or Simulation(netlist, logic)
+    others, mask, low, high = simulation.launch(launch)
+    before, after = (low, high) if path.launch.edge == "rise" else (high, low)
+
+    follows = mask
+    for point in path.points[1:]:
+        net = _net(point.pin, netlist)
+        first, second = _levels(point.edge)
+        follows &= (before[net] if first else mask ^ before[net]) & (after[net] if second else mask ^ after[net])
+    if not follows:
+        raise PathError(f"{path.name}: no assignment of {', '.join(others) or 'no other input'} moves every "
+                        "net of the path")
+    still = mask
+    for instance_name, pin, _ in path.stages:
+        instance = netlist.instance(instance_name)
+        for other in logic[instance.cell].inputs:
+            if other != pin:
+                net = instance.pins[other]
+                still &= mask ^ (before[net] ^ after[net])
+
+    def side(index: int) -> dict:
+        return {name: (index >> (len(others) - 1 - place)) & 1 for place, name in enumerate(others)}
+
+    return ([(side(index), "static") for index in _first(follows & still, STATIC)] +
+            [(side(index), "dynamic") for index in _first(follows & (mask ^ still), 1)])
+
+
+def sensitise(path, netlist, logic: dict, simulation: Simulation = None) -> tuple:
+    """The first assignment tried for a path: (side inputs, "static" or "dynamic")."""
+    return assignments(path, netlist, logic, simulation)[0]
 
 
 def _net(pin: str, netlist) -> str:
     """Net of a path point: a port's own net, or the net on an instance pin."""
     if "/" not in pin:
+        if pin not in netlist.inputs and pin not in netlist.outputs:
+            raise PathError(f"{pin} is not a port of {netlist.top}")
         return pin
     instance, name = pin.rsplit("/", 1)
     connections = netlist.instance(instance).pins
@@ -90,33 +180,74 @@ def _net(pin: str, netlist) -> str:
     return connections[name]
 
 
-def _follows(path, nets, netlist, before: dict, after: dict) -> bool:
-    for pin, edge in nets:
-        net = _net(pin, netlist)
-        if (before[net], after[net]) != _levels(edge):
-            return False
-    return True
-
-
-def _stable(stages, netlist, logic, before: dict, after: dict) -> bool:
-    for instance_name, pin, _ in stages:
-        instance = netlist.instance(instance_name)
-        for other in logic[instance.cell].inputs:
-            if other != pin and before[instance.pins[other]] != after[instance.pins[other]]:
-                return False
-    return True
-
-
-def true_path(paths: list, netlist, logic: dict) -> tuple:
-    """The slowest listed path that some input assignment sensitises, its sensitisation, and the
-    false paths listed above it."""
+def true_path(paths: list, netlist, logic: dict, count: int = LISTED) -> tuple:
+    """The slowest of the first count listed paths that some input assignment sensitises, its first
+    assignment, and the false paths listed above it."""
+    simulation = Simulation(netlist, logic)
     false = []
-    for path in paths:
+    for path in paths[:count]:
         try:
-            return path, sensitise(path, netlist, logic), false
+            return path, sensitise(path, netlist, logic, simulation), false
         except PathError:
             false.append(path)
-    raise PathError(f"{paths[0].name}: none of the {len(paths)} paths OpenSTA listed can be sensitised")
+    raise PathError(f"{paths[0].name}: none of the first {min(count, len(paths))} paths OpenSTA listed "
+                    f"can be sensitised (the search stops at {count})")
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Refused:
+    path: object                # TimedPath
+    side: dict
+    kind: str
+    hazards: list               # per node that crossed more than once: {"pin", "crossings", "times"}
+
+
+class PathSearch:
+    """Listed paths of one report in order, each with its assignments, until one is measured clean.
+
+    An assignment whose deck shows a hazard is refused and the path's next one is tried; a path with
+    none left stands as hazardous and the next listed path is taken.
+    """
+
+    def __init__(self, name: str, listed: list, netlist, logic: dict, simulation: Simulation,
+                 count: int = LISTED, decks: int = DECKS):
+        self.name, self.listed, self.count, self.decks = name, listed, count, decks
+        self.netlist, self.logic, self.simulation = netlist, logic, simulation
+        self.false, self.refused, self.hazardous, self.tried = [], [], [], 0
+        self._walk = self._candidates()
+
+    def _candidates(self):
+        for path in self.listed[:self.count]:
+            try:
+                found = assignments(path, self.netlist, self.logic, self.simulation)
+            except PathError:
+                self.false.append(path)
+                continue
+            yield from ((path, side, kind) for side, kind in found)
+            self.hazardous.append(path)
+
+    def next(self) -> tuple:
+        """(path, side inputs, kind) of the next deck to measure."""
+        if self.tried >= self.decks:
+            raise PathError(f"{self.name}: {self.tried} decks measured hazards; the search stops at {self.decks}")
+        try:
+            found = next(self._walk)
+        except StopIteration:
+            listed = min(self.count, len(self.listed))
+            if not self.refused:
+                raise PathError(f"{self.name}: none of the first {listed} paths OpenSTA listed can be sensitised "
+                                f"(the search stops at {self.count})") from None
+            raise PathError(f"{self.name}: none of the first {listed} paths OpenSTA listed has an assignment "
+                            f"free of hazards ({len(self.refused)} refused)") from None
+        self.tried += 1
+        return found
+
+    def refuse(self, path, side: dict, kind: str, hazards: list) -> None:
+        self.refused.append(Refused(path, side, kind, hazards))
 
 
 # ------------------------------------------------------------------------------
@@ -130,13 +261,21 @@ def measured_points(path) -> list:
 
 
 def node_names(netlist) -> dict:
-    """A SPICE node per net; SPICE folds case, so nets that differ only in case are refused."""
+    """A SPICE node per net: lower case, with every character but letters, digits and _ written as _.
+
+    SPICE folds case and reads brackets and dots of bus bits and flattened names as syntax, so two nets
+    that would share a node are refused.
+    """
     nets = set(netlist.inputs) | set(netlist.outputs) | set(netlist.constants)
     for instance in netlist.instances:
         nets |= set(instance.pins.values())
-    nodes = {net: f"n{net}".lower() for net in sorted(nets)}
+    nodes = {net: "n" + re.sub(r"[^a-z0-9_]", "_", net.lower()) for net in sorted(nets)}
     if len(set(nodes.values())) != len(nodes):
-        raise NetlistError(f"{netlist.top}: net names differ only in case")
+        shared = {}
+        for net, node in nodes.items():
+            shared.setdefault(node, []).append(net)
+        clash = next(names for names in shared.values() if len(names) > 1)
+        raise NetlistError(f"{netlist.top}: nets {', '.join(clash)} would share the SPICE node {nodes[clash[0]]}")
     return nodes
 
 
@@ -151,11 +290,14 @@ def path_deck(path, netlist, subckts: dict, side: dict, corner, header, slew: fl
     timing = Schedule([edge], stop + 100e-12)
 
     cells = []
+    instance_names = {instance.name: re.sub(r"[^A-Za-z0-9_]", "_", instance.name) for instance in netlist.instances}
+    if len({name.lower() for name in instance_names.values()}) != len(instance_names):
+        raise NetlistError(f"{netlist.top}: two instance names would share one SPICE name")
     for instance in netlist.instances:
         if instance.cell not in subckts:
             raise PathError(f"{instance.name}: no transistor netlist for {instance.cell}")
         connected = {pin: nodes[net] for pin, net in instance.pins.items()}
-        cells.append(f"x{instance.name} {port_nodes(subckts[instance.cell], connected, {})} {instance.cell}")
+        cells.append(f"x{instance_names[instance.name]} {port_nodes(subckts[instance.cell], connected, {})} {instance.cell}")
 
     launch = nodes[path.launch.pin]
     lines = [f"vlaunch {launch} 0 pwl({timing.pwl(edge, corner.vdd)})"]
@@ -201,6 +343,93 @@ def path_job(path, netlist, subckts, sensitised, corner, header, slew, load, fal
 
 
 # ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+@dataclass
+class DesignCheck:
+    design: Design
+    mapping: str = "nothing"
+    cells: int = 0
+    checks: list = field(default_factory=list)      # PathCheck per report that found a clean path
+    searches: dict = field(default_factory=dict)    # report name -> PathSearch
+    problems: list = field(default_factory=list)
+
+
+def check_design(design: Design, library, corner, header, spice_netlist, runner, folder, slew: float,
+                 load: float, root) -> DesignCheck:
+    """Map a design on a library, time it in OpenSTA and measure its paths in ngspice."""
+    from collections import Counter
+
+    from vexarc.netlist.reader import read_cell
+    from vexarc.spice.runner import JobError
+    from vexarc.sta.netlist import read_netlist
+    from vexarc.sta.tools import ToolError, map_design, time_design
+
+    found = DesignCheck(design)
+    try:
+        mapped, logic = map_design(library, root / design.file, design.top, folder)
+        netlist = read_netlist(mapped)
+        counts = Counter(instance.cell for instance in netlist.instances)
+        found.cells = sum(counts.values())
+        found.mapping = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
+        timed = time_design(library, mapped, design.top, slew, load, reports(design), folder, header.time_scale,
+                            header.capacitance_scale, LISTED)
+        subckts = {cell: read_cell(spice_netlist, cell) for cell in netlist.cells}
+        simulation = Simulation(netlist, logic)
+    except (ToolError, NetlistError, PathError) as error:
+        found.problems.append(str(error))
+        return found
+
+    found.checks, found.searches, problems = measure_reports(timed, netlist, logic, subckts, corner, header, slew,
+                                                             load, runner, simulation)
+    found.problems += [f"{design.top} {problem}" for problem in problems]
+    return found
+
+
+def measure_reports(timed: dict, netlist, logic: dict, subckts: dict, corner, header, slew: float, load: float,
+                    runner, simulation: Simulation = None) -> tuple:
+    """([PathCheck], {report: PathSearch}, [problem]) of OpenSTA's listed paths measured in ngspice.
+
+    Every report has one deck a round; a report whose deck shows a hazard takes its next assignment.
+    """
+    from vexarc.spice.runner import JobError
+
+    simulation = simulation or Simulation(netlist, logic)
+    searches = {name: PathSearch(name, listed, netlist, logic, simulation) for name, listed in timed.items()}
+    current, checks, problems = dict(searches), {}, []
+    while current:
+        jobs = {}
+        for name, search in list(current.items()):
+            try:
+                path, side, kind = search.next()
+                jobs[name] = path_job(path, netlist, subckts, (side, kind), corner, header, slew, load)
+            except (PathError, NetlistError) as error:
+                problems.append(str(error))
+                del current[name]
+        if not jobs:
+            break
+        try:
+            results = runner.run(list(jobs.values()), f"ngspice {corner.name} {netlist.top} paths")
+        except JobError as error:
+            problems.append(str(error))
+            break
+        for name, job in jobs.items():
+            result = results[job.name].result
+            search = current[name]
+            if result.get("hazards"):
+                search.refuse(job.path, job.side, job.kind, result["hazards"])
+                continue
+            try:
+                checks[name] = check_path(corner.name, job.path, job.side, job.kind, result, search.false,
+                                          search.refused, search.hazardous)
+            except PathError as error:
+                problems.append(str(error))
+            del current[name]
+    return [checks[name] for name in timed if name in checks], searches, problems
+
+
+# ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
 
@@ -212,18 +441,33 @@ class PathCheck:
     kind: str                   # static or dynamic sensitisation
     simulated: list             # per measured point: {"pin", "arrival", "transition"}
     false: list = None          # slower listed paths that no assignment sensitises
+    refused: list = field(default_factory=list)     # Refused assignments, hazards measured
+    hazardous: list = field(default_factory=list)   # slower paths with no assignment free of hazards
 
     @property
     def spice(self) -> float:
         return self.simulated[-1]["arrival"]
 
     @property
+    def errors(self) -> list:
+        """OpenSTA minus ngspice, over ngspice, at every measured point."""
+        return [(point.time - simulated["arrival"]) / simulated["arrival"]
+                for point, simulated in zip(measured_points(self.path), self.simulated)]
+
+    @property
     def error(self) -> float:
         return (self.path.arrival - self.spice) / self.spice
 
     @property
+    def worst(self) -> tuple:
+        """(pin, error) of the point furthest from ngspice; the earlier point wins a tie."""
+        errors = self.errors
+        index = max(range(len(errors)), key=lambda place: (abs(errors[place]), -place))
+        return measured_points(self.path)[index].pin, errors[index]
+
+    @property
     def fails(self) -> bool:
-        return abs(self.error) > PATH_PERCENT / 100
+        return abs(self.worst[1]) > PATH_PERCENT / 100
 
     @property
     def label(self) -> str:
@@ -231,20 +475,27 @@ class PathCheck:
                 f"{self.path.end.pin} {self.path.end.edge}")
 
 
-def check_path(corner: str, path, side: dict, kind: str, result: dict, false: list = ()) -> PathCheck:
+def check_path(corner: str, path, side: dict, kind: str, result: dict, false: list = (), refused: list = (),
+               hazardous: list = ()) -> PathCheck:
+    """The path's arrivals against ngspice; a deck that measured a hazard gives no check at all."""
+    if result.get("hazards"):
+        shown = ", ".join(f"{hazard['pin']} crosses {hazard['crossings']} times" for hazard in result["hazards"])
+        raise PathError(f"{corner} {path.name}: measured at a hazard ({shown}), so it is no path figure")
     simulated = result.get("points", [])
     expected = [point.pin for point in measured_points(path)]
     if [point["pin"] for point in simulated] != expected:
         raise PathError(f"{corner} {path.name}: ngspice gave points {[point['pin'] for point in simulated]}, "
                         f"not the path's {expected}")
-    if not simulated[-1]["arrival"] > 0:
-        raise PathError(f"{corner} {path.name}: ngspice arrival {simulated[-1]['arrival']:.4g} s is not positive")
-    return PathCheck(corner, path, side, kind, simulated, list(false))
+    for point in simulated:
+        if not point["arrival"] > 0:
+            raise PathError(f"{corner} {path.name}: ngspice arrival {point['arrival']:.4g} s at {point['pin']} "
+                            "is not positive")
+    return PathCheck(corner, path, side, kind, simulated, list(false), list(refused), list(hazardous))
 
 
 def path_lines(checks: list) -> list:
     lines = [f"{'corner':<17}{'path':<12}{'from':<10}{'to':<10}{'stages':>7}{'OpenSTA ps':>12}"
-             f"{'ngspice ps':>12}{'error':>8}  side inputs (sensitisation)"]
+             f"{'ngspice ps':>12}{'error':>8}{'worst':>8}  side inputs (sensitisation)"]
     for check in checks:
         mark = "  miss" if check.fails else ""
         side = " ".join(f"{name}={value}" for name, value in sorted(check.side.items()))
@@ -252,5 +503,5 @@ def path_lines(checks: list) -> list:
                      f"{check.path.launch.pin + (' ^' if check.path.launch.edge == 'rise' else ' v'):<10}"
                      f"{check.path.end.pin + (' ^' if check.path.end.edge == 'rise' else ' v'):<10}"
                      f"{len(check.path.stages):>7}{check.path.arrival * 1e12:>12.2f}{check.spice * 1e12:>12.2f}"
-                     f"{100 * check.error:>+7.1f}%  {side} ({check.kind}){mark}")
+                     f"{100 * check.error:>+7.1f}%{100 * check.worst[1]:>+7.1f}%  {side} ({check.kind}){mark}")
     return lines

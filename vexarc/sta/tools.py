@@ -13,6 +13,7 @@ from string import Template
 
 from liberty.parser import parse_liberty
 
+from vexarc.logic.boolean import truth_table
 from vexarc.sta.netlist import NetlistError, cell_logic
 
 PROBLEM = re.compile(r"^(ABC: )?(warning|error)\b", re.I)
@@ -82,6 +83,8 @@ def map_design(library, design, top: str, folder) -> tuple:
     library, design, folder = Path(library).resolve(), Path(design).resolve(), Path(folder)
     if not design.exists():
         raise ToolError(f"design {design} does not exist")
+    if not re.search(rf"^\s*module\s+{re.escape(top)}(?![\w$])", design.read_text(), re.M):
+        raise ToolError(f"design {design} defines no module {top}")
     logic = library_logic(library)
     buffers, inverters = buffer_and_inverter(logic)
     if not buffers or not inverters:
@@ -123,6 +126,7 @@ class TimedPath:
     name: str
     points: list
     arrival: float          # data arrival time (s)
+    compared: bool = True   # matched across the SDF round trip
 
     @property
     def launch(self) -> Point:
@@ -181,10 +185,11 @@ def parse_paths(name: str, text: str, time_scale: float) -> list:
 
 
 def time_design(library, netlist, top: str, slew: float, load: float, reports: dict, folder,
-                time_scale: float, capacitance_scale: float) -> dict:
+                time_scale: float, capacitance_scale: float, count: int = None) -> dict:
     """OpenSTA times each report before and after an SDF round trip; returns name -> [TimedPath].
 
-    reports: name -> report_checks arguments; slew (s) on every input, load (F) on every output.
+    reports: name -> report_checks arguments; slew (s) on every input, load (F) on every output;
+    count: the paths each report lists at most, where it is cut.
     """
     library, netlist, folder = Path(library).resolve(), Path(netlist).resolve(), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -202,7 +207,7 @@ def time_design(library, netlist, top: str, slew: float, load: float, reports: d
     calculated, annotated = log.split("=== annotated", 1) if "=== annotated" in log else (log, "")
     paths = _sections(calculated, reports, time_scale)
     again = _sections(annotated, reports, time_scale)
-    same_arrivals(paths, again)
+    same_arrivals(paths, again, count, not_unate(library_logic(library)))
     return paths
 
 
@@ -210,12 +215,75 @@ def time_design(library, netlist, top: str, slew: float, load: float, reports: d
 ROUND_TRIP = 10e-15
 
 
-def same_arrivals(calculated: dict, annotated: dict) -> None:
+def identity(path: TimedPath) -> tuple:
+    """A path as its start, end, edges and the pins it passes, whatever its place in a list."""
+    return tuple((point.pin, point.edge) for point in path.points)
+
+
+def not_unate(logic: dict) -> set:
+    """(cell, pin) of every input on which its cell's function is neither positive nor negative unate."""
+    found = set()
+    for name, cell in logic.items():
+        table = truth_table(cell.function, cell.inputs)
+        for place, pin in enumerate(cell.inputs):
+            step = 1 << (len(cell.inputs) - 1 - place)
+            pairs = [(table[index], table[index | step]) for index in range(len(table)) if not index & step]
+            if any(low < high for low, high in pairs) and any(low > high for low, high in pairs):
+                found.add((name, pin))
+    return found
+
+
+def passes(path: TimedPath, pins: set) -> bool:
+    """Whether the path enters a cell through one of pins, (cell, pin) pairs."""
+    return any((after.kind, before.pin.rsplit("/", 1)[1]) in pins
+               for before, after in zip(path.points, path.points[1:])
+               if "/" in before.pin and before.kind == after.kind and before.pin.split("/")[0] == after.pin.split("/")[0]
+               and before.pin != after.pin)
+
+
+def same_arrivals(calculated: dict, annotated: dict, count: int = None, skipped: set = frozenset()) -> None:
+    """Every path timed before the SDF round trip has the same arrivals after it, matched by identity.
+
+    Paths of equal arrival may come back in another order. SDF holds one IOPATH delay per output edge
+    and condition, so through a pin of skipped, (cell, pin) pairs on which the function is not unate,
+    the two input edges share the larger delay; such paths are marked not compared. One identity can
+    be listed more than once, through the conditional arcs of one pin, and those are matched slowest
+    first. Where a report was cut at count paths, the paths at its fastest arrival may be cut
+    differently, so those within ROUND_TRIP of it are not matched.
+    """
     for name, found in calculated.items():
-        before = [point.time for path in found for point in path.points]
-        after = [point.time for path in annotated.get(name, []) for point in path.points]
-        if len(before) != len(after) or any(abs(x - y) > ROUND_TRIP for x, y in zip(before, after)):
-            raise ToolError(f"{name}: arrivals with the SDF read back differ from the calculated ones")
+        again = annotated.get(name, [])
+        cut = None
+        if count is not None and found and again and (len(found) >= count or len(again) >= count):
+            cut = max(min(path.arrival for path in found), min(path.arrival for path in again))
+        for path in found + again:
+            path.compared = not passes(path, skipped)
+        before = _by_identity([path for path in found if path.compared])
+        after = _by_identity([path for path in again if path.compared])
+        for key in dict.fromkeys([*before, *after]):
+            first, second = before.get(key, []), after.get(key, [])
+            for one, other in zip(first, second):
+                if len(one.points) != len(other.points) or any(
+                        abs(x.time - y.time) > ROUND_TRIP for x, y in zip(one.points, other.points)):
+                    raise ToolError(f"{name}: arrivals with the SDF read back differ from the calculated ones on "
+                                    f"{_shown(one)}")
+            for path in first[len(second):] + second[len(first):]:
+                if cut is not None and path.arrival <= cut + ROUND_TRIP:
+                    continue
+                side = "before" if len(first) > len(second) else "after"
+                raise ToolError(f"{name}: arrivals with the SDF read back differ from the calculated ones: "
+                                f"{_shown(path)} is listed only {side} the round trip")
+
+
+def _by_identity(paths: list) -> dict:
+    found = {}
+    for path in paths:
+        found.setdefault(identity(path), []).append(path)
+    return {key: sorted(listed, key=lambda path: -path.arrival) for key, listed in found.items()}
+
+
+def _shown(path: TimedPath) -> str:
+    return " ".join(f"{point.pin}{'^' if point.edge == 'rise' else 'v'}" for point in path.points)
 
 
 def log_sections(log: str, source) -> dict:

@@ -20,10 +20,12 @@ Both call scripts/setup.sh, which installs the Python packages with pip and any 
 | ngspice 45 | every simulation, in batch mode, with PDK=ihp-sg13g2 and the kit's .spiceinit beside each deck |
 | ihp-sg13g2 0.3.0 under $PDK_ROOT | netlists, LEF, device models and the reference Liberty |
 | OpenSTA (`sta`) | reads every written Liberty in the tests, times the mapped adder and writes and reads back its SDF, applies the written sigma tables in pocv normal mode, and plays the written depth derates back on each cell chain with `set_timing_derate` |
-| Yosys with ABC | maps the two-bit adder of tests/cases onto every written library (`vexarc paths`) |
+| Yosys with ABC | maps the two-bit adder and the 4-by-4 multiplier of tests/cases onto every check library (`vexarc paths`) |
 | `signoff` | the project's sign-off; see section 3 |
 
 The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib (the PNG plot of the error histogram) and pytest, all served by PyPI.
+
+The set-up uses `python3` on the PATH, or the interpreter that PYTHON names, as in `make test PYTHON=python3.13`. Where that interpreter is externally managed, as Debian's own python3 is, the set-up makes an environment of the project's own in .venv with `python3 -m venv`, installing python3-venv first if it is missing, and installs the packages there. `make run`, `make test`, `make samples` and the vexarc steps of .ci/run then run on .venv/bin/python, and `bash scripts/python` prints the interpreter in use. scripts/check-setup.sh sets up a fresh clone of HEAD with the system's python3 in an empty environment and runs the tests there, and CI runs it after its tests.
 
 ## 2. Commands
 
@@ -38,7 +40,7 @@ The Python packages are numpy, scipy, networkx, lark, liberty-parser, matplotlib
 | `vexarc regime CONFIG` | times the configuration's `chains` pins (every state of each) on each check library, so a left-out cell is still timed: the input edge reaches the pin from sg13g2_inv_1 beside a 64.8 fF or 300 fF net, and from a second sg13g2_inv_1 that drives the pin alone after that net, at every kit slew; OpenSTA's early and late arrival at every stage must lie within 10% of ngspice. Writes build/reports/regime.md, or `--out PATH`, and fails on a miss whose cell has no project:left_out:regime/CELL row and on a row whose cell meets the bound at every pin |
 | `vexarc fanout-chain CONFIG` | times the same `chains` pins (every state of each) on each check library in a tree of four levels: sg13g2_inv_1 drives four copies of the pin, and one copy of each level drives four more, while the other copies, and every copy of the last level, carry 5 fF in one line and 64.8 fF in the other, at every kit slew but the middle one. OpenSTA's early and late arrival at the driver's output and at every level's output along the main path must lie within 10% of ngspice. Writes build/reports/fanout-chain.md, or `--out PATH`, and fails on a miss whose cell has no project:left_out:chain/CELL row and on a row whose cell meets the bound at every pin |
 | `vexarc edge [--write]` | prints the input edge of every deck, and with `--write` sets it as `[models] waveform` in signoff/sample.toml and signoff/vexarc.toml |
-| `vexarc paths CONFIG` | maps tests/cases/adder2.v onto each check library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates the slowest true carry path and worst path, each ending rising and falling, in ngspice; writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a missing path or an arrival more than 10% from ngspice. It also fails where the released library lacks a buffer or an inverter without a project:mapping:CONFIG/CORNER row, or has both with one |
+| `vexarc paths CONFIG` | maps a design onto each check library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates in ngspice the slowest true path of each report: the design's named path and its worst path, each ending rising and falling. `--design FILE --top NAME` (repeatable) names the designs, tests/cases/adder2.v and adder2 by default, and `--pair FROM TO` a named path of one design. An assignment under which a path node crosses its threshold more than once is refused as a hazard and the next one is tried. Writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a design or report it cannot read, a report with no clean true path among its first 10000, or an arrival at any path cell more than 10% from ngspice. It also fails where the released library lacks a buffer or an inverter without a project:mapping:CONFIG/CORNER row, or has both with one |
 | `vexarc pocv CONFIG` | the POCV gates of each check library: the reseed check under seed 5000 at the 30 sigma grid points and 20 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode against the plain sigma of the check run's raw delays; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
 | `vexarc aocv CONFIG` | the AOCV gates of each check library: the AOCV file and the Liberty ocv_derate groups must agree value for value, and OpenSTA times each chain with the file's derates at every depth, edge and sense against the check-seed chain Monte Carlo (whole path, 10%), the written seed's (variation part, 15% or 1 ps) and the check seed's (variation part, 25% or 1 ps); writes build/reports/aocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on the sg13g2_nand4_1 chain |
 | `vexarc experiment four-nand2 [CONFIG]` | the four-NAND2 chain experiment of the statistical delay modelling paper on sg13g2_nand2_1, switched through pin A and through pin B, from config/experiment.toml by default: ngspice nominal and 100-sample mismatch Monte Carlo (seeds from 8000) of each chain, OpenSTA's nominal arrival and pocv path sigma on the written library, the sum of the stage sigmas, and the AOCV stage's depth table of the cell played back in OpenSTA; writes build/reports/four-nand2.md, or `--out PATH`, and gates nothing |
@@ -53,7 +55,7 @@ Three configurations are kept in config/. config/sample.toml is the CI sample (s
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
 
-`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc regime config/full.toml --out reports/regime.md` and `vexarc fanout-chain config/full.toml --out reports/fanout-chain.md` the committed chain reports, `vexarc paths config/full.toml --out reports/timed-paths.md` the committed timed-path report, `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. The build of config/full.toml writes the capacitance fit to build/full/reports/capacitance-fit-typ_1p20V_25C.md, committed as reports/capacitance-fit.md, and `vexarc characterise config/next_sizes.toml` fits the kit's next sizes of the sample's inverter, buffer and NAND2 (reports/capacitance-fit-next-sizes.md). `python3 scripts/chain_step_study.py config/full.toml > reports/chain-step-study.md` checks the chain decks' maximum step against a 0.5 ps reference. reports/full holds the run's nominal, arc and fan-out summaries, and reports/ those of the last CI sample run, each naming its run.
+`vexarc report config/full.toml --signoff vexarc --out reports/kit-error.md` then writes the committed error report against the kit tables, `vexarc fanout config/full.toml --out reports/capacitance.md` the committed pin capacitance report, `vexarc regime config/full.toml --out reports/regime.md` and `vexarc fanout-chain config/full.toml --out reports/fanout-chain.md` the committed chain reports, `vexarc paths config/full.toml --design tests/cases/adder2.v --top adder2 --design tests/cases/mult4.v --top mult4 --out reports/timed-paths.md` the committed timed-path report, `vexarc pocv config/full.toml --spread --out reports/pocv.md` the committed POCV report and `vexarc aocv config/full.toml --spread --out reports/aocv.md` the committed AOCV report. The build of config/full.toml writes the capacitance fit to build/full/reports/capacitance-fit-typ_1p20V_25C.md, committed as reports/capacitance-fit.md, and `vexarc characterise config/next_sizes.toml` fits the kit's next sizes of the sample's inverter, buffer and NAND2 (reports/capacitance-fit-next-sizes.md). `python3 scripts/chain_step_study.py config/full.toml > reports/chain-step-study.md` checks the chain decks' maximum step against a 0.5 ps reference. reports/full holds the run's nominal, arc and fan-out summaries, and reports/ those of the last CI sample run, each naming its run.
 
 config/experiment.toml holds sg13g2_nand2_1 with sigma tables on both pins, and the inverter and buffer that ABC needs, and builds into build/experiment. The committed experiment report comes from it:
 
@@ -70,8 +72,8 @@ Every configuration starts from the refined grids in config/grids, which `vexarc
 
 The written pin capacitance is the capacitor that gives sg13g2_inv_1 its delay into four real pins, not signoff's charge over the whole edge, so both configurations set `[models] differs` for capacitance and signoff prints that item without comparing it. `vexarc fanout` checks the value instead. Both also set `[models] waveform` to the input edge of every deck, written there by `vexarc edge --write`, so signoff drives each table point with the edge that made it. Every written Liberty carries the same edge as its normalized_driver_waveform.
 
-signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. The dropped nand4 D assignment must fail the kit arc coverage on sg13g2_nand4_1 D-Y, the doubled length of nand4's output-side NMOS, after its build remakes the sample Liberty on the copied cache, must fail signoff's arcs item of sg13g2_nand4_1 A-Y (on its rise slew between points), pin capacitances written 35% high must fail `vexarc fanout` on the delay of sg13g2_inv_1 into its own pin, and a depth derate whose variation part grows linearly with depth must fail the variation-part gate of `vexarc aocv` on the sg13g2_nand4_1 chain at depth 8. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list with `python3 -m vexarc.report.pending signoff/pending`, which fails on a row of an accuracy check: signoff's arcs, reference, gate, pocv and aocv, and the project's fanout, fanout_chain, regime and paths, whose limits are the specification's. It also fails on a row of a check that it does not know. A cell whose model misses one of these checks is left out of the written library through a project:left_out: row with its measured error instead, and its check still runs on it.
+signoff also plants each patch of tests/faults (deliberate test bugs) in a copy of the project, as its `[[fault]]` entries say, and the named check must fail there on the named arc. The dropped nand4 D assignment must fail the kit arc coverage on sg13g2_nand4_1 D-Y, the doubled length of nand4's output-side NMOS, after its build remakes the sample Liberty on the copied cache, must fail signoff's arcs item of sg13g2_nand4_1 A-Y (on its rise slew between points), pin capacitances written 35% high must fail `vexarc fanout` on the delay of sg13g2_inv_1 into its own pin, and a depth derate whose variation part grows linearly with depth must fail the variation-part gate of `vexarc aocv` on the sg13g2_nand4_1 chain at depth 8. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every figure not yet met and every part of the specification not yet built, each with its reason. CI prints that list with `python3 -m vexarc.report.pending signoff/pending` (on the interpreter of section 1), which fails on a row of an accuracy check: signoff's arcs, reference, gate, pocv and aocv, and the project's fanout, fanout_chain, regime and paths, whose limits are the specification's. It also fails on a row of a check that it does not know. A cell whose model misses one of these checks is left out of the written library through a project:left_out: row with its measured error instead, and its check still runs on it.
 
 ## 4. CI
 
-.ci/run runs `make test`, builds config/sample.toml from an empty build folder (nominal tables, fan-out check, capacitance fit, POCV and AOCV, check and released libraries), runs `vexarc fanout config/sample.toml`, `vexarc regime config/sample.toml`, `vexarc fanout-chain config/sample.toml`, `vexarc paths config/sample.toml`, `vexarc pocv config/sample.toml`, `vexarc aocv config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails. The pending list step fails on a row of an accuracy check, so a chain miss that has no project:left_out row fails the chain step, and one listed as an accuracy row fails the last step.
+.ci/run runs `make test` and scripts/check-setup.sh, builds config/sample.toml from an empty build folder (nominal tables, fan-out check, capacitance fit, POCV and AOCV, check and released libraries), runs `vexarc fanout config/sample.toml`, `vexarc regime config/sample.toml`, `vexarc fanout-chain config/sample.toml`, `vexarc paths config/sample.toml` on the adder and the multiplier, `vexarc pocv config/sample.toml`, `vexarc aocv config/sample.toml` and `signoff run signoff/sample.toml`, writes the kit error report of that run to build/reports/kit-error.md and prints signoff/pending. It prints the minutes of every step and fails when a step fails. The pending list step fails on a row of an accuracy check, so a chain miss that has no project:left_out row fails the chain step, and one listed as an accuracy row fails the last step.
