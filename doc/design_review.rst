@@ -822,3 +822,132 @@ their fixes are listed below, with the runs that measured their effect.
      - ``tests/test_fit.py``
        (``test_a_candidate_just_past_the_fanout_bound_fails``,
        ``test_timer_fails_on_a_truncated_report``).
+
+8. Timed paths on a mapped design
+=================================
+
+A 202-cell signed multiplier, mapped with the project's own ``map_design``
+onto the sample library of that time, was driven through the project's path
+code from outside. The check could not run on it, and where it ran it once
+measured the wrong edge. Cases 1 to 5 are that run's findings. Cases 6 to 9
+were found while repairing them, on ``tests/cases/mult4.v`` mapped onto the
+sample check library (``vexarc paths config/sample.toml`` with both designs,
+at 2e91796 with the working changes).
+
+.. list-table:: Timed-path findings
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``read_netlist`` refused the mapped multiplier twice, on the escaped
+       wire names that flattening leaves and on ``input [4:0] a``.
+     - high
+     - The reader takes vectors, bit-selects, part-selects, concatenations,
+       sized constants and escaped names, and names bits as the design does.
+       Nets joined by assignments take one name, a port's where the group
+       holds one (Yosys writes ``assign row0[0] = p[0]``). SPICE nodes are
+       made of letters, digits and underscores, and two nets that would
+       share one are refused.
+     - ``tests/test_gate_netlist.py``, ``tests/test_paths.py``
+       (``test_nets_that_would_share_a_node_fail``), and the multiplier in
+       CI.
+   * - 2
+     - Twenty listed paths were too few, and so were 200. The multiplier's
+       first true path ending rising was the 226th listed. On mult4 the
+       first true worst paths are the 1203rd (rising) and 2440th (falling)
+       at the middle kit slew and load, and the 4556th rising at 96.6 ps and
+       5 fF.
+     - high
+     - OpenSTA lists 10000 paths a report, and the search fails past them
+       with its own error. Every assignment of the side inputs is evaluated
+       at once as bit vectors, so the search of 10000 paths takes about a
+       second.
+     - ``tests/test_paths.py`` (``test_search_stops_at_its_count``, the
+       first true path just inside and just past the count,
+       ``test_patterns_count_with_the_first_input_most_significant``,
+       ``test_assignments_in_their_order``).
+   * - 3
+     - With 500 paths the SDF round trip failed, because paths of equal
+       arrival (1683.536 ps, from about the 229th) came back in another
+       order and the lists were compared place by place.
+     - high
+     - Paths are matched by start, end, edges and the pins they pass. A
+       report cut at its count is not matched within 10 fs of its fastest
+       arrival.
+     - ``tests/test_paths.py``
+       (``test_sdf_round_trip_matches_paths_by_identity`` in both orders,
+       ``test_sdf_round_trip_missing_path``).
+   * - 4
+     - On a 20-stage path a side input held statically glitched low from
+       703 to 895 ps, so that stage's output and the next four crossed
+       their threshold three times each. The first crossing gave +12.8%
+       against ngspice with stage errors of +25% to +150%, a figure of no
+       timed path.
+     - high
+     - Every path node must cross its threshold exactly once in the window.
+       A deck with a node that crosses more than once gives no arrivals,
+       its assignment is refused, the next static one and then the first
+       dynamic one are tried, and a path with none left is named and
+       passed over. On mult4 this refuses a[0] to p[5] (dynamic, nine nodes
+       crossing three times) and a[0] to p[4] (static, _197_/Y crossing
+       five times).
+     - ``tests/test_paths.py`` (``test_glitching_side_input_is_refused`` and
+       ``test_path_with_no_clean_assignment_is_passed_over`` on
+       ``tests/cases/path_hazard.v`` in ngspice,
+       ``test_hazard_is_no_path_figure``), ``tests/test_crossing.py``.
+   * - 5
+     - Where ``python3`` is the system's externally managed interpreter,
+       ``make test`` stopped on "externally-managed-environment" and nothing
+       installed.
+     - medium
+     - The set-up makes .venv for such an interpreter and every later
+       command runs on it. signoff's fault commands go through
+       scripts/vexarc, which picks the same interpreter.
+     - scripts/check-setup.sh in CI, on a fresh clone with Debian's
+       python3 3.13 in an empty environment.
+   * - 6
+     - The bound was applied at the path end only, while section 6 of the
+       architecture bounds the arrival at every path cell.
+     - medium
+     - Every cell output of the path is bound at 10%, and the report gives
+       the point furthest from ngspice.
+     - ``tests/test_paths.py`` (``test_every_arrival_is_bound``,
+       ``test_worst_point_in_both_orders``).
+   * - 7
+     - On mult4 with 5000 listed paths the identity match failed on a path
+       through sg13g2_mux2_1 S. The written library gave the two
+       conditional S groups no ``sdf_cond``, so OpenSTA wrote them as plain
+       IOPATHs, and the default non_unate group has one IOPATH value per
+       output edge for both input edges. A path through the faster edge
+       came back 4.06 ps slower (0.149789 to 0.153852 ns at _127_).
+     - medium
+     - Every conditional group is written with ``sdf_cond`` beside its
+       ``when``, as the kit writes it. Paths through a pin on which the
+       function is not unate are not compared, and the report counts them.
+     - ``tests/test_writer.py`` (``test_tables_off_grid`` reads the
+       ``sdf_cond``), ``tests/test_logic.py`` (``test_sdf_condition``),
+       ``tests/test_paths.py``
+       (``test_paths_through_a_select_are_not_compared``,
+       ``test_mux_select_is_the_one_pin_not_unate``).
+   * - 8
+     - One identity is listed more than once, through the default and the
+       conditional groups of one pin, so a match by identity alone found
+       the same path "listed twice".
+     - low
+     - Listings of one identity are matched slowest first.
+     - ``tests/test_paths.py``
+       (``test_glitching_side_input_is_refused`` times a mux select path in
+       both reports).
+   * - 9
+     - The refusals had no short tests of their own: a garbled netlist, a
+       netlist with no output and a design whose top is missing.
+     - low
+     - Each fails with its own error.
+     - ``tests/test_gate_netlist.py``, ``tests/test_cli.py``
+       (``test_paths_with_a_missing_top_fail``,
+       ``test_paths_design_options_refused``).

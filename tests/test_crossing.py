@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from vexarc.measure.crossing import MeasureError, crossing, crossings, delay, transition
+from vexarc.measure.crossing import MeasureError, crossing, delay, transition
+from vexarc.measure.path import crossings
 
 PULSE_TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
 PULSE_UP   = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0, 1.0]

@@ -121,11 +121,20 @@ def test_netlist_without_output_fails(tmp_path):
             read_netlist(netlist_file(tmp_path, text))
 
 
-def test_escaped_name_with_bracket_fails(tmp_path):
-    # \u_row[1].sum is one scalar in Verilog, and would read here as a bit of u_row
-    body = "  wire \\u_row[1].sum ;\n" + CELL
-    with pytest.raises(NetlistError, match=re.escape("escaped name \\u_row[1].sum holds a bracket")):
+def test_escaped_name_like_a_bit_fails(tmp_path):
+    # \u_row[1] is one scalar in Verilog, and would read here as a bit of u_row
+    body = "  wire \\u_row[1] ;\n" + CELL
+    with pytest.raises(NetlistError, match=re.escape("escaped name \\u_row[1] reads as a bit of a bus")):
         read_netlist(netlist_file(tmp_path, MODULE.format(body=body)))
+
+
+def test_escaped_name_of_a_generate_block_reads(tmp_path):
+    # generate blocks leave names such as \u_row[1].sum, which no bus bit can share
+    body = ("  wire \\u_row[1].sum ;\n" + CELL.replace("(y)", "(\\u_row[1].sum )", 1) +
+            "\n  sg13g2_inv_1 _1_ (.A(\\u_row[1].sum ), .Y(y));")
+    netlist = read_netlist(netlist_file(tmp_path, MODULE.format(body=body)))
+    assert netlist.instance("_0_").pins["Y"] == "u_row[1].sum" and netlist.instance("_1_").pins == {
+        "A": "u_row[1].sum", "Y": "y"}
 
 
 @pytest.mark.parametrize("assign", ["assign x[3:1] = a[1:0];", "assign x[3:1] = { a, y, a[0] };"])

@@ -544,3 +544,16 @@ def test_paths_through_a_select_are_not_compared(report):
     assert not through.compared and not slower.compared
     with pytest.raises(ToolError, match="differ"):
         same_arrivals({"carry_rise": [through]}, {"carry_rise": [slower]}, None, {("sg13g2_mux2_1", "A0")})
+
+
+def test_nets_that_would_share_a_node_fail(tmp_path):
+    # a bus bit and a flattened name both become plain SPICE nodes
+    from vexarc.sta.netlist import GateNetlist, Instance
+    from vexarc.sta.paths import node_names
+    netlist = GateNetlist("bits", ["a[0]", "u.b"], ["y"], [Instance("_1_", "sg13g2_nand2_1",
+                                                                   {"A": "a[0]", "B": "u.b", "Y": "y"})])
+    assert node_names(netlist) == {"a[0]": "na_0_", "u.b": "nu_b", "y": "ny"}
+    netlist.instances[0].pins["B"] = "a_0_"
+    netlist.inputs[1] = "a_0_"
+    with pytest.raises(NetlistError, match="nets a\\[0\\], a_0_ would share the SPICE node na_0_"):
+        node_names(netlist)

@@ -107,19 +107,3 @@ def delay(time, vin, vout, vin_level, vout_level, in_direction, out_direction,
     launch = crossing(time, vin, vin_level, in_direction, start, stop)
     capture = crossing(time, vout, vout_level, out_direction, start, stop)
     return capture - launch
-
-
-def crossings(time, value, level, start=None, stop=None) -> list:
-    """Times of every crossing of level, either way, inside the window; a touch counts as two."""
-    time, value = _waveform(time, value)
-    low, high = _window(time, start, stop)
-    level = float(level)
-    if math.isnan(level):
-        raise MeasureError("crossing level is NaN")
-
-    above = value >= level
-    edges = np.flatnonzero(above[:-1] != above[1:])
-    t0, t1 = time[edges], time[edges + 1]
-    v0, v1 = value[edges], value[edges + 1]
-    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return [float(t) for t in times if low <= t <= high]

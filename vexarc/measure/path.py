@@ -2,8 +2,28 @@
 # path.py  Arrivals along a timed path
 # ==============================================================================
 
-from vexarc.measure.crossing import crossings
+import math
+
+import numpy as np
+
+from vexarc.measure.crossing import MeasureError, _waveform, _window
 from vexarc.measure.edges import edge_figures
+
+
+def crossings(time, value, level, start=None, stop=None) -> list:
+    """Times of every crossing of level, either way, inside the window; a touch counts as two."""
+    time, value = _waveform(time, value)
+    low, high = _window(time, start, stop)
+    level = float(level)
+    if math.isnan(level):
+        raise MeasureError("crossing level is NaN")
+
+    above = value >= level
+    edges = np.flatnonzero(above[:-1] != above[1:])
+    t0, t1 = time[edges], time[edges + 1]
+    v0, v1 = value[edges], value[edges + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return [float(t) for t in times if low <= t <= high]
 
 
 def hazards(raw, request: dict) -> list:

@@ -82,6 +82,9 @@ def design_lines(number: str, found) -> list:
                          f"{'**' + shown + '**' if check.fails else shown} |")
         lines.append("")
     for name, search in found.searches.items():
+        skipped = sum(not path.compared for path in search.listed)
+        lines.append(f"OpenSTA listed {len(search.listed)} path(s) for {name}; {skipped} of them pass a pin that is not "
+                     "unate and were not compared across the SDF round trip.")
         if search.false:
             named = ", ".join(f"{_route(path)} at {path.arrival * 1e12:.2f} ps" for path in search.false[:SHOWN_FALSE])
             more = f", and {len(search.false) - SHOWN_FALSE} more" if len(search.false) > SHOWN_FALSE else ""
@@ -95,7 +98,7 @@ def design_lines(number: str, found) -> list:
         for path in search.hazardous:
             lines.append(f"For {name}, {_route(path)} at {path.arrival * 1e12:.2f} ps has no assignment free of "
                          "hazards and was passed over.")
-    if any(search.false or search.refused for search in found.searches.values()):
+    if found.searches:
         lines.append("")
     if checks:
         lines += ["The arrivals along each path follow, at every cell output.", ""]

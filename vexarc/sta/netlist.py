@@ -153,9 +153,10 @@ class _Statement:
             return token.text
         if token.kind != "escaped":
             raise self.fail(reason)
-        # A bit is named name[index], so a bracket inside an escaped name would read as a bit of a bus.
-        if "[" in token.text or "]" in token.text:
-            raise self.fail(f"escaped name {token.text} holds a bracket, which would read as a bit of a bus")
+        # A bit is named name[index], so an escaped name of just that form would read as a bit of a bus;
+        # generate blocks leave names such as u_row[1].sum, which cannot.
+        if re.fullmatch(r"\\[A-Za-z_][A-Za-z0-9_$]*\[\d+\]", token.text):
+            raise self.fail(f"escaped name {token.text} reads as a bit of a bus")
         return token.text[1:]
 
     def number(self, reason: str) -> int:
