@@ -832,7 +832,11 @@ code from outside. The check could not run on it, and where it ran it once
 measured the wrong edge. Cases 1 to 5 are that run's findings. Cases 6 to 9
 were found while repairing them, on ``tests/cases/mult4.v`` mapped onto the
 sample check library (``vexarc paths config/sample.toml`` with both designs,
-at 2e91796 with the working changes).
+at 2e91796 with the working changes). The repaired method, section 7 of the
+method description, was then examined with only the specification, that
+section and the three designs it names. Cases were worked by hand and
+nothing was run for that review. Its eight findings are cases 10 to 17; the
+first was then run in ngspice and confirmed.
 
 .. list-table:: Timed-path findings
    :header-rows: 1
@@ -951,3 +955,71 @@ at 2e91796 with the working changes).
      - ``tests/test_gate_netlist.py``, ``tests/test_cli.py``
        (``test_paths_with_a_missing_top_fail``,
        ``test_paths_design_options_refused``).
+   * - 10
+     - A side input held statically can pulse without any path node
+       crossing twice. On ``tests/cases/path_hazard.v`` at the middle kit
+       slew and load the pulse on g holds y high, and y falls once, at
+       647.17 ps in ngspice against 420.29 ps in OpenSTA, a -35.1% miss that
+       belongs to no timed path.
+     - high
+     - Under a static assignment every other input of a path cell must stay
+       within 10% of the supply of where it starts, or the deck is a hazard.
+     - ``tests/test_paths.py`` (``test_late_single_crossing_is_refused`` in
+       ngspice, ``test_held_side_input_bound`` just inside and just past in
+       both directions).
+   * - 11
+     - A path above the cut window could leave the list after the round
+       trip, and a path 12 fs above the cut could be pushed out when both
+       sides move by up to 10 fs.
+     - low
+     - Paths listed only after the round trip already fail like those listed
+       only before. The cut window is widened to twice the tolerance, since
+       both sides may move.
+     - ``tests/test_paths.py`` (``test_sdf_round_trip_missing_path``,
+       ``test_sdf_round_trip_cut_window``).
+   * - 12
+     - Paths through a pin that is not unate are not compared across the
+       round trip, so a wrong COND on a cell of such a path would go
+       unseen.
+     - medium (not fixed)
+     - A stage-by-stage rule (unate stages equal, the non-unate stage only
+       slower) needs listings paired across the round trip, and one identity
+       through sg13g2_mux2_1 S is listed 3 times before and 4 times after on
+       mult4, so no pairing is sure. The report counts these paths per
+       report. Only sg13g2_mux2_1 S is such a pin in the sample and full
+       check libraries.
+     - The count in ``timed-paths.md``.
+   * - 13
+     - ABC's warnings carry an "ABC: " prefix and could be missed.
+     - none
+     - The problem pattern already takes the prefix.
+     - ``tests/test_paths.py`` (``test_abc_warning_in_the_log_fails``).
+   * - 14
+     - The window ends at twice OpenSTA's arrival plus the settle time, so a
+       model 2.5 times optimistic could leave a node uncrossed.
+     - low
+     - A node that never crosses fails the measurement and the design, so
+       the miss cannot pass. Its error figure is not given in that case.
+     - ``tests/test_paths.py`` (``test_short_simulation_fails``).
+   * - 15
+     - A first stage of 15 ps with a 1.8 ps error fails 10% although the
+       point bound of the specification would allow 2 ps.
+     - low (not taken)
+     - The whole-path bound of 10% is applied at every cell output as the
+       architecture states it. A floor would widen the bound, and no bound
+       is widened. A non-positive arrival fails.
+     - ``tests/test_paths.py`` (``test_every_arrival_is_bound``).
+   * - 16
+     - Two output ports assigned from one net would load it twice in
+       OpenSTA and once in the deck.
+     - none
+     - The reader refuses a net that joins two ports.
+     - ``tests/test_paths.py`` (``test_joined_ports_fail``).
+   * - 17
+     - The input limit counts every input of the design, so a 22-input
+       design is refused even where a path depends on five of them.
+     - medium (not fixed)
+     - Sensitisation tries every assignment of all other inputs, 21 at
+       most. Restricting it to each path's fan-in cone is not built. A wider
+       design fails with its own error.
+     - ``tests/test_paths.py`` (``test_too_many_inputs_fail``).

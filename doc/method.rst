@@ -740,7 +740,8 @@ same arrival at every point, within 10 fs since the SDF is written to 1 fs.
 Paths are matched by their start, end, edges and the pins they pass, not by
 their place in the list, because paths of equal arrival come back in another
 order. Two exceptions hold. A report cut at its count may cut differently
-at its fastest arrival, so paths within 10 fs of it are not matched. SDF
+at its fastest arrival, and either side may move by 10 fs, so paths within
+20 fs of it are not matched. SDF
 holds one IOPATH delay per output edge and condition, so for a pin on which
 the cell's function is not unate (sg13g2_mux2_1 S) both input edges come
 back with the larger delay, and paths through such a pin are not compared.
@@ -791,10 +792,14 @@ inside it.
 Zero-delay sensitisation cannot see a glitch. Where the side input of a
 stage is held statically but reaches it through reconvergent logic of
 unequal delay, it can pulse, and the path nodes after it cross their
-threshold three times. The first crossing belongs to no timed path. Every
-path node must therefore cross its threshold exactly once inside the window.
-A deck where one crosses more than once is a hazard, gives no arrivals and
-is neither a pass nor a miss. Its assignment is refused and the next one is
+threshold three times. The first crossing belongs to no timed path. Where
+the output load is heavy, the pulse can instead hold the next node back, so
+that it crosses once but late (tests/cases/path_hazard.v at the middle kit
+slew and load reads 647 ps in ngspice against 420 ps in OpenSTA). Every path
+node must therefore cross its threshold exactly once inside the window, and
+under a static assignment every other input of a path cell must stay within
+10% of the supply of where it starts. A deck that breaks either rule is a
+hazard, gives no arrivals and is neither a pass nor a miss. Its assignment is refused and the next one is
 tried, and a path with none left is named in the report with its hazards,
 and the next listed path is taken. The arrival at each cell output of the
 path is taken from the launch input's 50% point. The error is OpenSTA minus
@@ -807,9 +812,10 @@ measured by a crossing search of its own. The two arrivals must agree within
 0.5%, and the arrival of the opposite launch edge must not. It also runs
 ``tests/cases/path_hazard.v``, a netlist whose statically held side input
 pulses while the launch input rises, through OpenSTA and ngspice. The first
-static assignment must be refused with the path's output crossing three
-times and the second taken, and with the side input held by a constant the
-path must be passed over.
+static assignment must be refused, at 96.6 ps and 5 fF with the path's
+output crossing three times and at the middle kit slew and load with the
+side input leaving its rail, and the second taken. With the side input held
+by a constant the path must be passed over.
 
 8. POCV sigma
 =============

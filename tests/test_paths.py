@@ -322,6 +322,19 @@ def test_worst_point_in_both_orders(report, first, second):
     assert check.worst[0] == measured_points(report)[place].pin
 
 
+@pytest.mark.parametrize("swing, refused", [(0.119, False), (0.121, True), (-0.121, True)])
+def test_held_side_input_bound(swing, refused):
+    # a held input that moves just past 10% of the 1.2 V supply is a hazard, in either direction
+    from vexarc.measure.path import hazards
+    time = np.linspace(0.0, 1e-9, 101)
+    side = np.where((time > 4e-10) & (time < 6e-10), 1.2 - swing, 1.2)
+    out = np.where(time > 5e-10, 0.0, 1.2)
+    request = {"vdd": 1.2, "start": 1e-10, "stop": 9e-10, "output_threshold": {"fall": 50.0},
+               "points": [{"pin": "_1_/Y", "node": "y", "output": "fall"}], "held": [{"pin": "_1_/B", "node": "b"}]}
+    found = hazards({"time": time, "v(y)": out, "v(b)": side}, request)
+    assert [hazard["pin"] for hazard in found] == (["_1_/B"] if refused else [])
+
+
 def test_hazard_is_no_path_figure(report):
     # a deck that measured a glitch must neither pass nor fail the bound
     simulated = [{"pin": p.pin, "arrival": p.time, "transition": 0.0} for p in measured_points(report)]
@@ -481,10 +494,29 @@ def test_glitching_side_input_is_refused(tmp_path, logic, kit_files, typical, he
                                                                                               "static")
     [refused] = searches["worst_fall"].refused
     assert refused.path is falling.path and refused.side == {"e": 0}
-    assert [(hazard["pin"], hazard["crossings"]) for hazard in refused.hazards] == [("_8_/Y", 3)]
+    assert [(hazard["pin"], hazard.get("crossings")) for hazard in refused.hazards] == [("_8_/Y", 3), ("_8_/B", None)]
+    assert refused.hazards[1]["swing"] > 0.9 * typical.vdd
     # a falling x leaves g high, so the first assignment stands
     assert rising.side == {"e": 0} and searches["worst_rise"].refused == []
     assert len(searches["worst_fall"].false) == 4 and not falling.fails
+
+
+def test_late_single_crossing_is_refused(tmp_path, logic, kit_files, typical, header):
+    # at the middle kit slew and load, y is held back by the pulse on g and falls once, 54% late, so
+    # only the held side input _8_/B shows the hazard
+    from vexarc.sta.paths import measure_reports
+    netlist = read_netlist(CASES / "path_hazard.v")
+    grid = kit_grid(header)
+    slew, load = grid.slews[MIDDLE], grid.loads[MIDDLE]
+    listed = "-unconstrained -group_path_count 50 -endpoint_path_count 50"
+    timed = time_design(SAMPLE, CASES / "path_hazard.v", "hazard", slew, load,
+                        {"worst_fall": f"{listed} -fall_to [get_ports y]"}, tmp_path, NS, 1e-12, 50)
+    subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in netlist.cells}
+    checks, searches, problems = measure_reports(timed, netlist, logic, subckts, typical, header, slew, load,
+                                                 Runner(kit_files, tmp_path / "run", 2))
+    [refused] = searches["worst_fall"].refused
+    assert refused.side == {"e": 0} and [hazard["pin"] for hazard in refused.hazards] == ["_8_/B"]
+    assert problems == [] and checks[0].side == {"e": 1} and not checks[0].fails
 
 
 def test_path_with_no_clean_assignment_is_passed_over(tmp_path, logic, kit_files, typical, header):
@@ -557,3 +589,17 @@ def test_nets_that_would_share_a_node_fail(tmp_path):
     netlist.inputs[1] = "a_0_"
     with pytest.raises(NetlistError, match="nets a\\[0\\], a_0_ would share the SPICE node na_0_"):
         node_names(netlist)
+
+
+@pytest.mark.parametrize("above, fails", [(1.9, False), (2.1, True)])
+def test_sdf_round_trip_cut_window(report, above, fails):
+    # a path listed only before, just inside or just past twice the tolerance above the cut
+    again = [twin(report, "a"), twin(report, "c")]
+    slower = twin(report, "b")
+    slower.arrival += above * ROUND_TRIP
+    listed = [slower, report]
+    if fails:
+        with pytest.raises(ToolError, match="listed only before"):
+            same_arrivals({"carry_rise": listed}, {"carry_rise": again}, 2)
+    else:
+        same_arrivals({"carry_rise": listed}, {"carry_rise": again}, 2)

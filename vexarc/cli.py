@@ -555,7 +555,7 @@ def command_paths(arguments) -> int:
     from vexarc.characterise.nominal import MIDDLE, kit_grid
     from vexarc.report.paths import paths_markdown
     from vexarc.spice.runner import Runner
-    from vexarc.sta.paths import check_design, path_lines
+    from vexarc.sta.paths import check_design, hazard_text, path_lines
 
     config = load(arguments.config)
     designs = chosen_designs(arguments)
@@ -584,8 +584,7 @@ def command_paths(arguments) -> int:
                 print(f"      {line}")
             for check in found.checks:
                 for refused in check.refused:
-                    shown_hazards = ", ".join(f"{hazard['pin']} {hazard['crossings']} crossings"
-                                              for hazard in refused.hazards)
+                    shown_hazards = ", ".join(hazard_text(hazard) for hazard in refused.hazards)
                     print(f"      refused {refused.path.name} {refused.path.launch.pin} to {refused.path.end.pin} "
                           f"({refused.kind} {refused.side}): {shown_hazards}")
                 if check.fails:

@@ -2,7 +2,7 @@
 # paths.py  Timed-path report
 # ==============================================================================
 
-from vexarc.sta.paths import DECKS, LISTED, PATH_PERCENT, STATIC, measured_points
+from vexarc.sta.paths import DECKS, LISTED, PATH_PERCENT, STATIC, hazard_text, measured_points
 
 SHOWN_FALSE = 5             # false paths named per report; the rest are counted
 
@@ -33,8 +33,10 @@ def method_lines() -> list:
         "Each path is simulated in ngspice on the kit's transistor netlists with every cell of the mapped "
         "netlist in the deck, so every net carries its real pins. The launch input is the input edge at the "
         "slew OpenSTA assumed and each output carries OpenSTA's load. Every path node must cross its threshold "
-        "exactly once inside the path's window. A node that crosses more than once is a hazard. Its first "
-        "crossing belongs to no timed path, so the assignment is refused and the next one tried, and a path "
+        "exactly once inside the path's window, and under a static assignment every other input of a path "
+        "cell must stay within 10% of the supply of where it starts. A node that crosses more than once, or "
+        "a side input that moves further, is a hazard, and the figure it gives belongs to no timed path. "
+        "The assignment is refused and the next one tried, and a path "
         f"with none left is named here and the next listed path is taken, for at most {DECKS} decks per "
         f"report. The arrival at every path cell must agree with OpenSTA within {PATH_PERCENT:g}% (OpenSTA "
         "minus ngspice, over ngspice; a positive error is pessimistic).", ""]
@@ -92,7 +94,7 @@ def design_lines(number: str, found) -> list:
                          f"sensitises, so they were not simulated: {named}{more}.")
         for refused in search.refused:
             side = " ".join(f"{key}={value}" for key, value in sorted(refused.side.items())) or "none"
-            hazards = ", ".join(f"{hazard['pin']} crosses {hazard['crossings']} times" for hazard in refused.hazards)
+            hazards = ", ".join(hazard_text(hazard) for hazard in refused.hazards)
             lines.append(f"For {name}, {_route(refused.path)} at {refused.path.arrival * 1e12:.2f} ps under "
                          f"{side} ({refused.kind}) was refused as a hazard: {hazards}.")
         for path in search.hazardous:

@@ -279,8 +279,13 @@ def node_names(netlist) -> dict:
     return nodes
 
 
-def path_deck(path, netlist, subckts: dict, side: dict, corner, header, slew: float, load: float) -> tuple:
-    """Deck and measurement request of one timed path; subckts: cell name -> Subckt."""
+def path_deck(path, netlist, subckts: dict, side: dict, corner, header, slew: float, load: float,
+              kind: str = "static") -> tuple:
+    """Deck and measurement request of one timed path; subckts: cell name -> Subckt.
+
+    Under a static assignment every other input of a path cell is held, so the request names them, and
+    one that leaves its rail is a hazard.
+    """
     nodes = node_names(netlist)
     length = slew * edge_scale(header)
     lead = 100e-12
@@ -311,7 +316,15 @@ def path_deck(path, netlist, subckts: dict, side: dict, corner, header, slew: fl
               for point in measured_points(path)]
     if not points or points[-1]["node"] != nodes[path.end.pin]:
         raise PathError(f"{path.name}: the last cell of the path does not drive {path.end.pin}")
-    saved = " ".join(f"v({name})" for name in [launch] + sorted({point["node"] for point in points}))
+    held = []
+    if kind == "static":
+        for instance_name, pin, _ in path.stages:
+            instance = netlist.instance(instance_name)
+            held += [{"pin": f"{instance_name}/{other}", "node": nodes[net]}
+                     for other, net in sorted(instance.pins.items())
+                     if other != pin and other in subckts[instance.cell].inputs()]
+    saved = " ".join(f"v({name})" for name in
+                     [launch] + sorted({point["node"] for point in points} | {item["node"] for item in held}))
 
     text = fill("path", corner,
         path=path.name,
@@ -329,13 +342,13 @@ def path_deck(path, netlist, subckts: dict, side: dict, corner, header, slew: fl
         max_step=si(max_step([slew], load, ramp_scale(header))),
     )
     request = {"kind": "path", **thresholds(corner.vdd, header), "launch": launch, "input": path.launch.edge,
-               "slew": slew, "start": lead, "stop": stop, "points": points}
+               "slew": slew, "start": lead, "stop": stop, "points": points, "held": held}
     return text, request
 
 
 def path_job(path, netlist, subckts, sensitised, corner, header, slew, load, false=()) -> Job:
     side, kind = sensitised
-    deck, request = path_deck(path, netlist, subckts, side, corner, header, slew, load)
+    deck, request = path_deck(path, netlist, subckts, side, corner, header, slew, load, kind)
     digest = hashlib.sha256(deck.encode()).hexdigest()[:10]
     job = Job(f"path_{netlist.top}_{path.name}_{corner.name}_{digest}", deck, request, measure_path)
     job.path, job.side, job.kind, job.false = path, side, kind, list(false)
@@ -475,11 +488,17 @@ class PathCheck:
                 f"{self.path.end.pin} {self.path.end.edge}")
 
 
+def hazard_text(hazard: dict) -> str:
+    if "swing" in hazard:
+        return f"{hazard['pin']} moves {hazard['swing']:.3g} V off its held level"
+    return f"{hazard['pin']} crosses {hazard['crossings']} times"
+
+
 def check_path(corner: str, path, side: dict, kind: str, result: dict, false: list = (), refused: list = (),
                hazardous: list = ()) -> PathCheck:
     """The path's arrivals against ngspice; a deck that measured a hazard gives no check at all."""
     if result.get("hazards"):
-        shown = ", ".join(f"{hazard['pin']} crosses {hazard['crossings']} times" for hazard in result["hazards"])
+        shown = ", ".join(hazard_text(hazard) for hazard in result["hazards"])
         raise PathError(f"{corner} {path.name}: measured at a hazard ({shown}), so it is no path figure")
     simulated = result.get("points", [])
     expected = [point.pin for point in measured_points(path)]

@@ -249,7 +249,7 @@ def same_arrivals(calculated: dict, annotated: dict, count: int = None, skipped:
     the two input edges share the larger delay; such paths are marked not compared. One identity can
     be listed more than once, through the conditional arcs of one pin, and those are matched slowest
     first. Where a report was cut at count paths, the paths at its fastest arrival may be cut
-    differently, so those within ROUND_TRIP of it are not matched.
+    differently, and each side may move by ROUND_TRIP, so those within twice that of it are not matched.
     """
     for name, found in calculated.items():
         again = annotated.get(name, [])
@@ -268,7 +268,7 @@ def same_arrivals(calculated: dict, annotated: dict, count: int = None, skipped:
                     raise ToolError(f"{name}: arrivals with the SDF read back differ from the calculated ones on "
                                     f"{_shown(one)}")
             for path in first[len(second):] + second[len(first):]:
-                if cut is not None and path.arrival <= cut + ROUND_TRIP:
+                if cut is not None and path.arrival <= cut + 2 * ROUND_TRIP:
                     continue
                 side = "before" if len(first) > len(second) else "after"
                 raise ToolError(f"{name}: arrivals with the SDF read back differ from the calculated ones: "
