@@ -987,7 +987,9 @@ first was then run in ngspice and confirmed.
        through sg13g2_mux2_1 S is listed 3 times before and 4 times after on
        mult4, so no pairing is sure. The report counts these paths per
        report. Only sg13g2_mux2_1 S is such a pin in the sample and full
-       check libraries.
+       check libraries, and on mult4 in the full configuration 17 and 36 of
+       the 10000 paths listed ending rising and falling pass it
+       (``reports/timed-paths.md``).
      - The count in ``timed-paths.md``.
    * - 13
      - ABC's warnings carry an "ABC: " prefix and could be missed.
@@ -1016,10 +1018,12 @@ first was then run in ngspice and confirmed.
      - The reader refuses a net that joins two ports.
      - ``tests/test_paths.py`` (``test_joined_ports_fail``).
    * - 17
-     - The input limit counts every input of the design, so a 22-input
-       design is refused even where a path depends on five of them.
-     - medium (not fixed)
-     - Sensitisation tries every assignment of all other inputs, 21 at
-       most. Restricting it to each path's fan-in cone is not built. A wider
-       design fails with its own error.
-     - ``tests/test_paths.py`` (``test_too_many_inputs_fail``).
+     - The input limit counted every input of the design, so a 22-input
+       design was refused even where a path depends on five of them.
+     - medium
+     - A design of more than 21 inputs varies for each path only the inputs
+       that reach the path's cells, 20 at most besides the launch, and holds
+       the others low. A path reached by more stops the search with its own
+       error instead of being passed over as false.
+     - ``tests/test_paths.py`` (``test_wide_design_varies_only_the_path_cone``
+       on a 23-input design, ``test_path_with_too_many_inputs_fails``).

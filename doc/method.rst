@@ -761,7 +761,7 @@ reports         the named path and any input to any output, each ending rising a
 listed paths    10000 per report, slowest first; the search fails past them
 assignments     2 static, then 1 dynamic, per path
 decks           12 per report; the search fails past them
-inputs          21 at most, one launch and 20 side inputs
+side inputs     20 at most per path, varied in every assignment
 bound           10% of the ngspice arrival at every cell output of the path
 ==============  ====================================================================
 
@@ -769,6 +769,9 @@ For each report the slowest listed path that some input assignment
 sensitises is simulated. The mapped netlist is evaluated with the library's
 functions for the launch input at both levels, under every assignment of
 the other inputs at once, each net a bit vector with one bit per assignment.
+A design of more than 21 inputs varies for each path only those that reach
+the path's cells and holds the rest low, and a path reached by more than 20
+besides its launch input stops the search with its own error.
 An assignment that moves every path net with the path's edge and holds every
 other input of every path cell still sensitises the path statically, and
 the first two in counting order of the sorted input names are tried in that

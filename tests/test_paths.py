@@ -550,15 +550,49 @@ def test_patterns_count_with_the_first_input_most_significant():
     assert patterns(0) == ([], 1)
 
 
-def test_too_many_inputs_fail(tmp_path, logic):
-    names = [f"i{k}" for k in range(INPUTS + 2)]
-    cells = "\n".join(f"  sg13g2_inv_1 _{k}_ (.A({name}), .Y(o{k}));" for k, name in enumerate(names))
-    outputs = [f"o{k}" for k in range(len(names))]
-    text = (f"module wide({', '.join(names + outputs)});\n" + "".join(f"  input {name};\n" for name in names) +
-            "".join(f"  output {name};\n" for name in outputs) + cells + "\nendmodule\n")
+def wide_design(tmp_path, count: int) -> Path:
+    """count inputs: i0 to i(count-1) in a NAND2 chain to y, and an inverter from each to its own output."""
+    names = [f"i{k}" for k in range(count)]
+    outputs = [f"o{k}" for k in range(count)]
+    cells = [f"  sg13g2_inv_1 _{k}_ (.A({name}), .Y(o{k}));" for k, name in enumerate(names)]
+    cells.append("  sg13g2_nand2_1 _c1_ (.A(i0), .B(i1), .Y(c1));")
+    cells += [f"  sg13g2_nand2_1 _c{k}_ (.A(c{k - 1}), .B(i{k}), .Y(c{k}));" for k in range(2, count)]
+    text = (f"module wide({', '.join(names + outputs + ['y'])});\n" +
+            "".join(f"  input {name};\n" for name in names) +
+            "".join(f"  output {name};\n" for name in outputs + ["y"]) +
+            "".join(f"  wire c{k};\n" for k in range(1, count)) + "\n".join(cells) +
+            f"\n  assign y = c{count - 1};\nendmodule\n")
     (tmp_path / "wide.v").write_text(text)
-    with pytest.raises(PathError, match=f"has {INPUTS + 2} inputs"):
-        Simulation(read_netlist(tmp_path / "wide.v"), logic)
+    return tmp_path / "wide.v"
+
+
+def test_wide_design_varies_only_the_path_cone(tmp_path, logic):
+    # 23 inputs, more than the 21 that are tried whole; the inverter path from i5 depends on i5 alone
+    netlist = read_netlist(wide_design(tmp_path, INPUTS + 3))
+    text = ("Startpoint: i5 (input port)\n   0.100000 0.000000 0.000000 ^ i5 (in)\n"
+            "   0.100000 0.000000 0.000000 ^ _5_/A (sg13g2_inv_1)\n"
+            "   0.100000 0.050000 0.050000 v _5_/Y (sg13g2_inv_1)\n"
+            "   0.100000 0.000000 0.050000 v o5 (out)\n   0.050000 data arrival time\n")
+    path = parse_path("worst", text, NS)
+    side, kind = sensitise(path, netlist, logic)
+    assert kind == "static" and len(side) == INPUTS + 2 and set(side.values()) == {0}
+
+
+def test_path_with_too_many_inputs_fails(tmp_path, logic):
+    # the NAND2 chain's last stage is reached by all 23 inputs, so its path cannot be searched
+    netlist = read_netlist(wide_design(tmp_path, INPUTS + 3))
+    last = INPUTS + 2
+    text = (f"Startpoint: i{last} (input port)\n   0.100000 0.000000 0.000000 ^ i{last} (in)\n"
+            f"   0.100000 0.000000 0.000000 ^ _c{last}_/B (sg13g2_nand2_1)\n"
+            f"   0.100000 0.050000 0.050000 v _c{last}_/Y (sg13g2_nand2_1)\n"
+            f"   0.100000 0.000000 0.050000 v y (out)\n   0.050000 data arrival time\n")
+    path = parse_path("worst", text, NS)
+    with pytest.raises(PathError, match=f"{INPUTS + 2} inputs besides i{last} reach the path's cells"):
+        sensitise(path, netlist, logic)
+    search = PathSearch("worst", [path], netlist, logic, Simulation(netlist, logic))
+    with pytest.raises(PathError, match="stops at 20"):
+        search.next()
+    assert search.false == []
 
 
 def test_mux_select_is_the_one_pin_not_unate(logic):

@@ -16,7 +16,7 @@ from vexarc.sta.netlist import NetlistError, order
 
 PATH_PERCENT = 10.0            # bound on every arrival of a path against ngspice
 LISTED       = 10000           # paths OpenSTA lists per report, slowest first; the search stops past them
-INPUTS       = 20              # design inputs, every assignment of which is simulated at once
+INPUTS       = 20              # side inputs varied per path, every assignment of them simulated at once
 STATIC       = 2               # static assignments tried per path before its first dynamic one
 DECKS        = 12              # ngspice decks per report before hazards stop the search
 
@@ -53,6 +53,10 @@ class PathError(Exception):
     pass
 
 
+class SearchError(PathError):
+    """A listed path that the search cannot judge, which stops the search rather than passing it over."""
+
+
 # ------------------------------------------------------------------------------
 # Sensitisation
 # ------------------------------------------------------------------------------
@@ -76,24 +80,59 @@ def patterns(count: int) -> tuple:
 
 
 class Simulation:
-    """Every net of a mapped design over every assignment of the inputs other than one launch input."""
+    """Every net of a mapped design over every assignment of the inputs other than one launch input.
+
+    Where the design has more than INPUTS + 1 inputs, only those that reach a path's cells are varied,
+    and the others are held low.
+    """
 
     def __init__(self, netlist, logic: dict):
-        if len(netlist.inputs) > INPUTS + 1:
-            raise PathError(f"{netlist.top} has {len(netlist.inputs)} inputs; sensitisation tries every "
-                            f"assignment of the side inputs and stops at {INPUTS}")
         self.netlist, self.logic = netlist, logic
         self.ordered = order(netlist, logic)
+        self.drivers = {instance.pins[logic[instance.cell].output]: instance for instance in self.ordered}
         self.found = {}
 
-    def launch(self, name: str) -> tuple:
-        """(side inputs, mask, nets with the launch low, nets with it high)."""
-        if name not in self.found:
-            others = sorted(net for net in self.netlist.inputs if net != name)
+    def cone(self, nets: set) -> set:
+        """The design inputs that reach any of nets."""
+        seen, queue, found = set(), list(nets), set()
+        while queue:
+            net = queue.pop()
+            if net in seen:
+                continue
+            seen.add(net)
+            if net in self.netlist.inputs:
+                found.add(net)
+            elif net in self.drivers:
+                instance = self.drivers[net]
+                queue += [instance.pins[pin] for pin in self.logic[instance.cell].inputs]
+        return found
+
+    def varied(self, path) -> list:
+        """The inputs other than the launch that sensitisation varies for a path, sorted."""
+        launch = path.launch.pin
+        if len(self.netlist.inputs) <= INPUTS + 1:
+            return sorted(net for net in self.netlist.inputs if net != launch)
+        nets = set()
+        for instance_name, _, _ in path.stages:
+            instance = self.netlist.instance(instance_name)
+            nets |= {instance.pins[pin] for pin in self.logic[instance.cell].inputs}
+        others = sorted(self.cone(nets) - {launch})
+        if len(others) > INPUTS:
+            raise SearchError(f"{path.name}: {len(others)} inputs besides {launch} reach the path's cells; "
+                            f"sensitisation tries every assignment of them and stops at {INPUTS}")
+        return others
+
+    def launch(self, name: str, others: list = None) -> tuple:
+        """(varied inputs, mask, nets with the launch low, nets with it high); inputs not varied are low."""
+        others = sorted(net for net in self.netlist.inputs if net != name) if others is None else others
+        key = (name, tuple(others))
+        if key not in self.found:
             bits, mask = patterns(len(others))
-            side = dict(zip(others, bits))
-            self.found[name] = (others, mask, self.nets({**side, name: 0}, mask), self.nets({**side, name: mask}, mask))
-        return self.found[name]
+            values = {net: 0 for net in self.netlist.inputs}
+            values.update(zip(others, bits))
+            self.found[key] = (others, mask, self.nets({**values, name: 0}, mask),
+                               self.nets({**values, name: mask}, mask))
+        return self.found[key]
 
     def nets(self, values: dict, mask: int) -> dict:
         nets = {net: mask if value else 0 for net, value in self.netlist.constants.items()}
@@ -136,7 +175,8 @@ def assignments(path, netlist, logic: dict, simulation: Simulation = None) -> li
     if not path.stages:
         raise PathError(f"{path.name}: the path passes no cell")
     simulation = simulation or Simulation(netlist, logic)
-    others, mask, low, high = simulation.launch(launch)
+    others, mask, low, high = simulation.launch(launch, simulation.varied(path))
+    held = {net: 0 for net in netlist.inputs if net != launch and net not in others}
     before, after = (low, high) if path.launch.edge == "rise" else (high, low)
 
     follows = mask
@@ -156,7 +196,7 @@ def assignments(path, netlist, logic: dict, simulation: Simulation = None) -> li
                 still &= mask ^ (before[net] ^ after[net])
 
     def side(index: int) -> dict:
-        return {name: (index >> (len(others) - 1 - place)) & 1 for place, name in enumerate(others)}
+        return {**held, **{name: (index >> (len(others) - 1 - place)) & 1 for place, name in enumerate(others)}}
 
     return ([(side(index), "static") for index in _first(follows & still, STATIC)] +
             [(side(index), "dynamic") for index in _first(follows & (mask ^ still), 1)])
@@ -188,6 +228,8 @@ def true_path(paths: list, netlist, logic: dict, count: int = LISTED) -> tuple:
     for path in paths[:count]:
         try:
             return path, sensitise(path, netlist, logic, simulation), false
+        except SearchError:
+            raise
         except PathError:
             false.append(path)
     raise PathError(f"{paths[0].name}: none of the first {min(count, len(paths))} paths OpenSTA listed "
@@ -224,6 +266,8 @@ class PathSearch:
         for path in self.listed[:self.count]:
             try:
                 found = assignments(path, self.netlist, self.logic, self.simulation)
+            except SearchError:
+                raise
             except PathError:
                 self.false.append(path)
                 continue
