@@ -1446,34 +1446,61 @@ the state of A would carry, and OpenSTA 3.1.0 applies none.
 10.5 Timed paths
 ----------------
 
-The table below gives the arrival at the end of each checked path of the
-two-bit adder at typ_1p20V_25C, as OpenSTA and ngspice give it, and the
-error (OpenSTA minus ngspice, over ngspice). The CI sample figures are from
-``vexarc paths config/sample.toml`` in the CI run at commit 7aa6e36 of
-section 10.2, where ABC mapped the adder onto 10 sg13g2_inv_1 and 14
-sg13g2_nand2_1. The full configuration figures are from ``vexarc paths
-config/full.toml`` at a1560d7 on the check library of section 10.8, onto
-which ABC mapped 11 sg13g2_inv_1, 13 sg13g2_nand2_1 and 1 sg13g2_a221oi_1,
-so its paths differ from the sample's. Both released libraries hold no cell
-at present, and ABC cannot map them (section 10.8). Both libraries come from the input
-edge, and the launch input of each path deck is that edge at OpenSTA's slew.
+The tables below give the arrival at the end of each checked path at
+typ_1p20V_25C, as OpenSTA and ngspice give it, the error at the end and the
+error at the path cell furthest from ngspice (OpenSTA minus ngspice, over
+ngspice). The CI sample figures are from ``vexarc paths config/sample.toml``
+with both designs in the CI run at commit 48dc09e of section 10.2, on the
+sample check library, where ABC mapped the adder onto 10 sg13g2_inv_1 and 14
+sg13g2_nand2_1 and the multiplier onto 24 sg13g2_inv_1, 72 sg13g2_nand2_1,
+11 sg13g2_nand4_1 and 1 sg13g2_mux2_1 (108 cells). The full configuration
+figures are from ``vexarc paths config/full.toml`` with both designs at
+48dc09e (``reports/timed-paths.md``) on the check library of ``vexarc run
+config/full.toml --no-sigma --no-derates`` at the same commit. There ABC
+mapped the adder onto 11 sg13g2_inv_1, 13 sg13g2_nand2_1 and 1
+sg13g2_a221oi_1, and the multiplier onto 110 cells (26 sg13g2_inv_1, 70
+sg13g2_nand2_1, 11 sg13g2_nand4_1, 2 sg13g2_a221oi_1 and 1 sg13g2_mux2_1),
+so their paths differ from the sample's. Both released libraries hold no
+cell at present, and ABC cannot map them (section 10.8).
 
-==========  ======================  ======  ==============  ==============  ============  ======================  ============
-Path        Sample from, to         Stages  Sample OpenSTA  Sample ngspice  Sample error  Full from, to (stages)  Full error
-==========  ======================  ======  ==============  ==============  ============  ======================  ============
-carry_rise  cin rise, cout rise     4       476.64 ps       504.88 ps       -5.6%         cin, cout (4)           -4.6%
-carry_fall  cin fall, cout fall     4       547.05 ps       570.26 ps       -4.1%         cin, cout (4)           -2.8%
-worst_rise  b0 rise to s1 rise      10      666.95 ps       678.65 ps       -1.7%         b0 fall, s1 rise (9)    -2.0%
-worst_fall  b0 fall to cout fall    8       698.82 ps       714.93 ps       -2.3%         b0 fall, cout fall (8)  -1.5%
-==========  ======================  ======  ==============  ==============  ============  ======================  ============
+The adder's paths are listed first.
 
-Every path was sensitised statically, the carry paths with one operand 0
-and the other 3, as in the paper's own run. Every error is optimistic, as
-the cell-driven stages of section 3.1 and the receivers' slew of section
-4.2 give, and the
-largest is on the carry path, whose last stage drives the output load from a
-sg13g2_nand2_1. On the sample library OpenSTA listed one slower false path
-for worst_rise (b0 falling to s1 rising, 674.80 ps) and two for worst_fall.
+==========  ===================  ======  ==============  ==============  ================  ======================  ==============
+Path        Sample from, to      Stages  Sample OpenSTA  Sample ngspice  Sample end/worst  Full from, to (stages)  Full end/worst
+==========  ===================  ======  ==============  ==============  ================  ======================  ==============
+carry_rise  cin rise, cout rise  4       476.64 ps       504.88 ps       -5.6%/-5.6%       cin, cout (4)           -4.6%/-4.6%
+carry_fall  cin fall, cout fall  4       547.05 ps       570.26 ps       -4.1%/-4.1%       cin, cout (4)           -2.8%/-2.8%
+worst_rise  b0 rise, s1 rise     10      666.95 ps       678.65 ps       -1.7%/-2.9%       b0 fall, s1 rise (9)    -2.0%/-3.4%
+worst_fall  b0 fall, cout fall   8       698.82 ps       714.93 ps       -2.3%/-3.1%       b0 fall, cout fall (8)  -1.5%/-3.4%
+==========  ===================  ======  ==============  ==============  ================  ======================  ==============
+
+The multiplier's paths follow.
+
+==========  ====================  ======  ==============  ==============  ================  ======================  ==============
+Path        Sample from, to       Stages  Sample OpenSTA  Sample ngspice  Sample end/worst  Full from, to (stages)  Full end/worst
+==========  ====================  ======  ==============  ==============  ================  ======================  ==============
+carry_rise  a[0] rise, p[7] rise  8       785.25 ps       831.55 ps       -5.6%/-5.6%       a[0], p[7] (8)          -5.2%/-5.7%
+carry_fall  a[0] fall, p[7] fall  8       768.57 ps       809.65 ps       -5.1%/-5.7%       a[0], p[7] (8)          -3.3%/-3.3%
+worst_rise  b[0] rise, p[5] rise  18      1535.43 ps      1591.91 ps      -3.5%/-3.6%       b[0], p[5] (16)         -4.9%/-5.1%
+worst_fall  b[0] rise, p[4] fall  16      1455.58 ps      1524.46 ps      -4.5%/-4.9%       b[0], p[4] (16)         -4.0%/-4.4%
+==========  ====================  ======  ==============  ==============  ================  ======================  ==============
+
+Every adder path was sensitised statically, the carry paths with one
+operand 0 and the other 3, as in the paper's own run. Every error is
+optimistic, as the cell-driven stages of section 3.1 and the receivers' slew
+of section 4.2 give. On the multiplier most listed paths are false. In the
+full configuration 242 of the 243 paths OpenSTA lists from a[0] to p[7]
+have no sensitising assignment, and 1397 and 1676 paths listed above the
+checked worst paths ending rising and falling have none. The sample's multiplier paths
+ending falling, and both of the full configuration's worst paths, are
+sensitised dynamically. Hazards stood in the way of the worst paths. On the
+sample, a[0] rising to p[5] rising (dynamic) made nine nodes cross their
+threshold three times, and a[0] rising to p[4] falling (static) made
+_197_/Y cross five times with three held side inputs leaving their rails.
+In the full configuration four such assignments were refused on the worst
+rising path before b[0] to p[5] ran clean. Of the 10000 paths listed ending
+rising and falling in the full configuration, 17 and 36 pass sg13g2_mux2_1 S
+and were not compared across the SDF round trip (section 7).
 
 10.6 POCV sigma
 ---------------

@@ -45,32 +45,8 @@ def pins(expr: str) -> list[str]:
 # Evaluation
 # ------------------------------------------------------------------------------
 
-def _value(node, values: dict) -> int:
-    kind = node.data
-    children = node.children
-
-    if kind == "pin":
-        name = str(children[0])
-        if name not in values:
-            raise BooleanError(f"no value given for pin {name}")
-        return 1 if values[name] else 0
-    if kind == "constant":
-        return int(str(children[0]))
-    if kind == "not_op":
-        return 1 - _value(children[0], values)
-
-    left, right = _value(children[0], values), _value(children[-1], values)
-    if kind == "or_op":
-        return left | right
-    if kind == "and_op":
-        return left & right
-    if kind == "xor_op":
-        return left ^ right
-    raise BooleanError(f"unexpected node {kind}")
-
-
 def evaluate(expr: str, values: dict[str, int]) -> int:
-    return _value(parse(expr), values)
+    return _bits(parse(expr), {name: 1 if value else 0 for name, value in values.items()}, 1)
 
 
 def truth_table(expr: str, pins_in_order) -> tuple:
@@ -80,7 +56,7 @@ def truth_table(expr: str, pins_in_order) -> tuple:
     if unknown:
         raise BooleanError(f"{expr!r} uses pins {unknown} outside {names}")
     tree = parse(expr)
-    return tuple(_value(tree, dict(zip(names, bits)))
+    return tuple(_bits(tree, dict(zip(names, bits)), 1)
                  for bits in itertools.product((0, 1), repeat=len(names)))
 
 
