@@ -1387,6 +1387,32 @@ kit error report                  0.0
 total                             43.9
 ================================  ==================
 
+With the timed paths on both designs and the set-up check of section 1,
+CI on a clean clone of main at commit 48dc09e, pinned to cores 0 and 1 with
+an empty HOME, took the minutes below, 43.8 in all, while other runs used
+the other cores. The timed paths step lists 10000 paths a report for the
+multiplier and simulates its four paths and two refused assignments.
+signoff passed 104 of 104 arcs items on the check library, the kit median
+error was 3.234%, every fault was caught in 481 seconds, and the pending list
+step passed with 29 rows and no accuracy row.
+
+========================================  ==================
+Step                                      Minutes at 48dc09e
+========================================  ==================
+tests                                     1.1
+set-up with the system python3            1.5
+sample build, with the fit                21.8
+fan-out check                             0.1
+regime chain                              0.1
+fan-out chain                             0.1
+timed paths, adder and multiplier         1.0
+POCV gates                                7.9
+AOCV gates                                2.2
+signoff, four faults in 481 s             8.1
+kit error report                          0.0
+total                                     43.8
+========================================  ==================
+
 10.3 Planted faults
 -------------------
 
