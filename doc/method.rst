@@ -1387,7 +1387,7 @@ kit error report                  0.0
 total                             43.9
 ================================  ==================
 
-With the timed paths on both designs and the set-up check of section 1,
+With the timed paths on both designs and the set-up check (scripts/check-setup.sh),
 CI on a clean clone of main at commit 48dc09e, pinned to cores 0 and 1 with
 an empty HOME, took the minutes below, 43.8 in all, while other runs used
 the other cores. The timed paths step lists 10000 paths a report for the
