@@ -46,6 +46,16 @@ models          ``libs.tech/ngspice/models/cornerMOSlv.lib``                    
 ``.spiceinit``  ``libs.tech/ngspice/.spiceinit``                                  copied beside each deck
 ==============  ================================================================  ========================================================================================
 
+A corner is named as the kit names its libraries, process, supply and
+temperature (``fast_1p32V_m40C`` is ff at 1.32 V and -40 C, and
+``typ_1p20V_125p1C`` is tt at 125.1 C). typ, slow and fast select the model
+sections ``mos_tt``, ``mos_ss`` and ``mos_ff`` of ``cornerMOSlv.lib``, and
+their ``_mismatch`` sections for Monte Carlo. Any other process word fails.
+A temperature outside -40 C to 125 C still runs and is reported as a model
+extrapolation on the console, in the run record and in the Liberty header
+comment. Only typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C have a kit
+Liberty (``tests/test_corners.py``).
+
 2. Arc discovery
 ================
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,23 +41,32 @@ class Corner:
         return not low <= self.temperature <= high
 
 
-CORNERS = {
-    corner.name: corner
-    for corner in (
-        #      name               process  vdd   temp   kit reference library
-        Corner("typ_1p20V_25C",   "tt",    1.20,   25, "sg13g2_stdcell_typ_1p20V_25C"),
-        Corner("slow_1p08V_125C", "ss",    1.08,  125, "sg13g2_stdcell_slow_1p08V_125C"),
-        Corner("fast_1p32V_m40C", "ff",    1.32,  -40, "sg13g2_stdcell_fast_1p32V_m40C"),
-        Corner("typ_1p20V_m40C",  "tt",    1.20,  -40, None),
-        Corner("typ_1p20V_125C",  "tt",    1.20,  125, None),
-    )
-}
+# Corner names read PROCESS_VOLTAGE_TEMPERATURE, as the kit's libraries are named: 1p08V is 1.08 V,
+# m40C is -40 C and 125p1C is 125.1 C.
+PROCESSES = {"typ": "tt", "slow": "ss", "fast": "ff"}
+NAME      = re.compile(r"(?P<process>[a-z]+)_(?P<volts>\d+)p(?P<millivolts>\d+)V_"
+                       r"(?P<minus>m?)(?P<degrees>\d+)(?:p(?P<fraction>\d+))?C")
+
+# corners with a kit Liberty, whose header conventions and tables the checks read
+KIT_LIBRARIES = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+FLIGHT        = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C", "typ_1p20V_m40C", "typ_1p20V_125C")
 
 
 def corner(name: str) -> Corner:
-    if name not in CORNERS:
-        raise KitError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}")
-    return CORNERS[name]
+    """The corner a name gives; a process other than typ, slow or fast fails."""
+    found = NAME.fullmatch(name)
+    if found is None:
+        raise KitError(f"unknown corner {name!r}: a corner is named like typ_1p20V_25C or fast_1p32V_m40C")
+    if found["process"] not in PROCESSES:
+        raise KitError(f"unknown corner {name!r}: process {found['process']!r} is not one of "
+                       f"{', '.join(PROCESSES)}")
+    vdd = float(f"{found['volts']}.{found['millivolts']}")
+    temperature = float(f"{found['degrees']}.{found['fraction'] or 0}") * (-1 if found["minus"] else 1)
+    reference = f"sg13g2_stdcell_{name}" if name in KIT_LIBRARIES else None
+    return Corner(name, PROCESSES[found["process"]], vdd, temperature, reference)
+
+
+CORNERS = {name: corner(name) for name in FLIGHT}
 
 
 # ------------------------------------------------------------------------------
