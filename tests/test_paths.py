@@ -11,7 +11,7 @@ from vexarc.netlist.reader import read_cell
 from vexarc.spice.runner import Runner
 from vexarc.sta.netlist import NetlistError, read_netlist, simulate
 from vexarc.sta.paths import (INPUTS, PATH_PERCENT, PathCheck, PathError, PathSearch, Simulation, assignments,
-                              check_path, measured_points, path_deck, path_job, patterns, reports, sensitise, true_path)
+                              check_path, measured_points, path_deck, path_job, patterns, reports, sensitise)
 from vexarc.sta.tools import (ROUND_TRIP, ToolError, _run, buffer_and_inverter, library_logic, map_design, not_unate,
                               parse_path, parse_paths, problems, same_arrivals, time_design)
 
@@ -240,12 +240,14 @@ def test_false_path_is_passed_over(report, three, logic):
                         .replace("^ _11_/Y", "v _11_/Y"), NS)
     with pytest.raises(PathError, match="moves every net"):
         sensitise(broken, three, logic)
-    path, sensitised, false = true_path([broken, report], three, logic)
-    assert path is report and false == [broken] and sensitised[0] == {"b": 1, "c": 1}
-    path, _, false = true_path([report, broken], three, logic)
-    assert path is report and false == []
+    search = PathSearch("carry_rise", [broken, report], three, logic, Simulation(three, logic))
+    path, side, kind = search.next()
+    assert path is report and search.false == [broken] and (side, kind) == ({"b": 1, "c": 1}, "static")
+    search = PathSearch("carry_rise", [report, broken], three, logic, Simulation(three, logic))
+    assert search.next()[0] is report and search.false == []
+    search = PathSearch("carry_rise", [broken], three, logic, Simulation(three, logic))
     with pytest.raises(PathError, match="none of the first 1 paths"):
-        true_path([broken], three, logic)
+        search.next()
 
 
 @pytest.mark.parametrize("false, found", [(9, True), (10, False)])
@@ -255,13 +257,9 @@ def test_search_stops_at_its_count(report, three, logic, false, found):
                         .replace("^ _11_/Y", "v _11_/Y"), NS)
     listed = [broken] * false + [report]
     if found:
-        path, _, skipped = true_path(listed, three, logic, count=10)
-        assert path is report and len(skipped) == 9
         search = PathSearch("carry_rise", listed, three, logic, Simulation(three, logic), count=10)
         assert search.next()[0] is report and len(search.false) == 9
     else:
-        with pytest.raises(PathError, match="none of the first 10 paths .* stops at 10"):
-            true_path(listed, three, logic, count=10)
         search = PathSearch("carry_rise", listed, three, logic, Simulation(three, logic), count=10)
         with pytest.raises(PathError, match="none of the first 10 paths .* stops at 10"):
             search.next()

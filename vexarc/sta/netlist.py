@@ -9,7 +9,7 @@ from pathlib import Path
 import networkx as nx
 
 from vexarc.kit.reference import liberty_text as text
-from vexarc.logic.boolean import BooleanError, evaluate, pins as expression_pins
+from vexarc.logic.boolean import BooleanError, evaluate_bits, pins as expression_pins
 
 TOKEN = re.compile(r"""
     (?P<space>    \s+ | //[^\n]* | /\*.*?\*/ )
@@ -470,19 +470,26 @@ def order(netlist: GateNetlist, logic: dict) -> list:
     return [netlist.instance(name) for name in names]
 
 
-def simulate(netlist: GateNetlist, logic: dict, values: dict, ordered: list = None) -> dict:
-    """Every net's value for one assignment of the primary inputs; ordered as order() gives it."""
+def simulate(netlist: GateNetlist, logic: dict, values: dict, ordered: list = None, mask: int = 1) -> dict:
+    """Every net's value for an assignment of the primary inputs; ordered as order() gives it.
+
+    With mask wider than one bit, each value is a bit vector and bit k is one assignment of many.
+    """
     missing = [name for name in netlist.inputs if name not in values]
     if missing:
         raise NetlistError(f"no value for the inputs {', '.join(missing)}")
-    nets = dict(netlist.constants)
+    nets = {net: mask if value else 0 for net, value in netlist.constants.items()}
     nets.update(values)
     for instance in ordered or order(netlist, logic):
         cell = logic[instance.cell]
-        known = {pin: nets[instance.pins[pin]] for pin in cell.inputs}
+        known = {}
+        for pin in cell.inputs:
+            if instance.pins[pin] not in nets:
+                raise NetlistError(f"{instance.name}: net {instance.pins[pin]} on {pin} has no driver")
+            known[pin] = nets[instance.pins[pin]]
         try:
-            nets[instance.pins[cell.output]] = evaluate(cell.function, known)
-        except (BooleanError, KeyError) as error:
+            nets[instance.pins[cell.output]] = evaluate_bits(cell.function, known, mask)
+        except BooleanError as error:
             raise NetlistError(f"{instance.name}: {cell.function!r} cannot be evaluated: {error}") from error
     return nets
 

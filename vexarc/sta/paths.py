@@ -6,13 +6,12 @@ import hashlib
 import re
 from dataclasses import dataclass, field
 
-from vexarc.logic.boolean import BooleanError, evaluate_bits
 from vexarc.measure.edges import thresholds
 from vexarc.measure.path import measure_path
 from vexarc.spice.deck import Edge, Schedule, edge_scale, fill, max_step, on_grid, port_nodes, ps, ramp_scale, settle_time, \
     si, subckt_text
 from vexarc.spice.runner import Job
-from vexarc.sta.netlist import NetlistError, order
+from vexarc.sta.netlist import NetlistError, order, simulate
 
 PATH_PERCENT = 10.0            # bound on every arrival of a path against ngspice
 LISTED       = 10000           # paths OpenSTA lists per report, slowest first; the search stops past them
@@ -135,20 +134,7 @@ class Simulation:
         return self.found[key]
 
     def nets(self, values: dict, mask: int) -> dict:
-        nets = {net: mask if value else 0 for net, value in self.netlist.constants.items()}
-        nets.update(values)
-        for instance in self.ordered:
-            cell = self.logic[instance.cell]
-            known = {}
-            for pin in cell.inputs:
-                if instance.pins[pin] not in nets:
-                    raise NetlistError(f"{instance.name}: net {instance.pins[pin]} on {pin} has no driver")
-                known[pin] = nets[instance.pins[pin]]
-            try:
-                nets[instance.pins[cell.output]] = evaluate_bits(cell.function, known, mask)
-            except BooleanError as error:
-                raise NetlistError(f"{instance.name}: {cell.function!r} cannot be evaluated: {error}") from error
-        return nets
+        return simulate(self.netlist, self.logic, values, self.ordered, mask)
 
 
 def _first(bits: int, count: int) -> list:
@@ -218,22 +204,6 @@ def _net(pin: str, netlist) -> str:
     if name not in connections:
         raise PathError(f"{instance} has no pin {name}")
     return connections[name]
-
-
-def true_path(paths: list, netlist, logic: dict, count: int = LISTED) -> tuple:
-    """The slowest of the first count listed paths that some input assignment sensitises, its first
-    assignment, and the false paths listed above it."""
-    simulation = Simulation(netlist, logic)
-    false = []
-    for path in paths[:count]:
-        try:
-            return path, sensitise(path, netlist, logic, simulation), false
-        except SearchError:
-            raise
-        except PathError:
-            false.append(path)
-    raise PathError(f"{paths[0].name}: none of the first {min(count, len(paths))} paths OpenSTA listed "
-                    f"can be sensitised (the search stops at {count})")
 
 
 # ------------------------------------------------------------------------------
@@ -431,7 +401,7 @@ def check_design(design: Design, library, corner, header, spice_netlist, runner,
         found.cells = sum(counts.values())
         found.mapping = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
         timed = time_design(library, mapped, design.top, slew, load, reports(design), folder, header.time_scale,
-                            header.capacitance_scale, LISTED)
+                            header.capacitance_scale, LISTED, logic)
         subckts = {cell: read_cell(spice_netlist, cell) for cell in netlist.cells}
         simulation = Simulation(netlist, logic)
     except (ToolError, NetlistError, PathError) as error:

@@ -185,11 +185,11 @@ def parse_paths(name: str, text: str, time_scale: float) -> list:
 
 
 def time_design(library, netlist, top: str, slew: float, load: float, reports: dict, folder,
-                time_scale: float, capacitance_scale: float, count: int = None) -> dict:
+                time_scale: float, capacitance_scale: float, count: int = None, logic: dict = None) -> dict:
     """OpenSTA times each report before and after an SDF round trip; returns name -> [TimedPath].
 
     reports: name -> report_checks arguments; slew (s) on every input, load (F) on every output;
-    count: the paths each report lists at most, where it is cut.
+    count: the paths each report lists at most, where it is cut; logic: the library's, where already read.
     """
     library, netlist, folder = Path(library).resolve(), Path(netlist).resolve(), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -207,7 +207,7 @@ def time_design(library, netlist, top: str, slew: float, load: float, reports: d
     calculated, annotated = log.split("=== annotated", 1) if "=== annotated" in log else (log, "")
     paths = _sections(calculated, reports, time_scale)
     again = _sections(annotated, reports, time_scale)
-    same_arrivals(paths, again, count, not_unate(library_logic(library)))
+    same_arrivals(paths, again, count, not_unate(logic or library_logic(library)))
     return paths
 
 
