@@ -25,8 +25,13 @@ signoff:
 	signoff run signoff/sample.toml
 
 # Committed Liberty samples, the released and the check library, regenerated from the CI sample
+# at each of its three corners
+SAMPLE_CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+
 samples: setup
 	$(INTERPRETER) -m vexarc.cli run config/sample.toml
-	cp build/lib/typ_1p20V_25C/vexarc_typ_1p20V_25C.lib liberty/
 	mkdir -p liberty/checked
-	cp build/checked/typ_1p20V_25C/vexarc_typ_1p20V_25C.lib liberty/checked/
+	for corner in $(SAMPLE_CORNERS); do \
+	    cp build/lib/$$corner/vexarc_$$corner.lib liberty/ && \
+	    cp build/checked/$$corner/vexarc_$$corner.lib liberty/checked/ || exit 1; \
+	done

@@ -485,9 +485,15 @@ def test_named_cell_must_be_written():
 def test_left_out_cell_is_not_run(tmp_path):
     from vexarc.report.pending import read_pending
     (tmp_path / "pending").write_text("project:left_out:aocv/sg13g2_inv_1   whole path -10.7% at depth 8\n"
+                                      "project:left_out:aocv/sg13g2_nand2_1/slow_1p08V_125C   slow only\n"
+                                      "project:left_out:aocv/sg13g2_mux2_1/typ_1p20V_25C   typical only\n"
                                       "project:left_out:sigma/sg13g2_buf_8/A   another stage's row\n")
-    left_out = left_out_cells(read_pending(tmp_path / "pending"))
+    left_out = left_out_cells(read_pending(tmp_path / "pending"), "fast_1p32V_m40C")
     assert left_out == {"sg13g2_inv_1": "whole path -10.7% at depth 8"}
+    assert left_out_cells(read_pending(tmp_path / "pending"), "slow_1p08V_125C") == {
+        "sg13g2_inv_1": "whole path -10.7% at depth 8", "sg13g2_nand2_1": "slow only"}
+    assert set(left_out_cells(read_pending(tmp_path / "pending"), "typ_1p20V_25C")) == {"sg13g2_inv_1",
+                                                                                        "sg13g2_mux2_1"}
     results = {"sg13g2_nand4_1": None, "sg13g2_inv_1": None}
     assert selected_cells(results, ["*"], left_out) == ["sg13g2_nand4_1"]
     with pytest.raises(AocvError, match="leaves out"):

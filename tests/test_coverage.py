@@ -17,6 +17,7 @@ from vexarc.logic.arcs import CellLogic, analyse
 from vexarc.report.pending import Row
 from vexarc.netlist.reader import read_cell
 
+TYPICAL = "typ_1p20V_25C"
 CASES   = Path(__file__).parent / "cases"
 WRITTEN = CASES / "coverage_written.lib"
 NO_D    = CASES / "coverage_nand4_no_d.lib"
@@ -75,7 +76,7 @@ def test_unreadable_liberty_raises(path, kit_library, logic):
     with pytest.raises(CoverageError, match="does not exist|could not be read"):
         written_arcs(path)
     with pytest.raises(CoverageError):
-        check_coverage(kit_library, path, logic, PENDING)
+        check_coverage(kit_library, path, logic, PENDING, TYPICAL)
 
 
 # ------------------------------------------------------------------------------
@@ -86,7 +87,7 @@ def test_three_cells_covered(kit, logic):
     rows = coverage(kit, logic, written_arcs(WRITTEN))
     assert len(rows) == sum(len(arcs) for arcs in kit.values())
     assert all(row.complete and row.total > 0 for row in rows)
-    lines, failed = coverage_verdict(rows, [])
+    lines, failed = coverage_verdict(rows, [], TYPICAL)
     assert not failed
     assert "sg13g2_mux2_1 S-X positive_unate when (!A0 * A1): 1 of 1" in lines
     assert "sg13g2_mux2_1 S-X non_unate: 2 of 2" in lines
@@ -95,31 +96,45 @@ def test_three_cells_covered(kit, logic):
 
 
 def test_missing_arc_fails(kit_library, logic):
-    lines, failed = check_coverage(kit_library, NO_D, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]}, None)
+    lines, failed = check_coverage(kit_library, NO_D, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]}, None, TYPICAL)
     assert failed
     short = [line for line in lines if line.startswith("  ")]
     assert short == ["  not covered: sg13g2_nand4_1 D-Y negative_unate: 0 of 1, missing A&B&C"]
 
 
 def test_pending_arc_passes(kit_library, logic):
-    lines, failed = check_coverage(kit_library, NO_D, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]}, PENDING)
+    lines, failed = check_coverage(kit_library, NO_D, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]}, PENDING, TYPICAL)
     assert not failed
     assert "  pending: sg13g2_nand4_1 D-Y negative_unate: 0 of 1, missing A&B&C" in lines
     assert "    pending line 2: not built yet: D to Y group left out of the test library" in lines
 
 
 def test_stale_pending_row_reported(kit_library, logic):
-    lines, failed = check_coverage(kit_library, WRITTEN, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]}, PENDING)
+    lines, failed = check_coverage(kit_library, WRITTEN, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]}, PENDING, TYPICAL)
     assert not failed
     [stale] = [line for line in lines if line.startswith("pending row project:coverage:sg13g2_nand4_1/D-Y")]
-    assert "sg13g2_nand4_1 D-Y" in stale and "can be removed" in stale
+    assert "sg13g2_nand4_1 D-Y" in stale and "can be removed" in stale and f"at {TYPICAL}" in stale
+
+
+@pytest.mark.parametrize("key, corner, holds", [
+    ("project:coverage:sg13g2_nand4_1/D-Y", "fast_1p32V_m40C", True),
+    ("project:coverage:sg13g2_nand4_1/D-Y/fast_1p32V_m40C", "fast_1p32V_m40C", True),
+    ("project:coverage:sg13g2_nand4_1/D-Y/fast_1p32V_m40C", "slow_1p08V_125C", False),
+    ("project:coverage:sg13g2_nand4_1/D-Y/slow_1p08V_125C", "fast_1p32V_m40C", False),
+])
+def test_pending_row_of_one_corner(kit_library, logic, tmp_path, key, corner, holds):
+    pending = tmp_path / "pending"
+    pending.write_text(f"{key}   left out at one corner\n")
+    lines, failed = check_coverage(kit_library, NO_D, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]}, pending, corner)
+    assert failed is not holds
+    assert ("  pending: sg13g2_nand4_1 D-Y negative_unate: 0 of 1, missing A&B&C" in lines) is holds
 
 
 def test_rows_of_unchecked_cells_are_not_called_stale(kit, logic):
     rows = coverage({"sg13g2_nand4_1": kit["sg13g2_nand4_1"]}, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]},
                     written_arcs(WRITTEN))
     other = Row(7, "project:coverage:sg13g2_nor3_2/A-Y", "left out")
-    lines, failed = coverage_verdict(rows, [other])
+    lines, failed = coverage_verdict(rows, [other], TYPICAL)
     assert not failed
     assert not [line for line in lines if "can be removed" in line]
 
@@ -129,7 +144,7 @@ def test_dropped_assignment_fails(kit, logic):
     dropped.arc("D", "Y").classes[0].members.remove({"A": 1, "B": 1, "C": 1})
     rows = coverage({"sg13g2_nand4_1": kit["sg13g2_nand4_1"]}, {"sg13g2_nand4_1": dropped},
                     written_arcs(WRITTEN))
-    lines, failed = coverage_verdict(rows, [])
+    lines, failed = coverage_verdict(rows, [], TYPICAL)
     assert failed
     assert "sg13g2_nand4_1 D-Y negative_unate: 0 of 1" in lines
     assert [row.arc for row in rows if not row.complete] == ["sg13g2_nand4_1 D-Y"]
@@ -151,7 +166,7 @@ def test_wrong_sense_does_not_cover(kit, logic):
     rows = coverage({"sg13g2_mux2_1": kit["sg13g2_mux2_1"]}, logic, written)
     [a0] = [row for row in rows if row.pin == "A0"]
     assert (a0.covered, a0.total) == (0, 2)
-    lines, failed = coverage_verdict(rows, [])
+    lines, failed = coverage_verdict(rows, [], TYPICAL)
     assert failed
     assert "sg13g2_mux2_1 A0-X positive_unate: 0 of 2" in lines
 
@@ -182,7 +197,7 @@ def test_mission_cells_covered_by_writer(kit_files, kit_library, header, typical
     path = write_library(tmp_path / "mission.lib", "mission", header, typical, results, record, [])
 
     logic_by_cell = {cell: result.logic for cell, result in results.items()}
-    lines, failed = check_coverage(kit_library, path, logic_by_cell, None)
+    lines, failed = check_coverage(kit_library, path, logic_by_cell, None, TYPICAL)
     assert not failed, "\n".join(lines)
     assert "kit arcs not fully covered: 0" in lines
     assert "sg13g2_a221oi_1 C1-Y negative_unate: 9 of 9" in lines

@@ -334,3 +334,16 @@ def test_before_and_after_direction(before, after, direction):
     assert f"It moved {direction}, by {after - before:+.4f} points." in " ".join(lines)
     with pytest.raises(HistogramError, match="no median at slow_1p08V_125C"):
         before_section(2, "slow_1p08V_125C", after, ("abc1234", {"typ_1p20V_25C": before}), "run x")
+
+
+# ------------------------------------------------------------------------------
+# Model extrapolation in the run record
+# ------------------------------------------------------------------------------
+def test_report_names_an_extrapolated_corner(tmp_path):
+    record = json.loads((RUN / "record.json").read_text())
+    record["extrapolated"] = [{"corner": "typ_1p20V_125p1C", "temperature": 125.1}]
+    (tmp_path / "record.json").write_text(json.dumps(record))
+    text = kit_error_report(RUN, tmp_path / "record.json", ["typ_1p20V_m40C"], tmp_path / "kit-error.md")
+    assert "Model extrapolation: corner typ_1p20V_125p1C at 125.1 C lies outside the qualified" in text
+    plain = kit_error_report(RUN, RUN / "record.json", ["typ_1p20V_m40C"], tmp_path / "plain.md")
+    assert "extrapolation" not in plain.lower()

@@ -354,7 +354,7 @@ def test_short_simulation_fails(report):
 def test_library_without_buffer_is_not_mapped(tmp_path):
     library = CASES / "reader_inverter.lib"
     assert buffer_and_inverter(library_logic(library)) == ([], ["sg13g2_inv_1"])
-    with pytest.raises(ToolError, match="lacks a buffer; ABC needs both"):
+    with pytest.raises(ToolError, match="lacks a buffer and a two-input AND, NAND, OR or NOR cell; ABC needs them"):
         map_design(library, ROOT / "tests" / "cases" / "adder2.v", "adder2", tmp_path)
     assert not list(tmp_path.glob("*.v"))
 
@@ -441,34 +441,58 @@ def function_library(path: Path, names: list) -> Path:
     return path
 
 
+MAPPABLE = ["sg13g2_inv_1", "sg13g2_buf_4", "sg13g2_nand2_1"]
+
+
+@pytest.mark.parametrize("checked", [False, True])
 @pytest.mark.parametrize("names, row, fails", [
-    (["sg13g2_inv_1", "sg13g2_buf_4"], False, False),
-    (["sg13g2_inv_1", "sg13g2_buf_4"], True, True),
+    (MAPPABLE, False, False),
+    (MAPPABLE, True, True),
     (["sg13g2_buf_4", "sg13g2_nand2_1"], True, False),
     (["sg13g2_buf_4", "sg13g2_nand2_1"], False, True),
+    (["sg13g2_inv_1", "sg13g2_buf_4"], True, False),
+    (["sg13g2_inv_1", "sg13g2_buf_4"], False, True),
     (["sg13g2_inv_1"], False, True),
 ])
-def test_released_mapping_against_its_row(tmp_path, names, row, fails):
+def test_library_mapping_against_its_row(tmp_path, names, row, fails, checked):
     from types import SimpleNamespace
-    from vexarc.cli import released_mapping
+    from vexarc.cli import library_mapping
+    key = "project:mapping:sample/typ_1p20V_25C" + ("/checked" if checked else "")
+    other = "project:mapping:sample/typ_1p20V_25C" + ("" if checked else "/checked")
     pending = tmp_path / "pending"
-    pending.write_text("project:mapping:sample/typ_1p20V_25C  no inverter passes the fan-out chain\n" if row else
-                       "project:unbuilt:flight_corners  not built yet\n")
+    pending.write_text(f"{key}  no inverter passes the fan-out chain\n" if row else
+                       f"{other}  the other library's row\n")
     config = SimpleNamespace(name="sample", pending=pending)
     corner = SimpleNamespace(name="typ_1p20V_25C")
-    note, problem = released_mapping(config, corner, function_library(tmp_path / "released.lib", names))
+    note, problem = library_mapping(config, corner, function_library(tmp_path / "released.lib", names), checked)
     assert bool(problem) == fails and bool(note) != fails
     if not fails and row:
-        assert "lacks an inverter" in note and "stands" in note
+        assert note.startswith("lacks") and "stands" in note
 
 
-def test_released_mapping_needs_the_library(tmp_path):
+def test_two_input_gates_picked_by_function(tmp_path):
+    from vexarc.sta.tools import abc_lacks, two_input_gates
+    path = tmp_path / "gates.lib"
+    cells = {"and2": "(A&B)", "nor2b": "!(A|!B)", "xor2": "(A^B)", "mux": "(A&!S)|(B&S)", "nand3": "!(A&B&C)",
+             "buf": "A"}
+    body = ""
+    for name, function in cells.items():
+        pins = sorted({pin for pin in "ABCS" if pin in function})
+        body += f"  cell ({name}) {{\n" + "".join(f"    pin ({pin}) {{ direction : input; }}\n" for pin in pins)
+        body += f"    pin (Y) {{ direction : output; function : \"{function}\"; }}\n  }}\n"
+    path.write_text(f"library (gates) {{\n{body}}}\n")
+    logic = library_logic(path)
+    assert two_input_gates(logic) == ["and2", "nor2b"]
+    assert abc_lacks(logic) == ["an inverter"]
+
+
+def test_library_mapping_needs_the_library(tmp_path):
     from types import SimpleNamespace
-    from vexarc.cli import released_mapping
+    from vexarc.cli import library_mapping
     pending = tmp_path / "pending"
     pending.write_text("project:unbuilt:flight_corners  not built yet\n")
-    note, problem = released_mapping(SimpleNamespace(name="sample", pending=pending),
-                                     SimpleNamespace(name="typ_1p20V_25C"), tmp_path / "missing.lib")
+    note, problem = library_mapping(SimpleNamespace(name="sample", pending=pending),
+                                    SimpleNamespace(name="typ_1p20V_25C"), tmp_path / "missing.lib")
     assert not note and "does not exist" in problem
 
 

@@ -296,10 +296,12 @@ def test_a_listed_pin_is_left_out_and_an_entry_that_names_only_it_fails(tmp_path
     results = {"sg13g2_nand2_1": Result(groups)}
     pending = tmp_path / "pending"
     pending.write_text("project:left_out:sigma/sg13g2_nand2_1/B   measured past its gate\n"
+                       "project:left_out:sigma/sg13g2_nand2_1/A/slow_1p08V_125C   measured past it at one corner\n"
                        "project:left_out:transition_sigma   another kind of row\n")
     rows = read_pending(pending)
-    left_out = left_out_pins(rows)
+    left_out = left_out_pins(rows, "typ_1p20V_25C")
     assert left_out == {"sg13g2_nand2_1/B"}
+    assert left_out_pins(rows, "slow_1p08V_125C") == {"sg13g2_nand2_1/A", "sg13g2_nand2_1/B"}
     assert [group.pin for _, group in selected_groups(results, ["*"], left_out)] == ["A"]
     with pytest.raises(PocvError, match="sg13g2_nand2_1/B"):
         selected_groups(results, ["sg13g2_nand2_1/B"], left_out)

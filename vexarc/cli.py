@@ -17,7 +17,7 @@ from vexarc.kit.paths import KitError, corner as corner_of
 from vexarc.logic.arcs import analyse
 from vexarc.netlist.reader import NetlistError, read_cell
 from vexarc.report.arcs import arc_report
-from vexarc.report.record import new_record, write_record
+from vexarc.report.record import corner_notes, new_record, note_corners, write_record
 from vexarc.spice.edge import EDGE, waveform_line, with_waveform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,10 +70,25 @@ def selected_corners(config, arguments) -> list:
     return corners
 
 
+def stage_corners(config, arguments, stage: str, record: dict) -> list:
+    """The selected corners at which a stage runs, each one left out said on the console and in the record;
+    none at all is an error."""
+    selected = selected_corners(config, arguments)
+    running = [corner for corner in selected if corner in config.stage_corners(stage)]
+    skipped = [f"Not run at {corner.name}: the {stage} gates, which {stage}_corners of configuration "
+               f"{config.name} does not name." for corner in selected if corner not in running]
+    for line in note_corners(record, running, skipped):
+        print(f"  {line}")
+    if not running:
+        print(f"vexarc: error: no selected corner is in {stage}_corners of {config.path}", file=sys.stderr)
+    return running
+
+
 def corner_header(config, corner):
-    if corner.reference is None:
-        raise ConfigError(f"{corner.name} has no kit library to take the header conventions from")
-    return read_header(config.kit.liberty(corner.reference))
+    if corner.conventions is None:
+        raise ConfigError(f"{corner.name} has no kit library at its process and supply to take the header "
+                          f"conventions from")
+    return read_header(config.kit.liberty(corner.conventions))
 
 
 # ------------------------------------------------------------------------------
@@ -96,13 +111,13 @@ def run_coverage(config, corner, cells: dict) -> bool:
 
     # The two typical flight corners have no kit library, and the kit's arcs
     # do not change with the corner, so the typical one stands in.
-    reference = corner.reference or corner_of("typ_1p20V_25C").reference
+    reference = corner.conventions or corner_of("typ_1p20V_25C").reference
     library = checked_library(config, corner)
     logic = {name: cell_logic for name, (_, cell_logic) in cells.items()}
     print(f"  kit arc coverage at {corner.name}: {library.relative_to(config.build.parent)} "
           f"against {reference}, with {config.pending.name} rows")
     try:
-        lines, failed = check_coverage(config.kit.liberty(reference), library, logic, config.pending)
+        lines, failed = check_coverage(config.kit.liberty(reference), library, logic, config.pending, corner.name)
     except (CoverageError, PendingError) as error:
         print(f"    error: {error}")
         return False
@@ -155,9 +170,9 @@ def command_characterise(arguments, command: str = "characterise") -> int:
           f"{runner.workers} workers, commit {record['commit']}")
 
     for corner in corners:
-        if corner.extrapolated:
-            print(f"  model extrapolation: {corner.name} at {corner.temperature:g} C is outside -40 C to 125 C")
-            record.setdefault("extrapolated", []).append(corner.name)
+        stages = not_run(config, corner, arguments)
+        for line in note_corners(record, [corner], stages):
+            print(f"  {line}")
         header = corner_header(config, corner)
         if not run_toggles(runner, corner, header, cells):
             print(f"vexarc {command}: a discovered member did not toggle at {corner.name}", file=sys.stderr)
@@ -169,7 +184,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         minutes = (time.time() - started) / 60
 
         written, left_out = split_written(results)
-        if config.chains:
+        if config.chains and corner in config.stage_corners("chain") and not arguments.no_fit:
             try:
                 written, fits = fit_written(config, runner, corner, header, cells, written, record)
             except FitFailure as error:
@@ -179,7 +194,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
             fit_report(config, corner, record, fits)
         tables = config.build / "tables" / corner.name
         sigma_source = ""
-        if config.pocv and not arguments.no_sigma:
+        if config.pocv and not arguments.no_sigma and corner in config.stage_corners("pocv"):
             from vexarc.characterise.pocv import SOURCE, PocvError, left_out_pins, write_sigma
             from vexarc.characterise.pocv import SAMPLES as pocv_samples, WRITTEN_SEED as pocv_seed
             from vexarc.kit.mismatch import read_mismatch
@@ -188,21 +203,21 @@ def command_characterise(arguments, command: str = "characterise") -> int:
                 mismatch = read_mismatch(config.kit.models, corner.mismatch_section)
                 subckts = {name: subckt for name, (subckt, _) in cells.items()}
                 write_sigma(runner, corner, header, subckts, mismatch, written, config.pocv, tables / "pocv.json",
-                            left_out_pins(read_pending(config.pending)))
+                            left_out_pins(read_pending(config.pending), corner.name))
             except (PocvError, KitError, PendingError) as error:
                 print(f"vexarc {command}: POCV at {corner.name}: {error}", file=sys.stderr)
                 return 1
             sigma_source = SOURCE.format(section=corner.mismatch_section)
             record["seeds"]["pocv"], record["samples"]["pocv"] = pocv_seed, pocv_samples
         derate_source = ""
-        if config.aocv and not arguments.no_derates:
+        if config.aocv and not arguments.no_derates and corner in config.stage_corners("aocv"):
             from vexarc.characterise.aocv import AocvError, DERATE_SOURCE, left_out_cells, write_derates
             from vexarc.characterise.aocv import SAMPLES as aocv_samples, WRITTEN_SEED as aocv_seed
             from vexarc.report.pending import PendingError, read_pending
             try:
                 subckts = {name: subckt for name, (subckt, _) in cells.items()}
                 derates = write_derates(runner, corner, header, subckts, written, config.aocv,
-                                        tables / "aocv.json", left_out_cells(read_pending(config.pending)))
+                                        tables / "aocv.json", left_out_cells(read_pending(config.pending), corner.name))
             except (AocvError, PendingError) as error:
                 print(f"vexarc {command}: AOCV at {corner.name}: {error}", file=sys.stderr)
                 return 1
@@ -212,13 +227,14 @@ def command_characterise(arguments, command: str = "characterise") -> int:
         # every cell that passed, for the gates; then the released library without the listed cells
         library = f"vexarc_{corner.name}"
         checked = write_library(config.build / "checked" / corner.name / f"{library}.lib", library, header,
-                                corner, written, record, left_out, sigma_source, derate_source, purpose=CHECKED)
+                                corner, written, record, left_out, sigma_source, derate_source, purpose=CHECKED,
+                                stages=stages)
         write_derate_file(checked, record, corner, written, derate_source, tables)
         print(f"  wrote {checked}")
         if not pending_left_out(config, command, written, left_out):
             return 1
         path = write_library(config.build / "lib" / corner.name / f"{library}.lib", library, header, corner,
-                             written, record, left_out, sigma_source, derate_source)
+                             written, record, left_out, sigma_source, derate_source, stages=stages)
         write_derate_file(path, record, corner, written, derate_source, tables)
         from vexarc.liberty.release import ReleaseError, release_problems
         try:
@@ -265,6 +281,25 @@ def command_characterise(arguments, command: str = "characterise") -> int:
 
 class FitFailure(Exception):
     pass
+
+
+STAGES = (("chain", "chains", "capacitance fit to the regime and fan-out chains", "no_fit"),
+          ("pocv", "pocv", "POCV sigma tables", "no_sigma"),
+          ("aocv", "aocv", "AOCV depth derates", "no_derates"))
+
+
+def not_run(config, corner, arguments) -> list:
+    """A line for each stage that a configuration names and that does not run at this corner, with why."""
+    lines = []
+    for stage, key, words, switch in STAGES:
+        if not getattr(config, key):
+            continue
+        if corner not in config.stage_corners(stage):
+            lines.append(f"Not run at {corner.name}: {words}, which {stage}_corners of configuration "
+                         f"{config.name} does not name.")
+        elif switch and getattr(arguments, switch, False):
+            lines.append(f"Not run at {corner.name}: {words}, left out by --{switch.replace('_', '-')}.")
+    return lines
 
 
 CHECKED = ("Check library: every cell that passed its nominal and fan-out checks, including those that "
@@ -381,7 +416,7 @@ def library_run(library: Path) -> str | None:
 def summarise(corner, results: dict, minutes: float, record: dict, workers: int) -> str:
     lines = [f"Nominal tables at {corner.name} ({minutes:.1f} min on {workers} workers)",
              f"Run: {record['command']}, configuration {record['configuration']}, commit {record['commit']}, "
-             f"started {record['started']}",
+             f"started {record['started']}"] + corner_notes(record, corner.name, blank=False) + [
              f"{'cell':<18}{'grid':>7}{'passes':>8}{'processes':>11}{'core-s':>8}  worst centre error "
              f"(cell_rise, cell_fall, rise_transition, fall_transition) as a share of half the bound"]
     for name, result in results.items():
@@ -396,7 +431,8 @@ def fanout_summary(corner, header, results: dict, record: dict) -> str:
 
     loads = " and ".join(f"{load * 1e15:.4g} fF" for load in check_loads(header))
     lines = [f"Pin capacitance and fan-out check at {corner.name}",
-             f"Run: {record['command']}, configuration {record['configuration']}, commit {record['commit']}",
+             f"Run: {record['command']}, configuration {record['configuration']}, commit {record['commit']}"]
+    lines += corner_notes(record, corner.name, blank=False) + [
              f"{DRIVER} drives {FANOUT} copies of each pin at every kit slew and state, with {loads} on each copy. "
              f"Worst delay point per pin edge against the driver's tables at the written capacitance (early and "
              f"late: table minus ngspice; of bound: share of the bound used, a range's gates included), and the "
@@ -448,8 +484,11 @@ def command_fanout(arguments) -> int:
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
     record = new_record(config.name, f"vexarc fanout {arguments.config}", ROOT)
     passed, sections = True, []
+    corners = selected_corners(config, arguments)
+    for line in note_corners(record, corners):
+        print(f"  {line}")
     try:
-        for corner in selected_corners(config, arguments):
+        for corner in corners:
             header = corner_header(config, corner)
             library = checked_library(config, corner)
             print(f"  fan-out check at {corner.name}: {library.relative_to(config.build.parent)}")
@@ -501,7 +540,10 @@ def chain_command(arguments, command: str, check, lines, markdown_of, report: st
     passed, sections = True, []
     try:
         driver = driver_member(cells, check.name)
-        for corner in selected_corners(config, arguments):
+        corners = stage_corners(config, arguments, "chain", record)
+        if not corners:
+            return 1
+        for corner in corners:
             header = corner_header(config, corner)
             library = checked_library(config, corner)
             print(f"  {check.name} at {corner.name}: {library.relative_to(config.build.parent)}")
@@ -562,7 +604,10 @@ def command_paths(arguments) -> int:
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
     record = new_record(config.name, f"vexarc {' '.join(arguments.argv)}", ROOT)
     passed, sections = True, []
-    for corner in selected_corners(config, arguments):
+    corners = selected_corners(config, arguments)
+    for line in note_corners(record, corners):
+        print(f"  {line}")
+    for corner in corners:
         header = corner_header(config, corner)
         kit = kit_grid(header)
         slew, output_load = kit.slews[MIDDLE], kit.loads[MIDDLE]
@@ -571,12 +616,22 @@ def command_paths(arguments) -> int:
         run = library_run(library) if library.exists() else None
         shown = f"{shown} ({run})" if run else shown
         released = config.build / "lib" / corner.name / library.name
-        note, problem = released_mapping(config, corner, released)
+        note, problem = library_mapping(config, corner, released)
         print(f"  timed paths at {corner.name} on {shown}")
         print(f"    released library: {note or problem}")
         passed &= not problem
+        problems = [problem] if problem else []
+        # a check library that ABC cannot map, because the cells it needs are left out on listed misses,
+        # stands on the pending list by name, and no path is timed at its corner
+        unmapped, trouble = library_mapping(config, corner, library, checked=True) if library.exists() else ("", "")
+        if trouble:
+            print(f"    error: check library: {trouble}")
+            passed, problems = False, problems + [f"check library: {trouble}"]
+        if unmapped.startswith("lacks"):
+            print(f"    check library {unmapped}")
+            print(f"    not run at {corner.name}: no design is mapped, so no path is timed")
         checked = []
-        for design in designs:
+        for design in designs if not unmapped.startswith("lacks") else []:
             found = check_design(design, library, corner, header, config.kit.spice_netlist, runner,
                                  config.build / "paths" / corner.name / design.top, slew, output_load, ROOT)
             print(f"    {design.top} mapped: {found.mapping}")
@@ -596,7 +651,8 @@ def command_paths(arguments) -> int:
                 print(f"      error: {line}")
             passed &= not found.problems
             checked.append(found)
-        sections.append((corner.name, shown, slew, output_load, checked, [problem] if problem else [], note))
+        sections.append((corner.name, shown, slew, output_load, checked, problems, note,
+                         unmapped if unmapped.startswith("lacks") else ""))
 
     markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "timed-paths.md"
     markdown.parent.mkdir(parents=True, exist_ok=True)
@@ -628,25 +684,25 @@ def chosen_designs(arguments) -> list:
     return chosen
 
 
-def released_mapping(config, corner, released: Path) -> tuple[str, str]:
-    """(note, problem) on whether ABC can map the released library, against its project:mapping row."""
+def library_mapping(config, corner, library: Path, checked: bool = False) -> tuple[str, str]:
+    """(note, problem) on whether ABC can map a library, against its project:mapping row: NAME/CORNER for
+    the released library, NAME/CORNER/checked for the check library."""
     from vexarc.report.pending import PendingError, read_pending
-    from vexarc.sta.tools import ToolError, buffer_and_inverter, library_logic
+    from vexarc.sta.tools import ToolError, abc_lacks, library_logic
 
-    key = f"project:mapping:{config.name}/{corner.name}"
+    key = f"project:mapping:{config.name}/{corner.name}" + ("/checked" if checked else "")
     try:
         rows = [row for row in read_pending(config.pending) if row.key == key]
-        buffers, inverters = buffer_and_inverter(library_logic(released))
+        lacking = " and ".join(abc_lacks(library_logic(library)))
     except (PendingError, ToolError) as error:
         return "", str(error)
-    lacking = " and ".join(kind for kind, found in (("an inverter", inverters), ("a buffer", buffers)) if not found)
     if lacking and rows:
         return f"lacks {lacking}, so ABC cannot map it; {key} stands: {rows[0].reason}", ""
     if lacking:
-        return "", f"{released} lacks {lacking}, so ABC cannot map it, and {key} is not on the pending list"
+        return "", f"{library} lacks {lacking}, so ABC cannot map it, and {key} is not on the pending list"
     if rows:
-        return "", f"{key} stands on the pending list, but {released} holds a buffer and an inverter"
-    return f"holds a buffer ({buffers[0]}) and an inverter ({inverters[0]}), so ABC can map it", ""
+        return "", f"{key} stands on the pending list, but ABC can map {library}"
+    return "holds an inverter, a buffer and a two-input gate, so ABC can map it", ""
 
 
 # ------------------------------------------------------------------------------
@@ -670,7 +726,10 @@ def run_gates(arguments, stage: str, selected: str, check_corner, lines, markdow
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
     record = new_record(config.name, f"vexarc {stage} {arguments.config}", ROOT)
     passed, sections = True, []
-    for corner in selected_corners(config, arguments):
+    corners = stage_corners(config, arguments, stage, record)
+    if not corners:
+        return 1
+    for corner in corners:
         header = corner_header(config, corner)
         library = checked_library(config, corner)
         print(f"  {stage.upper()} gates at {corner.name}: {library.relative_to(config.path.resolve().parent.parent)}")
@@ -761,6 +820,8 @@ def command_experiment(arguments) -> int:
     cells = discover(config)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
     record = new_record(config.name, f"vexarc experiment four-nand2 {arguments.config}", ROOT)
+    for line in note_corners(record, [corner]):
+        print(f"  {line}")
     folder = config.build / "experiment" / corner.name
     print(f"  four-NAND2 experiment at {corner.name}: {library}")
     try:
@@ -778,7 +839,7 @@ def command_experiment(arguments) -> int:
                                log=lambda line: None)
         subckt, logic = cells[CELL]
         derates = depth_table(runner, corner, header, subckt, results[CELL])
-        left_out = left_out_cells(read_pending(config.pending)).get(CELL)
+        left_out = left_out_cells(read_pending(config.pending), corner.name).get(CELL)
 
         def timed(member, table, mode):
             return time_chain(library, CELL, member.pin, OUTPUT, dict(member.side), member.sense, STAGES,
@@ -848,6 +909,8 @@ def main(argv=None) -> int:
         sub.add_argument("--kit-grid", action="store_true", help="start from the kit grid, not config/grids")
         sub.add_argument("--no-sigma", action="store_true", help="write no POCV sigma tables")
         sub.add_argument("--no-derates", action="store_true", help="write no AOCV depth derates")
+        sub.add_argument("--no-fit", action="store_true", help="write the fan-out check's pin models, without "
+                         "their fit to the regime and fan-out chains")
         sub.set_defaults(handler=handler)
 
     report = commands.add_parser("report", help="error against the kit tables from a signoff run")

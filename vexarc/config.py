@@ -8,7 +8,8 @@ from pathlib import Path
 
 from vexarc.kit.paths import corner, kit
 
-KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers", "pocv", "aocv", "chains"}
+KEYS = {"name", "kit", "cells", "corners", "grids", "build", "workers", "pocv", "aocv", "chains",
+        "pocv_corners", "aocv_corners", "chain_corners"}
 
 
 class ConfigError(Exception):
@@ -29,6 +30,14 @@ class Config:
     pocv: list                  # "CELL/PIN" or "*", the timing groups that get sigma tables
     aocv: list                  # "CELL" or "*", the cells that get depth derates
     chains: list                # "CELL/PIN" or "*", the pins of the regime and fan-out chains
+    pocv_corners: list          # names of the corners at which the POCV, AOCV and chain stages run;
+    aocv_corners: list          # each defaults to every corner, and the nominal tables, fan-out check
+    chain_corners: list         # and timed paths run at every corner
+
+    def stage_corners(self, stage: str) -> list:
+        """The configured corners at which a stage (pocv, aocv or chain) runs, in the corners' order."""
+        names = {"pocv": self.pocv_corners, "aocv": self.aocv_corners, "chain": self.chain_corners}[stage]
+        return [corner for corner in self.corners if corner.name in names]
 
 
 def load(path) -> Config:
@@ -46,12 +55,13 @@ def load(path) -> Config:
         if needed not in data:
             raise ConfigError(f"{path}: missing key {needed}")
     root = path.resolve().parent.parent
+    names = list(data["corners"])
     return Config(
         path=path,
         name=data["name"],
         kit=kit(data["kit"]),
         cells=list(data["cells"]),
-        corners=[corner(name) for name in data["corners"]],
+        corners=[corner(name) for name in names],
         grids=root / data.get("grids", "config/grids"),
         build=root / data.get("build", "build"),
         workers=int(data.get("workers", 0)),
@@ -59,7 +69,21 @@ def load(path) -> Config:
         pocv=_pocv(path, data.get("pocv", []), list(data["cells"])),
         aocv=_aocv(path, data.get("aocv", []), list(data["cells"])),
         chains=_pins(path, "chains", data.get("chains", []), list(data["cells"])),
+        pocv_corners=_corners(path, "pocv_corners", data.get("pocv_corners", names), names),
+        aocv_corners=_corners(path, "aocv_corners", data.get("aocv_corners", names), names),
+        chain_corners=_corners(path, "chain_corners", data.get("chain_corners", names), names),
     )
+
+
+def _corners(path: Path, key: str, entries, names: list) -> list:
+    if not isinstance(entries, list) or not all(isinstance(entry, str) for entry in entries):
+        raise ConfigError(f"{path}: {key} must be a list of corner names")
+    unknown = [entry for entry in entries if entry not in names]
+    if unknown:
+        raise ConfigError(f"{path}: {key} entries {unknown} are not configured corners")
+    if len(set(entries)) != len(entries):
+        raise ConfigError(f"{path}: {key} names a corner twice")
+    return list(entries)
 
 
 def _pocv(path: Path, entries, cells: list) -> list:

@@ -18,6 +18,7 @@ from vexarc.characterise.pocv import (PocvError, deck_sections, member_from_json
 from vexarc.measure.chain import chain_request, measure_chain
 from vexarc.measure.edges import output_edge
 from vexarc.measure.interpolate import bilinear
+from vexarc.report.pending import corner_items
 from vexarc.spice.deck import chain_deck, edge_scale, on_grid, ramp_scale
 from vexarc.spice.runner import Job
 
@@ -218,9 +219,10 @@ def fitted(cell: str, setting: ChainSetting, nominal: ChainRun, run: ChainRun) -
 LEFT_OUT = "project:left_out:aocv/"
 
 
-def left_out_cells(rows: list) -> dict:
-    """CELL -> reason of every pending row that leaves a cell's depth derates out, with its measured error."""
-    return {row.key[len(LEFT_OUT):]: row.reason for row in rows if row.key.startswith(LEFT_OUT)}
+def left_out_cells(rows: list, corner: str) -> dict:
+    """CELL -> reason of every pending row that leaves a cell's depth derates out at a corner, with its
+    measured error; a row project:left_out:aocv/CELL holds at every corner, and CELL/CORNER at one."""
+    return corner_items(rows, LEFT_OUT, corner)
 
 
 def selected_cells(results: dict, entries: list, left_out=()) -> list:

@@ -14,6 +14,7 @@ from vexarc.characterise.sigma import SigmaError, check_draws, estimate, standar
 from vexarc.kit.mismatch import Mismatch
 from vexarc.measure.interpolate import bilinear
 from vexarc.measure.sample import measure_sample, sample_request
+from vexarc.report.pending import corner_items
 from vexarc.spice.deck import (MISMATCH_PARAMETERS, SAMPLE_RAW, device_params, device_path, montecarlo_deck,
                                ramp_scale)
 from vexarc.spice.runner import Job
@@ -82,9 +83,10 @@ def check_runs(grid: SigmaGrid, centre: SigmaGrid) -> list:
 LEFT_OUT = "project:left_out:sigma/"
 
 
-def left_out_pins(rows: list) -> set:
-    """CELL/PIN of every pending row that leaves a pin's sigma tables out, with its measured error."""
-    return {row.key[len(LEFT_OUT):] for row in rows if row.key.startswith(LEFT_OUT)}
+def left_out_pins(rows: list, corner: str) -> set:
+    """CELL/PIN of every pending row that leaves a pin's sigma tables out at a corner, with its measured
+    error; a row project:left_out:sigma/CELL/PIN holds at every corner, and CELL/PIN/CORNER at one."""
+    return set(corner_items(rows, LEFT_OUT, corner))
 
 
 def selected_groups(results: dict, entries: list, left_out: set = frozenset()) -> list:

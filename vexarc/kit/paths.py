@@ -25,7 +25,8 @@ class Corner:
     process: str
     vdd: float
     temperature: float
-    reference: str | None
+    reference: str | None              # the kit Liberty at this corner, whose tables the checks compare
+    conventions: str | None = None     # the kit Liberty whose header conventions the written one takes
 
     @property
     def section(self) -> str:
@@ -63,7 +64,19 @@ def corner(name: str) -> Corner:
     vdd = float(f"{found['volts']}.{found['millivolts']}")
     temperature = float(f"{found['degrees']}.{found['fraction'] or 0}") * (-1 if found["minus"] else 1)
     reference = f"sg13g2_stdcell_{name}" if name in KIT_LIBRARIES else None
-    return Corner(name, PROCESSES[found["process"]], vdd, temperature, reference)
+    process = PROCESSES[found["process"]]
+    return Corner(name, process, vdd, temperature, reference, reference or _conventions(process, vdd))
+
+
+def _conventions(process: str, vdd: float) -> str | None:
+    """The kit library of the same process and supply, for a corner whose temperature the kit has no
+    library at. The kit's three libraries differ in their header only in the nominal process, voltage
+    and temperature and in the operating conditions' name, which the writer takes from the corner."""
+    for name in KIT_LIBRARIES:
+        found = NAME.fullmatch(name)
+        if PROCESSES[found["process"]] == process and float(f"{found['volts']}.{found['millivolts']}") == vdd:
+            return f"sg13g2_stdcell_{name}"
+    return None
 
 
 CORNERS = {name: corner(name) for name in FLIGHT}

@@ -14,7 +14,7 @@ from vexarc.kit.reference import KitArc, kit_arcs, library_arcs
 from vexarc.logic.arcs import NON_UNATE, CellLogic
 from vexarc.logic.boolean import BooleanError, evaluate
 from vexarc.logic.switch import assignments
-from vexarc.report.pending import read_pending
+from vexarc.report.pending import corner_rows, read_pending
 
 PENDING_PREFIX = "project:coverage:"
 
@@ -39,8 +39,8 @@ class CoverageRow:
         return f"{self.cell} {self.pin}-{self.output}"
 
     @property
-    def key(self) -> str:
-        return f"{PENDING_PREFIX}{self.cell}/{self.pin}-{self.output}"
+    def item(self) -> str:
+        return f"{self.cell}/{self.pin}-{self.output}"
 
     @property
     def complete(self) -> bool:
@@ -153,12 +153,9 @@ def _assignment(member: dict) -> str:
     return "&".join(pin if value else f"!{pin}" for pin, value in member.items())
 
 
-def _named(key: str) -> str:
-    return key[len(PENDING_PREFIX):].replace("/", " ", 1)
-
-
-def coverage_verdict(rows: list[CoverageRow], pending_rows: list) -> tuple[list[str], bool]:
-    pending = {row.key: row for row in pending_rows if row.key.startswith(PENDING_PREFIX)}
+def coverage_verdict(rows: list[CoverageRow], pending_rows: list, corner: str) -> tuple[list[str], bool]:
+    """A row project:coverage:CELL/PIN-OUT holds at every corner, and CELL/PIN-OUT/CORNER at one."""
+    pending = corner_rows(pending_rows, PENDING_PREFIX, corner)
     lines = [f"{row.title()}: {row.covered} of {row.total}" for row in rows]
 
     # Arcs not fully covered
@@ -167,7 +164,7 @@ def coverage_verdict(rows: list[CoverageRow], pending_rows: list) -> tuple[list[
     failed = False
     for row in short:
         missing = ", ".join(_assignment(member) for member in row.uncovered)
-        item = pending.get(row.key)
+        item = pending.get(row.item)
         status = "pending" if item else "not covered"
         lines.append(f"  {status}: {row.title()}: {row.covered} of {row.total}, missing {missing}")
         if item:
@@ -175,17 +172,18 @@ def coverage_verdict(rows: list[CoverageRow], pending_rows: list) -> tuple[list[
         failed = failed or item is None
 
     # Pending rows with nothing under them, among the cells checked here
-    short_keys = {row.key for row in short}
+    short_items = {row.item for row in short}
     checked = {row.cell for row in rows}
-    for key, item in pending.items():
-        if key not in short_keys and key[len(PENDING_PREFIX):].split("/")[0] in checked:
-            lines.append(f"pending row {key} (line {item.line}) can be removed, "
-                         f"{_named(key)} has no uncovered kit arc")
+    for name, item in pending.items():
+        if name not in short_items and name.split("/")[0] in checked:
+            lines.append(f"pending row {item.key} (line {item.line}) can be removed, "
+                         f"{name.replace('/', ' ', 1)} has no uncovered kit arc at {corner}")
     return lines, failed
 
 
-def check_coverage(kit_library_path, liberty_path, logic_by_cell: dict, pending_path) -> tuple[list[str], bool]:
+def check_coverage(kit_library_path, liberty_path, logic_by_cell: dict, pending_path,
+                   corner: str) -> tuple[list[str], bool]:
     kit = kit_arcs(kit_library_path, list(logic_by_cell))
     written = written_arcs(liberty_path)
     pending_rows = read_pending(pending_path) if pending_path is not None else []
-    return coverage_verdict(coverage(kit, logic_by_cell, written), pending_rows)
+    return coverage_verdict(coverage(kit, logic_by_cell, written), pending_rows, corner)

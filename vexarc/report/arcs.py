@@ -3,12 +3,13 @@
 # ==============================================================================
 
 from vexarc.characterise.nominal import KINDS
+from vexarc.report.record import corner_notes
 
 
 def arc_report(corner, results: dict, record: dict) -> str:
     lines = [f"Arcs and stack-position classes at {corner.name}",
              f"Run: {record['command']}, configuration {record['configuration']}, commit {record['commit']}, "
-             f"started {record['started']}",
+             f"started {record['started']}"] + corner_notes(record, corner.name, blank=False) + [
              "Spread is the largest slowest-minus-fastest difference between the members of a class "
              "over the written grid, and its share of the slowest value at that point.",
              "",

@@ -8,6 +8,7 @@ import numpy as np
 
 from vexarc.characterise.depth import EDGES
 from vexarc.characterise.experiment import CELL, SAMPLES, SEED, STAGES, ExperimentError
+from vexarc.report.record import corner_notes
 
 # Figures of the statistical delay modelling paper (section 3, Fig. 2, and Table 1)
 PAPER_NOMINAL = 0.04            # nominal error of the simplified formulas on the four-NAND2 chain
@@ -127,7 +128,7 @@ def experiment_markdown(record: dict, corner, library: str, library_run: str, su
     setting = derates.setting
     out = ["# Four-NAND2 chain experiment", "",
            f"Run: `{record['command']}`, configuration {record['configuration']}, commit {record['commit']}, "
-           f"started {record['started']}. Nothing in this report is gated.", "",
+           f"started {record['started']}. Nothing in this report is gated.", ""] + corner_notes(record) + [
            "This repeats the experiment of the statistical delay modelling paper (section 3, Fig. 2) on "
            f"{CELL}: four gates in series, one input switching and the other at VDD, each stage loaded by the next "
            "and the last by one more copy. The paper drove the NMOS device nearest the output (section 4, "

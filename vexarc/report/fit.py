@@ -5,6 +5,7 @@
 from vexarc.characterise.capacitance import EDGES, END_SHARE, written_text
 from vexarc.characterise.chains import BOUND_PERCENT
 from vexarc.characterise.fit import CANDIDATES, TIE
+from vexarc.report.record import corner_notes
 
 
 def _point_text(point) -> str:
@@ -27,7 +28,7 @@ def fit_lines(fits: list) -> list:
 def fit_markdown(record: dict, corner: str, fits: list) -> str:
     out = [f"# Capacitance fit at {corner}", "",
            f"Run: `{record['command']}`, configuration {record['configuration']}, commit {record['commit']}, "
-           f"started {record['started']}.", "",
+           f"started {record['started']}.", ""] + corner_notes(record) + [
            "## 1. Method", "",
            "Each chained pin edge starts from the fan-out check's model: its one value, or the narrowest range "
            f"whose ends hold their points at {END_SHARE:g} of the arc bound. {CANDIDATES - 1} further candidates "

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from vexarc.characterise.nominal import ARC_PERCENT, ARC_SECONDS, KINDS
 from vexarc.kit.paths import KitError, corner as corner_of
+from vexarc.report.record import corner_notes
 
 HEADER           = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 RECORD_KEYS      = ("configuration", "command", "commit", "started")
@@ -545,6 +546,7 @@ def kit_error_report(signoff_folder: Path, record_path: Path, corners: list, mar
             ["signoff version", signoff.report["version"]],
             ["signoff verdict", signoff.report["verdict"]]]
     head += markdown_table(["item", "value"], rows, [False, False]) + [""]
+    head += corner_notes(record)
     if not kit:
         head += ["No corner of this run has a kit library, so no plot is drawn.", ""]
 

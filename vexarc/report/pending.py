@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from vexarc.kit.paths import NAME
+
 # Checks whose limit is the specification's accuracy limit: a miss must fail CI rather than stand on
 # the list. The project's own checks are refused beside signoff's, so a chain or path miss leaves its
 # cell out through a left_out row instead.
@@ -52,6 +54,28 @@ def read_pending(path) -> list:
             raise PendingError(f"{path}:{number}: row of an unknown check {row.check!r}: {row.key}")
         rows.append(row)
     return rows
+
+
+def corner_rows(rows: list, prefix: str, corner: str) -> dict:
+    """ITEM -> row of every row under prefix that holds at a corner. A row's key is PREFIX ITEM, which
+    holds at every corner, or PREFIX ITEM/CORNER, which holds at that corner alone."""
+    found = {}
+    for row in rows:
+        if not row.key.startswith(prefix):
+            continue
+        item = row.key[len(prefix):]
+        head, slash, last = item.rpartition("/")
+        if slash and NAME.fullmatch(last):
+            if last != corner:
+                continue
+            item = head
+        found[item] = row
+    return found
+
+
+def corner_items(rows: list, prefix: str, corner: str) -> dict:
+    """ITEM -> reason of every row under prefix that holds at a corner (see corner_rows)."""
+    return {item: row.reason for item, row in corner_rows(rows, prefix, corner).items()}
 
 
 def accuracy_rows(rows: list) -> list:

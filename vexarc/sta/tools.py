@@ -64,6 +64,27 @@ def library_logic(path) -> dict:
         raise ToolError(f"library {path} could not be read: {error}") from error
 
 
+def two_input_gates(logic: dict) -> list:
+    """Names of the library's two-input AND, NAND, OR and NOR cells, inverted inputs included: the
+    gates that ABC covers its AND nodes with. A function true or false on exactly one of its four
+    assignments is one of them."""
+    from vexarc.logic.boolean import truth_table
+
+    found = []
+    for name, cell in logic.items():
+        if len(cell.inputs) == 2 and sum(truth_table(cell.function, cell.inputs)) in (1, 3):
+            found.append(name)
+    return sorted(found)
+
+
+def abc_lacks(logic: dict) -> list:
+    """What a library lacks for ABC to map onto it: an inverter, a buffer and a two-input gate."""
+    buffers, inverters = buffer_and_inverter(logic)
+    return [kind for kind, found in (("an inverter", inverters), ("a buffer", buffers),
+                                     ("a two-input AND, NAND, OR or NOR cell", two_input_gates(logic)))
+            if not found]
+
+
 def buffer_and_inverter(logic: dict) -> tuple:
     """Names of the library's single-input buffer and inverter cells."""
     buffers = sorted(name for name, cell in logic.items()
@@ -86,11 +107,9 @@ def map_design(library, design, top: str, folder) -> tuple:
     if not re.search(rf"^\s*module\s+{re.escape(top)}(?![\w$])", design.read_text(), re.M):
         raise ToolError(f"design {design} defines no module {top}")
     logic = library_logic(library)
-    buffers, inverters = buffer_and_inverter(logic)
-    if not buffers or not inverters:
-        lacking = " and ".join(kind for kind, found in (("an inverter", inverters), ("a buffer", buffers))
-                               if not found)
-        raise ToolError(f"{library} lacks {lacking}; ABC needs both, so {top} is not mapped")
+    lacking = abc_lacks(logic)
+    if lacking:
+        raise ToolError(f"{library} lacks {' and '.join(lacking)}; ABC needs them, so {top} is not mapped")
 
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{top}_mapped.v"
