@@ -41,8 +41,8 @@ File            Path                                                            
 SPICE netlist   ``libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``            arcs and simulation
 CDL netlist     ``libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl``                read by the same parser and compared with the SPICE netlist in ``tests/test_netlist.py``
 LEF             ``libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef``                cell area from ``SIZE``
-typ Liberty     ``libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``  header conventions, the 7x7 index grid, kit timing groups for coverage
-models          ``libs.tech/ngspice/models/cornerMOSlv.lib``                      device models, section ``mos_tt``, and ``mos_tt_mismatch`` for Monte Carlo
+kit Liberty     ``libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib``         header conventions, the 7x7 index grid, kit timing groups for coverage
+models          ``libs.tech/ngspice/models/cornerMOSlv.lib``                      device models, section ``mos_tt``, ``mos_ss`` or ``mos_ff``, and its ``_mismatch`` section for Monte Carlo
 ``.spiceinit``  ``libs.tech/ngspice/.spiceinit``                                  copied beside each deck
 ==============  ================================================================  ========================================================================================
 
@@ -52,9 +52,30 @@ temperature (``fast_1p32V_m40C`` is ff at 1.32 V and -40 C, and
 sections ``mos_tt``, ``mos_ss`` and ``mos_ff`` of ``cornerMOSlv.lib``, and
 their ``_mismatch`` sections for Monte Carlo. Any other process word fails.
 A temperature outside -40 C to 125 C still runs and is reported as a model
-extrapolation on the console, in the run record and in the Liberty header
-comment. Only typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C have a kit
-Liberty (``tests/test_corners.py``).
+extrapolation on the console, in the run record, in the Liberty header
+comment and in every report of the run. Only typ_1p20V_25C, slow_1p08V_125C
+and fast_1p32V_m40C have a kit Liberty (``tests/test_corners.py``). A corner
+without one takes its header conventions from the kit Liberty of the same
+process and supply, and the two typical flight corners take those of
+typ_1p20V_25C: the kit's three libraries differ in their header only in the
+nominal process, voltage and temperature and the operating conditions'
+name, which the writer takes from the corner, and the library's header
+comment names the library whose conventions it follows. A corner with no
+kit library at its process and supply is refused.
+
+The nominal tables, pin capacitance, fan-out check, kit arc coverage and
+timed paths run at every corner of a configuration. Its ``pocv_corners``,
+``aocv_corners`` and ``chain_corners`` name the corners at which the POCV,
+AOCV and chain stages (the capacitance fit and the regime and fan-out chain
+gates) run, every corner by default. ``config/sample.toml`` runs them at
+typ_1p20V_25C only, for CI's minutes (section 10.2), and
+``config/full.toml`` runs POCV and AOCV at typ_1p20V_25C and the two flight
+extremes and the chains at all five corners. A stage not run at a corner is
+said on the console, in the run record, in the header comment of that
+corner's libraries and in every report. The kit's mismatch section of each
+corner's process serves its Monte Carlo. A coverage, sigma or depth derate
+row of ``signoff/pending`` holds at every corner, or at one corner when its
+item ends in ``/CORNER``.
 
 2. Arc discovery
 ================
@@ -712,9 +733,19 @@ refined grid. Each arc is written as a ``combinational`` timing group with
 
 Every check library maps and times the project's designs, and the slowest
 true paths of each design are simulated in ngspice on the kit's transistor
-netlists. The released library is checked for a buffer and an inverter, which
-ABC needs. One that lacks either must stand on ``signoff/pending`` as
-``project:mapping:CONFIG/CORNER``, and a row whose library holds both fails.
+netlists. ABC needs an inverter, a buffer and a two-input gate to cover its
+AND nodes with: a two-input cell whose function is true, or false, on one of
+its four assignments (AND, NAND, OR, NOR and their forms with an inverted
+input). With inverters, buffers and sg13g2_mux2_1 alone yosys-abc stops on
+an assertion in its ``&nf`` mapper. The released library is checked for the
+three. One that lacks any must stand on ``signoff/pending`` as
+``project:mapping:CONFIG/CORNER``, and a row whose library holds all three
+fails. A check library that lacks one, because the cells it needs are left
+out on listed misses, must stand there as
+``project:mapping:CONFIG/CORNER/checked``; no design is then mapped and no
+path timed at that corner, which the console and the report say, and a row
+whose check library holds all three fails. This is the case of the sample's
+check library at fast_1p32V_m40C (section 10.4).
 ``vexarc paths CONFIG`` does this at each corner of a configuration and
 writes ``build/reports/timed-paths.md``, or ``--out PATH``. ``--design FILE
 --top NAME``, repeatable, names the designs, and ``--pair FROM TO`` names a
@@ -1478,6 +1509,33 @@ stays out. Its pin B rising has no one value, and the narrowest range,
 with A high, past the class bound. The two states of A move the pin's
 delay-matched capacitance by 14%, which a receiver capacitance that follows
 the state of A would carry, and OpenSTA 3.1.0 applies none.
+
+At the flight extremes the sample's pins were checked by ``vexarc run
+config/sample.toml`` at commit 20d8366 (the tables of a trial on the same
+decks at 48b5571, six workers). At slow_1p08V_125C every pin edge holds, the
+worst being sg13g2_nand2_1 B rise at -4.8% (0.96 of its bound, 2507 ps). At
+fast_1p32V_m40C sg13g2_nand2_1 and sg13g2_nand4_1 are left out, as the table
+below gives. The delay-matched capacitance of a stack input far from the
+output grows with the driver's slew, and at this corner by more than a
+range can hold.
+
+=====================  ==================================  =========================================================
+Pin edge               Delay-matched span (fF)             Narrowest range and its worst point
+=====================  ==================================  =========================================================
+sg13g2_nand2_1 B rise  2.810 (18.6 ps) to 3.635 (2507 ps)  3.064 to 3.398 fF, late +12.3% at 18.6 ps and 5 fF (1.23)
+sg13g2_nand4_1 B rise  2.740 to 3.478                      2.993 to 3.251 fF, late +10.9% at 18.6 ps (1.09)
+sg13g2_nand4_1 C rise  2.767 to 3.487                      3.020 to 3.259 fF, late +10.4% at 18.6 ps (1.04)
+sg13g2_nand4_1 D rise  2.817 to 3.539                      3.070 to 3.310 fF, late +10.3% at 18.6 ps (1.03)
+=====================  ==================================  =========================================================
+
+The kit's sg13g2_nor2_1, sg13g2_nand2_2 and sg13g2_and2_1 were tried at the
+same corner (``vexarc characterise config/fast_two_input.toml --kit-grid``)
+and miss the same check on one pin each: nor2_1 A fall at 1.18 of the
+bound, nand2_2 B rise at 1.06 and and2_1 B rise at 1.31. The sample's check
+library at fast_1p32V_m40C therefore holds sg13g2_inv_1, sg13g2_buf_8 and
+sg13g2_mux2_1, which ABC cannot map, and no path is timed there (section 7).
+A receiver capacitance indexed by the driver's slew would carry the effect,
+and OpenSTA 3.1.0 applies none.
 
 10.5 Timed paths
 ----------------

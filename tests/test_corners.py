@@ -179,6 +179,9 @@ def test_stages_not_run_are_said(tmp_path):
     assert len(not_run(config, fast, plain)) == 3
     assert not_run(config, typical, SimpleNamespace(no_sigma=True, no_derates=False)) == [
         "Not run at typ_1p20V_25C: POCV sigma tables, left out by --no-sigma."]
+    assert not_run(config, typical, SimpleNamespace(no_fit=True, no_sigma=False, no_derates=True)) == [
+        "Not run at typ_1p20V_25C: capacitance fit to the regime and fan-out chains, left out by --no-fit.",
+        "Not run at typ_1p20V_25C: AOCV depth derates, left out by --no-derates."]
 
 
 def test_gate_command_outside_its_corners_fails(tmp_path, capsys):
@@ -240,3 +243,12 @@ def test_extrapolation_in_every_report(header):
         assert "Model extrapolation: corner typ_1p20V_125p1C at 125.1 C" in text, name
     for name, text in reports(header, dict(RECORD)).items():
         assert "extrapolation" not in text.lower(), name
+
+
+def test_grids_written_from_one_corner_only(tmp_path, capsys):
+    from vexarc.cli import main
+
+    config = stage_config(tmp_path)
+    assert main(["characterise", str(config), "--write-grids"]) == 2
+    assert "--write-grids takes one corner, and 3 are selected" in capsys.readouterr().err
+    assert not (tmp_path / "config" / "grids").exists()

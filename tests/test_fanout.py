@@ -529,7 +529,22 @@ def test_report_gives_ranges_their_ends_and_names_what_was_not_checked(header):
     record = {"command": "vexarc fanout x", "configuration": "x", "commit": "none", "started": "now"}
     text = capacitance_markdown(record, [("typ_1p20V_25C", header, written, None, judged, [], [])])
     assert "| cell | A | rise | 2.371 to 2.584 | none | " in text
-    assert "| cell | B | fall | 2.500 | none | not checked |" in text
+    assert "| cell | B | fall | 2.500 | none | | not checked |" in text
     # the range table: each end at 0.9 of the 5% bound, the largest late excess 7.1%
     assert "| cell | A | rise | 2.371 to 2.584 | 400 ps, 5 fF, cell_A_Y_B1 | +4.5% | 400 ps, 64.8 fF, cell_A_Y_none | -4.5% | +7.1% | -6.8% |" in text
     assert "+10.0% at 400 ps, 5 fF" in text
+
+
+# ------------------------------------------------------------------------------
+# Span of the delay-matched capacitance
+# ------------------------------------------------------------------------------
+def test_matched_span_in_both_orders():
+    from vexarc.characterise.capacitance import fanout_lines, matched_spans
+    points = judge([real(2.4 * FF), real(2.9 * FF, 400 * PS), real(2.6 * FF, load=64.8 * FF)], PinEdge(2.6 * FF),
+                   DRIVER_TABLES)
+    other = judge([real(3.1 * FF, pin="B")], PinEdge(3.1 * FF), DRIVER_TABLES)
+    for ordered in (points + other, list(reversed(points + other))):
+        spans = matched_spans(ordered)
+        assert spans[("cell", "A", "rise")] == (pytest.approx(2.4 * FF), pytest.approx(2.9 * FF))
+        assert spans[("cell", "B", "rise")] == (pytest.approx(3.1 * FF), pytest.approx(3.1 * FF))
+    assert "2.600  2.400 to 2.900" in fanout_lines(points)[1]

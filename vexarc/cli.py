@@ -159,6 +159,9 @@ def command_characterise(arguments, command: str = "characterise") -> int:
 
     config = load(arguments.config)
     corners = selected_corners(config, arguments)
+    if arguments.write_grids and len(corners) != 1:
+        # each corner refines its own grid, and config/grids holds one grid a cell
+        raise ConfigError(f"--write-grids takes one corner, and {len(corners)} are selected; name it with --corner")
     cells = discover(config)
     write_arcs(config, cells)
     if command == "run":
@@ -250,7 +253,8 @@ def command_characterise(arguments, command: str = "characterise") -> int:
             arrays = {f"{g.pin}_{g.output}_{g.when or 'default'}_{kind}": g.tables[kind]
                       for g in result.groups for kind in g.tables}
             np.savez(tables / f"{name}.npz", slews=result.grid.slews, loads=result.grid.loads, **arrays)
-            if arguments.write_grids:
+            if arguments.write_grids and result.grid != grids[name]:
+                # a cell whose configured grid needed no refinement keeps its file and its run line
                 config.grids.mkdir(parents=True, exist_ok=True)
                 write_grid(config.grids / f"{name}.toml", name, result.grid, header,
                            f"configuration {config.name}, commit {record['commit']}")

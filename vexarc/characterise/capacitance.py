@@ -352,6 +352,16 @@ def worst_points(points: list) -> dict:
     return worst
 
 
+def matched_spans(points: list) -> dict:
+    """Per cell, pin and edge, the least and the greatest delay-matched capacitance over its points (F)."""
+    found = {}
+    for point in points:
+        key = (point.cell, point.pin, point.edge)
+        low, high = found.get(key, (point.measured.matched, point.measured.matched))
+        found[key] = (min(low, point.measured.matched), max(high, point.measured.matched))
+    return found
+
+
 def extreme(points: list, figure) -> dict:
     """Per cell, pin and edge, the point whose figure(point) lies furthest from zero; None figures skipped."""
     found = {}
@@ -397,17 +407,20 @@ def written_text(written: PinEdge) -> str:
 
 
 def fanout_lines(points: list) -> list:
-    """One line per cell, pin and edge: its worst delay point, then the reported slew and receiver stage."""
-    lines = [f"{'cell':<18}{'pin':<5}{'edge':<6}{'written fF':>16}{'ngspice ps':>11}{'early':>8}{'late':>8}"
-             f"{'of bound':>9}{'slew ps':>9}  {'member':<34}{'slew':>8}{'receiver':>9}"]
+    """One line per cell, pin and edge: the span of its delay-matched capacitance, its worst delay point,
+    then the reported slew and receiver stage."""
+    lines = [f"{'cell':<18}{'pin':<5}{'edge':<6}{'written fF':>16}{'matched fF':>16}{'ngspice ps':>11}{'early':>8}"
+             f"{'late':>8}{'of bound':>9}{'slew ps':>9}  {'member':<34}{'slew':>8}{'receiver':>9}"]
+    spans = matched_spans(points)
     slews = extreme(points, lambda point: point.slew_percent)
     receivers = extreme(points, lambda point: point.receiver_percent)
     for key, point in worst_points(points).items():
         percent = point.percent
         receiver = receivers.get(key)
         receiver_text = f"{receiver.receiver_percent:>+8.1f}%" if receiver else f"{'none':>9}"
+        low, high = spans[key]
         lines.append(f"{point.cell:<18}{point.pin:<5}{point.edge:<6}{written_text(point.written):>16}"
-                     f"{point.simulated * 1e12:>11.2f}{percent['early']:>+7.1f}%{percent['late']:>+7.1f}%"
+                     f"{f'{low * 1e15:.3f} to {high * 1e15:.3f}':>16}{point.simulated * 1e12:>11.2f}{percent['early']:>+7.1f}%{percent['late']:>+7.1f}%"
                      f"{point.ratio:>9.2f}{point.slew * 1e12:>9.4g}  {point.member:<34}"
                      f"{slews[key].slew_percent:>+7.1f}%{receiver_text}{'  miss' if point.fails else ''}")
     return lines

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from vexarc.characterise.capacitance import (DRIVER, EDGES, FANOUT, SPREAD_PERCENT, check_loads, extreme,
-                                             worst_points, written_edge, written_text)
+                                             matched_spans, worst_points, written_edge, written_text)
 from vexarc.characterise.nominal import ARC_PERCENT, ARC_SECONDS
 from vexarc.report.record import corner_notes, notes_and_misses
 
@@ -40,12 +40,13 @@ def capacitance_markdown(record: dict, sections: list) -> str:
         slews = extreme(points, lambda point: point.slew_percent)
         receivers = extreme(points, lambda point: point.receiver_percent)
         out += [f"## {number}. {corner}", "",
-                "The table gives each pin edge's written capacitance beside the kit's own value, its worst delay "
-                "point in early and late analysis with the share of its bound that it uses, and the largest "
-                "slew and receiver stage errors.", "",
-                "| cell | pin | edge | written fF | kit fF | early | late | of bound | at | slew error | "
+                "The table gives each pin edge's written capacitance beside the kit's own value and the span of "
+                "its delay-matched capacitance over every point, its worst delay point in early and late analysis "
+                "with the share of its bound that it uses, and the largest slew and receiver stage errors.", "",
+                "| cell | pin | edge | written fF | kit fF | matched fF | early | late | of bound | at | slew error | "
                 "receiver stage |",
-                "|---|---|---|---|---:|---:|---:|---:|---|---:|---:|"]
+                "|---|---|---|---|---:|---|---:|---:|---:|---|---:|---:|"]
+        spans = matched_spans(points)
         for cell, pins in written.items():
             for pin in pins:
                 for edge in EDGES:
@@ -54,15 +55,16 @@ def capacitance_markdown(record: dict, sections: list) -> str:
                     point = worst.get(key)
                     if point is None:
                         out.append(f"| {cell} | {pin} | {edge} | {written_text(written_edge(pins[pin], edge))} | {kit_value} | "
-                                   "not checked | | | | | |")
+                                   "| not checked | | | | | |")
                         continue
                     percent = point.percent
                     ratio = f"{point.ratio:.2f}"
                     if point.fails:
                         ratio = f"**{ratio}**"
                     receiver = receivers.get(key)
+                    low, high = spans[key]
                     out.append(f"| {cell} | {pin} | {edge} | {written_text(point.written)} | {kit_value} | "
-                               f"{percent['early']:+.1f}% | {percent['late']:+.1f}% | {ratio} | {_where(point)} | "
+                               f"{low * 1e15:.3f} to {high * 1e15:.3f} | {percent['early']:+.1f}% | {percent['late']:+.1f}% | {ratio} | {_where(point)} | "
                                f"{_signed(slews[key].slew_percent, slews[key])} | "
                                f"{_signed(receiver.receiver_percent, receiver) if receiver else 'none'} |")
         out.append("")

@@ -8,7 +8,7 @@ The method is described in doc/method.rst, and the review findings that shaped i
 
 Two commands set up a fresh machine and run. The first runs the main job on the CI sample (config/sample.toml) and writes build/checked/CORNER/vexarc_CORNER.lib, the check library of every cell that passed its nominal and fan-out checks, and build/lib/CORNER/vexarc_CORNER.lib, the released library, which leaves out the cells that signoff/pending lists as missing a chain check. The second passes the tests.
 
-Every cell of both configurations misses the fan-out chain's light line at present, so both released libraries hold no cell (signoff/pending, project:left_out:chain and project:mapping rows). The check libraries hold every cell, and signoff and every gate judge them.
+Every cell of both configurations misses the fan-out chain's light line at present, so both released libraries hold no cell (signoff/pending, project:left_out:chain and project:mapping rows). The check libraries hold every cell that passed its nominal and fan-out checks, and signoff and every gate judge them. At fast_1p32V_m40C sg13g2_nand2_1 and sg13g2_nand4_1 miss the fan-out check on their inputs far from the output, so the sample's check library there holds no two-input gate, ABC cannot map it and no path is timed at that corner (project:mapping:sample/fast_1p32V_m40C/checked).
 
     make run
     make test
@@ -40,7 +40,7 @@ The set-up uses `python3` on the PATH, or the interpreter that PYTHON names, as 
 | `vexarc regime CONFIG` | times the configuration's `chains` pins (every state of each) on each check library, so a left-out cell is still timed: the input edge reaches the pin from sg13g2_inv_1 beside a 64.8 fF or 300 fF net, and from a second sg13g2_inv_1 that drives the pin alone after that net, at every kit slew; OpenSTA's early and late arrival at every stage must lie within 10% of ngspice. Writes build/reports/regime.md, or `--out PATH`, and fails on a miss whose cell has no project:left_out:regime/CELL row and on a row whose cell meets the bound at every pin |
 | `vexarc fanout-chain CONFIG` | times the same `chains` pins (every state of each) on each check library in a tree of four levels: sg13g2_inv_1 drives four copies of the pin, and one copy of each level drives four more, while the other copies, and every copy of the last level, carry 5 fF in one line and 64.8 fF in the other, at every kit slew but the middle one. OpenSTA's early and late arrival at the driver's output and at every level's output along the main path must lie within 10% of ngspice. Writes build/reports/fanout-chain.md, or `--out PATH`, and fails on a miss whose cell has no project:left_out:chain/CELL row and on a row whose cell meets the bound at every pin |
 | `vexarc edge [--write]` | prints the input edge of every deck, and with `--write` sets it as `[models] waveform` in signoff/sample.toml and signoff/vexarc.toml |
-| `vexarc paths CONFIG` | maps a design onto each check library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates in ngspice the slowest true path of each report: the design's named path and its worst path, each ending rising and falling. `--design FILE --top NAME` (repeatable) names the designs, tests/cases/adder2.v and adder2 by default, and `--pair FROM TO` a named path of one design. An assignment under which a path node crosses its threshold more than once is refused as a hazard and the next one is tried. Writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a design or report it cannot read, a report with no clean true path among its first 10000, or an arrival at any path cell more than 10% from ngspice. It also fails where the released library lacks a buffer or an inverter without a project:mapping:CONFIG/CORNER row, or has both with one |
+| `vexarc paths CONFIG` | maps a design onto each check library with Yosys and ABC, times it in OpenSTA with an SDF round trip, and simulates in ngspice the slowest true path of each report: the design's named path and its worst path, each ending rising and falling. `--design FILE --top NAME` (repeatable) names the designs, tests/cases/adder2.v and adder2 by default, and `--pair FROM TO` a named path of one design. An assignment under which a path node crosses its threshold more than once is refused as a hazard and the next one is tried. Writes build/reports/timed-paths.md, or `--out PATH`, and fails on a warning, a design or report it cannot read, a report with no clean true path among its first 10000, or an arrival at any path cell more than 10% from ngspice. It also fails where the released library lacks an inverter, a buffer or a two-input AND, NAND, OR or NOR cell without a project:mapping:CONFIG/CORNER row, or has all three with one. A check library that lacks one of them needs a project:mapping:CONFIG/CORNER/checked row, and no design is then mapped and no path timed at its corner, which the console and the report say |
 | `vexarc pocv CONFIG` | the POCV gates of each check library: the reseed check under seed 5000 at the 30 sigma grid points and 20 centres, and at 2507 ps and 300 fF the delay sigma that OpenSTA applies in pocv normal mode against the plain sigma of the check run's raw delays; writes build/reports/pocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on sg13g2_nand4_1 D-Y for the seed-to-seed spread |
 | `vexarc aocv CONFIG` | the AOCV gates of each check library: the AOCV file and the Liberty ocv_derate groups must agree value for value, and OpenSTA times each chain with the file's derates at every depth, edge and sense against the check-seed chain Monte Carlo (whole path, 10%), the written seed's (variation part, 15% or 1 ps) and the check seed's (variation part, 25% or 1 ps); writes build/reports/aocv.md, or `--out PATH`, and fails on any miss. `--spread` adds three seeds on the sg13g2_nand4_1 chain |
 | `vexarc experiment four-nand2 [CONFIG]` | the four-NAND2 chain experiment of the statistical delay modelling paper on sg13g2_nand2_1, switched through pin A and through pin B, from config/experiment.toml by default: ngspice nominal and 100-sample mismatch Monte Carlo (seeds from 8000) of each chain, OpenSTA's nominal arrival and pocv path sigma on the written library, the sum of the stage sigmas, and the AOCV stage's depth table of the cell played back in OpenSTA; writes build/reports/four-nand2.md, or `--out PATH`, and gates nothing |
@@ -48,9 +48,11 @@ The set-up uses `python3` on the PATH, or the interpreter that PYTHON names, as 
 
 `python3 scripts/step_study.py CELL` compares the deck integration settings with a tight reference run on one cell and writes the table of reports/step-study.md. `python3 scripts/capacitance_study.py` matches the pin capacitance of every sample cell at every kit slew and three loads on the driven copies, by delay and by slew, and writes reports/capacitance-study.md. `python3 scripts/input_edge_study.py` drives every pin of the CI sample from real sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_8 outputs at every kit slew, in two regimes and at three corners, replays each candidate input edge at the same slew, and writes reports/input-edge-study.md. `python3 scripts/sigma_grid_study.py CELL/PIN ...` runs the mismatch Monte Carlo of one member per pin on the whole kit grid and gives the interpolation error of candidate sigma grids, as in reports/sigma-grid-study.md.
 
-`--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes each cell's refined grid to config/grids, `--kit-grid` starts from the kit's grid instead of config/grids, `--no-sigma` writes no POCV sigma tables and `--no-derates` no depth derates (the doubled-length fault's build uses both, since signoff judges only its nominal tables). Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the source of the measurement module that the job runs, with the measurement modules that it imports.
+`--workers N` sets the number of ngspice workers (default: every core the process may use). `--write-grids` writes to config/grids the grid of each cell that had none there or was refined further, at the one corner that `--corner` names, `--kit-grid` starts from the kit's grid instead of config/grids, `--no-sigma` writes no POCV sigma tables, `--no-derates` no depth derates and `--no-fit` keeps the fan-out check's pin models without their fit to the chains (the doubled-length fault's build uses all three, since signoff judges only its nominal tables, and the high pin capacitance fault's build the first two). A configuration's `pocv_corners`, `aocv_corners` and `chain_corners` name the corners at which the POCV, AOCV and chain stages and their gates run, every corner by default; the nominal tables, pin capacitance, fan-out check, coverage and timed paths run at every corner. A stage that does not run at a corner is said on the console, in the run record, in the header comment of that corner's libraries and in every report of the run. Results are cached in build/cache, keyed by the deck, the .spiceinit, every model file they reach, the measurement request and the source of the measurement module that the job runs, with the measurement modules that it imports.
 
-Three configurations are kept in config/. config/sample.toml is the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_mux2_1 and sg13g2_buf_8) and builds into build/. config/full.toml holds the six cells of the specification with sg13g2_inv_1 and sg13g2_nand2_1, and builds into build/full:
+Corners are named as the kit names its libraries: typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, which have a kit Liberty, and typ_1p20V_m40C and typ_1p20V_125C, which take their header conventions from the kit Liberty of the same process and supply and have no kit tables to compare with. A temperature outside -40 C to 125 C still runs, and is reported as a model extrapolation on the console, in the run record, in the Liberty header comment and in every report.
+
+Configurations are kept in config/. config/sample.toml is the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_mux2_1 and sg13g2_buf_8) at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with POCV, AOCV and the chains at typ_1p20V_25C only, and builds into build/. config/full.toml holds the six cells of the specification with sg13g2_inv_1 and sg13g2_nand2_1 at the five flight-profile corners, with POCV and AOCV at typ_1p20V_25C and the two flight extremes, and builds into build/full:
 
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
