@@ -1027,3 +1027,172 @@ first was then run in ngspice and confirmed.
        error instead of being passed over as false.
      - ``tests/test_paths.py`` (``test_wide_design_varies_only_the_path_cone``
        on a 23-input design, ``test_path_with_too_many_inputs_fails``).
+
+9. Flight-profile corners
+=========================
+
+Cases 1 to 7 were found while building the corners: a characterisation of
+the sample at slow_1p08V_125C and fast_1p32V_m40C on six workers at
+48b5571, the same for sg13g2_nor2_1, sg13g2_nand2_2, sg13g2_and2_1,
+sg13g2_nand2b_1 and sg13g2_nor2b_1 at fast_1p32V_m40C
+(``config/fast_two_input.toml``), the nominal tables of the full
+configuration at the four new corners at 950fe5a, and CI at 950fe5a. The
+corner plan, with the measured figures of that time, was then examined with
+only the specification and the plan. Cases were worked by hand and nothing
+was run for that review. Its seven findings are cases 8 to 14, and the
+measured figures that settle them are given with each.
+
+.. list-table:: Flight-corner findings
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The two typical flight corners have no kit Liberty, so the header
+       conventions could not be read and the build stopped at
+       typ_1p20V_m40C.
+     - high
+     - A corner takes its conventions from the kit Liberty of the same
+       process and supply. The kit's three libraries differ in their header
+       only in the nominal process, voltage and temperature and the
+       operating conditions, which are written from the corner. A corner
+       with no kit Liberty at its process and supply is refused.
+     - ``tests/test_corners.py`` (``test_conventions_from_the_same_process_and_supply``,
+       ``test_corner_without_conventions_is_refused``,
+       ``test_typical_flight_corner_header``).
+   * - 2
+     - At fast_1p32V_m40C the delay-matched capacitance of a stack input
+       far from the output grows with the driver's slew by more than a
+       range can hold. sg13g2_nand2_1 B rising runs from 2.810 fF at
+       18.6 ps to 3.635 fF at 2507 ps, and its narrowest range puts the
+       late delay 12.3% above ngspice at 18.6 ps. sg13g2_nand4_1 B, C and D
+       rising, and in the full configuration sg13g2_a221oi_1, sg13g2_nor3_2
+       and sg13g2_xnor2_1, miss the same way.
+     - high
+     - None within NLDM and OpenSTA 3.1.0. A receiver capacitance indexed
+       by the driver's slew would carry the effect, and OpenSTA applies
+       none. Each cell is left out of that corner's check library and
+       listed by name with its error.
+     - The fan-out check at every corner of the sample in CI, and the
+       ``signoff/pending`` rows of each cell and corner.
+   * - 3
+     - With those cells left out the sample's fast check library held
+       sg13g2_inv_1, sg13g2_buf_8 and sg13g2_mux2_1. yosys-abc stopped on
+       an assertion in its ``&nf`` mapper, so no path could be timed at
+       that corner.
+     - high
+     - sg13g2_nor2b_1 joins the sample and the full configuration. Its
+       inputs are a NOR input near the output and an inverted input, and it
+       holds the fan-out check at fast_1p32V_m40C on every pin (0.90 of the
+       bound at worst), where sg13g2_nor2_1 (A falling, 1.18),
+       sg13g2_nand2_2 (B rising, 1.06), sg13g2_and2_1 (B rising, 1.31) and
+       sg13g2_nand2b_1 (B rising, 1.24) miss. A library that lacks an
+       inverter, a buffer or a two-input AND, NAND, OR or NOR cell needs a
+       ``project:mapping`` row, and a check library without one times no
+       path at its corner.
+     - The timed paths at every corner of the sample in CI;
+       ``tests/test_paths.py`` (``test_two_input_gates_picked_by_function``,
+       ``test_library_mapping_against_its_row``).
+   * - 4
+     - The sample at three corners took longer than 60 minutes in CI on two
+       cores at 950fe5a (section 10.2 of the method description).
+     - high
+     - sg13g2_mux2_1, with six members and about 45% of the sample's
+       nominal core-seconds at the flight extremes, leaves the CI sample
+       and stays in the full configuration. The POCV, AOCV and chain stages
+       run in CI at typ_1p20V_25C only. The pin capacitance fault's build
+       writes no sigma tables and no derates, and the doubled-length
+       fault's build no capacitance fit, none of which their checks read.
+     - The CI minutes of each landing, printed per step.
+   * - 5
+     - Left-out sigma and derate rows measured at typ_1p20V_25C would have
+       left the same tables out at every corner without a measurement
+       there, and a coverage row could not name its corner.
+     - medium
+     - A coverage, sigma or derate row holds at every corner, or at one
+       corner when its item ends in ``/CORNER``. The rows measured at the
+       typical corner now name it.
+     - ``tests/test_coverage.py`` (``test_pending_row_of_one_corner``),
+       ``tests/test_pocv.py`` and ``tests/test_aocv.py`` (left-out rows by
+       corner).
+   * - 6
+     - A stage left out at a corner was not said anywhere, so a library
+       without sigma tables gave no reason.
+     - medium
+     - Each stage that does not run at a corner is said on the console, in
+       the run record, in the header comment of that corner's libraries
+       and in every report, as is a model extrapolation.
+     - ``tests/test_corners.py`` (``test_stages_not_run_are_said``,
+       ``test_extrapolation_in_every_report``),
+       ``tests/test_histogram.py``
+       (``test_report_names_an_extrapolated_corner``).
+   * - 7
+     - ``--write-grids`` over several corners wrote each cell's grid once a
+       corner, so the last corner's refinement became the grid of every
+       later run at every corner (review case 14 below found the same).
+     - medium
+     - ``--write-grids`` takes one corner, and writes only the grids that
+       had no file or were refined further.
+     - ``tests/test_corners.py`` (``test_grids_written_from_one_corner_only``).
+   * - 8
+     - The mapping row of case 3 would have stood in for the timed-path
+       gate at fast_1p32V_m40C, which the specification keeps off the list
+       of unmet figures.
+     - high
+     - Fixed by case 3. The row was removed, and the timed paths run at
+       every corner.
+     - As case 3.
+   * - 9
+     - CI on the plan's own figures takes 45 + 23 - 4 = 64 minutes.
+     - high
+     - As case 4, with the minutes measured on a clean clone.
+     - As case 4.
+   * - 10
+     - The range bound of 10% has no absolute floor, so below 20 ps it is
+       tighter than the 2 ps of a single value. The review estimated the
+       nand2_1 B point at 10 to 20 ps and its error at 1.2 to 2.5 ps.
+     - high (not taken)
+     - The point is 33.79 ps in ngspice and its late error 4.17 ps, past a
+       floor of 4 ps too, and its early error at 2507 ps is 25.5 ps. No
+       bound is widened. Under 10% or 4 ps the nand4_1 misses of case 2
+       (3.63, 3.48 and 3.49 ps) would pass, which is stated here and not
+       taken.
+     - The fan-out check, ``tests/test_fanout.py``.
+   * - 11
+     - The settle window has no slew term and a factor keyed to the process
+       alone, so a 2507 ps driver output at fast_1p32V_m40C would not
+       settle in 0.59 ns.
+     - medium (not taken)
+     - The window starts after the whole input edge, whose length follows
+       the slew, and every deck fails whose output has not settled within
+       5% of its rail by the window end (method section 4). Every deck of
+       the sample and of the full configuration settled at all five
+       corners.
+     - The settle check of section 4, ``tests/test_crossing.py``.
+   * - 12
+     - With 200 samples the 15% reseed bound lies about two standard
+       deviations of a plain sample sigma out, so a correct build would
+       fail about half the time.
+     - medium (not taken)
+     - The reseed check compares regression sigma, whose seed-to-seed
+       spread was measured at 0.25% to 0.54% over five seeds
+       (``reports/pocv.md``, section 1.3), so the bound lies some 30 of its
+       standard deviations out.
+     - ``vexarc pocv --spread``.
+   * - 13
+     - The arrival gate of 10% at every path cell is tighter than the arc
+       bound of 2 ps on a first stage under 20 ps.
+     - low (not taken)
+     - As case 15 of section 8. No bound is widened.
+     - ``tests/test_paths.py`` (``test_every_arrival_is_bound``).
+   * - 14
+     - One grid at every corner and refinement per corner contradict each
+       other.
+     - low
+     - Each corner keeps its own refined grid, and ``config/grids`` is
+       written from one corner (case 7).
+     - As case 7.
