@@ -9,7 +9,7 @@ vexarc reads the IHP SG13G2 standard-cell transistor netlists, finds the
 timing arcs of each cell from its transistors alone, characterises them in
 ngspice and writes NLDM Liberty. One configuration file drives a run
 (``config/sample.toml`` for CI, ``config/full.toml`` for the six cells of
-the specification with sg13g2_inv_1 and sg13g2_nand2_1). Data moves through
+the specification with sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2b_1). Data moves through
 the stages below in one direction.
 
 ============  ==============================================  =====================================================
@@ -481,9 +481,9 @@ every stage output must lie within 10% of ngspice, the whole-path bound.
 
 ``vexarc regime CONFIG`` runs the check on the configuration's ``chains``
 pins, each at every sensitising state. CI runs sg13g2_inv_1 A,
-sg13g2_nand2_1 B, sg13g2_nand4_1 D, sg13g2_mux2_1 S and sg13g2_buf_8 A, one
-pin of each sample cell (the stacked and transmission-gate pins among them),
-and the full configuration every written pin. A cell with a pin that misses
+sg13g2_nand2_1 B, sg13g2_nand4_1 D, sg13g2_nor2b_1 A and sg13g2_buf_8 A, one
+pin of each sample cell (the stacked pins among them), at typ_1p20V_25C,
+and the full configuration every written pin at every corner. A cell with a pin that misses
 is left out of the library. The build reads the
 ``project:left_out:regime/CELL`` rows of ``signoff/pending``, each with its
 measured error, and writes no such cell.
@@ -1643,7 +1643,8 @@ sigma 2.8% (rise) and 6.3% (fall) above the plain sample sigma. The CI arc
 is now sg13g2_nand2_1 B (section 10.2). In the CI run at commit f9479bd, on
 the input edge, its worst reseed point was 0.679 ps against 2.091 ps
 (cell_fall at the centre 951.6 ps, 12.2 fF), and OpenSTA applied sigma 2.6%
-(rise) and 4.1% (fall) above the plain sample sigma.
+(rise) and 4.1% (fall) above the plain sample sigma. With the flight corners
+the CI arc moved to sg13g2_inv_1 A (section 10.2).
 
 10.7 AOCV depth derates
 -----------------------

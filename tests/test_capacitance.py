@@ -71,7 +71,8 @@ def test_edges_differ_and_lie_below_whole_edge_charge(matched):
 # ------------------------------------------------------------------------------
 # Capacitance range of sg13g2_mux2_1 S against a second deck
 # ------------------------------------------------------------------------------
-SAMPLE = Path(__file__).parent.parent / "liberty" / "checked" / "vexarc_typ_1p20V_25C.lib"
+# the sample check library of 20d8366, which still held sg13g2_mux2_1
+SAMPLE = Path(__file__).parent / "cases" / "sample_typ_with_mux2.lib"
 FAST, SLOW = 18.6e-12, 2507.4e-12
 RANGE_TOLERANCE = 0.005
 # (edge at the pins, end): (case in the deck, slew at the driver's input, load on each copy, A0, A1)

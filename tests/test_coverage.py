@@ -116,11 +116,22 @@ def test_stale_pending_row_reported(kit_library, logic):
     assert "sg13g2_nand4_1 D-Y" in stale and "can be removed" in stale and f"at {TYPICAL}" in stale
 
 
+def test_stale_whole_cell_row_reported(kit_library, logic, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("project:coverage:sg13g2_nand4_1/*   left out whole\n")
+    lines, failed = check_coverage(kit_library, WRITTEN, {"sg13g2_nand4_1": logic["sg13g2_nand4_1"]}, pending, TYPICAL)
+    assert not failed
+    assert [line for line in lines if "project:coverage:sg13g2_nand4_1/*" in line and "can be removed" in line]
+
+
 @pytest.mark.parametrize("key, corner, holds", [
     ("project:coverage:sg13g2_nand4_1/D-Y", "fast_1p32V_m40C", True),
     ("project:coverage:sg13g2_nand4_1/D-Y/fast_1p32V_m40C", "fast_1p32V_m40C", True),
     ("project:coverage:sg13g2_nand4_1/D-Y/fast_1p32V_m40C", "slow_1p08V_125C", False),
     ("project:coverage:sg13g2_nand4_1/D-Y/slow_1p08V_125C", "fast_1p32V_m40C", False),
+    ("project:coverage:sg13g2_nand4_1/*/fast_1p32V_m40C", "fast_1p32V_m40C", True),
+    ("project:coverage:sg13g2_nand4_1/*", "slow_1p08V_125C", True),
+    ("project:coverage:sg13g2_nand2_1/*/fast_1p32V_m40C", "fast_1p32V_m40C", False),
 ])
 def test_pending_row_of_one_corner(kit_library, logic, tmp_path, key, corner, holds):
     pending = tmp_path / "pending"

@@ -13,6 +13,7 @@ from vexarc.sta.tools import ToolError, library_logic, map_design, time_design
 ROOT        = Path(__file__).resolve().parent.parent
 CASES       = Path(__file__).parent / "cases"
 SAMPLE      = ROOT / "liberty" / "checked" / "vexarc_typ_1p20V_25C.lib"
+WITH_MUX2   = ROOT / "tests" / "cases" / "sample_typ_with_mux2.lib"     # the sample of 20d8366, with the mux
 TIME        = {"1ps": 1e-12, "1ns": 1e-9}
 CAPACITANCE = {"ff": 1e-15, "pf": 1e-12}
 WORST_RISE  = "-unconstrained -group_path_count 5 -endpoint_path_count 5 -rise_to [all_outputs]"
@@ -20,7 +21,7 @@ WORST_RISE  = "-unconstrained -group_path_count 5 -endpoint_path_count 5 -rise_t
 
 @pytest.fixture(scope="module")
 def logic():
-    return library_logic(SAMPLE)
+    return library_logic(WITH_MUX2)
 
 
 def netlist_file(folder: Path, text: str) -> Path:

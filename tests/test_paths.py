@@ -20,13 +20,15 @@ from handdeck import crossing, hand_edge, run_hand_deck
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = Path(__file__).parent / "cases"
 SAMPLE    = ROOT / "liberty" / "checked" / "vexarc_typ_1p20V_25C.lib"
+# the sample check library of 20d8366, which still held sg13g2_mux2_1, for the cases built on the mux
+WITH_MUX2 = ROOT / "tests" / "cases" / "sample_typ_with_mux2.lib"
 PS, NS    = 1e-12, 1e-9
 TOLERANCE = 0.005            # rising and falling arrivals of the three-gate path differ by far more
 
 
 @pytest.fixture(scope="module")
 def logic():
-    return library_logic(SAMPLE)
+    return library_logic(WITH_MUX2)
 
 
 @pytest.fixture(scope="module")
@@ -504,7 +506,7 @@ def test_glitching_side_input_is_refused(tmp_path, logic, kit_files, typical, he
     from vexarc.sta.paths import measure_reports
     netlist = read_netlist(CASES / "path_hazard.v")
     listed = "-unconstrained -group_path_count 50 -endpoint_path_count 50"
-    timed = time_design(SAMPLE, CASES / "path_hazard.v", "hazard", 96.6 * PS, 5e-15,
+    timed = time_design(WITH_MUX2, CASES / "path_hazard.v", "hazard", 96.6 * PS, 5e-15,
                         {"worst_fall": f"{listed} -fall_to [get_ports y]", "worst_rise": f"{listed} -rise_to [get_ports y]"},
                         tmp_path, NS, 1e-12, 50)
     subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in netlist.cells}
@@ -531,7 +533,7 @@ def test_late_single_crossing_is_refused(tmp_path, logic, kit_files, typical, he
     grid = kit_grid(header)
     slew, load = grid.slews[MIDDLE], grid.loads[MIDDLE]
     listed = "-unconstrained -group_path_count 50 -endpoint_path_count 50"
-    timed = time_design(SAMPLE, CASES / "path_hazard.v", "hazard", slew, load,
+    timed = time_design(WITH_MUX2, CASES / "path_hazard.v", "hazard", slew, load,
                         {"worst_fall": f"{listed} -fall_to [get_ports y]"}, tmp_path, NS, 1e-12, 50)
     subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in netlist.cells}
     checks, searches, problems = measure_reports(timed, netlist, logic, subckts, typical, header, slew, load,
@@ -549,7 +551,7 @@ def test_path_with_no_clean_assignment_is_passed_over(tmp_path, logic, kit_files
     (tmp_path / "held.v").write_text(text)
     netlist = read_netlist(tmp_path / "held.v")
     listed = "-unconstrained -group_path_count 50 -endpoint_path_count 50"
-    timed = time_design(SAMPLE, tmp_path / "held.v", "hazard", 96.6 * PS, 5e-15,
+    timed = time_design(WITH_MUX2, tmp_path / "held.v", "hazard", 96.6 * PS, 5e-15,
                         {"worst_fall": f"{listed} -fall_to [get_ports y]"}, tmp_path, NS, 1e-12, 50)
     subckts = {cell: read_cell(kit_files.spice_netlist, cell) for cell in netlist.cells}
     checks, searches, problems = measure_reports(timed, netlist, logic, subckts, typical, header, 96.6 * PS, 5e-15,

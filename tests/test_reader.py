@@ -94,7 +94,7 @@ def test_garbled_range_fails(header, tmp_path, line, message):
 
 
 def test_conditional_groups_kept_apart(header):
-    library = Path(__file__).parent.parent / "liberty" / "checked" / "vexarc_typ_1p20V_25C.lib"
+    library = Path(__file__).parent / "cases" / "sample_typ_with_mux2.lib"
     _, defaults = read_written(library, header)
     _, groups = read_written(library, header, when=True)
     assert ("sg13g2_mux2_1", "S", "X", "!A0&A1") in groups and ("sg13g2_mux2_1", "S", "X", "A0&!A1") in groups

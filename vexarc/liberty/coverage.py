@@ -154,7 +154,8 @@ def _assignment(member: dict) -> str:
 
 
 def coverage_verdict(rows: list[CoverageRow], pending_rows: list, corner: str) -> tuple[list[str], bool]:
-    """A row project:coverage:CELL/PIN-OUT holds at every corner, and CELL/PIN-OUT/CORNER at one."""
+    """A row project:coverage:CELL/PIN-OUT holds at every corner, and CELL/PIN-OUT/CORNER at one; PIN-OUT
+    may be * for every arc of a cell left out whole."""
     pending = corner_rows(pending_rows, PENDING_PREFIX, corner)
     lines = [f"{row.title()}: {row.covered} of {row.total}" for row in rows]
 
@@ -164,7 +165,7 @@ def coverage_verdict(rows: list[CoverageRow], pending_rows: list, corner: str) -
     failed = False
     for row in short:
         missing = ", ".join(_assignment(member) for member in row.uncovered)
-        item = pending.get(row.item)
+        item = pending.get(row.item) or pending.get(f"{row.cell}/*")
         status = "pending" if item else "not covered"
         lines.append(f"  {status}: {row.title()}: {row.covered} of {row.total}, missing {missing}")
         if item:
@@ -172,7 +173,7 @@ def coverage_verdict(rows: list[CoverageRow], pending_rows: list, corner: str) -
         failed = failed or item is None
 
     # Pending rows with nothing under them, among the cells checked here
-    short_items = {row.item for row in short}
+    short_items = {row.item for row in short} | {f"{row.cell}/*" for row in short}
     checked = {row.cell for row in rows}
     for name, item in pending.items():
         if name not in short_items and name.split("/")[0] in checked:
