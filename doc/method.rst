@@ -1763,8 +1763,12 @@ cannot map a released library.
 11. Parts not built yet
 =======================
 
-The flight-profile corners other than typ_1p20V_25C are not built yet.
-They stand on ``signoff/pending`` with their reason. A receiver model that
+The full configuration's nominal tables, fan-out check and libraries are
+built at all five flight-profile corners, and the CI sample at its three.
+The POCV sigma and AOCV derates of the full configuration at
+slow_1p08V_125C and fast_1p32V_m40C, and the typical corner's POCV Monte
+Carlo on the input edge of section 3.1, are not built yet, and stand on
+``signoff/pending`` (``project:unbuilt:flight_corners``). A receiver model that
 would give each pin the real slew of its driver, which the fan-out chain
 misses of ``project:left_out:chain`` need, is not built either, and until
 a timer applies one the released libraries hold no cell.
