@@ -842,13 +842,28 @@ that it crosses once but late (tests/cases/path_hazard.v at the middle kit
 slew and load reads 647 ps in ngspice against 420 ps in OpenSTA). Every path
 node must therefore cross its threshold exactly once inside the window, and
 under a static assignment every other input of a path cell must stay within
-10% of the supply of where it starts. A deck that breaks either rule is a
+10% of the supply of where it starts. A path node must also not cross
+before its predecessor on the path has begun its own edge (its arrival
+less its transition), because the edge then reached it by another path. At
+typ_1p20V_125C a dynamic assignment of the multiplier's worst falling path
+let p[6] fall at 694.82 ps against OpenSTA's 2020.42 ps along the listed 26
+stages. A deck that breaks any of these rules is a
 hazard, gives no arrivals and is neither a pass nor a miss. Its assignment is refused and the next one is
 tried, and a path with none left is named in the report with its hazards,
 and the next listed path is taken. The arrival at each cell output of the
 path is taken from the launch input's 50% point. The error is OpenSTA minus
 ngspice, over ngspice, so a positive error is pessimistic, and every cell
 output must agree within 10%.
+
+A cell whose model misses this gate at one corner stands on
+``signoff/pending`` as ``project:left_out:paths/CELL/CORNER`` with its
+error. The released library of that corner leaves it out, and the designs
+are mapped there without it (ABC's ``-dont_use``), which the console and the
+report say. A row must name its corner and its cell must be in that
+corner's check library. sg13g2_xnor2_1 stands so at slow_1p08V_125C and
+typ_1p20V_m40C, where it passes its fan-out check: each of its timing groups
+holds the slowest state of its other input, and the adder's worst paths
+through it were 12.7% to 14.2% pessimistic at a cell output (section 10.5).
 
 ``tests/test_paths.py`` simulates a three-gate path with this deck and with a
 deck written by hand cell by cell (``tests/cases/path_three_gate.sp``),

@@ -661,3 +661,62 @@ def test_sdf_round_trip_cut_window(report, above, fails):
             same_arrivals({"carry_rise": listed}, {"carry_rise": again}, 2)
     else:
         same_arrivals({"carry_rise": listed}, {"carry_rise": again}, 2)
+
+
+# ------------------------------------------------------------------------------
+# Cells left out of the mapping at one corner
+# ------------------------------------------------------------------------------
+def test_mapping_without_a_listed_cell(tmp_path):
+    netlist, _ = map_design(SAMPLE, CASES / "adder2.v", "adder2", tmp_path / "with")
+    assert "sg13g2_nor2b_1" in netlist.read_text()
+    netlist, _ = map_design(SAMPLE, CASES / "adder2.v", "adder2", tmp_path / "without", ("sg13g2_nor2b_1",))
+    assert "sg13g2_nor2b_1" not in netlist.read_text() and "sg13g2_nand2_1" in netlist.read_text()
+    with pytest.raises(ToolError, match="holds no sg13g2_nor2_1"):
+        map_design(SAMPLE, CASES / "adder2.v", "adder2", tmp_path / "unknown", ("sg13g2_nor2_1",))
+    with pytest.raises(ToolError, match="lacks a two-input AND, NAND, OR or NOR cell"):
+        map_design(SAMPLE, CASES / "adder2.v", "adder2", tmp_path / "none", ("sg13g2_nor2b_1", "sg13g2_nand2_1"))
+
+
+@pytest.mark.parametrize("rows, corner, cells, problem", [
+    ("project:left_out:paths/sg13g2_nor2b_1/slow_1p08V_125C  +14.2% at its output\n", "slow_1p08V_125C",
+     {"sg13g2_nor2b_1": "+14.2% at its output"}, ""),
+    ("project:left_out:paths/sg13g2_nor2b_1/slow_1p08V_125C  +14.2% at its output\n", "typ_1p20V_25C", {}, ""),
+    ("project:left_out:paths/sg13g2_nor2b_1  no corner\n", "typ_1p20V_25C", {}, "must name its corner"),
+    ("project:left_out:paths/sg13g2_nor2_1/typ_1p20V_25C  not in the library\n", "typ_1p20V_25C", {},
+     "holds no such cell"),
+])
+def test_paths_rows_by_corner(tmp_path, rows, corner, cells, problem):
+    from types import SimpleNamespace
+    from vexarc.cli import paths_left_out
+    pending = tmp_path / "pending"
+    pending.write_text(rows)
+    found, trouble = paths_left_out(SimpleNamespace(pending=pending), SimpleNamespace(name=corner), SAMPLE)
+    assert found == cells and (problem in trouble if problem else not trouble)
+
+
+def test_released_library_leaves_out_a_paths_row_of_its_corner(tmp_path):
+    from types import SimpleNamespace
+    from vexarc.cli import pending_left_out
+    pending = tmp_path / "pending"
+    pending.write_text("project:left_out:paths/sg13g2_nor2b_1/slow_1p08V_125C  +14.2% at its output\n")
+    config = SimpleNamespace(pending=pending)
+    for corner, kept in (("slow_1p08V_125C", ["sg13g2_inv_1"]), ("typ_1p20V_25C", ["sg13g2_inv_1", "sg13g2_nor2b_1"])):
+        written, left_out = {"sg13g2_inv_1": 1, "sg13g2_nor2b_1": 2}, []
+        assert pending_left_out(config, "run", written, left_out, SimpleNamespace(name=corner))
+        assert sorted(written) == kept
+        assert bool(left_out) is (corner == "slow_1p08V_125C")
+
+
+def test_node_crossing_before_its_predecessor_is_a_hazard():
+    from vexarc.sta.paths import hazard_text, out_of_order
+    points = [{"pin": "_1_/Y", "arrival": 100e-12, "transition": 40e-12},
+              {"pin": "_2_/Y", "arrival": 150e-12, "transition": 60e-12},
+              {"pin": "_3_/Y", "arrival": 85e-12, "transition": 50e-12}]
+    [found] = out_of_order(points)
+    assert hazard_text(found) == "_3_/Y crosses before _2_/Y begins its edge"
+    # just inside: the arrival equals the predecessor's arrival less its transition
+    points[2]["arrival"] = 90e-12
+    assert out_of_order(points) == []
+    points[2]["arrival"] = 89.9e-12
+    assert len(out_of_order(points)) == 1
+    assert out_of_order([]) == [] and out_of_order(points[:1]) == []

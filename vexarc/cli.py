@@ -234,7 +234,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
                                 stages=stages)
         write_derate_file(checked, record, corner, written, derate_source, tables)
         print(f"  wrote {checked}")
-        if not pending_left_out(config, command, written, left_out):
+        if not pending_left_out(config, command, written, left_out, corner):
             return 1
         path = write_library(config.build / "lib" / corner.name / f"{library}.lib", library, header, corner,
                              written, record, left_out, sigma_source, derate_source, stages=stages)
@@ -316,18 +316,22 @@ def checked_library(config, corner) -> Path:
     return config.build / "checked" / corner.name / f"vexarc_{corner.name}.lib"
 
 
-def pending_left_out(config, command: str, written: dict, left_out: list) -> bool:
-    """Drops from written every cell of a regime or fan-out chain left_out row; False on a bad list."""
+def pending_left_out(config, command: str, written: dict, left_out: list, corner) -> bool:
+    """Drops from written every cell of a regime or fan-out chain left_out row, and of a timed-path row of
+    this corner; False on a bad list."""
     from vexarc.characterise.fanout_chain import left_out_cells as chain_left_out
     from vexarc.characterise.regime import left_out_cells as regime_left_out
-    from vexarc.report.pending import PendingError, read_pending
+    from vexarc.report.pending import PendingError, corner_items, read_pending
 
     try:
         rows = read_pending(config.pending)
     except PendingError as error:
         print(f"vexarc {command}: {error}", file=sys.stderr)
         return False
-    for check, found in (("regime chain", regime_left_out(rows)), ("fan-out chain", chain_left_out(rows))):
+    paths = {cell: reason for cell, reason in corner_items(rows, PATHS_LEFT_OUT, corner.name).items()
+             if "/" not in cell}
+    for check, found in (("regime chain", regime_left_out(rows)), ("fan-out chain", chain_left_out(rows)),
+                         ("timed path", paths)):
         for cell, reason in found.items():
             if written.pop(cell, None) is not None:
                 left_out.append(f"{cell} {check} miss, as signoff/pending lists it: {reason}")
@@ -634,10 +638,17 @@ def command_paths(arguments) -> int:
         if unmapped.startswith("lacks"):
             print(f"    check library {unmapped}")
             print(f"    not run at {corner.name}: no design is mapped, so no path is timed")
+        without, trouble = paths_left_out(config, corner, library)
+        for cell, reason in without.items():
+            print(f"    mapped without {cell}: {PATHS_LEFT_OUT}{cell}/{corner.name} stands: {reason}")
+        if trouble:
+            print(f"    error: {trouble}")
+            passed, problems = False, problems + [trouble]
         checked = []
         for design in designs if not unmapped.startswith("lacks") else []:
             found = check_design(design, library, corner, header, config.kit.spice_netlist, runner,
-                                 config.build / "paths" / corner.name / design.top, slew, output_load, ROOT)
+                                 config.build / "paths" / corner.name / design.top, slew, output_load, ROOT,
+                                 tuple(without))
             print(f"    {design.top} mapped: {found.mapping}")
             for line in path_lines(found.checks) if found.checks else []:
                 print(f"      {line}")
@@ -656,7 +667,9 @@ def command_paths(arguments) -> int:
             passed &= not found.problems
             checked.append(found)
         sections.append((corner.name, shown, slew, output_load, checked, problems, note,
-                         unmapped if unmapped.startswith("lacks") else ""))
+                         unmapped if unmapped.startswith("lacks") else "",
+                         [f"{cell} ({PATHS_LEFT_OUT}{cell}/{corner.name}: {reason})"
+                          for cell, reason in without.items()]))
 
     markdown = Path(arguments.out) if arguments.out else config.build / "reports" / "timed-paths.md"
     markdown.parent.mkdir(parents=True, exist_ok=True)
@@ -686,6 +699,32 @@ def chosen_designs(arguments) -> list:
         else:
             chosen.append(Design(str(path), top, *((known[0].pair, known[0].pair_name) if known else ())))
     return chosen
+
+
+PATHS_LEFT_OUT = "project:left_out:paths/"
+
+
+def paths_left_out(config, corner, library: Path) -> tuple[dict, str]:
+    """(CELL -> reason, problem) of the project:left_out:paths/CELL/CORNER rows of one corner: cells whose
+    model misses the timed-path gate there, which the designs are mapped without and the released library
+    leaves out. A row must name its corner, and its cell must be in the check library."""
+    from vexarc.report.pending import PendingError, corner_rows, read_pending
+    from vexarc.sta.tools import ToolError, library_logic
+
+    try:
+        rows = read_pending(config.pending)
+        found = corner_rows(rows, PATHS_LEFT_OUT, corner.name)
+        everywhere = [row.key for row in rows if row.key.startswith(PATHS_LEFT_OUT)
+                      and "/" not in row.key[len(PATHS_LEFT_OUT):]]
+        if everywhere:
+            return {}, f"{', '.join(everywhere)}: a timed-path row must name its corner"
+        absent = [cell for cell in found if cell not in library_logic(library)] if found else []
+    except (PendingError, ToolError) as error:
+        return {}, str(error)
+    if absent:
+        return {}, (f"{', '.join(PATHS_LEFT_OUT + cell + '/' + corner.name for cell in absent)} stands, but "
+                    f"{library} holds no such cell")
+    return {cell: row.reason for cell, row in found.items()}, ""
 
 
 def library_mapping(config, corner, library: Path, checked: bool = False) -> tuple[str, str]:

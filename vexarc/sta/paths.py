@@ -384,8 +384,9 @@ class DesignCheck:
 
 
 def check_design(design: Design, library, corner, header, spice_netlist, runner, folder, slew: float,
-                 load: float, root) -> DesignCheck:
-    """Map a design on a library, time it in OpenSTA and measure its paths in ngspice."""
+                 load: float, root, dont_use: tuple = ()) -> DesignCheck:
+    """Map a design on a library without the cells dont_use names, time it in OpenSTA and measure its
+    paths in ngspice."""
     from collections import Counter
 
     from vexarc.netlist.reader import read_cell
@@ -395,7 +396,7 @@ def check_design(design: Design, library, corner, header, spice_netlist, runner,
 
     found = DesignCheck(design)
     try:
-        mapped, logic = map_design(library, root / design.file, design.top, folder)
+        mapped, logic = map_design(library, root / design.file, design.top, folder, dont_use)
         netlist = read_netlist(mapped)
         counts = Counter(instance.cell for instance in netlist.instances)
         found.cells = sum(counts.values())
@@ -444,8 +445,9 @@ def measure_reports(timed: dict, netlist, logic: dict, subckts: dict, corner, he
         for name, job in jobs.items():
             result = results[job.name].result
             search = current[name]
-            if result.get("hazards"):
-                search.refuse(job.path, job.side, job.kind, result["hazards"])
+            found = result.get("hazards") or out_of_order(result.get("points", []))
+            if found:
+                search.refuse(job.path, job.side, job.kind, found)
                 continue
             try:
                 checks[name] = check_path(corner.name, job.path, job.side, job.kind, result, search.false,
@@ -502,7 +504,19 @@ class PathCheck:
                 f"{self.path.end.pin} {self.path.end.edge}")
 
 
+def out_of_order(points: list) -> list:
+    """Path nodes that cross before their predecessor on the path has begun its own edge (its arrival
+    less its transition), so that the edge reached them by another path; as hazards."""
+    found = []
+    for before, point in zip(points, points[1:]):
+        if point["arrival"] < before["arrival"] - before["transition"]:
+            found.append({"pin": point["pin"], "before": before["pin"]})
+    return found
+
+
 def hazard_text(hazard: dict) -> str:
+    if "before" in hazard:
+        return f"{hazard['pin']} crosses before {hazard['before']} begins its edge"
     if "swing" in hazard:
         return f"{hazard['pin']} moves {hazard['swing']:.3g} V off its held level"
     return f"{hazard['pin']} crosses {hazard['crossings']} times"

@@ -99,22 +99,27 @@ def buffer_and_inverter(logic: dict) -> tuple:
 # Mapping
 # ------------------------------------------------------------------------------
 
-def map_design(library, design, top: str, folder) -> tuple:
-    """Yosys and ABC map design onto library; returns the gate-level netlist and the library's logic."""
+def map_design(library, design, top: str, folder, dont_use: tuple = ()) -> tuple:
+    """Yosys and ABC map design onto library, without the cells dont_use names; returns the gate-level
+    netlist and the library's logic."""
     library, design, folder = Path(library).resolve(), Path(design).resolve(), Path(folder)
     if not design.exists():
         raise ToolError(f"design {design} does not exist")
     if not re.search(rf"^\s*module\s+{re.escape(top)}(?![\w$])", design.read_text(), re.M):
         raise ToolError(f"design {design} defines no module {top}")
     logic = library_logic(library)
-    lacking = abc_lacks(logic)
+    unknown = [cell for cell in dont_use if cell not in logic]
+    if unknown:
+        raise ToolError(f"{library} holds no {', '.join(unknown)}, which the mapping is to leave out")
+    lacking = abc_lacks({name: cell for name, cell in logic.items() if name not in dont_use})
     if lacking:
         raise ToolError(f"{library} lacks {' and '.join(lacking)}; ABC needs them, so {top} is not mapped")
 
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{top}_mapped.v"
     netlist.unlink(missing_ok=True)
-    script = template("map.ys").substitute(top=top, design=design, library=library, netlist=netlist.name)
+    script = template("map.ys").substitute(top=top, design=design, library=library, netlist=netlist.name,
+                                           dont_use="".join(f" -dont_use {cell}" for cell in dont_use))
     (folder / "map.ys").write_text(script)
     _run(["yosys", "-q", "-l", "map.log", "map.ys"], folder, "map.out")
     # -q keeps ABC's own messages off the console, so the full log is read too

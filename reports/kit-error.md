@@ -8,184 +8,566 @@ This report compares the Liberty tables written by one run with the kit's tables
 
 The run and the signoff report read for it are given in the table below.
 
-| item            | value                                     |
-|-----------------|-------------------------------------------|
-| configuration   | full                                      |
-| command         | vexarc run config/full.toml               |
-| commit          | 7aa6e365d9ba                              |
-| started         | 2026-12-22 04:59 UTC                      |
-| signoff report  | /tmp/wt7/build/signoff/vexarc/report.json |
-| signoff name    | vexarc                                    |
-| signoff version | 1.6c                                      |
-| signoff verdict | OPEN                                      |
+| item            | value                                |
+|-----------------|--------------------------------------|
+| configuration   | full                                 |
+| command         | vexarc characterise config/full.toml |
+| commit          | 73a5c4b5a234+changes                 |
+| started         | 2026-12-23 04:58 UTC                 |
+| signoff report  | build/signoff/vexarc/report.json     |
+| signoff name    | vexarc                               |
+| signoff version | 1.6c                                 |
+| signoff verdict | OPEN                                 |
+
+Not run at slow_1p08V_125C: capacitance fit to the regime and fan-out chains, left out by --no-fit.
+
+Not run at slow_1p08V_125C: POCV sigma tables, left out by --no-sigma.
+
+Not run at slow_1p08V_125C: AOCV depth derates, left out by --no-derates.
+
+Not run at fast_1p32V_m40C: capacitance fit to the regime and fan-out chains, left out by --no-fit.
+
+Not run at fast_1p32V_m40C: POCV sigma tables, left out by --no-sigma.
+
+Not run at fast_1p32V_m40C: AOCV depth derates, left out by --no-derates.
+
+Not run at typ_1p20V_m40C: capacitance fit to the regime and fan-out chains, left out by --no-fit.
+
+Not run at typ_1p20V_m40C: POCV sigma tables, which pocv_corners of configuration full does not name.
+
+Not run at typ_1p20V_m40C: AOCV depth derates, which aocv_corners of configuration full does not name.
+
+Not run at typ_1p20V_125C: capacitance fit to the regime and fan-out chains, left out by --no-fit.
+
+Not run at typ_1p20V_125C: POCV sigma tables, which pocv_corners of configuration full does not name.
+
+Not run at typ_1p20V_125C: AOCV depth derates, which aocv_corners of configuration full does not name.
 
 ## 2. Corner typ_1p20V_25C
 
 ### 2.1 Median error per table kind
 
-The median error of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) against sg13g2_stdcell_typ_1p20V_25C is given per table kind in the table below.
+The median error of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) against sg13g2_stdcell_typ_1p20V_25C is given per table kind in the table below.
 
 | table           | entries | median error (%) |
 |-----------------|--------:|-----------------:|
-| cell_rise       |    1688 |            3.836 |
-| cell_fall       |    1688 |            3.676 |
-| rise_transition |    1688 |            3.858 |
-| fall_transition |    1688 |            3.415 |
-| every table     |    6752 |            3.740 |
+| cell_rise       |    2574 |            3.249 |
+| cell_fall       |    2574 |            3.673 |
+| rise_transition |    2574 |            3.250 |
+| fall_transition |    2574 |            3.462 |
+| every table     |   10296 |            3.394 |
 
-The median over every entry of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) is compared with the signoff figure and the specification in the table below.
+The median over every entry of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is compared with the signoff figure and the specification in the table below.
 
 | figure                                                  | value (%) |
 |---------------------------------------------------------|----------:|
-| median over every entry                                 |    3.7398 |
-| signoff figure kit_median_error_typ_1p20V_25C_plain_pct |    3.7398 |
+| median over every entry                                 |    3.3937 |
+| signoff figure kit_median_error_typ_1p20V_25C_plain_pct |    3.3937 |
 | bound for plain netlists                                |        25 |
 
-The signoff reference check typ_1p20V_25C/plain has status pass and reads "3.7398 % (at most 25), the median of 6752 entries; sg13g2_buf_8 is furthest, at 9.9%".
+The signoff reference check typ_1p20V_25C/plain has status pass and reads "3.3937 % (at most 25), the median of 10296 entries; sg13g2_buf_8 is furthest, at 9.93%".
 
 ### 2.2 Histogram of the signed error
 
-The entries of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
+The entries of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
 
 ```
-cell_rise, 1688 entries
+cell_rise, 2574 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |                                              0
     -22.5 to -20.0 |                                              0
     -20.0 to -17.5 |#                                             2
     -17.5 to -15.0 |#                                             2
     -15.0 to -12.5 |#                                             6
-    -12.5 to -10.0 |##                                           24
-     -10.0 to -7.5 |###                                          31
-      -7.5 to -5.0 |########################                    260
-      -5.0 to -2.5 |################################            344
-       -2.5 to 0.0 |########################################    434
-       0.0 to +2.5 |###############                             165
-      +2.5 to +5.0 |#########                                   100
-      +5.0 to +7.5 |#######                                      80
-     +7.5 to +10.0 |#######                                      75
-    +10.0 to +12.5 |######                                       62
-    +12.5 to +15.0 |####                                         47
-    +15.0 to +17.5 |###                                          29
-    +17.5 to +20.0 |##                                           17
-    +20.0 to +22.5 |#                                             9
-    +22.5 to +25.0 |#                                             1
-   +25.0 and above |                                              0
+    -12.5 to -10.0 |#                                            25
+     -10.0 to -7.5 |##                                           30
+      -7.5 to -5.0 |##############                              278
+      -5.0 to -2.5 |########################                    460
+       -2.5 to 0.0 |########################################    774
+       0.0 to +2.5 |################                            301
+      +2.5 to +5.0 |#########                                   179
+      +5.0 to +7.5 |#######                                     141
+     +7.5 to +10.0 |#####                                        97
+    +10.0 to +12.5 |####                                         78
+    +12.5 to +15.0 |###                                          58
+    +15.0 to +17.5 |##                                           39
+    +17.5 to +20.0 |##                                           34
+    +20.0 to +22.5 |##                                           34
+    +22.5 to +25.0 |#                                            10
+   +25.0 and above |#                                            26
 
-cell_fall, 1688 entries
+cell_fall, 2574 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |                                              0
     -22.5 to -20.0 |                                              0
     -20.0 to -17.5 |                                              0
     -17.5 to -15.0 |#                                             6
     -15.0 to -12.5 |#                                             4
-    -12.5 to -10.0 |###                                          34
-     -10.0 to -7.5 |############                                132
-      -7.5 to -5.0 |#################                           183
-      -5.0 to -2.5 |####################                        226
-       -2.5 to 0.0 |########################################    441
-       0.0 to +2.5 |#####################                       227
-      +2.5 to +5.0 |#########                                   104
-      +5.0 to +7.5 |########                                     92
-     +7.5 to +10.0 |########                                     86
-    +10.0 to +12.5 |######                                       61
-    +12.5 to +15.0 |####                                         46
-    +15.0 to +17.5 |##                                           21
-    +17.5 to +20.0 |##                                           21
-    +20.0 to +22.5 |#                                             4
-    +22.5 to +25.0 |                                              0
+    -12.5 to -10.0 |##                                           36
+     -10.0 to -7.5 |############                                206
+      -7.5 to -5.0 |###################                         338
+      -5.0 to -2.5 |########################                    415
+       -2.5 to 0.0 |########################################    695
+       0.0 to +2.5 |#################                           290
+      +2.5 to +5.0 |#########                                   151
+      +5.0 to +7.5 |########                                    134
+     +7.5 to +10.0 |######                                      112
+    +10.0 to +12.5 |####                                         70
+    +12.5 to +15.0 |###                                          57
+    +15.0 to +17.5 |##                                           28
+    +17.5 to +20.0 |#                                            24
+    +20.0 to +22.5 |#                                             7
+    +22.5 to +25.0 |#                                             1
    +25.0 and above |                                              0
 
-rise_transition, 1688 entries
+rise_transition, 2574 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |#                                             3
-    -22.5 to -20.0 |#                                             3
-    -20.0 to -17.5 |#                                             6
+    -22.5 to -20.0 |#                                             2
+    -20.0 to -17.5 |#                                             7
     -17.5 to -15.0 |#                                             3
-    -15.0 to -12.5 |##                                           22
-    -12.5 to -10.0 |###                                          38
-     -10.0 to -7.5 |###############                             210
-      -7.5 to -5.0 |###################                         254
-      -5.0 to -2.5 |##################                          247
-       -2.5 to 0.0 |########################################    545
-       0.0 to +2.5 |#########                                   120
-      +2.5 to +5.0 |####                                         60
-      +5.0 to +7.5 |####                                         57
-     +7.5 to +10.0 |####                                         59
-    +10.0 to +12.5 |###                                          40
-    +12.5 to +15.0 |#                                             9
-    +15.0 to +17.5 |#                                             2
-    +17.5 to +20.0 |                                              0
-    +20.0 to +22.5 |#                                             2
-    +22.5 to +25.0 |#                                             1
-   +25.0 and above |#                                             7
+    -15.0 to -12.5 |#                                            22
+    -12.5 to -10.0 |##                                           38
+     -10.0 to -7.5 |#########                                   217
+      -7.5 to -5.0 |###############                             353
+      -5.0 to -2.5 |#################                           390
+       -2.5 to 0.0 |########################################    942
+       0.0 to +2.5 |#########                                   205
+      +2.5 to +5.0 |####                                         83
+      +5.0 to +7.5 |###                                          73
+     +7.5 to +10.0 |###                                          75
+    +10.0 to +12.5 |##                                           58
+    +12.5 to +15.0 |#                                            24
+    +15.0 to +17.5 |#                                             6
+    +17.5 to +20.0 |#                                            20
+    +20.0 to +22.5 |#                                            21
+    +22.5 to +25.0 |#                                            11
+   +25.0 and above |#                                            21
 
-fall_transition, 1688 entries
+fall_transition, 2574 entries
        below -25.0 |                                              0
     -25.0 to -22.5 |#                                             1
     -22.5 to -20.0 |#                                             4
     -20.0 to -17.5 |#                                             3
-    -17.5 to -15.0 |##                                           21
-    -15.0 to -12.5 |######                                       82
-    -12.5 to -10.0 |########                                    114
-     -10.0 to -7.5 |##########                                  130
-      -7.5 to -5.0 |############                                163
-      -5.0 to -2.5 |#################                           230
-       -2.5 to 0.0 |########################################    540
-       0.0 to +2.5 |#############                               173
-      +2.5 to +5.0 |#######                                      88
-      +5.0 to +7.5 |####                                         56
-     +7.5 to +10.0 |###                                          37
-    +10.0 to +12.5 |##                                           29
-    +12.5 to +15.0 |#                                            16
-    +15.0 to +17.5 |#                                             1
+    -17.5 to -15.0 |#                                            21
+    -15.0 to -12.5 |#####                                        97
+    -12.5 to -10.0 |########                                    170
+     -10.0 to -7.5 |############                                240
+      -7.5 to -5.0 |#############                               273
+      -5.0 to -2.5 |#################                           343
+       -2.5 to 0.0 |########################################    828
+       0.0 to +2.5 |#############                               262
+      +2.5 to +5.0 |######                                      123
+      +5.0 to +7.5 |###                                          71
+     +7.5 to +10.0 |##                                           48
+    +10.0 to +12.5 |##                                           41
+    +12.5 to +15.0 |#                                            25
+    +15.0 to +17.5 |#                                             7
+    +17.5 to +20.0 |#                                             4
+    +20.0 to +22.5 |#                                             5
+    +22.5 to +25.0 |#                                             4
+   +25.0 and above |#                                             4
+```
+
+### 2.3 Median error per arc
+
+The median error (%) of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is given per cell, arc and table kind in the table below.
+
+| cell            | arc        | entries | cell_rise | cell_fall | rise_transition | fall_transition |
+|-----------------|------------|--------:|----------:|----------:|----------------:|----------------:|
+| sg13g2_a221oi_1 | A1-Y       |     480 |     1.704 |     4.306 |           1.533 |           3.756 |
+| sg13g2_a221oi_1 | A2-Y       |     480 |     1.768 |     3.230 |           1.020 |           2.581 |
+| sg13g2_a221oi_1 | B1-Y       |     480 |     1.960 |     4.588 |           1.846 |           3.871 |
+| sg13g2_a221oi_1 | B2-Y       |     480 |     1.688 |     3.558 |           1.254 |           3.715 |
+| sg13g2_a221oi_1 | C1-Y       |     480 |    19.969 |     5.930 |          18.039 |           7.879 |
+| sg13g2_buf_8    | A-X        |     224 |     9.589 |     9.502 |          10.572 |          10.905 |
+| sg13g2_inv_1    | A-Y        |     624 |     5.151 |     6.242 |           5.770 |           8.021 |
+| sg13g2_mux2_1   | A0-X       |     288 |     1.876 |     1.553 |           1.061 |           1.858 |
+| sg13g2_mux2_1   | A1-X       |     288 |     1.336 |     1.528 |           1.637 |           1.937 |
+| sg13g2_mux2_1   | S-X        |     288 |     1.732 |     1.325 |           1.482 |           1.984 |
+| sg13g2_mux2_1   | S-X@!A0&A1 |     288 |     1.536 |     1.175 |           1.482 |           1.878 |
+| sg13g2_mux2_1   | S-X@A0&!A1 |     288 |     1.271 |     1.164 |           1.326 |           1.813 |
+| sg13g2_nand2_1  | A-Y        |     572 |     5.450 |     5.161 |           4.709 |           4.366 |
+| sg13g2_nand2_1  | B-Y        |     572 |     4.841 |     4.389 |           4.275 |           3.737 |
+| sg13g2_nand4_1  | A-Y        |     440 |     5.525 |     3.962 |           5.467 |           2.229 |
+| sg13g2_nand4_1  | B-Y        |     440 |     5.069 |     3.662 |           5.127 |           2.032 |
+| sg13g2_nand4_1  | C-Y        |     440 |     4.599 |     2.931 |           4.165 |           1.799 |
+| sg13g2_nand4_1  | D-Y        |     440 |     4.401 |     2.320 |           3.841 |           1.343 |
+| sg13g2_nor2b_1  | A-Y        |     572 |     3.802 |     6.433 |           2.762 |           7.251 |
+| sg13g2_nor2b_1  | B_N-Y      |     572 |     0.659 |     1.826 |           0.472 |           1.213 |
+| sg13g2_nor3_2   | A-Y        |     520 |     3.434 |     5.683 |           3.696 |           8.345 |
+| sg13g2_nor3_2   | B-Y        |     520 |     4.345 |     5.878 |           4.045 |           8.284 |
+| sg13g2_nor3_2   | C-Y        |     520 |     4.632 |     6.374 |           4.128 |           8.343 |
+
+### 2.4 Fresh ngspice
+
+The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+
+| items                     | count | past bound | worst (%) | at                      | worst (ps) | at                        |
+|---------------------------|------:|-----------:|----------:|-------------------------|-----------:|---------------------------|
+| delay on the grid         |    46 |          0 |      0.40 | sg13g2_inv_1 A-Y rise   |      -3.30 | sg13g2_nand2_1 A-Y fall   |
+| slew on the grid          |    46 |          0 |      0.67 | sg13g2_inv_1 A-Y rise   |      -9.76 | sg13g2_nand2_1 A-Y fall   |
+| delay between grid points |    46 |          0 |      1.64 | sg13g2_nand4_1 A-Y rise |      -8.91 | sg13g2_a221oi_1 B1-Y fall |
+| slew between grid points  |    46 |          0 |      1.73 | sg13g2_nor2b_1 A-Y fall |      -7.46 | sg13g2_nand2_1 B-Y fall   |
+
+The histograms of this corner are plotted in [kit-error.png](kit-error.png).
+
+## 3. Corner slow_1p08V_125C
+
+### 3.1 Median error per table kind
+
+The median error of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) against sg13g2_stdcell_slow_1p08V_125C is given per table kind in the table below.
+
+| table           | entries | median error (%) |
+|-----------------|--------:|-----------------:|
+| cell_rise       |    3366 |            2.248 |
+| cell_fall       |    3366 |            2.568 |
+| rise_transition |    3366 |            1.795 |
+| fall_transition |    3366 |            2.153 |
+| every table     |   13464 |            2.217 |
+
+The median over every entry of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is compared with the signoff figure and the specification in the table below.
+
+| figure                                                    | value (%) |
+|-----------------------------------------------------------|----------:|
+| median over every entry                                   |    2.2169 |
+| signoff figure kit_median_error_slow_1p08V_125C_plain_pct |    2.2170 |
+| bound for plain netlists                                  |        25 |
+
+The signoff reference check slow_1p08V_125C/plain has status pass and reads "2.217 % (at most 25), the median of 13464 entries; sg13g2_buf_8 is furthest, at 10.3%".
+
+### 3.2 Histogram of the signed error
+
+The entries of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
+
+```
+cell_rise, 3366 entries
+       below -25.0 |                                              0
+    -25.0 to -22.5 |                                              0
+    -22.5 to -20.0 |                                              0
+    -20.0 to -17.5 |#                                             4
+    -17.5 to -15.0 |#                                             1
+    -15.0 to -12.5 |#                                            11
+    -12.5 to -10.0 |#                                            33
+     -10.0 to -7.5 |#                                            37
+      -7.5 to -5.0 |########                                    232
+      -5.0 to -2.5 |##################                          546
+       -2.5 to 0.0 |########################################   1229
+       0.0 to +2.5 |##################                          561
+      +2.5 to +5.0 |########                                    240
+      +5.0 to +7.5 |#####                                       146
+     +7.5 to +10.0 |###                                          87
+    +10.0 to +12.5 |##                                           70
+    +12.5 to +15.0 |#                                            39
+    +15.0 to +17.5 |#                                            32
+    +17.5 to +20.0 |#                                            32
+    +20.0 to +22.5 |#                                            31
+    +22.5 to +25.0 |#                                            16
+   +25.0 and above |#                                            19
+
+cell_fall, 3366 entries
+       below -25.0 |                                              0
+    -25.0 to -22.5 |                                              0
+    -22.5 to -20.0 |                                              0
+    -20.0 to -17.5 |#                                             2
+    -17.5 to -15.0 |#                                             6
+    -15.0 to -12.5 |#                                             5
+    -12.5 to -10.0 |#                                            39
+     -10.0 to -7.5 |#######                                     224
+      -7.5 to -5.0 |#############                               396
+      -5.0 to -2.5 |################                            480
+       -2.5 to 0.0 |########################################   1201
+       0.0 to +2.5 |###############                             456
+      +2.5 to +5.0 |######                                      187
+      +5.0 to +7.5 |#####                                       146
+     +7.5 to +10.0 |###                                          99
+    +10.0 to +12.5 |##                                           57
+    +12.5 to +15.0 |#                                            41
+    +15.0 to +17.5 |#                                            19
+    +17.5 to +20.0 |#                                             7
+    +20.0 to +22.5 |#                                             1
+    +22.5 to +25.0 |                                              0
+   +25.0 and above |                                              0
+
+rise_transition, 3366 entries
+       below -25.0 |                                              0
+    -25.0 to -22.5 |#                                             4
+    -22.5 to -20.0 |#                                             3
+    -20.0 to -17.5 |#                                             5
+    -17.5 to -15.0 |#                                             7
+    -15.0 to -12.5 |#                                            14
+    -12.5 to -10.0 |#                                            45
+     -10.0 to -7.5 |#####                                       156
+      -7.5 to -5.0 |##########                                  333
+      -5.0 to -2.5 |#############                               449
+       -2.5 to 0.0 |########################################   1381
+       0.0 to +2.5 |###############                             529
+      +2.5 to +5.0 |####                                        133
+      +5.0 to +7.5 |###                                          93
+     +7.5 to +10.0 |##                                           63
+    +10.0 to +12.5 |#                                            32
+    +12.5 to +15.0 |#                                            20
+    +15.0 to +17.5 |#                                             9
+    +17.5 to +20.0 |#                                            11
+    +20.0 to +22.5 |#                                            35
+    +22.5 to +25.0 |#                                            14
+   +25.0 and above |#                                            30
+
+fall_transition, 3366 entries
+       below -25.0 |                                              0
+    -25.0 to -22.5 |#                                             2
+    -22.5 to -20.0 |#                                             3
+    -20.0 to -17.5 |#                                            10
+    -17.5 to -15.0 |#                                            15
+    -15.0 to -12.5 |###                                          95
+    -12.5 to -10.0 |######                                      179
+     -10.0 to -7.5 |#######                                     218
+      -7.5 to -5.0 |########                                    269
+      -5.0 to -2.5 |###########                                 359
+       -2.5 to 0.0 |########################################   1288
+       0.0 to +2.5 |################                            523
+      +2.5 to +5.0 |######                                      178
+      +5.0 to +7.5 |####                                        113
+     +7.5 to +10.0 |##                                           60
+    +10.0 to +12.5 |#                                            25
+    +12.5 to +15.0 |#                                             9
+    +15.0 to +17.5 |#                                             9
+    +17.5 to +20.0 |#                                             4
+    +20.0 to +22.5 |#                                             3
+    +22.5 to +25.0 |#                                             2
+   +25.0 and above |#                                             2
+```
+
+### 3.3 Median error per arc
+
+The median error (%) of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is given per cell, arc and table kind in the table below.
+
+| cell            | arc        | entries | cell_rise | cell_fall | rise_transition | fall_transition |
+|-----------------|------------|--------:|----------:|----------:|----------------:|----------------:|
+| sg13g2_a221oi_1 | A1-Y       |     480 |     1.126 |     3.517 |           0.832 |           2.756 |
+| sg13g2_a221oi_1 | A2-Y       |     480 |     1.280 |     2.802 |           0.946 |           2.437 |
+| sg13g2_a221oi_1 | B1-Y       |     480 |     1.315 |     3.998 |           0.832 |           2.740 |
+| sg13g2_a221oi_1 | B2-Y       |     480 |     1.322 |     3.242 |           0.956 |           2.126 |
+| sg13g2_a221oi_1 | C1-Y       |     480 |    20.010 |     5.266 |          20.075 |           7.249 |
+| sg13g2_buf_8    | A-X        |     224 |    10.626 |    10.026 |          10.678 |          10.315 |
+| sg13g2_inv_1    | A-Y        |     624 |     4.092 |     5.251 |           4.379 |           6.339 |
+| sg13g2_mux2_1   | A0-X       |     288 |     1.818 |     1.415 |           1.061 |           1.482 |
+| sg13g2_mux2_1   | A1-X       |     288 |     1.888 |     1.478 |           0.957 |           1.440 |
+| sg13g2_mux2_1   | S-X        |     288 |     1.913 |     1.306 |           1.318 |           1.574 |
+| sg13g2_mux2_1   | S-X@!A0&A1 |     288 |     1.478 |     1.079 |           1.324 |           1.342 |
+| sg13g2_mux2_1   | S-X@A0&!A1 |     288 |     1.378 |     1.203 |           1.270 |           1.574 |
+| sg13g2_nand2_1  | A-Y        |     572 |     4.141 |     3.759 |           3.255 |           3.312 |
+| sg13g2_nand2_1  | B-Y        |     572 |     3.584 |     3.057 |           3.357 |           2.567 |
+| sg13g2_nand4_1  | A-Y        |     440 |     4.438 |     3.141 |           2.964 |           1.605 |
+| sg13g2_nand4_1  | B-Y        |     440 |     4.250 |     3.314 |           3.144 |           1.651 |
+| sg13g2_nand4_1  | C-Y        |     440 |     4.114 |     2.666 |           3.069 |           1.430 |
+| sg13g2_nand4_1  | D-Y        |     440 |     3.929 |     2.140 |           2.973 |           1.199 |
+| sg13g2_nor2b_1  | A-Y        |     572 |     2.452 |     5.035 |           1.813 |           4.833 |
+| sg13g2_nor2b_1  | B_N-Y      |     572 |     0.665 |     1.924 |           0.362 |           0.723 |
+| sg13g2_nor3_2   | A-Y        |     520 |     3.375 |     5.787 |           3.306 |           7.500 |
+| sg13g2_nor3_2   | B-Y        |     520 |     4.124 |     6.390 |           3.545 |           7.647 |
+| sg13g2_nor3_2   | C-Y        |     520 |     4.236 |     6.500 |           4.115 |           7.479 |
+| sg13g2_xnor2_1  | A-Y        |     528 |     1.245 |     1.073 |           0.824 |           1.706 |
+| sg13g2_xnor2_1  | A-Y@!B     |     528 |     1.744 |     2.372 |           0.824 |           1.706 |
+| sg13g2_xnor2_1  | A-Y@B      |     528 |     0.988 |     0.836 |           0.490 |           0.553 |
+| sg13g2_xnor2_1  | B-Y        |     528 |     1.802 |     1.010 |           1.281 |           1.727 |
+| sg13g2_xnor2_1  | B-Y@!A     |     528 |     1.909 |     2.615 |           1.281 |           1.509 |
+| sg13g2_xnor2_1  | B-Y@A      |     528 |     1.413 |     0.900 |           0.558 |           0.936 |
+
+### 3.4 Fresh ngspice
+
+The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+
+| items                     | count | past bound | worst (%) | at                        | worst (ps) | at                        |
+|---------------------------|------:|-----------:|----------:|---------------------------|-----------:|---------------------------|
+| delay on the grid         |    58 |          0 |      0.23 | sg13g2_nor2b_1 A-Y fall   |      -3.04 | sg13g2_nand4_1 A-Y fall   |
+| slew on the grid          |    58 |          0 |      0.57 | sg13g2_mux2_1 S-X rise    |     -11.55 | sg13g2_nand4_1 A-Y fall   |
+| delay between grid points |    58 |          0 |      3.22 | sg13g2_a221oi_1 C1-Y rise |     +26.14 | sg13g2_a221oi_1 C1-Y rise |
+| slew between grid points  |    58 |          0 |      2.29 | sg13g2_mux2_1 A0-X rise   |     +20.23 | sg13g2_a221oi_1 C1-Y rise |
+
+The histograms of this corner are plotted in [kit-error.png](kit-error.png).
+
+## 4. Corner fast_1p32V_m40C
+
+### 4.1 Median error per table kind
+
+The median error of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) against sg13g2_stdcell_fast_1p32V_m40C is given per table kind in the table below.
+
+| table           | entries | median error (%) |
+|-----------------|--------:|-----------------:|
+| cell_rise       |     858 |            2.200 |
+| cell_fall       |     858 |            2.451 |
+| rise_transition |     858 |            1.949 |
+| fall_transition |     858 |            2.787 |
+| every table     |    3432 |            2.408 |
+
+The median over every entry of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is compared with the signoff figure and the specification in the table below.
+
+| figure                                                    | value (%) |
+|-----------------------------------------------------------|----------:|
+| median over every entry                                   |    2.4082 |
+| signoff figure kit_median_error_fast_1p32V_m40C_plain_pct |    2.4082 |
+| bound for plain netlists                                  |        25 |
+
+The signoff reference check fast_1p32V_m40C/plain has status pass and reads "2.4082 % (at most 25), the median of 3432 entries; sg13g2_buf_8 is furthest, at 8.9%".
+
+### 4.2 Histogram of the signed error
+
+The entries of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
+
+```
+cell_rise, 858 entries
+       below -25.0 |                                              0
+    -25.0 to -22.5 |                                              0
+    -22.5 to -20.0 |                                              0
+    -20.0 to -17.5 |#                                             1
+    -17.5 to -15.0 |#                                             1
+    -15.0 to -12.5 |#                                             3
+    -12.5 to -10.0 |#                                            11
+     -10.0 to -7.5 |##                                           19
+      -7.5 to -5.0 |########                                     65
+      -5.0 to -2.5 |###########                                  92
+       -2.5 to 0.0 |########################################    322
+       0.0 to +2.5 |##################                          146
+      +2.5 to +5.0 |########                                     62
+      +5.0 to +7.5 |####                                         34
+     +7.5 to +10.0 |####                                         33
+    +10.0 to +12.5 |###                                          27
+    +12.5 to +15.0 |##                                           16
+    +15.0 to +17.5 |#                                            11
+    +17.5 to +20.0 |#                                             7
+    +20.0 to +22.5 |#                                             6
+    +22.5 to +25.0 |#                                             2
+   +25.0 and above |                                              0
+
+cell_fall, 858 entries
+       below -25.0 |                                              0
+    -25.0 to -22.5 |                                              0
+    -22.5 to -20.0 |                                              0
+    -20.0 to -17.5 |#                                             1
+    -17.5 to -15.0 |#                                             1
+    -15.0 to -12.5 |#                                             2
+    -12.5 to -10.0 |##                                           12
+     -10.0 to -7.5 |#########                                    66
+      -7.5 to -5.0 |########                                     56
+      -5.0 to -2.5 |#############                                94
+       -2.5 to 0.0 |########################################    285
+       0.0 to +2.5 |#####################                       149
+      +2.5 to +5.0 |#########                                    63
+      +5.0 to +7.5 |######                                       46
+     +7.5 to +10.0 |###                                          24
+    +10.0 to +12.5 |###                                          18
+    +12.5 to +15.0 |##                                           12
+    +15.0 to +17.5 |##                                           13
+    +17.5 to +20.0 |##                                           11
+    +20.0 to +22.5 |#                                             3
+    +22.5 to +25.0 |#                                             2
+   +25.0 and above |                                              0
+
+rise_transition, 858 entries
+       below -25.0 |                                              0
+    -25.0 to -22.5 |#                                             1
+    -22.5 to -20.0 |#                                             3
+    -20.0 to -17.5 |#                                             1
+    -17.5 to -15.0 |#                                             6
+    -15.0 to -12.5 |#                                             6
+    -12.5 to -10.0 |#                                            10
+     -10.0 to -7.5 |#####                                        55
+      -7.5 to -5.0 |########                                     84
+      -5.0 to -2.5 |###########                                 113
+       -2.5 to 0.0 |########################################    408
+       0.0 to +2.5 |######                                       65
+      +2.5 to +5.0 |####                                         36
+      +5.0 to +7.5 |###                                          29
+     +7.5 to +10.0 |##                                           18
+    +10.0 to +12.5 |##                                           16
+    +12.5 to +15.0 |#                                             7
+    +15.0 to +17.5 |                                              0
+    +17.5 to +20.0 |                                              0
+    +20.0 to +22.5 |                                              0
+    +22.5 to +25.0 |                                              0
+   +25.0 and above |                                              0
+
+fall_transition, 858 entries
+       below -25.0 |                                              0
+    -25.0 to -22.5 |#                                             1
+    -22.5 to -20.0 |#                                             3
+    -20.0 to -17.5 |#                                             1
+    -17.5 to -15.0 |#                                             4
+    -15.0 to -12.5 |##                                           19
+    -12.5 to -10.0 |########                                     60
+     -10.0 to -7.5 |#######                                      54
+      -7.5 to -5.0 |########                                     65
+      -5.0 to -2.5 |#######################                     187
+       -2.5 to 0.0 |########################################    319
+       0.0 to +2.5 |#######                                      55
+      +2.5 to +5.0 |###                                          27
+      +5.0 to +7.5 |###                                          25
+     +7.5 to +10.0 |##                                           15
+    +10.0 to +12.5 |##                                           19
+    +12.5 to +15.0 |#                                             4
+    +15.0 to +17.5 |                                              0
     +17.5 to +20.0 |                                              0
     +20.0 to +22.5 |                                              0
     +22.5 to +25.0 |                                              0
    +25.0 and above |                                              0
 ```
 
-### 2.3 Median error per arc
+### 4.3 Median error per arc
 
-The median error (%) of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) is given per cell, arc and table kind in the table below.
+The median error (%) of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is given per cell, arc and table kind in the table below.
 
 | cell           | arc        | entries | cell_rise | cell_fall | rise_transition | fall_transition |
 |----------------|------------|--------:|----------:|----------:|----------------:|----------------:|
-| sg13g2_buf_8   | A-X        |     224 |     9.589 |     9.444 |          10.558 |          10.852 |
-| sg13g2_inv_1   | A-Y        |     624 |     5.151 |     6.244 |           5.704 |           8.030 |
-| sg13g2_mux2_1  | A0-X       |     288 |     1.876 |     1.553 |           1.061 |           1.858 |
-| sg13g2_mux2_1  | A1-X       |     288 |     1.337 |     1.528 |           1.637 |           1.937 |
-| sg13g2_mux2_1  | S-X        |     288 |     1.732 |     1.325 |           1.482 |           1.984 |
-| sg13g2_mux2_1  | S-X@!A0&A1 |     288 |     1.536 |     1.175 |           1.482 |           1.878 |
-| sg13g2_mux2_1  | S-X@A0&!A1 |     288 |     1.271 |     1.164 |           1.327 |           1.820 |
-| sg13g2_nand2_1 | A-Y        |     572 |     5.449 |     5.160 |           4.709 |           4.373 |
-| sg13g2_nand2_1 | B-Y        |     572 |     4.841 |     4.390 |           4.275 |           3.731 |
-| sg13g2_nand4_1 | A-Y        |     440 |     5.525 |     3.960 |           5.472 |           2.227 |
-| sg13g2_nand4_1 | B-Y        |     440 |     5.069 |     3.662 |           5.122 |           2.031 |
-| sg13g2_nand4_1 | C-Y        |     440 |     4.600 |     2.932 |           4.163 |           1.798 |
-| sg13g2_nand4_1 | D-Y        |     440 |     4.401 |     2.320 |           3.841 |           1.343 |
-| sg13g2_nor3_2  | A-Y        |     520 |     3.436 |     5.685 |           3.700 |           8.332 |
-| sg13g2_nor3_2  | B-Y        |     520 |     4.348 |     5.877 |           4.044 |           8.284 |
-| sg13g2_nor3_2  | C-Y        |     520 |     4.632 |     6.377 |           4.128 |           8.348 |
+| sg13g2_buf_8   | A-X        |     224 |     8.814 |     8.582 |           7.756 |           9.685 |
+| sg13g2_inv_1   | A-Y        |     624 |     5.683 |     6.460 |           6.107 |           6.896 |
+| sg13g2_mux2_1  | A0-X       |     288 |     1.987 |     2.083 |           1.282 |           2.371 |
+| sg13g2_mux2_1  | A1-X       |     288 |     1.744 |     2.075 |           1.311 |           2.405 |
+| sg13g2_mux2_1  | S-X        |     288 |     1.807 |     1.822 |           1.176 |           2.543 |
+| sg13g2_mux2_1  | S-X@!A0&A1 |     288 |     1.604 |     1.674 |           1.176 |           2.540 |
+| sg13g2_mux2_1  | S-X@A0&!A1 |     288 |     0.983 |     1.390 |           1.443 |           2.140 |
+| sg13g2_nor2b_1 | A-Y        |     572 |     4.430 |     5.845 |           3.640 |           6.523 |
+| sg13g2_nor2b_1 | B_N-Y      |     572 |     0.788 |     1.839 |           0.394 |           1.662 |
 
-### 2.4 Fresh ngspice
+### 4.4 Fresh ngspice
 
-The delay and slew tables of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
 
-| items                     | count | past bound | worst (%) | at                      | worst (ps) | at                      |
-|---------------------------|------:|-----------:|----------:|-------------------------|-----------:|-------------------------|
-| delay on the grid         |    32 |          0 |      0.30 | sg13g2_inv_1 A-Y rise   |      -3.32 | sg13g2_nand2_1 A-Y fall |
-| slew on the grid          |    32 |          0 |      0.63 | sg13g2_inv_1 A-Y rise   |      -9.73 | sg13g2_nand2_1 A-Y fall |
-| delay between grid points |    32 |          0 |      1.64 | sg13g2_nand4_1 A-Y rise |      -4.75 | sg13g2_nand2_1 A-Y fall |
-| slew between grid points  |    32 |          0 |      1.62 | sg13g2_nand2_1 A-Y fall |      -7.56 | sg13g2_nand2_1 B-Y fall |
+| items                     | count | past bound | worst (%) | at                            | worst (ps) | at                            |
+|---------------------------|------:|-----------:|----------:|-------------------------------|-----------:|-------------------------------|
+| delay on the grid         |    18 |          0 |      0.10 | sg13g2_mux2_1 S-X@!A0&A1 rise |      -0.63 | sg13g2_mux2_1 S-X@!A0&A1 rise |
+| slew on the grid          |    18 |          0 |      0.53 | sg13g2_mux2_1 A0-X rise       |      -2.49 | sg13g2_mux2_1 A0-X rise       |
+| delay between grid points |    18 |          0 |      1.49 | sg13g2_buf_8 A-X fall         |      -5.06 | sg13g2_inv_1 A-Y fall         |
+| slew between grid points  |    18 |          0 |      1.40 | sg13g2_nor2b_1 A-Y fall       |      -3.16 | sg13g2_inv_1 A-Y fall         |
 
 The histograms of this corner are plotted in [kit-error.png](kit-error.png).
 
-### 2.5 Before and after
+## 5. Corner typ_1p20V_m40C
 
-The median over every entry of run full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) is set beside that of the earlier report of commit cf7d2aee6ee4 in the table below. It moved up, by +0.4787 points.
+There is no kit library at this corner, so the error against the kit is not given.
 
-| run                                                      | median over every entry (%) |
-|----------------------------------------------------------|----------------------------:|
-| commit cf7d2aee6ee4                                      |                      3.2611 |
-| full (commit 7aa6e365d9ba, started 2026-12-22 04:59 UTC) |                      3.7398 |
+### 5.1 Fresh ngspice
+
+The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+
+| items                     | count | past bound | worst (%) | at                      | worst (ps) | at                      |
+|---------------------------|------:|-----------:|----------:|-------------------------|-----------:|-------------------------|
+| delay on the grid         |    58 |          0 |      0.30 | sg13g2_nand4_1 A-Y rise |      -2.84 | sg13g2_nor2b_1 A-Y rise |
+| slew on the grid          |    58 |          0 |      0.65 | sg13g2_mux2_1 S-X fall  |      -8.85 | sg13g2_nor2b_1 A-Y rise |
+| delay between grid points |    58 |          0 |      2.04 | sg13g2_xnor2_1 B-Y fall |     -12.12 | sg13g2_inv_1 A-Y rise   |
+| slew between grid points  |    58 |          0 |      2.13 | sg13g2_mux2_1 A1-X rise |     -10.57 | sg13g2_nor2b_1 A-Y rise |
+
+## 6. Corner typ_1p20V_125C
+
+There is no kit library at this corner, so the error against the kit is not given.
+
+### 6.1 Fresh ngspice
+
+The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+
+| items                     | count | past bound | worst (%) | at                      | worst (ps) | at                      |
+|---------------------------|------:|-----------:|----------:|-------------------------|-----------:|-------------------------|
+| delay on the grid         |    26 |          0 |      0.27 | sg13g2_inv_1 A-Y rise   |      -2.03 | sg13g2_nand4_1 D-Y fall |
+| slew on the grid          |    26 |          0 |      0.58 | sg13g2_mux2_1 A1-X rise |      -7.81 | sg13g2_nand4_1 D-Y fall |
+| delay between grid points |    26 |          0 |      1.38 | sg13g2_buf_8 A-X fall   |     -12.46 | sg13g2_nand4_1 B-Y rise |
+| slew between grid points  |    26 |          0 |      2.08 | sg13g2_mux2_1 S-X fall  |      -5.67 | sg13g2_nand4_1 D-Y fall |
