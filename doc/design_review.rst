@@ -1196,3 +1196,37 @@ measured figures that settle them are given with each.
      - Each corner keeps its own refined grid, and ``config/grids`` is
        written from one corner (case 7).
      - As case 7.
+   * - 15
+     - With the timed paths of the full configuration at every corner
+       (``vexarc paths config/full.toml`` at d52a775), the adder mapped
+       with sg13g2_xnor2_1 at slow_1p08V_125C was 14.2% pessimistic at the
+       xnor2's own output, and at typ_1p20V_m40C 12.7% and 13.5% at a NAND2
+       of a path built with xnor2 cells. At both corners none of the first
+       10000 listed worst falling paths of the multiplier could be
+       sensitised. xnor2 passes its fan-out check at those corners, and
+       each of its timing groups holds the slowest state of its other
+       input.
+     - high
+     - A cell whose model misses the timed-path gate at one corner stands
+       on the list as ``project:left_out:paths/CELL/CORNER`` with its
+       error. The designs are mapped without it at that corner (ABC's
+       ``-dont_use``) and its released library leaves it out. The same run
+       then passed at all five corners.
+     - ``tests/test_paths.py`` (``test_mapping_without_a_listed_cell``,
+       ``test_paths_rows_by_corner``,
+       ``test_released_library_leaves_out_a_paths_row_of_its_corner``), and
+       ``reports/timed-paths.md``.
+   * - 16
+     - At typ_1p20V_125C a dynamic assignment of the multiplier's worst
+       falling path let p[6] fall once, at 694.82 ps against OpenSTA's
+       2020.42 ps along the listed 26 stages, so the path was measured at
+       +190.8%. Every node crossed exactly once, and the edge reached the
+       end by a shorter path.
+     - high
+     - A path node that crosses before its predecessor on the path has
+       begun its own edge (its arrival less its transition) is a hazard.
+       The assignment is refused and the next one tried. The search then
+       passed over that path and took a[2] rising to p[6] falling, at
+       -4.9% at the end and +6.0% at its worst cell output.
+     - ``tests/test_paths.py``
+       (``test_node_crossing_before_its_predecessor_is_a_hazard``).

@@ -167,7 +167,7 @@ def command_characterise(arguments, command: str = "characterise") -> int:
     if command == "run":
         print_arcs(cells)
     areas = {name: cell_area(config.kit.lef, name) for name in cells}
-    record = new_record(config.name, f"vexarc {command} {arguments.config}", ROOT)
+    record = new_record(config.name, f"vexarc {' '.join(arguments.argv)}", ROOT)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
     print(f"vexarc {command}: {config.name}, {len(cells)} cells, {len(corners)} corners, "
           f"{runner.workers} workers, commit {record['commit']}")
@@ -490,7 +490,7 @@ def command_fanout(arguments) -> int:
     config = load(arguments.config)
     cells = discover(config)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
-    record = new_record(config.name, f"vexarc fanout {arguments.config}", ROOT)
+    record = new_record(config.name, f"vexarc {' '.join(arguments.argv)}", ROOT)
     passed, sections = True, []
     corners = selected_corners(config, arguments)
     for line in note_corners(record, corners):
@@ -544,7 +544,7 @@ def chain_command(arguments, command: str, check, lines, markdown_of, report: st
         return 1
     cells = discover(config)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
-    record = new_record(config.name, f"vexarc {command} {arguments.config}", ROOT)
+    record = new_record(config.name, f"vexarc {' '.join(arguments.argv)}", ROOT)
     passed, sections = True, []
     try:
         driver = driver_member(cells, check.name)
@@ -767,7 +767,7 @@ def run_gates(arguments, stage: str, selected: str, check_corner, lines, markdow
         return 1
     subckts = {name: subckt for name, (subckt, _) in cells.items()}
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
-    record = new_record(config.name, f"vexarc {stage} {arguments.config}", ROOT)
+    record = new_record(config.name, f"vexarc {' '.join(arguments.argv)}", ROOT)
     passed, sections = True, []
     corners = stage_corners(config, arguments, stage, record)
     if not corners:
@@ -862,7 +862,7 @@ def command_experiment(arguments) -> int:
     library = checked_library(config, corner)
     cells = discover(config)
     runner = Runner(config.kit, config.build, arguments.workers or config.workers)
-    record = new_record(config.name, f"vexarc experiment four-nand2 {arguments.config}", ROOT)
+    record = new_record(config.name, f"vexarc {' '.join(arguments.argv)}", ROOT)
     for line in note_corners(record, [corner]):
         print(f"  {line}")
     folder = config.build / "experiment" / corner.name
