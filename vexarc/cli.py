@@ -425,6 +425,7 @@ def summarise(corner, results: dict, minutes: float, record: dict, workers: int)
     lines = [f"Nominal tables at {corner.name} ({minutes:.1f} min on {workers} workers)",
              f"Run: {record['command']}, configuration {record['configuration']}, commit {record['commit']}, "
              f"started {record['started']}"] + corner_notes(record, corner.name, blank=False) + [
+             "Processes and core-s count this run's ngspice decks, none where the result cache served one.",
              f"{'cell':<18}{'grid':>7}{'passes':>8}{'processes':>11}{'core-s':>8}  worst centre error "
              f"(cell_rise, cell_fall, rise_transition, fall_transition) as a share of half the bound"]
     for name, result in results.items():
