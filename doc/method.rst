@@ -1249,6 +1249,45 @@ changed. Pin capacitance does not enter signoff's reference figure.
 ``reports/kit-error.md`` holds the histograms, the median per arc and the
 before-and-after table, and ``reports/kit-error.png`` plots them.
 
+The full configuration, with sg13g2_nor2b_1, was then built at all five
+flight-profile corners. The nominal tables of the eight earlier cells at the
+four new corners come from ``vexarc characterise config/full.toml`` at
+commit 950fe5a (six workers, with ``--no-sigma --no-derates --no-fit``),
+and sg13g2_nor2b_1 at those corners from the same command at 73a5c4b. The
+typical library, with the capacitance fit and sg13g2_nor2b_1, was written by
+``vexarc characterise config/full.toml --no-sigma --no-derates`` at 73a5c4b.
+The libraries of the four new corners were written again from the cache at
+7a170ca, which ``reports/full`` and the reports below name, and ``signoff
+run signoff/vexarc.toml``, ``vexarc fanout``, ``vexarc paths`` with both
+designs and ``vexarc report`` ran on them. The table below gives each
+corner's figures. The core-seconds are those of the nominal tables and the
+pin capacitance and fan-out decks of the eight earlier cells and of
+sg13g2_nor2b_1, except sg13g2_nor2b_1 at slow_1p08V_125C, whose decks ran in
+a run that was stopped during its fit and printed no count.
+
+================  ===============  ===========  ==========  ===================  ============
+Corner            Check library    signoff      Kit median  Worst path cell      Core-seconds
+================  ===============  ===========  ==========  ===================  ============
+typ_1p20V_25C     8 of 9 cells     184 of 184   3.394%      +6.0% (adder)        earlier runs
+slow_1p08V_125C   9 of 9 cells     232 of 232   2.217%      -7.1% (multiplier)   5943
+fast_1p32V_m40C   4 of 9 cells     72 of 72     2.408%      +7.5% (adder)        5821
+typ_1p20V_m40C    9 of 9 cells     232 of 232   none        +5.9% (adder)        5855
+typ_1p20V_125C    5 of 9 cells     104 of 104   none        +6.3% (adder)        5074
+================  ===============  ===========  ==========  ===================  ============
+
+The signoff column gives its arcs items passed of total, and the worst path
+cell the largest error at any cell output of the checked paths. signoff's
+verdict was SIGNOFF OPEN, every failure being a cell left out on a listed
+miss: sg13g2_xnor2_1 at typ_1p20V_25C, sg13g2_nand2_1, sg13g2_nand4_1,
+sg13g2_a221oi_1, sg13g2_xnor2_1 and sg13g2_nor3_2 at fast_1p32V_m40C, and
+sg13g2_a221oi_1, sg13g2_xnor2_1, sg13g2_nor3_2 and sg13g2_nand2_1 at
+typ_1p20V_125C, each on its fan-out check (section 10.4). The designs are
+mapped without sg13g2_xnor2_1 at slow_1p08V_125C and typ_1p20V_m40C
+(section 7). The two typical flight corners have no kit library, so no kit
+median is given there, and the kit error report says so. The POCV sigma and
+AOCV derates at the flight extremes, and the chains at the four new corners,
+are not built yet (section 11).
+
 10.2 CI sample
 --------------
 
@@ -1467,6 +1506,43 @@ AOCV gates                                2.2
 signoff, four faults in 481 s             8.1
 kit error report                          0.0
 total                                     43.8
+========================================  ==================
+
+The flight corners came next. CI on a clean clone at commit 950fe5a, pinned
+to cores 0 and 1 with an empty HOME while the full configuration ran on six
+other cores, built the sample of that time, with sg13g2_mux2_1, at its three
+corners in 53.9 minutes (6138 core-seconds, of which 1877 at
+slow_1p08V_125C and 1515 at fast_1p32V_m40C). sg13g2_mux2_1 then left the
+CI sample for the full configuration, sg13g2_nor2b_1 joined it (section
+10.4), the POCV CI arc moved to sg13g2_inv_1 A (431 core-seconds for the
+written seed against 635 for sg13g2_nand2_1 B), and the fault builds stopped
+writing what their checks do not read. CI on a clean clone at commit
+73a5c4b, pinned and loaded the same way, then took the minutes below, 53.4
+in all. The sample build ran 3883 core-seconds: 852 for the typical
+nominal tables and pin capacitance, 1041 at slow_1p08V_125C, 1005 at
+fast_1p32V_m40C, 267 for the chains and 712 for the POCV and AOCV Monte
+Carlo. signoff passed 192 of 192 arcs items (80 at typ_1p20V_25C, 80 at
+slow_1p08V_125C and 32 at fast_1p32V_m40C), the kit median errors were
+3.901%, 3.038% and 3.824%, every fault was caught in 310 seconds and 6 of 6
+rebuilt samples matched. Its verdict was SIGNOFF OPEN on the two cells left
+out at fast_1p32V_m40C, and the pending list step passed with 49 rows and no
+accuracy row.
+
+========================================  ==================
+Step                                      Minutes at 73a5c4b
+========================================  ==================
+tests                                     1.3
+set-up with the system python3            1.5
+sample build, three corners               33.6
+fan-out check                             0.1
+regime chain                              0.1
+fan-out chain                             0.1
+timed paths, three corners                2.5
+POCV gates                                6.4
+AOCV gates                                2.6
+signoff, four faults in 310 s             5.3
+kit error report                          0.0
+total                                     53.4
 ========================================  ==================
 
 10.3 Planted faults

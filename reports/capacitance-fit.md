@@ -1,6 +1,10 @@
 # Capacitance fit at typ_1p20V_25C
 
-Run: `vexarc run config/full.toml`, configuration full, commit 249af33490a5, started 2026-12-22 19:09 UTC.
+Run: `vexarc characterise config/full.toml`, configuration full, commit 73a5c4b5a234, started 2026-12-23 04:40 UTC.
+
+Not run at typ_1p20V_25C: POCV sigma tables, left out by --no-sigma.
+
+Not run at typ_1p20V_25C: AOCV depth derates, left out by --no-derates.
 
 ## 1. Method
 
@@ -52,6 +56,10 @@ The table gives each pin edge's delay-matched value at the middle kit slew and l
 | sg13g2_nand2_1 | A | fall | 2.668 | 2.668 | 2.668 | 1.64 | 1.64 | 1.48 | 0.65 |
 | sg13g2_nand2_1 | B | rise | 2.782 | 2.843 to 2.990 | 2.843 to 2.990 | 1.39 | 1.39 | 1.26 | 0.90 |
 | sg13g2_nand2_1 | B | fall | 2.675 | 2.675 | 2.675 | 1.39 | 1.39 | 1.26 | 0.90 |
+| sg13g2_nor2b_1 | A | rise | 2.764 | 2.764 | 2.764 | 1.58 | 1.58 | 1.50 | 0.85 |
+| sg13g2_nor2b_1 | A | fall | 2.627 | 2.627 | 2.627 | 1.58 | 1.58 | 1.50 | 0.85 |
+| sg13g2_nor2b_1 | B_N | rise | 2.073 | 2.073 | 2.134 | 1.07 | 0.95 | 0.95 | 0.90 |
+| sg13g2_nor2b_1 | B_N | fall | 1.998 | 1.998 | 1.998 | 1.07 | 0.95 | 0.95 | 0.90 |
 
 ## 3. Worst chain point per pin
 
@@ -78,6 +86,8 @@ The table gives the worst chain point of each pin on the fan-out models and on t
 | sg13g2_inv_1 | A | -18.9% early, sg13g2_inv_1_A_Y_none 5 fF fall at 18.6 ps, level 4 | -18.9% early, sg13g2_inv_1_A_Y_none 5 fF fall at 18.6 ps, level 4 |
 | sg13g2_nand2_1 | A | -16.4% early, sg13g2_nand2_1_A_Y_B1 5 fF fall at 18.6 ps, level 4 | -16.4% early, sg13g2_nand2_1_A_Y_B1 5 fF fall at 18.6 ps, level 4 |
 | sg13g2_nand2_1 | B | -13.9% early, sg13g2_nand2_1_B_Y_A1 5 fF rise at 18.6 ps, level 4 | -13.9% early, sg13g2_nand2_1_B_Y_A1 5 fF rise at 18.6 ps, level 4 |
+| sg13g2_nor2b_1 | A | -15.8% early, sg13g2_nor2b_1_A_Y_B_N1 5 fF fall at 18.6 ps, level 4 | -15.8% early, sg13g2_nor2b_1_A_Y_B_N1 5 fF fall at 18.6 ps, level 4 |
+| sg13g2_nor2b_1 | B_N | -10.7% early, sg13g2_nor2b_1_B_N_Y_A0 5 fF fall at 18.6 ps, level 4 | -9.5% early, sg13g2_nor2b_1_B_N_Y_A0 5 fF fall at 18.6 ps, level 4 |
 
 ## 4. Misses
 
@@ -98,3 +108,4 @@ These pins still miss a chain after the fit, so their cells stand on signoff/pen
 - sg13g2_inv_1 A: -18.9% early, sg13g2_inv_1_A_Y_none 5 fF fall at 18.6 ps, level 4
 - sg13g2_nand2_1 A: -16.4% early, sg13g2_nand2_1_A_Y_B1 5 fF fall at 18.6 ps, level 4
 - sg13g2_nand2_1 B: -13.9% early, sg13g2_nand2_1_B_Y_A1 5 fF rise at 18.6 ps, level 4
+- sg13g2_nor2b_1 A: -15.8% early, sg13g2_nor2b_1_A_Y_B_N1 5 fF fall at 18.6 ps, level 4

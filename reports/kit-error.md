@@ -8,16 +8,16 @@ This report compares the Liberty tables written by one run with the kit's tables
 
 The run and the signoff report read for it are given in the table below.
 
-| item            | value                                |
-|-----------------|--------------------------------------|
-| configuration   | full                                 |
-| command         | vexarc characterise config/full.toml |
-| commit          | 73a5c4b5a234+changes                 |
-| started         | 2026-12-23 04:58 UTC                 |
-| signoff report  | build/signoff/vexarc/report.json     |
-| signoff name    | vexarc                               |
-| signoff version | 1.6c                                 |
-| signoff verdict | OPEN                                 |
+| item            | value                                                                                                                                                                               |
+|-----------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| configuration   | full                                                                                                                                                                                |
+| command         | vexarc characterise config/full.toml --corner slow_1p08V_125C --corner fast_1p32V_m40C --corner typ_1p20V_m40C --corner typ_1p20V_125C --workers 6 --no-sigma --no-derates --no-fit |
+| commit          | 7a170caa928c                                                                                                                                                                        |
+| started         | 2026-12-23 05:31 UTC                                                                                                                                                                |
+| signoff report  | build/signoff/vexarc/report.json                                                                                                                                                    |
+| signoff name    | vexarc                                                                                                                                                                              |
+| signoff version | 1.6c                                                                                                                                                                                |
+| signoff verdict | OPEN                                                                                                                                                                                |
 
 Not run at slow_1p08V_125C: capacitance fit to the regime and fan-out chains, left out by --no-fit.
 
@@ -47,7 +47,7 @@ Not run at typ_1p20V_125C: AOCV depth derates, which aocv_corners of configurati
 
 ### 2.1 Median error per table kind
 
-The median error of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) against sg13g2_stdcell_typ_1p20V_25C is given per table kind in the table below.
+The median error of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) against sg13g2_stdcell_typ_1p20V_25C is given per table kind in the table below.
 
 | table           | entries | median error (%) |
 |-----------------|--------:|-----------------:|
@@ -57,7 +57,7 @@ The median error of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04
 | fall_transition |    2574 |            3.462 |
 | every table     |   10296 |            3.394 |
 
-The median over every entry of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is compared with the signoff figure and the specification in the table below.
+The median over every entry of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) is compared with the signoff figure and the specification in the table below.
 
 | figure                                                  | value (%) |
 |---------------------------------------------------------|----------:|
@@ -69,7 +69,7 @@ The signoff reference check typ_1p20V_25C/plain has status pass and reads "3.393
 
 ### 2.2 Histogram of the signed error
 
-The entries of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
+The entries of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
 
 ```
 cell_rise, 2574 entries
@@ -171,7 +171,7 @@ fall_transition, 2574 entries
 
 ### 2.3 Median error per arc
 
-The median error (%) of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is given per cell, arc and table kind in the table below.
+The median error (%) of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) is given per cell, arc and table kind in the table below.
 
 | cell            | arc        | entries | cell_rise | cell_fall | rise_transition | fall_transition |
 |-----------------|------------|--------:|----------:|----------:|----------------:|----------------:|
@@ -201,7 +201,7 @@ The median error (%) of run full (commit 73a5c4b5a234+changes, started 2026-12-2
 
 ### 2.4 Fresh ngspice
 
-The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+The delay and slew tables of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
 
 | items                     | count | past bound | worst (%) | at                      | worst (ps) | at                        |
 |---------------------------|------:|-----------:|----------:|-------------------------|-----------:|---------------------------|
@@ -216,7 +216,7 @@ The histograms of this corner are plotted in [kit-error.png](kit-error.png).
 
 ### 3.1 Median error per table kind
 
-The median error of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) against sg13g2_stdcell_slow_1p08V_125C is given per table kind in the table below.
+The median error of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) against sg13g2_stdcell_slow_1p08V_125C is given per table kind in the table below.
 
 | table           | entries | median error (%) |
 |-----------------|--------:|-----------------:|
@@ -226,7 +226,7 @@ The median error of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04
 | fall_transition |    3366 |            2.153 |
 | every table     |   13464 |            2.217 |
 
-The median over every entry of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is compared with the signoff figure and the specification in the table below.
+The median over every entry of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) is compared with the signoff figure and the specification in the table below.
 
 | figure                                                    | value (%) |
 |-----------------------------------------------------------|----------:|
@@ -238,7 +238,7 @@ The signoff reference check slow_1p08V_125C/plain has status pass and reads "2.2
 
 ### 3.2 Histogram of the signed error
 
-The entries of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
+The entries of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
 
 ```
 cell_rise, 3366 entries
@@ -340,7 +340,7 @@ fall_transition, 3366 entries
 
 ### 3.3 Median error per arc
 
-The median error (%) of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is given per cell, arc and table kind in the table below.
+The median error (%) of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) is given per cell, arc and table kind in the table below.
 
 | cell            | arc        | entries | cell_rise | cell_fall | rise_transition | fall_transition |
 |-----------------|------------|--------:|----------:|----------:|----------------:|----------------:|
@@ -376,7 +376,7 @@ The median error (%) of run full (commit 73a5c4b5a234+changes, started 2026-12-2
 
 ### 3.4 Fresh ngspice
 
-The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+The delay and slew tables of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
 
 | items                     | count | past bound | worst (%) | at                        | worst (ps) | at                        |
 |---------------------------|------:|-----------:|----------:|---------------------------|-----------:|---------------------------|
@@ -391,7 +391,7 @@ The histograms of this corner are plotted in [kit-error.png](kit-error.png).
 
 ### 4.1 Median error per table kind
 
-The median error of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) against sg13g2_stdcell_fast_1p32V_m40C is given per table kind in the table below.
+The median error of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) against sg13g2_stdcell_fast_1p32V_m40C is given per table kind in the table below.
 
 | table           | entries | median error (%) |
 |-----------------|--------:|-----------------:|
@@ -401,7 +401,7 @@ The median error of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04
 | fall_transition |     858 |            2.787 |
 | every table     |    3432 |            2.408 |
 
-The median over every entry of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is compared with the signoff figure and the specification in the table below.
+The median over every entry of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) is compared with the signoff figure and the specification in the table below.
 
 | figure                                                    | value (%) |
 |-----------------------------------------------------------|----------:|
@@ -413,7 +413,7 @@ The signoff reference check fast_1p32V_m40C/plain has status pass and reads "2.4
 
 ### 4.2 Histogram of the signed error
 
-The entries of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
+The entries of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) are counted below in bins of 2.5 % of the signed error (own - kit) / kit, with the entries beyond ±25 % in the outer bins.
 
 ```
 cell_rise, 858 entries
@@ -515,7 +515,7 @@ fall_transition, 858 entries
 
 ### 4.3 Median error per arc
 
-The median error (%) of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) is given per cell, arc and table kind in the table below.
+The median error (%) of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) is given per cell, arc and table kind in the table below.
 
 | cell           | arc        | entries | cell_rise | cell_fall | rise_transition | fall_transition |
 |----------------|------------|--------:|----------:|----------:|----------------:|----------------:|
@@ -531,7 +531,7 @@ The median error (%) of run full (commit 73a5c4b5a234+changes, started 2026-12-2
 
 ### 4.4 Fresh ngspice
 
-The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+The delay and slew tables of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
 
 | items                     | count | past bound | worst (%) | at                            | worst (ps) | at                            |
 |---------------------------|------:|-----------:|----------:|-------------------------------|-----------:|-------------------------------|
@@ -548,7 +548,7 @@ There is no kit library at this corner, so the error against the kit is not give
 
 ### 5.1 Fresh ngspice
 
-The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+The delay and slew tables of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
 
 | items                     | count | past bound | worst (%) | at                      | worst (ps) | at                      |
 |---------------------------|------:|-----------:|----------:|-------------------------|-----------:|-------------------------|
@@ -563,7 +563,7 @@ There is no kit library at this corner, so the error against the kit is not give
 
 ### 6.1 Fresh ngspice
 
-The delay and slew tables of run full (commit 73a5c4b5a234+changes, started 2026-12-23 04:58 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
+The delay and slew tables of run full (commit 7a170caa928c, started 2026-12-23 05:31 UTC) are compared in the table below with the slowest side state of the fresh ngspice runs of the signoff arcs check.
 
 | items                     | count | past bound | worst (%) | at                      | worst (ps) | at                      |
 |---------------------------|------:|-----------:|----------:|-------------------------|-----------:|-------------------------|
