@@ -859,8 +859,9 @@ A cell whose model misses this gate at one corner stands on
 ``signoff/pending`` as ``project:left_out:paths/CELL/CORNER`` with its
 error. The released library of that corner leaves it out, and the designs
 are mapped there without it (ABC's ``-dont_use``), which the console and the
-report say. A row must name its corner and its cell must be in that
-corner's check library. sg13g2_xnor2_1 stands so at slow_1p08V_125C and
+report say. A row must name its corner, and a cell that the configuration
+holds must be in that corner's check library. The rows of cells that a
+configuration does not hold are another configuration's. sg13g2_xnor2_1 stands so at slow_1p08V_125C and
 typ_1p20V_m40C, where it passes its fan-out check: each of its timing groups
 holds the slowest state of its other input, and the adder's worst paths
 through it were 12.7% to 14.2% pessimistic at a cell output (section 10.5).

@@ -684,13 +684,16 @@ def test_mapping_without_a_listed_cell(tmp_path):
     ("project:left_out:paths/sg13g2_nor2b_1  no corner\n", "typ_1p20V_25C", {}, "must name its corner"),
     ("project:left_out:paths/sg13g2_nor2_1/typ_1p20V_25C  not in the library\n", "typ_1p20V_25C", {},
      "holds no such cell"),
+    ("project:left_out:paths/sg13g2_xnor2_1/typ_1p20V_25C  another configuration's cell\n", "typ_1p20V_25C", {},
+     ""),
 ])
 def test_paths_rows_by_corner(tmp_path, rows, corner, cells, problem):
     from types import SimpleNamespace
     from vexarc.cli import paths_left_out
     pending = tmp_path / "pending"
     pending.write_text(rows)
-    found, trouble = paths_left_out(SimpleNamespace(pending=pending), SimpleNamespace(name=corner), SAMPLE)
+    config = SimpleNamespace(pending=pending, cells=["sg13g2_inv_1", "sg13g2_nor2b_1", "sg13g2_nor2_1"])
+    found, trouble = paths_left_out(config, SimpleNamespace(name=corner), SAMPLE)
     assert found == cells and (problem in trouble if problem else not trouble)
 
 

@@ -708,13 +708,15 @@ PATHS_LEFT_OUT = "project:left_out:paths/"
 def paths_left_out(config, corner, library: Path) -> tuple[dict, str]:
     """(CELL -> reason, problem) of the project:left_out:paths/CELL/CORNER rows of one corner: cells whose
     model misses the timed-path gate there, which the designs are mapped without and the released library
-    leaves out. A row must name its corner, and its cell must be in the check library."""
+    leaves out. A row must name its corner, and a cell of the configuration must be in the check library;
+    rows of cells that the configuration does not hold belong to another configuration."""
     from vexarc.report.pending import PendingError, corner_rows, read_pending
     from vexarc.sta.tools import ToolError, library_logic
 
     try:
         rows = read_pending(config.pending)
-        found = corner_rows(rows, PATHS_LEFT_OUT, corner.name)
+        found = {cell: row for cell, row in corner_rows(rows, PATHS_LEFT_OUT, corner.name).items()
+                 if cell in config.cells}
         everywhere = [row.key for row in rows if row.key.startswith(PATHS_LEFT_OUT)
                       and "/" not in row.key[len(PATHS_LEFT_OUT):]]
         if everywhere:
