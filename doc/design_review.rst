@@ -689,8 +689,9 @@ were found by the runs that built the fixes of cases 1 and 2.
        ngspice, 18.6 ps source), sg13g2_nand2_1 B -13.9%, sg13g2_buf_8 A
        -12.3% at level 1, sg13g2_mux2_1 S -11.6%, and sg13g2_nand4_1 D
        -9.9% just inside. sg13g2_buf_8 A and sg13g2_mux2_1 S also miss with
-       64.8 fF. Each level's pins get the driver's table slew, up to 25% fast,
-       and each receiver stage follows it. Leaving these cells out would
+       64.8 fF. Each level's pins get the driver's table slew, fast by up to
+       38.6% at typ_1p20V_25C (section 4.4 of the method description), and
+       each receiver stage follows it. Leaving these cells out would
        leave the sample without its inverter and its only buffer.
      - high (no fix in OpenSTA 3.1.0)
      - First, a miss of the fan-out chain stood on ``signoff/pending`` by
@@ -1102,11 +1103,12 @@ measured figures that settle them are given with each.
        cores at 950fe5a (section 10.2 of the method description).
      - high
      - sg13g2_mux2_1, with six members and about 45% of the sample's
-       nominal core-seconds at the flight extremes, leaves the CI sample
-       and stays in the full configuration. The POCV, AOCV and chain stages
-       run in CI at typ_1p20V_25C only. The pin capacitance fault's build
-       writes no sigma tables and no derates, and the doubled-length
-       fault's build no capacitance fit, none of which their checks read.
+       nominal core-seconds at slow_1p08V_125C and fast_1p32V_m40C, leaves
+       the CI sample and stays in the full configuration. The POCV, AOCV
+       and chain stages run in CI at typ_1p20V_25C only. The pin
+       capacitance fault's build writes no sigma tables and no derates, and
+       the doubled-length fault's build no capacitance fit, none of which
+       their checks read.
      - The CI minutes of each landing, printed per step.
    * - 5
      - Left-out sigma and derate rows measured at typ_1p20V_25C would have
@@ -1230,3 +1232,9 @@ measured figures that settle them are given with each.
        -4.9% at the end and +6.0% at its worst cell output.
      - ``tests/test_paths.py``
        (``test_node_crossing_before_its_predecessor_is_a_hazard``).
+   * - 17
+     - The documents called slow_1p08V_125C and fast_1p32V_m40C the flight
+       extremes, but with temperature inversion neither bounds every arc.
+     - medium
+     - The documents name both corners and say so.
+     - Method description, section 1.

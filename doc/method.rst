@@ -63,17 +63,23 @@ name, which the writer takes from the corner, and the library's header
 comment names the library whose conventions it follows. A corner with no
 kit library at its process and supply is refused.
 
+The kit's slow and fast corners, slow_1p08V_125C and fast_1p32V_m40C, are
+not the delay extremes of the flight profile. With the kit's models,
+lightly loaded arcs at 1.08 V are slower at -40 C than at 125 C
+(temperature inversion), and some arcs at 1.32 V are faster at 125 C than
+at -40 C, so neither library bounds every arc over -40 C to 125 C.
+
 The nominal tables, pin capacitance, fan-out check, kit arc coverage and
 timed paths run at every corner of a configuration. Its ``pocv_corners``,
 ``aocv_corners`` and ``chain_corners`` name the corners at which the POCV,
 AOCV and chain stages (the capacitance fit and the regime and fan-out chain
 gates) run, every corner by default. ``config/sample.toml`` runs them at
 typ_1p20V_25C only, for CI's minutes (section 10.2), and
-``config/full.toml`` runs POCV and AOCV at typ_1p20V_25C and the two flight
-extremes and the chains at all five corners. A stage not run at a corner is
-said on the console, in the run record, in the header comment of that
-corner's libraries and in every report. The kit's mismatch section of each
-corner's process serves its Monte Carlo. A coverage, sigma or depth derate
+``config/full.toml`` runs POCV and AOCV at typ_1p20V_25C, slow_1p08V_125C
+and fast_1p32V_m40C and the chains at all five corners. A stage not run at
+a corner is said on the console, in the run record, in the header comment
+of that corner's libraries and in every report. The kit's mismatch section
+of each corner's process serves its Monte Carlo. A coverage, sigma or depth derate
 row of ``signoff/pending`` holds at every corner, or at one corner when its
 item ends in ``/CORNER``.
 
@@ -544,12 +550,15 @@ A cell with a pin that misses is left out of the released library, as for
 the regime chain, through a ``project:left_out:chain/CELL`` row on
 ``signoff/pending`` with the pin, line, level and measured error (section
 4.5). The light line is the hard one. OpenSTA gives the pins of every level
-the driver's table slew, which at a light receiver load is up to 25% faster
-than the real slew into them (section 4.2), and each receiver stage follows
-that slew, so the arrival runs early by level 3 or 4. A receiver
-capacitance applied before and after the delay threshold, as CCS
-``receiver_capacitance1`` and ``receiver_capacitance2`` give it, would
-close these misses in a timer that applies it.
+the driver's table slew, which is faster than the real slew into them on
+every pin edge (section 4.2): by up to 38.6% at typ_1p20V_25C, on
+sg13g2_nor3_2 C rising at 18.6 ps with 5 fF on each copy, and by up to
+41.5% over the five corners, on the same pin edge at typ_1p20V_m40C
+(``vexarc fanout config/full.toml`` at 7a170ca, ``reports/capacitance.md``).
+Each receiver stage follows that slew, so the arrival runs early by level 3
+or 4. A receiver capacitance applied before and after the delay threshold,
+as CCS ``receiver_capacitance1`` and ``receiver_capacitance2`` give it,
+would close these misses in a timer that applies it.
 
 ``tests/test_fanout_chain.py`` holds the bound just inside and just past in
 both analyses and signs, the worst point in both orders, a miss without its
@@ -1286,8 +1295,8 @@ typ_1p20V_125C, each on its fan-out check (section 10.4). The designs are
 mapped without sg13g2_xnor2_1 at slow_1p08V_125C and typ_1p20V_m40C
 (section 7). The two typical flight corners have no kit library, so no kit
 median is given there, and the kit error report says so. The POCV sigma and
-AOCV derates at the flight extremes, and the chains at the four new corners,
-are not built yet (section 11).
+AOCV derates at slow_1p08V_125C and fast_1p32V_m40C, and the chains at the
+four new corners, are not built yet (section 11).
 
 10.2 CI sample
 --------------
@@ -1602,12 +1611,12 @@ with A high, past the class bound. The two states of A move the pin's
 delay-matched capacitance by 14%, which a receiver capacitance that follows
 the state of A would carry, and OpenSTA 3.1.0 applies none.
 
-At the flight extremes the sample's pins were checked by ``vexarc run
-config/sample.toml`` at commit 20d8366 (the tables of a trial on the same
-decks at 48b5571, six workers). At slow_1p08V_125C every pin edge holds, the
-worst being sg13g2_nand2_1 B rise at -4.8% (0.96 of its bound, 2507 ps). At
-fast_1p32V_m40C sg13g2_nand2_1 and sg13g2_nand4_1 are left out, as the table
-below gives. The delay-matched capacitance of a stack input far from the
+At slow_1p08V_125C and fast_1p32V_m40C the sample's pins were checked by
+``vexarc run config/sample.toml`` at commit 20d8366 (the tables of a trial
+on the same decks at 48b5571, six workers). At slow_1p08V_125C every pin
+edge holds, the worst being sg13g2_nand2_1 B rise at -4.8% (0.96 of its
+bound, 2507 ps). At fast_1p32V_m40C sg13g2_nand2_1 and sg13g2_nand4_1 are
+left out, as the table below gives. The delay-matched capacitance of a stack input far from the
 output grows with the driver's slew, and at this corner by more than a
 range can hold.
 
@@ -1842,8 +1851,9 @@ CI sample fits one pin of each cell: sg13g2_nand4_1 D moves from 0.99 to
 0.83 and the others keep their models, with the figures above. The worst
 lines are at the fastest kit slew, 18.6 ps, in the 5 fF line, where
 sg13g2_inv_1 A runs 16.6 ps (22%) fast in one stage, from level 1 to level
-2, against 74.7 ps in ngspice. The regime chain and the timed paths, whose
-nets carry one to three pins, stay within 4.4% and 5.6% on the same cells.
+2, against 74.7 ps in ngspice. The regime chain stays within 4.4% on the
+same cells (section 3.1), and the two designs' timed paths within 6.0% at
+every path cell at typ_1p20V_25C (sections 10.1 and 10.5).
 
 ``vexarc characterise config/next_sizes.toml`` at fec0451 tried the kit's
 next sizes (``reports/capacitance-fit-next-sizes.md``). sg13g2_inv_2 and
@@ -1860,7 +1870,12 @@ built at all five flight-profile corners, and the CI sample at its three.
 The POCV sigma and AOCV derates of the full configuration at
 slow_1p08V_125C and fast_1p32V_m40C, and the typical corner's POCV Monte
 Carlo on the input edge of section 3.1, are not built yet, and stand on
-``signoff/pending`` (``project:unbuilt:flight_corners``). A receiver model that
-would give each pin the real slew of its driver, which the fan-out chain
-misses of ``project:left_out:chain`` need, is not built either, and until
-a timer applies one the released libraries hold no cell.
+``signoff/pending`` (``project:unbuilt:flight_corners``), as do the
+capacitance fit and the chain gates of the full configuration at the four
+new corners. At slow_1p08V_125C and fast_1p32V_m40C the check libraries
+fail the whole-path bound of 10% on paths whose nets carry several receiver
+pins, as at typ_1p20V_25C, and the chain gates have not run there to
+measure it. A receiver model that would give each pin the real slew of its
+driver, which the fan-out chain misses of ``project:left_out:chain`` need,
+is not built either, and until a timer applies one the released libraries
+hold no cell.

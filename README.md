@@ -8,7 +8,7 @@ The method is described in doc/method.rst, and the review findings that shaped i
 
 Two commands set up a fresh machine and run. The first runs the main job on the CI sample (config/sample.toml) and writes build/checked/CORNER/vexarc_CORNER.lib, the check library of every cell that passed its nominal and fan-out checks, and build/lib/CORNER/vexarc_CORNER.lib, the released library, which leaves out the cells that signoff/pending lists as missing a chain check. The second passes the tests.
 
-Every cell of both configurations misses the fan-out chain's light line at present, so both released libraries hold no cell (signoff/pending, project:left_out:chain and project:mapping rows). The check libraries hold every cell that passed its nominal and fan-out checks, and signoff and every gate judge them. At fast_1p32V_m40C sg13g2_nand2_1 and sg13g2_nand4_1 miss the fan-out check on their inputs far from the output and are left out there, and sg13g2_nor2b_1, which holds it, is the two-input gate that ABC maps with at that corner.
+Every cell of both configurations misses the fan-out chain's light line at present, so both released libraries hold no cell (signoff/pending, project:left_out:chain and project:mapping rows). The check libraries hold every cell that passed its nominal and fan-out checks, and signoff and every gate judge them. At slow_1p08V_125C and fast_1p32V_m40C the check libraries fail the 10% whole-path bound on paths whose nets carry several receiver pins, as at typ_1p20V_25C and for the reason that the project:left_out:chain rows give, and the chain gates have not run at those corners to measure it. At fast_1p32V_m40C sg13g2_nand2_1 and sg13g2_nand4_1 miss the fan-out check on their inputs far from the output and are left out there, and sg13g2_nor2b_1, which holds it, is the two-input gate that ABC maps with at that corner.
 
     make run
     make test
@@ -52,7 +52,7 @@ The set-up uses `python3` on the PATH, or the interpreter that PYTHON names, as 
 
 Corners are named as the kit names its libraries: typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, which have a kit Liberty, and typ_1p20V_m40C and typ_1p20V_125C, which take their header conventions from the kit Liberty of the same process and supply and have no kit tables to compare with. A temperature outside -40 C to 125 C still runs, and is reported as a model extrapolation on the console, in the run record, in the Liberty header comment and in every report.
 
-Configurations are kept in config/. config/sample.toml is the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_nor2b_1 and sg13g2_buf_8) at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with POCV, AOCV and the chains at typ_1p20V_25C only, and builds into build/. config/full.toml holds the six cells of the specification with sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2b_1 at the five flight-profile corners, with POCV and AOCV at typ_1p20V_25C and the two flight extremes, and builds into build/full:
+Configurations are kept in config/. config/sample.toml is the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand4_1, sg13g2_nor2b_1 and sg13g2_buf_8) at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with POCV, AOCV and the chains at typ_1p20V_25C only, and builds into build/. config/full.toml holds the six cells of the specification with sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2b_1 at the five flight-profile corners, with POCV and AOCV at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and builds into build/full:
 
     make run CONFIG=config/full.toml
     signoff run signoff/vexarc.toml
